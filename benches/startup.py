@@ -1,0 +1,160 @@
+#!/usr/bin/env python3
+# ==========================================================================================
+# startup.py : bias and regulator settling from power-up
+# ==========================================================================================
+
+import argparse
+import pathlib
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import regulator  # noqa: E402
+from ringclock import sim  # noqa: E402
+
+# ------------------------------------------------------------------------------------------
+# Test conditions
+# ------------------------------------------------------------------------------------------
+
+RAMP_SECONDS   = 100e-9
+PRESET_SECONDS = 40e-6
+STOP_SECONDS   = 50e-6
+TAIL_SECONDS   = 4e-6
+SLOW_SCALE     = 1.2
+BAND           = 0.01
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------------------
+# Measurements
+# ------------------------------------------------------------------------------------------
+
+def settle_time(time, value, band=BAND, tail=TAIL_SECONDS, final=None):
+    """Last time the waveform lies outside a relative band around its final value.
+
+    The final value is the mean over the tail, and the tail must itself sit inside a
+    quarter of the band, so that a waveform still moving at the end is refused.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or len(time) < 4:
+        raise MeasurementError("time and value must be one-dimensional, equal and long enough")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasurementError("waveform holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time does not rise strictly")
+    if tail <= 0 or time[-1] - time[0] <= tail:
+        raise MeasurementError("tail window does not fit in the waveform")
+    tail_values = value[time >= time[-1] - tail]
+    if final is None:
+        final = float(np.mean(tail_values))
+    if final == 0:
+        raise MeasurementError("final value is zero, so a relative band has no meaning")
+    limit = abs(final) * band
+    if np.max(np.abs(tail_values - final)) > limit / 4:
+        raise MeasurementError("waveform has not settled by the end of the run")
+    outside = np.nonzero(np.abs(value - final) > limit)[0]
+    if len(outside) == 0:
+        return float(time[0])
+    index = outside[-1]
+    if index + 1 >= len(time):
+        raise MeasurementError("waveform ends outside the band")
+    v0, v1 = value[index], value[index + 1]
+    edge = final + np.sign(v0 - final) * limit
+    return float(time[index] + (edge - v0) * (time[index + 1] - time[index]) / (v1 - v0))
+
+
+# ------------------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------------------
+
+def filter_load(preset, suffix):
+    """The loop filter on vpre, with its preset switch driven from the given node."""
+    if regulator.lpf_available():
+        return f"Xlpf{suffix} vctrl{suffix} 0 {preset} vpre lpf", f"xlpf{suffix}.vcap"
+    return "\n".join([
+        f"Nsw{suffix} c1{suffix} {preset} vpre 0 nmos_slvt l=20n nfin=96 asej=8.813e-14 "
+        "adej=8.813e-14 psej=6.528e-06 pdej=6.528e-06",
+        f"R1{suffix} vctrl{suffix} c1{suffix} {{1k*r_scale}}",
+        f"C1{suffix} c1{suffix} 0 {{150p*c_scale}}",
+        f"C2{suffix} vctrl{suffix} 0 {{2.5p*c_scale}}",
+    ]), f"c1{suffix}"
+
+
+def measure(ctx):
+    names = ["bias", "ldo"] + (["lpf"] if regulator.lpf_available() else [])
+    early, early_c1 = filter_load("vdd", "a")
+    late, late_c1 = filter_load("preset", "b")
+    deck = f"""* bias and regulator power-up
+{ctx.includes(*names)}
+.param r_scale={SLOW_SCALE} c_scale={SLOW_SCALE}
+Vdd   vdd 0 pwl(0 0 {RAMP_SECONDS} {{vdd}})
+Xbias vdd 0 vdd iu ibias vref vpre bias
+Xldo  vdd 0 vdd vref ibias vreg ldo
+Npd   iu iu vdd vdd pmos_lvt l=20n nfin={regulator.DIODE_FINS}
+Rload vreg 0 {{0.55/{regulator.LOAD_AMPERE}}}
+Cload vreg 0 {regulator.LOAD_FARAD}
+{early}
+{late}
+Vpre  preset 0 pwl(0 0 {PRESET_SECONDS} 0 {PRESET_SECONDS + 50e-12} {{vdd}})
+* Gear steps through the supply ramp, where trap stalls on the enable inverter at ff_cold.
+.option method=gear
+.tran 2n {STOP_SECONDS} 0 20n
+.control
+run
+wrdata startup.txt v(vref) v(vreg) v(vpre) v({early_c1}) v({late_c1}) v(vdd)
+.endc
+.end
+"""
+    sim.run_deck(ctx.directory, "startup", deck)
+    time, values = sim.read_wrdata(ctx.directory / "startup.txt", 6)
+    sim.require_end(time, STOP_SECONDS, "startup")
+    vref, vreg, vpre, early_cap, late_cap, vdd = values.T
+    if abs(vdd[-1] - ctx.vdd) > 0.02:
+        raise sim.SimulationError("supply did not reach the corner voltage")
+
+    # power-up, the first filter switched on from the start
+    before = time < PRESET_SECONDS
+    figures = {
+        "vref_settle_us": settle_time(time[before], vref[before]) * 1e6,
+        "vreg_settle_us": settle_time(time[before], vreg[before]) * 1e6,
+        "vpre_charge_us": settle_time(time[before], vpre[before]) * 1e6,
+    }
+    final = float(np.mean(vpre[before & (time >= PRESET_SECONDS - TAIL_SECONDS)]))
+    figures["c1_charge_us"] = settle_time(time[before], early_cap[before], final=final) * 1e6
+
+    # preset asserted later on an empty second filter
+    after = time >= PRESET_SECONDS
+    shifted = time[after] - PRESET_SECONDS
+    figures["preset_vpre_us"] = settle_time(shifted, vpre[after]) * 1e6
+    figures["preset_c1_us"] = settle_time(shifted, late_cap[after], final=final) * 1e6
+    figures["vref_final_v"] = float(vref[-1])
+    figures["vreg_final_v"] = float(vreg[-1])
+    figures["vpre_final_v"] = float(vpre[-1])
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="bias and regulator power-up bench")
+    parser.add_argument("--corner", default=None)
+    args = parser.parse_args(argv)
+    ctx = sim.Context.from_environment("startup", args.corner)
+    try:
+        figures = measure(ctx)
+    except (sim.SimulationError, MeasurementError) as error:
+        print(f"startup: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

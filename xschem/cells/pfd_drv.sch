@@ -1,0 +1,22 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -200 0 0 0 {name=p1 lab=a}
+C {opin.sym} -200 40 0 0 {name=p2 lab=y}
+C {iopin.sym} -200 80 0 0 {name=p3 lab=vdd}
+C {iopin.sym} -200 120 0 0 {name=p4 lab=vss}
+C {pfet.sym} 0 0 0 0 {name=N1 model=pmos_lvt l=20n nfin=6 delvtrand=0}
+C {lab_pin.sym} 20 -30 0 0 {name=l_N1_20_-30 lab=y}
+C {lab_pin.sym} -20 0 0 0 {name=l_N1_-20_0 lab=a}
+C {lab_pin.sym} 20 30 0 0 {name=l_N1_20_30 lab=vdd}
+C {lab_pin.sym} 20 0 0 0 {name=l_N1_20_0 lab=vdd}
+T {nfin=6: drives 60 fins of switch gates} -60 45 0 0 0.15 0.15 {}
+C {nfet.sym} 200 0 0 0 {name=N2 model=nmos_lvt l=20n nfin=4 delvtrand=0}
+C {lab_pin.sym} 220 -30 0 0 {name=l_N2_20_-30 lab=y}
+C {lab_pin.sym} 180 0 0 0 {name=l_N2_-20_0 lab=a}
+C {lab_pin.sym} 220 30 0 0 {name=l_N2_20_30 lab=vss}
+C {lab_pin.sym} 220 0 0 0 {name=l_N2_20_0 lab=vss}
+T {nfin=4: drives 60 fins of switch gates} 140 45 0 0 0.15 0.15 {}
