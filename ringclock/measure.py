@@ -73,3 +73,74 @@ def count_edges(time, value, level, start, stop, edge="rise"):
     """Number of edges of one kind in the interval [start, stop)."""
     found = crossings(time, value, level, edge)
     return int(np.count_nonzero((found >= start) & (found < stop)))
+
+
+# ------------------------------------------------------------------------------------------
+# Oscillator bands
+# ------------------------------------------------------------------------------------------
+
+def window_frequency(time, value, level, start, stop, periods):
+    """Mean frequency over the last given number of whole periods in [start, stop)."""
+    if periods < 1 or stop <= start:
+        raise MeasurementError("need at least one period and a window that closes after it opens")
+    rising = crossings(time, value, level, "rise")
+    rising = rising[(rising >= start) & (rising < stop)]
+    if len(rising) < periods + 1:
+        raise MeasurementError(f"window holds {max(len(rising) - 1, 0)} periods, {periods} wanted")
+    rising = rising[-(periods + 1):]
+    return periods / (rising[-1] - rising[0])
+
+
+def _positive(*values):
+    values = np.asarray(values, dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasurementError("frequencies must be finite and positive")
+    return values
+
+
+def reach_pct(f_low, f_preset, f_high):
+    """How far a band tunes below and above its preset frequency, in percent of it."""
+    f_low, f_preset, f_high = _positive(f_low, f_preset, f_high)
+    return 100 * (1 - f_low / f_preset), 100 * (f_high / f_preset - 1)
+
+
+def kvco_norm(f_minus, f_plus, f_preset, step):
+    """Oscillator gain at the preset as a share of the preset frequency per volt.
+
+    f_minus and f_plus are taken at the preset minus and plus step volts.
+    """
+    f_minus, f_plus, f_preset = _positive(f_minus, f_plus, f_preset)
+    if not np.isfinite(step) or step <= 0:
+        raise MeasurementError("the control step must be positive")
+    return (f_plus - f_minus) / (2 * step) / f_preset
+
+
+def band_overlaps(ranges):
+    """Overlap of each pair of neighbouring bands in percent of the slower band's top.
+
+    ranges holds one (lowest, highest) frequency pair per band in code order. The slower
+    band of a pair is the one with the lower midpoint, so the order of codes does not matter.
+    """
+    ranges = np.asarray(ranges, dtype=float)
+    if ranges.ndim != 2 or ranges.shape[1] != 2 or len(ranges) < 2:
+        raise MeasurementError("need a (lowest, highest) pair for at least two bands")
+    _positive(*ranges.ravel())
+    if np.any(ranges[:, 0] > ranges[:, 1]):
+        raise MeasurementError("a band's lowest frequency lies above its highest")
+    overlaps = []
+    for first, second in zip(ranges[:-1], ranges[1:]):
+        slower, faster = (first, second) if first.sum() < second.sum() else (second, first)
+        overlaps.append(100 * (slower[1] - faster[0]) / slower[1])
+    return np.array(overlaps)
+
+
+def end_band_margins(f_preset_fast, f_preset_slow, f_low=1.5e9, f_high=3.0e9, window=32):
+    """Margins of the end bands at the preset, in percent.
+
+    The fastest band must pass f_high (1 + 2/window) and the slowest must stay below
+    f_low (1 - 2/window), so that band search still brackets the target at the range's ends.
+    """
+    f_preset_fast, f_preset_slow = _positive(f_preset_fast, f_preset_slow)
+    fast_floor = f_high * (1 + 2 / window)
+    slow_ceiling = f_low * (1 - 2 / window)
+    return 100 * (f_preset_fast / fast_floor - 1), 100 * (1 - f_preset_slow / slow_ceiling)

@@ -1,0 +1,116 @@
+# ==========================================================================================
+# test_ring_measure.py : band figures on known answers
+# ==========================================================================================
+
+import numpy as np
+import pytest
+
+from ringclock import measure
+
+
+def clock(frequency, stop, step=1e-12, start_phase=0.1):
+    time = np.arange(0.0, stop, step)
+    return time, np.where(((time * frequency + start_phase) % 1.0) < 0.5, 0.55, 0.0)
+
+
+# ------------------------------------------------------------------------------------------
+# Window frequency
+# ------------------------------------------------------------------------------------------
+
+def test_window_frequency_of_two_plateaus():
+    first_time, first_value = clock(2.0e9, 4e-9)
+    second_time, second_value = clock(3.0e9, 4e-9)
+    time = np.concatenate([first_time, second_time + 4.0005e-9])
+    value = np.concatenate([first_value, second_value])
+    assert measure.window_frequency(time, value, 0.275, 1e-9, 4e-9, 2) == pytest.approx(2.0e9, rel=2e-3)
+    assert measure.window_frequency(time, value, 0.275, 5e-9, 8e-9, 2) == pytest.approx(3.0e9, rel=2e-3)
+
+
+def test_window_frequency_tells_half_from_whole():
+    time, value = clock(1.5e9, 6e-9)
+    assert measure.window_frequency(time, value, 0.275, 0.0, 6e-9, 3) == pytest.approx(1.5e9, rel=2e-3)
+
+
+def test_window_frequency_needs_its_periods():
+    time, value = clock(1.0e9, 3e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.window_frequency(time, value, 0.275, 0.0, 1.5e-9, 2)
+    with pytest.raises(measure.MeasurementError):
+        measure.window_frequency(time, value, 0.275, 2e-9, 1e-9, 1)
+    with pytest.raises(measure.MeasurementError):
+        measure.window_frequency(time, value, 0.8, 0.0, 3e-9, 1)
+
+
+# ------------------------------------------------------------------------------------------
+# Reach, gain and margins
+# ------------------------------------------------------------------------------------------
+
+def test_reach_of_known_band():
+    low, high = measure.reach_pct(1.76e9, 2.0e9, 2.3e9)
+    assert low == pytest.approx(12.0)
+    assert high == pytest.approx(15.0)
+
+
+def test_reach_sign_follows_a_falling_curve():
+    low, high = measure.reach_pct(2.3e9, 2.0e9, 1.76e9)
+    assert low == pytest.approx(-15.0)
+    assert high == pytest.approx(-12.0)
+
+
+def test_kvco_norm_known_and_signed():
+    assert measure.kvco_norm(1.92e9, 2.08e9, 2.0e9, 0.05) == pytest.approx(0.8)
+    assert measure.kvco_norm(2.08e9, 1.92e9, 2.0e9, 0.05) == pytest.approx(-0.8)
+    assert measure.kvco_norm(1.92e9, 2.08e9, 2.0e9, 0.1) == pytest.approx(0.4)
+
+
+def test_end_band_margins():
+    fast, slow = measure.end_band_margins(3.1875e9 * 1.1, 1.40625e9 * 0.9)
+    assert fast == pytest.approx(10.0)
+    assert slow == pytest.approx(10.0)
+    fast, slow = measure.end_band_margins(3.0e9, 1.5e9)
+    assert fast < 0 and slow < 0
+
+
+def test_garbled_frequencies_fail():
+    with pytest.raises(measure.MeasurementError):
+        measure.reach_pct(0.0, 2.0e9, 2.2e9)
+    with pytest.raises(measure.MeasurementError):
+        measure.kvco_norm(np.nan, 2.0e9, 2.0e9, 0.05)
+    with pytest.raises(measure.MeasurementError):
+        measure.kvco_norm(1.9e9, 2.1e9, 2.0e9, 0.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.end_band_margins(-3.2e9, 1.4e9)
+
+
+# ------------------------------------------------------------------------------------------
+# Band overlap
+# ------------------------------------------------------------------------------------------
+
+def test_overlap_of_known_bands():
+    # slower band tops out at 2.2 GHz, the faster one starts at 1.98 GHz: 10 % of 2.2 GHz
+    overlaps = measure.band_overlaps([(2.0e9, 2.2e9), (1.98e9, 2.5e9)])
+    assert overlaps == pytest.approx([10.0])
+
+
+def test_overlap_does_not_depend_on_code_order():
+    forward = measure.band_overlaps([(3.0e9, 3.6e9), (2.6e9, 3.2e9), (2.3e9, 2.8e9)])
+    backward = measure.band_overlaps([(2.3e9, 2.8e9), (2.6e9, 3.2e9), (3.0e9, 3.6e9)])
+    assert forward == pytest.approx([6.25, 100 * (2.8 - 2.6) / 2.8])
+    assert backward == pytest.approx(forward[::-1])
+    assert np.min(forward) == pytest.approx(np.min(backward)) == pytest.approx(6.25)
+
+
+def test_gap_between_bands_is_negative():
+    overlaps = measure.band_overlaps([(1.0e9, 1.2e9), (1.5e9, 1.8e9)])
+    assert overlaps[0] == pytest.approx(-25.0)
+
+
+def test_garbled_bands_fail():
+    with pytest.raises(measure.MeasurementError):
+        measure.band_overlaps([(1.0e9, 1.2e9)])
+    with pytest.raises(measure.MeasurementError):
+        measure.band_overlaps([(1.2e9, 1.0e9), (1.1e9, 1.3e9)])
+    with pytest.raises(measure.MeasurementError):
+        measure.band_overlaps([(1.0e9, 1.2e9), (np.nan, 1.3e9)])
+    with pytest.raises(measure.MeasurementError):
+        measure.band_overlaps([1.0e9, 1.2e9])
