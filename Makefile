@@ -6,7 +6,9 @@ PYTHON ?= python3
 CORNER ?= tt
 WIRES  ?= 1
 
-.PHONY: all netlist lock test pytest signoff clean
+RESULTS = doc/results
+
+.PHONY: all netlist lock lock-full ring-restart blocks test pytest signoff clean
 
 all: netlist lock
 
@@ -23,6 +25,28 @@ netlist:
 
 lock: netlist
 	$(PYTHON) benches/loop.py --corner $(CORNER)
+
+# Whole-transistor settling run, hours of CPU
+lock-full: netlist
+	mkdir -p $(RESULTS)
+	$(PYTHON) benches/loop.py --corner tt --full 2>&1 | tee $(RESULTS)/lock-full-tt.txt
+
+# ------------------------------------------------------------------------------------------
+# Block benches outside CI, results recorded whether they pass or fail
+# ------------------------------------------------------------------------------------------
+
+BLOCK_BENCHES = ring startup regulator pump dividers
+
+ring-restart: netlist
+	mkdir -p $(RESULTS)
+	$(PYTHON) benches/ring_restart.py --corner tt 2>&1 | tee $(RESULTS)/ring-restart-tt.txt
+
+blocks: netlist
+	mkdir -p $(RESULTS)
+	for bench in $(BLOCK_BENCHES); do \
+	  $(PYTHON) benches/$$bench.py --corner $(CORNER) > $(RESULTS)/$$bench-$(CORNER).txt 2>&1; \
+	  echo "exit $$?" >> $(RESULTS)/$$bench-$(CORNER).txt; \
+	done
 
 # ------------------------------------------------------------------------------------------
 # Tests and sign-off

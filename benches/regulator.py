@@ -132,10 +132,6 @@ def ring_available():
     return (ROOT / "build" / "blocks" / "ring.sp").exists()
 
 
-def lpf_available():
-    return (ROOT / "build" / "blocks" / "lpf.sp").exists()
-
-
 def core(ldo_load, preset="vdd"):
     """Bias and regulator with the pump's diode on iunit_cp and the filter on vpre."""
     lines = [
@@ -145,8 +141,7 @@ def core(ldo_load, preset="vdd"):
         f"Npd   pd pd vdd vdd pmos_lvt l=20n nfin={DIODE_FINS} asej={DIODE_FINS * 0.918e-15:.4g} "
         f"adej={DIODE_FINS * 0.918e-15:.4g} psej={DIODE_FINS * 68e-9:.4g} pdej={DIODE_FINS * 68e-9:.4g}",
     ]
-    if lpf_available():
-        lines.append(f"Xlpf  vctrl_lpf 0 {preset} vpre lpf")
+    lines.append(f"Xlpf  vctrl_lpf 0 {preset} vpre lpf")
     lines.append("Vload vreg vload 0")
     if ldo_load == "ring":
         lines += [
@@ -164,9 +159,7 @@ def core(ldo_load, preset="vdd"):
 
 
 def blocks(load):
-    names = ["bias", "ldo"]
-    if lpf_available():
-        names.append("lpf")
+    names = ["bias", "ldo", "lpf"]
     if load == "ring":
         names.append("ring")
     return names

@@ -256,17 +256,18 @@ def plot(bands, path, corner):
 
 
 def regulator_figures(ctx):
-    """Operating point and rejection from the regulator's own bench."""
+    """Headroom and rejection from the regulator's own bench.
+
+    A resistor and capacitor drawing 5 mA stand for the ring there, because the ring as the
+    load costs about ten CPU minutes a corner. vreg with the ring running is this bench's own."""
     import importlib.util
 
     path = ROOT / "benches" / "regulator.py"
-    if not path.exists():
-        return {}
     spec = importlib.util.spec_from_file_location("regulator_bench", path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
-    found = module.measure(ctx)
-    return {name: found[name] for name in ("headroom_mv", "psrr_50mhz_db") if name in found}
+    found = module.measure(ctx, load="resistor")
+    return {name: found[name] for name in ("headroom_mv", "psrr_50mhz_db", "iunit_ua", "vpre_v")}
 
 
 # ------------------------------------------------------------------------------------------

@@ -25,6 +25,8 @@ PRESET_SECONDS = 40e-6
 STOP_SECONDS   = 50e-6
 TAIL_SECONDS   = 4e-6
 SLOW_SCALE     = 1.2
+INTEGRATION    = (("method=gear maxord=2", "5n"), ("method=trap", "5n"),
+                  ("method=gear maxord=2", "3n"), ("method=trap", "3n"))
 BAND           = 0.01
 
 
@@ -77,19 +79,11 @@ def settle_time(time, value, band=BAND, tail=TAIL_SECONDS, final=None):
 
 def filter_load(preset, suffix):
     """The loop filter on vpre, with its preset switch driven from the given node."""
-    if regulator.lpf_available():
-        return f"Xlpf{suffix} vctrl{suffix} 0 {preset} vpre lpf", f"xlpf{suffix}.vcap"
-    return "\n".join([
-        f"Nsw{suffix} c1{suffix} {preset} vpre 0 nmos_slvt l=20n nfin=96 asej=8.813e-14 "
-        "adej=8.813e-14 psej=6.528e-06 pdej=6.528e-06",
-        f"R1{suffix} vctrl{suffix} c1{suffix} {{1k*r_scale}}",
-        f"C1{suffix} c1{suffix} 0 {{150p*c_scale}}",
-        f"C2{suffix} vctrl{suffix} 0 {{2.5p*c_scale}}",
-    ]), f"c1{suffix}"
+    return f"Xlpf{suffix} vctrl{suffix} 0 {preset} vpre lpf", f"xlpf{suffix}.vcap"
 
 
 def measure(ctx):
-    names = ["bias", "ldo"] + (["lpf"] if regulator.lpf_available() else [])
+    names = ["bias", "ldo", "lpf"]
     early, early_c1 = filter_load("vdd", "a")
     late, late_c1 = filter_load("preset", "b")
     deck = f"""* bias and regulator power-up
@@ -104,16 +98,23 @@ Cload vreg 0 {regulator.LOAD_FARAD}
 {early}
 {late}
 Vpre  preset 0 pwl(0 0 {PRESET_SECONDS} 0 {PRESET_SECONDS + 50e-12} {{vdd}})
-* Gear steps through the supply ramp, where trap stalls on the enable inverter at ff_cold.
-.option method=gear
-.tran 2n {STOP_SECONDS} 0 20n
+.option @options@ rshunt=1e10
+.tran 2n {STOP_SECONDS} 0 @tmax@
 .control
 run
 wrdata startup.txt v(vref) v(vreg) v(vpre) v({early_c1}) v({late_c1}) v(vdd)
 .endc
 .end
 """
-    sim.run_deck(ctx.directory, "startup", deck)
+    # The supply ramp can stall the step on the start-up node; another method or step passes it.
+    for options, tmax in INTEGRATION:
+        try:
+            sim.run_deck(ctx.directory, "startup", deck.replace("@options@", options).replace("@tmax@", tmax))
+            break
+        except sim.SimulationError as error:
+            print(f"startup: {options}, tmax {tmax}: {error}", file=sys.stderr)
+    else:
+        raise sim.SimulationError("every integration setting stalled")
     time, values = sim.read_wrdata(ctx.directory / "startup.txt", 6)
     sim.require_end(time, STOP_SECONDS, "startup")
     vref, vreg, vpre, early_cap, late_cap, vdd = values.T

@@ -1,0 +1,199 @@
+# ==========================================================================================
+# loopmeasure.py : lock, correction, spur and power of the closed loop
+# ==========================================================================================
+
+import numpy as np
+
+from ringclock.measure import MeasurementError, _checked
+
+
+def _edges(edges, name):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise MeasurementError(f"{name} edges must be a finite one-dimensional list")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasurementError(f"{name} edges do not rise strictly")
+    return edges
+
+
+def _window(time, start, stop):
+    if not stop > start:
+        raise MeasurementError("window stop must lie after its start")
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError("window reaches outside the waveform")
+
+
+def _mean_over(time, value, start, stop):
+    """Time average of a piecewise-linear waveform over [start, stop]."""
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    return np.trapezoid(np.interp(grid, time, value), grid) / (stop - start)
+
+
+# ------------------------------------------------------------------------------------------
+# Phase error and lock
+# ------------------------------------------------------------------------------------------
+
+def phase_errors(ref_edges, fb_edges):
+    """Feedback edge minus the nearest reference edge, one value per reference edge.
+
+    A positive error means that fb lags ref.
+    """
+    ref_edges = _edges(ref_edges, "reference")
+    fb_edges = _edges(fb_edges, "feedback")
+    if len(ref_edges) < 2 or len(fb_edges) < 1:
+        raise MeasurementError("too few reference or feedback edges")
+    if len(fb_edges) == 1:
+        nearest = np.full(len(ref_edges), fb_edges[0])
+    else:
+        index = np.clip(np.searchsorted(fb_edges, ref_edges), 1, len(fb_edges) - 1)
+        before = fb_edges[index - 1]
+        after = fb_edges[index]
+        nearest = np.where(np.abs(after - ref_edges) < np.abs(before - ref_edges), after, before)
+    return ref_edges, nearest - ref_edges
+
+
+def settle_index(errors, tolerance):
+    """First index from which every error stays within +-tolerance, or None."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or len(errors) == 0 or not np.all(np.isfinite(errors)):
+        raise MeasurementError("errors must be a finite, non-empty list")
+    outside = np.nonzero(np.abs(errors) > tolerance)[0]
+    if len(outside) == 0:
+        return 0
+    if outside[-1] == len(errors) - 1:
+        return None
+    return int(outside[-1] + 1)
+
+
+def cycle_means(time, value, edges):
+    """Mean of a waveform over each interval between consecutive edges."""
+    time, value = _checked(time, value)
+    edges = _edges(edges, "cycle")
+    if len(edges) < 2:
+        raise MeasurementError("fewer than two edges")
+    _window(time, edges[0], edges[-1])
+    return np.array([_mean_over(time, value, first, second)
+                     for first, second in zip(edges[:-1], edges[1:])])
+
+
+def lock_verdict(ref_edges, errors, vctrl_means, cycles=20, tolerance=10e-12,
+                 drift_limit=1e-3):
+    """Lock holds when the last cycles stay within tolerance and vctrl has stopped moving.
+
+    vctrl_means holds one mean per reference cycle, ending with the last whole cycle.
+    """
+    ref_edges = _edges(ref_edges, "reference")
+    errors = np.asarray(errors, dtype=float)
+    vctrl_means = np.asarray(vctrl_means, dtype=float)
+    if len(errors) != len(ref_edges):
+        raise MeasurementError("one error is needed per reference edge")
+    if len(errors) < cycles or len(vctrl_means) < cycles:
+        raise MeasurementError(f"fewer than {cycles} reference cycles to judge lock")
+    if not np.all(np.isfinite(vctrl_means)):
+        raise MeasurementError("vctrl means are not finite")
+
+    tail = errors[-cycles:]
+    drift = float(np.ptp(vctrl_means[-cycles:]))
+    first = settle_index(errors, tolerance)
+    return {
+        "locked": bool(np.all(np.abs(tail) <= tolerance) and drift <= drift_limit),
+        "settled_error": float(np.mean(tail)),
+        "error_pp": float(np.ptp(tail)),
+        "vctrl_drift": drift,
+        "vctrl": float(np.mean(vctrl_means[-cycles:])),
+        "lock_edge": None if first is None else float(ref_edges[first]),
+    }
+
+
+# ------------------------------------------------------------------------------------------
+# Pump correction
+# ------------------------------------------------------------------------------------------
+
+def kicks(time, vctrl, edges, before, after):
+    """Step of vctrl across each reference edge: mean after the edge less mean before it."""
+    time, vctrl = _checked(time, vctrl)
+    edges = _edges(edges, "reference")
+    if before <= 0 or after <= 0:
+        raise MeasurementError("averaging spans must be positive")
+    result = []
+    for edge in edges:
+        _window(time, edge - before, edge + after)
+        result.append(_mean_over(time, vctrl, edge, edge + after)
+                      - _mean_over(time, vctrl, edge - before, edge))
+    return np.array(result)
+
+
+def correction_sign(baseline, stepped, minimum):
+    """Sign of the change in pump kick that a phase step caused: +1, -1, or 0 when too small."""
+    baseline = np.asarray(baseline, dtype=float)
+    stepped = np.asarray(stepped, dtype=float)
+    if len(baseline) == 0 or len(stepped) == 0:
+        raise MeasurementError("no kicks to compare")
+    if not (np.all(np.isfinite(baseline)) and np.all(np.isfinite(stepped))):
+        raise MeasurementError("kicks are not finite")
+    change = float(np.mean(stepped) - np.mean(baseline))
+    if abs(change) < minimum:
+        return 0, change
+    return (1 if change > 0 else -1), change
+
+
+def counts_per_period(fast_edges, slow_edges):
+    """Fast edges in each whole period [slow_k, slow_k+1) of the slow clock."""
+    fast_edges = _edges(fast_edges, "fast")
+    slow_edges = _edges(slow_edges, "slow")
+    if len(slow_edges) < 2:
+        raise MeasurementError("fewer than two slow edges")
+    position = np.searchsorted(fast_edges, slow_edges, side="left")
+    return np.diff(position)
+
+
+# ------------------------------------------------------------------------------------------
+# Spur and power
+# ------------------------------------------------------------------------------------------
+
+def _whole_periods(span, frequency, name):
+    periods = span * frequency
+    if abs(periods - round(periods)) > 1e-3 or round(periods) < 1:
+        raise MeasurementError(f"window holds {periods:.4f} periods of the {name}")
+
+
+def spur_dbc(time, value, carrier, offset, start, stop, step=0.5e-12):
+    """Sidebands at carrier -+ offset relative to the carrier, in dBc, as (worst, lower, upper).
+
+    The window must hold a whole number of carrier and offset periods. The waveform is resampled
+    on a uniform grid and weighted with a Hann window before the three tones are taken.
+    """
+    time, value = _checked(time, value)
+    _window(time, start, stop)
+    if not 0 < offset < carrier:
+        raise MeasurementError("offset must be positive and below the carrier")
+    _whole_periods(stop - start, carrier, "carrier")
+    _whole_periods(stop - start, offset, "offset")
+
+    count = int(round((stop - start) / step))
+    grid = start + (stop - start) * np.arange(count) / count
+    samples = np.interp(grid, time, value)
+    samples = samples - samples.mean()
+    weight = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
+
+    def tone(frequency):
+        return abs(np.sum(weight * samples * np.exp(-2j * np.pi * frequency * (grid - start))))
+
+    main = tone(carrier)
+    if main <= 0 or main < 1e-9 * np.sum(np.abs(samples)):
+        raise MeasurementError("no carrier in the waveform")
+    lower = 20 * np.log10(max(tone(carrier - offset), 1e-300) / main)
+    upper = 20 * np.log10(max(tone(carrier + offset), 1e-300) / main)
+    return max(lower, upper), lower, upper
+
+
+def average_power(time, current, voltage, start, stop):
+    """Mean of current x voltage over the window; current counts positive into the IP."""
+    time, current = _checked(time, current)
+    _, voltage = _checked(time, voltage)
+    _window(time, start, stop)
+    power = _mean_over(time, current * voltage, start, stop)
+    if power <= 0:
+        raise MeasurementError("supply delivers no power: check the current's sign")
+    return power

@@ -1,0 +1,243 @@
+# ==========================================================================================
+# test_loopmeasure.py : lock, correction, spur and power on known signals
+# ==========================================================================================
+
+import numpy as np
+import pytest
+
+from ringclock import loopmeasure
+from ringclock.measure import MeasurementError
+
+CARRIER = 1.5e9
+OFFSET = 250e6
+WINDOW = 32e-9
+
+
+def uneven_grid(stop, step=0.7e-12, seed=3):
+    """A strictly rising time grid with uneven steps, as a transient writes it."""
+    rng = np.random.default_rng(seed)
+    steps = step * (0.5 + rng.random(int(1.2 * stop / step)))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time <= stop + 5 * step]
+
+
+def phase_modulated_clock(beta, stop=WINDOW):
+    time = uneven_grid(stop)
+    phase = 2 * np.pi * CARRIER * time + beta * np.sin(2 * np.pi * OFFSET * time)
+    return time, 0.35 * (1 + np.tanh(6 * np.cos(phase)))
+
+
+def clock_with_sidebands(lower, upper, stop=WINDOW):
+    time = uneven_grid(stop)
+    value = 0.35 + 0.3 * np.cos(2 * np.pi * CARRIER * time)
+    value += 0.3 * lower * np.cos(2 * np.pi * (CARRIER - OFFSET) * time)
+    value += 0.3 * upper * np.cos(2 * np.pi * (CARRIER + OFFSET) * time)
+    return time, value
+
+
+# ------------------------------------------------------------------------------------------
+# Spur
+# ------------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("level", [-40.0, -30.0])
+def test_spur_of_phase_modulated_clock(level):
+    beta = 2 * 10 ** (level / 20)
+    time, value = phase_modulated_clock(beta)
+    worst, lower, upper = loopmeasure.spur_dbc(time, value, CARRIER, OFFSET, 0.0, WINDOW)
+    assert worst == pytest.approx(level, abs=0.3)
+    assert lower == pytest.approx(level, abs=0.3)
+    assert upper == pytest.approx(level, abs=0.3)
+
+
+def test_clean_clock_has_no_spur():
+    time, value = phase_modulated_clock(0.0)
+    worst, _, _ = loopmeasure.spur_dbc(time, value, CARRIER, OFFSET, 0.0, WINDOW)
+    assert worst < -80
+
+
+def test_spur_on_one_side_only():
+    time, value = clock_with_sidebands(0.0, 0.01)
+    worst, lower, upper = loopmeasure.spur_dbc(time, value, CARRIER, OFFSET, 0.0, WINDOW)
+    assert upper == pytest.approx(-40.0, abs=0.2)
+    assert lower < -80
+    assert worst == pytest.approx(-40.0, abs=0.2)
+
+    time, value = clock_with_sidebands(0.01, 0.0)
+    worst, lower, upper = loopmeasure.spur_dbc(time, value, CARRIER, OFFSET, 0.0, WINDOW)
+    assert lower == pytest.approx(-40.0, abs=0.2)
+    assert upper < -80
+    assert worst == pytest.approx(-40.0, abs=0.2)
+
+
+def test_spur_picks_the_worse_side_in_both_orders():
+    for lower_level, upper_level in ((-30.0, -40.0), (-40.0, -30.0)):
+        time, value = clock_with_sidebands(10 ** (lower_level / 20), 10 ** (upper_level / 20))
+        worst, lower, upper = loopmeasure.spur_dbc(time, value, CARRIER, OFFSET, 0.0, WINDOW)
+        assert worst == pytest.approx(-30.0, abs=0.2)
+        assert lower == pytest.approx(lower_level, abs=0.2)
+        assert upper == pytest.approx(upper_level, abs=0.2)
+
+
+def test_spur_rejects_a_bad_window_or_signal():
+    time, value = phase_modulated_clock(0.02)
+    with pytest.raises(MeasurementError):
+        loopmeasure.spur_dbc(time, value, CARRIER, OFFSET, 0.0, WINDOW * 0.9)
+    with pytest.raises(MeasurementError):
+        loopmeasure.spur_dbc(time, value, CARRIER, OFFSET, 0.0, 2 * WINDOW)
+    with pytest.raises(MeasurementError):
+        loopmeasure.spur_dbc(time, value * 0.0 + 0.7, CARRIER, OFFSET, 0.0, WINDOW)
+    with pytest.raises(MeasurementError):
+        loopmeasure.spur_dbc(time[:5], value[:5], CARRIER, OFFSET, 0.0, WINDOW)
+    broken = value.copy()
+    broken[100] = np.nan
+    with pytest.raises(MeasurementError):
+        loopmeasure.spur_dbc(time, broken, CARRIER, OFFSET, 0.0, WINDOW)
+
+
+# ------------------------------------------------------------------------------------------
+# Phase error and lock
+# ------------------------------------------------------------------------------------------
+
+PERIOD = 4e-9
+
+
+def test_phase_error_sign_and_pairing():
+    ref = PERIOD * np.arange(6)
+    known = np.array([200e-12, -150e-12, 30e-12, -5e-12, 0.0, 12e-12])
+    _, errors = loopmeasure.phase_errors(ref, ref + known)
+    assert errors == pytest.approx(known, abs=1e-15)
+    _, swapped = loopmeasure.phase_errors(ref + known, ref)
+    assert swapped == pytest.approx(-known, abs=1e-15)
+
+
+def test_phase_error_finds_the_nearest_edge_with_a_missing_one():
+    ref = PERIOD * np.arange(5)
+    fb = np.delete(ref + 20e-12, 2)
+    _, errors = loopmeasure.phase_errors(ref, fb)
+    assert errors[2] == pytest.approx(PERIOD - 20e-12, abs=1e-15) or \
+        errors[2] == pytest.approx(-PERIOD + 20e-12, abs=1e-15)
+    assert errors[0] == pytest.approx(20e-12, abs=1e-15)
+
+
+def test_settle_index_of_a_decaying_error():
+    errors = 200e-12 * np.exp(-np.arange(80) / 10.0)
+    assert loopmeasure.settle_index(errors, 10e-12) == 30
+    assert loopmeasure.settle_index(-errors, 10e-12) == 30
+    late = errors.copy()
+    late[60] = 11e-12
+    assert loopmeasure.settle_index(late, 10e-12) == 61
+    late[-1] = -11e-12
+    assert loopmeasure.settle_index(late, 10e-12) is None
+
+
+def locked_case(cycles=40, error=3e-12, drift=0.2e-3):
+    ref = PERIOD * np.arange(cycles)
+    errors = np.full(cycles, error)
+    errors[:5] = [200e-12, 120e-12, 60e-12, 25e-12, 11e-12]
+    means = 0.31 + drift * np.linspace(0.0, 1.0, cycles)
+    return ref, errors, means
+
+
+def test_lock_verdict_on_a_settled_loop():
+    ref, errors, means = locked_case()
+    verdict = loopmeasure.lock_verdict(ref, errors, means)
+    assert verdict["locked"]
+    assert verdict["settled_error"] == pytest.approx(3e-12)
+    assert verdict["lock_edge"] == pytest.approx(5 * PERIOD)
+    assert verdict["vctrl_drift"] == pytest.approx(0.2e-3 * 19 / 39, rel=1e-6)
+
+
+@pytest.mark.parametrize("position", [-20, -1])
+def test_lock_verdict_refuses_one_late_excursion(position):
+    for sign in (1, -1):
+        ref, errors, means = locked_case()
+        errors[position] = sign * 10.5e-12
+        assert not loopmeasure.lock_verdict(ref, errors, means)["locked"]
+
+
+def test_lock_verdict_refuses_a_drifting_vctrl():
+    ref, errors, means = locked_case(drift=5e-3)
+    assert not loopmeasure.lock_verdict(ref, errors, means)["locked"]
+    ref, errors, means = locked_case(drift=-5e-3)
+    assert not loopmeasure.lock_verdict(ref, errors, means)["locked"]
+
+
+def test_lock_verdict_needs_enough_cycles():
+    ref, errors, means = locked_case(cycles=15)
+    with pytest.raises(MeasurementError):
+        loopmeasure.lock_verdict(ref, errors, means)
+    ref, errors, means = locked_case()
+    with pytest.raises(MeasurementError):
+        loopmeasure.lock_verdict(ref, errors[:-1], means)
+
+
+def test_cycle_means_of_a_ramp():
+    time = np.linspace(0.0, 10e-9, 1001)
+    value = time * 1e8
+    means = loopmeasure.cycle_means(time, value, [1e-9, 3e-9, 4e-9])
+    assert means == pytest.approx([0.2, 0.35])
+    with pytest.raises(MeasurementError):
+        loopmeasure.cycle_means(time, value, [1e-9, 12e-9])
+
+
+# ------------------------------------------------------------------------------------------
+# Correction and count
+# ------------------------------------------------------------------------------------------
+
+def test_kicks_read_the_step_across_each_edge():
+    time = np.linspace(0.0, 20e-9, 20001)
+    vctrl = np.full_like(time, 0.3)
+    vctrl[time >= 8e-9] -= 1e-3
+    vctrl[time >= 12e-9] += 3e-3
+    result = loopmeasure.kicks(time, vctrl, [4e-9, 8e-9, 12e-9], 1e-9, 1e-9)
+    assert result == pytest.approx([0.0, -1e-3, 3e-3], abs=2e-6)
+    with pytest.raises(MeasurementError):
+        loopmeasure.kicks(time, vctrl, [0.5e-9], 1e-9, 1e-9)
+
+
+def test_correction_sign_in_both_directions():
+    assert loopmeasure.correction_sign([0.0, 0.0], [-1e-3, -0.8e-3], 0.1e-3)[0] == -1
+    assert loopmeasure.correction_sign([-1e-3, -0.8e-3], [0.0, 0.0], 0.1e-3)[0] == 1
+    assert loopmeasure.correction_sign([0.0], [0.05e-3], 0.1e-3)[0] == 0
+    with pytest.raises(MeasurementError):
+        loopmeasure.correction_sign([], [1.0], 0.1)
+
+
+def test_counts_per_period():
+    ck = np.arange(200) / 3.0e9 + 10e-12
+    fb = np.arange(5) * 4e-9 + 50e-12
+    assert list(loopmeasure.counts_per_period(ck, fb)) == [12, 12, 12, 12]
+    half = np.arange(100) / 1.5e9 + 10e-12
+    assert list(loopmeasure.counts_per_period(half, fb)) == [6, 6, 6, 6]
+    missing = np.delete(ck, 30)
+    assert list(loopmeasure.counts_per_period(missing, fb)) == [12, 12, 11, 12]
+    with pytest.raises(MeasurementError):
+        loopmeasure.counts_per_period(ck, fb[:1])
+    with pytest.raises(MeasurementError):
+        loopmeasure.counts_per_period(ck[::-1], fb)
+
+
+# ------------------------------------------------------------------------------------------
+# Power
+# ------------------------------------------------------------------------------------------
+
+def test_average_power_of_a_known_load():
+    time = np.linspace(0.0, 40e-9, 40001)
+    current = 2e-3 + 1e-3 * np.sin(2 * np.pi * 250e6 * time)
+    voltage = np.full_like(time, 0.7)
+    assert loopmeasure.average_power(time, current, voltage, 8e-9, 40e-9) == \
+        pytest.approx(1.4e-3, rel=1e-4)
+    doubled = loopmeasure.average_power(time, 2 * current, voltage, 8e-9, 40e-9)
+    assert doubled == pytest.approx(2.8e-3, rel=1e-4)
+
+
+def test_average_power_refuses_a_swapped_sign_or_window():
+    time = np.linspace(0.0, 40e-9, 4001)
+    current = np.full_like(time, 2e-3)
+    voltage = np.full_like(time, 0.7)
+    with pytest.raises(MeasurementError):
+        loopmeasure.average_power(time, -current, voltage, 8e-9, 40e-9)
+    with pytest.raises(MeasurementError):
+        loopmeasure.average_power(time, current, voltage, 8e-9, 48e-9)
+    with pytest.raises(MeasurementError):
+        loopmeasure.average_power(time, current, voltage[:-1], 8e-9, 40e-9)
