@@ -29,7 +29,7 @@ lock: netlist
 # Whole-transistor settling run, hours of CPU
 lock-full: netlist
 	mkdir -p $(RESULTS)
-	$(PYTHON) benches/loop.py --corner tt --full 2>&1 | tee $(RESULTS)/lock-full-tt.txt
+	$(PYTHON) benches/loop.py --corner tt --full --settle-ns 700 2>&1 | tee $(RESULTS)/lock-full-tt.txt
 
 # ------------------------------------------------------------------------------------------
 # Block benches outside CI, results recorded whether they pass or fail

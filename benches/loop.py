@@ -61,7 +61,7 @@ LOCK_OFFSET    = 1e-3
 ERROR_LIMIT    = 30e-12
 
 FULL_RING_START = 4.5e-9
-FULL_TMAX       = 2e-12
+FULL_TMAX       = 3e-12
 SEGMENT         = 50e-9
 
 BLOCKS = ("bias", "ldo", "ring", "fbdiv", "outdiv", "pfd", "cp", "lpf")
