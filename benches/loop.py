@@ -4,11 +4,13 @@
 # ==========================================================================================
 
 import argparse
+import os
 import pathlib
 import re
 import resource
 import subprocess
 import sys
+import time as time_module
 
 import numpy as np
 
@@ -29,7 +31,7 @@ RATIO          = 12
 OUT_RATIO      = 2
 TARGET         = RATIO * FREF
 PRESET_VCTRL   = 0.30
-FIT_VCTRL      = (0.18, 0.24, 0.30, 0.36, 0.42)
+FIT_VCTRL      = (0.22, 0.30, 0.38)
 BANDS          = range(16)
 
 REF_EDGE       = 20e-12
@@ -40,12 +42,15 @@ OUTPUT_LOAD    = 20e-15
 CONTROL_EDGE   = 20e-12
 
 RING_START     = 0.1e-9
-RING_WARMUP    = 3e-9
-RING_WINDOW    = 2e-9
+RING_WARMUP    = 2e-9
+RING_WINDOW    = 1.5e-9
 
 PHASE_START    = 200e-12
 FB_RISE_MIN    = 15e-12
-SETTLE_STOP    = 800e-9
+SETTLE_FIRST   = 400e-9
+SETTLE_SEGMENT = 40e-9
+SETTLE_CAP     = 1200e-9
+SETTLE_TMAX    = 10e-12
 LOCK_CYCLES    = 20
 LOCK_TOLERANCE = 10e-12
 DRIFT_LIMIT    = 1e-3
@@ -59,6 +64,9 @@ KICK_SPAN      = 1e-9
 KICK_MINIMUM   = 0.2e-3
 LOCK_OFFSET    = 1e-3
 ERROR_LIMIT    = 30e-12
+WARMUP_EDGES   = 3
+CYCLES_TMAX    = 1 / TARGET / 100
+CYCLES_CAP     = 80e-9
 
 FULL_RING_START = 4.5e-9
 FULL_TMAX       = 3e-12
@@ -91,6 +99,95 @@ def simulate(ctx, run, name, text, stop, columns, timeout=7200):
     return time, values, spent
 
 
+class Session:
+    """One ngspice process fed command by command, so a transient can stop, be judged and go on.
+
+    ngspice's output goes to a log file rather than a pipe, because a full pipe would block it.
+    Each pause writes the data and then touches a marker file, which the bench waits for.
+    """
+
+    def __init__(self, ctx, run, name, text, saves, timeout=3600):
+        self.directory = ctx.directory
+        self.run = run
+        self.name = name
+        self.saves = saves
+        self.timeout = timeout
+        self.pauses = 0
+        self.started = False
+        self.reached = 0.0
+        sim.write_spiceinit(self.directory)
+        (self.directory / f"{name}.sp").write_text(text)
+        for old in self.directory.glob(f"{name}_pause*"):
+            old.unlink()
+        self.log_path = self.directory / f"{name}.log"
+        self.log_file = open(self.log_path, "w")
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.directory, text=True,
+                                        stdin=subprocess.PIPE, stdout=self.log_file,
+                                        stderr=subprocess.STDOUT)
+        self.send(f"source {name}.sp")
+
+    def send(self, *commands):
+        self.process.stdin.write("\n".join(commands) + "\n")
+        self.process.stdin.flush()
+
+    def cpu(self):
+        fields = pathlib.Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1]
+        ticks = fields.split()
+        return (int(ticks[11]) + int(ticks[12])) / os.sysconf("SC_CLK_TCK")
+
+    def advance(self, end):
+        """Run on to the end time and return every saved point from zero."""
+        data = f"{self.name}_pause{self.pauses}.txt"
+        marker = self.directory / f"{self.name}_pause{self.pauses}.done"
+        self.pauses += 1
+        self.send("delete all", f"stop when time > {end:.6e}",
+                  "resume" if self.started else "run",
+                  f"wrdata {data} {' '.join(self.saves)}", f"shell touch {marker.name}")
+        self.started = True
+        waited = 0.0
+        while not marker.exists():
+            if self.process.poll() is not None:
+                raise sim.SimulationError(f"{self.name}: ngspice exit {self.process.returncode} "
+                                          f"before {end * 1e9:.1f} ns, see {self.log_path}")
+            if waited > self.timeout:
+                self.close()
+                raise sim.SimulationError(f"{self.name}: ngspice ran past {self.timeout} s")
+            time_module.sleep(0.2)
+            waited += 0.2
+        self.check_log()
+        time, values = sim.read_wrdata(self.directory / data, len(self.saves))
+        sim.require_end(time, end, self.name)
+        self.reached = end
+        log(self.run, f"{self.name}: {end * 1e9:.1f} ns simulated, {self.cpu():.1f} s CPU so far")
+        return time, values
+
+    def alter(self, source, points):
+        values = " ".join(f"{time:.6e} {level:.6f}" for time, level in points)
+        self.send(f"alter @{source}[pwl] = [ {values} ]")
+
+    def check_log(self):
+        self.log_file.flush()
+        match = sim.ERROR_PATTERN.search(self.log_path.read_text())
+        if match:
+            self.close()
+            raise sim.SimulationError(f"{self.name}: '{match.group(0).strip()}' in "
+                                      f"{self.log_path}")
+
+    def close(self):
+        """Stop ngspice and return its CPU time."""
+        if self.process.poll() is not None:
+            return 0.0
+        spent = self.cpu()
+        self.send("quit")
+        try:
+            self.process.wait(timeout=60)
+        except subprocess.TimeoutExpired:
+            self.process.kill()
+            self.process.wait()
+        self.log_file.close()
+        return spent
+
+
 # ------------------------------------------------------------------------------------------
 # Deck pieces
 # ------------------------------------------------------------------------------------------
@@ -116,6 +213,8 @@ def ref_points(vdd, edges):
     for edge in edges:
         middle = edge + PERIOD / 2
         points += [(edge, 0.0), (edge + REF_EDGE, vdd), (middle, vdd), (middle + REF_EDGE, 0.0)]
+    if len(edges) == 0:
+        points.append((1e-6, 0.0))
     return points
 
 
@@ -306,7 +405,11 @@ def ring_point(ctx, run, band, vctrl, stop=None, name=None, ring_start=RING_STAR
 
 
 def choose_band(ctx):
-    """Bisect on L for the preset frequency nearest the target, then try the neighbours."""
+    """Bisect on L for the preset frequency nearest the target.
+
+    A longer ring is slower, so the ends are not run: the bisection keeps the faster band in
+    low and the slower in high, and the two it ends on are compared.
+    """
     run = "band choice"
     seen = {}
     spent = 0.0
@@ -320,16 +423,20 @@ def choose_band(ctx):
         return seen[band].frequency
 
     low, high = min(BANDS), max(BANDS)
-    falling = probe(low) > probe(high)
     while high - low > 1:
         middle = (low + high) // 2
-        if (probe(middle) > TARGET) == falling:
+        if probe(middle) > TARGET:
             low = middle
         else:
             high = middle
-    for band in (low - 1, low, high, high + 1):
-        if band in BANDS:
-            probe(band)
+    probe(low)
+    probe(high)
+    ordered = sorted(seen)
+    frequencies = [seen[band].frequency for band in ordered]
+    if np.any(np.diff(frequencies) >= 0):
+        raise BenchError("preset frequency does not fall with the band: "
+                         + ", ".join(f"{band}: {value / 1e9:.4f} GHz"
+                                     for band, value in zip(ordered, frequencies)))
     band = min(seen, key=lambda key: abs(seen[key].frequency - TARGET))
     log(run, f"band {band} chosen: {seen[band].frequency / 1e9:.4f} GHz at "
              f"{PRESET_VCTRL:.2f} V, {len(seen)} bands run, {spent:.1f} s CPU")
@@ -357,7 +464,7 @@ def fit_band(ctx, band, preset_point):
 # Settling run on the behavioural ring and dividers
 # ------------------------------------------------------------------------------------------
 
-def settling_run(ctx, band, fit, points, stop=SETTLE_STOP):
+def settling_run(ctx, band, fit, points, cap=SETTLE_CAP):
     run = "settling run"
 
     # One reference edge before the ring starts clears the detector, which can hold dn at
@@ -369,7 +476,7 @@ def settling_run(ctx, band, fit, points, stop=SETTLE_STOP):
     ring_start = first_fb + phase_start * RATIO / fit.frequency(PRESET_VCTRL)
     if ring_start <= first_ref:
         raise BenchError("the ring would start before the detector is cleared")
-    edges = first_ref + PERIOD * np.arange(int((stop - first_ref) / PERIOD) + 1)
+    edges = first_ref + PERIOD * np.arange(int((cap - first_ref) / PERIOD) + 2)
 
     # pump and filter released after the first fb edge has cleared the detector
     release = first_fb + 1e-9
@@ -396,14 +503,31 @@ def settling_run(ctx, band, fit, points, stop=SETTLE_STOP):
         "xcp    vdd 0 up upb dn dnb iunit_cp n0 n1 n2 n3 cp_en vctrl cp",
         "xlpf   vctrl 0 preset vpre lpf",
         "",
-        transient(stop, 10e-12, saves, name),
+        transient(cap + PERIOD, SETTLE_TMAX, saves, name, control=False),
     ])
-    time, values, spent = simulate(ctx, run, name, text, stop, len(saves))
-    ref, fb, vctrl = values[:, 0], values[:, 1], values[:, 2]
+
+    # The run pauses every few cycles once the loop could have settled, and stops as soon
+    # as the lock rule holds, so a slow corner only costs what it needs.
+    session = Session(ctx, run, name, text, saves)
+    end = min(SETTLE_FIRST, cap)
+    try:
+        while True:
+            time, values = session.advance(end)
+            ref, fb, vctrl = values[:, 0], values[:, 1], values[:, 2]
+            verdict = judge_settling(ctx, run, time, ref, fb, vctrl, 0.0,
+                                     first_fb - PERIOD / 2, quiet=True)
+            log(run, f"at {end * 1e9:.0f} ns: last {LOCK_CYCLES} errors within "
+                     f"{np.max(np.abs(verdict['errors'][-LOCK_CYCLES - 1:-1])) * 1e12:.1f} ps, "
+                     f"vctrl drift {verdict['vctrl_drift'] * 1e3:.3f} mV")
+            if verdict["locked"] or end >= cap:
+                break
+            end = min(end + SETTLE_SEGMENT, cap)
+    finally:
+        spent = session.close()
     return judge_settling(ctx, run, time, ref, fb, vctrl, spent, first_fb - PERIOD / 2)
 
 
-def judge_settling(ctx, run, time, ref, fb, vctrl, spent, start):
+def judge_settling(ctx, run, time, ref, fb, vctrl, spent, start, quiet=False):
     """Phase error at each reference edge from start on, and the lock verdict."""
     ref_edges = measure.crossings(time, ref, ctx.vdd / 2)
     ref_edges = ref_edges[ref_edges >= start]
@@ -418,6 +542,9 @@ def judge_settling(ctx, run, time, ref, fb, vctrl, spent, start):
     verdict["first_error"] = float(errors[0])
     verdict["settle_time"] = (None if verdict["lock_edge"] is None
                               else verdict["lock_edge"] - ref_edges[0])
+    verdict["stop"] = float(time[-1])
+    if quiet:
+        return verdict
     log(run, f"first phase error {errors[0] * 1e12:.1f} ps, settled error "
              f"{verdict['settled_error'] * 1e12:.2f} ps ({verdict['error_pp'] * 1e12:.2f} ps pp "
              f"over the last {LOCK_CYCLES} cycles), vctrl {verdict['vctrl']:.4f} V, drift "
@@ -434,42 +561,68 @@ def judge_settling(ctx, run, time, ref, fb, vctrl, spent, start):
 # Ten reference cycles on transistors, started in lock
 # ------------------------------------------------------------------------------------------
 
+def warm_top(ctx, run, band, vlock, attempt):
+    """Whole top from its operating point with the pump off, the filter at vlock and ref low.
+
+    It runs until the fb period has settled after the ring's start and returns the session,
+    paused, with the fb edges so far and the last fb period.
+    """
+    timed = {"ring_en": step_points(ctx.vdd, rises=[RING_START]),
+             "cp_en": [(0.0, 0.0), (CYCLES_CAP, 0.0)]}
+    saves = ["v(ref)", "v(xdut.fb)", "v(xdut.ck)", "v(ck_out)", "v(xdut.vctrl)",
+             "v(xdut.vreg)", "v(vdd)", "i(vvdd)", "v(xdut.up)", "v(xdut.dn)"]
+    name = f"cycles{attempt}"
+    text, _ = top_deck(ctx, band, [], timed, CYCLES_CAP, CYCLES_TMAX, name, vctrl_start=vlock,
+                       saves=saves, control=False)
+    session = Session(ctx, run, name, text, saves)
+    end = RING_START + WARMUP_EDGES * PERIOD
+    try:
+        while True:
+            time, values = session.advance(end)
+            edges = measure.crossings(time, values[:, 1], ctx.vdd / 2)
+            edges = edges[edges > RING_START]
+            if len(edges) >= WARMUP_EDGES:
+                break
+            if end > CYCLES_CAP / 2:
+                raise BenchError(f"only {len(edges)} fb edges in {end * 1e9:.0f} ns of the "
+                                 f"whole top")
+            end += PERIOD / 2
+        _, period = loopmeasure.next_edge(edges)
+    except BaseException:
+        session.close()
+        raise
+    log(run, "fb periods after the ring's start, ps: "
+             + " ".join(f"{value * 1e12:.1f}" for value in np.diff(edges)))
+    return session, edges, period
+
+
 def transistor_run(ctx, band, fit, vlock):
     run = "transistor run"
     spent = 0.0
-
-    # feedback edges at the lock point from the ring alone, with one correction of vctrl
-    stop = RING_START + RING_WARMUP + 3 * PERIOD
     for attempt in range(2):
-        point, cost = ring_point(ctx, run, band, vlock, stop=stop, name=f"prelock{attempt}")
-        spent += cost
-        offset = point.frequency / TARGET - 1
-        log(run, f"ring alone at {vlock:.4f} V: ck {point.frequency / 1e9:.4f} GHz, "
-                 f"{offset * 1e6:+.0f} ppm from the target")
-        if abs(offset) < LOCK_OFFSET:
+        session, fb_edges, period = warm_top(ctx, run, band, vlock, attempt)
+        offset = PERIOD / period - 1
+        log(run, f"whole top at {vlock:.4f} V with the pump off: fb period "
+                 f"{period * 1e12:.1f} ps, {offset * 1e6:+.0f} ppm from the target")
+        if abs(offset) < LOCK_OFFSET or attempt == 1:
             break
-        vlock -= (point.frequency - TARGET) / fit.gain(vlock)
-    edges = point.fb_edges[point.fb_edges > RING_START]
-    if len(edges) < 3:
-        raise BenchError("fewer than three feedback edges before the transistor run")
+        spent += session.close()
+        vlock -= offset * TARGET / fit.gain(vlock)
 
-    # Reference edge 0 meets the first fb edge, which clears the detector whatever its
-    # state at the operating point. The later edges follow the steady fb edges, then step
-    # later and earlier.
-    steady = edges[1:]
-    phase = np.mean(steady - PERIOD * np.arange(1, len(steady) + 1))
-    ref_edges = phase + PERIOD * np.arange(CYCLES + 1)
-    ref_edges[0] = edges[0]
+    # Reference edge 0 lands on the next fb edge, predicted from the last warm-up period.
+    # A late fb edge would find dn already set and change nothing, and ref then clears both
+    # flops. The later edges keep the reference period, then step later and earlier.
+    ref_edges = fb_edges[-1] + period + PERIOD * np.arange(CYCLES + 1)
     ref_edges[STEP_CYCLE:] += STEP_SIZE
     ref_edges[RETURN_CYCLE:] -= 2 * STEP_SIZE
     stop = ref_edges[0] + CYCLES * PERIOD + 0.2e-9
-    timed = {"ring_en": step_points(ctx.vdd, rises=[RING_START]),
-             "cp_en": step_points(ctx.vdd, rises=[edges[0] + 0.5e-9])}
-    name = "cycles"
-    text, columns = top_deck(ctx, band, ref_edges, timed, stop, 1 / TARGET / 100, name,
-                             vctrl_start=vlock)
-    time, values, cost = simulate(ctx, run, name, text, stop, columns)
-    spent += cost
+    try:
+        session.alter("vref", ref_points(ctx.vdd, ref_edges))
+        session.alter("vcp_en", step_points(ctx.vdd, rises=[ref_edges[0] + 0.5e-9]))
+        time, values = session.advance(stop)
+    finally:
+        spent += session.close()
+    log(run, f"cycles: {stop * 1e9:.1f} ns of the whole top, {spent:.1f} s CPU")
     ref, fb, ck, ck_out, vctrl, vreg, vdd, supply, _, _ = values.T
     result = {"cpu": spent, "vlock": vlock}
 
@@ -666,7 +819,8 @@ def main(argv=None):
                         help="whole-transistor settling run instead of the two short runs")
     parser.add_argument("--time", action="store_true",
                         help="only time 20 ns of the whole-transistor deck")
-    parser.add_argument("--settle-ns", type=float, default=SETTLE_STOP * 1e9)
+    parser.add_argument("--settle-ns", type=float, default=SETTLE_CAP * 1e9,
+                        help="longest settling run, or the length of the whole-transistor one")
     args = parser.parse_args(argv)
     ctx = sim.Context.from_environment("loop", args.corner)
     log("bench", f"corner {ctx.corner}, vdd {ctx.vdd} V, {ctx.temp} C, in {ctx.directory}")
@@ -692,6 +846,7 @@ def main(argv=None):
            if settle["settle_time"] is not None else -1, run)
     report("settle_vctrl_v", round(vlock, 4), run)
     report("settle_drift_mv", round(settle["vctrl_drift"] * 1e3, 3), run)
+    report("settle_stop_ns", round(settle["stop"] * 1e9, 1), run)
 
     cycles = transistor_run(ctx, band, fit, vlock)
     run = "transistor run"
@@ -700,6 +855,7 @@ def main(argv=None):
     report("count_ok", int(cycles["count_ok"]), run)
     report("correction_ok", int(cycles["correction_ok"]), run)
     report("transistor_error_max_ps", round(cycles["error_max"] * 1e12, 2), run)
+    report("transistor_vctrl_v", round(cycles["vlock"], 4), run)
     report("power_mw", round(cycles["power"] * 1e3, 4), run)
     report("spur_dbc", round(cycles["spur"], 2), run)
     report("locked", int(settle["locked"] and holds), "settling and transistor runs")

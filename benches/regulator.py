@@ -128,10 +128,6 @@ def window_mean(time, value, start, stop):
 # Deck pieces
 # ------------------------------------------------------------------------------------------
 
-def ring_available():
-    return (ROOT / "build" / "blocks" / "ring.sp").exists()
-
-
 def core(ldo_load, preset="vdd"):
     """Bias and regulator with the pump's diode on iunit_cp and the filter on vpre."""
     lines = [
@@ -245,10 +241,10 @@ wrdata loop_gain.txt real(gain) imag(gain)
 # Bench
 # ------------------------------------------------------------------------------------------
 
-def measure(ctx, load=None):
-    """Figures of the bias and regulator, loaded by the ring when it is built."""
-    if load is None:
-        load = "ring" if ring_available() else "resistor"
+def measure(ctx, load="resistor"):
+    """Figures of the bias and regulator under a resistor load or the ring itself.
+
+    The ring as the load costs about ten CPU minutes a corner, so the resistor is the default."""
     if load not in ("ring", "resistor"):
         raise MeasurementError(f"load must be ring or resistor, not {load}")
     print(f"regulator: load is the {load}", file=sys.stderr)
@@ -307,7 +303,7 @@ wrdata rejection.txt v(vdd) v(vreg) v(vref) v(vpre) iunit iload
 def main(argv=None):
     parser = argparse.ArgumentParser(description="bias and regulator bench")
     parser.add_argument("--corner", default=None)
-    parser.add_argument("--load", choices=["ring", "resistor"], default=None)
+    parser.add_argument("--load", choices=["ring", "resistor"], default="resistor")
     args = parser.parse_args(argv)
     ctx = sim.Context.from_environment("regulator", args.corner)
     try:

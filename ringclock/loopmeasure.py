@@ -138,6 +138,15 @@ def correction_sign(baseline, stepped, minimum):
     return (1 if change > 0 else -1), change
 
 
+def next_edge(edges):
+    """The next edge of a clock and its last period, from the last two edges given."""
+    edges = _edges(edges, "clock")
+    if len(edges) < 2:
+        raise MeasurementError("fewer than two edges to predict the next one")
+    period = float(edges[-1] - edges[-2])
+    return float(edges[-1] + period), period
+
+
 def counts_per_period(fast_edges, slow_edges):
     """Fast edges in each whole period [slow_k, slow_k+1) of the slow clock."""
     fast_edges = _edges(fast_edges, "fast")

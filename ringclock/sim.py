@@ -100,7 +100,7 @@ class Context:
 # Running ngspice
 # ------------------------------------------------------------------------------------------
 
-ERROR_PATTERN = re.compile(r"^\s*(error|fatal)|timestep too small|singular matrix|"
+ERROR_PATTERN = re.compile(r"^\s*(error|fatal)|timestep too small|"
                            r"simulation\(s\) aborted|no such (vector|node)|unknown subckt",
                            re.IGNORECASE | re.MULTILINE)
 

@@ -217,6 +217,25 @@ def test_counts_per_period():
         loopmeasure.counts_per_period(ck[::-1], fb)
 
 
+def test_next_edge_follows_the_last_period():
+    warming = np.array([5.3077e-9, 9.2823e-9, 13.2728e-9, 17.2716e-9])
+    edge, period = loopmeasure.next_edge(warming)
+    assert period == pytest.approx(3998.8e-12, abs=0.1e-12)
+    assert edge == pytest.approx(21.2704e-9, abs=0.1e-12)
+    halved = warming[0] + (warming - warming[0]) / 2
+    assert loopmeasure.next_edge(halved)[1] == pytest.approx(period / 2, abs=0.1e-12)
+    assert loopmeasure.next_edge(warming[:2])[0] == pytest.approx(13.2569e-9, abs=0.1e-12)
+
+
+def test_next_edge_refuses_too_few_or_garbled_edges():
+    with pytest.raises(MeasurementError):
+        loopmeasure.next_edge([4e-9])
+    with pytest.raises(MeasurementError):
+        loopmeasure.next_edge([8e-9, 4e-9])
+    with pytest.raises(MeasurementError):
+        loopmeasure.next_edge([4e-9, np.nan, 12e-9])
+
+
 # ------------------------------------------------------------------------------------------
 # Power
 # ------------------------------------------------------------------------------------------

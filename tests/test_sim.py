@@ -1,0 +1,48 @@
+# ==========================================================================================
+# test_sim.py : ngspice runner on small known decks
+# ==========================================================================================
+
+import numpy as np
+import pytest
+
+from ringclock import sim
+
+DIVIDER = """* divider
+V1 in 0 1.0
+R1 in out 3k
+R2 out 0 1k
+.control
+op
+let out_volts = v(out)
+echo "out = $&out_volts"
+.endc
+.end
+"""
+
+
+def test_divider_runs(tmp_path):
+    log = sim.run_deck(tmp_path, "divider", DIVIDER)
+    line = next(text for text in log.splitlines() if text.startswith("out ="))
+    assert float(line.split("=")[1]) == pytest.approx(0.25, rel=1e-6)
+
+
+def test_broken_deck_raises(tmp_path):
+    with pytest.raises(sim.SimulationError):
+        sim.run_deck(tmp_path, "broken", DIVIDER.replace("R2 out 0 1k", "X1 out 0 nosuchcell"))
+
+
+def test_wrdata_columns_are_checked(tmp_path):
+    path = tmp_path / "wave.txt"
+    np.savetxt(path, [[0.0, 1.0, 0.0, 2.0], [1e-9, 1.5, 1e-9, 2.5]])
+    time, values = sim.read_wrdata(path, 2)
+    assert values[1, 1] == pytest.approx(2.5)
+    with pytest.raises(sim.SimulationError):
+        sim.read_wrdata(path, 3)
+    with pytest.raises(sim.SimulationError):
+        sim.read_wrdata(tmp_path / "missing.txt", 1)
+
+
+def test_early_end_is_caught():
+    sim.require_end(np.array([0.0, 1e-9, 2e-9]), 2e-9, "full")
+    with pytest.raises(sim.SimulationError):
+        sim.require_end(np.array([0.0, 1e-9]), 2e-9, "short")
