@@ -115,6 +115,7 @@ class Session:
         self.pauses = 0
         self.started = False
         self.reached = 0.0
+        self.spent = 0.0
         sim.write_spiceinit(self.directory)
         (self.directory / f"{name}.sp").write_text(text)
         for old in self.directory.glob(f"{name}_pause*"):
@@ -176,8 +177,8 @@ class Session:
     def close(self):
         """Stop ngspice and return its CPU time."""
         if self.process.poll() is not None:
-            return 0.0
-        spent = self.cpu()
+            return self.spent
+        self.spent = self.cpu()
         self.send("quit")
         try:
             self.process.wait(timeout=60)
@@ -185,7 +186,7 @@ class Session:
             self.process.kill()
             self.process.wait()
         self.log_file.close()
-        return spent
+        return self.spent
 
 
 # ------------------------------------------------------------------------------------------
@@ -276,7 +277,10 @@ def operating_point(ctx, band, vctrl, name, prefix=""):
     leave within a few ck cycles.
     """
     text, _ = ring_deck(ctx, band, vctrl, 1e-9, name, dividers=False)
-    text = text.split(".options")[0] + ".control\nop\nprint all\n.endc\n.end\n"
+    # A 10 GOhm shunt on every node lets Newton converge at ss_cold, where some stack nodes
+    # are held by junction leakage alone. The transients start from this point without it.
+    text = (text.split(".options")[0] + ".options rshunt=1e10\n"
+            + ".control\nop\nprint all\n.endc\n.end\n")
     output = sim.run_deck(ctx.directory, f"{name}_op", text)
     nodes = {}
     for line in output.splitlines():
@@ -505,26 +509,28 @@ def settling_run(ctx, band, fit, points, cap=SETTLE_CAP):
         "",
         transient(cap + PERIOD, SETTLE_TMAX, saves, name, control=False),
     ])
-
-    # The run pauses every few cycles once the loop could have settled, and stops as soon
-    # as the lock rule holds, so a slow corner only costs what it needs.
     session = Session(ctx, run, name, text, saves)
-    end = min(SETTLE_FIRST, cap)
     try:
-        while True:
-            time, values = session.advance(end)
-            ref, fb, vctrl = values[:, 0], values[:, 1], values[:, 2]
-            verdict = judge_settling(ctx, run, time, ref, fb, vctrl, 0.0,
-                                     first_fb - PERIOD / 2, quiet=True)
-            log(run, f"at {end * 1e9:.0f} ns: last {LOCK_CYCLES} errors within "
-                     f"{np.max(np.abs(verdict['errors'][-LOCK_CYCLES - 1:-1])) * 1e12:.1f} ps, "
-                     f"vctrl drift {verdict['vctrl_drift'] * 1e3:.3f} mV")
-            if verdict["locked"] or end >= cap:
-                break
-            end = min(end + SETTLE_SEGMENT, cap)
+        time, ref, fb, vctrl = settle_until_locked(ctx, run, session, cap, first_fb)
     finally:
         spent = session.close()
     return judge_settling(ctx, run, time, ref, fb, vctrl, spent, first_fb - PERIOD / 2)
+
+
+def settle_until_locked(ctx, run, session, cap, first_fb):
+    """Pause every few cycles once the loop could have settled, and stop when it has locked."""
+    end = min(SETTLE_FIRST, cap)
+    while True:
+        time, values = session.advance(end)
+        ref, fb, vctrl = values[:, 0], values[:, 1], values[:, 2]
+        verdict = judge_settling(ctx, run, time, ref, fb, vctrl, 0.0, first_fb - PERIOD / 2,
+                                 quiet=True)
+        log(run, f"at {end * 1e9:.0f} ns: last {LOCK_CYCLES} errors within "
+                 f"{np.max(np.abs(verdict['errors'][-LOCK_CYCLES - 1:-1])) * 1e12:.1f} ps, "
+                 f"vctrl drift {verdict['vctrl_drift'] * 1e3:.3f} mV")
+        if verdict["locked"] or end >= cap:
+            return time, ref, fb, vctrl
+        end = min(end + SETTLE_SEGMENT, cap)
 
 
 def judge_settling(ctx, run, time, ref, fb, vctrl, spent, start, quiet=False):
@@ -611,8 +617,9 @@ def transistor_run(ctx, band, fit, vlock):
 
     # Reference edge 0 lands on the next fb edge, predicted from the last warm-up period.
     # A late fb edge would find dn already set and change nothing, and ref then clears both
-    # flops. The later edges keep the reference period, then step later and earlier.
-    ref_edges = fb_edges[-1] + period + PERIOD * np.arange(CYCLES + 1)
+    # flops. The later edges keep the reference period, then step later and earlier. The
+    # source starts each edge half its rise early, so that ref crosses vdd/2 on time.
+    ref_edges = fb_edges[-1] + period - REF_EDGE / 2 + PERIOD * np.arange(CYCLES + 1)
     ref_edges[STEP_CYCLE:] += STEP_SIZE
     ref_edges[RETURN_CYCLE:] -= 2 * STEP_SIZE
     stop = ref_edges[0] + CYCLES * PERIOD + 0.2e-9
@@ -644,13 +651,18 @@ def transistor_run(ctx, band, fit, vlock):
     log(run, "phase error (fb - ref) per cycle, ps: "
              + " ".join(f"{error * 1e12:.1f}" for error in errors))
 
-    # correction of the deliberate steps, with the pump still off at edge 0
+    # correction of the deliberate steps
+    # Each step is judged on the kick at its own edge against the kick one edge before,
+    # because the loop pulls the error back within a few cycles and an average over
+    # them hides the step.
     kick = loopmeasure.kicks(time, vctrl, seen_ref[:CYCLES], KICK_SPAN, KICK_SPAN)
     expected = -1 if fit.gain(vlock) > 0 else 1
-    later, later_change = loopmeasure.correction_sign(kick[1:STEP_CYCLE],
-                                                      kick[STEP_CYCLE:RETURN_CYCLE], KICK_MINIMUM)
-    earlier, earlier_change = loopmeasure.correction_sign(kick[STEP_CYCLE:RETURN_CYCLE],
-                                                          kick[RETURN_CYCLE:], KICK_MINIMUM)
+    later, later_change = loopmeasure.correction_sign(kick[STEP_CYCLE - 1:STEP_CYCLE],
+                                                      kick[STEP_CYCLE:STEP_CYCLE + 1],
+                                                      KICK_MINIMUM)
+    earlier, earlier_change = loopmeasure.correction_sign(kick[RETURN_CYCLE - 1:RETURN_CYCLE],
+                                                          kick[RETURN_CYCLE:RETURN_CYCLE + 1],
+                                                          KICK_MINIMUM)
     result["correction_ok"] = bool(later == expected and earlier == -expected)
     result["kick_later"] = later_change
     result["kick_earlier"] = earlier_change

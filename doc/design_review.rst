@@ -29,22 +29,26 @@ taken into the plan, and what covers it now.
      - blocks supply_jitter, costs ring_fmax
      - vref is the bias current through Rref in series with a diode-connected device whose
        falling VGS cancels the rise, held within 0.505 to 0.595 V.
-     - ring bench prints vref_v, vreg_v and headroom_mv at every corner. The supply bench
-       comes in the second release.
+     - ring bench prints vref_v, vreg_v and headroom_mv at every corner. vref is 0.548 to
+       0.560 V at the corners (doc/results/regulator-CORNER.txt). Seven crossings, run once
+       through the regulator bench's measure function by a script not kept, gave 0.529 to
+       0.569 V and at least 95 mV of headroom. The supply bench comes in the second release.
    * - DR2
      - With a constant-gm pump current the loop leaves its bandwidth window at ff_cold with
        N = 6 and at hot corners with N = 12.
      - blocks phase_margin, bandwidth_high
      - Iu = vref/Ru so that Icp·R holds, and R = 1.0 kOhm, C1 = 150 pF, C2 = 2.5 pF.
-     - pump bench prints the unit current at every corner. The model's sweep comes in the
+     - the regulator and pump benches print iunit_ua at every corner (doc/results): 16.8 uA
+       at ss_cold to 26.3 uA at ff_hot, following 1/r_scale. The model's sweep comes in the
        second release.
    * - DR3
      - At 20 dB of regulator rejection the ring alone adds 5.8 ps pp for 10 mV pp of 50 MHz
        ripple.
      - blocks supply_jitter
      - at least 32 dB of rejection at 50 MHz at every corner.
-     - ring bench prints psrr_50mhz_db at every corner. The supply bench comes in the
-       second release.
+     - ring bench prints psrr_50mhz_db at every corner, from the regulator bench with a
+       5 mA resistor load standing for the ring: 40.3 dB at ss_hot to 46.2 dB at ff_hot
+       (doc/results/regulator-CORNER.txt). The supply bench comes in the second release.
    * - DR4
      - The whole-transistor loop at N = 12 would take 20 to 80 minutes a corner.
      - blocks reference_spur and power as planned
@@ -57,15 +61,20 @@ taken into the plan, and what covers it now.
      - blocks duty at cold corners
      - both phases pass through two identical shifters into a set-reset latch, with 4 ps
        for the whole path.
-     - dividers bench prints duty and each stage's delays at tt. The 30-seed duty bench
+     - dividers bench prints duty and each stage's delays (doc/results/dividers-CORNER.txt).
+       Without mismatch the duty is 49.7 to 50.2 % over the corners. The 30-seed duty bench
        comes in the second release.
    * - DR6
      - Lengthening the ring while it runs can leave three edges running at three times the
        band's frequency.
      - blocks lock_time
      - ring_en is held low for one reference cycle at every change of L.
-     - ring restart run (make ring-restart) with and without the pulse. The logic's
-       assertion comes in the second release.
+     - ring restart run (make ring-restart, doc/results/ring-restart-tt.txt, schematic, tt).
+       Lengthening from 8 to 15 and from 12 to 15 elements at eight phases gave 4 or 5 rising
+       edges in 4 ns against 4.2 for one edge, with and without the pulse. No multi-edge
+       mode appeared in this ring, so the run can't show the pulse clearing one, and a mode
+       that dies within the first 1 ns is not counted. The logic's assertion comes in the
+       second release.
    * - DR7
      - At ss_cold with N = 12 the shortest ring at the preset gives 2.79 GHz, so no band
        brackets 3.0 GHz.
@@ -143,8 +152,9 @@ severity, the fix, and what covers it now.
      - blocks lock_time
      - ring_en stays low until the regulator is ready and L and preset are set, and is
        pulsed low before every trial.
-     - ring restart run shows the pulse clearing a multi-edge mode. The sequencer comes in
-       the second release (pending seq-ring-enable).
+     - the ring restart run found no multi-edge mode after a change of L at tt (see DR6).
+       A start on a rising vreg is not simulated yet. The sequencer comes in the second
+       release (pending seq-ring-enable).
 
 3. Review of the changed plan
 =============================

@@ -37,7 +37,34 @@ nothing at ring rate sees vdd. Everything else runs on vdd.
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below are schematic (pre-layout) simulations in ngspice. No figure comes from the
+model, which comes in the second release, or from an extracted layout. Each names the bench
+run that made it. The ring rows are held at every corner, the power row at tt. Block figures
+come from the block benches run outside CI (`make blocks`), whose printouts are kept in
+`doc/results`.
+
+| row or figure | limit | result | run |
+|---|---|---|---|
+| ring_fmin, lowest band at vctrl 0.15 V | at most 1.5 GHz | 0.76 (ss_cold) to 1.06 GHz (ff_hot) | ring bench, five corners |
+| ring_fmax, highest band at vctrl 0.45 V | at least 3.0 GHz | 3.78 (ss_hot) to 5.33 GHz (ff_hot) | ring bench, five corners |
+| band_overlap | at least 5 % | 7.5 % (ss_hot) to 12.4 % (ff_cold) | ring bench, five corners |
+| lock_typical | locked | LOCK_RESULT | loop bench, tt |
+| power, ring at 3.0 GHz, output 1.5 GHz | at most 20 mW | POWER_RESULT | loop bench, ten-cycle transistor run, tt |
+| reference spur, N = 12 | at most -35 dBc | SPUR_RESULT | loop bench, ten-cycle transistor run |
+| vref | 0.505 to 0.595 V | 0.548 to 0.560 V | regulator bench, five corners |
+| regulator headroom at full load | at least 60 mV | 110 mV (ss) to 184 mV (ff_cold) | regulator bench, 5 mA resistor load |
+| regulator rejection at 50 MHz | at least 32 dB | 40.3 (ss_hot) to 46.2 dB (ff_hot) | regulator bench, 5 mA resistor load |
+| vreg settling from power-up, passives +20 % | at most 20 µs (own row) | 16.9 to 17.7 µs | startup bench, five corners |
+| C1 preset to 1 % of vpre, passives +20 % | at most 0.25 µs (own row) | 0.071 to 0.176 µs | startup bench, five corners |
+| pump current at N = 12, vctrl 0.30 V | N × Iu | 201 µA (ss_cold) to 326 µA (ff_hot), Iu = vref/Ru | pump bench, five corners |
+| pump current over vctrl 0.15 to 0.45 V | within 10 % | within 3.9 to 7.4 % | pump bench, five corners |
+| feedback divider, every N from 6 to 12 | exact count | exact at 3.0 and 3.6 GHz | dividers bench, five corners |
+| duty cycle at 1.5 GHz into 20 fF, no mismatch | 48.5 to 51.5 % | 49.7 to 50.2 % | dividers bench, five corners |
+
+The rows still open, and the parts of the specification not built yet, stand in
+`signoff/pending` with their reasons. The main ones are the logic, the phase-domain model and
+every row it carries (lock time, bandwidth, phase margin, random jitter, model agreement),
+the supply, duty and static-phase-error benches, and the loop at the corners other than tt.
 
 ## 3. Tools and set-up
 
