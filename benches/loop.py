@@ -493,7 +493,7 @@ def settling_run(ctx, band, fit, points, cap=SETTLE_CAP):
              "cp_en": step_points(ctx.vdd, rises=[release])}
     saves = ["v(ref)", "v(fb)", "v(vctrl)", "v(up)", "v(dn)"]
     name = "settle"
-    text = "\n".join([
+    circuit = "\n".join([
         f"* ringclock loop bench: settling run, band {band}, behavioural ring and dividers",
         ctx.includes("bias", "ldo", "pfd", "cp", "lpf"),
         model,
@@ -507,13 +507,23 @@ def settling_run(ctx, band, fit, points, cap=SETTLE_CAP):
         "xcp    vdd 0 up upb dn dnb iunit_cp n0 n1 n2 n3 cp_en vctrl cp",
         "xlpf   vctrl 0 preset vpre lpf",
         "",
-        transient(cap + PERIOD, SETTLE_TMAX, saves, name, control=False),
     ])
-    session = Session(ctx, run, name, text, saves)
-    try:
-        time, ref, fb, vctrl = settle_until_locked(ctx, run, session, cap, first_fb)
-    finally:
-        spent = session.close()
+
+    # At the cold corners the step can collapse on vdd at a detector reset; the run is
+    # then repeated from the start at half the maximum step.
+    spent = 0.0
+    for tmax in (SETTLE_TMAX, SETTLE_TMAX / 2):
+        text = circuit + "\n" + transient(cap + PERIOD, tmax, saves, name, control=False)
+        session = Session(ctx, run, name, text, saves)
+        try:
+            time, ref, fb, vctrl = settle_until_locked(ctx, run, session, cap, first_fb)
+            break
+        except sim.SimulationError as error:
+            if tmax < SETTLE_TMAX:
+                raise
+            log(run, f"stalled at a {tmax * 1e12:.0f} ps step ({error}); again at half the step")
+        finally:
+            spent += session.close()
     return judge_settling(ctx, run, time, ref, fb, vctrl, spent, first_fb - PERIOD / 2)
 
 

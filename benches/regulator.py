@@ -13,6 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from ringclock import sim  # noqa: E402
+from ringclock.measure import MeasurementError, checked  # noqa: E402
 
 # ------------------------------------------------------------------------------------------
 # Test conditions
@@ -33,26 +34,12 @@ RIPPLE_CYCLES  = 5
 DIODE_FINS     = 8
 
 
-class MeasurementError(ValueError):
-    pass
-
-
 # ------------------------------------------------------------------------------------------
 # Measurements
 # ------------------------------------------------------------------------------------------
 
 def _checked(time, value):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape:
-        raise MeasurementError("time and value must be one-dimensional and of equal length")
-    if len(time) < 8:
-        raise MeasurementError("waveform has too few points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasurementError("waveform holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("time does not rise strictly")
-    return time, value
+    return checked(time, value, points=8)
 
 
 def lockin_amplitude(time, value, frequency, start, cycles):

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import regulator  # noqa: E402
 from ringclock import sim  # noqa: E402
+from ringclock.measure import MeasurementError, checked  # noqa: E402
 
 # ------------------------------------------------------------------------------------------
 # Test conditions
@@ -30,10 +31,6 @@ INTEGRATION    = (("method=gear maxord=2", "5n"), ("method=trap", "5n"),
 BAND           = 0.01
 
 
-class MeasurementError(ValueError):
-    pass
-
-
 # ------------------------------------------------------------------------------------------
 # Measurements
 # ------------------------------------------------------------------------------------------
@@ -44,14 +41,7 @@ def settle_time(time, value, band=BAND, tail=TAIL_SECONDS, final=None):
     The final value is the mean over the tail, and the tail must itself sit inside a
     quarter of the band, so that a waveform still moving at the end is refused.
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or len(time) < 4:
-        raise MeasurementError("time and value must be one-dimensional, equal and long enough")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasurementError("waveform holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("time does not rise strictly")
+    time, value = checked(time, value, points=4)
     if tail <= 0 or time[-1] - time[0] <= tail:
         raise MeasurementError("tail window does not fit in the waveform")
     tail_values = value[time >= time[-1] - tail]

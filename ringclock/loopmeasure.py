@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from ringclock.measure import MeasurementError, _checked
+from ringclock.measure import MeasurementError, checked
 
 
 def _edges(edges, name):
@@ -68,7 +68,7 @@ def settle_index(errors, tolerance):
 
 def cycle_means(time, value, edges):
     """Mean of a waveform over each interval between consecutive edges."""
-    time, value = _checked(time, value)
+    time, value = checked(time, value)
     edges = _edges(edges, "cycle")
     if len(edges) < 2:
         raise MeasurementError("fewer than two edges")
@@ -112,7 +112,7 @@ def lock_verdict(ref_edges, errors, vctrl_means, cycles=20, tolerance=10e-12,
 
 def kicks(time, vctrl, edges, before, after):
     """Step of vctrl across each reference edge: mean after the edge less mean before it."""
-    time, vctrl = _checked(time, vctrl)
+    time, vctrl = checked(time, vctrl)
     edges = _edges(edges, "reference")
     if before <= 0 or after <= 0:
         raise MeasurementError("averaging spans must be positive")
@@ -173,7 +173,7 @@ def spur_dbc(time, value, carrier, offset, start, stop, step=0.5e-12):
     The window must hold a whole number of carrier and offset periods. The waveform is resampled
     on a uniform grid and weighted with a Hann window before the three tones are taken.
     """
-    time, value = _checked(time, value)
+    time, value = checked(time, value)
     _window(time, start, stop)
     if not 0 < offset < carrier:
         raise MeasurementError("offset must be positive and below the carrier")
@@ -199,8 +199,8 @@ def spur_dbc(time, value, carrier, offset, start, stop, step=0.5e-12):
 
 def average_power(time, current, voltage, start, stop):
     """Mean of current x voltage over the window; current counts positive into the IP."""
-    time, current = _checked(time, current)
-    _, voltage = _checked(time, voltage)
+    time, current = checked(time, current)
+    _, voltage = checked(time, voltage)
     _window(time, start, stop)
     power = _mean_over(time, current * voltage, start, stop)
     if power <= 0:

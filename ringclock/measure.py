@@ -13,13 +13,14 @@ class MeasurementError(ValueError):
 # Edges
 # ------------------------------------------------------------------------------------------
 
-def _checked(time, value):
+def checked(time, value, points=2):
+    """Time and value as float arrays, refused unless finite, rising in time and long enough."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.ndim != 1 or time.shape != value.shape:
         raise MeasurementError("time and value must be one-dimensional and of equal length")
-    if len(time) < 2:
-        raise MeasurementError("waveform has fewer than two points")
+    if len(time) < points:
+        raise MeasurementError(f"waveform has fewer than {points} points")
     if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
         raise MeasurementError("waveform holds a value that is not finite")
     if np.any(np.diff(time) <= 0):
@@ -31,7 +32,7 @@ def crossings(time, value, level, edge="rise"):
     """Times at which the waveform crosses level, interpolated linearly."""
     if edge not in ("rise", "fall"):
         raise MeasurementError(f"edge must be rise or fall, not {edge}")
-    time, value = _checked(time, value)
+    time, value = checked(time, value)
     above = value >= level
     if edge == "rise":
         index = np.nonzero(~above[:-1] & above[1:])[0]

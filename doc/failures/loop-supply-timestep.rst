@@ -14,3 +14,8 @@ At ss_cold the settling run still stops on vdd. With trapezoidal integration it 
 428.7 ns, on an fb edge of the behavioural model, and with Gear at 4.7 ns, on the first fb
 edge. A model whose fb level was a constant instead of v(vdd) stopped before 400 ns,
 so that coupling is not the cause, and the model keeps v(vdd). This case is open.
+
+At ss_cold the settling run stalled at 428.7 ns, and at ff_cold at 0.545 ns, both on vdd at
+a 10 ps maximum step. A side run of each saved deck at a 5 ps step passed the point where it
+had stalled. The bench now repeats a stalled settling run from the start at half the
+maximum step, once, and the log says so.

@@ -10,7 +10,7 @@ own bias, regulator, detector, pump, filter and dividers.
 
 This is the first release: every analog block in transistors, closed into one loop that
 locks at the typical corner. The logic (sequencer, band search, lock detection, registers),
-the phase-domain model and the other corners' loop runs come in the second release.
+the phase-domain model and lock at every corner come in the second release.
 
 ## 1. Block diagram
 
@@ -48,9 +48,10 @@ come from the block benches run outside CI (`make blocks`), whose printouts are 
 | ring_fmin, lowest band at vctrl 0.15 V | at most 1.5 GHz | 0.76 (ss_cold) to 1.06 GHz (ff_hot) | ring bench, five corners |
 | ring_fmax, highest band at vctrl 0.45 V | at least 3.0 GHz | 3.78 (ss_hot) to 5.33 GHz (ff_hot) | ring bench, five corners |
 | band_overlap | at least 5 % | 7.5 % (ss_hot) to 12.4 % (ff_cold) | ring bench, five corners |
-| lock_typical | locked | LOCK_RESULT | loop bench, tt |
-| power, ring at 3.0 GHz, output 1.5 GHz | at most 20 mW | POWER_RESULT | loop bench, ten-cycle transistor run, tt |
-| reference spur, N = 12 | at most -35 dBc | SPUR_RESULT | loop bench, ten-cycle transistor run |
+| lock_every_corner | locked | locked at tt and ss_hot; not at ff_hot (the ten-cycle run starts 31.9 ps off lock against 30 ps); no value at ss_cold and ff_cold (the settling run stalls) | loop bench, five corners |
+| lock_typical | locked | locked: settled to -7.8 ps of phase error 556 ns after a 200 ps step from the preset, then the ten-cycle transistor run counted 12 ring cycles per reference cycle and corrected in the right direction | loop bench, tt (settling run with a behavioural ring and dividers, then ten cycles of the whole transistor top) |
+| power, ring at 3.0 GHz, output 1.5 GHz | at most 20 mW | 0.88 mW at tt | loop bench, last eight cycles of the ten-cycle transistor run, tt |
+| reference spur, N = 12 | at most -35 dBc at the slow corners | -68.3 dBc at ss_hot; no value at ss_cold, where the loop bench does not complete (-68.6 dBc at tt, -55.6 dBc at ff_hot) | loop bench, last eight cycles of the ten-cycle transistor run |
 | vref | 0.505 to 0.595 V | 0.548 to 0.560 V | regulator bench, five corners |
 | regulator headroom at full load | at least 60 mV | 110 mV (ss) to 184 mV (ff_cold) | regulator bench, 5 mA resistor load |
 | regulator rejection at 50 MHz | at least 32 dB | 40.3 (ss_hot) to 46.2 dB (ff_hot) | regulator bench, 5 mA resistor load |
@@ -65,6 +66,9 @@ The rows still open, and the parts of the specification not built yet, stand in
 `signoff/pending` with their reasons. The main ones are the logic, the phase-domain model and
 every row it carries (lock time, bandwidth, phase margin, random jitter, model agreement),
 the supply, duty and static-phase-error benches, and the loop at the corners other than tt.
+
+The tuning curves of the sixteen bands at tt are plotted in `doc/ring_tuning.png` (ring
+bench, schematic, with the regulator in transistors).
 
 ## 3. Tools and set-up
 
