@@ -45,18 +45,18 @@ come from the block benches run outside CI (`make blocks`), whose printouts are 
 
 | row or figure | limit | result | run |
 |---|---|---|---|
-| ring_fmin, lowest band at vctrl 0.15 V | at most 1.5 GHz | 0.76 (ss_cold) to 1.06 GHz (ff_hot) | ring bench, five corners |
-| ring_fmax, highest band at vctrl 0.45 V | at least 3.0 GHz | 3.78 (ss_hot) to 5.33 GHz (ff_hot) | ring bench, five corners |
-| band_overlap | at least 5 % | 7.5 % (ss_hot) to 12.4 % (ff_cold) | ring bench, five corners |
-| lock_every_corner | locked | locked at tt and ss_hot; not at ff_hot (the ten-cycle run starts 31.9 ps off lock against 30 ps); no value at ss_cold and ff_cold (the settling run stalls) | loop bench, five corners |
-| lock_typical | locked | locked: settled to -7.8 ps of phase error 556 ns after a 200 ps step from the preset, then the ten-cycle transistor run counted 12 ring cycles per reference cycle and corrected in the right direction | loop bench, tt (settling run with a behavioural ring and dividers, then ten cycles of the whole transistor top) |
+| ring_fmin, lowest band at vctrl 0.15 V | at most 1.5 GHz | 0.76 (ss_cold) to 1.06 GHz (ff_hot) | signoff run, ring bench, five corners |
+| ring_fmax, highest band at vctrl 0.45 V | at least 3.0 GHz | 3.78 (ss_hot) to 5.33 GHz (ff_hot) | signoff run, ring bench, five corners |
+| band_overlap | at least 5 % | 7.5 % (ss_hot) to 12.4 % (ff_cold) | signoff run, ring bench, five corners |
+| lock_every_corner | locked | locked at tt, ss_hot and ff_cold; at ss_cold locked after a repeated settling run, but signoff voids the run because its log quotes the first try's ngspice error; not at ff_hot (the ten-cycle run starts 31.9 ps off lock against 30 ps) | signoff run, loop bench, five corners |
+| lock_typical | locked | locked: settled to -7.8 ps of phase error 556 ns after a 200 ps step from the preset, then the ten-cycle transistor run counted 12 ring cycles per reference cycle and corrected in the right direction | signoff run, loop bench, tt (settling run with a behavioural ring and dividers, then ten cycles of the whole transistor top) |
 | power, ring at 3.0 GHz, output 1.5 GHz | at most 20 mW | 0.88 mW at tt | loop bench, last eight cycles of the ten-cycle transistor run, tt |
-| reference spur, N = 12 | at most -35 dBc at the slow corners | -68.3 dBc at ss_hot; no value at ss_cold, where the loop bench does not complete (-68.6 dBc at tt, -55.6 dBc at ff_hot) | loop bench, last eight cycles of the ten-cycle transistor run |
+| reference spur, N = 12 | at most -35 dBc at the slow corners | -68.3 dBc at ss_hot; -72.4 dBc at ss_cold in a run that signoff voids (see lock_every_corner); -68.6 dBc at tt, -66.8 dBc at ff_cold, -55.6 dBc at ff_hot | signoff run, loop bench, last eight cycles of the ten-cycle transistor run |
 | vref | 0.505 to 0.595 V | 0.548 to 0.560 V | regulator bench, five corners |
 | regulator headroom at full load | at least 60 mV | 110 mV (ss) to 184 mV (ff_cold) | regulator bench, 5 mA resistor load |
 | regulator rejection at 50 MHz | at least 32 dB | 40.3 (ss_hot) to 46.2 dB (ff_hot) | regulator bench, 5 mA resistor load |
-| vreg settling from power-up, passives +20 % | at most 20 µs (own row) | 16.9 to 17.7 µs | startup bench, five corners |
-| C1 preset to 1 % of vpre, passives +20 % | at most 0.25 µs (own row) | 0.071 to 0.176 µs | startup bench, five corners |
+| vreg settling from power-up, passives +20 % | at most 20 µs (own row) | 16.9 to 17.7 µs | signoff run, startup bench, five corners |
+| C1 preset to 1 % of vpre, passives +20 % | at most 0.25 µs (own row) | 0.071 to 0.176 µs | signoff run, startup bench, five corners |
 | pump current at N = 12, vctrl 0.30 V | N × Iu | 201 µA (ss_cold) to 326 µA (ff_hot), Iu = vref/Ru | pump bench, five corners |
 | pump current over vctrl 0.15 to 0.45 V | within 10 % | within 3.9 to 7.4 % | pump bench, five corners |
 | feedback divider, every N from 6 to 12 | exact count | exact at 3.0 and 3.6 GHz | dividers bench, five corners |
@@ -69,6 +69,14 @@ the supply, duty and static-phase-error benches, and the loop at the corners oth
 
 The tuning curves of the sixteen bands at tt are plotted in `doc/ring_tuning.png` (ring
 bench, schematic, with the regulator in transistors).
+
+The whole loop in transistors also settles at tt without any behavioural block
+(`make lock-full`, schematic, 700 ns at a 3 ps maximum step, about 6600 s of CPU). From the
+preset at 0.30 V it locks 544 ns after the first reference edge to a phase error of -2.4 ps,
+with vctrl at 0.262 V. Its lock transient is `doc/lock_transient.png`, and its log and the
+read-back of its saved segments are in `doc/results/lock-full-tt.txt`. The run stopped with a
+collapsed time step in the short segment after the 700 ns stop, so its figures were read
+back from the saved segments with the bench's own functions.
 
 ## 3. Tools and set-up
 
