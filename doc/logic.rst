@@ -1,0 +1,303 @@
+==========================================================================================
+Control logic
+==========================================================================================
+
+The control logic (ctrl) starts the bias and the regulator, chooses the ring's band with
+the loop filter preset, closes the loop and watches it for loss of lock. It is synthesisable
+SystemVerilog in ``rtl/``, one module a file, clocked by the 250 MHz reference. Nothing in it
+runs at ring rate. The only other clock is fb, the divided ring, and only a Gray counter of
+its rising edges runs on it.
+
+1. Ports
+========
+
+The reference input is named ref_clk because ref is a reserved word in SystemVerilog. Every
+output comes from a flop, and the table gives its value while rst_n is low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 8 10 60
+
+   * - port
+     - dir
+     - width
+     - reset
+     - function
+   * - ref_clk
+     - in
+     - 1
+     -
+     - 250 MHz reference, clocks everything but the feedback counter
+   * - fb
+     - in
+     - 1
+     -
+     - divided ring, stopped while ring_en is low
+   * - rst_n
+     - in
+     - 1
+     -
+     - asynchronous reset, released through two flops on ref_clk
+   * - reg_we, reg_addr, reg_wdata
+     - in
+     - 1, 2, 8
+     -
+     - register write, sampled on the rising edge of ref_clk
+   * - reg_rdata
+     - out
+     - 8
+     - 0x0c
+     - register read, combinational from reg_addr (the reset value is RATIO's)
+   * - bias_en, ldo_en
+     - out
+     - 1
+     - 0
+     - bias and regulator enable
+   * - ring_en
+     - out
+     - 1
+     - 0
+     - ring enable, low until the regulator is ready
+   * - l
+     - out
+     - 4
+     - 0
+     - band code, 0 is the fastest band
+   * - n
+     - out
+     - 4
+     - 12
+     - feedback ratio N in binary, also the number of pump legs
+   * - m
+     - out
+     - 2
+     - 0
+     - output divider select, 0 to 3 for 2, 4, 8 and 16
+   * - cp_en
+     - out
+     - 1
+     - 0
+     - pump enable
+   * - preset
+     - out
+     - 1
+     - 1
+     - ties C1 and vctrl to vpre
+   * - out_en
+     - out
+     - 1
+     - 0
+     - output clock enable
+   * - lock, cal_fail, band, reg_ready
+     - out
+     - 1, 1, 4, 1
+     - 0
+     - status, also readable in the STATUS register
+
+2. Registers
+============
+
+Four registers are written and read on ref_clk. A write to RATIO or BAND after the regulator
+wait restarts the sequence from the preset wait of section 4 and clears cal_fail. A write
+during the wait is taken up when the first search starts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 10 10 62
+
+   * - addr
+     - name
+     - bits
+     - reset
+     - function
+   * - 0
+     - RATIO
+     - [3:0]
+     - 12
+     - feedback ratio N. A value below 6 is stored as 6 and one above 12 as 12.
+   * - 1
+     - DIVIDE
+     - [1:0]
+     - 0
+     - output divider select m. It reaches the m port only while out_en is low.
+   * - 2
+     - BAND
+     - [4], [3:0]
+     - 0, 0
+     - band override enable and band. With the enable set, search is skipped and this band
+       is used.
+   * - 3
+     - STATUS
+     - [7:4], [2], [1], [0]
+     - 0
+     - chosen band, reg_ready, cal_fail and lock (read only)
+
+3. Parameters
+=============
+
+The counts are parameters of ctrl. Their values follow the startup bench's rows and the
+lock-time budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - parameter
+     - value
+     - basis
+   * - REGULATOR_WAIT
+     - 10000
+     - 40 µs, twice the 20 µs limit of the regulator_settle row
+   * - PRESET_WAIT
+     - 128
+     - 0.512 µs, twice the 0.25 µs limit of the preset_charge row
+   * - WINDOW
+     - 32
+     - reference cycles in a counting window (W)
+   * - LOCK_WINDOWS
+     - 4
+     - clean windows in a row that assert lock (K)
+   * - ACQUIRE_WINDOWS
+     - 20
+     - windows after the pump is enabled before an acquisition counts as failed
+   * - START_TIMEOUT
+     - 64
+     - reference cycles a window waits for the ring before it reads a count of 0
+
+4. Sequence
+===========
+
+After reset the sequencer enables bias and regulator and counts REGULATOR_WAIT reference
+cycles with preset held and the ring off. The end of that count is regulator ready, and
+reg_ready is asserted. The sequencer then latches N from RATIO onto n and searches the band
+as section 5 describes, with preset still held.
+
+When the band is chosen, ring_en is pulsed low once more while L takes the band, preset is
+released and the pump is enabled in the same cycle. Windows then run back to back. A window
+that counts exactly W is clean, and lock is asserted after LOCK_WINDOWS clean windows in a
+row. out_en follows one cycle later. In lock, a write to DIVIDE drops out_en for one cycle,
+moves m, and raises out_en again.
+
+From regulator ready to lock the plant of section 7 takes 1.31 to 1.45 µs at N = 6 to 12 with
+its typical band table. The search takes about 0.8 µs of that.
+
+Any window that does not count exactly W while locked is a loss of lock. lock and out_en
+fall, the pump is disabled and preset is asserted, and the next search starts after
+PRESET_WAIT cycles so that C1 has charged to vpre. An acquisition that has not seen
+LOCK_WINDOWS clean windows in a row within ACQUIRE_WINDOWS windows has failed and starts
+over the same way. After three failed acquisitions, or when no band brackets the target,
+cal_fail is set, the ring and the pump are turned off with preset held, and out_en stays
+low until RATIO or BAND is written.
+
+5. Band search
+==============
+
+Each trial is a window at the preset voltage. ring_en is pulsed low for one reference cycle
+before every trial, the first trial and an override included. The pulse clears a ring that
+was switched or started while running. L is loaded on the falling edge of ref_clk in the
+middle of the pulse, so it never changes while the ring runs. Before the first trial
+ring_en has been low since reset.
+
+The feedback edges are counted in an 8-bit Gray counter clocked by fb and reset
+asynchronously, because fb is stopped during reset. The count crosses into the reference
+domain through two flops, and the window logic runs on the falling edge of ref_clk. In lock
+the rising edges of ref_clk and fb coincide, and a count sampled there would read W - 1, W
+or W + 1 as the edges drift. A window opens on the second change of the synchronised count,
+taken after two baseline samples that may still hold edges from before the ring stopped.
+It closes WINDOW cycles later, and its count is the difference of the two samples.
+
+The search bisects on L from the top bit down. A band that counts at least W keeps its bit,
+since a higher code is slower. The last bisection trial is then compared with its neighbour
+on the other side of the target, which is counted once, and the band whose count is nearer W
+is kept (the faster one on a tie). The pair brackets the target when the faster band counts
+at least W - 1 and the slower at most W + 1, which leaves one count for the quantisation of a
+window. If bisection ends on band 15 and it counts more than W + 1, or the pair does not
+bracket the target, no band brackets it and cal_fail is set.
+
+6. Timing
+=========
+
+The window logic and the L register run on the falling edge of ref_clk, and everything else
+on the rising edge. The paths from the window counter's done and count to the sequencer, and
+from ring_en and the trial band to L, have half a reference period (2 ns). The Gray count
+from the fb domain is asynchronous to ref_clk and ends at the first synchroniser flop.
+
+7. Verification
+===============
+
+The logic bench (``make logic``, ``benches/logic.py``) runs the RTL in Icarus through cocotb,
+closed around a reference-cycle plant. The plant holds the ring's frequency table, the
+divider, a tri-state detector and the pump into R, C1 and C2, whose state it updates exactly
+over each pump pulse. The band tables come from f = 1/(2(L·de + fs)) with de and fs at 0.15,
+0.30 and 0.45 V given in ``tests/cases/logic_cases.json``, so the bench simulates no
+transistor. The same plant gives the model's lock time through ``ringclock.logicrun``.
+
+Every case checks the edges as well. L changes only while ring_en has been low, ring_en is
+low before every trial and every pulse lasts one reference cycle, and m changes only while
+out_en is low. A locked case checks the lock time of at most 3 µs from regulator ready, that
+the kept band is the one whose count was nearer W and one of the two bands around the
+target, and, after 2 µs of settling, that lock held, vctrl lies within 0.15 to 0.45 V and fb
+is within 20 ps of ref. The cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - case
+     - what it shows
+   * - cold_start_n6, cold_start_n12
+     - lock from reset at the ratio extremes
+   * - ring_enable_pulses
+     - five trials and the acquisition, each after ring_en was low (N = 9)
+   * - end_band_fast, end_band_slow
+     - band 0 at 0.2 % below 3.0 GHz and band 15 at 0.2 % above 1.5 GHz lock in range
+   * - neighbour_below, neighbour_above
+     - band 2 at 0.2 % below and above 3.0 GHz with its other neighbour 14 % away
+   * - ratio_change
+     - lock at N = 8, write 11, preset held for PRESET_WAIT, relock
+   * - band_override
+     - no search, one window to lock in the written band
+   * - loss_and_relock
+     - ring table stepped 15 % up in lock, loss of lock, preset wait, relock in another band
+   * - out_of_range_cal_fail
+     - table 20 % up at N = 6, cal_fail with the output never enabled
+   * - failed_acquisitions
+     - dead pump, three acquisitions, then cal_fail with the output never enabled
+   * - edge_skew_m20ps to edge_skew_p20ps
+     - fb at -20, -5, 0, 5 and 20 ps from ref with 3 ps rms of seeded jitter, 1000 windows
+       each without loss of lock
+   * - off_frequency
+     - ring held 1/W above the target in lock, loss of lock within three windows
+   * - output_divider_change
+     - DIVIDE written in lock, m moved behind out_en, lock held
+   * - register_access
+     - read-back, RATIO held within 6 to 12, STATUS before ready and in lock
+
+The reset test runs from reset through ring_en rising and one whole search, and counts every
+output bit that is ever X or Z. The results below are from one run of ``benches/logic.py``
+(RTL in Icarus 13 around the plant, model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - figure
+     - limit
+     - result
+     - CPU
+   * - failures
+     - at most 0
+     - 0
+     - 57 to 65 s for the whole bench in four runs
+   * - cases
+     - at least 10
+     - 21
+     -
+   * - reset_unknown_bits
+     - at most 0
+     - 0
+     -
+
+The planted fault ``tests/faults/logic_window_rising_edge.patch`` moves the window logic to
+the rising edge of ref_clk. With it the bench reports 53 failures in 17 cases, because the
+locked fb edges land on that edge and windows read W - 1 or W + 1.

@@ -1,0 +1,333 @@
+// ==========================================================================================
+// sequencer.sv : start-up, band search and lock detection
+// ==========================================================================================
+
+`timescale 1ns / 1fs
+
+module sequencer #(
+    parameter int WIDTH            = 8,
+    parameter int WINDOW           = 32,
+    parameter int REGULATOR_WAIT   = 10000,
+    parameter int PRESET_WAIT      = 128,
+    parameter int LOCK_WINDOWS     = 4,
+    parameter int ACQUIRE_WINDOWS  = 20,
+    parameter int ATTEMPTS         = 3
+) (
+    input  logic             ref_clk,
+    input  logic             rst_n,
+
+    // registers
+    input  logic [3:0]       ratio,
+    input  logic [1:0]       divide,
+    input  logic             override,
+    input  logic [3:0]       override_band,
+    input  logic             restart,
+
+    // window counter
+    input  logic             done,
+    input  logic [WIDTH-1:0] count,
+    output logic             measure,
+
+    // controls
+    output logic             bias_en,
+    output logic             ldo_en,
+    output logic             ring_en,
+    output logic [3:0]       l,
+    output logic [3:0]       n,
+    output logic [1:0]       m,
+    output logic             cp_en,
+    output logic             preset,
+    output logic             out_en,
+
+    // status
+    output logic             lock,
+    output logic             cal_fail,
+    output logic [3:0]       band,
+    output logic             reg_ready
+);
+
+    // --------------------------------------------------------------------------------------
+    // State
+    // --------------------------------------------------------------------------------------
+
+    typedef enum logic [3:0] {
+        OFF, REGULATOR, START, STOP, COUNT, ACQUIRE, LOCKED, RESTART, FAIL
+    } state_t;
+
+    typedef enum logic [1:0] {BISECT, NEIGHBOUR, SELECT} step_t;
+
+    localparam int WAIT_WIDTH = $clog2(REGULATOR_WAIT > PRESET_WAIT ? REGULATOR_WAIT : PRESET_WAIT) + 1;
+    localparam logic [WIDTH-1:0] TARGET  = WIDTH'(WINDOW);
+    localparam logic [WIDTH-1:0] LOWEST  = WIDTH'(WINDOW - 1);
+    localparam logic [WIDTH-1:0] HIGHEST = WIDTH'(WINDOW + 1);
+
+    state_t                  state;
+    step_t                   step;
+    logic [WAIT_WIDTH-1:0]   wait_count;
+    logic [3:0]              trial;
+    logic [1:0]              bit_index;
+    logic [3:0]              last_band;
+    logic [WIDTH-1:0]        last_count;
+    logic [7:0]              windows;
+    logic [3:0]              clean;
+    logic [1:0]              failures;
+
+    // --------------------------------------------------------------------------------------
+    // Neighbour decision
+    // --------------------------------------------------------------------------------------
+    // The last bisection trial and its neighbour are ordered into a faster and a slower
+    // band, and the band whose count is nearer W is kept. The pair brackets the target when
+    // the faster counts at least W - 1 and the slower at most W + 1. The one count of slack
+    // is the window's own quantisation, so an end band just short of the target is still
+    // tried, and a band that can't reach it ends in failed acquisitions instead.
+
+    logic             fast;
+    logic [3:0]       fast_band;
+    logic [3:0]       slow_band;
+    logic [WIDTH-1:0] fast_count;
+    logic [WIDTH-1:0] slow_count;
+    logic             brackets;
+    logic [3:0]       nearer_band;
+
+    assign fast = (count >= TARGET);
+
+    function automatic logic [WIDTH-1:0] distance(input logic [WIDTH-1:0] value);
+        return (value >= TARGET) ? value - TARGET : TARGET - value;
+    endfunction
+
+    always_comb begin
+        if (trial < last_band) begin
+            fast_band  = trial;
+            fast_count = count;
+            slow_band  = last_band;
+            slow_count = last_count;
+        end else begin
+            fast_band  = last_band;
+            fast_count = last_count;
+            slow_band  = trial;
+            slow_count = count;
+        end
+        brackets    = (fast_count >= LOWEST) && (slow_count <= HIGHEST);
+        nearer_band = (distance(fast_count) <= distance(slow_count)) ? fast_band : slow_band;
+    end
+
+    // --------------------------------------------------------------------------------------
+    // Band code
+    // --------------------------------------------------------------------------------------
+    // L is loaded on the falling edge, half a cycle after ring_en falls and half a cycle
+    // before it rises, so the ring is never switched while it runs.
+
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            l <= 4'd0;
+        else if (!ring_en)
+            l <= trial;
+    end
+
+    // --------------------------------------------------------------------------------------
+    // Sequence
+    // --------------------------------------------------------------------------------------
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state      <= OFF;
+            step       <= BISECT;
+            wait_count <= '0;
+            trial      <= 4'd0;
+            bit_index  <= 2'd3;
+            last_band  <= 4'd0;
+            last_count <= '0;
+            windows    <= '0;
+            clean      <= '0;
+            failures   <= '0;
+            measure    <= 1'b0;
+            bias_en    <= 1'b0;
+            ldo_en     <= 1'b0;
+            ring_en    <= 1'b0;
+            n          <= 4'd12;
+            m          <= 2'd0;
+            cp_en      <= 1'b0;
+            preset     <= 1'b1;
+            out_en     <= 1'b0;
+            lock       <= 1'b0;
+            cal_fail   <= 1'b0;
+            band       <= 4'd0;
+            reg_ready  <= 1'b0;
+        end else begin
+
+            // output divider select, moved only behind a closed gate
+            if (!out_en)
+                m <= divide;
+
+            case (state)
+
+                // regulator start-up
+                OFF: begin
+                    bias_en    <= 1'b1;
+                    ldo_en     <= 1'b1;
+                    preset     <= 1'b1;
+                    wait_count <= '0;
+                    state      <= REGULATOR;
+                end
+
+                REGULATOR: begin
+                    wait_count <= wait_count + 1'b1;
+                    if (wait_count == WAIT_WIDTH'(REGULATOR_WAIT - 1)) begin
+                        reg_ready <= 1'b1;
+                        state     <= START;
+                    end
+                end
+
+                // search entry
+                START: begin
+                    n        <= ratio;
+                    preset   <= 1'b1;
+                    cp_en    <= 1'b0;
+                    cal_fail <= 1'b0;
+                    if (override) begin
+                        step  <= SELECT;
+                        trial <= override_band;
+                    end else begin
+                        step      <= BISECT;
+                        trial     <= 4'b1000;
+                        bit_index <= 2'd3;
+                    end
+                    ring_en <= 1'b0;
+                    state   <= STOP;
+                end
+
+                // one reference cycle with the ring stopped before every trial
+                STOP: begin
+                    ring_en <= 1'b1;
+                    if (step == SELECT) begin
+                        band    <= trial;
+                        preset  <= 1'b0;
+                        cp_en   <= 1'b1;
+                        measure <= 1'b1;
+                        windows <= '0;
+                        clean   <= '0;
+                        state   <= ACQUIRE;
+                    end else begin
+                        measure <= 1'b1;
+                        state   <= COUNT;
+                    end
+                end
+
+                // one window at the preset
+                COUNT: begin
+                    if (done) begin
+                        measure    <= 1'b0;
+                        ring_en    <= 1'b0;
+                        last_band  <= trial;
+                        last_count <= count;
+                        state      <= STOP;
+
+                        if (step == BISECT) begin
+                            if (bit_index != 2'd0) begin
+                                trial[bit_index]        <= fast;
+                                trial[bit_index - 2'd1] <= 1'b1;
+                                bit_index               <= bit_index - 2'd1;
+                            end else if (fast && trial == 4'd15) begin
+                                // slowest band reached, nothing slower to compare
+                                if (count <= HIGHEST) begin
+                                    step <= SELECT;
+                                end else begin
+                                    ring_en  <= 1'b0;
+                                    cal_fail <= 1'b1;
+                                    state    <= FAIL;
+                                end
+                            end else begin
+                                step  <= NEIGHBOUR;
+                                trial <= fast ? trial + 4'd1 : trial - 4'd1;
+                            end
+                        end else begin
+                            step <= SELECT;
+                            if (brackets) begin
+                                trial <= nearer_band;
+                            end else begin
+                                cal_fail <= 1'b1;
+                                state    <= FAIL;
+                            end
+                        end
+                    end
+                end
+
+                // K clean windows in a row, within a bounded number of windows
+                ACQUIRE: begin
+                    if (done) begin
+                        windows <= windows + 1'b1;
+                        if (count == TARGET && clean == 4'(LOCK_WINDOWS - 1)) begin
+                            lock     <= 1'b1;
+                            failures <= '0;
+                            state    <= LOCKED;
+                        end else begin
+                            clean <= (count == TARGET) ? clean + 1'b1 : '0;
+                            if (windows == 8'(ACQUIRE_WINDOWS - 1)) begin
+                                failures   <= failures + 1'b1;
+                                wait_count <= '0;
+                                if (failures == 2'(ATTEMPTS - 1)) begin
+                                    cal_fail <= 1'b1;
+                                    state    <= FAIL;
+                                end else begin
+                                    state <= RESTART;
+                                end
+                            end
+                        end
+                    end
+                end
+
+                // any window off by one count is a loss of lock
+                LOCKED: begin
+                    if (done && count != TARGET) begin
+                        lock       <= 1'b0;
+                        out_en     <= 1'b0;
+                        wait_count <= '0;
+                        state      <= RESTART;
+                    end else if (out_en && m != divide) begin
+                        out_en <= 1'b0;
+                    end else if (!out_en && m == divide) begin
+                        out_en <= 1'b1;
+                    end
+                end
+
+                // preset C1 again and let it charge before the next search
+                RESTART: begin
+                    measure    <= 1'b0;
+                    cp_en      <= 1'b0;
+                    preset     <= 1'b1;
+                    lock       <= 1'b0;
+                    out_en     <= 1'b0;
+                    wait_count <= wait_count + 1'b1;
+                    if (wait_count == WAIT_WIDTH'(PRESET_WAIT - 1))
+                        state <= START;
+                end
+
+                // calibration failed, output held off until a new ratio or band is written
+                FAIL: begin
+                    measure <= 1'b0;
+                    ring_en <= 1'b0;
+                    cp_en   <= 1'b0;
+                    preset  <= 1'b1;
+                    lock    <= 1'b0;
+                    out_en  <= 1'b0;
+                end
+
+                default: state <= OFF;
+            endcase
+
+            // ratio or band override written after start-up
+            if (restart && reg_ready) begin
+                measure    <= 1'b0;
+                cp_en      <= 1'b0;
+                preset     <= 1'b1;
+                lock       <= 1'b0;
+                out_en     <= 1'b0;
+                cal_fail   <= 1'b0;
+                failures   <= '0;
+                wait_count <= '0;
+                state      <= RESTART;
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,521 @@
+# ==========================================================================================
+# logic_bench.py : self-checking cases of the control logic
+# ==========================================================================================
+
+import json
+import os
+import pathlib
+import traceback
+
+import cocotb
+import numpy as np
+from cocotb.triggers import ReadOnly
+
+from ringclock.logicrun import ADDRESS, CONTROLS, ENV_RESULTS, ClosedLoop, first_cycle
+from ringclock.plant import band_table
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+CASES = json.loads((ROOT / "tests" / "cases" / "logic_cases.json").read_text())
+
+WINDOW         = 32
+PRESET_WAIT    = 128
+LOCK_LIMIT_S   = 3e-6
+SETTLE_S       = 2e-6
+PHASE_LIMIT_S  = 20e-12
+VCTRL_LOW      = 0.15
+VCTRL_HIGH     = 0.45
+ACQUISITIONS   = 3
+SEARCH_TRIALS  = 5
+MEASURE        = len(CONTROLS)
+
+
+# ------------------------------------------------------------------------------------------
+# Records
+# ------------------------------------------------------------------------------------------
+
+class Record:
+    def __init__(self, name):
+        self.name = name
+        self.checks = []
+
+    def check(self, label, ok, detail=""):
+        self.checks.append({"check": label, "ok": bool(ok), "detail": str(detail)})
+        return bool(ok)
+
+    def save(self):
+        with open(os.environ[ENV_RESULTS], "a") as results:
+            results.write(json.dumps({"case": self.name, "checks": self.checks}) + "\n")
+
+
+def case(function):
+    """Register a case as a cocotb test that records its checks and never raises."""
+
+    async def wrapper(dut):
+        records = [Record(function.__name__)]
+        try:
+            extra = await function(dut, records[0])
+            records += extra or []
+            for record in records:
+                record.check("ran to its end", True)
+        except Exception:
+            for record in records:
+                record.check("ran to its end", False, traceback.format_exc(limit=3))
+        for record in records:
+            record.save()
+
+    wrapper.__name__ = function.__name__
+    wrapper.__qualname__ = function.__qualname__
+    return cocotb.test()(wrapper)
+
+
+# ------------------------------------------------------------------------------------------
+# Plant set-up
+# ------------------------------------------------------------------------------------------
+
+def plant_params(setting):
+    ring = CASES["rings"][setting["ring"]]
+    params = dict(CASES["plant"])
+    params["freq_hz"] = band_table(np.array(ring["de_ps"]) * 1e-12,
+                                   np.array(ring["fs_ps"]) * 1e-12).tolist()
+    if "icp_unit_a" in setting:
+        params["icp_unit_a"] = setting["icp_unit_a"]
+    return params
+
+
+def preset_frequencies(freq_hz, params):
+    return np.array([np.interp(params["vpre_v"], params["vctrl_v"], row) for row in freq_hz])
+
+
+def target_pair(freq_hz, params, ratio):
+    """The band at or above the target and the band below it, at the preset."""
+    above = np.nonzero(preset_frequencies(freq_hz, params) >= ratio * params["fref_hz"])[0]
+    if len(above) == 0:
+        return (0,)
+    if above[-1] == len(freq_hz) - 1:
+        return (int(above[-1]),)
+    return (int(above[-1]), int(above[-1]) + 1)
+
+
+# ------------------------------------------------------------------------------------------
+# Edge watch
+# ------------------------------------------------------------------------------------------
+
+def level(handle):
+    """Value of a signal, with an unknown bit read as 1 so that it counts against the logic."""
+    value = handle.value
+    return int(value) if value.is_resolvable else 1
+
+class Watch:
+    """Checks on the edges themselves, which a once-a-cycle trace cannot resolve."""
+
+    def __init__(self, dut, period_fs):
+        self.dut = dut
+        self.period = period_fs
+        self.band_changes = 0
+        self.band_while_running = []
+        self.divide_changes = 0
+        self.divide_while_enabled = []
+        self.ring_low_since = 0
+        self.ring_pulse_open = False
+        self.pulse_widths = []
+        self.trials = 0
+        self.trials_without_pulse = []
+        self.out_en_low_since = 0
+        self.pulsed = not level(dut.ring_en)
+        self.search_windows = []
+        self.tasks = [cocotb.start_soon(task()) for task in
+                      (self.band, self.ring_enable, self.trial, self.divide, self.output,
+                       self.window)]
+
+    def now(self):
+        return round(cocotb.utils.get_sim_time("fs"))
+
+    async def band(self):
+        while True:
+            await self.dut.l.value_change
+            await ReadOnly()
+            self.band_changes += 1
+            if level(self.dut.ring_en) or self.ring_low_since >= self.now():
+                self.band_while_running.append(self.now())
+
+    async def ring_enable(self):
+        while True:
+            await self.dut.ring_en.value_change
+            await ReadOnly()
+            if level(self.dut.ring_en):
+                if self.ring_pulse_open:
+                    self.pulse_widths.append(self.now() - self.ring_low_since)
+                self.ring_pulse_open = False
+            else:
+                self.ring_low_since = self.now()
+                self.ring_pulse_open = not level(self.dut.cal_fail)
+                self.pulsed = True
+
+    async def trial(self):
+        while True:
+            await self.dut.u_sequencer.measure.value_change
+            await ReadOnly()
+            if level(self.dut.u_sequencer.measure):
+                self.trials += 1
+                if not self.pulsed:
+                    self.trials_without_pulse.append(self.now())
+                self.pulsed = False
+
+    async def window(self):
+        while True:
+            await self.dut.u_window.done.value_change
+            await ReadOnly()
+            if level(self.dut.u_window.done) and level(self.dut.preset):
+                self.search_windows.append((level(self.dut.l),
+                                            level(self.dut.u_window.count)))
+
+    def kept_band(self):
+        """Band that the nearer-count rule keeps from the last two search windows."""
+        if len(self.search_windows) < 2:
+            return None
+        (first_band, first_count), (second_band, second_count) = self.search_windows[-2:]
+        first = (abs(first_count - WINDOW), first_band)
+        second = (abs(second_count - WINDOW), second_band)
+        return min(first, second)[1]
+
+    async def output(self):
+        while True:
+            await self.dut.out_en.value_change
+            await ReadOnly()
+            if not level(self.dut.out_en):
+                self.out_en_low_since = self.now()
+
+    async def divide(self):
+        while True:
+            await self.dut.m.value_change
+            await ReadOnly()
+            self.divide_changes += 1
+            if level(self.dut.out_en) or self.out_en_low_since >= self.now():
+                self.divide_while_enabled.append(self.now())
+
+    def close(self, record):
+        for task in self.tasks:
+            task.cancel()
+        record.check("L changes only while ring_en is low", not self.band_while_running,
+                     f"{self.band_changes} changes, running at {self.band_while_running[:3]} fs")
+        record.check("ring_en pulsed low before every trial",
+                     self.trials > 0 and not self.trials_without_pulse,
+                     f"{self.trials} trials, unpulsed at {self.trials_without_pulse[:3]} fs")
+        wrong = [width for width in self.pulse_widths if width != self.period]
+        record.check("ring_en pulses last one reference cycle", not wrong,
+                     f"{len(self.pulse_widths)} pulses, widths {wrong[:3]} fs")
+        record.check("m changes only while out_en is low", not self.divide_while_enabled,
+                     f"{self.divide_changes} changes, "
+                     f"enabled at {self.divide_while_enabled[:3]} fs")
+
+
+# ------------------------------------------------------------------------------------------
+# Steps
+# ------------------------------------------------------------------------------------------
+
+async def cold_start(dut, params, ratio, writes=(), **options):
+    loop = ClosedLoop(dut, params, probes=(dut.u_sequencer.measure,), **options)
+    await loop.start()
+    watch = Watch(dut, loop.period)
+    loop.write("ratio", ratio)
+    for register, value in writes:
+        loop.write(register, value)
+    await loop.wait_regulator()
+    await loop.run(1)
+    return loop, watch
+
+
+def cycles_of(loop, seconds):
+    return round(seconds * loop.plant.params["fref_hz"])
+
+
+async def run_until(loop, name, seconds, value=1):
+    await loop.run(cycles_of(loop, seconds), until=lambda run: run.last(name) == value)
+    return loop.last(name) == value
+
+
+def phase_error(loop):
+    """Last detector fb edge against the nearest reference edge, in seconds."""
+    period = 1.0 / loop.plant.params["fref_hz"]
+    offset = (loop.plant.fb_edges[-1] - loop.plant.ref_edges[0]) % period
+    return offset - period if offset > period / 2 else offset
+
+
+async def lock_and_settle(loop, watch, record, ratio, start=None, limit=LOCK_LIMIT_S,
+                          band=None):
+    """Run to lock from the given cycle, let the loop settle, and check the locked state.
+
+    The kept band must be the one that the last two search windows put nearer W, unless
+    a band is given, and must be one of the two bands around the target.
+    """
+    pair = target_pair(loop.plant.freq, loop.plant.params, ratio)
+    start = first_cycle(loop.column("reg_ready")) if start is None else start
+    locked = await run_until(loop, "lock", limit + 1e-6)
+    lock_cycle = len(loop.trace) - 1
+    seconds = (lock_cycle - start) / loop.plant.params["fref_hz"]
+    record.check(f"locks within {limit * 1e6:.2f} us", locked and seconds <= limit,
+                 f"{seconds * 1e6:.3f} us")
+    if not locked:
+        return False
+    kept = watch.kept_band() if band is None else band
+    record.check("keeps the band of the nearer count",
+                 kept is not None and loop.last("band") == kept and loop.last("l") == kept,
+                 f"band {loop.last('band')}, l {loop.last('l')}, expected {kept}")
+    record.check("kept band is one of the pair around the target", loop.last("band") in pair,
+                 f"band {loop.last('band')}, pair {pair}")
+    await loop.run(cycles_of(loop, SETTLE_S))
+    held = all(loop.column("lock")[lock_cycle:])
+    record.check("holds lock while settling", held)
+    vctrl = loop.plant.filter.v
+    record.check("locked vctrl within 0.15 to 0.45 V", VCTRL_LOW <= vctrl <= VCTRL_HIGH,
+                 f"{vctrl:.4f} V")
+    error = phase_error(loop)
+    record.check("fb phase within 20 ps", abs(error) <= PHASE_LIMIT_S, f"{error * 1e12:.2f} ps")
+    record.check("pump on, preset off, output on",
+                 loop.last("cp_en") and not loop.last("preset") and loop.last("out_en"))
+    record.check("n carries the ratio", loop.last("n") == ratio, f"n {loop.last('n')}")
+    return held
+
+
+def preset_before_window(loop, start):
+    """Cycles of preset high before the first window that opens after start."""
+    preset = loop.column("preset")
+    windows = [row[MEASURE] for row in loop.trace]
+    closed = first_cycle([not value for value in windows], start)
+    opened = None if closed is None else first_cycle(windows, closed)
+    if opened is None:
+        return 0
+    count = 0
+    for index in range(opened - 1, -1, -1):
+        if not preset[index]:
+            break
+        count += 1
+    return count
+
+
+async def read_register(loop, register):
+    loop.dut.reg_addr.value = ADDRESS[register]
+    await loop.run(1)
+    return int(loop.dut.reg_rdata.value)
+
+
+# ------------------------------------------------------------------------------------------
+# Cases
+# ------------------------------------------------------------------------------------------
+
+def setting(name):
+    return CASES["cases"][name]
+
+
+async def plain_lock(dut, record, name):
+    value = setting(name)
+    params = plant_params(value)
+    loop, watch = await cold_start(dut, params, value["ratio"])
+    await lock_and_settle(loop, watch, record, value["ratio"])
+    watch.close(record)
+    return loop, watch
+
+
+@case
+async def cold_start_n6(dut, record):
+    await plain_lock(dut, record, "cold_start_n6")
+
+
+@case
+async def cold_start_n12(dut, record):
+    await plain_lock(dut, record, "cold_start_n12")
+
+
+@case
+async def ring_enable_pulses(dut, record):
+    loop, watch = await plain_lock(dut, record, "ring_enable_pulses")
+    record.check("five trials and one acquisition, each after ring_en was low",
+                 watch.trials == SEARCH_TRIALS + 1
+                 and len(watch.pulse_widths) == SEARCH_TRIALS,
+                 f"{watch.trials} windows started, {len(watch.pulse_widths)} pulses")
+
+
+@case
+async def end_band_fast(dut, record):
+    await plain_lock(dut, record, "end_band_fast")
+
+
+@case
+async def end_band_slow(dut, record):
+    await plain_lock(dut, record, "end_band_slow")
+
+
+@case
+async def neighbour_below(dut, record):
+    await plain_lock(dut, record, "neighbour_below")
+
+
+@case
+async def neighbour_above(dut, record):
+    await plain_lock(dut, record, "neighbour_above")
+
+
+@case
+async def ratio_change(dut, record):
+    value = setting("ratio_change")
+    params = plant_params(value)
+    loop, watch = await cold_start(dut, params, value["ratio"])
+    await lock_and_settle(loop, watch, record, value["ratio"])
+    loop.write("ratio", value["new_ratio"])
+    changed = len(loop.trace)
+    dropped = await run_until(loop, "lock", 0.1e-6, value=0)
+    record.check("lock released on a new ratio", dropped)
+    await lock_and_settle(loop, watch, record, value["new_ratio"], start=changed,
+                          limit=LOCK_LIMIT_S + PRESET_WAIT * 4e-9)
+    record.check("preset held for the C1 wait before the first window",
+                 preset_before_window(loop, changed) >= PRESET_WAIT,
+                 f"{preset_before_window(loop, changed)} cycles")
+    watch.close(record)
+
+
+@case
+async def band_override(dut, record):
+    value = setting("band_override")
+    params = plant_params(value)
+    loop, watch = await cold_start(dut, params, value["ratio"],
+                                   writes=[("band", 0x10 | value["band"])])
+    await lock_and_settle(loop, watch, record, value["ratio"], band=value["band"])
+    record.check("no search, the acquisition is the first window",
+                 watch.trials == 1 and not watch.search_windows,
+                 f"{watch.trials} windows started, {len(watch.pulse_widths)} pulses")
+    watch.close(record)
+
+
+@case
+async def loss_and_relock(dut, record):
+    value = setting("loss_and_relock")
+    params = plant_params(value)
+    loop, watch = await cold_start(dut, params, value["ratio"])
+    await lock_and_settle(loop, watch, record, value["ratio"])
+    moved = np.array(params["freq_hz"]) * value["ring_scale"]
+    loop.plant.retune(moved)
+    stepped = len(loop.trace)
+    lost = await run_until(loop, "lock", 1e-6, value=0)
+    record.check("loses lock after the ring moves", lost)
+    record.check("output off once lock is lost", not loop.last("out_en"))
+    await lock_and_settle(loop, watch, record, value["ratio"], start=stepped,
+                          limit=LOCK_LIMIT_S + 1e-6)
+    record.check("preset held for the C1 wait before the first window",
+                 preset_before_window(loop, stepped) >= PRESET_WAIT,
+                 f"{preset_before_window(loop, stepped)} cycles")
+    watch.close(record)
+
+
+@case
+async def out_of_range_cal_fail(dut, record):
+    value = setting("out_of_range_cal_fail")
+    params = plant_params(value)
+    loop, watch = await cold_start(dut, params, value["ratio"])
+    failed = await run_until(loop, "cal_fail", LOCK_LIMIT_S)
+    record.check("cal_fail set when no band brackets the target", failed)
+    await loop.run(cycles_of(loop, 5e-6))
+    record.check("cal_fail held", loop.last("cal_fail"))
+    record.check("output never enabled", not any(loop.column("out_en")))
+    record.check("never locked", not any(loop.column("lock")))
+    record.check("status register shows cal_fail", await read_register(loop, "status") & 0x2)
+    watch.close(record)
+
+
+@case
+async def failed_acquisitions(dut, record):
+    value = setting("failed_acquisitions")
+    params = plant_params(value)
+    loop, watch = await cold_start(dut, params, value["ratio"])
+    failed = await run_until(loop, "cal_fail", 60e-6)
+    record.check("cal_fail set after failed acquisitions", failed)
+    preset = loop.column("preset")
+    releases = sum(1 for index in range(1, len(preset)) if preset[index - 1] and not preset[index])
+    record.check("three acquisitions tried", releases == ACQUISITIONS, f"{releases} tried")
+    await loop.run(cycles_of(loop, 2e-6))
+    record.check("output never enabled", not any(loop.column("out_en")))
+    record.check("never locked", not any(loop.column("lock")))
+    watch.close(record)
+
+
+@case
+async def edge_skew(dut, record):
+    value = setting("edge_skew")
+    params = plant_params(value)
+    loop, watch = await cold_start(dut, params, value["ratio"],
+                                   fb_skew_s=value["skews_ps"][0] * 1e-12,
+                                   fb_jitter_s=value["jitter_ps"] * 1e-12, seed=value["seed"])
+    await lock_and_settle(loop, watch, record, value["ratio"])
+    records = []
+    for skew in value["skews_ps"]:
+        name = f"edge_skew_{'m' if skew < 0 else 'p'}{abs(skew)}ps"
+        segment = Record(name)
+        loop.plant.skew = skew * 1e-12
+        start = len(loop.trace)
+        await loop.run(value["windows"] * WINDOW, until=lambda run: not run.last("lock"))
+        held = all(loop.column("lock")[start:])
+        segment.check(f"holds lock over {value['windows']} windows",
+                      held and len(loop.trace) - start == value["windows"] * WINDOW,
+                      f"{(len(loop.trace) - start) // WINDOW} windows")
+        records.append(segment)
+    watch.close(record)
+    return records
+
+
+@case
+async def off_frequency(dut, record):
+    value = setting("off_frequency")
+    params = plant_params(value)
+    loop, watch = await cold_start(dut, params, value["ratio"],
+                                   fb_jitter_s=value["jitter_ps"] * 1e-12, seed=value["seed"])
+    await lock_and_settle(loop, watch, record, value["ratio"])
+    flat = value["ratio"] * params["fref_hz"] * (1 + value["offset"])
+    loop.plant.retune(np.full(np.shape(params["freq_hz"]), flat))
+    lost = await run_until(loop, "lock", 3 * WINDOW * 4e-9, value=0)
+    record.check("loses lock within three windows at 1/W off", lost)
+    watch.close(record)
+
+
+@case
+async def output_divider_change(dut, record):
+    value = setting("output_divider_change")
+    params = plant_params(value)
+    loop, watch = await cold_start(dut, params, value["ratio"])
+    await lock_and_settle(loop, watch, record, value["ratio"])
+    locked = len(loop.trace)
+    loop.write("divide", value["divide"])
+    await loop.run(8)
+    record.check("m follows the register", loop.last("m") == value["divide"],
+                 f"m {loop.last('m')}")
+    record.check("output enabled again", loop.last("out_en"))
+    record.check("lock held across the change", all(loop.column("lock")[locked:]))
+    record.check("output gated during the change", not all(loop.column("out_en")[locked:]))
+    watch.close(record)
+
+
+@case
+async def register_access(dut, record):
+    value = setting("register_access")
+    params = plant_params(value)
+    loop = ClosedLoop(dut, params, probes=(dut.u_sequencer.measure,))
+    await loop.start()
+    watch = Watch(dut, loop.period)
+    reads = {}
+    for register, written, expected in (("ratio", 3, 6), ("ratio", 15, 12),
+                                        ("ratio", value["ratio"], value["ratio"]),
+                                        ("divide", 2, 2), ("band", 0x05, 0x05),
+                                        ("band", 0x00, 0x00), ("divide", 0, 0)):
+        loop.write(register, written)
+        await loop.run(2)
+        reads[f"{register} {written}"] = (await read_register(loop, register), expected)
+    status = await read_register(loop, "status")
+    record.check("written values read back, ratio held within 6 to 12",
+                 all(read == expected for read, expected in reads.values()), reads)
+    record.check("status before ready is all zero", status == 0, f"{status:#04x}")
+    await loop.wait_regulator()
+    await loop.run(1)
+    await lock_and_settle(loop, watch, record, value["ratio"])
+    status = await read_register(loop, "status")
+    expected = (loop.last("band") << 4) | 0x4 | 0x1
+    record.check("status shows band, ready and lock", status == expected,
+                 f"{status:#04x} against {expected:#04x}")
+    watch.close(record)
