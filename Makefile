@@ -8,7 +8,7 @@ WIRES  ?= 1
 
 RESULTS = doc/results
 
-.PHONY: all netlist lock lock-full ring-restart blocks test pytest signoff clean
+.PHONY: all netlist lock lock-full ring-restart ring-step ring-bands blocks test pytest signoff clean
 
 all: netlist lock
 
@@ -23,13 +23,18 @@ netlist:
 # Typical-corner lock
 # ------------------------------------------------------------------------------------------
 
+# The log and the plot of the settling run go to runs/loop/$(CORNER)
 lock: netlist
-	$(PYTHON) benches/loop.py --corner $(CORNER)
+	$(PYTHON) benches/loop.py --corner $(CORNER) --plot --summary
 
 # Whole-transistor settling run, hours of CPU
+lock-full: SHELL := /bin/bash
 lock-full: netlist
 	mkdir -p $(RESULTS)
-	$(PYTHON) benches/loop.py --corner tt --full --settle-ns 700 2>&1 | tee $(RESULTS)/lock-full-tt.txt
+	set -o pipefail; \
+	$(PYTHON) benches/loop.py --corner tt --full --settle-ns 700 --plot 2>&1 \
+	  | tee $(RESULTS)/lock-full-tt.txt
+	cp runs/loop/tt/lock_full.png doc/lock_transient.png
 
 # ------------------------------------------------------------------------------------------
 # Block benches outside CI, results recorded whether they pass or fail
@@ -41,12 +46,70 @@ ring-restart: netlist
 	mkdir -p $(RESULTS)
 	$(PYTHON) benches/ring_restart.py --corner tt 2>&1 | tee $(RESULTS)/ring-restart-tt.txt
 
+# Step convergence of the fastest and slowest band, kept whether it passes or not
+RING_STEP_CORNERS = tt ff_cold
+
+ring-step: netlist
+	mkdir -p $(RESULTS)
+	for corner in $(RING_STEP_CORNERS); do \
+	  $(PYTHON) benches/ring.py --corner $$corner --step-study > $(RESULTS)/ring-step-$$corner.txt 2>&1; \
+	  echo "exit $$?" >> $(RESULTS)/ring-step-$$corner.txt; \
+	done
+
+# Band table at one corner, and the tuning plot from tt
+ring-bands: netlist
+	mkdir -p $(RESULTS)
+	$(PYTHON) benches/ring.py --corner $(CORNER) > $(RESULTS)/ring-bands-$(CORNER).txt 2>&1; \
+	  echo "exit $$?" >> $(RESULTS)/ring-bands-$(CORNER).txt
+	if [ "$(CORNER)" = tt ]; then cp runs/ring/tt/ring_tuning.png doc/ring_tuning.png; fi
+
+# Regulator on the running ring at every corner, about ten CPU minutes a corner
+regulator-corners: netlist
+	mkdir -p $(RESULTS)
+	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+	  /usr/bin/time -f "cpu %U s, wall %e s" $(PYTHON) benches/regulator.py --corner $$corner \
+	    > $(RESULTS)/regulator-$$corner.txt 2>&1; \
+	  echo "exit $$?" >> $(RESULTS)/regulator-$$corner.txt; \
+	done
+
 blocks: netlist
 	mkdir -p $(RESULTS)
 	for bench in $(BLOCK_BENCHES); do \
 	  $(PYTHON) benches/$$bench.py --corner $(CORNER) > $(RESULTS)/$$bench-$(CORNER).txt 2>&1; \
 	  echo "exit $$?" >> $(RESULTS)/$$bench-$(CORNER).txt; \
 	done
+
+# ------------------------------------------------------------------------------------------
+# Loop model cases, results recorded whether they pass or fail
+# ------------------------------------------------------------------------------------------
+
+.PHONY: model-sweep model-band-drift model-band-reach
+
+# Kvco and passives at +-20 %, crossed, at one corner; the phase-noise plot comes from tt
+model-sweep: netlist
+	mkdir -p $(RESULTS)
+	$(PYTHON) benches/model.py --corner $(CORNER) --sweep \
+	  $(if $(filter tt,$(CORNER)),--plot doc/phase_noise.png) \
+	  > $(RESULTS)/model-sweep-$(CORNER).txt 2>&1; \
+	  echo "exit $$?" >> $(RESULTS)/model-sweep-$(CORNER).txt
+
+model-band-drift: netlist
+	mkdir -p $(RESULTS)
+	$(PYTHON) benches/model_cases.py drift > $(RESULTS)/model-band-drift.txt 2>&1; \
+	  echo "exit $$?" >> $(RESULTS)/model-band-drift.txt
+
+model-band-reach: netlist
+	mkdir -p $(RESULTS)
+	$(PYTHON) benches/model_cases.py reach > $(RESULTS)/model-band-reach.txt 2>&1; \
+	  echo "exit $$?" >> $(RESULTS)/model-band-reach.txt
+
+# ------------------------------------------------------------------------------------------
+# Control logic, Icarus around the plant
+# ------------------------------------------------------------------------------------------
+
+.PHONY: logic
+logic:
+	$(PYTHON) benches/logic.py
 
 # ------------------------------------------------------------------------------------------
 # Tests and sign-off

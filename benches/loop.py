@@ -4,6 +4,8 @@
 # ==========================================================================================
 
 import argparse
+import concurrent.futures
+import hashlib
 import os
 import pathlib
 import re
@@ -19,10 +21,11 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from behavioural import RingFit, ring_and_dividers  # noqa: E402
+from capacitance import CapacitanceError, spice_value  # noqa: E402
 from ringclock import loopmeasure, measure, netlist, sim  # noqa: E402
 
 # ------------------------------------------------------------------------------------------
-# Operating point and bench settings
+# Operating point
 # ------------------------------------------------------------------------------------------
 
 FREF           = 250e6
@@ -31,8 +34,14 @@ RATIO          = 12
 OUT_RATIO      = 2
 TARGET         = RATIO * FREF
 PRESET_VCTRL   = 0.30
-FIT_VCTRL      = (0.22, 0.30, 0.38)
+FIT_SPAN       = 0.06
+VCTRL_MIN      = 0.15
+VCTRL_MAX      = 0.45
 BANDS          = range(16)
+
+# ------------------------------------------------------------------------------------------
+# Sources and loads
+# ------------------------------------------------------------------------------------------
 
 REF_EDGE       = 20e-12
 REF_OHMS       = 100
@@ -41,36 +50,57 @@ SUPPLY_FARADS  = 100e-12
 OUTPUT_LOAD    = 20e-15
 CONTROL_EDGE   = 20e-12
 
+# ------------------------------------------------------------------------------------------
+# Simulator settings
+# ------------------------------------------------------------------------------------------
+
+# Every deck that runs the transistor ring uses the same 1 ps step, in the band fit and in the
+# whole top alike, because the ring's frequency follows the step until it converges. Halving
+# 1 ps moves a band by 0.01 to 0.02 %, and halving 2 ps moves it by 0.25 %.
+RING_TMAX       = 1e-12
+# The settling run stalls on the detector's first reset at ff_cold with a 10 ps step, so
+# it runs at 5 ps at every corner.
+SETTLE_TMAX     = 5e-12
+FULL_SEGMENT_PS = 50_000
+
+# ------------------------------------------------------------------------------------------
+# Ring points
+# ------------------------------------------------------------------------------------------
+
 RING_START     = 0.1e-9
-RING_WARMUP    = 2e-9
-RING_WINDOW    = 1.5e-9
+RING_SETTLE    = 1e-9
+RING_WINDOW    = 2e-9
+
+# ------------------------------------------------------------------------------------------
+# Settling run
+# ------------------------------------------------------------------------------------------
 
 PHASE_START    = 200e-12
 FB_RISE_MIN    = 15e-12
 SETTLE_FIRST   = 400e-9
 SETTLE_SEGMENT = 40e-9
 SETTLE_CAP     = 1200e-9
-SETTLE_TMAX    = 10e-12
 LOCK_CYCLES    = 20
 LOCK_TOLERANCE = 10e-12
 DRIFT_LIMIT    = 1e-3
+PHASE_STEP     = 100e-12
+COMPARE_CYCLES = 40
 
-STEP_CYCLE     = 2
-RETURN_CYCLE   = 6
-STEP_SIZE      = 10e-12
+# ------------------------------------------------------------------------------------------
+# Transistor run
+# ------------------------------------------------------------------------------------------
+
 CYCLES         = 10
 MEASURED       = 8
+FIRST_MEASURED = 1
+STEP_EDGE      = FIRST_MEASURED + MEASURED
+RETURN_EDGE    = STEP_EDGE + 1
+STEP_SIZE      = 10e-12
 KICK_SPAN      = 1e-9
 KICK_MINIMUM   = 0.2e-3
-LOCK_OFFSET    = 1e-3
+GAP_LIMIT      = 1e-3
 ERROR_LIMIT    = 30e-12
-WARMUP_EDGES   = 3
-CYCLES_TMAX    = 1 / TARGET / 100
 CYCLES_CAP     = 80e-9
-
-FULL_RING_START = 4.5e-9
-FULL_TMAX       = 3e-12
-SEGMENT         = 50e-9
 
 BLOCKS = ("bias", "ldo", "ring", "fbdiv", "outdiv", "pfd", "cp", "lpf")
 
@@ -79,24 +109,36 @@ class BenchError(RuntimeError):
     pass
 
 
-def log(run, text):
-    print(f"[{run}] {text}", file=sys.stderr, flush=True)
+# ------------------------------------------------------------------------------------------
+# Log and CPU
+# ------------------------------------------------------------------------------------------
+
+class Log:
+    """Progress lines to the run folder's log, and to stderr unless quiet."""
+
+    def __init__(self):
+        self.handle = None
+        self.quiet = False
+
+    def open(self, path, quiet):
+        self.handle = open(path, "w")
+        self.quiet = quiet
+
+    def __call__(self, run, text):
+        line = f"[{run}] {text}"
+        if self.handle:
+            self.handle.write(line + "\n")
+            self.handle.flush()
+        if not self.quiet:
+            print(line, file=sys.stderr, flush=True)
+
+
+log = Log()
 
 
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
-
-
-def simulate(ctx, run, name, text, stop, columns, timeout=7200):
-    """Run one deck, check that it reached its stop time, and return time and columns."""
-    before = cpu_seconds()
-    sim.run_deck(ctx.directory, name, text, timeout=timeout)
-    spent = cpu_seconds() - before
-    time, values = sim.read_wrdata(ctx.directory / f"{name}.txt", columns)
-    sim.require_end(time, stop, name)
-    log(run, f"{name}: {stop * 1e9:.1f} ns simulated in {spent:.1f} s CPU")
-    return time, values, spent
 
 
 class Session:
@@ -114,7 +156,6 @@ class Session:
         self.timeout = timeout
         self.pauses = 0
         self.started = False
-        self.reached = 0.0
         self.spent = 0.0
         sim.write_spiceinit(self.directory)
         (self.directory / f"{name}.sp").write_text(text)
@@ -158,13 +199,15 @@ class Session:
         self.check_log()
         time, values = sim.read_wrdata(self.directory / data, len(self.saves))
         sim.require_end(time, end, self.name)
-        self.reached = end
         log(self.run, f"{self.name}: {end * 1e9:.1f} ns simulated, {self.cpu():.1f} s CPU so far")
         return time, values
 
     def alter(self, source, points):
         values = " ".join(f"{time:.6e} {level:.6f}" for time, level in points)
         self.send(f"alter @{source}[pwl] = [ {values} ]")
+
+    def alter_pulse(self, source, values):
+        self.send(f"alter @{source}[pulse] = [ {' '.join(f'{value:.6e}' for value in values)} ]")
 
     def check_log(self):
         self.log_file.flush()
@@ -175,9 +218,9 @@ class Session:
                                       f"{self.log_path}")
 
     def close(self):
-        """Stop ngspice and return its CPU time."""
+        """Stop ngspice and keep its CPU time."""
         if self.process.poll() is not None:
-            return self.spent
+            return
         self.spent = self.cpu()
         self.send("quit")
         try:
@@ -186,7 +229,6 @@ class Session:
             self.process.kill()
             self.process.wait()
         self.log_file.close()
-        return self.spent
 
 
 # ------------------------------------------------------------------------------------------
@@ -250,10 +292,21 @@ def reference_source(vdd, edges):
                       f"Rref   ref_source ref {REF_OHMS}"])
 
 
+def pulse_values(vdd, first_edge):
+    """PULSE parameters of a reference that rises at first_edge and every period after it."""
+    return [0.0, vdd, first_edge, REF_EDGE, REF_EDGE, PERIOD / 2 - REF_EDGE, PERIOD]
+
+
+def periodic_reference(vdd, first_edge):
+    values = " ".join(f"{value:.6e}" for value in pulse_values(vdd, first_edge))
+    return "\n".join([f"Vref   ref_source 0 PULSE({values})", f"Rref   ref_source ref {REF_OHMS}"])
+
+
 def transient(stop, tmax, saves, name, control=True, start=None):
     """Transient lines; without control the deck is left for a segmented run.
 
-    start holds node voltages to begin from instead of an operating point.
+    start holds node voltages to begin from instead of an operating point. The print step
+    equals the maximum step for the ring's decks and is half of it elsewhere.
     """
     lines = [".options method=trap"]
     if start:
@@ -261,7 +314,8 @@ def transient(stop, tmax, saves, name, control=True, start=None):
         for first in range(0, len(names), 6):
             lines.append(".ic " + " ".join(f"v({node})={start[node]:.6g}"
                                            for node in names[first:first + 6]))
-    lines.append(f".tran {tmax / 2:.3e} {stop:.6e} 0 {tmax:.3e}" + (" uic" if start else ""))
+    tstep = tmax if tmax == RING_TMAX else tmax / 2
+    lines.append(f".tran {tstep:.3e} {stop:.6e} 0 {tmax:.3e}" + (" uic" if start else ""))
     if control:
         lines += [".control", "run", f"wrdata {name}.txt {' '.join(saves)}", ".endc"]
     else:
@@ -276,7 +330,7 @@ def operating_point(ctx, band, vctrl, name, prefix=""):
     point with them in the deck. They start from zero instead, as at power-up, which they
     leave within a few ck cycles.
     """
-    text, _ = ring_deck(ctx, band, vctrl, 1e-9, name, dividers=False)
+    text = ring_deck(ctx, band, vctrl, 1e-9, name, dividers=False)
     # A 10 GOhm shunt on every node lets Newton converge at ss_cold, where some stack nodes
     # are held by junction leakage alone. The transients start from this point without it.
     text = (text.split(".options")[0] + ".options rshunt=1e10\n"
@@ -285,9 +339,8 @@ def operating_point(ctx, band, vctrl, name, prefix=""):
     nodes = {}
     for line in output.splitlines():
         match = re.match(r"^([a-z0-9_.]+) = ([-+0-9.e]+)$", line.strip().lower())
-        if not match:
-            continue
-        nodes[match.group(1)] = float(match.group(2))
+        if match:
+            nodes[match.group(1)] = float(match.group(2))
     if "vreg" not in nodes or "vref" not in nodes:
         raise BenchError("operating point printed no vreg or vref")
     skip = {"vdd_source", "ref_source"} | set(CONTROL_NAMES)
@@ -297,11 +350,13 @@ def operating_point(ctx, band, vctrl, name, prefix=""):
     return {node: value for node, value in nodes.items() if node not in skip}
 
 
+RING_SAVES = ["v(ck)", "v(fb)", "v(ck_out)", "v(vreg)", "i(vsense)", "v(vpre)"]
+
+
 def ring_deck(ctx, band, vctrl, stop, name, ring_start=RING_START, dividers=True, start=None):
     """bias, ldo, ring and both dividers in transistors, with vctrl held by a source."""
     timed = {"ring_en": step_points(ctx.vdd, rises=[ring_start])}
-    saves = ["v(ck)", "v(fb)", "v(ck_out)", "v(vreg)", "i(vsense)", "v(vpre)"]
-    text = "\n".join([
+    return "\n".join([
         f"* ringclock loop bench: ring at band {band}, vctrl {vctrl:.4f} V",
         ctx.includes("bias", "ldo", "ring", "fbdiv", "outdiv", "cp"),
         controls(ctx.vdd, band, timed),
@@ -320,34 +375,80 @@ def ring_deck(ctx, band, vctrl, stop, name, ring_start=RING_START, dividers=True
                    "xoutdiv vreg vdd 0 ck m0 m1 out_en ck_out outdiv",
                    f"Cload   ck_out 0 {OUTPUT_LOAD}"]) if dividers else "",
         "",
-        transient(stop, 1 / TARGET / 50, saves, name, start=start),
+        transient(stop, RING_TMAX, RING_SAVES, name, start=start),
     ])
-    return text, len(saves)
+
+
+def lpf_elements():
+    """R, C1 and C2 of the built filter, as (name, first node, second node, value text)."""
+    path = netlist.BUILD / "blocks" / "lpf.sp"
+    if not path.exists():
+        raise BenchError("block lpf is not built")
+    elements = []
+    for line in netlist.logical_lines(path.read_text()):
+        tokens = line.split()
+        letter = tokens[0][0].lower()
+        if letter in "rc" and not tokens[0].lower().startswith("cwire") and len(tokens) >= 4:
+            elements.append((tokens[0], tokens[1].lower(), tokens[2].lower(), tokens[3]))
+    return elements
 
 
 def lpf_capacitor_nodes():
     """Nodes of the filter's own capacitors, for the locked initial condition."""
-    path = netlist.BUILD / "blocks" / "lpf.sp"
-    if not path.exists():
-        raise BenchError("block lpf is not built")
     nodes = []
-    for line in netlist.logical_lines(path.read_text()):
-        tokens = line.split()
-        if tokens[0][0].lower() != "c" or tokens[0].lower().startswith("cwire"):
+    for name, first, second, _ in lpf_elements():
+        if name[0].lower() != "c":
             continue
-        for node in tokens[1:3]:
-            if node.lower() not in ("vss", "0", "gnd") and node not in nodes:
+        for node in (first, second):
+            if node not in ("vss", "0", "gnd") and node not in nodes:
                 nodes.append(node)
-    if "vctrl" not in [node.lower() for node in nodes]:
+    if "vctrl" not in nodes:
         raise BenchError("no filter capacitor found on vctrl")
     return nodes
 
 
-def top_deck(ctx, band, ref_edges, timed, stop, tmax, name, vctrl_start=None, saves=None,
-             control=True):
+def corner_scales(ctx):
+    """r_scale and c_scale of the corner, from signoff's variables or the limits file."""
+    if "SIGNOFF_R_SCALE" in os.environ and "SIGNOFF_C_SCALE" in os.environ:
+        return float(os.environ["SIGNOFF_R_SCALE"]), float(os.environ["SIGNOFF_C_SCALE"])
+    params = sim.corners()[ctx.corner].get("params", {})
+    return float(params.get("r_scale", 1.0)), float(params.get("c_scale", 1.0))
+
+
+def filter_values(ctx):
+    """R, C1 and C2 of the built filter at the corner's passive scale.
+
+    R runs from vctrl to C1's node, and C2 sits on vctrl itself.
+    """
+    r_scale, c_scale = corner_scales(ctx)
+    scales = {"r_scale": r_scale, "c_scale": c_scale}
+    resistors = [e for e in lpf_elements() if e[0][0].lower() == "r"]
+    capacitors = [e for e in lpf_elements() if e[0][0].lower() == "c"]
+    if len(resistors) != 1 or len(capacitors) != 2:
+        raise BenchError(f"filter has {len(resistors)} resistors and {len(capacitors)} "
+                         "capacitors, expected one and two")
+    _, first, second, value = resistors[0]
+    if "vctrl" not in (first, second):
+        raise BenchError("filter resistor does not touch vctrl")
+    inner = second if first == "vctrl" else first
+    values = {}
+    try:
+        values["r_ohm"] = spice_value(value, scales)
+        for _, node_a, node_b, text in capacitors:
+            nodes = {node_a, node_b}
+            if "vctrl" in nodes:
+                values["c2_f"] = spice_value(text, scales)
+            elif inner in nodes:
+                values["c1_f"] = spice_value(text, scales)
+    except CapacitanceError as error:
+        raise BenchError(f"filter value not read: {error}") from error
+    if set(values) != {"r_ohm", "c1_f", "c2_f"}:
+        raise BenchError(f"filter values not all found: {sorted(values)}")
+    return values
+
+
+def top_deck(ctx, band, ref_edges, timed, stop, tmax, name, vctrl_start, saves, control=True):
     """The whole ringclock top in transistors."""
-    saves = saves or ["v(ref)", "v(xdut.fb)", "v(xdut.ck)", "v(ck_out)", "v(xdut.vctrl)",
-                      "v(xdut.vreg)", "v(vdd)", "i(vvdd)", "v(xdut.up)", "v(xdut.dn)"]
     lines = [
         f"* ringclock loop bench: whole top, band {band}",
         ctx.includes(*BLOCKS, "ringclock"),
@@ -362,9 +463,9 @@ def top_deck(ctx, band, ref_edges, timed, stop, tmax, name, vctrl_start=None, sa
                             name, prefix="xdut.")
     held = start["xdut.vpre"] if vctrl_start is None else vctrl_start
     for node in lpf_capacitor_nodes():
-        start["xdut." + ("" if node.lower() == "vctrl" else "xlpf.") + node] = held
+        start["xdut." + ("" if node == "vctrl" else "xlpf.") + node] = held
     lines += ["", transient(stop, tmax, saves, name, control, start=start)]
-    return "\n".join(lines), len(saves)
+    return "\n".join(lines)
 
 
 # ------------------------------------------------------------------------------------------
@@ -372,9 +473,8 @@ def top_deck(ctx, band, ref_edges, timed, stop, tmax, name, vctrl_start=None, sa
 # ------------------------------------------------------------------------------------------
 
 class RingPoint:
-    def __init__(self, frequency, fb_frequency, vreg, load, vpre, fb_rise, fb_edges):
+    def __init__(self, frequency, vreg, load, vpre, fb_rise, fb_edges):
         self.frequency = frequency
-        self.fb_frequency = fb_frequency
         self.vreg = vreg
         self.load = load
         self.vpre = vpre
@@ -382,48 +482,50 @@ class RingPoint:
         self.fb_edges = fb_edges
 
 
-def ring_point(ctx, run, band, vctrl, stop=None, name=None, ring_start=RING_START):
-    stop = stop or ring_start + RING_WARMUP + RING_WINDOW
+def ring_point(ctx, band, vctrl, stop=None, name=None, ring_start=RING_START):
+    """Ring frequency over the whole periods of the last window, with the plateau settled."""
+    stop = stop or ring_start + RING_SETTLE + RING_WINDOW
     name = name or f"ring_l{band}_v{round(vctrl * 1000)}"
     start = operating_point(ctx, band, vctrl, name)
-    text, columns = ring_deck(ctx, band, vctrl, stop, name, ring_start, start=start)
-    time, values, spent = simulate(ctx, run, name, text, stop, columns)
+    text = ring_deck(ctx, band, vctrl, stop, name, ring_start, start=start)
+    sim.run_deck(ctx.directory, name, text)
+    time, values = sim.read_wrdata(ctx.directory / f"{name}.txt", len(RING_SAVES))
+    sim.require_end(time, stop, name)
     ck, fb, _, vreg, sense, vpre = values.T
-    start = stop - RING_WINDOW
-    inside = time >= start
-    vreg_mean = float(np.mean(vreg[inside]))
-    frequency = measure.frequency(time, ck, vreg_mean / 2, start=start)
+    window = time >= stop - RING_WINDOW
+    vreg_mean = float(np.mean(vreg[window]))
+    frequency = measure.frequency(time, ck, vreg_mean / 2, start=stop - RING_WINDOW)
     fb_edges = measure.crossings(time, fb, ctx.vdd / 2)
-    try:
-        fb_frequency = measure.frequency(time, fb, ctx.vdd / 2, start=ring_start)
-    except measure.MeasurementError:
-        fb_frequency = float("nan")
     low = measure.crossings(time, fb, 0.2 * ctx.vdd)
     high = measure.crossings(time, fb, 0.8 * ctx.vdd)
     rise = [h - l for l in low for h in high[(high > l) & (high < l + 200e-12)][:1]]
-    point = RingPoint(frequency, fb_frequency, vreg_mean, float(np.mean(sense[inside])),
-                      float(vpre[-1]), float(np.median(rise)) if rise else 20e-12, fb_edges)
-    log(run, f"band {band} vctrl {vctrl:.3f} V: ck {frequency / 1e9:.4f} GHz, "
-             f"vreg {vreg_mean:.4f} V, vreg load {point.load * 1e3:.3f} mA")
-    return point, spent
+    return RingPoint(frequency, vreg_mean, float(np.mean(sense[window])), float(vpre[-1]),
+                     float(np.median(rise)) if rise else FB_RISE_MIN, fb_edges)
+
+
+def ring_points(ctx, run, band, vctrls, jobs):
+    """Several vctrl points of one band, run side by side."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {vctrl: pool.submit(ring_point, ctx, band, vctrl) for vctrl in vctrls}
+        points = {vctrl: future.result() for vctrl, future in futures.items()}
+    for vctrl, point in sorted(points.items()):
+        log(run, f"band {band} vctrl {vctrl:.3f} V: ck {point.frequency / 1e9:.4f} GHz, "
+                 f"vreg {point.vreg:.4f} V, vreg load {point.load * 1e3:.3f} mA")
+    return points
 
 
 def choose_band(ctx):
     """Bisect on L for the preset frequency nearest the target.
 
-    A longer ring is slower, so the ends are not run: the bisection keeps the faster band in
-    low and the slower in high, and the two it ends on are compared.
+    A longer ring is slower, so the bisection keeps the faster band in low and the slower in
+    high, and the two it ends on are compared.
     """
     run = "band choice"
     seen = {}
-    spent = 0.0
 
     def probe(band):
-        nonlocal spent
         if band not in seen:
-            point, cost = ring_point(ctx, run, band, PRESET_VCTRL)
-            seen[band] = point
-            spent += cost
+            seen[band] = ring_points(ctx, run, band, [PRESET_VCTRL], 1)[PRESET_VCTRL]
         return seen[band].frequency
 
     low, high = min(BANDS), max(BANDS)
@@ -443,32 +545,45 @@ def choose_band(ctx):
                                      for band, value in zip(ordered, frequencies)))
     band = min(seen, key=lambda key: abs(seen[key].frequency - TARGET))
     log(run, f"band {band} chosen: {seen[band].frequency / 1e9:.4f} GHz at "
-             f"{PRESET_VCTRL:.2f} V, {len(seen)} bands run, {spent:.1f} s CPU")
-    return band, seen[band], spent
+             f"{PRESET_VCTRL:.2f} V, {len(seen)} bands run")
+    return band, seen[band]
 
 
-def fit_band(ctx, band, preset_point):
+def fit_band(ctx, band, preset_point, jobs):
+    """Cubic f(vctrl) of the chosen band, with points on both sides of the lock point.
+
+    A band's tuning curve is S-shaped, and a quadratic through five points spread over the
+    range missed them by 36 MHz at tt. Two points bracket the preset, one sits on the lock
+    point that those three predict, and one more lies beyond it.
+    """
     run = "band fit"
     points = {PRESET_VCTRL: preset_point}
-    spent = 0.0
-    for vctrl in FIT_VCTRL:
-        if vctrl not in points:
-            points[vctrl], cost = ring_point(ctx, run, band, vctrl)
-            spent += cost
+    points.update(ring_points(ctx, run, band, [PRESET_VCTRL - FIT_SPAN, PRESET_VCTRL + FIT_SPAN],
+                              jobs))
     vctrl = sorted(points)
-    fit = RingFit(vctrl, [points[v].frequency for v in vctrl])
-    lock = fit.vctrl_for(TARGET)
-    log(run, f"f(vctrl) fitted, largest residual {fit.residual / 1e6:.2f} MHz, "
-             f"Kvco {fit.gain(lock) / 1e9:.3f} GHz/V at the lock point {lock:.4f} V, "
-             f"{spent:.1f} s CPU")
-    return fit, points, spent
+    guess = RingFit(vctrl, [points[v].frequency for v in vctrl]).vctrl_for(TARGET)
+    guess = float(np.clip(guess, VCTRL_MIN, VCTRL_MAX))
+    nearest = min(points, key=lambda known: abs(known - guess))
+    if abs(nearest - guess) < FIT_SPAN / 12:
+        guess = nearest + np.copysign(FIT_SPAN / 6, guess - nearest)
+    far = PRESET_VCTRL + np.copysign(2 * FIT_SPAN, guess - PRESET_VCTRL)
+    points.update(ring_points(ctx, run, band, [round(guess, 4), far], jobs))
+    vctrl = sorted(points)
+    fit = RingFit(vctrl, [points[v].frequency for v in vctrl], degree=3)
+    lock = fit.vctrl_for(TARGET, guess=guess)
+    if not VCTRL_MIN <= lock <= VCTRL_MAX:
+        raise BenchError(f"band {band} reaches the target only at {lock:.3f} V")
+    log(run, f"cubic f(vctrl) on {len(vctrl)} points, largest residual "
+             f"{fit.residual / 1e6:.2f} MHz, Kvco {fit.gain(lock) / 1e9:.3f} GHz/V at the "
+             f"fitted lock point {lock:.4f} V")
+    return fit, points
 
 
 # ------------------------------------------------------------------------------------------
 # Settling run on the behavioural ring and dividers
 # ------------------------------------------------------------------------------------------
 
-def settling_run(ctx, band, fit, points, cap=SETTLE_CAP):
+def settling_run(ctx, band, fit, points, cap):
     run = "settling run"
 
     # One reference edge before the ring starts clears the detector, which can hold dn at
@@ -480,7 +595,7 @@ def settling_run(ctx, band, fit, points, cap=SETTLE_CAP):
     ring_start = first_fb + phase_start * RATIO / fit.frequency(PRESET_VCTRL)
     if ring_start <= first_ref:
         raise BenchError("the ring would start before the detector is cleared")
-    edges = first_ref + PERIOD * np.arange(int((cap - first_ref) / PERIOD) + 2)
+    stop = cap + (COMPARE_CYCLES + 2) * PERIOD
 
     # pump and filter released after the first fb edge has cleared the detector
     release = first_fb + 1e-9
@@ -491,40 +606,41 @@ def settling_run(ctx, band, fit, points, cap=SETTLE_CAP):
     model = ring_and_dividers(fit, RATIO, phase_start, ring_start, rise, float(np.mean(loads)))
     timed = {"preset": step_points(ctx.vdd, falls=[release], start_high=True),
              "cp_en": step_points(ctx.vdd, rises=[release])}
-    saves = ["v(ref)", "v(fb)", "v(vctrl)", "v(up)", "v(dn)"]
+    saves = ["v(ref)", "v(fb)", "v(vctrl)", "i(viunit)"]
     name = "settle"
-    circuit = "\n".join([
+    text = "\n".join([
         f"* ringclock loop bench: settling run, band {band}, behavioural ring and dividers",
         ctx.includes("bias", "ldo", "pfd", "cp", "lpf"),
         model,
         controls(ctx.vdd, band, timed),
-        reference_source(ctx.vdd, edges),
+        periodic_reference(ctx.vdd, first_ref),
         "",
-        "xbias  vdd 0 bias_en iunit_cp ibias_ldo vref vpre bias",
-        "xldo   vdd 0 ldo_en vref ibias_ldo vreg ldo",
-        "xmodel vdd 0 vreg vctrl fb ring_divider_model",
-        "xpfd   vdd 0 ref fb up upb dn dnb pfd",
-        "xcp    vdd 0 up upb dn dnb iunit_cp n0 n1 n2 n3 cp_en vctrl cp",
-        "xlpf   vctrl 0 preset vpre lpf",
+        "xbias   vdd 0 bias_en iunit_bias ibias_ldo vref vpre bias",
+        "Viunit  iunit_cp iunit_bias 0",
+        "xldo    vdd 0 ldo_en vref ibias_ldo vreg ldo",
+        "xmodel  vdd 0 vreg vctrl fb ring_divider_model",
+        "xpfd    vdd 0 ref fb up upb dn dnb pfd",
+        "xcp     vdd 0 up upb dn dnb iunit_cp n0 n1 n2 n3 cp_en vctrl cp",
+        "xlpf    vctrl 0 preset vpre lpf",
         "",
+        transient(stop, SETTLE_TMAX, saves, name, control=False),
     ])
 
-    # At the cold corners the step can collapse on vdd at a detector reset; the run is
-    # then repeated from the start at half the maximum step.
-    spent = 0.0
-    for tmax in (SETTLE_TMAX, SETTLE_TMAX / 2):
-        text = circuit + "\n" + transient(cap + PERIOD, tmax, saves, name, control=False)
-        session = Session(ctx, run, name, text, saves)
-        try:
-            time, ref, fb, vctrl = settle_until_locked(ctx, run, session, cap, first_fb)
-            break
-        except sim.SimulationError as error:
-            if tmax < SETTLE_TMAX:
-                raise
-            log(run, f"stalled at a {tmax * 1e12:.0f} ps step ({error}); again at half the step")
-        finally:
-            spent += session.close()
-    return judge_settling(ctx, run, time, ref, fb, vctrl, spent, first_fb - PERIOD / 2)
+    session = Session(ctx, run, name, text, saves)
+    try:
+        time, values = settle_until_locked(ctx, run, session, cap, first_fb)
+        lock = judge_settling(ctx, run, time, values, first_fb - PERIOD / 2)
+        tail = time >= lock["ref_edges"][-LOCK_CYCLES - 1]
+        lock["unit_current"] = float(np.mean(values[tail, 3]))
+        step = None
+        if lock["locked"]:
+            step = phase_step(ctx, run, session, first_ref, time[-1], first_fb)
+    finally:
+        session.close()
+    lock["cpu"] = session.spent
+    lock["step"] = step
+    log(run, f"{session.spent:.0f} s CPU in ngspice")
+    return lock
 
 
 def settle_until_locked(ctx, run, session, cap, first_fb):
@@ -532,19 +648,18 @@ def settle_until_locked(ctx, run, session, cap, first_fb):
     end = min(SETTLE_FIRST, cap)
     while True:
         time, values = session.advance(end)
-        ref, fb, vctrl = values[:, 0], values[:, 1], values[:, 2]
-        verdict = judge_settling(ctx, run, time, ref, fb, vctrl, 0.0, first_fb - PERIOD / 2,
-                                 quiet=True)
+        verdict = judge_settling(ctx, run, time, values, first_fb - PERIOD / 2, quiet=True)
         log(run, f"at {end * 1e9:.0f} ns: last {LOCK_CYCLES} errors within "
                  f"{np.max(np.abs(verdict['errors'][-LOCK_CYCLES - 1:-1])) * 1e12:.1f} ps, "
                  f"vctrl drift {verdict['vctrl_drift'] * 1e3:.3f} mV")
         if verdict["locked"] or end >= cap:
-            return time, ref, fb, vctrl
+            return time, values
         end = min(end + SETTLE_SEGMENT, cap)
 
 
-def judge_settling(ctx, run, time, ref, fb, vctrl, spent, start, quiet=False):
+def judge_settling(ctx, run, time, values, start, quiet=False):
     """Phase error at each reference edge from start on, and the lock verdict."""
+    ref, fb, vctrl = values[:, 0], values[:, 1], values[:, 2]
     ref_edges = measure.crossings(time, ref, ctx.vdd / 2)
     ref_edges = ref_edges[ref_edges >= start]
     fb_edges = measure.crossings(time, fb, ctx.vdd / 2)
@@ -554,11 +669,9 @@ def judge_settling(ctx, run, time, ref, fb, vctrl, spent, start, quiet=False):
                                        LOCK_TOLERANCE, DRIFT_LIMIT)
     verdict["errors"] = errors
     verdict["ref_edges"] = ref_edges
-    verdict["cpu"] = spent
-    verdict["first_error"] = float(errors[0])
     verdict["settle_time"] = (None if verdict["lock_edge"] is None
                               else verdict["lock_edge"] - ref_edges[0])
-    verdict["stop"] = float(time[-1])
+    verdict["time"], verdict["vctrl_wave"] = time, vctrl
     if quiet:
         return verdict
     log(run, f"first phase error {errors[0] * 1e12:.1f} ps, settled error "
@@ -568,131 +681,183 @@ def judge_settling(ctx, run, time, ref, fb, vctrl, spent, start, quiet=False):
     if verdict["settle_time"] is None:
         log(run, "the phase error never stays within tolerance")
     else:
-        log(run, f"lock time {verdict['settle_time'] * 1e9:.1f} ns after the first reference "
-                 f"edge")
+        log(run, f"lock {verdict['settle_time'] * 1e9:.1f} ns after the first reference edge")
     return verdict
+
+
+def phase_step(ctx, run, session, first_ref, now, first_fb):
+    """Move every later reference edge earlier by PHASE_STEP and record the detector error.
+
+    The PULSE source's delay is altered while ref is low, well before its next edge, so the
+    level at the pause does not jump.
+    """
+    cycle = int(np.floor((now - first_ref) / PERIOD))
+    quiet = first_ref + (cycle + 0.75) * PERIOD
+    if quiet < now:
+        quiet += PERIOD
+    session.advance(quiet)
+    session.alter_pulse("vref", pulse_values(ctx.vdd, first_ref - PHASE_STEP))
+    following = int(np.ceil((quiet - first_ref) / PERIOD))
+    step_time = first_ref + following * PERIOD - PHASE_STEP + REF_EDGE / 2
+    stop = step_time + COMPARE_CYCLES * PERIOD + PERIOD / 4
+    time, values = session.advance(stop)
+    ref_edges = measure.crossings(time, values[:, 0], ctx.vdd / 2)
+    ref_edges = ref_edges[ref_edges >= first_fb - PERIOD / 2]
+    fb_edges = measure.crossings(time, values[:, 1], ctx.vdd / 2)
+    ref_edges, errors = loopmeasure.phase_errors(ref_edges, fb_edges)
+    before = (ref_edges < step_time - PERIOD / 4)
+    after = (ref_edges > step_time - PERIOD / 4)
+    if np.count_nonzero(before) < LOCK_CYCLES or np.count_nonzero(after) < COMPARE_CYCLES:
+        raise BenchError("the phase step run holds too few cycles before or after the step")
+    moved = ref_edges[after][0] - ref_edges[before][-1]
+    if abs(moved - (PERIOD - PHASE_STEP)) > 1e-12:
+        raise BenchError(f"the reference step did not take effect: {moved * 1e12:.1f} ps "
+                         f"between the edges around it")
+    static = float(np.mean(errors[before][-LOCK_CYCLES:]))
+    log(run, f"reference {PHASE_STEP * 1e12:.0f} ps earlier from {step_time * 1e9:.2f} ns, "
+             f"static error {static * 1e12:.2f} ps taken off the response")
+    # The model is sampled on the reference's own grid, because a crossing read a fraction
+    # of a picosecond early would fall before the step, where the model returns zero.
+    return {"times": PERIOD * np.arange(COMPARE_CYCLES),
+            "errors": errors[after][:COMPARE_CYCLES] - static,
+            "step_time": step_time, "static": static}
+
+
+def model_agreement(ctx, run, fit, settle):
+    """step_error_pct: the largest gap between the run's and the model's step response."""
+    try:
+        from ringclock import model
+    except ImportError as error:
+        log(run, f"no model to compare with ({error}), step_error_pct not computed")
+        return None
+    step = settle["step"]
+    if not settle["unit_current"] > 0:
+        raise BenchError("the pump's unit current was not read or flows the wrong way")
+    params = {"fref_hz": FREF, "ratio": RATIO, "icp_a": RATIO * settle["unit_current"],
+              "kvco_hz_per_v": float(fit.gain(settle["vctrl"]))}
+    params.update(filter_values(ctx))
+    predicted = model.phase_step_error(params, step["times"], PHASE_STEP)
+    result = loopmeasure.step_error_pct(step["errors"], predicted, PHASE_STEP)
+    log(run, "model parameters: " + ", ".join(f"{key} {value:.4g}"
+                                                for key, value in params.items()))
+    log(run, "step response (settling run / model), ps: " + " ".join(
+        f"{a * 1e12:.1f}/{b * 1e12:.1f}" for a, b in zip(step["errors"], predicted)))
+    log(run, f"step_error_pct: largest difference of the two responses over "
+             f"{len(predicted)} reference cycles after the step, in % of the "
+             f"{PHASE_STEP * 1e12:.0f} ps step: {result:.2f}")
+    return result
 
 
 # ------------------------------------------------------------------------------------------
 # Ten reference cycles on transistors, started in lock
 # ------------------------------------------------------------------------------------------
 
-def warm_top(ctx, run, band, vlock, attempt):
-    """Whole top from its operating point with the pump off, the filter at vlock and ref low.
+TOP_SAVES = ["v(ref)", "v(xdut.fb)", "v(xdut.ck)", "v(ck_out)", "v(xdut.vctrl)",
+             "v(xdut.vreg)", "v(vdd)", "i(vvdd)"]
 
-    It runs until the fb period has settled after the ring's start and returns the session,
-    paused, with the fb edges so far and the last fb period.
+
+def warm_top(ctx, run, band, vlock):
+    """Whole top with the pump off, the filter at vlock and ref low, up to its first fb edge.
+
+    Returns the session, paused, with the first fb edge and the fb period, which is RATIO
+    ck periods timed over the last stretch before that edge.
     """
     timed = {"ring_en": step_points(ctx.vdd, rises=[RING_START]),
              "cp_en": [(0.0, 0.0), (CYCLES_CAP, 0.0)]}
-    saves = ["v(ref)", "v(xdut.fb)", "v(xdut.ck)", "v(ck_out)", "v(xdut.vctrl)",
-             "v(xdut.vreg)", "v(vdd)", "i(vvdd)", "v(xdut.up)", "v(xdut.dn)"]
-    name = f"cycles{attempt}"
-    text, _ = top_deck(ctx, band, [], timed, CYCLES_CAP, CYCLES_TMAX, name, vctrl_start=vlock,
-                       saves=saves, control=False)
-    session = Session(ctx, run, name, text, saves)
-    end = RING_START + WARMUP_EDGES * PERIOD
+    name = "cycles"
+    text = top_deck(ctx, band, [], timed, CYCLES_CAP, RING_TMAX, name, vlock, TOP_SAVES,
+                    control=False)
+    session = Session(ctx, run, name, text, TOP_SAVES)
+    end = RING_START + RING_SETTLE + RING_WINDOW
     try:
         while True:
             time, values = session.advance(end)
             edges = measure.crossings(time, values[:, 1], ctx.vdd / 2)
-            edges = edges[edges > RING_START]
-            if len(edges) >= WARMUP_EDGES:
+            edges = edges[edges > RING_START + RING_SETTLE + RING_WINDOW]
+            if len(edges):
                 break
             if end > CYCLES_CAP / 2:
-                raise BenchError(f"only {len(edges)} fb edges in {end * 1e9:.0f} ns of the "
-                                 f"whole top")
-            end += PERIOD / 2
-        _, period = loopmeasure.next_edge(edges)
+                raise BenchError(f"no fb edge in {end * 1e9:.0f} ns of the whole top")
+            end += PERIOD / 4
+        vreg = float(np.mean(values[time > RING_START + RING_SETTLE, 5]))
+        ck = measure.crossings(time, values[:, 2], vreg / 2)
+        ck = ck[(ck > edges[0] - RING_WINDOW) & (ck < edges[0])]
+        if len(ck) < 4:
+            raise BenchError(f"only {len(ck)} ck edges before the first fb edge")
+        period = RATIO * (ck[-1] - ck[0]) / (len(ck) - 1)
     except BaseException:
         session.close()
         raise
-    log(run, "fb periods after the ring's start, ps: "
-             + " ".join(f"{value * 1e12:.1f}" for value in np.diff(edges)))
-    return session, edges, period
+    return session, edges[0], period
 
 
-def transistor_run(ctx, band, fit, vlock):
+def transistor_run(ctx, band, vlock, gain_sign):
     run = "transistor run"
-    spent = 0.0
-    for attempt in range(2):
-        session, fb_edges, period = warm_top(ctx, run, band, vlock, attempt)
-        offset = PERIOD / period - 1
-        log(run, f"whole top at {vlock:.4f} V with the pump off: fb period "
-                 f"{period * 1e12:.1f} ps, {offset * 1e6:+.0f} ppm from the target")
-        if abs(offset) < LOCK_OFFSET or attempt == 1:
-            break
-        spent += session.close()
-        vlock -= offset * TARGET / fit.gain(vlock)
-
-    # Reference edge 0 lands on the next fb edge, predicted from the last warm-up period.
-    # A late fb edge would find dn already set and change nothing, and ref then clears both
-    # flops. The later edges keep the reference period, then step later and earlier. The
-    # source starts each edge half its rise early, so that ref crosses vdd/2 on time.
-    ref_edges = fb_edges[-1] + period - REF_EDGE / 2 + PERIOD * np.arange(CYCLES + 1)
-    ref_edges[STEP_CYCLE:] += STEP_SIZE
-    ref_edges[RETURN_CYCLE:] -= 2 * STEP_SIZE
-    stop = ref_edges[0] + CYCLES * PERIOD + 0.2e-9
+    session, first_fb, period = warm_top(ctx, run, band, vlock)
     try:
-        session.alter("vref", ref_points(ctx.vdd, ref_edges))
-        session.alter("vcp_en", step_points(ctx.vdd, rises=[ref_edges[0] + 0.5e-9]))
+        offset = PERIOD / period - 1
+        log(run, f"whole top at the fitted lock point {vlock:.4f} V with the pump off: fb "
+                 f"period {period * 1e12:.1f} ps, {offset * 1e6:+.0f} ppm from the reference")
+
+        # Reference edge 0 lands on the fb edge after the first one. The source starts each
+        # edge half its rise early, so that ref crosses vdd/2 on time. Edges 1 to 9 are left
+        # alone for the spur and power window, then ref steps later at edge 9 and earlier at
+        # edge 10.
+        nominal = first_fb + period + PERIOD * np.arange(CYCLES + 1)
+        edges = nominal - REF_EDGE / 2
+        edges[STEP_EDGE:] += STEP_SIZE
+        edges[RETURN_EDGE:] -= 2 * STEP_SIZE
+        stop = edges[RETURN_EDGE] + KICK_SPAN + 0.1e-9
+        session.alter("vref", ref_points(ctx.vdd, edges))
+        session.alter("vcp_en", step_points(ctx.vdd, rises=[edges[0] + 0.5e-9]))
         time, values = session.advance(stop)
     finally:
-        spent += session.close()
-    log(run, f"cycles: {stop * 1e9:.1f} ns of the whole top, {spent:.1f} s CPU")
-    ref, fb, ck, ck_out, vctrl, vreg, vdd, supply, _, _ = values.T
-    result = {"cpu": spent, "vlock": vlock}
+        session.close()
+    log(run, f"{session.spent:.0f} s CPU in ngspice")
+    ref, fb, ck, ck_out, vctrl, vreg, vdd, supply = values.T
+    result = {"cpu": session.spent, "offset": offset}
 
     # count and phase
-    start = ref_edges[0]
-    measured_from = ref_edges[CYCLES - MEASURED]
+    start = nominal[0]
     vreg_level = float(np.mean(vreg[time >= start]))
     fb_edges = measure.crossings(time, fb, ctx.vdd / 2)
     fb_edges = fb_edges[fb_edges >= start - PERIOD / 2]
     ck_edges = measure.crossings(time, ck, vreg_level / 2)
     counts = loopmeasure.counts_per_period(ck_edges, fb_edges)
-    result["counts"] = counts
     result["count_ok"] = bool(len(counts) >= CYCLES - 1 and np.all(counts == RATIO))
     seen_ref = measure.crossings(time, ref, ctx.vdd / 2)
+    if len(seen_ref) != CYCLES + 1 or np.max(np.abs(seen_ref - edges - REF_EDGE / 2)) > 1e-12:
+        raise BenchError("the reference edges of the transistor run are not where they were "
+                         "placed")
     seen_ref, errors = loopmeasure.phase_errors(seen_ref, fb_edges)
-    result["errors"] = errors
     result["error_max"] = float(np.max(np.abs(errors)))
     log(run, "ck cycles per fb period: " + " ".join(str(count) for count in counts))
     log(run, "phase error (fb - ref) per cycle, ps: "
              + " ".join(f"{error * 1e12:.1f}" for error in errors))
 
-    # correction of the deliberate steps
-    # Each step is judged on the kick at its own edge against the kick one edge before,
-    # because the loop pulls the error back within a few cycles and an average over
-    # them hides the step.
-    kick = loopmeasure.kicks(time, vctrl, seen_ref[:CYCLES], KICK_SPAN, KICK_SPAN)
-    expected = -1 if fit.gain(vlock) > 0 else 1
-    later, later_change = loopmeasure.correction_sign(kick[STEP_CYCLE - 1:STEP_CYCLE],
-                                                      kick[STEP_CYCLE:STEP_CYCLE + 1],
-                                                      KICK_MINIMUM)
-    earlier, earlier_change = loopmeasure.correction_sign(kick[RETURN_CYCLE - 1:RETURN_CYCLE],
-                                                          kick[RETURN_CYCLE:RETURN_CYCLE + 1],
-                                                          KICK_MINIMUM)
-    result["correction_ok"] = bool(later == expected and earlier == -expected)
-    result["kick_later"] = later_change
-    result["kick_earlier"] = earlier_change
+    # correction of the forced steps
+    kick = loopmeasure.kicks(time, vctrl, seen_ref[:CYCLES + 1], KICK_SPAN, KICK_SPAN)
+    correction = loopmeasure.correction_check(kick, STEP_EDGE, RETURN_EDGE, gain_sign,
+                                              KICK_MINIMUM)
+    result["correction_ok"] = correction["ok"]
     log(run, "vctrl kick at each reference edge, mV: "
              + " ".join(f"{value * 1e3:.3f}" for value in kick))
-    log(run, f"ref {STEP_SIZE * 1e12:.0f} ps later: kick moved {later_change * 1e3:+.3f} mV; "
-             f"ref {2 * STEP_SIZE * 1e12:.0f} ps earlier: {earlier_change * 1e3:+.3f} mV; "
-             f"expected sign {expected:+d} then {-expected:+d}")
+    log(run, f"ref {STEP_SIZE * 1e12:.0f} ps later at edge {STEP_EDGE}: kick moved "
+             f"{correction['later'] * 1e3:+.3f} mV, ref {STEP_SIZE * 1e12:.0f} ps early at "
+             f"edge {RETURN_EDGE}: {correction['earlier'] * 1e3:+.3f} mV, right sign "
+             f"{int(correction['ok'])}")
 
-    # power and spur over the last cycles
-    window_stop = measured_from + MEASURED * PERIOD
-    result["power"] = loopmeasure.average_power(time, -supply, vdd, measured_from, window_stop)
+    # power and spur with no forced step inside
+    window_start, window_stop = loopmeasure.clean_window(nominal, edges + REF_EDGE / 2,
+                                                         FIRST_MEASURED, MEASURED)
+    result["power"] = loopmeasure.average_power(time, -supply, vdd, window_start, window_stop)
     worst, lower, upper = loopmeasure.spur_dbc(time, ck_out, TARGET / OUT_RATIO, FREF,
-                                               measured_from, window_stop)
-    result["spur"], result["spur_lower"], result["spur_upper"] = worst, lower, upper
-    result["out_frequency"] = measure.frequency(time, ck_out, ctx.vdd / 2, start=measured_from)
-    result["vctrl_end"] = float(vctrl[-1])
+                                               window_start, window_stop)
+    result["spur"] = worst
     log(run, f"power {result['power'] * 1e3:.3f} mW, spur {lower:.1f} / {upper:.1f} dBc "
-             f"below / above the carrier, ck_out {result['out_frequency'] / 1e9:.4f} GHz, "
-             f"over {MEASURED} cycles from {measured_from * 1e9:.2f} ns, {spent:.1f} s CPU")
+             f"below / above the carrier, over reference cycles {FIRST_MEASURED} to "
+             f"{FIRST_MEASURED + MEASURED} ({window_start * 1e9:.2f} to "
+             f"{window_stop * 1e9:.2f} ns), which hold no forced step")
     return result
 
 
@@ -700,20 +865,54 @@ def transistor_run(ctx, band, fit, vlock):
 # Whole-transistor settling run
 # ------------------------------------------------------------------------------------------
 
+def deck_hash(path):
+    """Hash of a deck and of every file it includes, followed down the includes."""
+    digest = hashlib.sha256()
+    seen = set()
+
+    def add(file):
+        file = pathlib.Path(file).resolve()
+        if file in seen:
+            return
+        seen.add(file)
+        if not file.exists():
+            raise BenchError(f"included file {file} does not exist")
+        text = file.read_bytes()
+        digest.update(str(file).encode() + b"\0" + text + b"\0")
+        for match in re.finditer(rb'^\s*\.(?:include|inc|lib)\s+"?([^"\s]+)"?', text,
+                                 re.IGNORECASE | re.MULTILINE):
+            name = pathlib.Path(match.group(1).decode())
+            add(name if name.is_absolute() else file.parent / name)
+
+    add(path)
+    return digest.hexdigest()
+
+
+def segment_ends(stop):
+    """Ends of the saved segments, counted in whole picoseconds."""
+    total = int(round(stop * 1e12))
+    count = -(-total // FULL_SEGMENT_PS)
+    return [min((index + 1) * FULL_SEGMENT_PS, total) * 1e-12 for index in range(count)]
+
+
 def run_segments(ctx, run, name, text, stop, saves):
     """Run a long transient in segments, each resumed from the last one's snapshot.
 
-    A segment whose data and snapshot exist is not run again, so a killed run restarts from
-    the last finished segment.
+    A saved segment is used again only when the hash of the deck and of every file that it
+    includes matches the one it was made with, so a killed run restarts from the last
+    finished segment and a changed netlist starts afresh.
     """
     directory = ctx.directory
     sim.write_spiceinit(directory)
     deck = directory / f"{name}.sp"
-    if not deck.exists() or deck.read_text() != text:
+    deck.write_text(text)
+    digest = deck_hash(deck)
+    stamp = directory / f"{name}.hash"
+    if not stamp.exists() or stamp.read_text().strip() != digest:
         for old in directory.glob(f"{name}_seg*"):
             old.unlink()
-        deck.write_text(text)
-    ends = list(np.arange(SEGMENT, stop, SEGMENT)) + [stop]
+        stamp.write_text(digest + "\n")
+    ends = segment_ends(stop)
     times, values = [], []
     for index, end in enumerate(ends):
         data = directory / f"{name}_seg{index}.txt"
@@ -722,13 +921,13 @@ def run_segments(ctx, run, name, text, stop, saves):
         if not done.exists():
             commands = [f"source {deck.name}" if index == 0
                         else f"snload {deck.name} {name}_seg{index - 1}.snap"]
-            if end < stop:
+            if index < len(ends) - 1:
                 commands.append(f"stop when time > {end:.6e}")
             commands += ["run" if index == 0 else "resume",
                          f"wrdata {data.name} {' '.join(saves)}",
                          f"snsave {snapshot.name}", "quit"]
             before = cpu_seconds()
-            result = sim_pipe(directory, commands, f"{name}_seg{index}")
+            sim_pipe(directory, commands, f"{name}_seg{index}")
             spent = cpu_seconds() - before
             time, _ = sim.read_wrdata(data, len(saves))
             sim.require_end(time, end, f"{name} segment {index}")
@@ -760,14 +959,16 @@ def sim_pipe(directory, commands, name):
     return output
 
 
-def full_run(ctx, stop):
+def full_run(ctx, stop, plot):
     run = "whole-transistor settling run"
-    band, preset_point, band_cpu = choose_band(ctx)
+    before = cpu_seconds()
+    band, preset_point = choose_band(ctx)
+    band_cpu = cpu_seconds() - before
 
     # first fb edge of the ring alone, held at the preset
-    ring_start = FULL_RING_START
-    point, prelock_cpu = ring_point(ctx, run, band, preset_point.vpre, name="full_prelock",
-                                    stop=ring_start + 2 * PERIOD, ring_start=ring_start)
+    ring_start = 4.5e-9
+    point = ring_point(ctx, band, preset_point.vpre, name="full_prelock",
+                       stop=ring_start + 2 * PERIOD, ring_start=ring_start)
     edges = point.fb_edges[point.fb_edges > ring_start]
     if len(edges) == 0:
         raise BenchError("no feedback edge before the whole-transistor run")
@@ -784,33 +985,33 @@ def full_run(ctx, stop):
              "preset": step_points(ctx.vdd, falls=[release], start_high=True),
              "cp_en": step_points(ctx.vdd, rises=[release])}
     saves = ["v(ref)", "v(xdut.fb)", "v(xdut.vctrl)", "v(xdut.vreg)"]
-    text, _ = top_deck(ctx, band, ref_edges, timed, stop, FULL_TMAX, "full", saves=saves,
-                       control=False)
+    text = top_deck(ctx, band, ref_edges, timed, stop, RING_TMAX, "full", None, saves,
+                    control=False)
     time, values, spent = run_segments(ctx, run, "full", text, stop, saves)
-    ref, fb, vctrl, _ = values.T
-    verdict = judge_settling(ctx, run, time, ref, fb, vctrl, spent, first_fb - PERIOD / 2)
+    verdict = judge_settling(ctx, run, time, values, first_fb - PERIOD / 2)
 
-    report("full_band", band, run)
-    report("full_locked", int(verdict["locked"]), run)
-    report("full_settle_error_ps", round(verdict["settled_error"] * 1e12, 2), run)
-    report("full_step_settle_ns", round(verdict["settle_time"] * 1e9, 1)
-           if verdict["settle_time"] is not None else -1, run)
-    report("full_vctrl_v", round(verdict["vctrl"], 4), run)
-    report("full_cpu_s", round(spent, 0), run)
-    log("bench", f"CPU: band choice {band_cpu:.0f} s, prelock {prelock_cpu:.0f} s, "
-                 f"whole-transistor settling {spent:.0f} s")
-    plot_settling(time, vctrl, verdict, ROOT / "doc" / "lock_transient.png",
-                  f"whole-transistor loop at {ctx.corner}, band {band}, N = {RATIO}")
+    report("full_band", band)
+    report("full_locked", int(verdict["locked"]))
+    report("full_settle_error_ps", round(verdict["settled_error"] * 1e12, 2))
+    if verdict["settle_time"] is not None:
+        report("full_lock_ns", round(verdict["settle_time"] * 1e9, 1))
+    report("full_vctrl_v", round(verdict["vctrl"], 4))
+    log("bench", f"CPU: band choice {band_cpu:.0f} s, whole-transistor settling {spent:.0f} s")
+    if plot:
+        path = ctx.directory / "lock_full.png"
+        plot_settling(verdict, path, f"whole-transistor loop at {ctx.corner}, band {band}, "
+                                     f"N = {RATIO}")
+        log("bench", f"plot {path}")
     return 0
 
 
-def plot_settling(time, vctrl, verdict, path, title):
+def plot_settling(verdict, path, title):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
     figure, (upper, lower) = pyplot.subplots(2, 1, sharex=True, figsize=(7, 5))
-    upper.plot(time * 1e9, vctrl, linewidth=0.6)
+    upper.plot(verdict["time"] * 1e9, verdict["vctrl_wave"], linewidth=0.6)
     upper.set_ylabel("vctrl (V)")
     upper.set_title(title)
     lower.plot(verdict["ref_edges"] * 1e9, verdict["errors"] * 1e12, ".-", markersize=3)
@@ -829,9 +1030,103 @@ def plot_settling(time, vctrl, verdict, path, title):
 # Main
 # ------------------------------------------------------------------------------------------
 
-def report(name, value, run):
-    print(f"{name} = {value}")
-    log(run, f"{name} = {value}")
+FIGURES = {}
+
+
+def report(name, value):
+    FIGURES[name] = value
+    if log.handle:
+        log.handle.write(f"{name} = {value}\n")
+
+
+def loop_bench(ctx, args):
+    spent = {}
+
+    start = cpu_seconds()
+    before = start
+    band, preset_point = choose_band(ctx)
+    spent["band choice"] = cpu_seconds() - before
+    before = cpu_seconds()
+    fit, points = fit_band(ctx, band, preset_point, args.jobs)
+    spent["band fit"] = cpu_seconds() - before
+    report("band", band)
+    report("preset_ghz", round(preset_point.frequency / 1e9, 4))
+    report("fit_residual_mhz", round(fit.residual / 1e6, 3))
+
+    # The behavioural loop locks where the fit meets the target, so the transistor run can
+    # start there at the same time as the settling run. The gap below checks that point.
+    vfit = fit.vctrl_for(TARGET)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(args.jobs, 2)) as pool:
+        settling = pool.submit(settling_run, ctx, band, fit, points, args.settle_ns * 1e-9)
+        if not args.settle_only:
+            transistor = pool.submit(transistor_run, ctx, band, vfit, np.sign(fit.gain(vfit)))
+        settle = settling.result()
+        cycles = None if args.settle_only else transistor.result()
+    spent["settling run"] = settle["cpu"]
+
+    run = "settling run"
+    vlock = settle["vctrl"]
+    report("kvco_ghz_per_v", round(fit.gain(vlock) / 1e9, 3))
+    report("settle_locked", int(settle["locked"]))
+    report("settle_error_ps", round(settle["settled_error"] * 1e12, 2))
+    report("settle_error_pp_ps", round(settle["error_pp"] * 1e12, 2))
+    if settle["settle_time"] is not None:
+        report("settle_lock_ns", round(settle["settle_time"] * 1e9, 1))
+    report("settle_vctrl_v", round(vlock, 4))
+    report("settle_drift_mv", round(settle["vctrl_drift"] * 1e3, 3))
+    if settle["step"] is not None:
+        agreement = model_agreement(ctx, run, fit, settle)
+        if agreement is not None:
+            report("step_error_pct", round(agreement, 2))
+    else:
+        log(run, "no lock, so no phase step and no step_error_pct")
+    if args.plot:
+        path = ctx.directory / "lock.png"
+        plot_settling(settle, path, f"settling run at {ctx.corner}, band {band}, N = {RATIO}, "
+                                    "behavioural ring and dividers")
+        log("bench", f"plot {path}")
+
+    if cycles is None:
+        spent["total"] = cpu_seconds() - start
+        log("bench", "CPU: " + ", ".join(f"{part} {value:.0f} s" for part, value in spent.items()))
+        return settle, spent
+    spent["transistor run"] = cycles["cpu"]
+
+    # gap between the settled lock point and the whole top's, as the top's frequency offset
+    # at the settled point
+    gap = cycles["offset"] + (fit.frequency(vlock) - fit.frequency(vfit)) / TARGET
+    log("transistor run", f"settled lock point {vlock:.4f} V against the fitted {vfit:.4f} V; "
+                          f"the whole top runs {gap * 1e6:+.0f} ppm off the reference at the "
+                          f"settled point, against {GAP_LIMIT * 1e6:.0f} ppm allowed")
+    holds = (cycles["count_ok"] and cycles["correction_ok"]
+             and cycles["error_max"] <= ERROR_LIMIT and abs(gap) <= GAP_LIMIT)
+    report("gap_ppm", round(gap * 1e6, 0))
+    report("count_ok", int(cycles["count_ok"]))
+    report("correction_ok", int(cycles["correction_ok"]))
+    report("transistor_error_max_ps", round(cycles["error_max"] * 1e12, 2))
+    report("power_mw", round(cycles["power"] * 1e3, 4))
+    report("spur_dbc", round(cycles["spur"], 2))
+    report("locked", int(settle["locked"] and holds))
+    spent["total"] = cpu_seconds() - start
+    log("bench", "CPU: " + ", ".join(f"{part} {value:.0f} s" for part, value in spent.items())
+                 + " (the total adds the operating points)")
+    return settle, spent
+
+
+def summary(ctx, spent):
+    figures = FIGURES
+    lines = [f"loop bench at {ctx.corner}: locked {figures.get('locked', 0)}, band "
+             f"{figures.get('band')}, settled vctrl {figures.get('settle_vctrl_v')} V"]
+    if "settle_lock_ns" in figures:
+        lines.append(f"  settling run: lock {figures['settle_lock_ns']} ns after the first "
+                     f"reference edge, static error {figures['settle_error_ps']} ps, step "
+                     f"error {figures.get('step_error_pct', 'not computed')} %")
+    if "power_mw" in figures:
+        lines.append(f"  transistor run: power {figures['power_mw']} mW, spur "
+                     f"{figures['spur_dbc']} dBc, largest phase error "
+                     f"{figures['transistor_error_max_ps']} ps, gap {figures['gap_ppm']} ppm")
+    lines.append(f"  {spent['total']:.0f} s CPU, log and plot in {ctx.directory}")
+    return "\n".join(lines)
 
 
 def main(argv=None):
@@ -839,62 +1134,37 @@ def main(argv=None):
     parser.add_argument("--corner", help="run standalone at this corner")
     parser.add_argument("--full", action="store_true",
                         help="whole-transistor settling run instead of the two short runs")
-    parser.add_argument("--time", action="store_true",
-                        help="only time 20 ns of the whole-transistor deck")
     parser.add_argument("--settle-ns", type=float, default=SETTLE_CAP * 1e9,
                         help="longest settling run, or the length of the whole-transistor one")
+    parser.add_argument("--jobs", type=int, default=3, help="ring points run side by side")
+    parser.add_argument("--settle-only", action="store_true",
+                        help="band choice, fit and settling run, without the transistor run")
+    parser.add_argument("--plot", action="store_true", help="plot the settling run")
+    parser.add_argument("--summary", action="store_true",
+                        help="print a short summary instead of the figures and the log")
     args = parser.parse_args(argv)
+    if not 1 <= args.jobs <= 3:
+        parser.error("--jobs must be 1 to 3")
     ctx = sim.Context.from_environment("loop", args.corner)
+    log.open(ctx.directory / ("lock_full.log" if args.full else "loop.log"), args.summary)
     log("bench", f"corner {ctx.corner}, vdd {ctx.vdd} V, {ctx.temp} C, in {ctx.directory}")
+    if args.summary:
+        print(f"loop bench at {ctx.corner} running, log in {log.handle.name}",
+              file=sys.stderr, flush=True)
 
-    if args.time:
-        return time_whole_deck(ctx)
-    if args.full:
-        return full_run(ctx, args.settle_ns * 1e-9)
-
-    band, preset_point, band_cpu = choose_band(ctx)
-    fit, points, fit_cpu = fit_band(ctx, band, preset_point)
-    report("band", band, "band choice")
-    report("preset_ghz", round(preset_point.frequency / 1e9, 4), "band choice")
-    report("kvco_ghz_per_v", round(fit.gain(fit.vctrl_for(TARGET)) / 1e9, 3), "band fit")
-
-    settle = settling_run(ctx, band, fit, points, args.settle_ns * 1e-9)
-    vlock = settle["vctrl"]
-    run = "settling run"
-    report("settle_locked", int(settle["locked"]), run)
-    report("settle_error_ps", round(settle["settled_error"] * 1e12, 2), run)
-    report("settle_error_pp_ps", round(settle["error_pp"] * 1e12, 2), run)
-    report("step_settle_ns", round(settle["settle_time"] * 1e9, 1)
-           if settle["settle_time"] is not None else -1, run)
-    report("settle_vctrl_v", round(vlock, 4), run)
-    report("settle_drift_mv", round(settle["vctrl_drift"] * 1e3, 3), run)
-    report("settle_stop_ns", round(settle["stop"] * 1e9, 1), run)
-
-    cycles = transistor_run(ctx, band, fit, vlock)
-    run = "transistor run"
-    holds = cycles["count_ok"] and cycles["correction_ok"] and cycles["error_max"] <= ERROR_LIMIT
-    report("transistor_cycles", CYCLES, run)
-    report("count_ok", int(cycles["count_ok"]), run)
-    report("correction_ok", int(cycles["correction_ok"]), run)
-    report("transistor_error_max_ps", round(cycles["error_max"] * 1e12, 2), run)
-    report("transistor_vctrl_v", round(cycles["vlock"], 4), run)
-    report("power_mw", round(cycles["power"] * 1e3, 4), run)
-    report("spur_dbc", round(cycles["spur"], 2), run)
-    report("locked", int(settle["locked"] and holds), "settling and transistor runs")
-    log("bench", f"CPU: band choice {band_cpu:.0f} s, band fit {fit_cpu:.0f} s, settling run "
-                 f"{settle['cpu']:.0f} s, transistor run {cycles['cpu']:.0f} s")
-    return 0
-
-
-def time_whole_deck(ctx, stop=20e-9):
-    run = "timing"
-    band = 0
-    ref_edges = 2e-9 + PERIOD * np.arange(5)
-    text, columns = top_deck(ctx, band, ref_edges,
-                             {"ring_en": step_points(ctx.vdd, rises=[RING_START])},
-                             stop, 1 / TARGET / 100, "timing")
-    _, _, spent = simulate(ctx, run, "timing", text, stop, columns)
-    report("timing_cpu_s", round(spent, 1), run)
+    try:
+        if args.full:
+            full_run(ctx, args.settle_ns * 1e-9, args.plot)
+            spent = {}
+        else:
+            _, spent = loop_bench(ctx, args)
+    finally:
+        if not args.summary:
+            for name, value in FIGURES.items():
+                print(f"{name} = {value}")
+    if args.summary:
+        print(summary(ctx, spent) if spent else "\n".join(
+            f"{name} = {value}" for name, value in FIGURES.items()))
     return 0
 
 
@@ -902,5 +1172,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (sim.SimulationError, measure.MeasurementError, BenchError, ValueError) as error:
+        log("bench", f"failed: {error}")
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -6,6 +6,7 @@
 import argparse
 import pathlib
 import resource
+import shutil
 import sys
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
@@ -18,32 +19,45 @@ sys.path.insert(0, str(ROOT))
 from ringclock import measure, sim  # noqa: E402
 
 # ------------------------------------------------------------------------------------------
-# Bands and test conditions
+# Bands
 # ------------------------------------------------------------------------------------------
 
-# tap of each code of L (code 0 is the fastest band) and its length in delay elements;
-# h1 is the double-strength element after e1
-BAND_TAPS   = ("e1", "h1") + tuple(f"e{index}" for index in range(2, 16))
-BAND_LENGTH = (1.0, 1.5) + tuple(float(index) for index in range(2, 16))
+# chain node tapped by each code of L, code 0 being the fastest band
+BAND_TAPS     = ("e2", "e3", "e4", "e5", "e6", "e7", "e8", "e9",
+                 "e10", "e11", "e12", "e13", "e14", "e15", "e17", "e19")
+BAND_ELEMENTS = tuple(int(tap[1:]) for tap in BAND_TAPS)
 
-VCTRL_POINTS   = (0.15, 0.25, 0.30, 0.35, 0.45)
+# tt frequency of each band at 0.15 V, which times its plateaus
+GUESS_GHZ     = (3.22, 2.76, 2.44, 2.19, 2.05, 1.86, 1.71, 1.60, 1.50, 1.39, 1.31, 1.24, 1.19, 1.13, 1.04, 0.96)
+
+# ------------------------------------------------------------------------------------------
+# Test conditions
+# ------------------------------------------------------------------------------------------
+
+VCTRL_POINTS   = (0.15, 0.225, 0.30, 0.375, 0.45)
 PRESET         = 0.30
-KVCO_STEP      = 0.05
+STOP_VCTRL     = 0.45
+STOP_SECONDS   = 0.6e-9
+START_SECONDS  = 0.3e-9
+EDGE_SECONDS   = 20e-12
+SETTLE_SECONDS = 60e-12
 PERIODS        = 1
-SETTLE         = 0.15e-9
-TMAX_CAP       = 10e-12
-RESTART        = 0.3e-9
+WARM_PERIODS   = 1.5
+TMAX           = 1e-12
+GROUPS         = 3
+TARGET_HZ      = 3.0e9
+
+# Plateaus are timed from the tt guess, stretched by the process and a margin. A period
+# between two rising edges of n0 depends only on delays after its first edge, so timing
+# starts at the first edge once vctrl has settled.
+PACE           = {"ss": 1.35, "tt": 1.0, "ff": 0.85}
+SLOW_MARGIN    = 1.2
+
 VCTRL_OHM      = 10
 VCTRL_FARAD    = 2.5e-12
 CONTROL_OHM    = 100
 CK_LOAD_FARAD  = 2e-15
 DIODE_FINS     = 8
-WORKERS        = 2
-
-# Plateaus are timed from the tt delays at 0.15 V, stretched to cover the slowest corner.
-GUESS_ELEMENT  = 30e-12
-GUESS_FIXED    = 113e-12
-GUESS_MARGIN   = 1.3
 
 
 def code_levels(code):
@@ -60,36 +74,86 @@ def junctions(fins):
 
 
 # ------------------------------------------------------------------------------------------
+# Schedule
+# ------------------------------------------------------------------------------------------
+
+class Plateau:
+    def __init__(self, code, vctrl, start, stop):
+        self.code = code
+        self.vctrl = vctrl
+        self.start = start
+        self.stop = stop
+
+
+class Schedule:
+    """Codes run one after another in one deck, each restarted from a stop.
+
+    During each stop vctrl sits at its top, so the longest chain settles before the restart.
+    """
+
+    def __init__(self, codes, pace=1.0):
+        self.codes = tuple(codes)
+        self.plateaus = []
+        self.enable = []
+        self.levels = []
+        self.vctrl = []
+        now = START_SECONDS
+        for code in self.codes:
+            self.levels.append((now - STOP_SECONDS / 2, code))
+            self.enable.append((now, now + EDGE_SECONDS))
+            period = pace * SLOW_MARGIN / (GUESS_GHZ[code] * 1e9)
+            # the first periods after a restart run on chain nodes that are still settling
+            now += EDGE_SECONDS + WARM_PERIODS * period
+            for vctrl in VCTRL_POINTS:
+                length = SETTLE_SECONDS + (PERIODS + 1) * period
+                self.vctrl.append((now, vctrl))
+                self.plateaus.append(Plateau(code, vctrl, now + EDGE_SECONDS, now + length))
+                now += length
+            self.vctrl.append((now, STOP_VCTRL))
+            now += STOP_SECONDS
+        self.stop = now - STOP_SECONDS + EDGE_SECONDS
+
+    def enable_pwl(self):
+        points = ["0 0"]
+        for rise, high in self.enable:
+            points.append(f"{rise:.9g} 0 {high:.9g} {{vdd}}")
+        for plateau in self.plateaus[len(VCTRL_POINTS) - 1:-1:len(VCTRL_POINTS)]:
+            points.append(f"{plateau.stop:.9g} {{vdd}} {plateau.stop + EDGE_SECONDS:.9g} 0")
+        return " ".join(sorted(points, key=lambda text: float(text.split()[0])))
+
+    def vctrl_pwl(self):
+        points = [f"0 {STOP_VCTRL}"]
+        level = STOP_VCTRL
+        for moment, value in self.vctrl:
+            points.append(f"{moment:.9g} {level} {moment + EDGE_SECONDS:.9g} {value}")
+            level = value
+        return " ".join(points)
+
+    def level_pwl(self, bit):
+        first = "{vdd}" if code_levels(self.codes[0])[bit] else "0"
+        points = [f"0 {first}"]
+        level = first
+        for moment, code in self.levels[1:]:
+            value = "{vdd}" if code_levels(code)[bit] else "0"
+            points.append(f"{moment:.9g} {level} {moment + EDGE_SECONDS:.9g} {value}")
+            level = value
+        return " ".join(points)
+
+
+# ------------------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------------------
 
-class Schedule:
-    """Plateau times of one band's run from a guess of its slowest period."""
-
-    def __init__(self, period, step_scale=1.0):
-        self.period = period
-        settle = SETTLE + period
-        length = settle + (PERIODS + 1.1) * period
-        self.start = RESTART + 0.1e-9
-        self.edges = [self.start + index * length for index in range(len(VCTRL_POINTS))]
-        self.windows = [(edge + settle, edge + length) for edge in self.edges]
-        self.stop = self.windows[-1][1]
-        self.tmax = step_scale * min(0.7 * period / 50, TMAX_CAP)
-
-
-def deck(ctx, code, schedule):
-    levels = code_levels(code)
-    vctrl = [f"0 {VCTRL_POINTS[0]}"]
-    for edge, before, value in zip(schedule.edges[1:], VCTRL_POINTS, VCTRL_POINTS[1:]):
-        vctrl.append(f"{edge:.6g} {before} {edge + 50e-12:.6g} {value}")
-    controls = "\n".join(
-        f"Vl{bit} ls{bit} 0 {{{'vdd' if level else 0}}}\nRl{bit} ls{bit} l{bit} {CONTROL_OHM}"
-        for bit, level in enumerate(levels))
+def deck(ctx, schedule, name, tmax):
+    controls = []
+    for bit in range(4):
+        controls.append(f"Vl{bit} ls{bit} 0 pwl({schedule.level_pwl(bit)})")
+        controls.append(f"Rl{bit} ls{bit} l{bit} {CONTROL_OHM}")
     loads = "\n".join(
         f"Nlp{index} y{index} ck vreg vreg pmos_lvt l=20n nfin=2 {junctions(2)}\n"
         f"Nln{index} y{index} ck 0 0 nmos_lvt l=20n nfin=2 {junctions(2)}"
         for index in (1, 2))
-    return f"""* ring band {code}, tap {BAND_TAPS[code]}
+    return f"""* ring bands {' '.join(str(code) for code in schedule.codes)}
 {ctx.includes("bias", "ldo", "ring")}
 
 * supply and references
@@ -99,13 +163,13 @@ Xldo  vdd 0 vdd vref ibias vreg ldo
 Npd   iu iu vdd vdd pmos_lvt l=20n nfin={DIODE_FINS} {junctions(DIODE_FINS)}
 
 * control voltage on the filter's shunt capacitor
-Vctl  vcs 0 pwl({" ".join(vctrl)})
+Vctl  vcs 0 pwl({schedule.vctrl_pwl()})
 Rctl  vcs vctrl {VCTRL_OHM}
 Cctl  vctrl 0 {{{VCTRL_FARAD:g}*c_scale}}
 
 * band code and enable
-{controls}
-Ven   ens 0 pwl(0 0 {RESTART:.4g} 0 {RESTART + 20e-12:.4g} {{vdd}})
+{chr(10).join(controls)}
+Ven   ens 0 pwl({schedule.enable_pwl()})
 Ren   ens ring_en {CONTROL_OHM}
 
 * ring and the divider inputs it drives
@@ -117,26 +181,26 @@ Cck   ck 0 {{{CK_LOAD_FARAD:g}*c_scale}}
 * A 10 GOhm shunt on every node keeps the operating point out of NaN at ss_cold, where
 * some stack nodes are held by junction leakage alone.
 .options method=trap rshunt=1e10
-.tran {schedule.tmax:.4g} {schedule.stop:.12g} 0 {schedule.tmax:.4g}
+.tran {tmax:.4g} {schedule.stop:.12g} 0 {tmax:.4g}
 .control
 run
-wrdata band{code}.txt v(ck) v(vreg) v(vref) i(vring) v(xring.n0)
+wrdata {name}.txt v(xring.n0) v(ck) v(vreg) v(vref) i(vring)
 .endc
 .end
 """
 
 
 # ------------------------------------------------------------------------------------------
-# One band
+# One deck of bands
 # ------------------------------------------------------------------------------------------
 
 class Band:
-    def __init__(self, code, frequencies, vreg, vref, power):
+    def __init__(self, code):
         self.code = code
-        self.frequencies = np.asarray(frequencies)
-        self.vreg = vreg
-        self.vref = vref
-        self.power = power
+        self.frequencies = []
+        self.currents = []
+        self.vregs = []
+        self.vrefs = []
 
     def at(self, vctrl):
         index = int(np.argmin(np.abs(np.asarray(VCTRL_POINTS) - vctrl)))
@@ -145,94 +209,160 @@ class Band:
         return float(self.frequencies[index])
 
 
-def run_band(ctx, code, period, step_scale=1.0):
-    schedule = Schedule(period, step_scale)
-    name = f"band{code}"
-    sim.run_deck(ctx.directory, name, deck(ctx, code, schedule))
+def window_mean(time, value, start, stop):
+    inside = (time >= start) & (time < stop)
+    span = time[inside]
+    if len(span) < 2:
+        raise measure.MeasurementError(f"no samples between {start:.4g} and {stop:.4g} s")
+    return float(np.trapezoid(value[inside], span) / (span[-1] - span[0]))
+
+
+def pace(corner):
+    process = corner[:2]
+    if process not in PACE:
+        raise measure.MeasurementError(f"no plateau timing for corner {corner}")
+    return PACE[process]
+
+
+def run_group(ctx, codes, tmax, label=""):
+    schedule = Schedule(codes, pace(ctx.corner))
+    name = "bands" + "_".join(str(code) for code in codes) + label
+    sim.run_deck(ctx.directory, name, deck(ctx, schedule, name, tmax))
     time, values = sim.read_wrdata(ctx.directory / f"{name}.txt", 5)
     sim.require_end(time, schedule.stop, name)
-    ck, vreg, vref, current, ring_node = values.T
+    # ngspice writes a breakpoint twice, so later copies of a time are dropped
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    if np.any(np.diff(time) < 0):
+        raise measure.MeasurementError(f"{name}: time runs backwards in the output")
+    time, values = time[keep], values[keep]
+    ring_node, ck, vreg, vref, current = values.T
 
-    frequencies, vregs, vrefs, powers = [], [], [], []
-    for start, stop in schedule.windows:
-        inside = (time >= start) & (time < stop)
-        level = 0.5 * float(np.mean(vreg[inside]))
-        # The period is timed on n0, whose edges span several steps, and ck must agree.
-        frequency = measure.window_frequency(time, ring_node, level, start, stop, PERIODS)
-        check = measure.window_frequency(time, ck, level, start, stop, PERIODS)
-        if abs(check / frequency - 1) > 0.05:
-            raise measure.MeasurementError(f"{name}: ck runs at {check:.4g} Hz, n0 at {frequency:.4g} Hz")
-        frequencies.append(frequency)
-        span = time[inside]
-        vregs.append(np.trapezoid(vreg[inside], span) / (span[-1] - span[0]))
-        vrefs.append(np.trapezoid(vref[inside], span) / (span[-1] - span[0]))
-        powers.append(np.trapezoid(current[inside] * vreg[inside], span) / (span[-1] - span[0]))
-    return Band(code, frequencies, float(np.mean(vregs)), float(np.mean(vrefs)), powers)
-
-
-def guess_period(length):
-    return 2 * GUESS_MARGIN * (length * GUESS_ELEMENT + GUESS_FIXED)
-
-
-def run_with_retry(ctx, code):
-    """A band slower than the guess runs again with twice the plateau time, and a band whose
-    transient stops early runs again with half the maximum step."""
-    period = guess_period(BAND_LENGTH[code])
-    try:
-        return run_band(ctx, code, period)
-    except measure.MeasurementError as error:
-        print(f"ring: band {code}: {error}, running it again", file=sys.stderr)
-        return run_band(ctx, code, 2 * period)
-    except sim.SimulationError as error:
-        print(f"ring: band {code}: {error}, running it again with half the step", file=sys.stderr)
-        return run_band(ctx, code, period, step_scale=0.5)
+    bands = {code: Band(code) for code in codes}
+    for plateau in schedule.plateaus:
+        level = 0.5 * window_mean(time, vreg, plateau.start, plateau.stop)
+        rising = measure.crossings(time, ring_node, level, "rise")
+        rising = rising[(rising >= plateau.start + SETTLE_SECONDS) & (rising < plateau.stop)]
+        if len(rising) < PERIODS + 1:
+            raise measure.MeasurementError(
+                f"{name}: band {plateau.code} at {plateau.vctrl} V holds {len(rising)} rising "
+                f"edges after settling, fewer than {PERIODS} periods need")
+        measured = rising[:PERIODS + 1]
+        frequency = PERIODS / (measured[-1] - measured[0])
+        check = measure.window_frequency(time, ck, level, measured[0] - 1e-12,
+                                         measured[-1] + 0.5 / frequency, PERIODS)
+        if abs(check / frequency - 1) > 0.02:
+            raise measure.MeasurementError(
+                f"{name}: band {plateau.code} at {plateau.vctrl} V: ck runs at {check:.4g} Hz, "
+                f"n0 at {frequency:.4g} Hz")
+        band = bands[plateau.code]
+        band.frequencies.append(frequency)
+        band.currents.append(window_mean(time, current, measured[0], measured[-1]))
+        band.vregs.append(window_mean(time, vreg, measured[0], measured[-1]))
+        band.vrefs.append(window_mean(time, vref, measured[0], measured[-1]))
+    for band in bands.values():
+        band.frequencies = np.asarray(band.frequencies)
+    return [bands[code] for code in codes]
 
 
-def run_all(ctx):
-    with ThreadPoolExecutor(WORKERS) as pool:
-        return list(pool.map(lambda code: run_with_retry(ctx, code), range(len(BAND_TAPS))))
+def groups(codes, count):
+    return [codes[index::count] for index in range(count) if codes[index::count]]
+
+
+def run_all(ctx, codes, tmax, label=""):
+    with ThreadPoolExecutor(GROUPS) as pool:
+        found = pool.map(lambda group: run_group(ctx, group, tmax, label), groups(codes, GROUPS))
+        bands = [band for result in found for band in result]
+    return sorted(bands, key=lambda band: band.code)
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 # ------------------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------------------
 
-def figures(bands):
+def secant_gains(band):
+    return measure.secant_gains(VCTRL_POINTS, band.frequencies)
+
+
+def current_at(bands, target):
+    """Ring supply current at the target frequency, from the band whose preset lies nearest."""
+    covering = [band for band in bands
+                if np.min(band.frequencies) <= target <= np.max(band.frequencies)]
+    if not covering:
+        raise measure.MeasurementError(f"no band reaches {target / 1e9:.3g} GHz")
+    band = min(covering, key=lambda band: abs(np.log(band.at(PRESET) / target)))
+    current = float(np.interp(target, band.frequencies, band.currents))
+    vreg = float(np.interp(target, band.frequencies, band.vregs))
+    return band.code, current, vreg
+
+
+def figures(bands, vdd):
+    if [band.code for band in bands] != list(range(len(BAND_TAPS))):
+        raise measure.MeasurementError("the bench needs every code of L")
+    presets = [band.at(PRESET) for band in bands]
+    for code in range(1, len(bands)):
+        if presets[code] >= presets[code - 1]:
+            raise measure.MeasurementError(
+                f"band {code} runs at {presets[code] / 1e9:.4g} GHz at the preset, not below "
+                f"band {code - 1} ({presets[code - 1] / 1e9:.4g} GHz)")
+
     result = {}
     fast, slow = bands[0], bands[-1]
     result["fmin_ghz"] = float(np.min(slow.frequencies)) / 1e9
     result["fmax_ghz"] = float(np.max(fast.frequencies)) / 1e9
     ranges = [(np.min(band.frequencies), np.max(band.frequencies)) for band in bands]
     result["overlap_min_pct"] = float(np.min(measure.band_overlaps(ranges)))
-    result["vref_v"] = float(np.mean([band.vref for band in bands]))
-    result["vreg_v"] = float(np.mean([band.vreg for band in bands]))
+    result["vref_v"] = float(np.mean([np.mean(band.vrefs) for band in bands]))
+    result["vreg_v"] = float(np.mean([np.mean(band.vregs) for band in bands]))
+    result["headroom_mv"] = 1e3 * (vdd - float(min(min(band.vregs) for band in bands)))
 
-    lows, highs, kvcos = [], [], []
+    lows, highs, gains, middle = [], [], [], []
     for band in bands:
         low, high = measure.reach_pct(band.at(VCTRL_POINTS[0]), band.at(PRESET),
                                       band.at(VCTRL_POINTS[-1]))
+        gain = secant_gains(band)
         result[f"reach_low_pct_b{band.code}"] = low
         result[f"reach_high_pct_b{band.code}"] = high
+        result[f"kvco_min_b{band.code}"] = float(np.min(gain))
+        result[f"kvco_max_b{band.code}"] = float(np.max(gain))
         lows.append(low)
         highs.append(high)
-        kvcos.append(measure.kvco_norm(band.at(PRESET - KVCO_STEP), band.at(PRESET + KVCO_STEP),
-                                       band.at(PRESET), KVCO_STEP))
+        gains.extend(gain)
+        middle.extend(gain[1:-1])
     result["reach_min_pct"] = float(min(lows + highs))
+    result["kvco_norm_min"] = float(min(gains))
+    result["kvco_norm_max"] = float(max(gains))
+    # the inner secants span the control range where the loop can lock after band search
+    result["kvco_lock_min"] = float(min(middle))
+    result["kvco_lock_max"] = float(max(middle))
+    steps = [100 * (presets[code - 1] / presets[code] - 1) for code in range(1, len(bands))]
+    result["step_max_pct"] = float(max(steps))
 
     result["f_preset_fast_ghz"] = fast.at(PRESET) / 1e9
     result["f_preset_slow_ghz"] = slow.at(PRESET) / 1e9
     margin_fast, margin_slow = measure.end_band_margins(fast.at(PRESET), slow.at(PRESET))
     result["preset_margin_fast_pct"] = margin_fast
     result["preset_margin_slow_pct"] = margin_slow
-    result["range_margin_fast_pct"] = 100 * (result["fmax_ghz"] / 3.0 - 1)
-    result["range_margin_slow_pct"] = 100 * (1 - result["fmin_ghz"] / 1.5)
-    result["kvco_norm_min"] = float(min(kvcos))
-    result["kvco_norm_max"] = float(max(kvcos))
 
-    points = [(abs(f - 3.0e9), power) for band in bands
-              for f, power in zip(band.frequencies, band.power)]
-    result["power_3ghz_mw"] = min(points)[1] * 1e3
+    code, current, vreg = current_at(bands, TARGET_HZ)
+    result["current_3ghz_ma"] = current * 1e3
+    result["power_3ghz_mw"] = current * vreg * 1e3
+    result["band_3ghz"] = code
     return result
+
+
+def write_table(bands, path):
+    with open(path, "w") as handle:
+        handle.write("code elements " + " ".join(f"f@{v:.3f}V" for v in VCTRL_POINTS)
+                     + "  I@0.30V_mA\n")
+        for band in bands:
+            handle.write(f"{band.code:4d} {BAND_ELEMENTS[band.code]:8d} "
+                         + " ".join(f"{f / 1e9:8.4f}" for f in band.frequencies)
+                         + f"  {band.currents[VCTRL_POINTS.index(PRESET)] * 1e3:8.3f}\n")
 
 
 def plot(bands, path, corner):
@@ -242,32 +372,43 @@ def plot(bands, path, corner):
 
     figure, axes = plt.subplots(figsize=(5.0, 3.6), dpi=100)
     for band in bands:
-        axes.plot(VCTRL_POINTS, band.frequencies / 1e9, marker=".", linewidth=0.8,
-                  label=f"{band.code}" if band.code in (0, len(bands) - 1) else None)
+        axes.plot(VCTRL_POINTS, band.frequencies / 1e9, marker=".", linewidth=0.8)
     axes.axhline(3.0, color="grey", linestyle="--", linewidth=0.6)
     axes.axhline(1.5, color="grey", linestyle="--", linewidth=0.6)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("f (GHz)")
-    axes.set_title(f"ring bands, {corner}, codes 0 (top) to {len(bands) - 1}")
+    axes.set_title(f"ring bands at {corner}, codes 0 (top) to {len(bands) - 1}")
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
 
 
-def regulator_figures(ctx):
-    """Headroom and rejection from the regulator's own bench.
+# ------------------------------------------------------------------------------------------
+# Step study
+# ------------------------------------------------------------------------------------------
 
-    A resistor and capacitor drawing 5 mA stand for the ring there, because the ring as the
-    load costs about ten CPU minutes a corner. vreg with the ring running is this bench's own."""
-    import importlib.util
-
-    path = ROOT / "benches" / "regulator.py"
-    spec = importlib.util.spec_from_file_location("regulator_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    found = module.measure(ctx, load="resistor")
-    return {name: found[name] for name in ("headroom_mv", "psrr_50mhz_db", "iunit_ua", "vpre_v")}
+def step_study(ctx, codes, caps):
+    """Frequencies of the given codes at each step cap, and the move from each halving."""
+    with ThreadPoolExecutor(GROUPS) as pool:
+        found = list(pool.map(lambda cap: run_group(ctx, codes, cap, f"_cap{cap * 1e15:.0f}fs"),
+                              caps))
+    print(f"ring step study at {ctx.corner}, codes {codes}, trap, reltol default")
+    print(f"{'cap_ps':>7} {'code':>4} " + " ".join(f"{v:>9.3f}V" for v in VCTRL_POINTS))
+    for cap, bands in zip(caps, found):
+        for band in bands:
+            print(f"{cap * 1e12:7.3f} {band.code:4d} "
+                  + " ".join(f"{f / 1e9:10.5f}" for f in band.frequencies))
+    worst = {}
+    for (cap, coarse), (half, fine) in zip(zip(caps, found), zip(caps[1:], found[1:])):
+        move = max(float(np.max(np.abs(a.frequencies / b.frequencies - 1)))
+                   for a, b in zip(coarse, fine)) * 100
+        gain = max(float(np.max(np.abs(secant_gains(a) / secant_gains(b) - 1)))
+                   for a, b in zip(coarse, fine)) * 100
+        worst[cap] = move
+        print(f"halving {cap * 1e12:.3f} to {half * 1e12:.3f} ps moves f by at most {move:.3f} %, "
+              f"Kvco/f by at most {gain:.2f} %")
+    return worst
 
 
 # ------------------------------------------------------------------------------------------
@@ -277,32 +418,39 @@ def regulator_figures(ctx):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="ring oscillator bands")
     parser.add_argument("--corner", default=None)
-    parser.add_argument("--no-regulator", action="store_true",
-                        help="skip the regulator bench's rejection run")
+    parser.add_argument("--plot", default=None, help="write the tuning curves to this PNG")
+    parser.add_argument("--step-study", action="store_true",
+                        help="run the fastest and slowest band at the cap, twice it and half it")
     args = parser.parse_args(argv)
     ctx = sim.Context.from_environment("ring", args.corner)
 
     started = clock.time()
+    if args.step_study:
+        caps = (2 * TMAX, TMAX, TMAX / 2)
+        try:
+            worst = step_study(ctx, (0, len(BAND_TAPS) - 1), caps)
+        except (sim.SimulationError, measure.MeasurementError) as error:
+            print(f"ring: {error}", file=sys.stderr)
+            return 1
+        print(f"ring: ngspice cpu {cpu_seconds():.0f} s, wall {clock.time() - started:.0f} s")
+        if worst[TMAX] >= 0.1:
+            print(f"ring: the bench's cap of {TMAX * 1e12:g} ps has not converged")
+            return 1
+        return 0
+
     try:
-        bands = run_all(ctx)
-        result = figures(bands)
-        cpu_bands = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        if not args.no_regulator:
-            result.update(regulator_figures(ctx))
+        bands = run_all(ctx, list(range(len(BAND_TAPS))), TMAX)
+        result = figures(bands, ctx.vdd)
     except (sim.SimulationError, measure.MeasurementError) as error:
         print(f"ring: {error}", file=sys.stderr)
         return 1
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"ring: ngspice cpu {cpu_bands:.0f} s for the bands, {cpu:.0f} s in all, "
+    print(f"ring: ngspice cpu {cpu_seconds():.0f} s (user and system), "
           f"wall {clock.time() - started:.0f} s", file=sys.stderr)
 
+    write_table(bands, ctx.directory / "ring_bands.txt")
     plot(bands, ctx.directory / "ring_tuning.png", ctx.corner)
-    table = ctx.directory / "ring_bands.txt"
-    with open(table, "w") as handle:
-        handle.write("code tap " + " ".join(f"f@{v:.2f}V" for v in VCTRL_POINTS) + "\n")
-        for band in bands:
-            handle.write(f"{band.code:4d} {BAND_TAPS[band.code]:>3} "
-                         + " ".join(f"{f / 1e9:8.4f}" for f in band.frequencies) + "\n")
+    if args.plot:
+        shutil.copyfile(ctx.directory / "ring_tuning.png", args.plot)
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -22,7 +22,7 @@ import ring  # noqa: E402
 # Cases
 # ------------------------------------------------------------------------------------------
 
-# code 8 -> 15 doubles the length (8 to 15 elements), code 12 -> 15 lengthens it by 1.25
+# code 8 -> 15 goes from 9 to 21 elements, code 12 -> 15 from 14 to 21
 STEPS          = ((8, 15), (12, 15))
 PHASES         = 8
 VCTRL          = 0.30
@@ -32,7 +32,7 @@ START          = 0.3e-9
 LEAD_PERIODS   = 3
 COUNT_DELAY    = 1e-9
 COUNT_SECONDS  = 4e-9
-TMAX           = 10e-12
+TMAX           = ring.TMAX
 WORKERS        = 2
 
 

@@ -22,12 +22,16 @@ from ringclock.measure import MeasurementError, checked  # noqa: E402
 # ------------------------------------------------------------------------------------------
 
 RAMP_SECONDS   = 100e-9
+ENABLE_SECONDS = 200e-9
 PRESET_SECONDS = 40e-6
 STOP_SECONDS   = 50e-6
 TAIL_SECONDS   = 4e-6
 SLOW_SCALE     = 1.2
-INTEGRATION    = (("method=gear maxord=2", "5n"), ("method=trap", "5n"),
-                  ("method=gear maxord=2", "3n"), ("method=trap", "3n"))
+INTEGRATION    = "method=gear maxord=2"
+MAX_STEP       = "5n"
+# The ring and dividers are held stopped until the counted wait ends, so vreg carries only
+# the bleed and a stand-in for their supply capacitance.
+LOAD_FARAD     = 10e-12
 BAND           = 0.01
 
 
@@ -72,39 +76,40 @@ def filter_load(preset, suffix):
     return f"Xlpf{suffix} vctrl{suffix} 0 {preset} vpre lpf", f"xlpf{suffix}.vcap"
 
 
-def measure(ctx):
-    names = ["bias", "ldo", "lpf"]
+def power_up_deck(ctx):
+    """Supply ramp from 0 V, enables after it, then a late preset on a second, empty filter.
+
+    The sequencer holds bias_en and ldo_en low until the supply is up. With them tied to the
+    ramping supply, the core switched on at 0.2 to 0.5 V, where the devices' gate currents
+    are as large as the core's own, and ngspice stalled there at one corner or another
+    whatever the method or step.
+    """
     early, early_c1 = filter_load("vdd", "a")
     late, late_c1 = filter_load("preset", "b")
-    deck = f"""* bias and regulator power-up
-{ctx.includes(*names)}
+    return f"""* bias and regulator power-up
+{ctx.includes("bias", "ldo", "lpf")}
 .param r_scale={SLOW_SCALE} c_scale={SLOW_SCALE}
 Vdd   vdd 0 pwl(0 0 {RAMP_SECONDS} {{vdd}})
-Xbias vdd 0 vdd iu ibias vref vpre bias
-Xldo  vdd 0 vdd vref ibias vreg ldo
+Ven   en 0 pwl(0 0 {ENABLE_SECONDS} 0 {ENABLE_SECONDS + 50e-12} {{vdd}})
+Xbias vdd 0 en iu ibias vref vpre bias
+Xldo  vdd 0 en vref ibias vreg ldo
 Npd   iu iu vdd vdd pmos_lvt l=20n nfin={regulator.DIODE_FINS}
-Rload vreg 0 {{0.55/{regulator.LOAD_AMPERE}}}
-Cload vreg 0 {regulator.LOAD_FARAD}
+Cload vreg 0 {LOAD_FARAD}
 {early}
 {late}
 Vpre  preset 0 pwl(0 0 {PRESET_SECONDS} 0 {PRESET_SECONDS + 50e-12} {{vdd}})
-.option @options@ rshunt=1e10
-.tran 2n {STOP_SECONDS} 0 @tmax@
+.option {INTEGRATION} rshunt=1e10
+.tran 2n {STOP_SECONDS} 0 {MAX_STEP}
 .control
 run
 wrdata startup.txt v(vref) v(vreg) v(vpre) v({early_c1}) v({late_c1}) v(vdd)
 .endc
 .end
 """
-    # The supply ramp can stall the step on the start-up node; another method or step passes it.
-    for options, tmax in INTEGRATION:
-        try:
-            sim.run_deck(ctx.directory, "startup", deck.replace("@options@", options).replace("@tmax@", tmax))
-            break
-        except sim.SimulationError as error:
-            print(f"startup: {options}, tmax {tmax}: {error}", file=sys.stderr)
-    else:
-        raise sim.SimulationError("every integration setting stalled")
+
+
+def measure(ctx):
+    sim.run_deck(ctx.directory, "startup", power_up_deck(ctx))
     time, values = sim.read_wrdata(ctx.directory / "startup.txt", 6)
     sim.require_end(time, STOP_SECONDS, "startup")
     vref, vreg, vpre, early_cap, late_cap, vdd = values.T

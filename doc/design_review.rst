@@ -30,9 +30,8 @@ taken into the plan, and what covers it now.
      - vref is the bias current through Rref in series with a diode-connected device whose
        falling VGS cancels the rise, held within 0.505 to 0.595 V.
      - ring bench prints vref_v, vreg_v and headroom_mv at every corner. vref is 0.548 to
-       0.560 V at the corners (doc/results/regulator-CORNER.txt). Seven crossings, run once
-       through the regulator bench's measure function by a script not kept, gave 0.529 to
-       0.569 V and at least 95 mV of headroom. The supply bench comes in the second release.
+       0.560 V at the corners (doc/results/regulator-CORNER.txt). No kept script has run the
+       crossings yet (pending crossings). The supply bench comes in the third release.
    * - DR2
      - With a constant-gm pump current the loop leaves its bandwidth window at ff_cold with
        N = 6 and at hot corners with N = 12.
@@ -128,8 +127,9 @@ severity, the fix, and what covers it now.
      - blocks lock_time
      - vpre is buffered in the bias block, and the sequencer holds preset from reset through
        the regulator wait.
-     - startup bench prints vpre_charge_us at every corner (row vpre_charge). The sequencer
-       comes in the second release (pending seq-preset-hold).
+     - startup bench prints vpre_charge_us and preset_c1_us at every corner (row
+       preset_charge holds preset_c1_us). The sequencer comes in the second release
+       (pending seq-preset-hold).
    * - R2
      - A band chosen by a tie of counts can be 10.1 % from the target, leaving 1.7 % of
        reach for the drift from -40 to 105 °C at fixed L.
@@ -144,8 +144,8 @@ severity, the fix, and what covers it now.
      - blocks lock_time
      - a startup bench ramps the supply from 0 V at every corner with the corner's passives,
        and the wait is set from its slowest vreg settling.
-     - startup bench, rows vreg_settle and vpre_charge. The wait itself comes with the logic
-       (pending seq-regulator-wait).
+     - startup bench, rows regulator_settle and preset_charge. The wait itself comes with
+       the logic (pending seq-regulator-wait).
    * - R4
      - The ring enabled on a rising vreg can start with three edges, and the first trial
        needs no change of L, so it has no ring_en pulse and reads three times too high.

@@ -138,6 +138,29 @@ def correction_sign(baseline, stepped, minimum):
     return (1 if change > 0 else -1), change
 
 
+def correction_check(kicks, step_index, return_index, gain_sign, minimum):
+    """Whether the pump answered both forced reference steps in the right direction.
+
+    The reference moves later at step_index and earlier at return_index. A later reference
+    means that the ring runs fast, so with a rising gain the kick must fall at step_index and
+    rise again at return_index. Each kick is judged against the one an edge before it.
+    """
+    kicks = np.asarray(kicks, dtype=float)
+    if kicks.ndim != 1 or not np.all(np.isfinite(kicks)):
+        raise MeasurementError("kicks must be a finite one-dimensional list")
+    if not 1 <= step_index < return_index < len(kicks):
+        raise MeasurementError("step and return edges must follow an edge and lie in the kicks")
+    if gain_sign == 0 or not np.isfinite(gain_sign):
+        raise MeasurementError("the ring's gain has no sign")
+    expected = -1 if gain_sign > 0 else 1
+    later, later_change = correction_sign(kicks[step_index - 1:step_index],
+                                          kicks[step_index:step_index + 1], minimum)
+    earlier, earlier_change = correction_sign(kicks[return_index - 1:return_index],
+                                              kicks[return_index:return_index + 1], minimum)
+    return {"ok": bool(later == expected and earlier == -expected),
+            "later": later_change, "earlier": earlier_change}
+
+
 def next_edge(edges):
     """The next edge of a clock and its last period, from the last two edges given."""
     edges = _edges(edges, "clock")
@@ -155,6 +178,19 @@ def counts_per_period(fast_edges, slow_edges):
         raise MeasurementError("fewer than two slow edges")
     position = np.searchsorted(fast_edges, slow_edges, side="left")
     return np.diff(position)
+
+
+def step_error_pct(measured, predicted, step):
+    """Largest difference of two phase-step responses, in percent of the step."""
+    measured = np.asarray(measured, dtype=float)
+    predicted = np.asarray(predicted, dtype=float)
+    if measured.ndim != 1 or measured.shape != predicted.shape or len(measured) == 0:
+        raise MeasurementError("the two responses must be non-empty and of equal length")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(predicted))):
+        raise MeasurementError("a response holds a value that is not finite")
+    if not np.isfinite(step) or step == 0:
+        raise MeasurementError("the step must be finite and non-zero")
+    return float(100 * np.max(np.abs(measured - predicted)) / abs(step))
 
 
 # ------------------------------------------------------------------------------------------
@@ -195,6 +231,27 @@ def spur_dbc(time, value, carrier, offset, start, stop, step=0.5e-12):
     lower = 20 * np.log10(max(tone(carrier - offset), 1e-300) / main)
     upper = 20 * np.log10(max(tone(carrier + offset), 1e-300) / main)
     return max(lower, upper), lower, upper
+
+
+def clean_window(nominal, actual, first, cycles):
+    """Window of whole reference cycles from edge first on that holds no forced step.
+
+    nominal holds the unmoved reference edges and actual the edges as driven. Every driven
+    edge that falls inside the window must sit on its nominal time.
+    """
+    nominal = _edges(nominal, "nominal")
+    actual = _edges(actual, "driven")
+    if len(actual) != len(nominal):
+        raise MeasurementError("one driven edge is needed per nominal edge")
+    if first < 0 or cycles < 1 or first + cycles >= len(nominal):
+        raise MeasurementError("the window reaches past the reference edges")
+    start, stop = float(nominal[first]), float(nominal[first + cycles])
+    inside = (actual >= start) & (actual < stop)
+    moved = np.abs(actual - nominal) > 1e-15
+    if np.any(inside & moved):
+        raise MeasurementError(f"a forced step lies inside the window "
+                               f"{start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    return start, stop
 
 
 def average_power(time, current, voltage, start, stop):

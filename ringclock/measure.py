@@ -145,3 +145,14 @@ def end_band_margins(f_preset_fast, f_preset_slow, f_low=1.5e9, f_high=3.0e9, wi
     fast_floor = f_high * (1 + 2 / window)
     slow_ceiling = f_low * (1 - 2 / window)
     return 100 * (f_preset_fast / fast_floor - 1), 100 * (1 - f_preset_slow / slow_ceiling)
+
+
+def secant_gains(volts, frequencies):
+    """Kvco/f between neighbouring control points, per volt of their mean frequency."""
+    volts = np.asarray(volts, dtype=float)
+    frequencies = _positive(*frequencies)
+    if volts.ndim != 1 or len(volts) != len(frequencies) or len(volts) < 2:
+        raise MeasurementError("need one frequency at each of two or more control voltages")
+    if not np.all(np.isfinite(volts)) or np.any(np.diff(volts) <= 0):
+        raise MeasurementError("control voltages must rise")
+    return np.diff(frequencies) / np.diff(volts) / (0.5 * (frequencies[1:] + frequencies[:-1]))

@@ -3,14 +3,17 @@
 # ==========================================================================================
 
 import pathlib
+import subprocess
 import sys
 
 import numpy as np
 import pytest
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 
 from behavioural import RingFit, ring_and_dividers  # noqa: E402
+from ringclock import measure  # noqa: E402
 
 VCTRL = np.array([0.18, 0.24, 0.30, 0.36, 0.42])
 
@@ -61,3 +64,41 @@ def test_fit_refuses_too_few_or_garbled_points():
     garbled[2] = np.nan
     with pytest.raises(ValueError):
         RingFit(VCTRL, garbled)
+
+
+def test_model_in_ngspice_runs_at_f_over_n_from_the_set_time(tmp_path):
+    fit = RingFit(VCTRL, known_ring())
+    ratio, phase_start, start, rise, load = 12, -0.45, 1e-9, 15e-12, 1.2e-3
+    deck = "\n".join([
+        "* ring and divider model alone",
+        ring_and_dividers(fit, ratio, phase_start, start, rise, load),
+        "Vvdd  vdd 0 0.7",
+        "Vvreg vreg 0 0.55",
+        "Vctrl vctrl 0 0.33",
+        "xmodel vdd 0 vreg vctrl fb ring_divider_model",
+        "Cfb fb 0 0.5f",
+        ".options method=trap",
+        ".tran 0.5p 50n 0 1p",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "wrdata model.txt v(fb) i(vvreg)",
+        ".endc",
+        ".end",
+    ])
+    (tmp_path / "model.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "model.sp"], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    data = np.loadtxt(tmp_path / "model.txt")
+    time, fb, supply = data[:, 0], data[:, 1], data[:, 3]
+    assert time[-1] == pytest.approx(50e-9, rel=1e-6)
+
+    period = ratio / fit.frequency(0.33)
+    rising = measure.crossings(time, fb, 0.35)
+    assert rising[0] == pytest.approx(start - phase_start * period, abs=2e-12)
+    assert np.mean(np.diff(rising)) == pytest.approx(period, rel=1e-3)
+    low = measure.crossings(time, fb, 0.2 * 0.7)
+    high = measure.crossings(time, fb, 0.8 * 0.7)
+    assert high[0] - low[0] == pytest.approx(rise, rel=0.15)
+    assert np.mean(supply) == pytest.approx(-load, rel=1e-6)

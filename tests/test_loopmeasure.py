@@ -260,3 +260,123 @@ def test_average_power_refuses_a_swapped_sign_or_window():
         loopmeasure.average_power(time, current, voltage, 8e-9, 48e-9)
     with pytest.raises(MeasurementError):
         loopmeasure.average_power(time, current, voltage[:-1], 8e-9, 40e-9)
+
+
+# ------------------------------------------------------------------------------------------
+# Correction check
+# ------------------------------------------------------------------------------------------
+
+def step_kicks(later=-0.8e-3, earlier=1.5e-3):
+    """Kicks of a locked loop with ref later at edge 9 and earlier at edge 10."""
+    kicks = np.full(11, 0.05e-3)
+    kicks[9] += later
+    kicks[10] += later + earlier
+    return kicks
+
+
+def test_correction_check_accepts_the_right_signs():
+    result = loopmeasure.correction_check(step_kicks(), 9, 10, 1.0, 0.2e-3)
+    assert result["ok"]
+    assert result["later"] == pytest.approx(-0.8e-3)
+    assert result["earlier"] == pytest.approx(1.5e-3)
+
+
+def test_correction_check_refuses_a_reversed_pump():
+    assert not loopmeasure.correction_check(-step_kicks(), 9, 10, 1.0, 0.2e-3)["ok"]
+    assert not loopmeasure.correction_check(step_kicks(0.8e-3, -1.5e-3), 9, 10, 1.0,
+                                            0.2e-3)["ok"]
+    assert not loopmeasure.correction_check(step_kicks(-0.8e-3, -1.5e-3), 9, 10, 1.0,
+                                            0.2e-3)["ok"]
+
+
+def test_correction_check_follows_the_gain_sign():
+    assert not loopmeasure.correction_check(step_kicks(), 9, 10, -1.0, 0.2e-3)["ok"]
+    assert loopmeasure.correction_check(step_kicks(0.8e-3, -1.5e-3), 9, 10, -1.0,
+                                        0.2e-3)["ok"]
+
+
+def test_correction_check_refuses_a_kick_too_small_or_a_bad_input():
+    assert not loopmeasure.correction_check(step_kicks(-0.1e-3, 1.5e-3), 9, 10, 1.0,
+                                            0.2e-3)["ok"]
+    with pytest.raises(MeasurementError):
+        loopmeasure.correction_check(step_kicks(), 0, 10, 1.0, 0.2e-3)
+    with pytest.raises(MeasurementError):
+        loopmeasure.correction_check(step_kicks(), 9, 11, 1.0, 0.2e-3)
+    with pytest.raises(MeasurementError):
+        loopmeasure.correction_check(step_kicks(), 9, 10, 0.0, 0.2e-3)
+    garbled = step_kicks()
+    garbled[4] = np.nan
+    with pytest.raises(MeasurementError):
+        loopmeasure.correction_check(garbled, 9, 10, 1.0, 0.2e-3)
+
+
+# ------------------------------------------------------------------------------------------
+# Step-free window
+# ------------------------------------------------------------------------------------------
+
+def test_clean_window_lies_before_the_steps():
+    nominal = 5e-9 + PERIOD * np.arange(11)
+    actual = nominal.copy()
+    actual[9:] += 10e-12
+    actual[10:] -= 20e-12
+    start, stop = loopmeasure.clean_window(nominal, actual, 1, 8)
+    assert start == pytest.approx(nominal[1])
+    assert stop - start == pytest.approx(8 * PERIOD)
+
+
+def test_clean_window_refuses_a_step_inside():
+    nominal = 5e-9 + PERIOD * np.arange(11)
+    for moved, shift in ((5, 10e-12), (9, -10e-12), (2, -20e-12)):
+        actual = nominal.copy()
+        actual[moved:] += shift
+        with pytest.raises(MeasurementError):
+            loopmeasure.clean_window(nominal, actual, 1, 8)
+    with pytest.raises(MeasurementError):
+        loopmeasure.clean_window(nominal, nominal, 3, 8)
+
+
+def clock_with_spur_and_step(step_time, step=10e-12, level=-50.0, stop=80e-9):
+    """A clock with a -50 dBc spur and a step of its phase at step_time."""
+    time = uneven_grid(stop)
+    beta = 2 * 10 ** (level / 20)
+    phase = 2 * np.pi * CARRIER * (time + step * (time >= step_time))
+    phase += beta * np.sin(2 * np.pi * OFFSET * time)
+    return time, 0.35 * (1 + np.tanh(6 * np.cos(phase)))
+
+
+def test_a_step_inside_the_window_changes_the_spur():
+    time, value = clock_with_spur_and_step(60e-9)
+    clean, _, _ = loopmeasure.spur_dbc(time, value, CARRIER, OFFSET, 4e-9, 4e-9 + WINDOW)
+    stepped, _, _ = loopmeasure.spur_dbc(time, value, CARRIER, OFFSET, 40e-9, 40e-9 + WINDOW)
+    assert clean == pytest.approx(-50.0, abs=0.5)
+    assert abs(stepped - clean) > 3.0
+
+
+# ------------------------------------------------------------------------------------------
+# Model agreement
+# ------------------------------------------------------------------------------------------
+
+def test_step_error_is_the_largest_gap_in_percent_of_the_step():
+    predicted = 100e-12 * np.exp(-np.arange(40) / 8.0)
+    measured = predicted.copy()
+    measured[6] += 7e-12
+    measured[20] -= 3e-12
+    assert loopmeasure.step_error_pct(measured, predicted, 100e-12) == pytest.approx(7.0)
+    assert loopmeasure.step_error_pct(predicted, measured, 100e-12) == pytest.approx(7.0)
+    assert loopmeasure.step_error_pct(measured, predicted, 50e-12) == pytest.approx(14.0)
+    measured[30] -= 12e-12
+    assert loopmeasure.step_error_pct(measured, predicted, -100e-12) == pytest.approx(12.0)
+
+
+def test_step_error_refuses_a_garbled_response():
+    predicted = 100e-12 * np.exp(-np.arange(40) / 8.0)
+    with pytest.raises(MeasurementError):
+        loopmeasure.step_error_pct(predicted[:-1], predicted, 100e-12)
+    with pytest.raises(MeasurementError):
+        loopmeasure.step_error_pct([], [], 100e-12)
+    with pytest.raises(MeasurementError):
+        loopmeasure.step_error_pct(predicted, predicted, 0.0)
+    garbled = predicted.copy()
+    garbled[3] = np.inf
+    with pytest.raises(MeasurementError):
+        loopmeasure.step_error_pct(garbled, predicted, 100e-12)

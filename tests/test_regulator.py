@@ -47,6 +47,17 @@ def test_lockin_ignores_the_other_frequency():
     assert regulator.lockin_amplitude(time, value, 50e6, 60e-9, 5) < 0.03 * 2e-3
 
 
+def test_lockin_phasor_gives_phase_of_cosine():
+    time = np.linspace(0, 200e-9, 20001)
+    value = 0.55 + 2e-3 * np.cos(2 * np.pi * 50e6 * (time - 60e-9) + 0.6)
+    found = regulator.lockin_phasor(time, value, 50e6, 60e-9, 5)
+    assert abs(found) == pytest.approx(2e-3, rel=1e-3)
+    assert np.angle(found) == pytest.approx(0.6, abs=1e-3)
+    lagging = regulator.lockin_phasor(time, 0.55 + 2e-3 * np.cos(2 * np.pi * 50e6 * (time - 60e-9) - 0.6),
+                                      50e6, 60e-9, 5)
+    assert np.angle(lagging) == pytest.approx(-0.6, abs=1e-3)
+
+
 def test_rejection_sign_and_scale():
     assert regulator.rejection_db(10e-3, 0.25e-3) == pytest.approx(32.04, abs=0.01)
     assert regulator.rejection_db(10e-3, 0.5e-3) == pytest.approx(26.02, abs=0.01)
@@ -140,6 +151,16 @@ def test_phase_margin_falls_with_closer_second_pole():
     assert near == pytest.approx(52.56, abs=1.0)
 
 
+def test_phase_margin_refuses_garbled_gain():
+    frequency = np.logspace(3, 10, 200)
+    gain = two_pole_loop(frequency, 100, 1e5, 1e9)
+    gain[50] = np.nan
+    with pytest.raises(regulator.MeasurementError):
+        regulator.phase_margin(frequency, gain)
+    with pytest.raises(regulator.MeasurementError):
+        regulator.phase_margin(frequency[::-1], two_pole_loop(frequency[::-1], 100, 1e5, 1e9))
+
+
 def test_phase_margin_refuses_loop_below_unity():
     frequency = np.logspace(3, 10, 200)
     with pytest.raises(regulator.MeasurementError):
@@ -189,3 +210,118 @@ def test_settle_time_refuses_unsettled_waveform():
 def test_settle_time_refuses_garbled_input(time, value):
     with pytest.raises(startup.MeasurementError):
         startup.settle_time(time, value)
+
+
+# ------------------------------------------------------------------------------------------
+# Loop gain from injected tones
+# ------------------------------------------------------------------------------------------
+
+
+def test_bench_tone_plan_fits_its_window():
+    assert regulator.tone_plan_errors(regulator.TONE_HZ, regulator.RIPPLE_HZ,
+                                      regulator.WINDOW_SECONDS) == []
+
+
+@pytest.mark.parametrize("tones", [
+    (12.5e6, 25e6, 87.5e6),
+    (12.5e6, 87.5e6, 137.5e6),
+    (12.5e6, 100e6, 162.5e6),
+    (13e6, 87.5e6, 162.5e6),
+    (87.5e6, 12.5e6, 162.5e6),
+])
+def test_tone_plan_refuses_tones_that_meet_the_ripple(tones):
+    assert regulator.tone_plan_errors(tones, 50e6, 80e-9)
+
+
+def tone_waveforms(loop, start=70e-9, window=80e-9, amplitude=0.4e-3):
+    """vreg and vfb of a loop whose gain is given at each tone, under a 3.37 GHz ring ripple."""
+    time = np.arange(0, start + window + 1e-12, 1e-12)
+    ripple = 0.55 + 2e-3 * np.sin(2 * np.pi * 3.37e9 * time)
+    vreg, vfb = ripple.copy(), ripple.copy()
+    for index, tone in enumerate(regulator.TONE_HZ):
+        gain = loop(tone)
+        forward = amplitude / (1 + gain) * np.exp(0.3j * index)
+        carrier = np.exp(2j * np.pi * tone * (time - start))
+        vfb += np.real(forward * carrier)
+        vreg += np.real(-gain * forward * carrier)
+    return time, vreg, vfb
+
+
+def test_tones_recover_known_loop_gain():
+    def loop(frequency):
+        return two_pole_loop(frequency, 300, 1e6, 600e6)
+    time, vreg, vfb = tone_waveforms(loop)
+    frequency, gain = regulator.loop_gain_from_tones(time, vreg, vfb, regulator.TONE_HZ,
+                                                     70e-9, 80e-9, 0.4e-3)
+    expected = np.array([loop(tone) for tone in regulator.TONE_HZ])
+    assert np.allclose(np.abs(gain), np.abs(expected), rtol=0.02)
+    assert np.allclose(np.angle(gain), np.angle(expected), atol=0.02)
+
+
+def test_tones_give_phase_margin_near_the_exact_one():
+    fine = np.logspace(6, 10, 4000)
+
+    def loop(frequency):
+        return two_pole_loop(frequency, 300, 1e6, 600e6)
+    exact_ugf, exact_margin = regulator.phase_margin(fine, loop(fine))
+    time, vreg, vfb = tone_waveforms(loop)
+    frequency, gain = regulator.loop_gain_from_tones(time, vreg, vfb, regulator.TONE_HZ,
+                                                     70e-9, 80e-9, 0.4e-3)
+    ugf, margin = regulator.phase_margin(frequency, gain)
+    assert ugf == pytest.approx(exact_ugf, rel=0.1)
+    assert margin == pytest.approx(exact_margin, abs=3.0)
+
+
+def test_tones_tell_a_lower_margin():
+    def wide(frequency):
+        return two_pole_loop(frequency, 300, 1e6, 600e6)
+
+    def narrow(frequency):
+        return two_pole_loop(frequency, 300, 1e6, 150e6)
+    margins = []
+    for loop in (wide, narrow):
+        time, vreg, vfb = tone_waveforms(loop)
+        frequency, gain = regulator.loop_gain_from_tones(time, vreg, vfb, regulator.TONE_HZ,
+                                                         70e-9, 80e-9, 0.4e-3)
+        margins.append(regulator.phase_margin(frequency, gain)[1])
+    assert margins[1] < margins[0] - 10
+
+
+def test_tones_refuse_a_missing_injection():
+    time = np.linspace(0, 150e-9, 150001)
+    flat = np.full_like(time, 0.55)
+    with pytest.raises(regulator.MeasurementError):
+        regulator.loop_gain_from_tones(time, flat, flat, regulator.TONE_HZ, 70e-9, 80e-9, 0.4e-3)
+
+
+def test_tones_refuse_a_wrong_injection_amplitude():
+    def loop(frequency):
+        return two_pole_loop(frequency, 300, 1e6, 600e6)
+    time, vreg, vfb = tone_waveforms(loop, amplitude=0.8e-3)
+    with pytest.raises(regulator.MeasurementError):
+        regulator.loop_gain_from_tones(time, vreg, vfb, regulator.TONE_HZ, 70e-9, 80e-9, 0.4e-3)
+
+
+# ------------------------------------------------------------------------------------------
+# Ring instance
+# ------------------------------------------------------------------------------------------
+
+RING_BLOCK = ".subckt ring vreg vss vctrl ring_en l0 l1 l2 l3 ck\n.ends\n"
+
+
+def test_ring_instance_sets_band_bits():
+    line = regulator.ring_instance(RING_BLOCK, "vring", "ring_en", band=5)
+    assert line == "Xring vring 0 vctrl ring_en vdd 0 vdd 0 ck ring"
+    line = regulator.ring_instance(RING_BLOCK, "vring", "ring_en", band=10)
+    assert line == "Xring vring 0 vctrl ring_en 0 vdd 0 vdd ck ring"
+
+
+@pytest.mark.parametrize("block, band", [
+    (RING_BLOCK, 16),
+    (RING_BLOCK.replace("ck", "ck trim"), 0),
+    (".subckt ring vreg vss vctrl ring_en ck\n.ends\n", 0),
+    ("", 0),
+])
+def test_ring_instance_refuses_unknown_ring(block, band):
+    with pytest.raises(regulator.sim.SimulationError):
+        regulator.ring_instance(block, "vring", "ring_en", band=band)

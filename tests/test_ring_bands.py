@@ -5,6 +5,7 @@
 import importlib.util
 import pathlib
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -13,6 +14,7 @@ GATES = {
     "ring_inv":    (("a", "y"), lambda a: not a),
     "ring_nor2":   (("a", "b", "y"), lambda a, b: not (a or b)),
     "ring_nand2f": (("a", "b", "vctrl", "y"), lambda a, b: not (a and b)),
+    "ring_nand2h": (("a", "b", "vctrl", "y"), lambda a, b: not (a and b)),
     "ring_nand4":  (("a", "b", "c", "d", "y"), lambda a, b, c, d: not (a and b and c and d)),
 }
 
@@ -68,24 +70,70 @@ def test_code_levels_are_lsb_first():
         bench.code_levels(-1)
 
 
-def test_band_table_grows_with_code():
-    length = bench.BAND_LENGTH
+def test_band_table_never_shortens_with_code():
+    length = bench.BAND_ELEMENTS
     assert len(length) == len(bench.BAND_TAPS) == 16
-    assert all(later > earlier for earlier, later in zip(length, length[1:]))
+    assert all(later >= earlier for earlier, later in zip(length, length[1:]))
+    assert length[-1] > length[0]
+
+
+def tap_gates(gates):
+    """Select gates by code, with the ring input of each renamed so that it can be driven alone."""
+    found = {}
+    rest = []
+    for cell, inputs, output in gates:
+        if output.startswith("t") and output[1:].isdigit():
+            found[int(output[1:])] = (cell, inputs)
+            rest.append((cell, [inputs[0], f"ring{output[1:]}"], output))
+        else:
+            rest.append((cell, inputs, output))
+    return found, rest
+
+
+def test_each_code_has_its_own_tap_gate_on_its_node():
+    found, _ = tap_gates(select_gates())
+    assert sorted(found) == list(range(16))
+    for code, (cell, inputs) in found.items():
+        assert inputs[1] == bench.BAND_TAPS[code]
+        assert cell == "ring_nand2h"
 
 
 @pytest.mark.parametrize("code", range(16))
-def test_netlist_selects_the_element_of_each_code(code):
-    gates = select_gates()
-    taps = bench.BAND_TAPS
+def test_netlist_selects_the_gate_of_each_code(code):
+    _, gates = tap_gates(select_gates())
     levels = {f"l{bit}": bool(level) for bit, level in enumerate(bench.code_levels(code))}
     levels["ring_en"] = True
-    for net in taps:
-        ones = {other: other == net for other in taps}
-        zeros = {other: other != net for other in taps}
-        selected = net == taps[code]
+    inputs = [f"ring{index}" for index in range(16)]
+    for net in inputs:
+        ones = {other: other == net for other in inputs}
+        zeros = {other: other != net for other in inputs}
+        selected = net == f"ring{code}"
         assert evaluate(gates, {**levels, **ones})["tap"] == selected
         assert evaluate(gates, {**levels, **zeros})["tap"] == (not selected)
+
+
+def chain_enables(code):
+    """Levels of the chain's gated-element enables for a code, from the netlist's decode."""
+    gates = [gate for gate in select_gates()]
+    levels = {f"l{bit}": bool(level) for bit, level in enumerate(bench.code_levels(code))}
+    nets = evaluate([gate for gate in gates if not gate[2].startswith(("t", "or", "ors"))
+                     and gate[2] not in ("tap", "n0")], levels)
+    return nets
+
+
+def test_chain_runs_past_the_tap_of_every_code():
+    gated = {}
+    for line in (ROOT / "spice" / "blocks" / "ring.sp").read_text().splitlines():
+        tokens = line.split("$")[0].split()
+        if tokens and tokens[-1] == "ring_delayg":
+            gated[int(tokens[4][1:])] = tokens[2]
+    assert gated
+    for code in range(16):
+        nets = chain_enables(code)
+        length = int(bench.BAND_TAPS[code][1:])
+        for element, enable in gated.items():
+            if element <= length:
+                assert nets[enable], f"code {code} stops element {element}"
 
 
 def test_ring_gate_inverts_and_stops():
@@ -97,3 +145,94 @@ def test_ring_gate_inverts_and_stops():
     assert evaluate(start, {"tap": False, "ring_en": True})["n0"] is True
     assert evaluate(start, {"tap": False, "ring_en": False})["n0"] is True
     assert evaluate(start, {"tap": True, "ring_en": False})["n0"] is True
+
+
+# ------------------------------------------------------------------------------------------
+# Schedule of one deck
+# ------------------------------------------------------------------------------------------
+
+def pwl_points(text):
+    values = text.replace("{vdd}", "1").split()
+    return [(float(t), float(v)) for t, v in zip(values[::2], values[1::2])]
+
+
+def level_at(points, moment):
+    times = [t for t, _ in points]
+    return float(np.interp(moment, times, [v for _, v in points]))
+
+
+def test_code_changes_only_while_the_ring_is_stopped():
+    schedule = bench.Schedule((0, 5, 15))
+    enable = pwl_points(schedule.enable_pwl())
+    assert [t for t, _ in enable] == sorted(t for t, _ in enable)
+    for bit in range(4):
+        for moment, value in pwl_points(schedule.level_pwl(bit))[1:]:
+            assert level_at(enable, moment) == 0.0
+    for plateau in schedule.plateaus:
+        assert level_at(enable, plateau.start) == 1.0
+        assert level_at(enable, plateau.stop - 1e-12) == 1.0
+    codes = [plateau.code for plateau in schedule.plateaus]
+    assert codes == [0] * 5 + [5] * 5 + [15] * 5
+    assert schedule.stop >= schedule.plateaus[-1].stop
+
+
+def test_vctrl_holds_each_point_over_its_plateau():
+    schedule = bench.Schedule((3, 9))
+    vctrl = pwl_points(schedule.vctrl_pwl())
+    for plateau in schedule.plateaus:
+        assert level_at(vctrl, plateau.start) == pytest.approx(plateau.vctrl)
+        assert level_at(vctrl, plateau.stop - 1e-12) == pytest.approx(plateau.vctrl)
+    assert [plateau.vctrl for plateau in schedule.plateaus[:5]] == list(bench.VCTRL_POINTS)
+
+
+# ------------------------------------------------------------------------------------------
+# Figures on known bands
+# ------------------------------------------------------------------------------------------
+
+def known_bands(gain=1.0, ratio=1.08, top=4.0e9):
+    bands = []
+    volts = np.asarray(bench.VCTRL_POINTS)
+    for code in range(16):
+        band = bench.Band(code)
+        band.frequencies = top / ratio ** code * np.exp(gain * (volts - 0.30))
+        band.currents = list(band.frequencies * 0.3e-12)
+        band.vregs = [0.55] * 5
+        band.vrefs = [0.55] * 5
+        bands.append(band)
+    return bands
+
+
+def test_figures_of_known_bands():
+    result = bench.figures(known_bands(), 0.70)
+    assert result["fmax_ghz"] == pytest.approx(4.0 * np.exp(0.15))
+    assert result["fmin_ghz"] == pytest.approx(4.0 / 1.08 ** 15 * np.exp(-0.15))
+    assert result["reach_high_pct_b7"] == pytest.approx(100 * (np.exp(0.15) - 1))
+    assert result["reach_low_pct_b7"] == pytest.approx(100 * (1 - np.exp(-0.15)))
+    assert result["step_max_pct"] == pytest.approx(8.0)
+    # the secant of an exponential over the mean frequency reads a little below its exponent
+    assert 0.999 < result["kvco_norm_min"] <= result["kvco_norm_max"] < 1.0
+    # 0.3 mA per GHz, read at 3 GHz
+    assert result["current_3ghz_ma"] == pytest.approx(0.9)
+    assert result["headroom_mv"] == pytest.approx(150.0)
+
+
+def test_current_is_read_from_the_band_nearest_its_preset():
+    bands = known_bands()
+    for band in bands:
+        band.currents = [band.code * 1e-3] * 5
+    code, current, _ = bench.current_at(bands, 3.0e9)
+    assert abs(np.log(bands[code].at(0.30) / 3.0e9)) <= np.log(1.08) / 2 + 1e-9
+    assert current == pytest.approx(code * 1e-3)
+
+
+def test_figures_refuse_a_band_faster_than_the_one_before():
+    bands = known_bands()
+    # a restart that left three edges in the ring runs at three times its frequency
+    bands[9].frequencies = 3 * bands[9].frequencies
+    with pytest.raises(bench.measure.MeasurementError):
+        bench.figures(bands, 0.70)
+
+
+def test_figures_need_every_code():
+    with pytest.raises(bench.measure.MeasurementError):
+        bench.figures(known_bands()[:15], 0.70)

@@ -114,3 +114,34 @@ def test_garbled_bands_fail():
         measure.band_overlaps([(1.0e9, 1.2e9), (np.nan, 1.3e9)])
     with pytest.raises(measure.MeasurementError):
         measure.band_overlaps([1.0e9, 1.2e9])
+
+
+# ------------------------------------------------------------------------------------------
+# Gain between plateaus
+# ------------------------------------------------------------------------------------------
+
+def test_secant_gains_of_known_curve():
+    volts = [0.15, 0.225, 0.30, 0.375, 0.45]
+    # f rises by 9 % per 75 mV step: (1.09 - 1) / 0.075 / 1.045 per volt
+    frequencies = [2.0e9 * 1.09 ** index for index in range(5)]
+    gains = measure.secant_gains(volts, frequencies)
+    assert gains == pytest.approx([0.09 / 0.075 / 1.045] * 4)
+    assert measure.secant_gains(volts, frequencies[::-1]) == pytest.approx(-gains)
+
+
+def test_secant_gains_keep_their_order():
+    gains = measure.secant_gains([0.15, 0.30, 0.45], [1.0e9, 1.2e9, 1.3e9])
+    assert gains[0] == pytest.approx(0.2e9 / 0.15 / 1.1e9)
+    assert gains[1] == pytest.approx(0.1e9 / 0.15 / 1.25e9)
+    assert gains[0] > 2 * gains[1] * 0.8
+
+
+def test_garbled_secant_input_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.secant_gains([0.15, 0.30], [1.0e9])
+    with pytest.raises(measure.MeasurementError):
+        measure.secant_gains([0.30, 0.15], [1.0e9, 1.2e9])
+    with pytest.raises(measure.MeasurementError):
+        measure.secant_gains([0.15, 0.30], [1.0e9, 0.0])
+    with pytest.raises(measure.MeasurementError):
+        measure.secant_gains([0.15, np.nan], [1.0e9, 1.1e9])

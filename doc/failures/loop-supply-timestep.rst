@@ -17,5 +17,6 @@ so that coupling is not the cause, and the model keeps v(vdd). This case is open
 
 At ss_cold the settling run stalled at 428.7 ns, and at ff_cold at 0.545 ns, both on vdd at
 a 10 ps maximum step. A side run of each saved deck at a 5 ps step passed the point where it
-had stalled. The bench now repeats a stalled settling run from the start at half the
-maximum step, once, and the log says so.
+had stalled. The bench then repeated a stalled run at half the step, which hid the first
+try's error. It now runs at 5 ps from the start, as the note on the behavioural fb
+describes.

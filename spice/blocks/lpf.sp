@@ -7,9 +7,9 @@
 * ------------------------------------------------------------------------------------------
 * Filter
 * ------------------------------------------------------------------------------------------
-R1    vctrl  vcap  {1k*r_scale}
-C1    vcap   vss   {150p*c_scale}
-C2    vctrl  vss   {2.5p*c_scale}
+R1    vctrl  vcap  {900*r_scale}                     $ with Icp, centres the bandwidth on 3.3 to 18 MHz
+C1    vcap   vss   {166p*c_scale}                     $ zero at 1.07 MHz with R1, inside the capacitance budget
+C2    vctrl  vss   {2.5p*c_scale}                     $ pole at 72 MHz, filters the pump's pulses
 
 * ------------------------------------------------------------------------------------------
 * Preset switch

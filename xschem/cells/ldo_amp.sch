@@ -18,63 +18,39 @@ C {lab_pin.sym} -20 -200 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 -170 2 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -200 2 0 {name=l4 sig_type=std_logic lab=vss}
 T {nfin=4: 10 uA from the bias} 50 -210 0 0 0.2 0.2 {}
-C {nfet.sym} 560 -200 0 0 {name=Nt model=nmos_lvt l=20n nfin=24 delvtrand=0}
+C {nfet.sym} 560 -200 0 0 {name=Nt model=nmos_lvt l=20n nfin=48 delvtrand=0}
 C {lab_pin.sym} 580 -230 2 0 {name=l5 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 540 -200 0 0 {name=l6 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 580 -170 2 0 {name=l7 sig_type=std_logic lab=ts}
 C {lab_pin.sym} 580 -200 2 0 {name=l8 sig_type=std_logic lab=vss}
-T {nfin=24: 60 uA, keeps the gate pole above the crossover} 610 -210 0 0 0.2 0.2 {}
-C {nfet.sym} 1120 -200 0 0 {name=Nsw model=nmos_lvt l=20n nfin=48 delvtrand=0}
+T {nfin=48: 120 uA, sets the gain at 50 MHz} 610 -210 0 0 0.2 0.2 {}
+C {nfet.sym} 1120 -200 0 0 {name=Nsw model=nmos_lvt l=20n nfin=96 delvtrand=0}
 C {lab_pin.sym} 1140 -230 2 0 {name=l9 sig_type=std_logic lab=ts}
 C {lab_pin.sym} 1100 -200 0 0 {name=l10 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1140 -170 2 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1140 -200 2 0 {name=l12 sig_type=std_logic lab=vss}
-T {nfin=48: enable switch, 10 mV drop} 1170 -210 0 0 0.2 0.2 {}
-C {nfet.sym} 0 -50 0 0 {name=Na1a model=nmos_lvt l=20n nfin=24 delvtrand=0}
+T {nfin=96: enable switch, 10 mV drop} 1170 -210 0 0 0.2 0.2 {}
+C {nfet.sym} 0 -50 0 0 {name=Na1 model=nmos_rvt l=20n nfin=48 delvtrand=0}
 C {lab_pin.sym} 20 -80 2 0 {name=l13 sig_type=std_logic lab=a1}
 C {lab_pin.sym} -20 -50 0 0 {name=l14 sig_type=std_logic lab=fb}
-C {lab_pin.sym} 20 -20 2 0 {name=l15 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 20 -20 2 0 {name=l15 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 -50 2 0 {name=l16 sig_type=std_logic lab=vss}
-T {nfin=24, two-gate stack: for gain} 50 -60 0 0 0.2 0.2 {}
-C {nfet.sym} 560 -50 0 0 {name=Na1b model=nmos_lvt l=20n nfin=24 delvtrand=0}
-C {lab_pin.sym} 580 -80 2 0 {name=l17 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 540 -50 0 0 {name=l18 sig_type=std_logic lab=fb}
+T {nfin=48, rvt: keeps the tail low, so the gate reaches 0.37 V at ss} 50 -60 0 0 0.2 0.2 {}
+C {nfet.sym} 560 -50 0 0 {name=Na2 model=nmos_rvt l=20n nfin=48 delvtrand=0}
+C {lab_pin.sym} 580 -80 2 0 {name=l17 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 540 -50 0 0 {name=l18 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 580 -20 2 0 {name=l19 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 580 -50 2 0 {name=l20 sig_type=std_logic lab=vss}
-T {second gate of the Na1a stack} 610 -60 0 0 0.2 0.2 {}
-C {nfet.sym} 1120 -50 0 0 {name=Na2a model=nmos_lvt l=20n nfin=24 delvtrand=0}
-C {lab_pin.sym} 1140 -80 2 0 {name=l21 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1100 -50 0 0 {name=l22 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 1140 -20 2 0 {name=l23 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 1140 -50 2 0 {name=l24 sig_type=std_logic lab=vss}
-T {nfin=24, two-gate stack: as Na1a} 1170 -60 0 0 0.2 0.2 {}
-C {nfet.sym} 0 100 0 0 {name=Na2b model=nmos_lvt l=20n nfin=24 delvtrand=0}
-C {lab_pin.sym} 20 70 2 0 {name=l25 sig_type=std_logic lab=n2}
-C {lab_pin.sym} -20 100 0 0 {name=l26 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 20 130 2 0 {name=l27 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 20 100 2 0 {name=l28 sig_type=std_logic lab=vss}
-T {second gate of the Na2a stack} 50 90 0 0 0.2 0.2 {}
-C {pfet.sym} 560 100 0 0 {name=Nl1a model=pmos_lvt l=20n nfin=36 delvtrand=0}
-C {lab_pin.sym} 580 70 2 0 {name=l29 sig_type=std_logic lab=a1}
-C {lab_pin.sym} 540 100 0 0 {name=l30 sig_type=std_logic lab=a1}
-C {lab_pin.sym} 580 130 2 0 {name=l31 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 580 100 2 0 {name=l32 sig_type=std_logic lab=vdd}
-T {nfin=36, two-gate stack: VSG near the pass device's at tt} 610 90 0 0 0.2 0.2 {}
-C {pfet.sym} 1120 100 0 0 {name=Nl1b model=pmos_lvt l=20n nfin=36 delvtrand=0}
-C {lab_pin.sym} 1140 70 2 0 {name=l33 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 1100 100 0 0 {name=l34 sig_type=std_logic lab=a1}
-C {lab_pin.sym} 1140 130 2 0 {name=l35 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1140 100 2 0 {name=l36 sig_type=std_logic lab=vdd}
-T {second gate of the Nl1a stack} 1170 90 0 0 0.2 0.2 {}
-C {pfet.sym} 0 250 0 0 {name=Nl2a model=pmos_lvt l=20n nfin=36 delvtrand=0}
-C {lab_pin.sym} 20 220 2 0 {name=l37 sig_type=std_logic lab=gate}
-C {lab_pin.sym} -20 250 0 0 {name=l38 sig_type=std_logic lab=a1}
-C {lab_pin.sym} 20 280 2 0 {name=l39 sig_type=std_logic lab=m2}
-C {lab_pin.sym} 20 250 2 0 {name=l40 sig_type=std_logic lab=vdd}
-T {nfin=36, two-gate stack: as Nl1a} 50 240 0 0 0.2 0.2 {}
-C {pfet.sym} 560 250 0 0 {name=Nl2b model=pmos_lvt l=20n nfin=36 delvtrand=0}
-C {lab_pin.sym} 580 220 2 0 {name=l41 sig_type=std_logic lab=m2}
-C {lab_pin.sym} 540 250 0 0 {name=l42 sig_type=std_logic lab=a1}
-C {lab_pin.sym} 580 280 2 0 {name=l43 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 580 250 2 0 {name=l44 sig_type=std_logic lab=vdd}
-T {second gate of the Nl2a stack} 610 240 0 0 0.2 0.2 {}
+T {nfin=48, rvt: as Na1} 610 -60 0 0 0.2 0.2 {}
+C {pfet.sym} 1120 -50 0 0 {name=Nl1 model=pmos_lvt l=20n nfin=72 delvtrand=0}
+C {lab_pin.sym} 1140 -80 2 0 {name=l21 sig_type=std_logic lab=a1}
+C {lab_pin.sym} 1100 -50 0 0 {name=l22 sig_type=std_logic lab=a1}
+C {lab_pin.sym} 1140 -20 2 0 {name=l23 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1140 -50 2 0 {name=l24 sig_type=std_logic lab=vdd}
+T {nfin=72, one gate: gate range up to vdd - 0.1 V} 1170 -60 0 0 0.2 0.2 {}
+C {pfet.sym} 0 100 0 0 {name=Nl2 model=pmos_lvt l=20n nfin=72 delvtrand=0}
+C {lab_pin.sym} 20 70 2 0 {name=l25 sig_type=std_logic lab=gate}
+C {lab_pin.sym} -20 100 0 0 {name=l26 sig_type=std_logic lab=a1}
+C {lab_pin.sym} 20 130 2 0 {name=l27 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 100 2 0 {name=l28 sig_type=std_logic lab=vdd}
+T {nfin=72: as Nl1} 50 90 0 0 0.2 0.2 {}

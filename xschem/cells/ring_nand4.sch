@@ -12,51 +12,51 @@ C {ipin.sym} 90 -360 0 0 {name=p3 lab=d}
 C {opin.sym} -180 -330 0 0 {name=p4 lab=y}
 C {iopin.sym} -180 -300 0 0 {name=p5 lab=vreg}
 C {iopin.sym} -90 -300 0 0 {name=p6 lab=vss}
-C {pfet.sym} 0 -200 0 0 {name=N1 model=pmos_lvt l=20n nfin=2 delvtrand=0}
+C {pfet.sym} 0 -200 0 0 {name=N1 model=pmos_lvt l=20n nfin=96 delvtrand=0}
 C {lab_pin.sym} 20 -230 2 0 {name=l7 sig_type=std_logic lab=y}
 C {lab_pin.sym} -20 -200 0 0 {name=l8 sig_type=std_logic lab=a}
 C {lab_pin.sym} 20 -170 2 0 {name=l9 sig_type=std_logic lab=vreg}
 C {lab_pin.sym} 20 -200 2 0 {name=l10 sig_type=std_logic lab=vreg}
-T {nfin=2: one leg pulls up} 50 -210 0 0 0.2 0.2 {}
-C {pfet.sym} 300 -200 0 0 {name=N2 model=pmos_lvt l=20n nfin=2 delvtrand=0}
-C {lab_pin.sym} 320 -230 2 0 {name=l11 sig_type=std_logic lab=y}
-C {lab_pin.sym} 280 -200 0 0 {name=l12 sig_type=std_logic lab=b}
-C {lab_pin.sym} 320 -170 2 0 {name=l13 sig_type=std_logic lab=vreg}
-C {lab_pin.sym} 320 -200 2 0 {name=l14 sig_type=std_logic lab=vreg}
-T {nfin=2: one leg pulls up} 350 -210 0 0 0.2 0.2 {}
-C {pfet.sym} 600 -200 0 0 {name=N3 model=pmos_lvt l=20n nfin=2 delvtrand=0}
-C {lab_pin.sym} 620 -230 2 0 {name=l15 sig_type=std_logic lab=y}
-C {lab_pin.sym} 580 -200 0 0 {name=l16 sig_type=std_logic lab=c}
-C {lab_pin.sym} 620 -170 2 0 {name=l17 sig_type=std_logic lab=vreg}
-C {lab_pin.sym} 620 -200 2 0 {name=l18 sig_type=std_logic lab=vreg}
-T {nfin=2: one leg pulls up} 650 -210 0 0 0.2 0.2 {}
-C {pfet.sym} 900 -200 0 0 {name=N4 model=pmos_lvt l=20n nfin=2 delvtrand=0}
-C {lab_pin.sym} 920 -230 2 0 {name=l19 sig_type=std_logic lab=y}
-C {lab_pin.sym} 880 -200 0 0 {name=l20 sig_type=std_logic lab=d}
-C {lab_pin.sym} 920 -170 2 0 {name=l21 sig_type=std_logic lab=vreg}
-C {lab_pin.sym} 920 -200 2 0 {name=l22 sig_type=std_logic lab=vreg}
-T {nfin=2: one leg pulls up} 950 -210 0 0 0.2 0.2 {}
-C {nfet.sym} 0 -50 0 0 {name=N5 model=nmos_lvt l=20n nfin=4 delvtrand=0}
-C {lab_pin.sym} 20 -80 2 0 {name=l23 sig_type=std_logic lab=y}
-C {lab_pin.sym} -20 -50 0 0 {name=l24 sig_type=std_logic lab=a}
-C {lab_pin.sym} 20 -20 2 0 {name=l25 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 20 -50 2 0 {name=l26 sig_type=std_logic lab=vss}
-T {nfin=4: stack of four in the ring path} 50 -60 0 0 0.2 0.2 {}
-C {nfet.sym} 0 50 0 0 {name=N6 model=nmos_lvt l=20n nfin=4 delvtrand=0}
-C {lab_pin.sym} 20 20 2 0 {name=l27 sig_type=std_logic lab=s1}
-C {lab_pin.sym} -20 50 0 0 {name=l28 sig_type=std_logic lab=b}
-C {lab_pin.sym} 20 80 2 0 {name=l29 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 20 50 2 0 {name=l30 sig_type=std_logic lab=vss}
-T {nfin=4: stack of four in the ring path} 50 40 0 0 0.2 0.2 {}
-C {nfet.sym} 0 150 0 0 {name=N7 model=nmos_lvt l=20n nfin=4 delvtrand=0}
-C {lab_pin.sym} 20 120 2 0 {name=l31 sig_type=std_logic lab=s2}
-C {lab_pin.sym} -20 150 0 0 {name=l32 sig_type=std_logic lab=c}
-C {lab_pin.sym} 20 180 2 0 {name=l33 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 20 150 2 0 {name=l34 sig_type=std_logic lab=vss}
-T {nfin=4: stack of four in the ring path} 50 140 0 0 0.2 0.2 {}
-C {nfet.sym} 0 250 0 0 {name=N8 model=nmos_lvt l=20n nfin=4 delvtrand=0}
-C {lab_pin.sym} 20 220 2 0 {name=l35 sig_type=std_logic lab=s3}
-C {lab_pin.sym} -20 250 0 0 {name=l36 sig_type=std_logic lab=d}
-C {lab_pin.sym} 20 280 2 0 {name=l37 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 250 2 0 {name=l38 sig_type=std_logic lab=vss}
-T {nfin=4: stack of four in the ring path} 50 240 0 0 0.2 0.2 {}
+T {nfin=96: one leg pulls up} 50 -210 0 0 0.2 0.2 {}
+C {pfet.sym} 0 -100 0 0 {name=N2 model=pmos_lvt l=20n nfin=96 delvtrand=0}
+C {lab_pin.sym} 20 -130 2 0 {name=l11 sig_type=std_logic lab=y}
+C {lab_pin.sym} -20 -100 0 0 {name=l12 sig_type=std_logic lab=b}
+C {lab_pin.sym} 20 -70 2 0 {name=l13 sig_type=std_logic lab=vreg}
+C {lab_pin.sym} 20 -100 2 0 {name=l14 sig_type=std_logic lab=vreg}
+T {nfin=96: one leg pulls up} 50 -110 0 0 0.2 0.2 {}
+C {pfet.sym} 0 0 0 0 {name=N3 model=pmos_lvt l=20n nfin=96 delvtrand=0}
+C {lab_pin.sym} 20 -30 2 0 {name=l15 sig_type=std_logic lab=y}
+C {lab_pin.sym} -20 0 0 0 {name=l16 sig_type=std_logic lab=c}
+C {lab_pin.sym} 20 30 2 0 {name=l17 sig_type=std_logic lab=vreg}
+C {lab_pin.sym} 20 0 2 0 {name=l18 sig_type=std_logic lab=vreg}
+T {nfin=96: one leg pulls up} 50 -10 0 0 0.2 0.2 {}
+C {pfet.sym} 0 100 0 0 {name=N4 model=pmos_lvt l=20n nfin=96 delvtrand=0}
+C {lab_pin.sym} 20 70 2 0 {name=l19 sig_type=std_logic lab=y}
+C {lab_pin.sym} -20 100 0 0 {name=l20 sig_type=std_logic lab=d}
+C {lab_pin.sym} 20 130 2 0 {name=l21 sig_type=std_logic lab=vreg}
+C {lab_pin.sym} 20 100 2 0 {name=l22 sig_type=std_logic lab=vreg}
+T {nfin=96: one leg pulls up} 50 90 0 0 0.2 0.2 {}
+C {nfet.sym} 0 200 0 0 {name=N5 model=nmos_lvt l=20n nfin=192 delvtrand=0}
+C {lab_pin.sym} 20 170 2 0 {name=l23 sig_type=std_logic lab=y}
+C {lab_pin.sym} -20 200 0 0 {name=l24 sig_type=std_logic lab=a}
+C {lab_pin.sym} 20 230 2 0 {name=l25 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 20 200 2 0 {name=l26 sig_type=std_logic lab=vss}
+T {nfin=192: stack of four in the ring path} 50 190 0 0 0.2 0.2 {}
+C {nfet.sym} 0 300 0 0 {name=N6 model=nmos_lvt l=20n nfin=192 delvtrand=0}
+C {lab_pin.sym} 20 270 2 0 {name=l27 sig_type=std_logic lab=s1}
+C {lab_pin.sym} -20 300 0 0 {name=l28 sig_type=std_logic lab=b}
+C {lab_pin.sym} 20 330 2 0 {name=l29 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 20 300 2 0 {name=l30 sig_type=std_logic lab=vss}
+T {nfin=192: stack of four in the ring path} 50 290 0 0 0.2 0.2 {}
+C {nfet.sym} 400 -200 0 0 {name=N7 model=nmos_lvt l=20n nfin=192 delvtrand=0}
+C {lab_pin.sym} 420 -230 2 0 {name=l31 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 380 -200 0 0 {name=l32 sig_type=std_logic lab=c}
+C {lab_pin.sym} 420 -170 2 0 {name=l33 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 420 -200 2 0 {name=l34 sig_type=std_logic lab=vss}
+T {nfin=192: stack of four in the ring path} 450 -210 0 0 0.2 0.2 {}
+C {nfet.sym} 400 -100 0 0 {name=N8 model=nmos_lvt l=20n nfin=192 delvtrand=0}
+C {lab_pin.sym} 420 -130 2 0 {name=l35 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 380 -100 0 0 {name=l36 sig_type=std_logic lab=d}
+C {lab_pin.sym} 420 -70 2 0 {name=l37 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 -100 2 0 {name=l38 sig_type=std_logic lab=vss}
+T {nfin=192: stack of four in the ring path} 450 -110 0 0 0.2 0.2 {}

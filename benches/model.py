@@ -1,0 +1,695 @@
+#!/usr/bin/env python3
+# ==========================================================================================
+# model.py : loop model bench from block simulations
+# ==========================================================================================
+
+import argparse
+import json
+import pathlib
+import re
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import pump  # noqa: E402
+import ring  # noqa: E402
+from ringclock import measure, model, noise, sim  # noqa: E402
+
+# ------------------------------------------------------------------------------------------
+# Loop and test conditions
+# ------------------------------------------------------------------------------------------
+
+FREF          = 250e6
+WINDOW        = 32
+RATIOS        = tuple(range(6, 13))
+NOISE_RATIO   = 12
+OUTPUT_DIVIDE = 2
+VCTRL_POINTS  = (0.15, 0.30, 0.45)
+PRESET        = 0.30
+VCTRL_LIMITS  = (0.05, 0.60)
+WORKERS       = 2
+
+# Steps a period for the frequency decks and the kick runs.
+STEPS_FREQUENCY = 100
+STEPS_JITTER    = 200
+RESTART         = 0.3e-9
+SETTLE_PERIODS  = 1
+TIMED_PERIODS   = 2
+
+# Kicks into e1, which every band's loop passes through.
+KICK_NODE       = "e1"
+KICK_ELEMENT    = "xd1"
+KICK_INPUT      = "n0"
+KICK_COUNT      = 20
+KICK_SPACING    = 2.618
+KICK_CHARGE     = 200e-18
+KICK_WIDTH      = 4e-12
+SUPPLY_STEP     = 10e-3
+NOISE_PHASES    = 12
+
+CONTROL_OHM   = 100
+VCTRL_OHM     = 10
+VCTRL_FARAD   = 2.5e-12
+CK_LOAD_FARAD = 2e-15
+DIODE_FINS    = 8
+
+NOISE_FREQUENCIES = np.logspace(3, 9.5, 66)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def junctions(fins):
+    return ring.junctions(fins)
+
+
+def parse_value(text):
+    """A SPICE number with its scale suffix."""
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[tgkmunpf])?", text.strip().lower())
+    if not match:
+        raise BenchError(f"cannot read the value {text!r}")
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+             "p": 1e-12, "f": 1e-15, None: 1.0}[match.group(2)]
+    return float(match.group(1)) * scale
+
+
+def header_params(header):
+    params = {}
+    for line in pathlib.Path(header).read_text().splitlines():
+        match = re.match(r"\s*\.param\s+(\w+)\s*=\s*(\S+)", line, re.IGNORECASE)
+        if match:
+            params[match.group(1).lower()] = match.group(2)
+    for key in ("r_scale", "c_scale"):
+        if key not in params:
+            raise BenchError(f"the header sets no {key}")
+    return {key: parse_value(value) for key, value in params.items() if key in ("r_scale", "c_scale")}
+
+
+def filter_values(path, scales):
+    """R1, C1 and C2 of the built loop filter at the corner's passive scale."""
+    values = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        tokens = line.split()
+        if len(tokens) < 4 or tokens[0].upper() not in ("R1", "C1", "C2"):
+            continue
+        match = re.fullmatch(r"\{\s*([^*}]+)\s*\*\s*([rc]_scale)\s*\}", tokens[3])
+        if not match:
+            raise BenchError(f"{path}: {tokens[0]} is not written as value*scale: {tokens[3]}")
+        values[tokens[0].upper()] = parse_value(match.group(1)) * scales[match.group(2)]
+    missing = {"R1", "C1", "C2"} - values.keys()
+    if missing:
+        raise BenchError(f"{path}: no {', '.join(sorted(missing))}")
+    return {"r_ohm": values["R1"], "c1_f": values["C1"], "c2_f": values["C2"]}
+
+
+# ------------------------------------------------------------------------------------------
+# Ring decks
+# ------------------------------------------------------------------------------------------
+
+def probe_ring(directory, nodes):
+    """The built ring with the named inner nodes brought out as ports."""
+    text = (ROOT / "build" / "blocks" / "ring.sp").read_text()
+    line = re.search(r"^\.subckt ring (.*)$", text, re.MULTILINE | re.IGNORECASE)
+    if not line:
+        raise BenchError("the built ring has no .subckt ring line")
+    for node in nodes:
+        if not re.search(rf"\s{node}\s", text):
+            raise BenchError(f"the ring has no node {node}")
+    text = text.replace(line.group(0), f".subckt ring_probe {line.group(1)} {' '.join(nodes)}")
+    path = pathlib.Path(directory) / "ring_probe.sp"
+    path.write_text(text)
+    return path
+
+
+def ring_deck(ctx, code, vctrl_pwl, stop, tmax, extra="", supply_pwl="0 0"):
+    levels = [(code >> bit) & 1 for bit in range(4)]
+    controls = "\n".join(f"Vl{bit} ls{bit} 0 {{{'vdd' if level else 0}}}\nRl{bit} ls{bit} l{bit} {CONTROL_OHM}"
+                         for bit, level in enumerate(levels))
+    loads = "\n".join(f"Nlp{index} y{index} ck vring vring pmos_lvt l=20n nfin=2 {junctions(2)}\n"
+                      f"Nln{index} y{index} ck 0 0 nmos_lvt l=20n nfin=2 {junctions(2)}"
+                      for index in (1, 2))
+    return f"""* ring band {code} for the loop model
+{ctx.includes("bias", "ldo")}
+.include "{ctx.directory / 'ring_probe.sp'}"
+
+* supply and references
+Vsup  vdd 0 {{vdd}}
+Xbias vdd 0 vdd iu ibias vref vpre bias
+Xldo  vdd 0 vdd vref ibias vreg ldo
+Npd   iu iu vdd vdd pmos_lvt l=20n nfin={DIODE_FINS} {junctions(DIODE_FINS)}
+
+* control voltage on the filter's shunt capacitor
+Vctl  vcs 0 pwl({vctrl_pwl})
+Rctl  vcs vctrl {VCTRL_OHM}
+Cctl  vctrl 0 {{{VCTRL_FARAD:g}*c_scale}}
+
+* band code and enable
+{controls}
+Ven   ens 0 pwl(0 0 {RESTART:.4g} 0 {RESTART + 20e-12:.4g} {{vdd}})
+Ren   ens ring_en {CONTROL_OHM}
+
+* ring, its supply probe and the divider inputs it drives
+Vring vreg vring pwl({supply_pwl})
+Xring vring 0 vctrl ring_en l0 l1 l2 l3 ck {KICK_INPUT} {KICK_NODE} ring_probe
+Cck   ck 0 {{{CK_LOAD_FARAD:g}*c_scale}}
+{loads}
+{extra}
+
+.options method=trap rshunt=1e10
+.tran {tmax:.4g} {stop:.12g} 0 {tmax:.4g}
+.control
+run
+wrdata {{name}}.txt v(ck) v(vreg) v(vpre) i(vring) v({KICK_INPUT}) v({KICK_NODE}) v(xring.{KICK_ELEMENT}.mid) v(vring) v(vctrl)
+.endc
+.end
+"""
+
+
+def run_ring(ctx, name, text, stop):
+    sim.run_deck(ctx.directory, name, text.replace("{name}", name))
+    time, values = sim.read_wrdata(ctx.directory / f"{name}.txt", 9)
+    sim.require_end(time, stop, name)
+    time, keep = np.unique(time, return_index=True)
+    return time, values[keep]
+
+
+def plateau_frequency(time, wave, level, start, stop):
+    edges = measure.crossings(time, wave, level, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < TIMED_PERIODS + 1:
+        raise BenchError(f"{len(edges)} edges between {start:.3g} and {stop:.3g} s")
+    edges = edges[-(TIMED_PERIODS + 1):]
+    return TIMED_PERIODS / (edges[-1] - edges[0])
+
+
+class Band:
+    def __init__(self, code, frequencies, vpre, current, start_delay):
+        self.code = code
+        self.frequencies = np.asarray(frequencies)
+        self.vpre = vpre
+        self.current = current
+        self.start_delay = start_delay
+
+    def frequency(self, vctrl):
+        """Quadratic through the three points, within the measured range only."""
+        if not VCTRL_POINTS[0] - 1e-9 <= vctrl <= VCTRL_POINTS[-1] + 1e-9:
+            raise BenchError(f"band {self.code}: {vctrl:.3f} V is outside the measured range")
+        return float(np.polyval(np.polyfit(VCTRL_POINTS, self.frequencies, 2), vctrl))
+
+    def gain(self, vctrl):
+        return float(np.polyval(np.polyder(np.polyfit(VCTRL_POINTS, self.frequencies, 2)), vctrl))
+
+    def lock_point(self, target):
+        """Control voltage at which the band runs at target, or None outside the range."""
+        grid = np.linspace(VCTRL_POINTS[0], VCTRL_POINTS[-1], 3001)
+        curve = np.polyval(np.polyfit(VCTRL_POINTS, self.frequencies, 2), grid)
+        if np.any(np.diff(curve) <= 0):
+            raise BenchError(f"band {self.code}: frequency does not rise with vctrl")
+        if not curve[0] <= target <= curve[-1]:
+            return None
+        return float(np.interp(target, curve, grid))
+
+
+def run_band(ctx, code, period_guess):
+    period = 1.1 * period_guess
+    tmax = min(period_guess / STEPS_FREQUENCY, ring.TMAX)
+    plateau = (SETTLE_PERIODS + TIMED_PERIODS + 1) * period
+    edges = [RESTART + 0.2e-9 + index * plateau for index in range(len(VCTRL_POINTS))]
+    stop = edges[-1] + plateau
+    points = [f"0 {VCTRL_POINTS[0]}"]
+    for edge, before, value in zip(edges[1:], VCTRL_POINTS, VCTRL_POINTS[1:]):
+        points.append(f"{edge:.6g} {before} {edge + 50e-12:.6g} {value}")
+    name = f"band{code}"
+    time, values = run_ring(ctx, name, ring_deck(ctx, code, " ".join(points), stop, tmax), stop)
+    ck, vreg, vpre, current = values[:, 0], values[:, 1], values[:, 2], values[:, 3]
+    level = 0.5 * float(np.mean(vreg[time > RESTART]))
+    frequencies = [plateau_frequency(time, ck, level, edge, edge + plateau - 1e-12)
+                   for edge in edges]
+    first = measure.crossings(time, ck, level, "rise")
+    first = first[first > RESTART]
+    if len(first) == 0:
+        raise BenchError(f"band {code}: the ring never started")
+    window = time > edges[1]
+    supply = float(np.mean(current[window]))
+    return Band(code, frequencies, float(np.mean(vpre[window])), supply, float(first[0] - RESTART))
+
+
+# ------------------------------------------------------------------------------------------
+# Ring table: only the bands that search can choose
+# ------------------------------------------------------------------------------------------
+
+def ring_fit(bands, point):
+    """de and fs of f = 1/(2 (L de + fs)) at one vctrl point, by least squares."""
+    lengths = np.array([ring.BAND_ELEMENTS[band.code] for band in bands])
+    halves = np.array([0.5 / band.frequencies[point] for band in bands])
+    if len(set(lengths)) < 2:
+        raise BenchError("the ring's equation needs two bands of different length")
+    de, fs = np.polyfit(lengths, halves, 1)
+    return de, fs
+
+
+def table_from_fit(bands):
+    """Sixteen rows of f at the three vctrl points: measured bands as measured, the rest fitted."""
+    measured = {band.code: band for band in bands}
+    rows = []
+    for code in range(len(ring.BAND_ELEMENTS)):
+        if code in measured:
+            rows.append([float(value) for value in measured[code].frequencies])
+            continue
+        row = []
+        for point in range(len(VCTRL_POINTS)):
+            de, fs = ring_fit(bands, point)
+            row.append(1 / (2 * (ring.BAND_ELEMENTS[code] * de + fs)))
+        rows.append(row)
+    return rows
+
+
+def chosen_codes(rows, ratio):
+    """Codes whose count at the preset is nearest the target count, ties kept."""
+    preset = VCTRL_POINTS.index(PRESET)
+    counts = [np.floor(WINDOW * row[preset] / (ratio * FREF)) for row in rows]
+    distance = [abs(count - WINDOW) for count in counts]
+    best = min(distance)
+    return [code for code, value in enumerate(distance) if value == best]
+
+
+def ring_table(ctx):
+    guesses = {code: 2 * 1.3 * (length * 30e-12 + 113e-12) for code, length in enumerate(ring.BAND_ELEMENTS)}
+    # start from the two bands nearest the end ratios by the ring's first-cut equation
+    first = [min(guesses, key=lambda code: abs(1 / guesses[code] * 1.3 - ratio * FREF)) for ratio in (6, 12)]
+    bands = {}
+    wanted = set(first)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        while wanted - bands.keys():
+            todo = sorted(wanted - bands.keys())
+            for band in pool.map(lambda code: run_band(ctx, code, guesses[code]), todo):
+                bands[band.code] = band
+                print(f"  band {band.code}: " + " ".join(f"{f / 1e9:.4f}" for f in band.frequencies)
+                      + " GHz", file=sys.stderr)
+            rows = table_from_fit(list(bands.values()))
+            for code, row in enumerate(rows):
+                guesses[code] = 1 / row[0]
+            wanted = {code for ratio in RATIOS for code in chosen_codes(rows, ratio)}
+    return bands, table_from_fit(list(bands.values()))
+
+
+# ------------------------------------------------------------------------------------------
+# Impulse sensitivity and supply gain of the ring at the noise ratio's lock point
+# ------------------------------------------------------------------------------------------
+
+def kick_run(ctx, band, vctrl, kicked):
+    """The ring at the lock point, with or without kicks into e1, then a step of its supply."""
+    period = 1 / band.frequency(vctrl)
+    tmax = min(period / STEPS_JITTER, ring.TMAX)
+    first = RESTART + 1.5e-9
+    kicks = first + period * (0.13 + KICK_SPACING * np.arange(KICK_COUNT))
+    step_at = kicks[-1] + 4 * period
+    stop = step_at + 2e-9
+    extra = ""
+    if kicked:
+        points = ["0 0"]
+        peak = 2 * KICK_CHARGE / KICK_WIDTH
+        for kick in kicks:
+            points.append(f"{kick - KICK_WIDTH / 2:.6e} 0 {kick:.6e} {peak:.6e} {kick + KICK_WIDTH / 2:.6e} 0")
+        extra = f"Ikick 0 {KICK_NODE} pwl({' '.join(points)})"
+    supply = f"0 0 {step_at:.6e} 0 {step_at + 20e-12:.6e} {-SUPPLY_STEP}"
+    deck = ring_deck(ctx, band.code, f"0 {vctrl}", stop, tmax, extra, supply_pwl=supply)
+    name = f"kick{band.code}" if kicked else f"quiet{band.code}"
+    time, values = run_ring(ctx, name, deck, stop)
+    return time, values, kicks, period, step_at, stop
+
+
+def impulse_and_supply(ctx, band, vctrl):
+    with ThreadPoolExecutor(2) as pool:
+        quiet, loud = pool.map(lambda kicked: kick_run(ctx, band, vctrl, kicked), (False, True))
+    time, values, kicks, period, step_at, stop = quiet
+    level = 0.5 * float(np.mean(values[time > RESTART + 1e-9, 1]))
+    window = lambda edges: edges[(edges > kicks[0] - 3 * period) & (edges < step_at)]
+    quiet_edges = window(measure.crossings(time, values[:, 5], level, "rise"))
+    loud_edges = window(measure.crossings(loud[0], loud[1][:, 5], level, "rise"))
+    phase, sensitivity = model.impulse_sensitivity(kicks, loud_edges, quiet_edges, KICK_CHARGE)
+
+    # element delay from its input to e1 sets how many equal nodes the loop holds
+    inputs = measure.crossings(time, values[:, 4], level, "rise")
+    delays = [edge - inputs[inputs < edge][-1] for edge in quiet_edges[-3:]]
+    element_delay = float(np.median(delays))
+
+    # supply gain from the step of the ring's own supply after the kicks
+    before = plateau_frequency(time, values[:, 0], level, step_at - 1.5e-9, step_at)
+    after = plateau_frequency(time, values[:, 0], level, stop - 1.5e-9, stop)
+    supply_before = float(np.mean(values[(time > step_at - 1.5e-9) & (time < step_at), 7]))
+    supply_after = float(np.mean(values[time > stop - 1.5e-9, 7]))
+    kvdd = (after - before) / (supply_after - supply_before)
+
+    # bias points over the last quiet cycle before the supply step
+    start = quiet_edges[-2]
+    grid = start + period * (np.arange(NOISE_PHASES) + 0.5) / NOISE_PHASES
+    waves = {name: np.interp(grid, time, values[:, column])
+             for name, column in (("in", 4), ("out", 5), ("mid", 6), ("vreg", 7))}
+    phases = (grid - start) / period
+    return dict(phase=phase, sensitivity=sensitivity, element_delay=element_delay, kvdd=kvdd,
+                period=period, bias_phases=phases, bias=waves, ring_current=band.current)
+
+
+# ------------------------------------------------------------------------------------------
+# Device noise
+# ------------------------------------------------------------------------------------------
+
+def cell_text(netlist, cell):
+    text = pathlib.Path(netlist).read_text()
+    match = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise BenchError(f"the netlist has no cell {cell}")
+    return match.group(0)
+
+
+def element_probe(ctx):
+    """The ring's delay element with its inner node brought out."""
+    text = cell_text(ctx.netlist, "ring_delay")
+    first = text.splitlines()[0].split()
+    if first[2:] != ["in", "vctrl", "out", "vreg", "vss"]:
+        raise BenchError(f"ring_delay ports are {first[2:]}, not in vctrl out vreg vss")
+    if not re.search(r"\smid\s", text):
+        raise BenchError("ring_delay has no inner node mid")
+    return text.replace(text.splitlines()[0], ".subckt ring_delay_probe in vctrl out vreg vss mid", 1)
+
+
+def noise_deck(ctx, hot, vctrl, ratio, load_ohm):
+    """Current noise into e1 at bias points over the cycle, pump and filter noise, vreg noise."""
+    bias = hot["bias"]
+    spectra = " ".join(f"{value:g}" for value in (NOISE_FREQUENCIES[0], NOISE_FREQUENCIES[-1]))
+    decades = 10
+    lines = [f"* device noise for the loop model", ctx.includes("bias", "ldo", "cp", "lpf"),
+             element_probe(ctx),
+             "Vsup vdd 0 {vdd} ac 1", "Vhigh high 0 {vdd}",
+             "* delay element held at one point of its cycle",
+             f"Vein ein 0 {bias['in'][0]:.6f}", f"Vemid emid 0 {bias['mid'][0]:.6f}",
+             f"Veout eout_s 0 {bias['out'][0]:.6f}", "Vesense eout_s eout 0",
+             f"Vevreg evreg 0 {bias['vreg'][0]:.6f}", f"Vevc evc 0 {vctrl:.6f}",
+             "Xel ein evc eout evreg 0 emid ring_delay_probe",
+             "Hel esense 0 Vesense 1",
+             "* pump with both legs on, into a held vctrl",
+             *pump.bias_lines("p", False),
+             f"Vpvc pvc_s 0 {vctrl:.6f}", "Vpsense pvc_s pvc 0"]
+    lines += pump.code_lines("p", ratio)
+    lines += [pump.pump_instance("p", "high", "0", "high", "0", "pvc"), "Hpump psense 0 Vpsense 1",
+              "* filter alone, preset off",
+              f"Vfvp fvp 0 {PRESET}", f"Rfbias fvc fvp 1e12",
+              "Xlpf fvc 0 0 fvp lpf",
+              "* regulator loaded by the ring's mean current",
+              "Xrb vdd 0 vdd iunit_r ibias_r vref_r vpre_r bias",
+              f"Nrd iunit_r iunit_r vdd vdd pmos_lvt l=20n nfin={DIODE_FINS} {junctions(DIODE_FINS)}",
+              "Xldo vdd 0 vdd vref_r ibias_r vreg_r ldo", f"Rload vreg_r 0 {load_ohm:.6g}",
+              ".control"]
+    for index in range(NOISE_PHASES):
+        lines += [f"alter @vein[dc] = {bias['in'][index]:.6f}", f"alter @vemid[dc] = {bias['mid'][index]:.6f}",
+                  f"alter @veout[dc] = {bias['out'][index]:.6f}", f"alter @vevreg[dc] = {bias['vreg'][index]:.6f}",
+                  f"noise v(esense) vsup dec {decades} {spectra}", f"setplot noise{2 * index + 1}",
+                  f"wrdata element{index}.txt onoise_spectrum"]
+    for index, (output, name) in enumerate((("psense", "pump"), ("fvc", "filter"), ("vreg_r", "regulator"))):
+        lines += [f"noise v({output}) vsup dec {decades} {spectra}",
+                  f"setplot noise{2 * (NOISE_PHASES + index) + 1}", f"wrdata {name}_noise.txt onoise_spectrum"]
+    lines += [
+              ".endc", ".end"]
+    return "\n".join(line for line in lines if line) + "\n"
+
+
+def read_spectrum(path):
+    frequency, values = sim.read_wrdata(path, 1)
+    density = values[:, 0] ** 2
+    if len(frequency) < 20 or not np.all(np.isfinite(density)):
+        raise BenchError(f"{path}: spectrum is short or not finite")
+    return frequency, density
+
+
+def device_noise(ctx, hot, vctrl, ratio):
+    load_ohm = float(np.mean(hot["bias"]["vreg"])) / hot["ring_current"]
+    sim.run_deck(ctx.directory, "noise", noise_deck(ctx, hot, vctrl, ratio, load_ohm))
+    element = [read_spectrum(ctx.directory / f"element{index}.txt") for index in range(NOISE_PHASES)]
+    frequency = element[0][0]
+    spectra = {"element": np.array([density for _, density in element])}
+    for name in ("pump", "filter", "regulator"):
+        grid, density = read_spectrum(ctx.directory / f"{name}_noise.txt")
+        if len(grid) != len(frequency) or not np.allclose(grid, frequency):
+            raise BenchError(f"{name} noise is on another frequency grid")
+        spectra[name] = density
+    return frequency, spectra
+
+
+def ring_free_running(frequency, element, hot, carrier):
+    """L(f) of the free ring from e1's sensitivity and its current noise over the cycle."""
+    phase, sensitivity = hot["phase"], hot["sensitivity"]
+    order = np.argsort(phase)
+    wrapped_phase = np.concatenate((phase[order][-1:] - 1, phase[order], phase[order][:1] + 1))
+    wrapped = np.concatenate((sensitivity[order][-1:], sensitivity[order], sensitivity[order][:1]))
+    h = np.interp(hot["bias_phases"], wrapped_phase, wrapped)
+    white = element[:, -1]
+    flicker = np.maximum(element - white[:, None], 0)
+    white_term = float(np.mean(h ** 2 * white))
+    flicker_term = np.mean(h[:, None] * np.sqrt(flicker), axis=0) ** 2
+    # every element of the loop carries two nodes like e1
+    nodes = 2 * hot["period"] / (2 * hot["element_delay"])
+    fractional = nodes * (white_term + flicker_term)
+    return (carrier / frequency) ** 2 * fractional / 2, nodes
+
+
+# ------------------------------------------------------------------------------------------
+# Pump current over vctrl
+# ------------------------------------------------------------------------------------------
+
+PUMP_CASES = (("u6", 6, "up"), ("d6", 6, "dn"), ("u12", 12, "up"), ("d12", 12, "dn"))
+
+
+def pump_sweep(ctx):
+    """Up and down current of the pump at ratios 6 and 12, each on its own bias block."""
+    lines = ["* pump current over vctrl for the loop model", ctx.includes("bias", "cp"),
+             "Vdd vdd 0 {vdd}", "Vvc vc 0 0.30", "Vhigh high 0 {vdd}"]
+    for tag, ratio, mode in PUMP_CASES:
+        up = mode == "up"
+        levels = ("high", "0", "0", "high") if up else ("0", "high", "high", "0")
+        lines += pump.bias_lines(tag, False)
+        lines += pump.code_lines(tag, ratio)
+        lines += [f"Vm_{tag} vc vc_{tag} 0", pump.pump_instance(tag, *levels, f"vc_{tag}")]
+    vectors = " ".join(f"i(vm_{tag})" for tag, _, _ in PUMP_CASES)
+    # A 10 GOhm shunt on every node lets the operating point converge at ff_cold.
+    lines += [".options rshunt=1e10", ".control",
+              f"dc vvc {VCTRL_POINTS[-1]} {VCTRL_POINTS[0]} -0.05",
+              f"wrdata pump_sweep.dat {vectors}", ".endc", ".end"]
+    sim.run_deck(ctx.directory, "pump_sweep", "\n".join(lines) + "\n")
+    vctrl, columns = sim.read_wrdata(ctx.directory / "pump_sweep.dat", len(PUMP_CASES))
+    if len(vctrl) != 7:
+        raise BenchError(f"pump sweep gave {len(vctrl)} points, expected 7")
+    order = np.argsort(vctrl)
+    vctrl, columns = vctrl[order], columns[order]
+    # the ammeters run from the holding source into the pump, so up current reads negative
+    return vctrl, {tag: -columns[:, index] if mode == "up" else columns[:, index]
+                   for index, (tag, _, mode) in enumerate(PUMP_CASES)}
+
+
+# ------------------------------------------------------------------------------------------
+# Loop figures
+# ------------------------------------------------------------------------------------------
+
+def pump_current(vctrl, currents, ratio, point):
+    """Mean of up and down at one vctrl, between the measured ratios 6 and 12."""
+    unit = {}
+    for measured in (6, 12):
+        up = np.interp(point, vctrl, currents[f"u{measured}"])
+        down = np.interp(point, vctrl, currents[f"d{measured}"])
+        unit[measured] = (0.5 * (up + down) / measured, (up - down) / (0.5 * (up + down)))
+    weight = (ratio - 6) / 6
+    per_leg = (1 - weight) * unit[6][0] + weight * unit[12][0]
+    mismatch = (1 - weight) * unit[6][1] + weight * unit[12][1]
+    return ratio * per_leg, mismatch
+
+
+def loop_cases(bands, rows, vctrl, currents, passives):
+    cases = []
+    for ratio in RATIOS:
+        for code in chosen_codes(rows, ratio):
+            if code not in bands:
+                raise BenchError(f"ratio {ratio} can choose band {code}, which was not measured")
+            band = bands[code]
+            target = ratio * FREF
+            point = band.lock_point(target)
+            if point is None:
+                raise BenchError(f"ratio {ratio}, band {code}: {target / 1e9:.3f} GHz lies outside "
+                                 f"{band.frequencies[0] / 1e9:.3f} to {band.frequencies[-1] / 1e9:.3f} GHz")
+            icp, mismatch = pump_current(vctrl, currents, ratio, point)
+            params = dict(fref_hz=FREF, ratio=ratio, icp_a=icp, kvco_hz_per_v=band.gain(point), **passives)
+            cases.append(dict(ratio=ratio, code=code, vctrl=point, kvco_per_v=band.gain(point) / target,
+                              mismatch_pct=100 * mismatch, params=params,
+                              bandwidth=model.bandwidth_hz(params), margin=model.phase_margin_deg(params)))
+    return cases
+
+
+def worst(cases):
+    """Lowest and highest bandwidth and lowest phase margin over the cases."""
+    if not cases:
+        raise BenchError("no loop case")
+    return (min(case["bandwidth"] for case in cases), max(case["bandwidth"] for case in cases),
+            min(case["margin"] for case in cases))
+
+
+def sweep(cases):
+    """Every case with Kvco and the passives at +-20 %, R and C crossed; Icp follows 1/R."""
+    rows = []
+    for kvco in (0.8, 1.0, 1.2):
+        for r_factor in (0.8, 1.2):
+            for c_factor in (0.8, 1.2):
+                varied = []
+                for case in cases:
+                    params = dict(case["params"])
+                    params["kvco_hz_per_v"] *= kvco
+                    params["r_ohm"] *= r_factor
+                    params["icp_a"] /= r_factor
+                    params["c1_f"] *= c_factor
+                    params["c2_f"] *= c_factor
+                    varied.append(dict(bandwidth=model.bandwidth_hz(params),
+                                       margin=model.phase_margin_deg(params)))
+                rows.append((kvco, r_factor, c_factor, *worst(varied)))
+    return rows
+
+
+def plant_params(bands, rows, vctrl, currents, passives):
+    unit = float(np.mean([pump_current(vctrl, currents, ratio, PRESET)[0] / ratio for ratio in (6, 12)]))
+    return {"fref_hz": FREF, "vctrl_v": list(VCTRL_POINTS), "freq_hz": rows, "icp_unit_a": unit,
+            "r_ohm": passives["r_ohm"], "c1_f": passives["c1_f"], "c2_f": passives["c2_f"],
+            "vpre_v": float(np.mean([band.vpre for band in bands.values()])),
+            "vctrl_min_v": VCTRL_LIMITS[0], "vctrl_max_v": VCTRL_LIMITS[1],
+            "ring_start_s": float(max(band.start_delay for band in bands.values())),
+            "measured_codes": sorted(bands)}
+
+
+def lock_time(params, directory):
+    try:
+        from ringclock import logicrun
+    except ImportError as error:
+        raise BenchError(f"lock time needs ringclock.logicrun, which is missing ({error})") from error
+    try:
+        times = logicrun.lock_time_us(params, ratios=RATIOS, workdir=pathlib.Path(directory) / "logic")
+    except Exception as error:
+        # any failure of the RTL run leaves no figure, whatever raised it
+        raise BenchError(f"lock-time run failed: {error}") from error
+    missing = [ratio for ratio in RATIOS if times.get(ratio) is None]
+    if missing:
+        raise BenchError(f"no lock at ratio {', '.join(map(str, missing))}")
+    return max(times.values()), times
+
+
+def plot_noise(path, frequency, sources, carrier):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(5.5, 3.6), dpi=100)
+    output = 20 * np.log10(OUTPUT_DIVIDE)
+    for name, density in sources.items():
+        axes.semilogx(frequency, 10 * np.log10(np.maximum(density, 1e-30)) - output, label=name)
+    axes.semilogx(frequency, 10 * np.log10(sum(sources.values())) - output, "k", label="total")
+    axes.set_xlim(1e4, 1.25e8)
+    axes.set_ylim(-170, -70)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel(f"L(f) at {carrier / OUTPUT_DIVIDE / 1e9:.2f} GHz (dBc/Hz)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+# ------------------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="loop model from block simulations at one corner")
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--plot", default=None, help="write the phase noise by source to this PNG")
+    parser.add_argument("--sweep", action="store_true", help="also sweep Kvco and the passives by 20 %%")
+    args = parser.parse_args(argv)
+    ctx = sim.Context.from_environment("model", args.corner)
+    print(f"model bench at {ctx.corner}", file=sys.stderr)
+
+    figures = {}
+    failed = []
+    try:
+        passives = filter_values(ROOT / "build" / "blocks" / "lpf.sp", header_params(ctx.header))
+        probe_ring(ctx.directory, [KICK_INPUT, KICK_NODE])
+        bands, rows = ring_table(ctx)
+        vctrl, currents = pump_sweep(ctx)
+        cases = loop_cases(bands, rows, vctrl, currents, passives)
+        figures["bw_min_mhz"], figures["bw_max_mhz"], figures["pm_min_deg"] = (
+            value / 1e6 if index < 2 else value for index, value in enumerate(worst(cases)))
+        for case in cases:
+            print(f"  N {case['ratio']:2d} band {case['code']:2d} vctrl {case['vctrl']:.3f} V "
+                  f"Kvco/f {case['kvco_per_v']:.3f}/V Icp {case['params']['icp_a'] * 1e6:6.1f} uA "
+                  f"up-dn {case['mismatch_pct']:+.1f} % bw {case['bandwidth'] / 1e6:6.2f} MHz "
+                  f"pm {case['margin']:5.1f} deg", file=sys.stderr)
+        fitted = [code for code in range(len(rows)) if code not in bands]
+        print(f"  bands {', '.join(map(str, sorted(bands)))} measured; {', '.join(map(str, fitted))} "
+              f"filled from f = 1/(2 (L de + fs)) fitted to them at each vctrl", file=sys.stderr)
+        print(f"  filter {passives['r_ohm']:.4g} ohm, {passives['c1_f'] * 1e12:.4g} pF, "
+              f"{passives['c2_f'] * 1e12:.4g} pF", file=sys.stderr)
+
+        if args.sweep:
+            print("  sweep   Kvco   R     C     bw_min  bw_max  pm_min", file=sys.stderr)
+            for kvco, r_factor, c_factor, low, high, margin in sweep(cases):
+                print(f"  sweep   {kvco:.1f}    {r_factor:.1f}   {c_factor:.1f}   {low / 1e6:6.2f}  "
+                      f"{high / 1e6:6.2f}  {margin:5.1f}", file=sys.stderr)
+
+        # noise at the ratio of the jitter row
+        case = next(case for case in cases if case["ratio"] == NOISE_RATIO)
+        carrier = NOISE_RATIO * FREF
+        hot = impulse_and_supply(ctx, bands[case["code"]], case["vctrl"])
+        frequency, spectra = device_noise(ctx, hot, case["vctrl"], NOISE_RATIO)
+        _, reset, _, _ = pump.run_phase(ctx, False)
+        duty = reset * FREF
+        ring_ssb, nodes = ring_free_running(frequency, spectra["element"], hot, carrier)
+        sources = noise.ring_output(case["params"], frequency, ring_ssb, duty * spectra["pump"],
+                                    spectra["filter"], spectra["regulator"], hot["kvdd"])
+        jitter = noise.jitter_by_source(frequency, sources, carrier)
+        figures["rj_rms_ps"] = jitter["total"] * 1e12
+        h_mean, h_rms = model.sensitivity_moments(hot["phase"], hot["sensitivity"])
+        print(f"  e1 sensitivity mean {h_mean:.4g} rms {h_rms:.4g} s/C, {nodes:.1f} equal nodes, "
+              f"supply gain {hot['kvdd'] / 1e9:.3f} GHz/V, pump on {duty * 100:.2f} % of a cycle",
+              file=sys.stderr)
+        # devices are silent in a transient, so this is an estimate from .noise and the kicks
+        print("  random jitter 10 kHz to 125 MHz at 1.5 GHz, estimated from device noise "
+              "(flicker from the BSIM-CMG defaults NOIA, NOIB, NOIC):", file=sys.stderr)
+        for name, value in jitter.items():
+            print(f"  jitter {name:14s} {value * 1e12:.3f} ps rms", file=sys.stderr)
+        if args.plot:
+            plot_noise(args.plot, frequency, sources, carrier)
+
+        params = plant_params(bands, rows, vctrl, currents, passives)
+        (ctx.directory / "plant.json").write_text(json.dumps(params, indent=1))
+    except (sim.SimulationError, measure.MeasurementError, model.ModelError, BenchError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        failed.append(str(error))
+        params = None
+
+    if params is not None:
+        try:
+            figures["lock_time_us"], times = lock_time(params, ctx.directory)
+            for ratio, value in times.items():
+                print(f"  lock N {ratio}: {value:.3f} us", file=sys.stderr)
+        except BenchError as error:
+            print(f"model bench failed: {error}", file=sys.stderr)
+            failed.append(str(error))
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"child cpu time {usage.ru_utime + usage.ru_stime:.1f} s", file=sys.stderr)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,163 @@
+==========================================================================================
+Loop bench
+==========================================================================================
+
+The loop bench closes ringclock at N = 12 and M = 2 at one corner and shows that it locks.
+The whole loop in transistors would take hours of CPU a corner, so two runs stand in for
+it. The settling run keeps every block in transistors except the ring and the dividers,
+which are a behavioural model fitted to the transistor ring at the same corner. The
+transistor run is the whole top in transistors for ten reference cycles, started at the
+lock point. Both runs start from the same band choice and fit. A command bench reads the
+capacitance of the built netlists for the capacitance row.
+
+1. Runs
+=======
+
+The table lists the runs of one corner in the order they start. The settling run and the
+transistor run start together once the fit is known.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - circuit
+     - what it gives
+   * - band choice
+     - bias, ldo, ring, fbdiv, outdiv and pump in transistors, vctrl held at 0.30 V by a
+       source, bisection on L
+     - the band whose preset frequency lies nearest 3.0 GHz
+   * - band fit
+     - the same deck at four more vctrl points of the chosen band
+     - a cubic f(vctrl) on five points, its residual and Kvco at the lock point
+   * - settling run
+     - bias, ldo, pfd, cp and lpf in transistors, ring and dividers behavioural
+     - lock from the preset with a 200 ps phase error, then the response to a 100 ps
+       step of the reference
+   * - transistor run
+     - the whole top in transistors, pump off until the first reference edge
+     - the count, the sign of the correction, power and spur
+
+2. Lock verdict
+===============
+
+The figure locked is 1 only when every condition below holds. The settling run is judged
+on its own phase error at each reference edge (fb minus ref).
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - run
+     - limit
+   * - last 20 reference cycles within the tolerance
+     - settling
+     - 10 ps
+   * - vctrl drift over those cycles (peak to peak of the cycle means)
+     - settling
+     - 1 mV
+   * - ck cycles per fb period, every cycle
+     - transistor
+     - exactly 12
+   * - kick of vctrl against the edge before, at the later and at the earlier step
+     - transistor
+     - right sign, 0.2 mV or more
+   * - largest phase error over the ten cycles
+     - transistor
+     - 30 ps
+   * - frequency of the whole top at the settled lock point, against the reference
+     - transistor
+     - 1000 ppm
+
+The transistor run holds the pump off while the ring starts and ref stays low. Reference
+edge 0 is placed on the second fb edge, and the pump is enabled 0.5 ns after it. Edges 1
+to 9 keep the reference period. Edge 9 comes 10 ps late and edge 10 comes 10 ps early.
+The gap of the last row is the top's offset at the fitted lock point plus the fit's
+change of frequency between the fitted and the settled lock points.
+
+3. Figures
+==========
+
+The bench prints the figures below, each from the run named beside it. Every figure is
+a schematic simulation in ngspice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - run
+     - meaning
+   * - band, preset_ghz
+     - band choice
+     - chosen band and its ring frequency at 0.30 V
+   * - fit_residual_mhz
+     - band fit
+     - largest distance of the five points from the cubic
+   * - kvco_ghz_per_v
+     - band fit
+     - slope of the cubic at the settled lock point
+   * - settle_locked, settle_lock_ns, settle_error_ps, settle_vctrl_v
+     - settling
+     - lock, lock time from the first reference edge, mean error and vctrl over the last
+       20 cycles
+   * - step_error_pct
+     - settling
+     - agreement of the settling run with the phase-domain model (section 4)
+   * - gap_ppm, count_ok, correction_ok, transistor_error_max_ps
+     - transistor
+     - the conditions of section 2
+   * - power_mw, spur_dbc
+     - transistor
+     - supply power and the worse sideband at 1.5 GHz ± 250 MHz of ck_out, over reference
+       cycles 1 to 9, which hold no forced step
+   * - locked
+     - both
+     - 1 when every condition of section 2 holds
+
+4. Agreement with the model
+===========================
+
+Once the settling run has locked, every later reference edge moves 100 ps earlier. The
+run's error at the 40 reference edges from the step on, less the mean error of the 20
+cycles before it, is compared with the phase-domain model's response to the same step.
+step_error_pct is the largest difference of the two over those 40 cycles, in percent of
+the 100 ps step. The model takes the parameters that the bench itself measures at the
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - source
+   * - kvco_hz_per_v
+     - slope of the band fit at the settled lock point
+   * - icp_a
+     - 12 times the unit current from the bias to the pump, read in the settling run
+   * - r_ohm, c1_f, c2_f
+     - the built filter netlist, scaled by the corner's r_scale and c_scale
+
+5. Simulator settings
+=====================
+
+Each deck runs one setting at every corner, given in the table. A failed run is not
+repeated. Its log keeps the error and the bench exits non-zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - method
+     - maximum step
+   * - band choice, band fit, transistor run
+     - trap
+     - 1 ps, at which halving the step moves a band's frequency by 0.01 to 0.02 %
+   * - settling run
+     - trap
+     - 5 ps, because 10 ps stalls at ff_cold on the detector's first reset
+
+6. Capacitance bench
+====================
+
+The capacitance bench reads every capacitor under the top ringclock in the built block
+netlists and the cell netlist that signoff hands it, counted once for each instance at
+its nominal value. The wire-load capacitors ({cw}) are counted apart and left out of the
+total. It prints total_pf and logs each capacitor and the area at 10 fF/µm².

@@ -1,0 +1,280 @@
+# ==========================================================================================
+# model.py : linear phase-domain model of the loop
+# ==========================================================================================
+
+import numpy as np
+from scipy import optimize, signal
+
+JITTER_BAND_HZ = (10e3, 125e6)
+LOOP_KEYS = ("fref_hz", "ratio", "icp_a", "r_ohm", "c1_f", "c2_f", "kvco_hz_per_v")
+
+
+class ModelError(ValueError):
+    pass
+
+
+def check_params(params, keys=LOOP_KEYS):
+    """Every loop parameter must be present, finite and positive."""
+    if not isinstance(params, dict):
+        raise ModelError("loop parameters must be a dict")
+    for key in keys:
+        if key not in params:
+            raise ModelError(f"loop parameter {key} is missing")
+        try:
+            value = float(params[key])
+        except (TypeError, ValueError) as error:
+            raise ModelError(f"loop parameter {key} is not a number: {params[key]!r}") from error
+        if not np.isfinite(value) or value <= 0:
+            raise ModelError(f"loop parameter {key} must be finite and positive, not {value}")
+    return {key: float(params[key]) for key in keys}
+
+
+# ------------------------------------------------------------------------------------------
+# Transfer functions
+# ------------------------------------------------------------------------------------------
+
+def filter_impedance(s, r_ohm, c1_f, c2_f):
+    """Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2)))."""
+    total = c1_f + c2_f
+    return (1 + s * r_ohm * c1_f) / (s * total * (1 + s * r_ohm * c1_f * c2_f / total))
+
+
+def open_loop(params, frequency_hz):
+    """G(s) = Icp/(2 pi) Z(s) 2 pi Kvco/s 1/N exp(-s T/2) at the given frequencies."""
+    p = check_params(params)
+    s = 2j * np.pi * np.asarray(frequency_hz, dtype=float)
+    pump = p["icp_a"] / (2 * np.pi)
+    ring = 2 * np.pi * p["kvco_hz_per_v"] / s
+    delay = np.exp(-s / (2 * p["fref_hz"]))
+    return pump * filter_impedance(s, p["r_ohm"], p["c1_f"], p["c2_f"]) * ring / p["ratio"] * delay
+
+
+def closed_loop(params, frequency_hz):
+    """Reference to feedback, G/(1 + G); the ring's output phase is N times this."""
+    gain = open_loop(params, frequency_hz)
+    return gain / (1 + gain)
+
+
+def error_transfer(params, frequency_hz):
+    """Ring noise to the ring's output, 1/(1 + G)."""
+    return 1 / (1 + open_loop(params, frequency_hz))
+
+
+def crossover_hz(params):
+    """Unity-gain frequency of the open loop."""
+    magnitude = lambda log_f: np.log(np.abs(open_loop(params, 10 ** log_f)))
+    grid = np.linspace(3, 11, 801)
+    values = magnitude(grid)
+    below = np.nonzero(values < 0)[0]
+    if values[0] < 0 or len(below) == 0:
+        raise ModelError("the open loop has no unity-gain crossing between 1 kHz and 100 GHz")
+    index = below[0]
+    return 10 ** optimize.brentq(magnitude, grid[index - 1], grid[index], xtol=1e-12)
+
+
+def phase_margin_deg(params):
+    """180 degrees plus the open loop's phase at crossover, sampling delay included."""
+    gain = open_loop(params, crossover_hz(params))
+    return 180.0 + np.degrees(np.angle(gain) - 2 * np.pi * np.ceil(np.angle(gain) / (2 * np.pi)))
+
+
+def bandwidth_hz(params):
+    """Highest frequency at which |G/(1 + G)| falls through 1/sqrt(2)."""
+    level = lambda log_f: np.abs(closed_loop(params, 10 ** log_f)) - 1 / np.sqrt(2)
+    grid = np.linspace(3, 11, 1601)
+    values = level(grid)
+    above = np.nonzero(values > 0)[0]
+    if len(above) == 0 or above[-1] == len(grid) - 1:
+        raise ModelError("the closed loop has no -3 dB point between 1 kHz and 100 GHz")
+    index = above[-1]
+    return 10 ** optimize.brentq(level, grid[index], grid[index + 1], xtol=1e-12)
+
+
+def peaking_db(params):
+    frequency = np.logspace(3, 10, 2001)
+    return float(20 * np.log10(np.max(np.abs(closed_loop(params, frequency)))))
+
+
+# ------------------------------------------------------------------------------------------
+# Phase-step response
+# ------------------------------------------------------------------------------------------
+
+# Samples per reference period: the delay is whole samples, and halving the step moved the
+# settled error trajectory by under 0.1 % of the step.
+SAMPLES_PER_PERIOD = 400
+
+
+def phase_step_error(params, times, step_s):
+    """Detector time error t_fb - t_ref after the reference edges move earlier by step_s at 0.
+
+    The forward path without its delay, P(s) = G(s) exp(s T/2), is discretised exactly for a
+    held input, and it is driven by the error of half a period before.
+    """
+    p = check_params(params)
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or len(times) == 0 or not np.all(np.isfinite(times)):
+        raise ModelError("times must be a non-empty one-dimensional array of finite values")
+    if not np.isfinite(step_s):
+        raise ModelError("step_s must be finite")
+
+    period = 1 / p["fref_hz"]
+    dt = period / SAMPLES_PER_PERIOD
+    delay = SAMPLES_PER_PERIOD // 2
+
+    # P(s) = Icp Kvco (1 + s R C1) / (N (C1 + C2) s^2 (1 + s R C1 C2/(C1 + C2)))
+    total = p["c1_f"] + p["c2_f"]
+    pole = p["r_ohm"] * p["c1_f"] * p["c2_f"] / total
+    gain = p["icp_a"] * p["kvco_hz_per_v"] / (p["ratio"] * total)
+    numerator = [gain * p["r_ohm"] * p["c1_f"], gain]
+    denominator = [pole, 1.0, 0.0, 0.0]
+    a, b, c, d, _ = signal.cont2discrete(signal.tf2ss(numerator, denominator), dt, method="zoh")
+
+    # Within one half period the input is the error already known from the half before, so
+    # the recursion runs a half period at a time through its block matrices.
+    order = a.shape[0]
+    powers = [np.eye(order)]
+    for _ in range(delay):
+        powers.append(a @ powers[-1])
+    free = np.array([c[0] @ powers[k] for k in range(delay)])
+    pulse = np.array([c[0] @ powers[k] @ b[:, 0] for k in range(delay)])
+    forced = np.zeros((delay, delay))
+    for k in range(1, delay):
+        forced[k, :k] = pulse[k - 1::-1]
+    forced += d[0, 0] * np.eye(delay)
+    carry = np.array([powers[delay - 1 - j] @ b[:, 0] for j in range(delay)]).T
+
+    blocks = int(np.ceil(max(float(np.max(times)), 0.0) / dt / delay)) + 1
+    count = blocks * delay
+    error = np.empty(count)
+    held = np.zeros(delay)
+    state = np.zeros(order)
+    for block in range(blocks):
+        span = slice(block * delay, (block + 1) * delay)
+        error[span] = step_s - (free @ state + forced @ held)
+        state = powers[delay] @ state + carry @ held
+        held = error[span].copy()
+
+    grid = np.arange(count) * dt
+    result = np.interp(times, grid, error)
+    result[times < 0] = 0.0
+    return result
+
+
+# ------------------------------------------------------------------------------------------
+# Jitter
+# ------------------------------------------------------------------------------------------
+
+def integrate_power_law(frequency_hz, density, band=JITTER_BAND_HZ):
+    """Integral of a positive density over band, exact on each segment of a power law."""
+    frequency = np.asarray(frequency_hz, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or len(frequency) < 2:
+        raise ModelError("frequency and density must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
+        raise ModelError("spectrum holds a value that is not finite")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise ModelError("frequencies must be positive and rise strictly")
+    if np.any(density <= 0):
+        raise ModelError("a density must be positive")
+    low, high = band
+    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        raise ModelError(f"spectrum covers {frequency[0]:.3g} to {frequency[-1]:.3g} Hz, "
+                         f"not the band {low:.3g} to {high:.3g} Hz")
+
+    log_f, log_d = np.log(frequency), np.log(density)
+    edges = np.unique(np.concatenate(([low, high], frequency[(frequency > low) & (frequency < high)])))
+    log_edges = np.log(edges)
+    values = np.exp(np.interp(log_edges, log_f, log_d))
+    slope = np.diff(np.log(values)) / np.diff(log_edges)
+    f0, f1, d0 = edges[:-1], edges[1:], values[:-1]
+    flat = np.abs(slope + 1) < 1e-9
+    with np.errstate(divide="ignore", invalid="ignore"):
+        general = d0 * f0 / (slope + 1) * ((f1 / f0) ** (slope + 1) - 1)
+    pieces = np.where(flat, d0 * f0 * np.log(f1 / f0), general)
+    return float(np.sum(pieces))
+
+
+def jitter_rms_s(frequency_hz, ssb_dbc_hz, carrier_hz, band=JITTER_BAND_HZ):
+    """RMS time jitter of a carrier from its single-sideband phase noise L(f) in dBc/Hz."""
+    if not np.isfinite(carrier_hz) or carrier_hz <= 0:
+        raise ModelError("carrier frequency must be finite and positive")
+    power = integrate_power_law(frequency_hz, 10 ** (np.asarray(ssb_dbc_hz, dtype=float) / 10), band)
+    return float(np.sqrt(2 * power) / (2 * np.pi * carrier_hz))
+
+
+# ------------------------------------------------------------------------------------------
+# Impulse sensitivity
+# ------------------------------------------------------------------------------------------
+
+def impulse_sensitivity(kick_times, edge_times, quiet_edges, charge):
+    """Time shift of the ring per coulomb, h = dt/dq, for each kick, and the kick's phase.
+
+    edge_times and quiet_edges are one edge of one node in the kicked run and in the same run
+    without kicks, so that a slow drift of the supply cancels. The lag between them is fitted
+    as the sum of the shifts of the kicks before each edge. Edges less than 1.5 periods after
+    a kick can still be moving and are left out. A positive h means the kick delays the ring.
+    """
+    kicks = np.asarray(kick_times, dtype=float)
+    edges = np.asarray(edge_times, dtype=float)
+    quiet = np.asarray(quiet_edges, dtype=float)
+    if kicks.ndim != 1 or len(kicks) < 2 or np.any(np.diff(kicks) <= 0):
+        raise ModelError("need at least two kicks in rising order")
+    if edges.ndim != 1 or len(edges) < 4 or np.any(np.diff(edges) <= 0):
+        raise ModelError("need at least four edges in rising order")
+    if quiet.shape != edges.shape:
+        raise ModelError(f"the kicked run has {len(edges)} edges, the quiet run {len(quiet)}")
+    if not (np.all(np.isfinite(kicks)) and np.all(np.isfinite(edges)) and np.all(np.isfinite(quiet))):
+        raise ModelError("an edge or kick time is not finite")
+    if charge == 0 or not np.isfinite(charge):
+        raise ModelError("kick charge must be finite and non-zero")
+    if kicks[0] <= quiet[0] or kicks[-1] >= quiet[-1]:
+        raise ModelError("every kick must fall between the first and the last edge")
+
+    period = float(np.median(np.diff(quiet)))
+    lag = edges - quiet
+    if np.any(np.abs(lag) > 0.25 * period):
+        raise ModelError("kicked and quiet edges stray by more than a quarter period")
+    moving = np.zeros(len(quiet), dtype=bool)
+    for kick in kicks:
+        moving |= (quiet > kick) & (quiet < kick + 1.5 * period)
+    after = (quiet[:, None] > kicks[None, :]).astype(float)
+    design = np.column_stack((np.ones(len(quiet)), after))[~moving]
+    for index in range(len(kicks)):
+        column = design[:, index + 1]
+        if not np.any(column == 0) or np.count_nonzero(np.diff(column)) == 0:
+            raise ModelError("kicks must be spaced by more than two periods of edges")
+    solution, _, rank, _ = np.linalg.lstsq(design, lag[~moving], rcond=None)
+    if rank < design.shape[1]:
+        raise ModelError("kicks must be spaced by more than two periods of edges")
+    previous = np.array([edges[edges < kick][-1] for kick in kicks])
+    phase = ((kicks - previous) / period) % 1
+    return phase, solution[1:] / charge
+
+
+def sensitivity_moments(phase, sensitivity):
+    """Mean and rms of h over one cycle from samples at the given phases (0 to 1)."""
+    phase = np.asarray(phase, dtype=float)
+    sensitivity = np.asarray(sensitivity, dtype=float)
+    if phase.shape != sensitivity.shape or len(phase) < 8:
+        raise ModelError("need at least eight samples of the impulse sensitivity")
+    order = np.argsort(phase)
+    phase, sensitivity = phase[order], sensitivity[order]
+    wrapped_phase = np.concatenate((phase[-1:] - 1, phase, phase[:1] + 1))
+    wrapped = np.concatenate((sensitivity[-1:], sensitivity, sensitivity[:1]))
+    grid = np.linspace(0, 1, 2001)
+    curve = np.interp(grid, wrapped_phase, wrapped)
+    mean = float(np.trapezoid(curve, grid))
+    rms = float(np.sqrt(np.trapezoid(curve ** 2, grid)))
+    return mean, rms
+
+
+def ring_phase_noise(frequency_hz, carrier_hz, h_mean, h_rms, white_a2_hz, flicker_a2_hz):
+    """Single-sideband phase noise of a free-running ring, L(f) = (f0/f)^2 S_y(f)/2.
+
+    A noise current i at a node moves each period by T h, so white current noise random-walks
+    the edges with h_rms, and slow current noise shifts the frequency through h_mean.
+    white_a2_hz and flicker_a2_hz are one-sided densities summed over the nodes.
+    """
+    frequency = np.asarray(frequency_hz, dtype=float)
+    fractional = h_rms ** 2 * np.asarray(white_a2_hz) + h_mean ** 2 * np.asarray(flicker_a2_hz)
+    return (carrier_hz / frequency) ** 2 * fractional / 2
