@@ -148,7 +148,7 @@ class Session:
     Each pause writes the data and then touches a marker file, which the bench waits for.
     """
 
-    def __init__(self, ctx, run, name, text, saves, timeout=3600):
+    def __init__(self, ctx, run, name, text, saves, timeout=None):
         self.directory = ctx.directory
         self.run = run
         self.name = name
@@ -191,7 +191,7 @@ class Session:
             if self.process.poll() is not None:
                 raise sim.SimulationError(f"{self.name}: ngspice exit {self.process.returncode} "
                                           f"before {end * 1e9:.1f} ns, see {self.log_path}")
-            if waited > self.timeout:
+            if self.timeout is not None and waited > self.timeout:
                 self.close()
                 raise sim.SimulationError(f"{self.name}: ngspice ran past {self.timeout} s")
             time_module.sleep(0.2)

@@ -45,9 +45,9 @@ taken into the plan, and what covers it now.
        ripple.
      - blocks supply_jitter
      - at least 32 dB of rejection at 50 MHz at every corner.
-     - ring bench prints psrr_50mhz_db at every corner, from the regulator bench with a
-       5 mA resistor load standing for the ring: 40.3 dB at ss_hot to 46.2 dB at ff_hot
-       (doc/results/regulator-CORNER.txt). The supply bench comes in the second release.
+     - regulator bench with the resized ring as its load: 34.8 dB at ss_hot, 42.1 dB at tt
+       and 44.1 dB at ff_cold (doc/results/regulator-CORNER.txt; ss_cold and ff_hot not run
+       yet). The supply bench comes in the third release.
    * - DR4
      - The whole-transistor loop at N = 12 would take 20 to 80 minutes a corner.
      - blocks reference_spur and power as planned
@@ -220,3 +220,208 @@ or the reason for none, and what covers it.
      - minor
      - the ring bench's reach is also taken at tt at 0.665 and 0.735 V.
      - open (pending band-reach-budget).
+
+4. Review of the first release
+==============================
+
+The first release was reviewed as built. Its netlists, benches, logs and recorded results were
+read, the measurement tests were run, and the loop's linear gain was computed from the ring
+waveforms and pump results of a clean-clone CI run at the five corners. A reviewer then read
+the specification and the revised plan for the later releases and worked cases across the
+parts (WP1 to WP5). The table gives each finding, its severity, the fix, and the run or test
+that covers it in this release. RV8, RV9, RV10, WP4 and WP5 belong to the third release and
+stand in signoff/pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 26 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - RV1
+     - At tt the ring core drew about 45 µW at 3 GHz, which at a ring figure of merit of
+       -155 to -160 dBc/Hz gives 3 to 9 ps rms against 4 ps.
+     - blocks random_jitter
+     - The ring is sized from the jitter budget: 19 elements of 96 p and 144 n lvt fins
+       over a two-gate starved foot, 1.40 mA at 3 GHz at tt.
+     - ring bench (1.395 mA at 3 GHz, tt). The model bench gives 1.70 ps rms at tt, of
+       which the ring is 0.82 ps (estimate from device noise). The other corners are judged
+       in CI.
+   * - RV2
+     - Kvco/f at the lock points spanned 0.58 to 2.0 per volt, and the closed-loop
+       bandwidth reached 36.5 MHz.
+     - blocks bandwidth_high
+     - Band plan first, then Iu·R scaled once (R = 900 ohm, C1 = 166 pF) to centre the
+       window. The pump stays plain.
+     - model bench at tt: 5.49 to 13.2 MHz, 69.1 deg; the sweep with Kvco ±20 % and crossed
+       passives gives 4.27 to 17.3 MHz with 60.1 deg or more (doc/results/model-sweep-
+       tt.txt). Kvco/f over the whole control range is still 0.52 to 1.38 per volt (pending
+       ring-kvco).
+   * - RV3
+     - The regulator relied on an ideal 12 nF output capacitor, about 1.2 mm².
+     - unbuildable
+     - 300 pF in the regulator (40 pF on vreg, 260 pF behind 5 ohm), a single-gate
+       amplifier on a 120 µA tail and a 2000-fin pass device. An own row holds all
+       capacitance at 500 pF.
+     - capacitance bench, 496.5 pF. Regulator bench with the ring as the load: 34.8 dB at
+       50 MHz and 91.6 deg at ss_hot, 42.1 dB at tt, 44.1 dB at ff_cold
+       (doc/results/regulator-CORNER.txt); ss_cold and ff_hot not run yet (pending
+       regulator-corners).
+   * - RV4
+     - The ring, startup and loop benches retried a failed simulation with other settings
+       and hid its error.
+     - voids rows
+     - One simulator setting a bench. A failed run keeps its log and the bench exits non-
+       zero.
+     - the clean-clone CI run at five corners voided no bench. Three corners of the ring
+       bench stopped on the runner's wall-clock time-out, which is now removed
+       (doc/failures/ci-deck-timeout.rst).
+   * - RV5
+     - Spur and power were read over cycles that carried the forced steps.
+     - wrong figure
+     - Spur and power are read over reference cycles 1 to 9 of the ten-cycle run, which
+       hold no forced step, and the log names the window.
+     - loop bench log; a measurement test in which a step inside the window moves the spur
+       from -50.0 to -43.8 dBc.
+   * - RV6
+     - The behavioural ring was fitted through exactly three points, so its residual was
+       always zero.
+     - untested
+     - A cubic through five points, one of them at the predicted lock point, with the
+       residual and the gap between the settled lock point and the whole top printed and
+       bounded at 1000 ppm.
+     - loop bench (fit_residual_mhz, gap_ppm); an ngspice test of the behavioural ring and
+       dividers alone.
+   * - RV7
+     - Reach above the preset was 8.4 to 10.2 % against about 12 %, and the bands spanned
+       40 to 48 % more range than the corners need.
+     - blocks lock_every_corner
+     - The 16 codes tap one chain of 19 elements and span 3.76 to 1.14 GHz at the preset at
+       tt.
+     - ring bench at tt: least reach 11.8 %, overlap 11.5 %. The short-end steps (17.0,
+       13.3 and 11.0 %) and code 0 at ss_cold (3.127 against 3.1875 GHz) are open (pending
+       ring-reach).
+   * - RV8
+     - One-fin cross-coupled pull-ups in the output shifter, and no mismatch netlists.
+     - blocks duty
+     - Third release, with the duty bench.
+     - pending rv8-duty-path and mismatch-netlists.
+   * - RV9
+     - The regulator bleeds 0.5 mA and the output path runs on raw vdd.
+     - costs power and supply_jitter
+     - Third release, with the supply bench.
+     - pending rv9-bleed-output-path.
+   * - RV10
+     - The pump's down path passes two extra mirrors with a fixed 41/40 ratio.
+     - costs static_phase_error
+     - Third release, with the pfdcp bench.
+     - pending rv10-pump-matching.
+   * - RV11
+     - CI's CPU time did not fit 120 minutes on a two-core machine.
+     - CI may not land
+     - The whole .ci/run is measured with /usr/bin/time in one clean-clone run and recorded
+       against the 200 CPU-minute budget.
+     - doc/cpu_time.rst. The budget is exceeded at the convergent step (pending ci-cpu-
+       budget).
+   * - RV12
+     - The ring's frequency and gain followed the simulator's time step.
+     - wrong gains
+     - trap with a 1 ps maximum step in every deck that measures a ring frequency or is
+       compared with one, from a convergence run.
+     - make ring-step: 2 to 1 ps moves f by 0.20 % and 1 to 0.5 ps by 0.053 % at tt and
+       ff_cold (doc/results/ring-step-CORNER.txt).
+   * - WP1
+     - The ring grown for jitter on a regulator that was then replaced.
+     - designs the ring twice
+     - Ring and regulator were sized together, with the ring as the regulator's load.
+     - regulator bench with the resized ring at tt, ss_hot and ff_cold.
+   * - WP2
+     - A pump trim cannot fix reach and leaves the specification.
+     - blocks reach and bandwidth
+     - No trim. The gain is held between the reach's floor and the bandwidth's cap, and
+       Iu·R is scaled once.
+     - model bench's bandwidth and phase-margin rows; ring bench prints each band's least
+       and greatest Kvco/f.
+   * - WP3
+     - The CPU budget did not hold with the second release's benches.
+     - CI may not land
+     - An allowance for every bench and fault.
+     - doc/cpu_time.rst. At the 1 ps step the ring, loop and model benches take 1761, 2780
+       and 1600 s at tt against 240, 600 and 300 s, so the budget is not met (pending ci-
+       cpu-budget).
+   * - WP4
+     - The supply figure could be scaled by the wrong transfer.
+     - blocks supply_jitter
+     - The supply bench reports its own time-interval error, with only the ring's share
+       scaled by max(1, |1 - H|).
+     - third release (pending bench-supply).
+   * - WP5
+     - Mismatch drawn per cell cannot show mismatch between instances.
+     - blocks duty and static_phase_error
+     - Offsets are drawn per device instance in the flattened netlist.
+     - third release (pending mismatch-netlists).
+
+5. Review of the changed band plan and regulator
+================================================
+
+Sections 5 and 6 of the changes to the plan (band plan and ring size, regulator within the
+capacitance budget) were reviewed before the ring and regulator were fixed, by one reviewer
+who read only the specification, the plan and its changes, worked cases by hand and ran no
+simulation. The table gives each fault shown and what answers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 26 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - CR1
+     - With 300 pF and a fast loop the regulator was estimated at 24 to 28 dB at 50 MHz at
+       ss_hot, and the ring's 1 %/% gain to vreg leaves little of the supply-jitter limit.
+     - high, supply_jitter
+     - The amplifier moved to single gates on a 120 µA tail, so the pass device alone gives
+       20 to 27 dB at ss_hot.
+     - regulator bench with the ring as the load: 34.8 dB at ss_hot. The ring's gain to
+       vreg is 1.48 %/% against the 0.4 %/% asked, after two attempts (pending ring-supply-
+       gain).
+   * - CR2
+     - No choice of 16 taps of a 1 to 13 element chain holds every step under 10 %, so the
+       reach must be budgeted at about 12.7 %.
+     - medium, band reach
+     - Budget the reach of codes 0 to 2 at 12 to 14 % and the least Kvco/f at 0.85 per
+       volt.
+     - ring bench: least reach 11.8 % at tt, short-end steps 17.0, 13.3 and 11.0 % (pending
+       ring-reach, band-reach-budget).
+   * - CR3
+     - At 0.8 mA the ring's thermal floor alone gives 1.35 ps rms against its 1.2 ps share.
+     - medium, 2 ps target
+     - The ring was resized to 1.40 mA at 3 GHz at tt (1.28 mA at ss_hot).
+     - ring bench; model bench gives the ring's share as 0.82 ps at tt (estimate from
+       device noise).
+   * - CR4
+     - Scaling Iu·R by R alone moves the filter zero and costs phase margin at N = 6 with
+       -20 % passives.
+     - high, phase_margin and bandwidth
+     - R was scaled by 0.9 with C1 raised to keep the zero at 1.07 MHz, within the
+       capacitance row.
+     - model bench: 69.1 deg at tt and 60.1 deg or more in the sweep with crossed passives.
+       The other corners are judged in CI.
+   * - CR5
+     - The dividers on vreg were left out of the regulator's load.
+     - medium, headroom
+     - The dividers draw tens of µA (dividers bench and the first release's loop log),
+       small against the ring's 1.3 to 2.2 mA.
+     - regulator bench with the ring as the load.
+   * - CR6
+     - At N = 6 the fastest band counts 106 in a window, which a 6-bit count would wrap,
+       and fb reaches 827 MHz at ff.
+     - low, band search
+     - The window count is 8 bits wide in Gray code.
+     - logic bench. The feedback divider's rate near 5 GHz is not simulated (pending
+       fbdiv-max-rate).

@@ -54,42 +54,37 @@ other, both ways, without a new search.
 
 The ring is sized from the jitter budget and its bands are spent on the range that the
 corners need. At the 0.30 V preset the ring runs at about 0.85 of its tt frequency at ss_hot
-and about 1.18 of it at the fast corners, so the fastest band must reach at least 3.8 GHz at
-tt (3.19 GHz at ss) and the slowest at most 1.19 GHz at tt (1.41 GHz at ff). The 16 codes of
-L keep four bits and cover about 4.2 to 1.15 GHz at tt in steps of about equal ratio, 6 to
-10 % of f each. One chain of 13 elements is tapped by two-input starved select gates as
-before, and double-strength half-step branches after the first four elements give the
-half-element steps at the short end. The first cut maps the codes to 1, 1.5, 2, 2.5, 3, 3.5,
-4, 4.5, 5, 6, 7, 8, 9, 10, 11 and 13 elements, and the mapping is moved after the first tt
-table to hold every step within 6 to 10 %. The chain is cut after the last tap of the chosen
-group by gated elements, so elements outside the loop are static.
+and about 1.18 of it at the fast corners, so the fastest band must reach about 3.8 GHz at tt
+(3.19 GHz at ss) and the slowest at most 1.19 GHz at tt (1.41 GHz at ff). The 16 codes of L
+keep four bits. Code k taps element k + 2 of one chain of 19 starved elements for codes 0 to
+13, and codes 14 and 15 tap elements 17 and 19. Every tap passes the same light select gate.
+Gated elements after the first and second groups stop the chain beyond the chosen group, so
+elements outside the loop are static. At tt the codes cover 3.76 to 1.14 GHz at the preset.
 
-Each element is two lvt inverters (48 p fins and 72 n fins) over one starved slvt foot made
-of a fixed floor and a tuned device, each a two-gate stack against flicker. Only the fall is
-starved. The ring draws about 0.8 mA from vreg at 3 GHz at tt, and at most about 1.4 mA in the
-fastest band at ff_cold, inside the ring's 1.5 mW share of the power budget.
+Each element is two lvt inverters (96 p fins and 144 n fins) over one starved slvt foot made
+of a fixed floor (48 fins) and a tuned device (96 fins), each a two-gate stack against
+flicker. Only the fall is starved. The ring draws 1.40 mA from vreg at 3 GHz at tt, above
+the 1.1 mA that its thermal floor needs at ss_hot for its 1.2 ps share of the jitter budget.
 
-The reach budget of section 4 is about 11 % on each side: half the largest step (5 %), 1/W
-(3.1 %) and the drift at fixed L, which is 0.3 to 0.5 % over temperature at a fixed vreg plus
-the drift of vref over temperature. Kvco/f over the reach of a band is about 0.8 to 1.8 per
-volt over the corners, within the 2.5:1 that the bandwidth window leaves to the gain once the
-ratio has taken 2:1. Iu·R is scaled once to centre the window.
+The reach budget of section 4 is 12 to 14 % for codes 0 to 2, whose steps are 17.0, 13.3 and
+11.0 % because no tap of the chain falls between them, and about 11 % for the other codes,
+whose steps are 3 to 10 %. The least Kvco/f over a band's reach must be 0.85 per volt. Iu·R
+is scaled once, by R with C1 raised to keep the zero, within the capacitance row.
 
 6. Regulator within the capacitance budget
 ==========================================
 
 All on-chip capacitance of the IP stays at or below 500 pF, so the regulator gets 300 pF in
-place of its 12 nF. It stays a PMOS pass device (1600 slvt fins) with a one-stage
-five-transistor error amplifier, and its loop is made fast. At 300 pF the pass device alone
-gives only 16 to 22 dB at ss_hot, because it runs near triode at 100 to 110 mV of drop, so
-the rest of the 32 dB at 50 MHz must come from loop gain. 40 pF sit directly on vreg for the
-ring's cycle current and 260 pF sit behind 5 ohm, whose zero near 120 MHz lets the loop cross
-at 150 to 800 MHz with the gate pole above it. The amplifier uses single gates (rvt input pair
-of 48 fins, lvt mirror of 72 fins) on a 120 uA tail. The 1.1 kohm bleed stays until the third
+place of its 12 nF. It stays a PMOS pass device (2000 slvt fins) with a one-stage
+five-transistor error amplifier, and its loop is made fast, because at 300 pF the pass device
+alone cannot give 32 dB at 50 MHz near triode. 40 pF sit directly on vreg for the ring's
+cycle current and 260 pF sit behind 5 ohm, whose zero near 120 MHz lets the loop cross at 150
+to 800 MHz with the gate pole above it. The amplifier uses single gates (rvt input pair of
+48 fins, lvt mirror of 72 fins) on a 120 uA tail. The 1.1 kohm bleed stays until the third
 release. No RC is placed on the ring's supply, because a pole at 50 MHz within the budget
-needs 50 ohm or more, which would cost 50 to 100 mV of the 110 mV drop at ss.
+needs 50 ohm or more, which would cost 50 to 100 mV of the drop at ss.
 
 The capacitance is then 300 pF in the regulator, 24 pF in the bias, 4 pF in the pump and
-152.5 pF in the filter, 480.5 pF in all. The regulator is measured with the ring as its load
+168.5 pF in the filter, 496.5 pF in all. The regulator is measured with the ring as its load
 for headroom (at least 60 mV at 0.665 V), rejection at 50 MHz (at least 32 dB) and phase
 margin with the ring running and stopped, at every corner.

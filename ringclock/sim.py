@@ -110,7 +110,7 @@ def write_spiceinit(directory):
     (pathlib.Path(directory) / ".spiceinit").write_text(text)
 
 
-def run_deck(directory, name, text, timeout=1800):
+def run_deck(directory, name, text, timeout=None):
     """Run one deck in batch mode and return its log; any error raises."""
     directory = pathlib.Path(directory)
     write_spiceinit(directory)

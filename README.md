@@ -8,9 +8,12 @@ to 1.5 GHz. The ring is banded by its length: a 4-bit code L chooses how many cu
 elements close the loop through one NAND gate, which also stops the ring. The IP carries its
 own bias, regulator, detector, pump, filter and dividers.
 
-This is the first release: every analog block in transistors, closed into one loop that
-locks at the typical corner. The logic (sequencer, band search, lock detection, registers),
-the phase-domain model and lock at every corner come in the second release.
+This is the second release. The ring and its regulator are sized from the jitter and
+capacitance budgets, the control logic (sequencer, band search, lock and loss-of-lock
+detection, registers) is SystemVerilog, and a phase-domain noise model takes its parameters
+from block simulations at each corner. Supply, duty and static-phase-error benches, doubled
+wire loads, the logic's OpenROAD flow and the datasheet follow in the third and fourth
+releases.
 
 ## 1. Block diagram
 
@@ -33,56 +36,64 @@ nothing at ring rate sees vdd. Everything else runs on vdd.
     │               │lpf │ preset              │
     │               └────┘                     │
     └──────────── fb (shifted to vdd) ─────────┘
+
+ ctrl (SystemVerilog, on ref): sequencer, band search, lock detector, registers
+   bias_en ldo_en ring_en l[3:0] n[3:0] m[1:0] cp_en preset out_en
 ```
+
+The logic's ports, registers and sequence are described in `doc/logic.rst`, and the loop
+bench's two runs and its figures in `doc/loop_bench.rst`.
 
 ## 2. Results
 
-The figures below are schematic (pre-layout) simulations in ngspice. No figure comes from the
-model, which comes in the second release, or from an extracted layout. Each names the bench
-run that made it. The ring rows are held at every corner, the power row at tt. Block figures
-come from the block benches run outside CI (`make blocks`), whose printouts are kept in
-`doc/results`.
+The figures below come from ngspice simulations of the schematic (pre-layout) or from the
+phase-domain model, as each row says. None comes from an extracted layout. Each names the
+run that made it, and "CI run" is one clean-clone run of `signoff run` at the five corners.
+Every ring-rate deck uses trap with a 1 ps maximum step, at which halving the step moves the
+ring's frequency by 0.05 % (`make ring-step`, doc/results/ring-step-CORNER.txt).
 
 | row or figure | limit | result | run |
 |---|---|---|---|
-| ring_fmin, lowest band at vctrl 0.15 V | at most 1.5 GHz | 0.76 (ss_cold) to 1.06 GHz (ff_hot) | signoff run, ring bench, five corners |
-| ring_fmax, highest band at vctrl 0.45 V | at least 3.0 GHz | 3.78 (ss_hot) to 5.33 GHz (ff_hot) | signoff run, ring bench, five corners |
-| band_overlap | at least 5 % | 7.5 % (ss_hot) to 12.4 % (ff_cold) | signoff run, ring bench, five corners |
-| lock_every_corner | locked | locked at tt, ss_hot and ff_cold; at ss_cold locked after a repeated settling run, but signoff voids the run because its log quotes the first try's ngspice error; not at ff_hot (the ten-cycle run starts 31.9 ps off lock against 30 ps) | signoff run, loop bench, five corners |
-| lock_typical | locked | locked: settled to -7.8 ps of phase error 556 ns after a 200 ps step from the preset, then the ten-cycle transistor run counted 12 ring cycles per reference cycle and corrected in the right direction | signoff run, loop bench, tt (settling run with a behavioural ring and dividers, then ten cycles of the whole transistor top) |
-| power, ring at 3.0 GHz, output 1.5 GHz | at most 20 mW | 0.88 mW at tt | loop bench, last eight cycles of the ten-cycle transistor run, tt |
-| reference spur, N = 12 | at most -35 dBc at the slow corners | -68.3 dBc at ss_hot; -72.4 dBc at ss_cold in a run that signoff voids (see lock_every_corner); -68.6 dBc at tt, -66.8 dBc at ff_cold, -55.6 dBc at ff_hot | signoff run, loop bench, last eight cycles of the ten-cycle transistor run |
-| vref | 0.505 to 0.595 V | 0.548 to 0.560 V | regulator bench, five corners |
-| regulator headroom at full load | at least 60 mV | 110 mV (ss) to 184 mV (ff_cold) | regulator bench, 5 mA resistor load |
-| regulator rejection at 50 MHz | at least 32 dB | 40.3 (ss_hot) to 46.2 dB (ff_hot) | regulator bench, 5 mA resistor load |
-| vreg settling from power-up, passives +20 % | at most 20 µs (own row) | 16.9 to 17.7 µs | signoff run, startup bench, five corners |
-| C1 preset to 1 % of vpre, passives +20 % | at most 0.25 µs (own row) | 0.071 to 0.176 µs | signoff run, startup bench, five corners |
-| pump current at N = 12, vctrl 0.30 V | N × Iu | 201 µA (ss_cold) to 326 µA (ff_hot), Iu = vref/Ru | pump bench, five corners |
-| pump current over vctrl 0.15 to 0.45 V | within 10 % | within 3.9 to 7.4 % | pump bench, five corners |
-| feedback divider, every N from 6 to 12 | exact count | exact at 3.0 and 3.6 GHz | dividers bench, five corners |
-| duty cycle at 1.5 GHz into 20 fF, no mismatch | 48.5 to 51.5 % | 49.7 to 50.2 % | dividers bench, five corners |
+| ring_fmin, slowest band at vctrl 0.15 V | at most 1.5 GHz | 0.974 GHz at tt (ring bench, make ring-bands); 1.113 GHz at ff_cold and 1.173 GHz at ff_hot (CI run). At tt, ss_cold and ss_hot the CI run's ring bench stopped on a wall-clock time-out of its runner, since removed (doc/failures/ci-deck-timeout.rst) | ring bench, schematic |
+| ring_fmax, fastest band at vctrl 0.45 V | at least 3.0 GHz | 4.27 GHz at tt (make ring-bands); 4.98 GHz at ff_cold and 5.12 GHz at ff_hot (CI run); 3.63 GHz or more at the slow corners from end-band decks of the ring bench. The CI run stopped at three corners as in the row above | ring bench, schematic |
+| band_overlap | at least 5 % | 11.5 % at tt; 13.8 % at ff_cold and 10.5 % at ff_hot (CI run) | ring bench, schematic |
+| ring current at 3 GHz | about 0.5 to 1 mA (plan) | 1.40 mA at tt, 1.51 mA at ff_cold, 1.60 mA at ff_hot | ring bench, schematic |
+| lock_time, worst ratio, from regulator ready | at most 3.0 µs | 1.448 to 1.452 µs at the five corners | CI run, model bench: the RTL in Icarus around the model of each corner |
+| bandwidth_low, bandwidth_high | 3 to 20 MHz | 4.59 (ss_hot) to 13.69 MHz (ss_hot) over every band search can choose and N = 6 to 12 | CI run, model bench, five corners (model) |
+| phase_margin | at least 50° | 64.0° (ff_hot) to 69.9° (ss_cold) | CI run, model bench, five corners (model) |
+| random_jitter, 10 kHz to 125 MHz at 1.5 GHz | at most 4 ps rms | 1.42 (ff_hot) to 1.99 ps (ss_cold); at tt ring 0.82, regulator 1.43, pump and bias 0.30, filter 0.28 ps | CI run, model bench, five corners (model, estimate from device noise with the BSIM-CMG default flicker) |
+| lock_typical | locked | locked: the settling run settled to 7.8 ps after a 190 ps step from the preset, with vctrl at 0.346 V; the ten-cycle transistor run counted 12 ring cycles per reference cycle, stayed within 14.6 ps and corrected in the right direction | CI run, loop bench, tt (settling run with a behavioural ring and dividers, then ten cycles of the whole transistor top) |
+| lock_every_corner | locked | locked at tt, ss_cold and ff_cold; not at ss_hot, where the settling run did not settle and the whole top runs 2444 ppm from the fitted lock point, nor at ff_hot, where the ten-cycle run reaches 30.8 ps against 30 ps | CI run, loop bench, five corners |
+| model_agreement | at most 20 % | 15.4 % at tt, 14.3 % at ff_hot, 20.75 % at ss_cold, 22.7 % at ff_cold, no figure at ss_hot | CI run, loop bench: settling run against the model's phase-step response |
+| power, ring at 3.0 GHz, output 1.5 GHz | at most 20 mW | 1.81 mW at tt | CI run, loop bench, reference cycles 1 to 9 of the ten-cycle transistor run, tt |
+| reference spur, N = 12 | at most -35 dBc at the slow corners | -61.9 dBc at ss_cold, -54.6 dBc at ss_hot; -69.1 dBc at tt, -58.9 dBc at ff_hot | CI run, loop bench, reference cycles 1 to 9 of the ten-cycle transistor run |
+| capacitance, every capacitor at its nominal value | at most 500 pF (own row) | 496.5 pF, about 0.050 mm² at 10 fF/µm² | CI run, capacitance bench |
+| vreg settling from power-up, passives +20 % | at most 20 µs (own row) | 17.63 to 17.87 µs | CI run, startup bench, five corners |
+| C1 preset to 1 % of vpre, passives +20 % | at most 0.25 µs (own row) | 0.077 to 0.195 µs | CI run, startup bench, five corners |
+| regulator with the ring as its load | 60 mV headroom, 32 dB at 50 MHz | 105 mV and 34.8 dB at ss_hot, 143 mV and 42.1 dB at tt, 184 mV and 44.1 dB at ff_cold; phase margin 66° or more with the ring running; ss_cold and ff_hot not run | regulator bench, schematic (doc/results/regulator-CORNER.txt) |
+| logic_bench, logic_cases, logic_reset | 0 failures, at least 10 cases, 0 unknown bits | 0 failures in 21 cases, 0 unknown bits | CI run, logic bench (cocotb and Icarus around the plant, model) |
 
 The rows still open, and the parts of the specification not built yet, stand in
-`signoff/pending` with their reasons. The main ones are the logic, the phase-domain model and
-every row it carries (lock time, bandwidth, phase margin, random jitter, model agreement),
-the supply, duty and static-phase-error benches, and the loop at the corners other than tt.
+`signoff/pending` with their reasons. The loop bench, the ring bench and the model bench
+each cost far more CPU at the convergent 1 ps step than the plan allows them, so the whole
+CI run exceeds its 200 CPU-minute budget (`doc/cpu_time.rst`).
 
 The tuning curves of the sixteen bands at tt are plotted in `doc/ring_tuning.png` (ring
-bench, schematic, with the regulator in transistors).
+bench, schematic, with the bias and regulator in transistors), and the phase noise by source
+at tt in `doc/phase_noise.png` (model, from .noise and impulse-sensitivity runs of the
+schematic, flicker from the BSIM-CMG defaults NOIA, NOIB and NOIC).
 
-The whole loop in transistors also settles at tt without any behavioural block
-(`make lock-full`, schematic, 700 ns at a 3 ps maximum step, about 6600 s of CPU). From the
-preset at 0.30 V it locks 544 ns after the first reference edge to a phase error of -2.4 ps,
-with vctrl at 0.262 V. Its lock transient is `doc/lock_transient.png`, and its log and the
-read-back of its saved segments are in `doc/results/lock-full-tt.txt`. The run stopped with a
-collapsed time step in the short segment after the 700 ns stop, so its figures were read
-back from the saved segments with the bench's own functions.
+The whole-transistor settling run (`make lock-full`) has not been rerun on this release's
+ring and regulator. Its recorded figures and `doc/lock_transient.png` belong to the first
+release's ring: from the preset it locked 544 ns after the first reference edge to -2.4 ps.
+The run stopped with a collapsed time step just past its 700 ns stop, and its figures were
+read back from the saved segments by a script that was not kept.
 
 ## 3. Tools and set-up
 
 The project needs `signoff`, the sign-off command installed on this machine, ngspice 45 with
-the BSIM-CMG OSDI model, xschem, GNU make and Python 3.11 with numpy, scipy, matplotlib and
-pytest. The ASAP7 kit is read from `$PDK_ROOT/asap7`. The last line that `signoff run`
+the BSIM-CMG OSDI model, xschem, Icarus Verilog 13, Yosys with read_slang, GNU make and
+Python 3.11 with numpy, scipy, matplotlib, pytest and cocotb 2.1. The ASAP7 kit is read from `$PDK_ROOT/asap7`. The last line that `signoff run`
 prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands in `signoff/pending`.
 
@@ -90,7 +101,7 @@ Two commands do all the set-up on a fresh machine.
 
 | command | what it does |
 |---|---|
-| `make` | builds the netlists and runs the typical-corner loop bench, printing its figures |
+| `make` | builds the netlists and runs the typical-corner loop bench, printing a short summary and writing its lock plot and log to `runs/loop/tt` |
 | `make test` | builds the netlists, runs the pytest tests, runs `signoff run signoff/ringclock.toml` and prints `signoff/pending` (this is what CI runs) |
 
 Longer runs are make targets whose results are recorded under `doc/results`.
@@ -100,16 +111,24 @@ Longer runs are make targets whose results are recorded under `doc/results`.
 | `make lock-full` | the whole-transistor settling run at tt, hours of CPU |
 | `make ring-restart` | the ring restart run with and without a ring_en pulse |
 | `make blocks CORNER=c` | the block benches (ring, startup, regulator, pump, dividers) at one corner |
+| `make ring-step` | the step convergence of the fastest and slowest band at tt and ff_cold |
+| `make ring-bands CORNER=c` | the ring bench at one corner, and the tuning plot from tt |
+| `make regulator-corners` | the regulator bench with the ring as its load at every corner |
+| `make model-sweep CORNER=c` | the model bench with Kvco at ±20 % and the passives crossed, and the phase-noise plot from tt |
+| `make model-band-drift` | the model case that locks at one temperature extreme and moves to the other at fixed L |
+| `make model-band-reach` | the band-reach budget check |
+| `make logic` | the logic bench (cocotb and Icarus around the plant) and the reset test |
 
 ## 4. Layout of the repository
 
 | path | contents |
 |---|---|
 | `xschem/` | device symbols and the leaf cells as xschem schematics |
+| `rtl/` | the control logic in SystemVerilog, one module a file |
 | `spice/blocks/` | one hand-written SPICE subcircuit a block, and the top `ringclock` |
 | `spice/wire*.sp` | wire load per local net (0.15 fF, doubled for the third release) |
-| `ringclock/` | netlist builder, simulation runner and measurement code |
+| `ringclock/` | netlist builder, simulation runner, measurement code, the phase-domain model (`model.py`, `noise.py`) and the plant and runner of the logic bench |
 | `benches/` | the benches, as Python scripts that write and run ngspice decks |
-| `tests/` | pytest tests of the measurement code, test inputs in `tests/cases`, planted faults in `tests/faults` |
+| `tests/` | pytest tests, the cocotb bench and reset test of the logic in `tests/logic`, test inputs in `tests/cases`, planted faults in `tests/faults` |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
 | `doc/` | datasheet notes, design review, design failures and plots |
