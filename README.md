@@ -8,12 +8,13 @@ to 1.5 GHz. The ring is banded by its length: a 4-bit code L chooses how many cu
 elements close the loop through one NAND gate, which also stops the ring. The IP carries its
 own bias, regulator, detector, pump, filter and dividers.
 
-This is the second release. The ring and its regulator are sized from the jitter and
-capacitance budgets, the control logic (sequencer, band search, lock and loss-of-lock
-detection, registers) is SystemVerilog, and a phase-domain noise model takes its parameters
-from block simulations at each corner. Supply, duty and static-phase-error benches, doubled
-wire loads, the logic's OpenROAD flow and the datasheet follow in the third and fourth
-releases.
+In the second release the ring and its regulator are sized from the jitter and capacitance
+budgets, the control logic (sequencer, band search, lock and loss-of-lock detection,
+registers) is SystemVerilog, and a phase-domain noise model takes its parameters from block
+simulations at each corner. Lock at every corner and the model's agreement with the
+transistors are still open, as `signoff/pending` lists. Supply, duty and static-phase-error
+benches, doubled wire loads, the logic's OpenROAD flow and the datasheet follow in the third
+and fourth releases.
 
 ## 1. Block diagram
 
