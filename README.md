@@ -55,9 +55,9 @@ ring's frequency by 0.05 % (`make ring-step`, doc/results/ring-step-CORNER.txt).
 
 | row or figure | limit | result | run |
 |---|---|---|---|
-| ring_fmin, slowest band at vctrl 0.15 V | at most 1.5 GHz | 0.974 GHz at tt (ring bench, make ring-bands); 1.113 GHz at ff_cold and 1.173 GHz at ff_hot (CI run). At tt, ss_cold and ss_hot the CI run's ring bench stopped on a wall-clock time-out of its runner, since removed (doc/failures/ci-deck-timeout.rst) | ring bench, schematic |
-| ring_fmax, fastest band at vctrl 0.45 V | at least 3.0 GHz | 4.27 GHz at tt (make ring-bands); 4.98 GHz at ff_cold and 5.12 GHz at ff_hot (CI run); 3.63 GHz or more at the slow corners from end-band decks of the ring bench. The CI run stopped at three corners as in the row above | ring bench, schematic |
-| band_overlap | at least 5 % | 11.5 % at tt; 13.8 % at ff_cold and 10.5 % at ff_hot (CI run) | ring bench, schematic |
+| ring_fmin, slowest band at vctrl 0.15 V | at most 1.5 GHz | 0.974 GHz at tt (ring bench, make ring-bands); 1.113 GHz at ff_cold and 1.173 GHz at ff_hot (CI run); 0.834 GHz at ss_cold (signoff sim of the ring bench after the time-out was removed). At tt, ss_cold and ss_hot the CI run's ring bench stopped on a wall-clock time-out of its runner, since removed (doc/failures/ci-deck-timeout.rst) | ring bench, schematic |
+| ring_fmax, fastest band at vctrl 0.45 V | at least 3.0 GHz | 4.27 GHz at tt (make ring-bands); 4.98 GHz at ff_cold and 5.12 GHz at ff_hot (CI run); 3.63 GHz at ss_cold (signoff sim). The CI run stopped at three corners as in the row above | ring bench, schematic |
+| band_overlap | at least 5 % | 11.5 % at tt; 13.8 % at ff_cold and 10.5 % at ff_hot (CI run); 11.9 % at ss_cold (signoff sim) | ring bench, schematic |
 | ring current at 3 GHz | about 0.5 to 1 mA (plan) | 1.40 mA at tt, 1.51 mA at ff_cold, 1.60 mA at ff_hot | ring bench, schematic |
 | lock_time, worst ratio, from regulator ready | at most 3.0 µs | 1.448 to 1.452 µs at the five corners | CI run, model bench: the RTL in Icarus around the model of each corner |
 | bandwidth_low, bandwidth_high | 3 to 20 MHz | 4.59 (ss_hot) to 13.69 MHz (ss_hot) over every band search can choose and N = 6 to 12 | CI run, model bench, five corners (model) |
