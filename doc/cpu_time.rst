@@ -25,7 +25,7 @@ ngspice and Python children, as each bench prints it), against the allowance of 
      - CPU a corner in the CI run
      - allowance, five corners
    * - ring
-     - 1820 to 1880 s at ff_cold and ff_hot; at tt, ss_cold and ss_hot it stopped on the runner's time-out after 1800 s of wall time (1761 s at tt from make ring-bands)
+     - 1820 to 1880 s at ff_cold and ff_hot; at tt, ss_cold and ss_hot it stopped on the runner's time-out after 1800 s of wall time (1761 s at tt from make ring-bands, 2513 s at ss_cold from signoff sim after the time-out was removed)
      - 20 min
    * - loop
      - 2644 (ff_hot) to 3250 s (ss_hot): band choice 352 to 374 s, fit 351 to 368 s, settling run 616 to 1191 s, ten-cycle transistor run 1283 to 1377 s
