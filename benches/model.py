@@ -53,11 +53,12 @@ KICK_WIDTH      = 4e-12
 SUPPLY_STEP     = 10e-3
 NOISE_PHASES    = 12
 
-CONTROL_OHM   = 100
-VCTRL_OHM     = 10
-VCTRL_FARAD   = 2.5e-12
-CK_LOAD_FARAD = 2e-15
-DIODE_FINS    = 8
+# source impedances and loads as in the ring bench
+CONTROL_OHM   = ring.CONTROL_OHM
+VCTRL_OHM     = ring.VCTRL_OHM
+VCTRL_FARAD   = ring.VCTRL_FARAD
+CK_LOAD_FARAD = ring.CK_LOAD_FARAD
+DIODE_FINS    = ring.DIODE_FINS
 
 NOISE_FREQUENCIES = np.logspace(3, 9.5, 66)
 

@@ -247,19 +247,19 @@ stand in signoff/pending until then.
      - blocks random_jitter
      - The ring is sized from the jitter budget: 19 elements of 96 p and 144 n lvt fins
        over a two-gate starved foot, 1.40 mA at 3 GHz at tt.
-     - ring bench (1.395 mA at 3 GHz, tt). The model bench gives 1.70 ps rms at tt, of
-       which the ring is 0.82 ps (estimate from device noise). The other corners are judged
-       in CI.
+     - ring bench (1.395 mA at 3 GHz, tt). The model bench gives 1.42 to 1.99 ps rms over
+       the five corners (CI run, estimate from device noise), with the ring's share 0.82 ps
+       at tt.
    * - RV2
      - Kvco/f at the lock points spanned 0.58 to 2.0 per volt, and the closed-loop
        bandwidth reached 36.5 MHz.
      - blocks bandwidth_high
      - Band plan first, then Iu·R scaled once (R = 900 ohm, C1 = 166 pF) to centre the
        window. The pump stays plain.
-     - model bench at tt: 5.49 to 13.2 MHz, 69.1 deg; the sweep with Kvco ±20 % and crossed
-       passives gives 4.27 to 17.3 MHz with 60.1 deg or more (doc/results/model-sweep-
-       tt.txt). Kvco/f over the whole control range is still 0.52 to 1.38 per volt (pending
-       ring-kvco).
+     - model bench, CI run: 4.59 to 13.69 MHz and 64.0 deg or more over the five corners.
+       The sweep at tt with Kvco ±20 % and crossed passives gives 4.27 to 17.3 MHz with
+       60.1 deg or more (doc/results/model-sweep-tt.txt). Kvco/f over the whole control
+       range is still 0.52 to 1.38 per volt at tt (pending ring-kvco).
    * - RV3
      - The regulator relied on an ideal 12 nF output capacitor, about 1.2 mm².
      - unbuildable
@@ -410,8 +410,8 @@ simulation. The table gives each fault shown and what answers it.
      - high, phase_margin and bandwidth
      - R was scaled by 0.9 with C1 raised to keep the zero at 1.07 MHz, within the
        capacitance row.
-     - model bench: 69.1 deg at tt and 60.1 deg or more in the sweep with crossed passives.
-       The other corners are judged in CI.
+     - model bench: 64.0 to 69.9 deg over the five corners (CI run), and 60.1 deg or more
+       in the sweep with crossed passives at tt.
    * - CR5
      - The dividers on vreg were left out of the regulator's load.
      - medium, headroom

@@ -8,7 +8,7 @@
 * Error amplifier and pass device
 * ------------------------------------------------------------------------------------------
 Xamp  ldo_en    ibias_ldo vref      vreg      gp        vdd       vss  ldo_amp   $ 120 uA tail, single gates for range at 0.665 V
-Xpass ldo_en    gp        vreg      vdd                           ldo_pass
+Xpass ldo_en    gp        vreg      vdd                           ldo_pass  $ 2000 fins, 3 mA at 110 mV drop at ss
 
 * ------------------------------------------------------------------------------------------
 * Output capacitance
