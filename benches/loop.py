@@ -70,6 +70,23 @@ FULL_SEGMENT_PS = 50_000
 RING_START     = 0.1e-9
 RING_SETTLE    = 1e-9
 RING_WINDOW    = 2e-9
+PROBE_SETTLE   = 0.3e-9
+PROBE_WINDOW   = 1e-9
+FIT_SETTLE     = 5e-9
+FIT_STEP       = 0.2e-9
+# Plateau windows hold RATIO periods and this many more, at a frequency estimate lowered by
+# ESTIMATE_SLOPE per volt from the preset (Kvco/f reaches 2 per volt at the corners).
+CYCLE_MARGIN   = 1.5
+ESTIMATE_SLOPE = 2.5
+
+# The regulator's operating point is found with the ring stopped, and its error amplifier
+# then takes several nanoseconds to settle to the ring's load, which at ss_hot moved the
+# ring by 0.25 % after the fit's window. Every ring deck therefore starts its regulator
+# under a current source that stands for the ring and hands over to it as the ring starts.
+# Even then vreg creeps by 0.3 to 0.4 mV over the first 5 ns at ss_hot and ff_hot, about
+# 0.05 to 0.07 % of f, so the fit's plateaus and the top's own period are timed after it.
+PRELOAD_RAMP   = 0.3e-9
+PRELOAD_PER_HZ = 0.45e-12
 
 # ------------------------------------------------------------------------------------------
 # Settling run
@@ -236,7 +253,7 @@ class Session:
 # ------------------------------------------------------------------------------------------
 
 def pwl(points):
-    return "PWL(" + " ".join(f"{time:.6e} {level:.6f}" for time, level in points) + ")"
+    return "PWL(" + " ".join(f"{time:.6e} {level:.7g}" for time, level in points) + ")"
 
 
 def step_points(vdd, rises=(), falls=(), start_high=False):
@@ -323,7 +340,7 @@ def transient(stop, tmax, saves, name, control=True, start=None):
     return "\n".join(lines + [".end"])
 
 
-def operating_point(ctx, band, vctrl, name, prefix=""):
+def operating_point(ctx, band, vctrl, name, prefix="", preload=0.0):
     """Node voltages of bias, ldo, pump and the stopped ring, for a start with uic.
 
     The dividers' dynamic nodes float while ck stands still, and Newton finds no operating
@@ -331,6 +348,7 @@ def operating_point(ctx, band, vctrl, name, prefix=""):
     leave within a few ck cycles.
     """
     text = ring_deck(ctx, band, vctrl, 1e-9, name, dividers=False)
+    text = text.replace("xring   vreg", f"Ipre    vreg 0 {preload:.6e}\nxring   vreg", 1)
     # A 10 GOhm shunt on every node lets Newton converge at ss_cold, where some stack nodes
     # are held by junction leakage alone. The transients start from this point without it.
     text = (text.split(".options")[0] + ".options rshunt=1e10\n"
@@ -353,14 +371,24 @@ def operating_point(ctx, band, vctrl, name, prefix=""):
 RING_SAVES = ["v(ck)", "v(fb)", "v(ck_out)", "v(vreg)", "i(vsense)", "v(vpre)"]
 
 
-def ring_deck(ctx, band, vctrl, stop, name, ring_start=RING_START, dividers=True, start=None):
+def preload_source(node, preload, ring_start):
+    """Current drawn from vreg until the ring starts, then ramped off."""
+    if preload <= 0:
+        return ""
+    corners = [(0.0, preload), (ring_start, preload), (ring_start + PRELOAD_RAMP, 0.0)]
+    return f"Ipre    {node} 0 {pwl(corners)}"
+
+
+def ring_deck(ctx, band, vctrl, stop, name, ring_start=RING_START, dividers=True, start=None,
+              preload=0.0, vctrl_points=None):
     """bias, ldo, ring and both dividers in transistors, with vctrl held by a source."""
     timed = {"ring_en": step_points(ctx.vdd, rises=[ring_start])}
+    held = f"{vctrl:.6f}" if vctrl_points is None else pwl(vctrl_points)
     return "\n".join([
         f"* ringclock loop bench: ring at band {band}, vctrl {vctrl:.4f} V",
         ctx.includes("bias", "ldo", "ring", "fbdiv", "outdiv", "cp"),
         controls(ctx.vdd, band, timed),
-        f"Vctrl  vctrl 0 {vctrl:.6f}",
+        f"Vctrl  vctrl 0 {held}",
         "Vup    up 0 0",
         f"Vupb   upb 0 {ctx.vdd}",
         "Vdn    dn 0 0",
@@ -369,6 +397,7 @@ def ring_deck(ctx, band, vctrl, stop, name, ring_start=RING_START, dividers=True
         "xbias   vdd 0 bias_en iunit_cp ibias_ldo vref vpre bias",
         "xldo    vdd 0 ldo_en vref ibias_ldo vreg_ldo ldo",
         "Vsense  vreg_ldo vreg 0",
+        preload_source("vreg", preload, ring_start) if start else "",
         "xring   vreg 0 vctrl ring_en l0 l1 l2 l3 ck ring",
         "xcp     vdd 0 up upb dn dnb iunit_cp n0 n1 n2 n3 cp_en vctrl cp",
         "\n".join(["xfbdiv  vreg vdd 0 ck n0 n1 n2 n3 fb fbdiv",
@@ -447,7 +476,8 @@ def filter_values(ctx):
     return values
 
 
-def top_deck(ctx, band, ref_edges, timed, stop, tmax, name, vctrl_start, saves, control=True):
+def top_deck(ctx, band, ref_edges, timed, stop, tmax, name, vctrl_start, saves, control=True,
+             preload=0.0):
     """The whole ringclock top in transistors."""
     lines = [
         f"* ringclock loop bench: whole top, band {band}",
@@ -458,9 +488,10 @@ def top_deck(ctx, band, ref_edges, timed, stop, tmax, name, vctrl_start, saves, 
         "xdut vdd 0 ref bias_en ldo_en ring_en l0 l1 l2 l3 n0 n1 n2 n3 m0 m1 cp_en preset",
         "+ out_en ck_out ringclock",
         f"Cload ck_out 0 {OUTPUT_LOAD}",
+        preload_source("xdut.vreg", preload, RING_START),
     ]
     start = operating_point(ctx, band, PRESET_VCTRL if vctrl_start is None else vctrl_start,
-                            name, prefix="xdut.")
+                            name, prefix="xdut.", preload=preload)
     held = start["xdut.vpre"] if vctrl_start is None else vctrl_start
     for node in lpf_capacitor_nodes():
         start["xdut." + ("" if node == "vctrl" else "xlpf.") + node] = held
@@ -482,35 +513,89 @@ class RingPoint:
         self.fb_edges = fb_edges
 
 
-def ring_point(ctx, band, vctrl, stop=None, name=None, ring_start=RING_START):
+def ring_point(ctx, band, vctrl, preload, stop=None, name=None, ring_start=RING_START,
+               window=RING_WINDOW, settle=RING_SETTLE):
     """Ring frequency over the whole periods of the last window, with the plateau settled."""
-    stop = stop or ring_start + RING_SETTLE + RING_WINDOW
+    stop = stop or ring_start + settle + window
     name = name or f"ring_l{band}_v{round(vctrl * 1000)}"
-    start = operating_point(ctx, band, vctrl, name)
-    text = ring_deck(ctx, band, vctrl, stop, name, ring_start, start=start)
+    start = operating_point(ctx, band, vctrl, name, preload=preload)
+    text = ring_deck(ctx, band, vctrl, stop, name, ring_start, start=start, preload=preload)
     sim.run_deck(ctx.directory, name, text)
     time, values = sim.read_wrdata(ctx.directory / f"{name}.txt", len(RING_SAVES))
     sim.require_end(time, stop, name)
     ck, fb, _, vreg, sense, vpre = values.T
-    window = time >= stop - RING_WINDOW
-    vreg_mean = float(np.mean(vreg[window]))
-    frequency = measure.frequency(time, ck, vreg_mean / 2, start=stop - RING_WINDOW)
+    inside = time >= stop - window
+    vreg_mean = float(np.mean(vreg[inside]))
+    frequency = measure.frequency(time, ck, vreg_mean / 2, start=stop - window)
     fb_edges = measure.crossings(time, fb, ctx.vdd / 2)
     low = measure.crossings(time, fb, 0.2 * ctx.vdd)
     high = measure.crossings(time, fb, 0.8 * ctx.vdd)
     rise = [h - l for l in low for h in high[(high > l) & (high < l + 200e-12)][:1]]
-    return RingPoint(frequency, vreg_mean, float(np.mean(sense[window])), float(vpre[-1]),
+    return RingPoint(frequency, vreg_mean, float(np.mean(sense[inside])), float(vpre[-1]),
                      float(np.median(rise)) if rise else FB_RISE_MIN, fb_edges)
 
 
-def ring_points(ctx, run, band, vctrls, jobs):
-    """Several vctrl points of one band, run side by side."""
+def cycle_window(frequency):
+    """Window that holds one whole divider cycle, and a margin, at a frequency estimate."""
+    return (RATIO + CYCLE_MARGIN) / frequency
+
+
+def ring_plateaus(ctx, run, band, vctrls, preload, estimates):
+    """One deck that holds vctrl at each point in turn once vreg has crept to its level.
+
+    Each plateau lasts one whole divider cycle at a low estimate of its frequency, because the
+    divider loads the ring differently in each of its RATIO states and only whole cycles leave
+    that pattern out. Returns a RingPoint a vctrl.
+    """
+    name = f"ring_l{band}_" + "_".join(f"v{round(vctrl * 1000)}" for vctrl in vctrls)
+    windows = [cycle_window(estimate) for estimate in estimates]
+    starts = [RING_START + FIT_SETTLE + sum(windows[:index]) + index * FIT_STEP
+              for index in range(len(vctrls))]
+    stop = starts[-1] + windows[-1]
+    corners = [(0.0, vctrls[0])]
+    for moment, before, after in zip(starts[1:], vctrls, vctrls[1:]):
+        corners += [(moment - FIT_STEP, before), (moment - FIT_STEP + CONTROL_EDGE, after)]
+    start = operating_point(ctx, band, vctrls[0], name, preload=preload)
+    text = ring_deck(ctx, band, vctrls[0], stop, name, start=start, preload=preload,
+                     vctrl_points=corners)
+    sim.run_deck(ctx.directory, name, text)
+    time, values = sim.read_wrdata(ctx.directory / f"{name}.txt", len(RING_SAVES))
+    sim.require_end(time, stop, name)
+    ck, fb, _, vreg, sense, vpre = values.T
+    low = measure.crossings(time, fb, 0.2 * ctx.vdd)
+    high = measure.crossings(time, fb, 0.8 * ctx.vdd)
+    rise = [h - l for l in low for h in high[(high > l) & (high < l + 200e-12)][:1]]
+    fb_edges = measure.crossings(time, fb, ctx.vdd / 2)
+    points = {}
+    for vctrl, begin, window in zip(vctrls, starts, windows):
+        inside = (time >= begin) & (time <= begin + window)
+        vreg_mean = float(np.mean(vreg[inside]))
+        edges = measure.crossings(time, ck, vreg_mean / 2, "rise")
+        edges = edges[(edges >= begin) & (edges <= begin + window)]
+        try:
+            frequency = loopmeasure.divider_cycle_frequency(edges, RATIO)
+        except loopmeasure.MeasurementError as error:
+            raise BenchError(f"{name} at {vctrl:.3f} V: {error}") from None
+        points[vctrl] = RingPoint(frequency, vreg_mean, float(np.mean(sense[inside])),
+                                  float(np.mean(vpre[inside])),
+                                  float(np.median(rise)) if rise else FB_RISE_MIN, fb_edges)
+    for vctrl, point in points.items():
+        log(run, f"band {band} vctrl {vctrl:.3f} V: ck {point.frequency / 1e9:.4f} GHz, "
+                 f"vreg {point.vreg:.4f} V, vreg load {point.load * 1e3:.3f} mA, in one deck "
+                 f"started under {preload * 1e3:.3f} mA")
+    return points
+
+
+def ring_points(ctx, run, band, preloads, jobs, **timing):
+    """Several vctrl points of one band, run side by side; preloads maps vctrl to current."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {vctrl: pool.submit(ring_point, ctx, band, vctrl) for vctrl in vctrls}
+        futures = {vctrl: pool.submit(ring_point, ctx, band, vctrl, preload, **timing)
+                   for vctrl, preload in preloads.items()}
         points = {vctrl: future.result() for vctrl, future in futures.items()}
     for vctrl, point in sorted(points.items()):
         log(run, f"band {band} vctrl {vctrl:.3f} V: ck {point.frequency / 1e9:.4f} GHz, "
-                 f"vreg {point.vreg:.4f} V, vreg load {point.load * 1e3:.3f} mA")
+                 f"vreg {point.vreg:.4f} V, vreg load {point.load * 1e3:.3f} mA, started "
+                 f"under {preloads[vctrl] * 1e3:.3f} mA")
     return points
 
 
@@ -518,14 +603,16 @@ def choose_band(ctx):
     """Bisect on L for the preset frequency nearest the target.
 
     A longer ring is slower, so the bisection keeps the faster band in low and the slower in
-    high, and the two it ends on are compared.
+    high, and the two it ends on are compared. The probes are short, because the fit runs its
+    points again with the band's own load.
     """
     run = "band choice"
     seen = {}
 
     def probe(band):
         if band not in seen:
-            seen[band] = ring_points(ctx, run, band, [PRESET_VCTRL], 1)[PRESET_VCTRL]
+            seen[band] = ring_points(ctx, run, band, {PRESET_VCTRL: PRELOAD_PER_HZ * TARGET}, 1,
+                                     settle=PROBE_SETTLE, window=PROBE_WINDOW)[PRESET_VCTRL]
         return seen[band].frequency
 
     low, high = min(BANDS), max(BANDS)
@@ -553,13 +640,17 @@ def fit_band(ctx, band, preset_point, jobs):
     """Cubic f(vctrl) of the chosen band, with points on both sides of the lock point.
 
     A band's tuning curve is S-shaped, and a quadratic through five points spread over the
-    range missed them by 36 MHz at tt. Two points bracket the preset, one sits on the lock
-    point that those three predict, and one more lies beyond it.
+    range missed them by 36 MHz at tt. Three points span the preset, one sits on the lock
+    point that those three predict, and one more lies beyond it. The ring's current follows
+    its frequency, so the first deck starts under the probe's current scaled by 1 per volt
+    to its first point, and the second under the current that the first three give there.
     """
     run = "band fit"
-    points = {PRESET_VCTRL: preset_point}
-    points.update(ring_points(ctx, run, band, [PRESET_VCTRL - FIT_SPAN, PRESET_VCTRL + FIT_SPAN],
-                              jobs))
+    first = (PRESET_VCTRL - FIT_SPAN, PRESET_VCTRL, PRESET_VCTRL + FIT_SPAN)
+    estimates = [preset_point.frequency * (1 - ESTIMATE_SLOPE * abs(vctrl - PRESET_VCTRL))
+                 for vctrl in first]
+    points = ring_plateaus(ctx, run, band, first,
+                           preset_point.load * (1 + (first[0] - PRESET_VCTRL)), estimates)
     vctrl = sorted(points)
     guess = RingFit(vctrl, [points[v].frequency for v in vctrl]).vctrl_for(TARGET)
     guess = float(np.clip(guess, VCTRL_MIN, VCTRL_MAX))
@@ -567,7 +658,10 @@ def fit_band(ctx, band, preset_point, jobs):
     if abs(nearest - guess) < FIT_SPAN / 12:
         guess = nearest + np.copysign(FIT_SPAN / 6, guess - nearest)
     far = PRESET_VCTRL + np.copysign(2 * FIT_SPAN, guess - PRESET_VCTRL)
-    points.update(ring_points(ctx, run, band, [round(guess, 4), far], jobs))
+    second = tuple(sorted((round(guess, 4), round(far, 4))))
+    line = RingFit(vctrl, [points[v].frequency for v in vctrl], degree=1)
+    estimates = [line.frequency(vctrl) * (1 - ESTIMATE_SLOPE * FIT_SPAN) for vctrl in second]
+    points.update(ring_plateaus(ctx, run, band, second, load_at(points, second[0]), estimates))
     vctrl = sorted(points)
     fit = RingFit(vctrl, [points[v].frequency for v in vctrl], degree=3)
     lock = fit.vctrl_for(TARGET, guess=guess)
@@ -577,6 +671,15 @@ def fit_band(ctx, band, preset_point, jobs):
              f"{fit.residual / 1e6:.2f} MHz, Kvco {fit.gain(lock) / 1e9:.3f} GHz/V at the "
              f"fitted lock point {lock:.4f} V")
     return fit, points
+
+
+def load_at(points, vctrl):
+    """vreg load at vctrl, by a straight line through the measured points."""
+    volts = sorted(points)
+    if len(volts) < 2:
+        raise BenchError("the load needs two measured points")
+    loads = [points[volt].load for volt in volts]
+    return float(np.polyval(np.polyfit(volts, loads, 1), vctrl))
 
 
 # ------------------------------------------------------------------------------------------
@@ -756,47 +859,44 @@ TOP_SAVES = ["v(ref)", "v(xdut.fb)", "v(xdut.ck)", "v(ck_out)", "v(xdut.vctrl)",
              "v(xdut.vreg)", "v(vdd)", "i(vvdd)"]
 
 
-def warm_top(ctx, run, band, vlock):
-    """Whole top with the pump off, the filter at vlock and ref low, up to its first fb edge.
+def warm_top(ctx, run, band, vlock, preload):
+    """Whole top with the pump off, the filter at vlock and ref low, up to its second fb edge.
 
-    Returns the session, paused, with the first fb edge and the fb period, which is RATIO
-    ck periods timed over the last stretch before that edge.
+    Returns the session, paused, with the last fb edge seen and the fb period, timed between
+    the two fb edges: one whole divider cycle, which leaves the pattern of its states out.
     """
     timed = {"ring_en": step_points(ctx.vdd, rises=[RING_START]),
              "cp_en": [(0.0, 0.0), (CYCLES_CAP, 0.0)]}
     name = "cycles"
     text = top_deck(ctx, band, [], timed, CYCLES_CAP, RING_TMAX, name, vlock, TOP_SAVES,
-                    control=False)
+                    control=False, preload=preload)
     session = Session(ctx, run, name, text, TOP_SAVES)
-    end = RING_START + RING_SETTLE + RING_WINDOW
+    end = RING_START + FIT_SETTLE + cycle_window(TARGET)
     try:
         while True:
             time, values = session.advance(end)
             edges = measure.crossings(time, values[:, 1], ctx.vdd / 2)
-            edges = edges[edges > RING_START + RING_SETTLE + RING_WINDOW]
-            if len(edges):
+            edges = edges[edges > RING_START + FIT_SETTLE]
+            if len(edges) >= 2:
                 break
             if end > CYCLES_CAP / 2:
-                raise BenchError(f"no fb edge in {end * 1e9:.0f} ns of the whole top")
+                raise BenchError(f"fewer than two fb edges in {end * 1e9:.0f} ns of the "
+                                 "whole top")
             end += PERIOD / 4
-        vreg = float(np.mean(values[time > RING_START + RING_SETTLE, 5]))
-        ck = measure.crossings(time, values[:, 2], vreg / 2)
-        ck = ck[(ck > edges[0] - RING_WINDOW) & (ck < edges[0])]
-        if len(ck) < 4:
-            raise BenchError(f"only {len(ck)} ck edges before the first fb edge")
-        period = RATIO * (ck[-1] - ck[0]) / (len(ck) - 1)
+        period = float(edges[1] - edges[0])
     except BaseException:
         session.close()
         raise
-    return session, edges[0], period
+    return session, edges[1], period
 
 
-def transistor_run(ctx, band, vlock, gain_sign):
+def transistor_run(ctx, band, vlock, gain_sign, preload):
     run = "transistor run"
-    session, first_fb, period = warm_top(ctx, run, band, vlock)
+    session, first_fb, period = warm_top(ctx, run, band, vlock, preload)
     try:
         offset = PERIOD / period - 1
-        log(run, f"whole top at the fitted lock point {vlock:.4f} V with the pump off: fb "
+        log(run, f"whole top at the fitted lock point {vlock:.4f} V with the pump off, started "
+                 f"under {preload * 1e3:.3f} mA on vreg: fb "
                  f"period {period * 1e12:.1f} ps, {offset * 1e6:+.0f} ppm from the reference")
 
         # Reference edge 0 lands on the fb edge after the first one. The source starts each
@@ -967,7 +1067,7 @@ def full_run(ctx, stop, plot):
 
     # first fb edge of the ring alone, held at the preset
     ring_start = 4.5e-9
-    point = ring_point(ctx, band, preset_point.vpre, name="full_prelock",
+    point = ring_point(ctx, band, preset_point.vpre, preset_point.load, name="full_prelock",
                        stop=ring_start + 2 * PERIOD, ring_start=ring_start)
     edges = point.fb_edges[point.fb_edges > ring_start]
     if len(edges) == 0:
@@ -1050,7 +1150,7 @@ def loop_bench(ctx, args):
     fit, points = fit_band(ctx, band, preset_point, args.jobs)
     spent["band fit"] = cpu_seconds() - before
     report("band", band)
-    report("preset_ghz", round(preset_point.frequency / 1e9, 4))
+    report("preset_ghz", round(points[PRESET_VCTRL].frequency / 1e9, 4))
     report("fit_residual_mhz", round(fit.residual / 1e6, 3))
 
     # The behavioural loop locks where the fit meets the target, so the transistor run can
@@ -1059,7 +1159,8 @@ def loop_bench(ctx, args):
     with concurrent.futures.ThreadPoolExecutor(max_workers=min(args.jobs, 2)) as pool:
         settling = pool.submit(settling_run, ctx, band, fit, points, args.settle_ns * 1e-9)
         if not args.settle_only:
-            transistor = pool.submit(transistor_run, ctx, band, vfit, np.sign(fit.gain(vfit)))
+            transistor = pool.submit(transistor_run, ctx, band, vfit, np.sign(fit.gain(vfit)),
+                                     load_at(points, vfit))
         settle = settling.result()
         cycles = None if args.settle_only else transistor.result()
     spent["settling run"] = settle["cpu"]

@@ -39,8 +39,9 @@ WORKERS       = 2
 STEPS_FREQUENCY = 100
 STEPS_JITTER    = 200
 RESTART         = 0.3e-9
-SETTLE_PERIODS  = 1
 TIMED_PERIODS   = 2
+VCTRL_EDGE      = 50e-12
+SETTLE_SECONDS  = VCTRL_EDGE + ring.SETTLE_SECONDS
 
 # Kicks into e1, which every band's loop passes through.
 KICK_NODE       = "e1"
@@ -219,20 +220,30 @@ class Band:
 
 
 def run_band(ctx, code, period_guess):
+    """One band at the three vctrl points, each timed over one period as in the ring bench."""
     period = 1.1 * period_guess
     tmax = min(period_guess / STEPS_FREQUENCY, ring.TMAX)
-    plateau = (SETTLE_PERIODS + TIMED_PERIODS + 1) * period
-    edges = [RESTART + 0.2e-9 + index * plateau for index in range(len(VCTRL_POINTS))]
-    stop = edges[-1] + plateau
+    plateaus = [SETTLE_SECONDS + ring.PLATEAU * period / ring.SPEED_UP[vctrl]
+                for vctrl in VCTRL_POINTS]
+    # the first periods after the restart run on chain nodes that are still settling
+    first = RESTART + ring.WARM_PERIODS * period
+    edges = list(first + np.concatenate(([0.0], np.cumsum(plateaus[:-1]))))
+    stop = edges[-1] + plateaus[-1]
     points = [f"0 {VCTRL_POINTS[0]}"]
     for edge, before, value in zip(edges[1:], VCTRL_POINTS, VCTRL_POINTS[1:]):
-        points.append(f"{edge:.6g} {before} {edge + 50e-12:.6g} {value}")
+        points.append(f"{edge:.6g} {before} {edge + VCTRL_EDGE:.6g} {value}")
     name = f"band{code}"
     time, values = run_ring(ctx, name, ring_deck(ctx, code, " ".join(points), stop, tmax), stop)
     ck, vreg, vpre, current = values[:, 0], values[:, 1], values[:, 2], values[:, 3]
     level = 0.5 * float(np.mean(vreg[time > RESTART]))
-    frequencies = [plateau_frequency(time, ck, level, edge, edge + plateau - 1e-12)
-                   for edge in edges]
+    frequencies = []
+    for edge, plateau in zip(edges, plateaus):
+        try:
+            _, measured = measure.first_period(time, ck, level, edge + SETTLE_SECONDS,
+                                               edge + plateau)
+        except measure.MeasurementError as error:
+            raise BenchError(f"band {code}: {error}") from error
+        frequencies.append(1 / measured)
     first = measure.crossings(time, ck, level, "rise")
     first = first[first > RESTART]
     if len(first) == 0:

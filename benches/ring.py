@@ -34,24 +34,27 @@ GUESS_GHZ     = (3.22, 2.76, 2.44, 2.19, 2.05, 1.86, 1.71, 1.60, 1.50, 1.39, 1.3
 # Test conditions
 # ------------------------------------------------------------------------------------------
 
-VCTRL_POINTS   = (0.15, 0.225, 0.30, 0.375, 0.45)
+VCTRL_POINTS   = (0.15, 0.30, 0.45)
 PRESET         = 0.30
 STOP_VCTRL     = 0.45
 STOP_SECONDS   = 0.6e-9
 START_SECONDS  = 0.3e-9
 EDGE_SECONDS   = 20e-12
 SETTLE_SECONDS = 60e-12
-PERIODS        = 1
+PLATEAU        = 1.6
 WARM_PERIODS   = 1.5
 TMAX           = 1e-12
 GROUPS         = 3
 TARGET_HZ      = 3.0e9
 
 # Plateaus are timed from the tt guess, stretched by the process and a margin. A period
-# between two rising edges of n0 depends only on delays after its first edge, so timing
-# starts at the first edge once vctrl has settled.
+# between two like edges of n0 depends only on delays after the first, so one period is
+# timed from the first edge of either sense once vctrl has settled. A plateau holds that
+# edge and the period after it, with n0 high or low for at most 0.6 of a period. Every band runs at least 14 % and 26 %
+# faster at 0.30 and 0.45 V than at 0.15 V, so those plateaus are shortened by less.
 PACE           = {"ss": 1.35, "tt": 1.0, "ff": 0.85}
 SLOW_MARGIN    = 1.2
+SPEED_UP       = {0.15: 1.0, 0.30: 1.1, 0.45: 1.2}
 
 VCTRL_OHM      = 10
 VCTRL_FARAD    = 2.5e-12
@@ -105,7 +108,7 @@ class Schedule:
             # the first periods after a restart run on chain nodes that are still settling
             now += EDGE_SECONDS + WARM_PERIODS * period
             for vctrl in VCTRL_POINTS:
-                length = SETTLE_SECONDS + (PERIODS + 1) * period
+                length = SETTLE_SECONDS + PLATEAU * period / SPEED_UP[vctrl]
                 self.vctrl.append((now, vctrl))
                 self.plateaus.append(Plateau(code, vctrl, now + EDGE_SECONDS, now + length))
                 now += length
@@ -240,20 +243,20 @@ def run_group(ctx, codes, tmax, label=""):
     bands = {code: Band(code) for code in codes}
     for plateau in schedule.plateaus:
         level = 0.5 * window_mean(time, vreg, plateau.start, plateau.stop)
-        rising = measure.crossings(time, ring_node, level, "rise")
-        rising = rising[(rising >= plateau.start + SETTLE_SECONDS) & (rising < plateau.stop)]
-        if len(rising) < PERIODS + 1:
+        settled = plateau.start + SETTLE_SECONDS
+        try:
+            first, period = measure.first_period(time, ring_node, level, settled, plateau.stop)
+            _, check = measure.first_period(time, ck, level, first - 1e-12,
+                                            first + 1.5 * period)
+        except measure.MeasurementError as error:
             raise measure.MeasurementError(
-                f"{name}: band {plateau.code} at {plateau.vctrl} V holds {len(rising)} rising "
-                f"edges after settling, fewer than {PERIODS} periods need")
-        measured = rising[:PERIODS + 1]
-        frequency = PERIODS / (measured[-1] - measured[0])
-        check = measure.window_frequency(time, ck, level, measured[0] - 1e-12,
-                                         measured[-1] + 0.5 / frequency, PERIODS)
-        if abs(check / frequency - 1) > 0.02:
+                f"{name}: band {plateau.code} at {plateau.vctrl} V: {error}") from error
+        frequency = 1 / period
+        if abs(period / check - 1) > 0.02:
             raise measure.MeasurementError(
-                f"{name}: band {plateau.code} at {plateau.vctrl} V: ck runs at {check:.4g} Hz, "
-                f"n0 at {frequency:.4g} Hz")
+                f"{name}: band {plateau.code} at {plateau.vctrl} V: ck runs at "
+                f"{1 / check:.4g} Hz, n0 at {frequency:.4g} Hz")
+        measured = (first, first + period)
         band = bands[plateau.code]
         band.frequencies.append(frequency)
         band.currents.append(window_mean(time, current, measured[0], measured[-1]))
@@ -288,6 +291,12 @@ def secant_gains(band):
     return measure.secant_gains(VCTRL_POINTS, band.frequencies)
 
 
+def preset_gain(band):
+    """Kvco/f at the preset, the slope there of the parabola through the three points."""
+    low, high = band.at(VCTRL_POINTS[0]), band.at(VCTRL_POINTS[-1])
+    return (high - low) / (VCTRL_POINTS[-1] - VCTRL_POINTS[0]) / band.at(PRESET)
+
+
 def current_at(bands, target):
     """Ring supply current at the target frequency, from the band whose preset lies nearest."""
     covering = [band for band in bands
@@ -320,7 +329,7 @@ def figures(bands, vdd):
     result["vreg_v"] = float(np.mean([np.mean(band.vregs) for band in bands]))
     result["headroom_mv"] = 1e3 * (vdd - float(min(min(band.vregs) for band in bands)))
 
-    lows, highs, gains, middle = [], [], [], []
+    lows, highs, gains, presets_gain = [], [], [], []
     for band in bands:
         low, high = measure.reach_pct(band.at(VCTRL_POINTS[0]), band.at(PRESET),
                                       band.at(VCTRL_POINTS[-1]))
@@ -332,13 +341,12 @@ def figures(bands, vdd):
         lows.append(low)
         highs.append(high)
         gains.extend(gain)
-        middle.extend(gain[1:-1])
+        presets_gain.append(preset_gain(band))
     result["reach_min_pct"] = float(min(lows + highs))
     result["kvco_norm_min"] = float(min(gains))
     result["kvco_norm_max"] = float(max(gains))
-    # the inner secants span the control range where the loop can lock after band search
-    result["kvco_lock_min"] = float(min(middle))
-    result["kvco_lock_max"] = float(max(middle))
+    result["kvco_preset_min"] = float(min(presets_gain))
+    result["kvco_preset_max"] = float(max(presets_gain))
     steps = [100 * (presets[code - 1] / presets[code] - 1) for code in range(1, len(bands))]
     result["step_max_pct"] = float(max(steps))
 

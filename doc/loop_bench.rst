@@ -24,10 +24,13 @@ transistor run start together once the fit is known.
      - what it gives
    * - band choice
      - bias, ldo, ring, fbdiv, outdiv and pump in transistors, vctrl held at 0.30 V by a
-       source, bisection on L
-     - the band whose preset frequency lies nearest 3.0 GHz
+       source, bisection on L; each probe settles 0.3 ns and is timed over 1 ns
+     - the band whose preset frequency lies nearest 3.0 GHz, and its load on vreg
    * - band fit
-     - the same deck at four more vctrl points of the chosen band
+     - the same circuit in two decks of three and two vctrl plateaus (0.24, 0.30 and
+       0.36 V, then the lock point that those three predict and a point 0.12 V beyond the
+       preset); each deck lets vreg settle 5 ns under the ring's load before its first
+       plateau, and each plateau lasts one whole divider cycle
      - a cubic f(vctrl) on five points, its residual and Kvco at the lock point
    * - settling run
      - bias, ldo, pfd, cp and lpf in transistors, ring and dividers behavioural
@@ -68,8 +71,10 @@ on its own phase error at each reference edge (fb minus ref).
      - transistor
      - 1000 ppm
 
-The transistor run holds the pump off while the ring starts and ref stays low. Reference
-edge 0 is placed on the second fb edge, and the pump is enabled 0.5 ns after it. Edges 1
+The transistor run holds the pump off while the ring starts and ref stays low. It times
+the fb period between the first two fb edges after 5 ns of settling, one whole divider
+cycle, and places reference edge 0 one such period after the second of them; the pump is
+enabled 0.5 ns after it. Edges 1
 to 9 keep the reference period. Edge 9 comes 10 ps late and edge 10 comes 10 ps early.
 The gap of the last row is the top's offset at the fitted lock point plus the fit's
 change of frequency between the fitted and the settled lock points.
@@ -135,7 +140,29 @@ corner.
    * - r_ohm, c1_f, c2_f
      - the built filter netlist, scaled by the corner's r_scale and c_scale
 
-5. Simulator settings
+The model's pump delivers each cycle's charge at the reference edge that starts it, as
+the pump does: the error at edge k+1 is the sum of the responses of vctrl's phase to the
+pulses of edges 0 to k, each pulse the error times Icp, with the filter's impedance taken
+in its time form (T·Icp·Kvco/(N(C1+C2))·(t + (R·C1 − τ)(1 − e^(−t/τ))), τ = R·C1·C2/(C1+C2)).
+A continuous-time response delayed by half a period, the model of the second release's first
+CI run, corrected 7 ps in the first cycle at ff_cold where the settling run corrected 29 ps,
+and read 14 to 23 % against the 20 % of the model_agreement row (doc/failures/model-step-continuous.rst).
+
+5. Regulator load in the ring decks
+===================================
+
+Each ring deck finds its operating point with the ring stopped, so vreg starts unloaded and
+its amplifier takes several nanoseconds to follow the ring's current: at ss_hot vreg crept
+about 1.3 mV over 10 ns, enough to move the ring by 0.25 % after a fit's window. Every ring
+deck therefore carries a current source on vreg that stands for the ring's load at the
+operating point and ramps off over 0.3 ns as the ring starts (the band choice 1.35 mA, the
+fit's first deck the probe's load scaled by 1 per volt, the second deck and the whole top
+the load that the first deck's points give at their own vctrl). The ring's period also
+follows the divider's twelve states, so a plateau of six periods read up to 400 ppm off its
+cycle mean; every fit plateau and the whole top's fb period are therefore timed over whole
+divider cycles (doc/failures/loop-regulator-creep.rst).
+
+6. Simulator settings
 =====================
 
 Each deck runs one setting at every corner, given in the table. A failed run is not
@@ -154,7 +181,7 @@ repeated. Its log keeps the error and the bench exits non-zero.
      - trap
      - 5 ps, because 10 ps stalls at ff_cold on the detector's first reset
 
-6. Capacitance bench
+7. Capacitance bench
 ====================
 
 The capacitance bench reads every capacitor under the top ringclock in the built block

@@ -170,6 +170,21 @@ def next_edge(edges):
     return float(edges[-1] + period), period
 
 
+def divider_cycle_frequency(edges, ratio):
+    """Mean rate of the edges over the most whole divider cycles of ratio periods they span.
+
+    The divider loads the ring differently in each of its states, so only whole cycles of
+    ratio periods leave its pattern out of the mean.
+    """
+    edges = _edges(edges, "ring")
+    if int(ratio) != ratio or ratio < 1:
+        raise MeasurementError(f"the ratio must be a whole number, not {ratio}")
+    periods = (len(edges) - 1) // int(ratio) * int(ratio)
+    if periods == 0:
+        raise MeasurementError(f"{len(edges)} edges hold no whole cycle of {ratio} periods")
+    return periods / (edges[periods] - edges[0])
+
+
 def counts_per_period(fast_edges, slow_edges):
     """Fast edges in each whole period [slow_k, slow_k+1) of the slow clock."""
     fast_edges = _edges(fast_edges, "fast")

@@ -43,6 +43,25 @@ def crossings(time, value, level, edge="rise"):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def first_period(time, value, level, start, stop):
+    """First crossing in [start, stop), either way, and the period to the next one that way."""
+    if stop <= start:
+        raise MeasurementError("the window must close after it opens")
+    found = []
+    for edge in ("rise", "fall"):
+        times = crossings(time, value, level, edge)
+        times = times[(times >= start) & (times < stop)]
+        if len(times):
+            found.append(times)
+    if not found:
+        raise MeasurementError(f"no crossing of {level:.4g} between {start:.4g} and {stop:.4g} s")
+    times = min(found, key=lambda times: times[0])
+    if len(times) < 2:
+        raise MeasurementError(f"one crossing of {level:.4g} between {start:.4g} and {stop:.4g} s, "
+                               "and a period needs two the same way")
+    return float(times[0]), float(times[1] - times[0])
+
+
 def frequency(time, value, level, start=0.0, edges=None):
     """Mean frequency over whole periods between rising edges after start."""
     rising = crossings(time, value, level, "rise")

@@ -3,7 +3,7 @@
 # ==========================================================================================
 
 import numpy as np
-from scipy import optimize, signal
+from scipy import optimize
 
 JITTER_BAND_HZ = (10e3, 125e6)
 LOOP_KEYS = ("fref_hz", "ratio", "icp_a", "r_ohm", "c1_f", "c2_f", "kvco_hz_per_v")
@@ -99,16 +99,29 @@ def peaking_db(params):
 # Phase-step response
 # ------------------------------------------------------------------------------------------
 
-# Samples per reference period: the delay is whole samples, and halving the step moved the
-# settled error trajectory by under 0.1 % of the step.
-SAMPLES_PER_PERIOD = 400
+def pulse_response(params, delay_s):
+    """Feedback time shift at delay_s after the pump pushes the charge of one second of error.
+
+    Charge Icp per second of error lands on the filter at once, and the feedback edge moves
+    by T Kvco / N times the integral of the change in vctrl, T being the reference period.
+    With Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s tau)) and tau = R C1 C2 / (C1 + C2) that is
+    T Icp Kvco / (N (C1 + C2)) (t + (R C1 - tau) (1 - exp(-t / tau))).
+    """
+    p = check_params(params)
+    delay = np.asarray(delay_s, dtype=float)
+    total = p["c1_f"] + p["c2_f"]
+    tau = p["r_ohm"] * p["c1_f"] * p["c2_f"] / total
+    gain = p["icp_a"] * p["kvco_hz_per_v"] / (p["ratio"] * total * p["fref_hz"])
+    later = np.maximum(delay, 0.0)
+    shift = gain * (later + (p["r_ohm"] * p["c1_f"] - tau) * -np.expm1(-later / tau))
+    return np.where(delay > 0, shift, 0.0)
 
 
 def phase_step_error(params, times, step_s):
     """Detector time error t_fb - t_ref after the reference edges move earlier by step_s at 0.
 
-    The forward path without its delay, P(s) = G(s) exp(s T/2), is discretised exactly for a
-    held input, and it is driven by the error of half a period before.
+    The detector samples the error at each reference edge k, and its pump pulse moves every
+    later feedback edge by e_k times the pulse response.
     """
     p = check_params(params)
     times = np.asarray(times, dtype=float)
@@ -118,44 +131,15 @@ def phase_step_error(params, times, step_s):
         raise ModelError("step_s must be finite")
 
     period = 1 / p["fref_hz"]
-    dt = period / SAMPLES_PER_PERIOD
-    delay = SAMPLES_PER_PERIOD // 2
+    count = int(np.floor(max(float(np.max(times)), 0.0) / period)) + 1
+    edges = period * np.arange(count)
+    weights = pulse_response(p, edges)
+    errors = np.empty(count)
+    for edge in range(count):
+        errors[edge] = step_s - np.dot(errors[:edge], weights[edge:0:-1])
 
-    # P(s) = Icp Kvco (1 + s R C1) / (N (C1 + C2) s^2 (1 + s R C1 C2/(C1 + C2)))
-    total = p["c1_f"] + p["c2_f"]
-    pole = p["r_ohm"] * p["c1_f"] * p["c2_f"] / total
-    gain = p["icp_a"] * p["kvco_hz_per_v"] / (p["ratio"] * total)
-    numerator = [gain * p["r_ohm"] * p["c1_f"], gain]
-    denominator = [pole, 1.0, 0.0, 0.0]
-    a, b, c, d, _ = signal.cont2discrete(signal.tf2ss(numerator, denominator), dt, method="zoh")
-
-    # Within one half period the input is the error already known from the half before, so
-    # the recursion runs a half period at a time through its block matrices.
-    order = a.shape[0]
-    powers = [np.eye(order)]
-    for _ in range(delay):
-        powers.append(a @ powers[-1])
-    free = np.array([c[0] @ powers[k] for k in range(delay)])
-    pulse = np.array([c[0] @ powers[k] @ b[:, 0] for k in range(delay)])
-    forced = np.zeros((delay, delay))
-    for k in range(1, delay):
-        forced[k, :k] = pulse[k - 1::-1]
-    forced += d[0, 0] * np.eye(delay)
-    carry = np.array([powers[delay - 1 - j] @ b[:, 0] for j in range(delay)]).T
-
-    blocks = int(np.ceil(max(float(np.max(times)), 0.0) / dt / delay)) + 1
-    count = blocks * delay
-    error = np.empty(count)
-    held = np.zeros(delay)
-    state = np.zeros(order)
-    for block in range(blocks):
-        span = slice(block * delay, (block + 1) * delay)
-        error[span] = step_s - (free @ state + forced @ held)
-        state = powers[delay] @ state + carry @ held
-        held = error[span].copy()
-
-    grid = np.arange(count) * dt
-    result = np.interp(times, grid, error)
+    later = pulse_response(p, times[:, None] - edges[None, :])
+    result = step_s - later @ errors
     result[times < 0] = 0.0
     return result
 

@@ -380,3 +380,36 @@ def test_step_error_refuses_a_garbled_response():
     garbled[3] = np.inf
     with pytest.raises(MeasurementError):
         loopmeasure.step_error_pct(garbled, predicted, 100e-12)
+
+
+# ------------------------------------------------------------------------------------------
+# Frequency over whole divider cycles
+# ------------------------------------------------------------------------------------------
+
+def patterned_edges(count, period=1 / 3e9, ratio=12):
+    """Ring edges whose period follows the divider's state, with a known mean period."""
+    pattern = period * (1 + 0.01 * np.sin(2 * np.pi * np.arange(ratio) / ratio + 0.3))
+    pattern *= period / np.mean(pattern)
+    steps = np.resize(pattern, count - 1)
+    return np.concatenate(([1e-9], 1e-9 + np.cumsum(steps)))
+
+
+def test_divider_cycle_frequency_leaves_the_pattern_out():
+    for count in (13, 20, 25, 30):
+        edges = patterned_edges(count)
+        assert loopmeasure.divider_cycle_frequency(edges, 12) == pytest.approx(3e9, rel=1e-12)
+    # the mean over every period seen carries the pattern unless the edges hold whole cycles
+    for count in (20, 30):
+        edges = patterned_edges(count)
+        assert abs((count - 1) / (edges[-1] - edges[0]) / 3e9 - 1) > 1e-5
+    # a different ratio is read on its own cycle
+    assert loopmeasure.divider_cycle_frequency(patterned_edges(15, ratio=7), 7) == pytest.approx(3e9, rel=1e-12)
+
+
+def test_divider_cycle_frequency_needs_a_whole_cycle():
+    with pytest.raises(MeasurementError):
+        loopmeasure.divider_cycle_frequency(patterned_edges(12), 12)
+    with pytest.raises(MeasurementError):
+        loopmeasure.divider_cycle_frequency(patterned_edges(20)[::-1], 12)
+    with pytest.raises(MeasurementError):
+        loopmeasure.divider_cycle_frequency(patterned_edges(20), 2.5)

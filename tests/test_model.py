@@ -74,16 +74,32 @@ def test_step_error_of_second_order_loop():
     assert np.max(np.abs(error - expected)) < 0.01 * step
 
 
-def test_step_error_sign_and_delay():
+def test_step_error_sign_and_first_correction():
     period = 1 / LOOP["fref_hz"]
-    times = np.array([-1e-9, 0.1 * period, 0.45 * period, 3e-6])
+    times = np.array([-1e-9, 0.0, period, 3e-6])
     error = model.phase_step_error(LOOP, times, 10e-12)
     assert error[0] == 0
-    # nothing answers before half a period has passed
     assert error[1] == pytest.approx(10e-12, rel=1e-12)
-    assert error[2] == pytest.approx(10e-12, rel=1e-12)
+    assert 0 < error[2] < 10e-12
     assert abs(error[3]) < 1e-14
-    assert model.phase_step_error(LOOP, times, -10e-12)[1] == pytest.approx(-10e-12)
+    assert model.phase_step_error(LOOP, times, -10e-12)[2] == pytest.approx(-error[2])
+
+
+def test_first_correction_of_a_pump_pulse():
+    # With C2 tiny, the pulse's charge Q sits on C1 behind R at once, so vctrl steps by Q R
+    # for an instant and by Q / C1 for the period, and fb moves T Kvco / N times their integral.
+    params = dict(LOOP, c2_f=1e-18)
+    period = 1 / params["fref_hz"]
+    step = 100e-12
+    charge = params["icp_a"] * step
+    integral = charge * params["r_ohm"] + charge / params["c1_f"] * period
+    expected = period * params["kvco_hz_per_v"] / params["ratio"] * integral
+    error = model.phase_step_error(params, np.array([period]), step)[0]
+    assert step - error == pytest.approx(expected, rel=1e-6)
+    # doubling the pump doubles the first correction
+    double = model.phase_step_error(dict(params, icp_a=2 * params["icp_a"]), np.array([period]),
+                                    step)[0]
+    assert step - double == pytest.approx(2 * expected, rel=1e-6)
 
 
 def test_step_error_falls_first_then_overshoots():

@@ -172,7 +172,8 @@ def test_code_changes_only_while_the_ring_is_stopped():
         assert level_at(enable, plateau.start) == 1.0
         assert level_at(enable, plateau.stop - 1e-12) == 1.0
     codes = [plateau.code for plateau in schedule.plateaus]
-    assert codes == [0] * 5 + [5] * 5 + [15] * 5
+    points = len(bench.VCTRL_POINTS)
+    assert codes == [0] * points + [5] * points + [15] * points
     assert schedule.stop >= schedule.plateaus[-1].stop
 
 
@@ -182,7 +183,8 @@ def test_vctrl_holds_each_point_over_its_plateau():
     for plateau in schedule.plateaus:
         assert level_at(vctrl, plateau.start) == pytest.approx(plateau.vctrl)
         assert level_at(vctrl, plateau.stop - 1e-12) == pytest.approx(plateau.vctrl)
-    assert [plateau.vctrl for plateau in schedule.plateaus[:5]] == list(bench.VCTRL_POINTS)
+    points = len(bench.VCTRL_POINTS)
+    assert [plateau.vctrl for plateau in schedule.plateaus[:points]] == list(bench.VCTRL_POINTS)
 
 
 # ------------------------------------------------------------------------------------------
@@ -196,8 +198,8 @@ def known_bands(gain=1.0, ratio=1.08, top=4.0e9):
         band = bench.Band(code)
         band.frequencies = top / ratio ** code * np.exp(gain * (volts - 0.30))
         band.currents = list(band.frequencies * 0.3e-12)
-        band.vregs = [0.55] * 5
-        band.vrefs = [0.55] * 5
+        band.vregs = [0.55] * len(volts)
+        band.vrefs = [0.55] * len(volts)
         bands.append(band)
     return bands
 
@@ -210,7 +212,9 @@ def test_figures_of_known_bands():
     assert result["reach_low_pct_b7"] == pytest.approx(100 * (1 - np.exp(-0.15)))
     assert result["step_max_pct"] == pytest.approx(8.0)
     # the secant of an exponential over the mean frequency reads a little below its exponent
-    assert 0.999 < result["kvco_norm_min"] <= result["kvco_norm_max"] < 1.0
+    assert 0.99 < result["kvco_norm_min"] <= result["kvco_norm_max"] < 1.0
+    # the slope at the preset of a parabola through exp(v - 0.30) is sinh(0.15) / 0.15
+    assert result["kvco_preset_min"] == pytest.approx(np.sinh(0.15) / 0.15)
     # 0.3 mA per GHz, read at 3 GHz
     assert result["current_3ghz_ma"] == pytest.approx(0.9)
     assert result["headroom_mv"] == pytest.approx(150.0)
@@ -219,7 +223,7 @@ def test_figures_of_known_bands():
 def test_current_is_read_from_the_band_nearest_its_preset():
     bands = known_bands()
     for band in bands:
-        band.currents = [band.code * 1e-3] * 5
+        band.currents = [band.code * 1e-3] * len(bench.VCTRL_POINTS)
     code, current, _ = bench.current_at(bands, 3.0e9)
     assert abs(np.log(bands[code].at(0.30) / 3.0e9)) <= np.log(1.08) / 2 + 1e-9
     assert current == pytest.approx(code * 1e-3)

@@ -145,3 +145,42 @@ def test_garbled_secant_input_fails():
         measure.secant_gains([0.15, 0.30], [1.0e9, 0.0])
     with pytest.raises(measure.MeasurementError):
         measure.secant_gains([0.15, np.nan], [1.0e9, 1.1e9])
+
+
+# ------------------------------------------------------------------------------------------
+# First period after a start, either edge
+# ------------------------------------------------------------------------------------------
+
+def test_first_period_takes_the_earlier_sense():
+    time = np.linspace(0.0, 4e-9, 40001)
+    value = 0.275 + 0.275 * np.sin(2 * np.pi * 1.0e9 * time)
+    # rises at 0, 1, 2 ns and falls at 0.5, 1.5 ns: from 0.3 ns the first edge is a fall
+    first, period = measure.first_period(time, value, 0.275, 0.3e-9, 2.0e-9)
+    assert first == pytest.approx(0.5e-9, abs=1e-13)
+    assert period == pytest.approx(1.0e-9, rel=1e-4)
+    first, period = measure.first_period(time, value, 0.275, 0.8e-9, 2.5e-9)
+    assert first == pytest.approx(1.0e-9, abs=1e-13)
+    assert period == pytest.approx(1.0e-9, rel=1e-4)
+
+
+def test_first_period_times_the_first_period_only():
+    time = np.linspace(0.0, 6e-9, 60001)
+    phase = np.where(time < 2.5e-9, 1.0e9 * time, 2.5 + 2.0e9 * (time - 2.5e-9))
+    value = 0.275 + 0.275 * np.sin(2 * np.pi * phase)
+    assert measure.first_period(time, value, 0.275, 0.1e-9, 6e-9)[1] == pytest.approx(1.0e-9, rel=1e-4)
+    assert measure.first_period(time, value, 0.275, 2.6e-9, 6e-9)[1] == pytest.approx(0.5e-9, rel=1e-3)
+
+
+def test_first_period_needs_two_like_edges():
+    time = np.linspace(0.0, 4e-9, 40001)
+    value = 0.275 + 0.275 * np.sin(2 * np.pi * 1.0e9 * time)
+    with pytest.raises(measure.MeasurementError):
+        measure.first_period(time, value, 0.275, 0.3e-9, 1.2e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.first_period(time, value, 0.8, 0.0, 4e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.first_period(time, value, 0.275, 2e-9, 1e-9)
+    garbled = value.copy()
+    garbled[100] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.first_period(time, garbled, 0.275, 0.0, 4e-9)
