@@ -6,6 +6,7 @@
 import argparse
 import concurrent.futures
 import hashlib
+import math
 import os
 import pathlib
 import re
@@ -58,6 +59,7 @@ CONTROL_EDGE   = 20e-12
 # whole top alike, because the ring's frequency follows the step until it converges. Halving
 # 1 ps moves a band by 0.01 to 0.02 %, and halving 2 ps moves it by 0.25 %.
 RING_TMAX       = 1e-12
+STOP_GRID       = 1e-12
 # The settling run stalls on the detector's first reset at ff_cold with a 10 ps step, so
 # it runs at 5 ps at every corner.
 SETTLE_TMAX     = 5e-12
@@ -71,7 +73,9 @@ RING_START     = 0.1e-9
 RING_SETTLE    = 1e-9
 RING_WINDOW    = 2e-9
 PROBE_SETTLE   = 0.3e-9
-PROBE_WINDOW   = 1e-9
+# A probe's window holds two whole periods of the slowest band at the preset (about 0.95 GHz
+# at ss_cold); a 1 ns window held a single rising edge of band 7 at tt and stopped the bench.
+PROBE_WINDOW   = 2.5e-9
 FIT_SETTLE     = 5e-9
 FIT_STEP       = 0.2e-9
 # Plateau windows hold RATIO periods and this many more, at a frequency estimate lowered by
@@ -332,6 +336,10 @@ def transient(stop, tmax, saves, name, control=True, start=None):
             lines.append(".ic " + " ".join(f"v({node})={start[node]:.6g}"
                                            for node in names[first:first + 6]))
     tstep = tmax if tmax == RING_TMAX else tmax / 2
+    # A stop off the picosecond grid (15.21046 ns in a fit deck at ff_cold) ended the run
+    # with "timestep too small" at its very last point; the same deck stopped at 15.211 ns
+    # ran through. The stop is therefore rounded up to a whole picosecond.
+    stop = math.ceil(round(stop / STOP_GRID, 6)) * STOP_GRID
     lines.append(f".tran {tstep:.3e} {stop:.6e} 0 {tmax:.3e}" + (" uic" if start else ""))
     if control:
         lines += [".control", "run", f"wrdata {name}.txt {' '.join(saves)}", ".endc"]

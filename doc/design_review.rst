@@ -292,9 +292,12 @@ stand in signoff/pending until then.
      - untested
      - A cubic through five points, one of them at the predicted lock point, with the
        residual and the gap between the settled lock point and the whole top printed and
-       bounded at 1000 ppm.
+       bounded at 1000 ppm. The ring decks carry the ring's load on vreg from their
+       operating point, let vreg settle 5 ns, and time each point over one whole divider
+       cycle (doc/failures/loop-regulator-creep.rst).
      - loop bench (fit_residual_mhz, gap_ppm); an ngspice test of the behavioural ring and
-       dividers alone.
+       dividers alone. Band choice, fit and the whole top's warm-up run alone at ss_hot and
+       ff_hot gave -529 and -11 ppm (were -2444 and -719 ppm in the CI run before).
    * - RV7
      - Reach above the preset was 8.4 to 10.2 % against about 12 %, and the bands spanned
        40 to 48 % more range than the corners need.

@@ -24,7 +24,7 @@ transistor run start together once the fit is known.
      - what it gives
    * - band choice
      - bias, ldo, ring, fbdiv, outdiv and pump in transistors, vctrl held at 0.30 V by a
-       source, bisection on L; each probe settles 0.3 ns and is timed over 1 ns
+       source, bisection on L; each probe settles 0.3 ns and is timed over 2.5 ns
      - the band whose preset frequency lies nearest 3.0 GHz, and its load on vreg
    * - band fit
      - the same circuit in two decks of three and two vctrl plateaus (0.24, 0.30 and

@@ -6,6 +6,7 @@ import os
 import pathlib
 import re
 import subprocess
+import threading
 import tomllib
 
 import numpy as np
@@ -106,8 +107,19 @@ ERROR_PATTERN = re.compile(r"^\s*(error|fatal)|timestep too small|"
 
 
 def write_spiceinit(directory):
+    """Write the run folder's .spiceinit, which loads the OSDI model, without a torn file.
+
+    Benches start decks from several threads in one folder. A plain write truncates the file
+    first, and an ngspice that starts in that moment reads it empty and runs without the
+    device model, so the file is replaced whole, and only when its text changes.
+    """
     text = f"set num_threads=1\nosdi {OSDI}\n"
-    (pathlib.Path(directory) / ".spiceinit").write_text(text)
+    path = pathlib.Path(directory) / ".spiceinit"
+    if path.exists() and path.read_text() == text:
+        return
+    spare = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    spare.write_text(text)
+    os.replace(spare, path)
 
 
 def run_deck(directory, name, text, timeout=None):

@@ -2,6 +2,8 @@
 # test_sim.py : ngspice runner on small known decks
 # ==========================================================================================
 
+import os
+
 import numpy as np
 import pytest
 
@@ -46,3 +48,37 @@ def test_early_end_is_caught():
     sim.require_end(np.array([0.0, 1e-9, 2e-9]), 2e-9, "full")
     with pytest.raises(sim.SimulationError):
         sim.require_end(np.array([0.0, 1e-9]), 2e-9, "short")
+
+
+def test_spiceinit_loads_the_model_and_is_not_rewritten(tmp_path):
+    sim.write_spiceinit(tmp_path)
+    path = tmp_path / ".spiceinit"
+    assert f"osdi {sim.OSDI}" in path.read_text().splitlines()
+    os.utime(path, ns=(1_000_000_000, 1_000_000_000))
+    sim.write_spiceinit(tmp_path)
+    # an unchanged file is left alone, so a starting ngspice never meets it empty
+    assert path.stat().st_mtime_ns == 1_000_000_000
+    assert [item.name for item in tmp_path.iterdir()] == [".spiceinit"]
+
+
+def test_spiceinit_is_replaced_whole_when_it_differs(tmp_path):
+    path = tmp_path / ".spiceinit"
+    path.write_text("osdi nokit.osdi\n")
+    before = path.stat().st_ino
+    sim.write_spiceinit(tmp_path)
+    assert path.stat().st_ino != before
+    assert f"osdi {sim.OSDI}" in path.read_text().splitlines()
+
+
+def test_spiceinit_survives_threads_starting_decks(tmp_path):
+    import concurrent.futures
+    seen = []
+
+    def start():
+        sim.write_spiceinit(tmp_path)
+        seen.append((tmp_path / ".spiceinit").read_text())
+
+    with concurrent.futures.ThreadPoolExecutor(8) as pool:
+        for _ in range(200):
+            pool.submit(start)
+    assert len(seen) == 200 and all(f"osdi {sim.OSDI}" in text for text in seen)
