@@ -13,10 +13,12 @@ same time, so CI's wall time is set by the total CPU over the eight cores.
 1. Clean-clone CI run
 =====================
 
-The whole .ci/run was timed once with /usr/bin/time in a fresh clone with an empty HOME.
-The table gives each bench's CPU a corner from that run (user and system time of its
-ngspice and Python children, as each bench prints it), against the allowance of the plan
-(architecture, section 5), which is given over five corners.
+The whole .ci/run was timed once with /usr/bin/time in a fresh clone with an empty HOME,
+on the commit that keeps each ring plateau to its first whole period, runs three vctrl
+points a band, and fits the loop's ring on two plateau decks. The table gives each bench's
+CPU a corner from that run (user and system time of its ngspice and Python children, as each
+bench prints it), against the allowance of the plan (architecture, section 5), which is
+given over five corners.
 
 .. list-table::
    :header-rows: 1
@@ -25,34 +27,45 @@ ngspice and Python children, as each bench prints it), against the allowance of 
      - CPU a corner in the CI run
      - allowance, five corners
    * - ring
-     - 1820 to 1880 s at ff_cold and ff_hot; at tt, ss_cold and ss_hot it stopped on the runner's time-out after 1800 s of wall time (1761 s at tt from make ring-bands, 2513 s at ss_cold from signoff sim after the time-out was removed)
+     - 678 (ff_hot) to 982 s (ss_cold); 755 s at tt
      - 20 min
    * - loop
-     - 2644 (ff_hot) to 3250 s (ss_hot): band choice 352 to 374 s, fit 351 to 368 s, settling run 616 to 1191 s, ten-cycle transistor run 1283 to 1377 s
+     - 1987 (ff_hot) to 2283 s (ss_hot): band choice 210 to 224 s, fit 563 to 586 s,
+       settling run 283 to 634 s, ten-cycle transistor run 859 to 940 s
      - 50 min
    * - model
-     - 1578 (ss_cold) to 2038 s (ff_hot)
+     - 748 (ss_cold) to 820 s (ff_hot)
      - 25 min
    * - startup
-     - about 7 s
+     - about 5 s
      - 2 min with its fault
    * - logic
-     - 56 s, run once
+     - 25 s of simulation, run once
      - 5 min with its fault
    * - capacitance
      - under 1 s, run once
      - none
    * - planted faults (startup and logic)
-     - 25 s together
+     - 17 s together
      - in the benches' allowances
 
-The whole run took 575 CPU minutes (user and system, 34338 s and 159 s) and 78 minutes of
-wall time on eight cores, against the budget of 200 CPU minutes. Three corners of the ring
-bench were cut short by the time-out, so a whole run costs a few CPU minutes more. The budget is not met (pending
-ci-cpu-budget). The ring, loop and model benches each need their 1 ps ring-rate decks, and
-the plan's allowances were set before the convergence run fixed that step. The circuit
-fault that moves a model row is kept out of CI for the same reason (pending
-fault-circuit-2), since it would rerun the model bench at five corners.
+The whole run took 316 CPU minutes (user and system, 18881 s and 96 s) and 48 minutes of
+wall time on eight cores, against the budget of 200 CPU minutes; the run before these cuts
+took 575 CPU minutes. The budget is not met (pending ci-cpu-budget). The ring, loop and
+model benches each need their 1 ps ring-rate decks, and the plan's allowances were set
+before the convergence run fixed that step. The circuit fault that moves a model row is kept
+out of CI for the same reason (pending fault-circuit-2), since it would rerun the model
+bench at five corners.
+
+Why the budget cannot hold at this step, by count: ngspice spends about 9 us per device per
+Newton iteration with the BSIM-CMG OSDI model, about three iterations a 1 ps step, and
+scratch runs with looser and tighter reltol and vntol took the same number of iterations
+(their scripts were not kept). With the step left to the truncation error the ring's frequency
+moved 0.5 to 1 %, and trtol = 1 with reltol = 1e-4 took as many points as the 1 ps cap. The
+ten-cycle transistor run alone is 45 ns of the whole top, about 850 s a corner, 71 CPU
+minutes over five corners; the ring bench's sixteen bands at three points need about 50 ns
+of ring time, about 570 s a corner before the operating points. These two alone use more
+than half of the budget.
 
 2. Benches outside CI
 =====================
@@ -68,9 +81,12 @@ These run as make targets, and their printouts are kept in doc/results.
    * - ring step study, bands 0 and 15 at 2, 1 and 0.5 ps
      - 992 s at tt, 799 s at ff_cold
      - make ring-step
-   * - ring bench at tt
+   * - ring bench at tt (five vctrl points a band, before the cut)
      - 1761 s
      - make ring-bands CORNER=tt
+   * - ring bench at tt (three vctrl points a band)
+     - 942 s
+     - python3 benches/ring.py --corner tt
    * - regulator bench with the ring as its load
      - 503 to 609 s a corner
      - make regulator-corners

@@ -247,19 +247,18 @@ stand in signoff/pending until then.
      - blocks random_jitter
      - The ring is sized from the jitter budget: 19 elements of 96 p and 144 n lvt fins
        over a two-gate starved foot, 1.40 mA at 3 GHz at tt.
-     - ring bench (1.395 mA at 3 GHz, tt). The model bench gives 1.42 to 1.99 ps rms over
-       the five corners (CI run, estimate from device noise), with the ring's share 0.82 ps
-       at tt.
+     - ring bench (1.393 mA at 3 GHz, tt). The model bench gives 1.30 to 1.92 ps rms over
+       the five corners (CI run, estimate from device noise).
    * - RV2
      - Kvco/f at the lock points spanned 0.58 to 2.0 per volt, and the closed-loop
        bandwidth reached 36.5 MHz.
      - blocks bandwidth_high
      - Band plan first, then Iu·R scaled once (R = 900 ohm, C1 = 166 pF) to centre the
        window. The pump stays plain.
-     - model bench, CI run: 4.59 to 13.69 MHz and 64.0 deg or more over the five corners.
+     - model bench, CI run: 4.62 to 13.88 MHz and 64.0 deg or more over the five corners.
        The sweep at tt with Kvco ±20 % and crossed passives gives 4.27 to 17.3 MHz with
        60.1 deg or more (doc/results/model-sweep-tt.txt). Kvco/f over the whole control
-       range is still 0.52 to 1.38 per volt at tt (pending ring-kvco).
+       range is still 0.61 to 1.13 per volt over the five corners (pending ring-kvco).
    * - RV3
      - The regulator relied on an ideal 12 nF output capacitor, about 1.2 mm².
      - unbuildable
@@ -276,9 +275,10 @@ stand in signoff/pending until then.
      - voids rows
      - One simulator setting a bench. A failed run keeps its log and the bench exits non-
        zero.
-     - the clean-clone CI run at five corners voided no bench. Three corners of the ring
-       bench stopped on the runner's wall-clock time-out, which is now removed
-       (doc/failures/ci-deck-timeout.rst).
+     - the last clean-clone CI run at five corners voided no bench. An earlier one voided
+       the ring bench at ss_hot (a torn .spiceinit, doc/failures/ci-spiceinit-race.rst) and
+       the loop bench at tt and ff_cold (doc/failures/loop-probe-window.rst and
+       doc/failures/loop-stop-off-grid.rst); each error stood and its cause was fixed.
    * - RV5
      - Spur and power were read over cycles that carried the forced steps.
      - wrong figure
@@ -304,7 +304,8 @@ stand in signoff/pending until then.
      - blocks lock_every_corner
      - The 16 codes tap one chain of 19 elements and span 3.76 to 1.14 GHz at the preset at
        tt.
-     - ring bench at tt: least reach 11.8 %, overlap 11.5 %. The short-end steps (17.0,
+     - ring bench, CI run: least reach 11.8 % at tt and 9.6 % at ff_hot, overlap 9.1 % or
+       more at every corner. The short-end steps (17.0,
        13.3 and 11.0 %) and code 0 at ss_cold (3.127 against 3.1875 GHz) are open (pending
        ring-reach).
    * - RV8
@@ -327,8 +328,9 @@ stand in signoff/pending until then.
      - CI may not land
      - The whole .ci/run is measured with /usr/bin/time in one clean-clone run and recorded
        against the 200 CPU-minute budget.
-     - doc/cpu_time.rst. The budget is exceeded at the convergent step (pending ci-cpu-
-       budget).
+     - doc/cpu_time.rst: 316 CPU minutes in the last clean-clone run, 575 before the cuts of
+       the second attempt. The budget is exceeded at the convergent step (pending
+       ci-cpu-budget).
    * - RV12
      - The ring's frequency and gain followed the simulator's time step.
      - wrong gains
@@ -352,9 +354,9 @@ stand in signoff/pending until then.
      - The CPU budget did not hold with the second release's benches.
      - CI may not land
      - An allowance for every bench and fault.
-     - doc/cpu_time.rst. At the 1 ps step the ring, loop and model benches take 1761, 2780
-       and 1600 s at tt against 240, 600 and 300 s, so the budget is not met (pending ci-
-       cpu-budget).
+     - doc/cpu_time.rst. At the 1 ps step the ring, loop and model benches take 755, 2178
+       and 810 s at tt in the last clean-clone run, against 240, 600 and 300 s, so the budget
+       is not met (pending ci-cpu-budget).
    * - WP4
      - The supply figure could be scaled by the wrong transfer.
      - blocks supply_jitter

@@ -165,8 +165,9 @@ divider cycles (doc/failures/loop-regulator-creep.rst).
 6. Simulator settings
 =====================
 
-Each deck runs one setting at every corner, given in the table. A failed run is not
-repeated. Its log keeps the error and the bench exits non-zero.
+Each deck runs one setting at every corner, given in the table, and stops on a whole
+picosecond (doc/failures/loop-stop-off-grid.rst). A failed run is not repeated. Its log
+keeps the error and the bench exits non-zero.
 
 .. list-table::
    :header-rows: 1

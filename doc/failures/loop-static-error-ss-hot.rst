@@ -16,7 +16,14 @@ pump with cp_en low, and a net charge of zero at about +4.5 ps of phase error at
 Over a 56 ps reset pulse, a 20 % difference of the up and down currents alone would hold
 11 ps.
 
-Not yet done: the up and down currents at 0.392 V at ss_hot, and a split of the 12 ps into
-the pump's mismatch, its leakage and the detector's skew. The repair belongs with the pump
-matching and reset-pulse work of the third release (pending rv10-pump-matching and
-pfd-reset-width).
+The pump bench rerun at ss_hot (python3 benches/pump.py --corner ss_hot, 40.5 s of CPU)
+gives, at N = 12 and vctrl 0.40 V, 204.3 uA up and 217.0 uA down (6 % apart; 211.0 and
+213.8 uA at 0.30 V), and 0.5 nA through the idle pump. Over the 56 ps overlap the 6 % holds
+about 3.4 ps; the idle leakage holds well under 0.1 ps. The rest, about 9 ps, comes from
+the switching itself: the timing of the up and down switches and the charge they inject,
+which the pump bench's charge of -1.0 fC at zero phase error (about 4.5 ps) already shows at
+0.30 V.
+
+Not yet done: a split of those 9 ps between switch timing and injected charge at 0.392 V.
+The repair belongs with the pump matching and reset-pulse work of the third release
+(pending rv10-pump-matching and pfd-reset-width).

@@ -23,8 +23,8 @@ benches/ring.py --corner tt) took 942 s of CPU, with fmin 0.9745 GHz, fmax 4.269
 overlap 11.49 %, 1.393 mA and 0.776 mW at 3 GHz. That is still four times the allowance.
 
 Why the allowance cannot hold at this step: ngspice spends about 9 us per device per Newton
-iteration, about three iterations a 1 ps step, whatever reltol and vntol are (runs with
-reltol 1e-3 to 1e-5 and vntol 1e-6 to 1e-4 gave the same count). With the step left to the
+iteration, about three iterations a 1 ps step, and scratch runs with looser and tighter
+reltol and vntol gave the same count (their scripts were not kept). With the step left to the
 truncation error the frequency moved 0.5 to 1 %, and trtol = 1 with reltol = 1e-4 needs as
 many points as the 1 ps cap. Sixteen bands at three points and a restart need about 50 ns
 of ring time, 50 000 steps of 420 devices: about 570 s before the operating points.

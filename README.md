@@ -11,8 +11,9 @@ own bias, regulator, detector, pump, filter and dividers.
 In the second release the ring and its regulator are sized from the jitter and capacitance
 budgets, the control logic (sequencer, band search, lock and loss-of-lock detection,
 registers) is SystemVerilog, and a phase-domain noise model takes its parameters from block
-simulations at each corner. Lock at every corner and the model's agreement with the
-transistors are still open, as `signoff/pending` lists. Supply, duty and static-phase-error
+simulations at each corner. The loop locks at four of the five corners; at ss_hot its static
+phase error stays above the bench's lock tolerance, so lock at every corner and the model's
+agreement there are still open, as `signoff/pending` lists. Supply, duty and static-phase-error
 benches, doubled wire loads, the logic's OpenROAD flow and the datasheet follow in the third
 and fourth releases.
 
@@ -55,19 +56,19 @@ ring's frequency by 0.05 % (`make ring-step`, doc/results/ring-step-CORNER.txt).
 
 | row or figure | limit | result | run |
 |---|---|---|---|
-| ring_fmin, slowest band at vctrl 0.15 V | at most 1.5 GHz | 0.974 GHz at tt (ring bench, make ring-bands); 1.113 GHz at ff_cold and 1.173 GHz at ff_hot (CI run); 0.834 GHz at ss_cold (signoff sim of the ring bench after the time-out was removed). At tt, ss_cold and ss_hot the CI run's ring bench stopped on a wall-clock time-out of its runner, since removed (doc/failures/ci-deck-timeout.rst) | ring bench, schematic |
-| ring_fmax, fastest band at vctrl 0.45 V | at least 3.0 GHz | 4.27 GHz at tt (make ring-bands); 4.98 GHz at ff_cold and 5.12 GHz at ff_hot (CI run); 3.63 GHz at ss_cold (signoff sim). The CI run stopped at three corners as in the row above | ring bench, schematic |
-| band_overlap | at least 5 % | 11.5 % at tt; 13.8 % at ff_cold and 10.5 % at ff_hot (CI run); 11.9 % at ss_cold (signoff sim) | ring bench, schematic |
-| ring current at 3 GHz | about 0.5 to 1 mA (plan) | 1.40 mA at tt, 1.51 mA at ff_cold, 1.60 mA at ff_hot | ring bench, schematic |
-| lock_time, worst ratio, from regulator ready | at most 3.0 µs | 1.448 to 1.452 µs at the five corners | CI run, model bench: the RTL in Icarus around the model of each corner |
-| bandwidth_low, bandwidth_high | 3 to 20 MHz | 4.59 (ss_hot) to 13.69 MHz (ss_hot) over every band search can choose and N = 6 to 12 | CI run, model bench, five corners (model) |
+| ring_fmin, slowest band at vctrl 0.15 V | at most 1.5 GHz | 0.835 (ss_cold) to 1.173 GHz (ff_hot); 0.974 GHz at tt | CI run, ring bench, five corners (schematic) |
+| ring_fmax, fastest band at vctrl 0.45 V | at least 3.0 GHz | 3.625 (ss_cold) to 5.124 GHz (ff_hot); 4.270 GHz at tt | CI run, ring bench, five corners (schematic) |
+| band_overlap | at least 5 % | 9.14 % (ss_hot) to 13.60 % (ff_cold); 11.49 % at tt | CI run, ring bench, five corners (schematic) |
+| ring current at 3 GHz | about 0.5 to 1 mA (plan) | 1.17 mA at ss_cold to 1.61 mA at ff_hot; 1.39 mA and 0.78 mW at tt | CI run, ring bench, five corners (schematic) |
+| lock_time, worst ratio, from regulator ready | at most 3.0 µs | 1.448 to 1.456 µs at the five corners | CI run, model bench: the RTL in Icarus around the model of each corner |
+| bandwidth_low, bandwidth_high | 3 to 20 MHz | 4.62 (ss_hot) to 13.88 MHz (ss_hot) over every band search can choose and N = 6 to 12 | CI run, model bench, five corners (model) |
 | phase_margin | at least 50° | 64.0° (ff_hot) to 69.9° (ss_cold) | CI run, model bench, five corners (model) |
-| random_jitter, 10 kHz to 125 MHz at 1.5 GHz | at most 4 ps rms | 1.42 (ff_hot) to 1.99 ps (ss_cold); at tt ring 0.82, regulator 1.43, pump and bias 0.30, filter 0.28 ps | CI run, model bench, five corners (model, estimate from device noise with the BSIM-CMG default flicker) |
-| lock_typical | locked | locked: the settling run settled to 7.8 ps after a 190 ps step from the preset, with vctrl at 0.346 V; the ten-cycle transistor run counted 12 ring cycles per reference cycle, stayed within 14.6 ps and corrected in the right direction | CI run, loop bench, tt (settling run with a behavioural ring and dividers, then ten cycles of the whole transistor top) |
-| lock_every_corner | locked | locked at tt, ss_cold and ff_cold; not at ss_hot, where the settling run did not settle and the whole top runs 2444 ppm from the fitted lock point, nor at ff_hot, where the ten-cycle run reaches 30.8 ps against 30 ps | CI run, loop bench, five corners |
-| model_agreement | at most 20 % | 15.4 % at tt, 14.3 % at ff_hot, 20.75 % at ss_cold, 22.7 % at ff_cold, no figure at ss_hot | CI run, loop bench: settling run against the model's phase-step response |
+| random_jitter, 10 kHz to 125 MHz at 1.5 GHz | at most 4 ps rms | 1.30 (ff_hot) to 1.92 ps (ss_cold); 1.76 ps at tt | CI run, model bench, five corners (model, estimate from device noise with the BSIM-CMG default flicker) |
+| lock_typical | locked | locked: the settling run settled to 7.8 ps after a 190 ps step from the preset, 656 ns after the first reference edge, with vctrl at 0.3466 V; the ten-cycle transistor run counted 12 ring cycles per reference cycle, stayed within 12.25 ps, corrected in the right direction and ran 485 ppm from the reference at the settled point | CI run, loop bench, tt (settling run with a behavioural ring and dividers, then ten cycles of the whole transistor top) |
+| lock_every_corner | locked | locked at tt, ss_cold, ff_cold and ff_hot (settled errors -6.69 to 7.8 ps, ten-cycle errors 12.25 to 18.31 ps, gaps -288 to 924 ppm); not at ss_hot, where the settling run holds a static error of 12.19 ps against the bench's 10 ps tolerance (doc/failures/loop-static-error-ss-hot.rst) | CI run, loop bench, five corners |
+| model_agreement | at most 20 % | 2.54 % at tt, 3.60 % at ff_cold, 1.99 % at ff_hot, 4.74 % at ss_cold; no figure at ss_hot, where the settling run does not lock | CI run, loop bench: settling run against the model's sampled phase-step response |
 | power, ring at 3.0 GHz, output 1.5 GHz | at most 20 mW | 1.81 mW at tt | CI run, loop bench, reference cycles 1 to 9 of the ten-cycle transistor run, tt |
-| reference spur, N = 12 | at most -35 dBc at the slow corners | -61.9 dBc at ss_cold, -54.6 dBc at ss_hot; -69.1 dBc at tt, -58.9 dBc at ff_hot | CI run, loop bench, reference cycles 1 to 9 of the ten-cycle transistor run |
+| reference spur, N = 12 | at most -35 dBc at the slow corners | -71.8 dBc at ss_cold, -88.6 dBc at ss_hot; -66.7 dBc at tt, -61.9 dBc at ff_cold, -70.3 dBc at ff_hot | CI run, loop bench, reference cycles 1 to 9 of the ten-cycle transistor run |
 | capacitance, every capacitor at its nominal value | at most 500 pF (own row) | 496.5 pF, about 0.050 mm² at 10 fF/µm² | CI run, capacitance bench |
 | vreg settling from power-up, passives +20 % | at most 20 µs (own row) | 17.63 to 17.87 µs | CI run, startup bench, five corners |
 | C1 preset to 1 % of vpre, passives +20 % | at most 0.25 µs (own row) | 0.077 to 0.195 µs | CI run, startup bench, five corners |
