@@ -265,10 +265,10 @@ stand in signoff/pending until then.
      - 300 pF in the regulator (40 pF on vreg, 260 pF behind 5 ohm), a single-gate
        amplifier on a 120 µA tail and a 2000-fin pass device. An own row holds all
        capacitance at 500 pF.
-     - capacitance bench, 496.5 pF. Regulator bench with the ring as the load: 34.8 dB at
-       50 MHz and 91.6 deg at ss_hot, 42.1 dB at tt, 44.1 dB at ff_cold
-       (doc/results/regulator-CORNER.txt); ss_cold and ff_hot not run yet (pending
-       regulator-corners).
+     - capacitance bench, 496.5 pF. Regulator bench with the ring as the load at the five
+       corners: 34.8 dB at 50 MHz and 91.6 deg at ss_hot, 41.4 dB and 62.9 deg at ss_cold,
+       42.1 dB at tt, 44.1 dB at ff_cold, 39.4 dB and 86.1 deg at ff_hot, with 105 mV of
+       headroom or more (doc/results/regulator-CORNER.txt).
    * - RV4
      - The ring, startup and loop benches retried a failed simulation with other settings
        and hid its error.

@@ -72,7 +72,7 @@ ring's frequency by 0.05 % (`make ring-step`, doc/results/ring-step-CORNER.txt).
 | capacitance, every capacitor at its nominal value | at most 500 pF (own row) | 496.5 pF, about 0.050 mm² at 10 fF/µm² | CI run, capacitance bench |
 | vreg settling from power-up, passives +20 % | at most 20 µs (own row) | 17.63 to 17.87 µs | CI run, startup bench, five corners |
 | C1 preset to 1 % of vpre, passives +20 % | at most 0.25 µs (own row) | 0.077 to 0.195 µs | CI run, startup bench, five corners |
-| regulator with the ring as its load | 60 mV headroom, 32 dB at 50 MHz | 105 mV and 34.8 dB at ss_hot, 143 mV and 42.1 dB at tt, 184 mV and 44.1 dB at ff_cold; phase margin 66° or more with the ring running; ss_cold and ff_hot not run | regulator bench, schematic (doc/results/regulator-CORNER.txt) |
+| regulator with the ring as its load | 60 mV headroom, 32 dB at 50 MHz | headroom 105 (ss_hot) to 184 mV (ff_cold), rejection 34.8 (ss_hot) to 44.1 dB (ff_cold) at the five corners; phase margin 62.9° (ss_cold) or more with the ring running and 84.5° or more with it stopped | regulator bench, schematic, make regulator-corners (doc/results/regulator-CORNER.txt) |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 10 cases, 0 unknown bits | 0 failures in 21 cases, 0 unknown bits | CI run, logic bench (cocotb and Icarus around the plant, model) |
 
 The rows still open, and the parts of the specification not built yet, stand in
