@@ -51,7 +51,12 @@ given over five corners.
 
 The whole run took 316 CPU minutes (user and system, 18881 s and 96 s) and 48 minutes of
 wall time on eight cores, against the budget of 200 CPU minutes; the run before these cuts
-took 575 CPU minutes. The budget is not met (pending ci-cpu-budget). The ring, loop and
+took 575 CPU minutes. A second clean-clone run, on the commit that adds the regulator
+results of ss_cold and ff_hot and changes no bench, took 337 CPU minutes (20145 s user,
+102 s system) and 50 minutes of wall time, with the loop bench at 2226 to 2494 s a corner,
+the ring bench at 686 to 1005 s and the model bench at 757 to 875 s; the same decks cost
+5 to 10 % more CPU from one run to the next on this machine. The budget is not met
+(pending ci-cpu-budget). The ring, loop and
 model benches each need their 1 ps ring-rate decks, and the plan's allowances were set
 before the convergence run fixed that step. The circuit fault that moves a model row is kept
 out of CI for the same reason (pending fault-circuit-2), since it would rerun the model
