@@ -296,8 +296,9 @@ stand in signoff/pending until then.
        operating point, let vreg settle 5 ns, and time each point over one whole divider
        cycle (doc/failures/loop-regulator-creep.rst).
      - loop bench (fit_residual_mhz, gap_ppm); an ngspice test of the behavioural ring and
-       dividers alone. Band choice, fit and the whole top's warm-up run alone at ss_hot and
-       ff_hot gave -529 and -11 ppm (were -2444 and -719 ppm in the CI run before).
+       dividers alone. The clean-clone CI run gives -510 ppm at ss_hot and +34 ppm at ff_hot
+       (were -2444 and -719 ppm in the CI run before), and -288 to 924 ppm over the five
+       corners.
    * - RV7
      - Reach above the preset was 8.4 to 10.2 % against about 12 %, and the bands spanned
        40 to 48 % more range than the corners need.

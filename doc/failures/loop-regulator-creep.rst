@@ -16,6 +16,7 @@ Fix: each ring deck carries a current source on vreg that stands for the ring's 
 operating point and ramps off as the ring starts; the fit runs its points as plateaus of
 two decks that let vreg settle 5 ns first; each plateau is timed over one whole divider
 cycle (loopmeasure.divider_cycle_frequency), and the whole top's fb period between two fb
-edges. With the band choice, fit and warm-up of the whole top run alone
-(benches/loop.py's own functions, runs/loop/CORNER_gap), the gap fell to -529 ppm at ss_hot
-(fit residual 1.17 MHz) and -11 ppm at ff_hot (0.62 MHz).
+edges. In the loop bench of the clean-clone CI run the gap fell to -510 ppm at ss_hot
+(fit residual 1.17 MHz) and +34 ppm at ff_hot (0.62 MHz), and lies between -288 and 924 ppm
+over the five corners. (A scratch script that ran only the band choice, fit and warm-up had
+given -529 and -11 ppm first; it was not kept.)

@@ -12,3 +12,7 @@ to 15.211 ns it ran through (224.3 s).
 
 Fix: every loop deck rounds its stop up to a whole picosecond; the reports still judge
 the run to the stop that the bench asked for.
+
+Not yet done: the ring and model benches also stop on sums of plateau lengths off the
+picosecond grid. They passed three clean-clone CI runs at five corners, but the rounding
+belongs in the shared runner, so that no bench can meet this failure.
