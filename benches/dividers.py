@@ -51,7 +51,7 @@ class MeasurementError(ValueError):
 # ------------------------------------------------------------------------------------------
 
 def cycles_per_period(time, clock, output, clock_level, output_level, start):
-    """Rising clock edges in each whole period of output, counted from rising edge to rising edge."""
+    """Rising clock edges in each whole period of output, from rising edge to rising edge."""
     try:
         clock_edges = measure.crossings(time, clock, clock_level, "rise")
         output_edges = measure.crossings(time, output, output_level, "rise")
@@ -324,7 +324,8 @@ def outdiv_run(ctx, ratio, frequency, periods, fine=False):
 
 def outdiv_figures(ctx, pool):
     figures = {}
-    jobs = {ratio: pool.submit(outdiv_run, ctx, ratio, DUTY_FREQUENCY, 3) for ratio in OUTPUT_RATIOS}
+    jobs = {ratio: pool.submit(outdiv_run, ctx, ratio, DUTY_FREQUENCY, 3)
+            for ratio in OUTPUT_RATIOS}
     duty_job = pool.submit(outdiv_run, ctx, 2, DUTY_FREQUENCY, 12, True)
     ok = True
     for ratio, job in jobs.items():

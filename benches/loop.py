@@ -6,7 +6,6 @@
 import argparse
 import concurrent.futures
 import hashlib
-import math
 import os
 import pathlib
 import re
@@ -59,7 +58,6 @@ CONTROL_EDGE   = 20e-12
 # whole top alike, because the ring's frequency follows the step until it converges. Halving
 # 1 ps moves a band by 0.01 to 0.02 %, and halving 2 ps moves it by 0.25 %.
 RING_TMAX       = 1e-12
-STOP_GRID       = 1e-12
 # The settling run stalls on the detector's first reset at ff_cold with a 10 ps step, so
 # it runs at 5 ps at every corner.
 SETTLE_TMAX     = 5e-12
@@ -78,8 +76,12 @@ PROBE_SETTLE   = 0.3e-9
 PROBE_WINDOW   = 2.5e-9
 FIT_SETTLE     = 5e-9
 FIT_STEP       = 0.2e-9
-# Plateau windows hold RATIO periods and this many more, at a frequency estimate lowered by
-# ESTIMATE_SLOPE per volt from the preset (Kvco/f reaches 2 per volt at the corners).
+# Plateau windows hold RATIO periods and CYCLE_MARGIN more at a frequency estimate, which is
+# kept low so that each window holds a whole divider cycle. The estimate is lowered by
+# ESTIMATE_SLOPE per volt from the preset, or by that slope over one FIT_SPAN from the first
+# deck's straight line. The ring bench gives Kvco/f of 0.61 to 1.13 per volt over the corners
+# (secants over 0.15 V), and the value leaves a margin above that. Too low an estimate only
+# lengthens a plateau.
 CYCLE_MARGIN   = 1.5
 ESTIMATE_SLOPE = 2.5
 
@@ -336,11 +338,8 @@ def transient(stop, tmax, saves, name, control=True, start=None):
             lines.append(".ic " + " ".join(f"v({node})={start[node]:.6g}"
                                            for node in names[first:first + 6]))
     tstep = tmax if tmax == RING_TMAX else tmax / 2
-    # A stop off the picosecond grid (15.21046 ns in a fit deck at ff_cold) ended the run
-    # with "timestep too small" at its very last point; the same deck stopped at 15.211 ns
-    # ran through. The stop is therefore rounded up to a whole picosecond.
-    stop = math.ceil(round(stop / STOP_GRID, 6)) * STOP_GRID
-    lines.append(f".tran {tstep:.3e} {stop:.6e} 0 {tmax:.3e}" + (" uic" if start else ""))
+    lines.append(f".tran {tstep:.3e} {sim.tran_stop(stop):.6e} 0 {tmax:.3e}"
+                 + (" uic" if start else ""))
     if control:
         lines += [".control", "run", f"wrdata {name}.txt {' '.join(saves)}", ".endc"]
     else:
@@ -355,8 +354,8 @@ def operating_point(ctx, band, vctrl, name, prefix="", preload=0.0):
     point with them in the deck. They start from zero instead, as at power-up, which they
     leave within a few ck cycles.
     """
-    text = ring_deck(ctx, band, vctrl, 1e-9, name, dividers=False)
-    text = text.replace("xring   vreg", f"Ipre    vreg 0 {preload:.6e}\nxring   vreg", 1)
+    text = ring_deck(ctx, band, vctrl, 1e-9, name, dividers=False, preload=preload,
+                     held_preload=True)
     # A 10 GOhm shunt on every node lets Newton converge at ss_cold, where some stack nodes
     # are held by junction leakage alone. The transients start from this point without it.
     text = (text.split(".options")[0] + ".options rshunt=1e10\n"
@@ -388,10 +387,19 @@ def preload_source(node, preload, ring_start):
 
 
 def ring_deck(ctx, band, vctrl, stop, name, ring_start=RING_START, dividers=True, start=None,
-              preload=0.0, vctrl_points=None):
-    """bias, ldo, ring and both dividers in transistors, with vctrl held by a source."""
+              preload=0.0, vctrl_points=None, held_preload=False):
+    """bias, ldo, ring and both dividers in transistors, with vctrl held by a source.
+
+    held_preload draws the preload as a constant current, for an operating-point deck.
+    """
+    if held_preload and start:
+        raise BenchError("a constant preload is for the operating point, not a transient")
     timed = {"ring_en": step_points(ctx.vdd, rises=[ring_start])}
     held = f"{vctrl:.6f}" if vctrl_points is None else pwl(vctrl_points)
+    supply = ["Vsense  vreg_ldo vreg 0",
+              preload_source("vreg", preload, ring_start) if start else ""]
+    if held_preload:
+        supply.append(f"Ipre    vreg 0 {preload:.6e}")
     return "\n".join([
         f"* ringclock loop bench: ring at band {band}, vctrl {vctrl:.4f} V",
         ctx.includes("bias", "ldo", "ring", "fbdiv", "outdiv", "cp"),
@@ -404,8 +412,7 @@ def ring_deck(ctx, band, vctrl, stop, name, ring_start=RING_START, dividers=True
         "",
         "xbias   vdd 0 bias_en iunit_cp ibias_ldo vref vpre bias",
         "xldo    vdd 0 ldo_en vref ibias_ldo vreg_ldo ldo",
-        "Vsense  vreg_ldo vreg 0",
-        preload_source("vreg", preload, ring_start) if start else "",
+        *supply,
         "xring   vreg 0 vctrl ring_en l0 l1 l2 l3 ck ring",
         "xcp     vdd 0 up upb dn dnb iunit_cp n0 n1 n2 n3 cp_en vctrl cp",
         "\n".join(["xfbdiv  vreg vdd 0 ck n0 n1 n2 n3 fb fbdiv",
@@ -536,11 +543,16 @@ def ring_point(ctx, band, vctrl, preload, stop=None, name=None, ring_start=RING_
     vreg_mean = float(np.mean(vreg[inside]))
     frequency = measure.frequency(time, ck, vreg_mean / 2, start=stop - window)
     fb_edges = measure.crossings(time, fb, ctx.vdd / 2)
-    low = measure.crossings(time, fb, 0.2 * ctx.vdd)
-    high = measure.crossings(time, fb, 0.8 * ctx.vdd)
-    rise = [h - l for l in low for h in high[(high > l) & (high < l + 200e-12)][:1]]
     return RingPoint(frequency, vreg_mean, float(np.mean(sense[inside])), float(vpre[-1]),
-                     float(np.median(rise)) if rise else FB_RISE_MIN, fb_edges)
+                     fb_rise_time(time, fb, ctx.vdd), fb_edges)
+
+
+def fb_rise_time(time, fb, vdd):
+    """Median 20 to 80 % rise of fb, or FB_RISE_MIN when no rise is found."""
+    low = measure.crossings(time, fb, 0.2 * vdd)
+    high = measure.crossings(time, fb, 0.8 * vdd)
+    rise = [h - l for l in low for h in high[(high > l) & (high < l + 200e-12)][:1]]
+    return float(np.median(rise)) if rise else FB_RISE_MIN
 
 
 def cycle_window(frequency):
@@ -570,9 +582,7 @@ def ring_plateaus(ctx, run, band, vctrls, preload, estimates):
     time, values = sim.read_wrdata(ctx.directory / f"{name}.txt", len(RING_SAVES))
     sim.require_end(time, stop, name)
     ck, fb, _, vreg, sense, vpre = values.T
-    low = measure.crossings(time, fb, 0.2 * ctx.vdd)
-    high = measure.crossings(time, fb, 0.8 * ctx.vdd)
-    rise = [h - l for l in low for h in high[(high > l) & (high < l + 200e-12)][:1]]
+    rise = fb_rise_time(time, fb, ctx.vdd)
     fb_edges = measure.crossings(time, fb, ctx.vdd / 2)
     points = {}
     for vctrl, begin, window in zip(vctrls, starts, windows):
@@ -585,8 +595,7 @@ def ring_plateaus(ctx, run, band, vctrls, preload, estimates):
         except loopmeasure.MeasurementError as error:
             raise BenchError(f"{name} at {vctrl:.3f} V: {error}") from None
         points[vctrl] = RingPoint(frequency, vreg_mean, float(np.mean(sense[inside])),
-                                  float(np.mean(vpre[inside])),
-                                  float(np.median(rise)) if rise else FB_RISE_MIN, fb_edges)
+                                  float(np.mean(vpre[inside])), rise, fb_edges)
     for vctrl, point in points.items():
         log(run, f"band {band} vctrl {vctrl:.3f} V: ck {point.frequency / 1e9:.4f} GHz, "
                  f"vreg {point.vreg:.4f} V, vreg load {point.load * 1e3:.3f} mA, in one deck "

@@ -91,7 +91,8 @@ def header_params(header):
     for key in ("r_scale", "c_scale"):
         if key not in params:
             raise BenchError(f"the header sets no {key}")
-    return {key: parse_value(value) for key, value in params.items() if key in ("r_scale", "c_scale")}
+    return {key: parse_value(value) for key, value in params.items()
+            if key in ("r_scale", "c_scale")}
 
 
 def filter_values(path, scales):
@@ -132,11 +133,14 @@ def probe_ring(directory, nodes):
 
 def ring_deck(ctx, code, vctrl_pwl, stop, tmax, extra="", supply_pwl="0 0"):
     levels = [(code >> bit) & 1 for bit in range(4)]
-    controls = "\n".join(f"Vl{bit} ls{bit} 0 {{{'vdd' if level else 0}}}\nRl{bit} ls{bit} l{bit} {CONTROL_OHM}"
+    controls = "\n".join(f"Vl{bit} ls{bit} 0 {{{'vdd' if level else 0}}}\n"
+                         f"Rl{bit} ls{bit} l{bit} {CONTROL_OHM}"
                          for bit, level in enumerate(levels))
     loads = "\n".join(f"Nlp{index} y{index} ck vring vring pmos_lvt l=20n nfin=2 {junctions(2)}\n"
                       f"Nln{index} y{index} ck 0 0 nmos_lvt l=20n nfin=2 {junctions(2)}"
                       for index in (1, 2))
+    saves = (f"v(ck) v(vreg) v(vpre) i(vring) v({KICK_INPUT}) v({KICK_NODE}) "
+             f"v(xring.{KICK_ELEMENT}.mid) v(vring) v(vctrl)")
     return f"""* ring band {code} for the loop model
 {ctx.includes("bias", "ldo")}
 .include "{ctx.directory / 'ring_probe.sp'}"
@@ -165,10 +169,10 @@ Cck   ck 0 {{{CK_LOAD_FARAD:g}*c_scale}}
 {extra}
 
 .options method=trap rshunt=1e10
-.tran {tmax:.4g} {stop:.12g} 0 {tmax:.4g}
+.tran {tmax:.4g} {sim.tran_stop(stop):.12g} 0 {tmax:.4g}
 .control
 run
-wrdata {{name}}.txt v(ck) v(vreg) v(vpre) i(vring) v({KICK_INPUT}) v({KICK_NODE}) v(xring.{KICK_ELEMENT}.mid) v(vring) v(vctrl)
+wrdata {{name}}.txt {saves}
 .endc
 .end
 """
@@ -293,9 +297,11 @@ def chosen_codes(rows, ratio):
 
 
 def ring_table(ctx):
-    guesses = {code: 2 * 1.3 * (length * 30e-12 + 113e-12) for code, length in enumerate(ring.BAND_ELEMENTS)}
+    guesses = {code: 2 * 1.3 * (length * 30e-12 + 113e-12)
+               for code, length in enumerate(ring.BAND_ELEMENTS)}
     # start from the two bands nearest the end ratios by the ring's first-cut equation
-    first = [min(guesses, key=lambda code: abs(1 / guesses[code] * 1.3 - ratio * FREF)) for ratio in (6, 12)]
+    first = [min(guesses, key=lambda code: abs(1 / guesses[code] * 1.3 - ratio * FREF))
+             for ratio in (6, 12)]
     bands = {}
     wanted = set(first)
     with ThreadPoolExecutor(WORKERS) as pool:
@@ -329,7 +335,8 @@ def kick_run(ctx, band, vctrl, kicked):
         points = ["0 0"]
         peak = 2 * KICK_CHARGE / KICK_WIDTH
         for kick in kicks:
-            points.append(f"{kick - KICK_WIDTH / 2:.6e} 0 {kick:.6e} {peak:.6e} {kick + KICK_WIDTH / 2:.6e} 0")
+            points.append(f"{kick - KICK_WIDTH / 2:.6e} 0 {kick:.6e} {peak:.6e} "
+                          f"{kick + KICK_WIDTH / 2:.6e} 0")
         extra = f"Ikick 0 {KICK_NODE} pwl({' '.join(points)})"
     supply = f"0 0 {step_at:.6e} 0 {step_at + 20e-12:.6e} {-SUPPLY_STEP}"
     deck = ring_deck(ctx, band.code, f"0 {vctrl}", stop, tmax, extra, supply_pwl=supply)
@@ -376,7 +383,8 @@ def impulse_and_supply(ctx, band, vctrl):
 
 def cell_text(netlist, cell):
     text = pathlib.Path(netlist).read_text()
-    match = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    match = re.search(rf"^\.subckt {cell} .*?^\.ends", text,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not match:
         raise BenchError(f"the netlist has no cell {cell}")
     return match.group(0)
@@ -390,7 +398,8 @@ def element_probe(ctx):
         raise BenchError(f"ring_delay ports are {first[2:]}, not in vctrl out vreg vss")
     if not re.search(r"\smid\s", text):
         raise BenchError("ring_delay has no inner node mid")
-    return text.replace(text.splitlines()[0], ".subckt ring_delay_probe in vctrl out vreg vss mid", 1)
+    return text.replace(text.splitlines()[0],
+                        ".subckt ring_delay_probe in vctrl out vreg vss mid", 1)
 
 
 def noise_deck(ctx, hot, vctrl, ratio, load_ohm):
@@ -417,17 +426,22 @@ def noise_deck(ctx, hot, vctrl, ratio, load_ohm):
               "Xlpf fvc 0 0 fvp lpf",
               "* regulator loaded by the ring's mean current",
               "Xrb vdd 0 vdd iunit_r ibias_r vref_r vpre_r bias",
-              f"Nrd iunit_r iunit_r vdd vdd pmos_lvt l=20n nfin={DIODE_FINS} {junctions(DIODE_FINS)}",
+              f"Nrd iunit_r iunit_r vdd vdd pmos_lvt l=20n nfin={DIODE_FINS} "
+              f"{junctions(DIODE_FINS)}",
               "Xldo vdd 0 vdd vref_r ibias_r vreg_r ldo", f"Rload vreg_r 0 {load_ohm:.6g}",
               ".control"]
     for index in range(NOISE_PHASES):
-        lines += [f"alter @vein[dc] = {bias['in'][index]:.6f}", f"alter @vemid[dc] = {bias['mid'][index]:.6f}",
-                  f"alter @veout[dc] = {bias['out'][index]:.6f}", f"alter @vevreg[dc] = {bias['vreg'][index]:.6f}",
+        lines += [f"alter @vein[dc] = {bias['in'][index]:.6f}",
+                  f"alter @vemid[dc] = {bias['mid'][index]:.6f}",
+                  f"alter @veout[dc] = {bias['out'][index]:.6f}",
+                  f"alter @vevreg[dc] = {bias['vreg'][index]:.6f}",
                   f"noise v(esense) vsup dec {decades} {spectra}", f"setplot noise{2 * index + 1}",
                   f"wrdata element{index}.txt onoise_spectrum"]
-    for index, (output, name) in enumerate((("psense", "pump"), ("fvc", "filter"), ("vreg_r", "regulator"))):
+    outputs = (("psense", "pump"), ("fvc", "filter"), ("vreg_r", "regulator"))
+    for index, (output, name) in enumerate(outputs):
         lines += [f"noise v({output}) vsup dec {decades} {spectra}",
-                  f"setplot noise{2 * (NOISE_PHASES + index) + 1}", f"wrdata {name}_noise.txt onoise_spectrum"]
+                  f"setplot noise{2 * (NOISE_PHASES + index) + 1}",
+                  f"wrdata {name}_noise.txt onoise_spectrum"]
     lines += [
               ".endc", ".end"]
     return "\n".join(line for line in lines if line) + "\n"
@@ -444,7 +458,8 @@ def read_spectrum(path):
 def device_noise(ctx, hot, vctrl, ratio):
     load_ohm = float(np.mean(hot["bias"]["vreg"])) / hot["ring_current"]
     sim.run_deck(ctx.directory, "noise", noise_deck(ctx, hot, vctrl, ratio, load_ohm))
-    element = [read_spectrum(ctx.directory / f"element{index}.txt") for index in range(NOISE_PHASES)]
+    element = [read_spectrum(ctx.directory / f"element{index}.txt")
+               for index in range(NOISE_PHASES)]
     frequency = element[0][0]
     spectra = {"element": np.array([density for _, density in element])}
     for name in ("pump", "filter", "regulator"):
@@ -532,13 +547,17 @@ def loop_cases(bands, rows, vctrl, currents, passives):
             target = ratio * FREF
             point = band.lock_point(target)
             if point is None:
-                raise BenchError(f"ratio {ratio}, band {code}: {target / 1e9:.3f} GHz lies outside "
-                                 f"{band.frequencies[0] / 1e9:.3f} to {band.frequencies[-1] / 1e9:.3f} GHz")
+                raise BenchError(f"ratio {ratio}, band {code}: {target / 1e9:.3f} GHz lies "
+                                 f"outside {band.frequencies[0] / 1e9:.3f} to "
+                                 f"{band.frequencies[-1] / 1e9:.3f} GHz")
             icp, mismatch = pump_current(vctrl, currents, ratio, point)
-            params = dict(fref_hz=FREF, ratio=ratio, icp_a=icp, kvco_hz_per_v=band.gain(point), **passives)
-            cases.append(dict(ratio=ratio, code=code, vctrl=point, kvco_per_v=band.gain(point) / target,
+            params = dict(fref_hz=FREF, ratio=ratio, icp_a=icp, kvco_hz_per_v=band.gain(point),
+                          **passives)
+            cases.append(dict(ratio=ratio, code=code, vctrl=point,
+                              kvco_per_v=band.gain(point) / target,
                               mismatch_pct=100 * mismatch, params=params,
-                              bandwidth=model.bandwidth_hz(params), margin=model.phase_margin_deg(params)))
+                              bandwidth=model.bandwidth_hz(params),
+                              margin=model.phase_margin_deg(params)))
     return cases
 
 
@@ -571,7 +590,8 @@ def sweep(cases):
 
 
 def plant_params(bands, rows, vctrl, currents, passives):
-    unit = float(np.mean([pump_current(vctrl, currents, ratio, PRESET)[0] / ratio for ratio in (6, 12)]))
+    unit = float(np.mean([pump_current(vctrl, currents, ratio, PRESET)[0] / ratio
+                          for ratio in (6, 12)]))
     return {"fref_hz": FREF, "vctrl_v": list(VCTRL_POINTS), "freq_hz": rows, "icp_unit_a": unit,
             "r_ohm": passives["r_ohm"], "c1_f": passives["c1_f"], "c2_f": passives["c2_f"],
             "vpre_v": float(np.mean([band.vpre for band in bands.values()])),
@@ -584,9 +604,11 @@ def lock_time(params, directory):
     try:
         from ringclock import logicrun
     except ImportError as error:
-        raise BenchError(f"lock time needs ringclock.logicrun, which is missing ({error})") from error
+        raise BenchError(f"lock time needs ringclock.logicrun, which is missing "
+                         f"({error})") from error
     try:
-        times = logicrun.lock_time_us(params, ratios=RATIOS, workdir=pathlib.Path(directory) / "logic")
+        times = logicrun.lock_time_us(params, ratios=RATIOS,
+                                      workdir=pathlib.Path(directory) / "logic")
     except Exception as error:
         # any failure of the RTL run leaves no figure, whatever raised it
         raise BenchError(f"lock-time run failed: {error}") from error
@@ -624,7 +646,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="loop model from block simulations at one corner")
     parser.add_argument("--corner", default=None)
     parser.add_argument("--plot", default=None, help="write the phase noise by source to this PNG")
-    parser.add_argument("--sweep", action="store_true", help="also sweep Kvco and the passives by 20 %%")
+    parser.add_argument("--sweep", action="store_true",
+                        help="also sweep Kvco and the passives by 20 %%")
     args = parser.parse_args(argv)
     ctx = sim.Context.from_environment("model", args.corner)
     print(f"model bench at {ctx.corner}", file=sys.stderr)
@@ -645,16 +668,17 @@ def main(argv=None):
                   f"up-dn {case['mismatch_pct']:+.1f} % bw {case['bandwidth'] / 1e6:6.2f} MHz "
                   f"pm {case['margin']:5.1f} deg", file=sys.stderr)
         fitted = [code for code in range(len(rows)) if code not in bands]
-        print(f"  bands {', '.join(map(str, sorted(bands)))} measured; {', '.join(map(str, fitted))} "
-              f"filled from f = 1/(2 (L de + fs)) fitted to them at each vctrl", file=sys.stderr)
+        print(f"  bands {', '.join(map(str, sorted(bands)))} measured; "
+              f"{', '.join(map(str, fitted))} filled from f = 1/(2 (L de + fs)) fitted to them "
+              f"at each vctrl", file=sys.stderr)
         print(f"  filter {passives['r_ohm']:.4g} ohm, {passives['c1_f'] * 1e12:.4g} pF, "
               f"{passives['c2_f'] * 1e12:.4g} pF", file=sys.stderr)
 
         if args.sweep:
             print("  sweep   Kvco   R     C     bw_min  bw_max  pm_min", file=sys.stderr)
             for kvco, r_factor, c_factor, low, high, margin in sweep(cases):
-                print(f"  sweep   {kvco:.1f}    {r_factor:.1f}   {c_factor:.1f}   {low / 1e6:6.2f}  "
-                      f"{high / 1e6:6.2f}  {margin:5.1f}", file=sys.stderr)
+                print(f"  sweep   {kvco:.1f}    {r_factor:.1f}   {c_factor:.1f}   "
+                      f"{low / 1e6:6.2f}  {high / 1e6:6.2f}  {margin:5.1f}", file=sys.stderr)
 
         # noise at the ratio of the jitter row
         case = next(case for case in cases if case["ratio"] == NOISE_RATIO)

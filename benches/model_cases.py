@@ -134,7 +134,8 @@ def main(argv=None):
     try:
         corners = {name: Corner(name) for name in names}
         lines, failures = (drift if args.case == "drift" else reach)(corners)
-    except (sim.SimulationError, measure.MeasurementError, model.ModelError, bench.BenchError) as error:
+    except (sim.SimulationError, measure.MeasurementError, model.ModelError,
+            bench.BenchError) as error:
         print(f"model case {args.case} failed: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

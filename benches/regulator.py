@@ -293,7 +293,7 @@ Rsrc vsrc vdd {SOURCE_OHM}
 {extra_load(extra_ma)}
 {tone_sources(TONE_HZ, TONE_AMPLITUDE, STIMULUS_START)}
 .option method=trap rshunt=1e10
-.tran {RING_TMAX} {stop} 0 {RING_TMAX}
+.tran {RING_TMAX} {sim.tran_stop(stop):.12g} 0 {RING_TMAX}
 .control
 run
 let iunit = i(viu)

@@ -28,7 +28,8 @@ BAND_TAPS     = ("e2", "e3", "e4", "e5", "e6", "e7", "e8", "e9",
 BAND_ELEMENTS = tuple(int(tap[1:]) for tap in BAND_TAPS)
 
 # tt frequency of each band at 0.15 V, which times its plateaus
-GUESS_GHZ     = (3.22, 2.76, 2.44, 2.19, 2.05, 1.86, 1.71, 1.60, 1.50, 1.39, 1.31, 1.24, 1.19, 1.13, 1.04, 0.96)
+GUESS_GHZ     = (3.22, 2.76, 2.44, 2.19, 2.05, 1.86, 1.71, 1.60,
+                 1.50, 1.39, 1.31, 1.24, 1.19, 1.13, 1.04, 0.96)
 
 # ------------------------------------------------------------------------------------------
 # Test conditions
@@ -50,8 +51,9 @@ TARGET_HZ      = 3.0e9
 # Plateaus are timed from the tt guess, stretched by the process and a margin. A period
 # between two like edges of n0 depends only on delays after the first, so one period is
 # timed from the first edge of either sense once vctrl has settled. A plateau holds that
-# edge and the period after it, with n0 high or low for at most 0.6 of a period. Every band runs at least 14 % and 26 %
-# faster at 0.30 and 0.45 V than at 0.15 V, so those plateaus are shortened by less.
+# edge and the period after it, with n0 high or low for at most 0.6 of a period. Every
+# band runs at least 14 % and 26 % faster at 0.30 and 0.45 V than at 0.15 V, so those
+# plateaus are shortened by less.
 PACE           = {"ss": 1.35, "tt": 1.0, "ff": 0.85}
 SLOW_MARGIN    = 1.2
 SPEED_UP       = {0.15: 1.0, 0.30: 1.1, 0.45: 1.2}
@@ -184,7 +186,7 @@ Cck   ck 0 {{{CK_LOAD_FARAD:g}*c_scale}}
 * A 10 GOhm shunt on every node keeps the operating point out of NaN at ss_cold, where
 * some stack nodes are held by junction leakage alone.
 .options method=trap rshunt=1e10
-.tran {tmax:.4g} {schedule.stop:.12g} 0 {tmax:.4g}
+.tran {tmax:.4g} {sim.tran_stop(schedule.stop):.12g} 0 {tmax:.4g}
 .control
 run
 wrdata {name}.txt v(xring.n0) v(ck) v(vreg) v(vref) i(vring)

@@ -43,7 +43,8 @@ def levels_pwl(old, new, switch):
         start = "{vdd}" if before else "0"
         end = "{vdd}" if after else "0"
         sources.append(f"Vl{bit} ls{bit} 0 pwl(0 {start} {switch:.6g} {start} "
-                       f"{switch + EDGE_SECONDS:.6g} {end})\nRl{bit} ls{bit} l{bit} {ring.CONTROL_OHM}")
+                       f"{switch + EDGE_SECONDS:.6g} {end})\n"
+                       f"Rl{bit} ls{bit} l{bit} {ring.CONTROL_OHM}")
     return "\n".join(sources)
 
 
@@ -81,7 +82,7 @@ Cck   ck 0 {{{ring.CK_LOAD_FARAD:g}*c_scale}}
 {loads}
 
 .options method=trap rshunt=1e10
-.tran {TMAX:.4g} {stop:.12g} 0 {TMAX:.4g}
+.tran {TMAX:.4g} {sim.tran_stop(stop):.12g} 0 {TMAX:.4g}
 .control
 run
 wrdata restart.txt v(ck) v(vreg)

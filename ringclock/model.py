@@ -166,7 +166,8 @@ def integrate_power_law(frequency_hz, density, band=JITTER_BAND_HZ):
                          f"not the band {low:.3g} to {high:.3g} Hz")
 
     log_f, log_d = np.log(frequency), np.log(density)
-    edges = np.unique(np.concatenate(([low, high], frequency[(frequency > low) & (frequency < high)])))
+    inner = frequency[(frequency > low) & (frequency < high)]
+    edges = np.unique(np.concatenate(([low, high], inner)))
     log_edges = np.log(edges)
     values = np.exp(np.interp(log_edges, log_f, log_d))
     slope = np.diff(np.log(values)) / np.diff(log_edges)
@@ -182,7 +183,8 @@ def jitter_rms_s(frequency_hz, ssb_dbc_hz, carrier_hz, band=JITTER_BAND_HZ):
     """RMS time jitter of a carrier from its single-sideband phase noise L(f) in dBc/Hz."""
     if not np.isfinite(carrier_hz) or carrier_hz <= 0:
         raise ModelError("carrier frequency must be finite and positive")
-    power = integrate_power_law(frequency_hz, 10 ** (np.asarray(ssb_dbc_hz, dtype=float) / 10), band)
+    density = 10 ** (np.asarray(ssb_dbc_hz, dtype=float) / 10)
+    power = integrate_power_law(frequency_hz, density, band)
     return float(np.sqrt(2 * power) / (2 * np.pi * carrier_hz))
 
 
@@ -207,7 +209,7 @@ def impulse_sensitivity(kick_times, edge_times, quiet_edges, charge):
         raise ModelError("need at least four edges in rising order")
     if quiet.shape != edges.shape:
         raise ModelError(f"the kicked run has {len(edges)} edges, the quiet run {len(quiet)}")
-    if not (np.all(np.isfinite(kicks)) and np.all(np.isfinite(edges)) and np.all(np.isfinite(quiet))):
+    if not all(np.all(np.isfinite(times)) for times in (kicks, edges, quiet)):
         raise ModelError("an edge or kick time is not finite")
     if charge == 0 or not np.isfinite(charge):
         raise ModelError("kick charge must be finite and non-zero")

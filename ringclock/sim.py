@@ -2,6 +2,8 @@
 # sim.py : ngspice runs for the benches
 # ==========================================================================================
 
+import math
+import numbers
 import os
 import pathlib
 import re
@@ -104,6 +106,26 @@ class Context:
 ERROR_PATTERN = re.compile(r"^\s*(error|fatal)|timestep too small|"
                            r"simulation\(s\) aborted|no such (vector|node)|unknown subckt",
                            re.IGNORECASE | re.MULTILINE)
+
+
+# A ring deck whose stop lay off the picosecond grid (15.21046 ns) ended with "timestep too
+# small" at its very last point, and the same deck stopped at 15.211 ns ran through. Every
+# .tran line of a ring deck therefore stops on the grid.
+STOP_GRID = 1e-12
+
+
+def tran_stop(stop, grid=STOP_GRID):
+    """Stop time rounded up to a whole number of grid steps.
+
+    Float noise within a millionth of a step, as in 15.211000000000001 ns, is read as on the
+    grid, so such a stop is not moved a whole step on.
+    """
+    for value in (stop, grid):
+        if (not isinstance(value, numbers.Real) or isinstance(value, bool)
+                or not math.isfinite(value) or value <= 0):
+            raise ValueError(f"transient stop {stop!r} on grid {grid!r} is not a positive time")
+    steps = max(1, math.ceil(round(stop / grid, 6)))
+    return steps / (1 / grid)
 
 
 def write_spiceinit(directory):

@@ -2,6 +2,7 @@
 # test_sim.py : ngspice runner on small known decks
 # ==========================================================================================
 
+import math
 import os
 
 import numpy as np
@@ -48,6 +49,28 @@ def test_early_end_is_caught():
     sim.require_end(np.array([0.0, 1e-9, 2e-9]), 2e-9, "full")
     with pytest.raises(sim.SimulationError):
         sim.require_end(np.array([0.0, 1e-9]), 2e-9, "short")
+
+
+def test_tran_stop_rounds_up_to_the_picosecond():
+    assert sim.tran_stop(15.21046e-9) == 15.211e-9
+    assert sim.tran_stop(15.211e-9) == 15.211e-9
+    assert sim.tran_stop(15.211000000000001e-9) == 15.211e-9
+    assert sim.tran_stop(math.nextafter(15.211e-9, 1.0)) == 15.211e-9
+    assert sim.tran_stop(math.nextafter(15.211e-9, 0.0)) == 15.211e-9
+    assert sim.tran_stop(0.5e-12) == 1e-12
+    assert sim.tran_stop(70e-9 + 80e-9) == 150e-9
+    assert sim.tran_stop(12.301e-9, grid=5e-12) == pytest.approx(12.305e-9, abs=1e-21)
+
+
+@pytest.mark.parametrize("stop", [-1e-9, 0.0, float("nan"), float("inf"), None, "15n"])
+def test_tran_stop_refuses_a_garbled_stop(stop):
+    with pytest.raises(ValueError):
+        sim.tran_stop(stop)
+
+
+def test_tran_stop_refuses_a_garbled_grid():
+    with pytest.raises(ValueError):
+        sim.tran_stop(1e-9, grid=0.0)
 
 
 def test_spiceinit_loads_the_model_and_is_not_rewritten(tmp_path):

@@ -10,9 +10,8 @@ point, after the whole plateau had run.
 The same deck rerun alone failed the same way (219.6 s of CPU); with only its stop moved
 to 15.211 ns it ran through (224.3 s).
 
-Fix: every loop deck rounds its stop up to a whole picosecond; the reports still judge
-the run to the stop that the bench asked for.
-
-Not yet done: the ring and model benches also stop on sums of plateau lengths off the
-picosecond grid. They passed three clean-clone CI runs at five corners, but the rounding
-belongs in the shared runner, so that no bench can meet this failure.
+Fix: the shared runner rounds a transient's stop up to a whole picosecond, and every
+bench that runs the transistor ring (loop, ring, model, regulator and ring restart)
+writes its .tran line through it. The reports still judge the run to the stop that the
+bench asked for. The ring and model benches, whose stops are sums of plateau lengths,
+had passed three clean-clone CI runs at five corners before they took up the rounding.
