@@ -8,7 +8,7 @@ WIRES  ?= 1
 
 RESULTS = doc/results
 
-.PHONY: all netlist lock lock-full ring-restart ring-step ring-bands blocks test pytest signoff clean
+.PHONY: all netlist lock lock-full ring-restart ring-step ring-bands regulator-corners pump-corners blocks test pytest signoff clean
 
 all: netlist lock
 
@@ -70,6 +70,15 @@ regulator-corners: netlist
 	  /usr/bin/time -f "cpu %U s, wall %e s" $(PYTHON) benches/regulator.py --corner $$corner \
 	    > $(RESULTS)/regulator-$$corner.txt 2>&1; \
 	  echo "exit $$?" >> $(RESULTS)/regulator-$$corner.txt; \
+	done
+
+# Detector, pump and filter at every corner, under a minute a corner
+pump-corners: netlist
+	mkdir -p $(RESULTS)
+	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+	  /usr/bin/time -f "cpu %U s, wall %e s" $(PYTHON) benches/pump.py --corner $$corner \
+	    > $(RESULTS)/pump-$$corner.txt 2>&1; \
+	  echo "exit $$?" >> $(RESULTS)/pump-$$corner.txt; \
 	done
 
 blocks: netlist

@@ -229,8 +229,8 @@ read, the measurement tests were run, and the loop's linear gain was computed fr
 waveforms and pump results of a clean-clone CI run at the five corners. A reviewer then read
 the specification and the revised plan for the later releases and worked cases across the
 parts (WP1 to WP5). The table gives each finding, its severity, the fix, and the run or test
-that covers it in this release. RV8, RV9, RV10, WP4 and WP5 belong to the third release and
-stand in signoff/pending until then.
+that covers it in this release. RV8, RV9, WP4 and WP5 belong to the third release, and so
+does the rest of RV10 after its replica loop. They stand in signoff/pending until then.
 
 .. list-table::
    :header-rows: 1
@@ -322,8 +322,12 @@ stand in signoff/pending until then.
    * - RV10
      - The pump's down path passes two extra mirrors with a fixed 41/40 ratio.
      - costs static_phase_error
-     - Third release, with the pfdcp bench.
-     - pending rv10-pump-matching.
+     - The down legs take their bias from a replica loop held at vctrl, which brought the
+       settling run at ss_hot inside the lock tolerance (doc/failures/cp-updn-mismatch.rst).
+       The reference of several units, the reset pulse and the 30-seed check come in the
+       third release, with the pfdcp bench.
+     - pump bench, five corners (make pump-corners); loop bench, five corners; pending
+       rv10-pump-matching.
    * - RV11
      - CI's CPU time did not fit 120 minutes on a two-core machine.
      - CI may not land

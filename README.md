@@ -11,9 +11,9 @@ own bias, regulator, detector, pump, filter and dividers.
 In the second release the ring and its regulator are sized from the jitter and capacitance
 budgets, the control logic (sequencer, band search, lock and loss-of-lock detection,
 registers) is SystemVerilog, and a phase-domain noise model takes its parameters from block
-simulations at each corner. The loop locks at four of the five corners; at ss_hot its static
-phase error stays above the bench's lock tolerance, so lock at every corner and the model's
-agreement there are still open, as `signoff/pending` lists. Supply, duty and static-phase-error
+simulations at each corner. The pump's down legs take their bias from a replica loop held
+at vctrl, so the up and down currents stay together over the control range, and the loop
+locks at every corner. Supply, duty and static-phase-error
 benches, doubled wire loads, the logic's OpenROAD flow and the datasheet follow in the third
 and fourth releases.
 
