@@ -8,7 +8,7 @@ WIRES  ?= 1
 
 RESULTS = doc/results
 
-.PHONY: all netlist lock lock-full ring-restart ring-step ring-bands regulator-corners pump-corners blocks test pytest signoff clean
+.PHONY: all netlist lock lock-full ring-restart ring-step ring-bands regulator-corners pump-corners crossings blocks test pytest signoff clean
 
 all: netlist lock
 
@@ -80,6 +80,19 @@ pump-corners: netlist
 	    > $(RESULTS)/pump-$$corner.txt 2>&1; \
 	  echo "exit $$?" >> $(RESULTS)/pump-$$corner.txt; \
 	done
+
+# Each block's shortest bench at the crossings of the ranges (ringclock/crossings.toml)
+CROSSING_CORNERS = ff_hot_low ss_hot_rc_low ff_cold_rc_high
+CROSSING_BENCHES = pump startup dividers regulator ring
+CROSSING_JOBS    = 4
+
+crossings: netlist
+	mkdir -p $(RESULTS)
+	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	  echo "$$bench $$corner"; done; done | \
+	xargs -P $(CROSSING_JOBS) -n 2 sh -c '/usr/bin/time -f "cpu %U s, wall %e s" \
+	  $(PYTHON) benches/$$0.py --corner $$1 > $(RESULTS)/crossing-$$0-$$1.txt 2>&1; \
+	  echo "exit $$?" >> $(RESULTS)/crossing-$$0-$$1.txt'
 
 blocks: netlist
 	mkdir -p $(RESULTS)

@@ -433,5 +433,6 @@ simulation. The table gives each fault shown and what answers it.
        and fb reaches 827 MHz at ff.
      - low, band search
      - The window count is 8 bits wide in Gray code.
-     - logic bench. The feedback divider's rate near 5 GHz is not simulated (pending
-       fbdiv-max-rate).
+     - logic bench. The dividers bench counts N = 6 and 12 exactly at every step from 3.0
+       to 10 GHz at the five corners (fbdiv_fmax_ghz = 10, the highest step tried,
+       doc/results/dividers-CORNER.txt), above the 5.1 GHz of the fastest band at ff_hot.

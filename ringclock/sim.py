@@ -15,6 +15,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "ringclock.limits.toml"
+CROSSINGS = ROOT / "ringclock" / "crossings.toml"
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 MODELS = PDK_ROOT / "asap7" / "models" / "ngspice"
@@ -28,10 +29,23 @@ class SimulationError(RuntimeError):
 # Corner set-up
 # ------------------------------------------------------------------------------------------
 
+CORNER_FIELDS = ("name", "process", "vdd", "temp")
+
+
 def corners():
-    with open(LIMITS, "rb") as handle:
-        table = tomllib.load(handle)
-    return {corner["name"]: corner for corner in table["corner"]}
+    """The corners of the limits, and the crossings that standalone runs may also take."""
+    found = {}
+    for path in (LIMITS, CROSSINGS):
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+        for corner in table.get("corner", []):
+            missing = [field for field in CORNER_FIELDS if field not in corner]
+            if missing:
+                raise SimulationError(f"{path.name}: a corner lacks {', '.join(missing)}")
+            if corner["name"] in found:
+                raise SimulationError(f"{path.name}: corner {corner['name']} is given twice")
+            found[corner["name"]] = corner
+    return found
 
 
 def standalone_header(corner_name, directory, wires=1):

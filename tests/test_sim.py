@@ -105,3 +105,45 @@ def test_spiceinit_survives_threads_starting_decks(tmp_path):
         for _ in range(200):
             pool.submit(start)
     assert len(seen) == 200 and all(f"osdi {sim.OSDI}" in text for text in seen)
+
+
+# ------------------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------------------
+
+def test_corners_hold_the_limits_and_the_crossings():
+    table = sim.corners()
+    assert {"tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"} <= set(table)
+    low = table["ff_hot_low"]
+    assert (low["process"], low["vdd"], low["temp"]) == ("ff", 0.665, 105)
+    assert low["params"] == {"r_scale": 0.8, "c_scale": 0.8}
+    assert table["ff_cold_rc_high"]["params"]["r_scale"] == 1.2
+    assert table["ss_hot_rc_low"]["process"] == "ss"
+
+
+def test_crossing_header_sets_supply_and_passives(tmp_path):
+    text = sim.standalone_header("ff_hot_low", tmp_path).read_text()
+    assert "7nm_FF.pm" in text and ".temp 105" in text
+    assert ".param vdd=0.665" in text and ".param r_scale=0.8" in text
+
+
+def test_a_corner_given_twice_fails(tmp_path, monkeypatch):
+    path = tmp_path / "crossings.toml"
+    path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 0.7\ntemp = 25\n')
+    monkeypatch.setattr(sim, "CROSSINGS", path)
+    with pytest.raises(sim.SimulationError, match="twice"):
+        sim.corners()
+
+
+def test_a_corner_without_its_supply_fails(tmp_path, monkeypatch):
+    path = tmp_path / "crossings.toml"
+    path.write_text('[[corner]]\nname = "ss_low"\nprocess = "ss"\ntemp = 25\n')
+    monkeypatch.setattr(sim, "CROSSINGS", path)
+    with pytest.raises(sim.SimulationError, match="vdd"):
+        sim.corners()
+
+
+def test_a_missing_crossings_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(sim, "CROSSINGS", tmp_path / "absent.toml")
+    with pytest.raises(FileNotFoundError):
+        sim.corners()
