@@ -13,19 +13,21 @@
 Npd1       pd1      iunit_cp vdd      vdd  pmos_slvt l=20n nfin=20   asej=1.836e-14 adej=1.836e-14 psej=1.36e-06 pdej=1.36e-06 $ unit reference, 1 uA per fin
 Npd2       pd2      iunit_cp pd1      vdd  pmos_slvt l=20n nfin=20   asej=1.836e-14 adej=1.836e-14 psej=1.36e-06 pdej=1.36e-06
 Npd3       iunit_cp iunit_cp pd2      vdd  pmos_slvt l=20n nfin=20   asej=1.836e-14 adej=1.836e-14 psej=1.36e-06 pdej=1.36e-06
-Npc1       pc1      iunit_cp vdd      vdd  pmos_slvt l=20n nfin=40   asej=3.672e-14 adej=3.672e-14 psej=2.72e-06 pdej=2.72e-06 $ two units into the fixed nmos reference
+Npc1       pc1      iunit_cp vdd      vdd  pmos_slvt l=20n nfin=40   asej=3.672e-14 adej=3.672e-14 psej=2.72e-06 pdej=2.72e-06 $ two units into the nmos reference
 Npc2       pc2      iunit_cp pc1      vdd  pmos_slvt l=20n nfin=40   asej=3.672e-14 adej=3.672e-14 psej=2.72e-06 pdej=2.72e-06
-Npc3       nref     iunit_cp pc2      vdd  pmos_slvt l=20n nfin=40   asej=3.672e-14 adej=3.672e-14 psej=2.72e-06 pdej=2.72e-06
-Nnd1       nd1      nref     vss      vss  nmos_slvt l=20n nfin=40   asej=3.672e-14 adej=3.672e-14 psej=2.72e-06 pdej=2.72e-06 $ biases the tails of amplifier and buffer only
-Nnd2       nd2      nref     nd1      vss  nmos_slvt l=20n nfin=40   asej=3.672e-14 adej=3.672e-14 psej=2.72e-06 pdej=2.72e-06
-Nnd3       nref     nref     nd2      vss  nmos_slvt l=20n nfin=40   asej=3.672e-14 adej=3.672e-14 psej=2.72e-06 pdej=2.72e-06
+Npc3       nbias    iunit_cp pc2      vdd  pmos_slvt l=20n nfin=40   asej=3.672e-14 adej=3.672e-14 psej=2.72e-06 pdej=2.72e-06
+Nnd1       nd1      nbias    vss      vss  nmos_slvt l=20n nfin=40   asej=3.672e-14 adej=3.672e-14 psej=2.72e-06 pdej=2.72e-06 $ two units, as the pmos copy
+Nnd2       nd2      nbias    nd1      vss  nmos_slvt l=20n nfin=40   asej=3.672e-14 adej=3.672e-14 psej=2.72e-06 pdej=2.72e-06
+Nnd3       nbias    nbias    nd2      vss  nmos_slvt l=20n nfin=40   asej=3.672e-14 adej=3.672e-14 psej=2.72e-06 pdej=2.72e-06
 
 * ------------------------------------------------------------------------------------------
 * Replica leg
 * ------------------------------------------------------------------------------------------
-* The amplifier sets nbias so that a one-unit copy of a leg, switches on, balances with its
-* midpoint at vctrl. Every down leg then sinks what its up leg sources at the present vctrl,
-* where a plain mirror left them 7 to 11 % apart at the ends of the control range.
+* The amplifier trims the current of the nmos reference until a one-unit copy of a leg,
+* switches on, balances with its midpoint at vctrl. Every down leg then sinks what its up leg
+* sources at the present vctrl, where the plain mirror left them 7 to 11 % apart at the ends
+* of the control range. The reference's diode keeps nbias a low-impedance node, so the loop
+* has a single slow pole at the replica node.
 Nrp1       rp1      iunit_cp vdd      vdd  pmos_slvt l=20n nfin=20   asej=1.836e-14 adej=1.836e-14 psej=1.36e-06 pdej=1.36e-06 $ copy of one up unit
 Nrp2       rp2      iunit_cp rp1      vdd  pmos_slvt l=20n nfin=20   asej=1.836e-14 adej=1.836e-14 psej=1.36e-06 pdej=1.36e-06
 Nrp3       rps      iunit_cp rp2      vdd  pmos_slvt l=20n nfin=20   asej=1.836e-14 adej=1.836e-14 psej=1.36e-06 pdej=1.36e-06
@@ -34,9 +36,10 @@ Nrno       replica  vdd      rns      vss  nmos_slvt l=20n nfin=8    asej=7.344e
 Nrn3       rns      nbias    rn2      vss  nmos_slvt l=20n nfin=20   asej=1.836e-14 adej=1.836e-14 psej=1.36e-06 pdej=1.36e-06 $ copy of one down unit
 Nrn2       rn2      nbias    rn1      vss  nmos_slvt l=20n nfin=20   asej=1.836e-14 adej=1.836e-14 psej=1.36e-06 pdej=1.36e-06
 Nrn1       rn1      nbias    vss      vss  nmos_slvt l=20n nfin=20   asej=1.836e-14 adej=1.836e-14 psej=1.36e-06 pdej=1.36e-06
-Xamp replica vctrl iunit_cp nref nbias vdd vss cp_amp
+Xamp replica vctrl iunit_cp nbias nbias vdd vss cp_amp
+Creplica replica vss {0.5p*c_scale} $ dominant pole of the replica loop
 Cpbias vdd iunit_cp {1p*c_scale} $ holds the bias gates against switch kickback
-Cnbias nbias vss {1p*c_scale} $ dominant pole of the replica loop
+Cnbias nbias vss {1p*c_scale}
 
 * ------------------------------------------------------------------------------------------
 * Leg enables
@@ -49,7 +52,7 @@ Xsel3 n3 cp_en iunit_cp nbias pg3 ng3 vdd vss cp_select
 * ------------------------------------------------------------------------------------------
 * Dump buffer
 * ------------------------------------------------------------------------------------------
-Xbuffer vctrl iunit_cp nref dump vdd vss cp_buffer
+Xbuffer vctrl iunit_cp nbias dump vdd vss cp_buffer
 Cdump dump vss {2p*c_scale} $ absorbs the leg current while the buffer slews
 
 * ------------------------------------------------------------------------------------------

@@ -7,16 +7,16 @@ E {}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=sense}
 C {ipin.sym} -200 20 0 0 {name=p7 lab=ref}
 C {ipin.sym} -200 40 0 0 {name=p2 lab=pbias}
-C {ipin.sym} -200 80 0 0 {name=p3 lab=nref}
+C {ipin.sym} -200 80 0 0 {name=p3 lab=nbias}
 C {opin.sym} -200 120 0 0 {name=p4 lab=out}
 C {iopin.sym} -200 160 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -200 200 0 0 {name=p6 lab=vss}
 C {nfet.sym} 0 0 0 0 {name=N1 model=nmos_slvt l=20n nfin=7 delvtrand=0}
 C {lab_pin.sym} 20 -30 0 0 {name=l_N1_20_-30 lab=tn}
-C {lab_pin.sym} -20 0 0 0 {name=l_N1_-20_0 lab=nref}
+C {lab_pin.sym} -20 0 0 0 {name=l_N1_-20_0 lab=nbias}
 C {lab_pin.sym} 20 30 0 0 {name=l_N1_20_30 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l_N1_20_0 lab=vss}
-T {nfin=7: about 20 uA from the fixed nmos reference} -60 45 0 0 0.15 0.15 {}
+T {nfin=7: single gate at the 3-stack bias gives about 20 uA} -60 45 0 0 0.15 0.15 {}
 C {nfet.sym} 200 0 0 0 {name=N2 model=nmos_slvt l=20n nfin=6 delvtrand=0}
 C {lab_pin.sym} 220 -30 0 0 {name=l_N2_20_-30 lab=xn}
 C {lab_pin.sym} 180 0 0 0 {name=l_N2_-20_0 lab=sense}
@@ -71,4 +71,4 @@ C {lab_pin.sym} 580 200 0 0 {name=l_N10_-20_0 lab=xp}
 C {lab_pin.sym} 620 230 0 0 {name=l_N10_20_30 lab=vss}
 C {lab_pin.sym} 620 200 0 0 {name=l_N10_20_0 lab=vss}
 T {nfin=10: mirror load} 540 245 0 0 0.15 0.15 {}
-T {out rises when sense rises above ref} -200 -60 0 0 0.2 0.2 {}
+T {out sources current into the bias diode while sense is above ref} -200 -60 0 0 0.2 0.2 {}
