@@ -55,8 +55,12 @@ took 575 CPU minutes. A second clean-clone run, on the commit that adds the regu
 results of ss_cold and ff_hot and changes no bench, took 337 CPU minutes (20145 s user,
 102 s system) and 50 minutes of wall time, with the loop bench at 2226 to 2494 s a corner,
 the ring bench at 686 to 1005 s and the model bench at 757 to 875 s; the same decks cost
-5 to 10 % more CPU from one run to the next on this machine. The budget is not met
-(pending ci-cpu-budget). The ring, loop and
+5 to 10 % more CPU from one run to the next on this machine. A third clean-clone run, on the
+commit whose pump takes its down bias from a replica loop, took 343 CPU minutes (20478 s
+user, 108 s system) and 53 minutes of wall time, with the loop bench at 2073 to 2513 s a
+corner, the ring bench at 769 to 1131 s and the model bench at 805 to 902 s. Two model-case
+runs (make model-band-drift and model-band-reach, one thread each) shared the machine for
+its first half hour. The budget is not met (pending ci-cpu-budget). The ring, loop and
 model benches each need their 1 ps ring-rate decks, and the plan's allowances were set
 before the convergence run fixed that step. The circuit fault that moves a model row is kept
 out of CI for the same reason (pending fault-circuit-2), since it would rerun the model
@@ -71,6 +75,12 @@ ten-cycle transistor run alone is 45 ns of the whole top, about 850 s a corner, 
 minutes over five corners; the ring bench's sixteen bands at three points need about 50 ns
 of ring time, about 570 s a corner before the operating points. These two alone use more
 than half of the budget.
+
+A third attempt tried two ngspice options on one ring deck (code 0 at tt, 2.715 ns at the
+1 ps step, one thread, scratch decks not kept). The KLU solver (.options klu) took 25.5 s of
+CPU against 24.2 s with the default solver, and device bypass (bypass=1) took 30.2 s and gave
+the same periods. Neither option cuts the device evaluations that set the time, so the
+budget is still not met, and a re-plan of the allowances is asked for.
 
 2. Benches outside CI
 =====================
@@ -105,8 +115,14 @@ These run as make targets, and their printouts are kept in doc/results.
      - about 420 to 500 s for every 50 ns
      - make lock-full (doc/results/lock-full-tt.txt)
    * - pump
-     - 40 s
-     - doc/results/pump-CORNER.txt
+     - 28 to 33 s a corner
+     - make pump-corners (doc/results/pump-CORNER.txt)
+   * - model case, band drift at fixed L
+     - 1409 s
+     - make model-band-drift
+   * - model case, band reach (stopped at ss_cold, see signoff/pending)
+     - not printed
+     - make model-band-reach
    * - dividers
      - 337 to 341 s
      - doc/results/dividers-CORNER.txt

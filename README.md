@@ -61,18 +61,20 @@ ring's frequency by 0.05 % (`make ring-step`, doc/results/ring-step-CORNER.txt).
 | band_overlap | at least 5 % | 9.14 % (ss_hot) to 13.60 % (ff_cold); 11.49 % at tt | CI run, ring bench, five corners (schematic) |
 | ring current at 3 GHz | about 0.5 to 1 mA (plan) | 1.17 mA at ss_cold to 1.61 mA at ff_hot; 1.39 mA and 0.78 mW at tt | CI run, ring bench, five corners (schematic) |
 | lock_time, worst ratio, from regulator ready | at most 3.0 µs | 1.448 to 1.456 µs at the five corners | CI run, model bench: the RTL in Icarus around the model of each corner |
-| bandwidth_low, bandwidth_high | 3 to 20 MHz | 4.62 (ss_hot) to 13.88 MHz (ss_hot) over every band search can choose and N = 6 to 12 | CI run, model bench, five corners (model) |
-| phase_margin | at least 50° | 64.0° (ff_hot) to 69.9° (ss_cold) | CI run, model bench, five corners (model) |
-| random_jitter, 10 kHz to 125 MHz at 1.5 GHz | at most 4 ps rms | 1.30 (ff_hot) to 1.92 ps (ss_cold); 1.76 ps at tt | CI run, model bench, five corners (model, estimate from device noise with the BSIM-CMG default flicker) |
-| lock_typical | locked | locked: the settling run settled to 7.8 ps after a 190 ps step from the preset, 656 ns after the first reference edge, with vctrl at 0.3466 V; the ten-cycle transistor run counted 12 ring cycles per reference cycle, stayed within 12.25 ps, corrected in the right direction and ran 485 ppm from the reference at the settled point | CI run, loop bench, tt (settling run with a behavioural ring and dividers, then ten cycles of the whole transistor top) |
-| lock_every_corner | locked | locked at tt, ss_cold, ff_cold and ff_hot (settled errors -6.69 to 7.8 ps, ten-cycle errors 12.25 to 18.31 ps, gaps -288 to 924 ppm); not at ss_hot, where the settling run holds a static error of 12.19 ps against the bench's 10 ps tolerance (doc/failures/loop-static-error-ss-hot.rst) | CI run, loop bench, five corners |
-| model_agreement | at most 20 % | 2.54 % at tt, 3.60 % at ff_cold, 1.99 % at ff_hot, 4.74 % at ss_cold; no figure at ss_hot, where the settling run does not lock | CI run, loop bench: settling run against the model's sampled phase-step response |
-| power, ring at 3.0 GHz, output 1.5 GHz | at most 20 mW | 1.81 mW at tt | CI run, loop bench, reference cycles 1 to 9 of the ten-cycle transistor run, tt |
-| reference spur, N = 12 | at most -35 dBc at the slow corners | -71.8 dBc at ss_cold, -88.6 dBc at ss_hot; -66.7 dBc at tt, -61.9 dBc at ff_cold, -70.3 dBc at ff_hot | CI run, loop bench, reference cycles 1 to 9 of the ten-cycle transistor run |
-| capacitance, every capacitor at its nominal value | at most 500 pF (own row) | 496.5 pF, about 0.050 mm² at 10 fF/µm² | CI run, capacitance bench |
+| bandwidth_low, bandwidth_high | 3 to 20 MHz | 4.60 (ss_hot) to 14.09 MHz (ss_hot) over every band search can choose and N = 6 to 12 | CI run, model bench, five corners (model) |
+| phase_margin | at least 50° | 63.9° (ff_hot) to 69.8° (ss_cold) | CI run, model bench, five corners (model) |
+| random_jitter, 10 kHz to 125 MHz at 1.5 GHz | at most 4 ps rms | 1.31 (ff_hot) to 1.92 ps (ss_cold); 1.76 ps at tt | CI run, model bench, five corners (model, estimate from device noise with the BSIM-CMG default flicker) |
+| lock_typical | locked | locked: the settling run settled to 7.47 ps after a 189 ps step from the preset, 620 ns after the first reference edge, with vctrl at 0.3467 V; the ten-cycle transistor run counted 12 ring cycles per reference cycle, stayed within 11.43 ps, corrected in the right direction and ran 507 ppm from the reference at the settled point | CI run, loop bench, tt (settling run with a behavioural ring and dividers, then ten cycles of the whole transistor top) |
+| lock_every_corner | locked | locked at all five corners: settled errors -7.43 (ss_cold) to 7.94 ps (ss_hot), ten-cycle errors 11.43 to 21.03 ps, gaps -482 to 894 ppm | CI run, loop bench, five corners |
+| model_agreement | at most 20 % | 2.13 % (ss_hot) to 5.77 % (ss_cold); 3.61 % at tt | CI run, loop bench: settling run against the model's sampled phase-step response |
+| power, ring at 3.0 GHz, output 1.5 GHz | at most 20 mW | 1.85 mW at tt | CI run, loop bench, reference cycles 1 to 9 of the ten-cycle transistor run, tt |
+| reference spur, N = 12 | at most -35 dBc at the slow corners | -72.5 dBc at ss_cold, -82.5 dBc at ss_hot; -68.0 dBc at tt, -62.6 dBc at ff_cold, -74.0 dBc at ff_hot | CI run, loop bench, reference cycles 1 to 9 of the ten-cycle transistor run |
+| capacitance, every capacitor at its nominal value | at most 500 pF (own row) | 497.0 pF, about 0.050 mm² at 10 fF/µm² | CI run, capacitance bench |
 | vreg settling from power-up, passives +20 % | at most 20 µs (own row) | 17.63 to 17.87 µs | CI run, startup bench, five corners |
 | C1 preset to 1 % of vpre, passives +20 % | at most 0.25 µs (own row) | 0.077 to 0.195 µs | CI run, startup bench, five corners |
 | regulator with the ring as its load | 60 mV headroom, 32 dB at 50 MHz | headroom 105 (ss_hot) to 184 mV (ff_cold), rejection 34.8 (ss_hot) to 44.1 dB (ff_cold) at the five corners; phase margin 62.9° (ss_cold) or more with the ring running and 84.5° or more with it stopped | regulator bench, schematic, make regulator-corners (doc/results/regulator-CORNER.txt) |
+| lock held from -40 to 105 °C at fixed L | vctrl within 0.15 to 0.45 V (plan) | holds in all 28 cases (ss and ff, both directions, N = 6 to 12), vctrl 0.184 to 0.356 V after the move | make model-band-drift (doc/results/model-band-drift.txt, model with ring tables from the schematic) |
+| pump up and down currents, N = 12, vctrl 0.30 V | within 10 % over 0.15 to 0.45 V (plan) | up and down within 0.48 % of each other at the five corners; each within 7.1 % over the range (ss_hot) | make pump-corners (doc/results/pump-CORNER.txt, schematic) |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 10 cases, 0 unknown bits | 0 failures in 21 cases, 0 unknown bits | CI run, logic bench (cocotb and Icarus around the plant, model) |
 
 The rows still open, and the parts of the specification not built yet, stand in
@@ -116,6 +118,8 @@ Longer runs are make targets whose results are recorded under `doc/results`.
 | `make ring-step` | the step convergence of the fastest and slowest band at tt and ff_cold |
 | `make ring-bands CORNER=c` | the ring bench at one corner, and the tuning plot from tt |
 | `make regulator-corners` | the regulator bench with the ring as its load at every corner |
+| `make pump-corners` | the detector, pump and filter bench at every corner |
+| `make crossings` | each block's shortest bench at the crossing corners of `ringclock/crossings.toml` |
 | `make model-sweep CORNER=c` | the model bench with Kvco at ±20 % and the passives crossed, and the phase-noise plot from tt |
 | `make model-band-drift` | the model case that locks at one temperature extreme and moves to the other at fixed L |
 | `make model-band-reach` | the band-reach budget check |
