@@ -63,22 +63,16 @@ ring-bands: netlist
 	  echo "exit $$?" >> $(RESULTS)/ring-bands-$(CORNER).txt
 	if [ "$(CORNER)" = tt ]; then cp runs/ring/tt/ring_tuning.png doc/ring_tuning.png; fi
 
-# Regulator on the running ring at every corner, about ten CPU minutes a corner
-regulator-corners: netlist
-	mkdir -p $(RESULTS)
-	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
-	  /usr/bin/time -f "cpu %U s, wall %e s" $(PYTHON) benches/regulator.py --corner $$corner \
-	    > $(RESULTS)/regulator-$$corner.txt 2>&1; \
-	  echo "exit $$?" >> $(RESULTS)/regulator-$$corner.txt; \
-	done
+# A block bench at every corner: the regulator on the running ring takes about ten CPU
+# minutes a corner, the detector, pump and filter under one
+CORNER_BENCHES = regulator pump
 
-# Detector, pump and filter at every corner, under a minute a corner
-pump-corners: netlist
+$(addsuffix -corners,$(CORNER_BENCHES)): %-corners: netlist
 	mkdir -p $(RESULTS)
 	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
-	  /usr/bin/time -f "cpu %U s, wall %e s" $(PYTHON) benches/pump.py --corner $$corner \
-	    > $(RESULTS)/pump-$$corner.txt 2>&1; \
-	  echo "exit $$?" >> $(RESULTS)/pump-$$corner.txt; \
+	  /usr/bin/time -f "cpu %U s, wall %e s" $(PYTHON) benches/$*.py --corner $$corner \
+	    > $(RESULTS)/$*-$$corner.txt 2>&1; \
+	  echo "exit $$?" >> $(RESULTS)/$*-$$corner.txt; \
 	done
 
 # Each block's shortest bench at the crossings of the ranges (ringclock/crossings.toml)

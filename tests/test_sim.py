@@ -127,19 +127,15 @@ def test_crossing_header_sets_supply_and_passives(tmp_path):
     assert ".param vdd=0.665" in text and ".param r_scale=0.8" in text
 
 
-def test_a_corner_given_twice_fails(tmp_path, monkeypatch):
+@pytest.mark.parametrize("text, message", [
+    ('name = "tt"\nprocess = "tt"\nvdd = 0.7\ntemp = 25\n', "twice"),
+    ('name = "ss_low"\nprocess = "ss"\ntemp = 25\n', "vdd"),
+])
+def test_a_garbled_crossing_fails(tmp_path, monkeypatch, text, message):
     path = tmp_path / "crossings.toml"
-    path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 0.7\ntemp = 25\n')
+    path.write_text("[[corner]]\n" + text)
     monkeypatch.setattr(sim, "CROSSINGS", path)
-    with pytest.raises(sim.SimulationError, match="twice"):
-        sim.corners()
-
-
-def test_a_corner_without_its_supply_fails(tmp_path, monkeypatch):
-    path = tmp_path / "crossings.toml"
-    path.write_text('[[corner]]\nname = "ss_low"\nprocess = "ss"\ntemp = 25\n')
-    monkeypatch.setattr(sim, "CROSSINGS", path)
-    with pytest.raises(sim.SimulationError, match="vdd"):
+    with pytest.raises(sim.SimulationError, match=message):
         sim.corners()
 
 
