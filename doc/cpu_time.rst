@@ -117,6 +117,9 @@ These run as make targets, and their printouts are kept in doc/results.
    * - pump
      - 28 to 33 s a corner
      - make pump-corners (doc/results/pump-CORNER.txt)
+   * - each block's shortest bench at three crossing corners
+     - 3797 s in all
+     - make crossings (doc/crossings.rst)
    * - model case, band drift at fixed L
      - 1409 s
      - make model-band-drift

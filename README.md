@@ -77,6 +77,12 @@ ring's frequency by 0.05 % (`make ring-step`, doc/results/ring-step-CORNER.txt).
 | pump up and down currents, N = 12, vctrl 0.30 V | within 10 % over 0.15 to 0.45 V (plan) | up and down within 0.48 % of each other at the five corners; each within 7.1 % over the range (ss_hot) | make pump-corners (doc/results/pump-CORNER.txt, schematic) |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 10 cases, 0 unknown bits | 0 failures in 21 cases, 0 unknown bits | CI run, logic bench (cocotb and Icarus around the plant, model) |
 
+Each block's shortest bench was also run at three crossings of the ranges (fast and hot at
+the low supply, and passives against devices both ways; `make crossings`). The ring,
+startup and dividers hold their rows there. The regulator's 50 MHz rejection, the pump's
+current span and the pump bench's operating point miss at one crossing each, as
+`doc/crossings.rst` and `signoff/pending` list.
+
 The rows still open, and the parts of the specification not built yet, stand in
 `signoff/pending` with their reasons. The loop bench, the ring bench and the model bench
 each cost far more CPU at the convergent 1 ps step than the plan allows them, so the whole
