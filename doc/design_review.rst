@@ -30,8 +30,9 @@ taken into the plan, and what covers it now.
      - vref is the bias current through Rref in series with a diode-connected device whose
        falling VGS cancels the rise, held within 0.505 to 0.595 V.
      - ring bench prints vref_v, vreg_v and headroom_mv at every corner. vref is 0.548 to
-       0.560 V at the corners (doc/results/regulator-CORNER.txt). No kept script has run the
-       crossings yet (pending crossings). The supply bench comes in the third release.
+       0.560 V at the corners (doc/results/regulator-CORNER.txt). make crossings gives a
+       headroom of 90.6 mV or more at three crossing corners (doc/crossings.rst). The supply
+       bench comes in the third release.
    * - DR2
      - With a constant-gm pump current the loop leaves its bandwidth window at ff_cold with
        N = 6 and at hot corners with N = 12.
