@@ -39,6 +39,7 @@ WORKERS       = 2
 STEPS_FREQUENCY = 100
 STEPS_JITTER    = 200
 RESTART         = 0.3e-9
+CODE_SWITCH     = 0.1e-9
 TIMED_PERIODS   = 2
 VCTRL_EDGE      = 50e-12
 SETTLE_SECONDS  = VCTRL_EDGE + ring.SETTLE_SECONDS
@@ -133,7 +134,10 @@ def probe_ring(directory, nodes):
 
 def ring_deck(ctx, code, vctrl_pwl, stop, tmax, extra="", supply_pwl="0 0"):
     levels = [(code >> bit) & 1 for bit in range(4)]
-    controls = "\n".join(f"Vl{bit} ls{bit} 0 {{{'vdd' if level else 0}}}\n"
+    # Every deck finds its operating point at code 0 and sets its code while the ring is
+    # still held, because at ss_cold the operating point of code 13 failed on the bias.
+    step = f"{CODE_SWITCH:.4g} 0 {CODE_SWITCH + 20e-12:.4g} {{vdd}}"
+    controls = "\n".join(f"Vl{bit} ls{bit} 0 {f'pwl(0 0 {step})' if level else 0}\n"
                          f"Rl{bit} ls{bit} l{bit} {CONTROL_OHM}"
                          for bit, level in enumerate(levels))
     loads = "\n".join(f"Nlp{index} y{index} ck vring vring pmos_lvt l=20n nfin=2 {junctions(2)}\n"

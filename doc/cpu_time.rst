@@ -121,10 +121,10 @@ These run as make targets, and their printouts are kept in doc/results.
      - 3797 s in all
      - make crossings (doc/crossings.rst)
    * - model case, band drift at fixed L
-     - 1409 s
+     - 1286 s
      - make model-band-drift
-   * - model case, band reach (stopped at ss_cold, see signoff/pending)
-     - not printed
+   * - model case, band reach at seven corners
+     - 2752 s
      - make model-band-reach
    * - dividers
      - 337 to 341 s

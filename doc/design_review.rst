@@ -129,8 +129,9 @@ severity, the fix, and what covers it now.
      - vpre is buffered in the bias block, and the sequencer holds preset from reset through
        the regulator wait.
      - startup bench prints vpre_charge_us and preset_c1_us at every corner (row
-       preset_charge holds preset_c1_us). The sequencer comes in the second release
-       (pending seq-preset-hold).
+       preset_charge holds preset_c1_us). The sequencer holds preset from reset through
+       the wait and search (Control logic, section 4), and the logic bench starts cold at
+       N = 6 and 12.
    * - R2
      - A band chosen by a tie of counts can be 10.1 % from the target, leaving 1.7 % of
        reach for the drift from -40 to 105 °C at fixed L.
@@ -138,15 +139,16 @@ severity, the fix, and what covers it now.
      - the reach budget includes half a band step, the count error and the drift at fixed
        L (see R5 and R6).
      - ring bench prints each band's reach. The model case that moves temperature at fixed
-       L comes in the second release (pending model-band-drift).
+       L (make model-band-drift) holds in all 28 cases. The budget itself is short (pending
+       band-reach-budget).
    * - R3
      - No bench starts the bias and regulator from off, so a slow or failed start passes
        every row, and the counted regulator wait is tied to nothing.
      - blocks lock_time
      - a startup bench ramps the supply from 0 V at every corner with the corner's passives,
        and the wait is set from its slowest vreg settling.
-     - startup bench, rows regulator_settle and preset_charge. The wait itself comes with
-       the logic (pending seq-regulator-wait).
+     - startup bench, rows regulator_settle and preset_charge. The logic counts 40 µs,
+       twice the 20 µs limit of regulator_settle (Control logic, section 3).
    * - R4
      - The ring enabled on a rising vreg can start with three edges, and the first trial
        needs no change of L, so it has no ring_en pulse and reads three times too high.
@@ -154,8 +156,8 @@ severity, the fix, and what covers it now.
      - ring_en stays low until the regulator is ready and L and preset are set, and is
        pulsed low before every trial.
      - the ring restart run found no multi-edge mode after a change of L at tt (see DR6).
-       A start on a rising vreg is not simulated yet. The sequencer comes in the second
-       release (pending seq-ring-enable).
+       A start on a rising vreg is not simulated. The logic bench's case
+       ring_enable_pulses checks the pulse before every trial.
 
 3. Review of the changed plan
 =============================
@@ -181,7 +183,8 @@ or the reason for none, and what covers it.
      - the reach budget is written in vctrl volts with 1/W, and the band step must fall
        until the budget closes (finer steps or a higher Kvco with Iu cut in proportion).
      - open. The ring bench prints each band's reach and the band steps at every corner.
-       The budget check comes with the model (pending band-reach-budget).
+       The model's check (make model-band-reach) holds 1 of 35 cases (pending
+       band-reach-budget).
    * - R6
      - At the lowest Kvco the loop tolerates (0.64·f per volt) a band reaches 9.6 %, below
        the 10.1 % the search needs with no drift.
@@ -201,14 +204,16 @@ or the reason for none, and what covers it.
      - blocks lock_time under that reading
      - regulator ready is the end of the counted wait, shown as a status bit, and the model
        measures lock time from it.
-     - second release (pending seq-regulator-wait).
+     - the logic's regulator wait, whose end is regulator ready (Control logic, section
+       4); the model bench measures lock time from it.
    * - R9
      - After loss of lock with vctrl at vdd, a buffer that slews 50 µA leaves vctrl 78 mV
        high after 1.07 µs, so the search picks a wrong band.
      - fails the logic bench's loss-of-lock case
      - the startup bench steps C1 from 0 V and from vdd with vpre settled, and the relock
        wait is set from it.
-     - second release (pending seq-preset-hold).
+     - the logic's preset wait of 0.512 µs before a relock (Control logic, section 3) and
+       the logic bench's case loss_and_relock. The startup bench charges C1 from 0 V only.
    * - R10
      - While ring_en is low for the regulator wait, leakage can flip the dynamic TSPC nodes
        and leave the divider in an unused state.
@@ -399,16 +404,18 @@ simulation. The table gives each fault shown and what answers it.
      - The amplifier moved to single gates on a 120 µA tail, so the pass device alone gives
        20 to 27 dB at ss_hot.
      - regulator bench with the ring as the load: 34.8 dB at ss_hot. The ring's gain to
-       vreg is 1.48 %/% against the 0.4 %/% asked, after two attempts (pending ring-supply-
-       gain).
+       vreg is 1.48 %/% (scratch replica) against the 0.4 %/% asked. No attempt at a lower
+       gain is recorded, and the gain is taken up with the supply bench of the third
+       release (pending ring-supply-gain).
    * - CR2
      - No choice of 16 taps of a 1 to 13 element chain holds every step under 10 %, so the
        reach must be budgeted at about 12.7 %.
      - medium, band reach
      - Budget the reach of codes 0 to 2 at 12 to 14 % and the least Kvco/f at 0.85 per
        volt.
-     - ring bench: least reach 11.8 % at tt, short-end steps 17.0, 13.3 and 11.0 % (pending
-       ring-reach, band-reach-budget).
+     - ring bench: least reach 11.8 % at tt, short-end steps 17.0, 13.3 and 11.0 %. The
+       model's check holds 1 of 35 cases, and a fine bit of L was tried and not carried
+       into the design (pending ring-reach, band-reach-budget).
    * - CR3
      - At 0.8 mA the ring's thermal floor alone gives 1.35 ps rms against its 1.2 ps share.
      - medium, 2 ps target

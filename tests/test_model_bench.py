@@ -102,3 +102,31 @@ def test_pump_current_blends_the_measured_ratios():
     assert icp == pytest.approx(240e-6)
     assert mismatch == pytest.approx(0.1)
     assert bench.pump_current(vctrl, currents, 6, 0.3)[0] == pytest.approx(120e-6)
+
+
+# ------------------------------------------------------------------------------------------
+# Ring deck
+# ------------------------------------------------------------------------------------------
+
+class DeckContext:
+    directory = pathlib.Path("/nowhere")
+
+    def includes(self, *blocks):
+        return "\n".join(f'.include "{block}.sp"' for block in blocks)
+
+
+def code_sources(text):
+    return {line.split()[0]: " ".join(line.split()[3:]) for line in text.splitlines()
+            if line.startswith("Vl")}
+
+
+def test_ring_deck_sets_its_code_after_the_operating_point():
+    sources = code_sources(bench.ring_deck(DeckContext(), 13, "0 0.3", 5e-9, 1e-12))
+    step = f"pwl(0 0 {bench.CODE_SWITCH:.4g} 0 {bench.CODE_SWITCH + 20e-12:.4g} {{vdd}})"
+    assert sources == {"Vl0": step, "Vl1": "0", "Vl2": step, "Vl3": step}
+    assert bench.CODE_SWITCH + 20e-12 < bench.RESTART
+
+
+def test_ring_deck_code_zero_holds_every_bit_low():
+    sources = code_sources(bench.ring_deck(DeckContext(), 0, "0 0.3", 5e-9, 1e-12))
+    assert set(sources.values()) == {"0"}
