@@ -8,7 +8,7 @@ WIRES  ?= 1
 
 RESULTS = doc/results
 
-.PHONY: all netlist lock lock-full ring-restart ring-step ring-bands regulator-corners pump-corners crossings blocks test pytest signoff clean
+.PHONY: all netlist lock lock-full ring-restart ring-step duty-step ring-bands regulator-corners pump-corners crossings blocks test pytest signoff clean
 
 all: netlist lock
 
@@ -55,6 +55,12 @@ ring-step: netlist
 	  $(PYTHON) benches/ring.py --corner $$corner --step-study > $(RESULTS)/ring-step-$$corner.txt 2>&1; \
 	  echo "exit $$?" >> $(RESULTS)/ring-step-$$corner.txt; \
 	done
+
+# Duty of the nominal output divider and five seeds at three steps, at tt
+duty-step: netlist
+	mkdir -p $(RESULTS)
+	$(PYTHON) benches/duty.py --corner tt --step-study > $(RESULTS)/duty-step-tt.txt 2>&1; \
+	  echo "exit $$?" >> $(RESULTS)/duty-step-tt.txt
 
 # Band table at one corner, and the tuning plot from tt
 ring-bands: netlist

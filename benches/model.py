@@ -356,7 +356,8 @@ def impulse_and_supply(ctx, band, vctrl):
     level = 0.5 * float(np.mean(values[time > RESTART + 1e-9, 1]))
     window = lambda edges: edges[(edges > kicks[0] - 3 * period) & (edges < step_at)]
     quiet_edges = window(measure.crossings(time, values[:, 5], level, "rise"))
-    loud_edges = window(measure.crossings(loud[0], loud[1][:, 5], level, "rise"))
+    loud_edges = model.pair_edges(quiet_edges,
+                                  measure.crossings(loud[0], loud[1][:, 5], level, "rise"), period)
     phase, sensitivity = model.impulse_sensitivity(kicks, loud_edges, quiet_edges, KICK_CHARGE)
 
     # element delay from its input to e1 sets how many equal nodes the loop holds

@@ -318,8 +318,10 @@ does the rest of RV10 after its replica loop. They stand in signoff/pending unti
    * - RV8
      - One-fin cross-coupled pull-ups in the output shifter, and no mismatch netlists.
      - blocks duty
-     - Third release, with the duty bench.
-     - pending rv8-duty-path and mismatch-netlists.
+     - The duty bench runs the flattened output divider over 30 seeds at every corner, with
+       an offset on every device instance. The pull-ups are not yet sized for matching.
+     - duty bench: 49.00 % (ss_hot) to 50.56 % (ss_cold) over 30 seeds and five corners,
+       standalone runs (Duty bench, section 2); pending rv8-duty-path.
    * - RV9
      - The regulator bleeds 0.5 mA and the output path runs on raw vdd.
      - costs power and supply_jitter
@@ -330,8 +332,10 @@ does the rest of RV10 after its replica loop. They stand in signoff/pending unti
      - costs static_phase_error
      - The down legs take their bias from a replica loop held at vctrl, which brought the
        settling run at ss_hot inside the lock tolerance (doc/failures/cp-updn-mismatch.rst).
-       The reference of several units, the reset pulse and the 30-seed check come in the
-       third release, with the pfdcp bench.
+       The pump's mirrors, replica switches and legs and the filter's preset switch are
+       now xschem leaf cells, so that a mismatch bench can give each device its own
+       offset. The reference of several units, the reset pulse and the 30-seed check come
+       in the third release, with the pfdcp bench.
      - pump bench, five corners (make pump-corners); loop bench, five corners; pending
        rv10-pump-matching.
    * - RV11
@@ -378,7 +382,10 @@ does the rest of RV10 after its replica loop. They stand in signoff/pending unti
      - Mismatch drawn per cell cannot show mismatch between instances.
      - blocks duty and static_phase_error
      - Offsets are drawn per device instance in the flattened netlist.
-     - third release (pending mismatch-netlists).
+     - tests of ringclock/mismatch.py (sigma over 1500 instances, one seed gives one set,
+       two instances of one cell differ, the flat nominal divider equals the built one in
+       ngspice); the duty bench uses it, and the pfdcp bench is to come (pending
+       mismatch-netlists).
 
 5. Review of the changed band plan and regulator
 ================================================

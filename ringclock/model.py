@@ -192,6 +192,33 @@ def jitter_rms_s(frequency_hz, ssb_dbc_hz, carrier_hz, band=JITTER_BAND_HZ):
 # Impulse sensitivity
 # ------------------------------------------------------------------------------------------
 
+def pair_edges(quiet_edges, loud_edges, period):
+    """The edge of the kicked run nearest each quiet edge, each within a quarter period.
+
+    The quiet run sets the window, so an edge that the kicks move across a window's end is
+    still paired with its own quiet edge.
+    """
+    quiet = np.asarray(quiet_edges, dtype=float)
+    loud = np.asarray(loud_edges, dtype=float)
+    if quiet.ndim != 1 or loud.ndim != 1 or len(quiet) == 0 or len(loud) == 0:
+        raise ModelError("need edges of both runs")
+    if not (np.all(np.isfinite(quiet)) and np.all(np.isfinite(loud))):
+        raise ModelError("an edge time is not finite")
+    if np.any(np.diff(loud) <= 0) or np.any(np.diff(quiet) <= 0):
+        raise ModelError("edges must rise in time")
+    index = np.clip(np.searchsorted(loud, quiet), 1, len(loud) - 1)
+    nearer = np.where(np.abs(loud[index - 1] - quiet) <= np.abs(loud[index] - quiet),
+                      index - 1, index)
+    if len(loud) == 1:
+        nearer = np.zeros(len(quiet), dtype=int)
+    paired = loud[nearer]
+    if np.any(np.abs(paired - quiet) > 0.25 * period):
+        raise ModelError("an edge of the kicked run strays by more than a quarter period")
+    if len(np.unique(nearer)) != len(nearer):
+        raise ModelError("two quiet edges pair with one edge of the kicked run")
+    return paired
+
+
 def impulse_sensitivity(kick_times, edge_times, quiet_edges, charge):
     """Time shift of the ring per coulomb, h = dt/dq, for each kick, and the kick's phase.
 

@@ -232,3 +232,35 @@ def test_garbled_times_fail():
         model.phase_step_error(LOOP, np.array([0.0, np.nan]), 1e-12)
     with pytest.raises(model.ModelError):
         model.phase_step_error(LOOP, np.array([]), 1e-12)
+
+
+# ------------------------------------------------------------------------------------------
+# Pairing the kicked run's edges with the quiet run's
+# ------------------------------------------------------------------------------------------
+
+def test_pairing_keeps_an_edge_moved_across_the_window():
+    quiet = np.arange(10) * 1e-9 + 0.3e-9
+    loud = np.concatenate(([0.1e-9], quiet + 2e-12, [10.31e-9]))
+    paired = model.pair_edges(quiet, loud, 1e-9)
+    assert np.allclose(paired - quiet, 2e-12)
+
+
+def test_pairing_picks_the_nearer_edge_either_side():
+    quiet = np.array([1.0e-9, 2.0e-9])
+    early = model.pair_edges(quiet, np.array([0.97e-9, 1.5e-9, 1.98e-9]), 1e-9)
+    late = model.pair_edges(quiet, np.array([1.03e-9, 1.5e-9, 2.02e-9]), 1e-9)
+    assert np.allclose(early, [0.97e-9, 1.98e-9])
+    assert np.allclose(late, [1.03e-9, 2.02e-9])
+
+
+def test_pairing_fails_on_a_missing_edge():
+    quiet = np.arange(5) * 1e-9
+    loud = np.delete(quiet, 2)
+    with pytest.raises(model.ModelError):
+        model.pair_edges(quiet, loud, 1e-9)
+
+
+@pytest.mark.parametrize("loud", [np.array([]), np.array([1e-9, np.nan]), np.array([2e-9, 1e-9])])
+def test_pairing_fails_on_garbled_edges(loud):
+    with pytest.raises(model.ModelError):
+        model.pair_edges(np.array([1e-9, 2e-9]), loud, 1e-9)

@@ -1,0 +1,100 @@
+==========================================================================================
+Duty bench
+==========================================================================================
+
+The output clock's duty cycle is set by the output divider and buffer alone. Both edges of
+ck_out start at rising edges of the ring's clock: the set path (set nand3, inverter, level
+shifter) sets the latch on one rising edge, and the reset path, built of the same gates,
+resets it on the next. The duty cycle therefore departs from 50 % by the skew between the two
+paths, divided by twice the output period, and device mismatch between the two paths is what
+the bench measures.
+
+1. Method
+=========
+
+The bench runs the output divider at M = 2 with a 3.0 GHz input, so the output runs at
+1.5 GHz into 20 fF (scaled by the corner's c_scale). The table gives its conditions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - setting
+   * - circuit
+     - the built output divider, flattened, one copy for each seed and one nominal copy
+   * - mismatch
+     - a threshold offset on every device instance, drawn from the seed and the instance's
+       own name, with a sigma of 15 mV·sqrt(2/nfin) (ringclock/mismatch.py)
+   * - seeds
+     - 1 to 30 at every corner, in three decks run side by side
+   * - input clock
+     - an ideal 20 ps edge through 200 ohm into a 4-fin inverter on its own supply, one
+       driver a copy, as the dividers bench drives its divider
+   * - supplies
+     - vdd at the corner's supply, vreg held at 0.55 V by a source
+   * - simulator
+     - trap, 2 ps maximum step, start from zero (uic), as the TSPC flops' floating nodes
+       need
+   * - timing
+     - out_en rises at 0.5 ns, and the duty is timed over the two whole output periods
+       that follow half an output period
+
+Halving the 2 ps step moves the duty by at most 0.006 %, and halving 1 ps moves it by
+0.001 % (make duty-step, doc/results/duty-step-tt.txt). The nominal copy at tt reads
+50.06 %, and the dividers bench, with a 1.67 ps step over twelve periods, reads 50.06 %
+(doc/results/dividers-tt.txt).
+
+Each copy must divide by exactly two in both periods, or the bench fails. The log gives
+each seed's duty, and the rise and fall delays of every stage of the two paths for the
+nominal copy and for the seeds of lowest and highest duty.
+
+2. Results
+==========
+
+Standalone runs of the bench (python3 benches/duty.py --corner CORNER, schematic) gave these
+figures. Seed 28 gives the lowest duty and seed 19 the highest at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - nominal
+     - lowest
+     - highest
+     - sigma over the seeds
+     - ngspice CPU
+   * - tt
+     - 50.06 %
+     - 49.46 %
+     - 50.45 %
+     - 0.21 %
+     - 140 s
+   * - ss_cold
+     - 50.04 %
+     - 49.22 %
+     - 50.56 %
+     - 0.28 %
+     - 121 s
+   * - ss_hot
+     - 49.74 %
+     - 49.00 %
+     - 50.27 %
+     - 0.27 %
+     - 113 s
+   * - ff_cold
+     - 50.16 %
+     - 49.68 %
+     - 50.46 %
+     - 0.17 %
+     - 112 s
+   * - ff_hot
+     - 50.12 %
+     - 49.67 %
+     - 50.41 %
+     - 0.17 %
+     - 113 s
+
+The least margin to the 48.5 to 51.5 % rows is 0.50 % at ss_hot, where the nominal copy
+already sits 0.26 % low. The level shifters' cross-coupled pull-ups are single-fin devices,
+and they have not yet been sized for matching. The regulator's ripple and the supply's are
+left out here and belong to the supply bench.

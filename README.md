@@ -13,9 +13,9 @@ budgets, the control logic (sequencer, band search, lock and loss-of-lock detect
 registers) is SystemVerilog, and a phase-domain noise model takes its parameters from block
 simulations at each corner. The pump's down legs take their bias from a replica loop held
 at vctrl, so the up and down currents stay together over the control range, and the loop
-locks at every corner. Supply, duty and static-phase-error
-benches, doubled wire loads, the logic's OpenROAD flow and the datasheet follow in the third
-and fourth releases.
+locks at every corner. The duty bench runs the output divider over 30 mismatch seeds at
+every corner. The supply and static-phase-error benches, doubled wire loads, the logic's
+OpenROAD flow and the datasheet follow in the third and fourth releases.
 
 ## 1. Block diagram
 
@@ -44,7 +44,7 @@ nothing at ring rate sees vdd. Everything else runs on vdd.
 ```
 
 The logic's ports, registers and sequence are described in `doc/logic.rst`, and the loop
-bench's two runs and its figures in `doc/loop_bench.rst`.
+bench's two runs and its figures in `doc/loop_bench.rst`. The duty bench is described in `doc/duty_bench.rst`.
 
 ## 2. Results
 
@@ -76,6 +76,7 @@ ring's frequency by 0.05 % (`make ring-step`, doc/results/ring-step-CORNER.txt).
 | lock held from -40 to 105 °C at fixed L | vctrl within 0.15 to 0.45 V (plan) | holds in all 28 cases (ss and ff, both directions, N = 6 to 12), vctrl 0.184 to 0.356 V after the move | make model-band-drift (doc/results/model-band-drift.txt, model with ring tables from the schematic) |
 | band reach of each chosen band, on both sides of vpre | half the step plus 1/W plus the drift over temperature and supply (plan) | holds in 1 of 35 cases: 9.4 to 16.1 % above vpre and 12.7 to 15.4 % below it against needs of 13.6 to 20.4 %, most of it the drift of vreg (`doc/failures/band-reach-budget.rst`) | make model-band-reach (doc/results/model-band-reach.txt, model with ring tables from the schematic) |
 | pump up and down currents, N = 12, vctrl 0.30 V | within 10 % over 0.15 to 0.45 V (plan) | up and down within 0.48 % of each other at the five corners; each within 7.1 % over the range (ss_hot) | make pump-corners (doc/results/pump-CORNER.txt, schematic) |
+| duty_low, duty_high, 1.5 GHz into 20 fF, 30 seeds | 48.5 to 51.5 % | 49.00 (ss_hot) to 50.56 % (ss_cold); 49.46 to 50.45 % at tt | standalone runs of the duty bench at the five corners (schematic, flattened output divider with an offset on every device, `doc/duty_bench.rst`) |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 10 cases, 0 unknown bits | 0 failures in 21 cases, 0 unknown bits | CI run, logic bench (cocotb and Icarus around the plant, model) |
 
 Each block's shortest bench was also run at three crossings of the ranges (fast and hot at
@@ -122,6 +123,7 @@ Longer runs are make targets whose results are recorded under `doc/results`.
 | `make lock-full` | the whole-transistor settling run at tt, hours of CPU |
 | `make ring-restart` | the ring restart run with and without a ring_en pulse |
 | `make blocks CORNER=c` | the block benches (ring, startup, regulator, pump, dividers) at one corner |
+| `make duty-step` | the step convergence of the duty bench at tt, nominal copy and five seeds |
 | `make ring-step` | the step convergence of the fastest and slowest band at tt and ff_cold |
 | `make ring-bands CORNER=c` | the ring bench at one corner, and the tuning plot from tt |
 | `make regulator-corners` | the regulator bench with the ring as its load at every corner |
