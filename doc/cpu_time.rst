@@ -13,12 +13,11 @@ same time, so CI's wall time is set by the total CPU over the eight cores.
 1. Clean-clone CI run
 =====================
 
-The whole .ci/run was timed once with /usr/bin/time in a fresh clone with an empty HOME,
-on the commit that keeps each ring plateau to its first whole period, runs three vctrl
-points a band, and fits the loop's ring on two plateau decks. The table gives each bench's
-CPU a corner from that run (user and system time of its ngspice and Python children, as each
-bench prints it), against the allowance of the plan (architecture, section 5), which is
-given over five corners.
+The whole .ci/run was timed with /usr/bin/time in a fresh clone with an empty HOME, on the
+commit that adds the duty bench and the circuit fault on the filter. The table gives each
+bench's CPU a corner from that run (user and system time of its ngspice and Python children,
+as each bench prints it), against the allowance of the plan (architecture, section 5), which
+is given over five corners.
 
 .. list-table::
    :header-rows: 1
@@ -27,14 +26,20 @@ given over five corners.
      - CPU a corner in the CI run
      - allowance, five corners
    * - ring
-     - 678 (ff_hot) to 982 s (ss_cold); 755 s at tt
+     - 636 (ff_hot) to 962 s (ss_cold); 723 s at tt
      - 20 min
    * - loop
-     - 1987 (ff_hot) to 2283 s (ss_hot): band choice 210 to 224 s, fit 563 to 586 s,
-       settling run 283 to 634 s, ten-cycle transistor run 859 to 940 s
+     - 2178 (ff_hot) to 2542 s (ss_hot): band choice 178 to 205 s, fit 540 to 608 s,
+       settling run 370 to 788 s, ten-cycle transistor run 978 to 1035 s
      - 50 min
    * - model
-     - 748 (ss_cold) to 820 s (ff_hot)
+     - 726 (ff_cold) to 788 s (tt)
+     - 25 min
+   * - duty
+     - 127 (ff_cold) to 146 s (ss_cold)
+     - 15 min
+   * - circuit fault on the filter (the model bench at five corners on a patched copy)
+     - 555 to 677 s a corner, in the run of the commit before
      - 25 min
    * - startup
      - about 5 s
@@ -49,7 +54,13 @@ given over five corners.
      - 17 s together
      - in the benches' allowances
 
-The whole run took 316 CPU minutes (user and system, 18881 s and 96 s) and 48 minutes of
+The whole run of the commit before this one, which first carried the circuit fault and whose
+model bench stopped at tt (doc/failures/model-kick-window.rst), took 336 CPU minutes (20085 s
+user, 99 s system) and 60 minutes of wall time. Standalone duty-bench runs of about 15 CPU
+minutes shared the machine during it. The budget of 200 CPU minutes is not met (pending
+ci-cpu-budget).
+
+Earlier runs: the run on the commit that keeps each ring plateau to its first whole period took 316 CPU minutes (user and system, 18881 s and 96 s) and 48 minutes of
 wall time on eight cores, against the budget of 200 CPU minutes; the run before these cuts
 took 575 CPU minutes. A second clean-clone run, on the commit that adds the regulator
 results of ss_cold and ff_hot and changes no bench, took 337 CPU minutes (20145 s user,
@@ -62,9 +73,8 @@ corner, the ring bench at 769 to 1131 s and the model bench at 805 to 902 s. Two
 runs (make model-band-drift and model-band-reach, one thread each) shared the machine for
 its first half hour. The budget is not met (pending ci-cpu-budget). The ring, loop and
 model benches each need their 1 ps ring-rate decks, and the plan's allowances were set
-before the convergence run fixed that step. The circuit fault that moves a model row is kept
-out of CI for the same reason (pending fault-circuit-2), since it would rerun the model
-bench at five corners.
+before the convergence run fixed that step. The circuit fault that moves a model row reruns
+the model bench at five corners, which adds about 50 CPU minutes.
 
 Why the budget cannot hold at this step, by count: ngspice spends about 9 us per device per
 Newton iteration with the BSIM-CMG OSDI model, about three iterations a 1 ps step, and

@@ -321,7 +321,7 @@ does the rest of RV10 after its replica loop. They stand in signoff/pending unti
      - The duty bench runs the flattened output divider over 30 seeds at every corner, with
        an offset on every device instance. The pull-ups are not yet sized for matching.
      - duty bench: 49.00 % (ss_hot) to 50.56 % (ss_cold) over 30 seeds and five corners,
-       standalone runs (Duty bench, section 2); pending rv8-duty-path.
+       CI run (Duty bench, section 2); pending rv8-duty-path.
    * - RV9
      - The regulator bleeds 0.5 mA and the output path runs on raw vdd.
      - costs power and supply_jitter

@@ -51,8 +51,9 @@ nominal copy and for the seeds of lowest and highest duty.
 2. Results
 ==========
 
-Standalone runs of the bench (python3 benches/duty.py --corner CORNER, schematic) gave these
-figures. Seed 28 gives the lowest duty and seed 19 the highest at every corner.
+The clean-clone CI run of the bench (schematic) gave these figures, the same to the last digit
+as standalone runs (python3 benches/duty.py --corner CORNER). Seed 28 gives the lowest duty
+and seed 19 the highest at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -68,31 +69,31 @@ figures. Seed 28 gives the lowest duty and seed 19 the highest at every corner.
      - 49.46 %
      - 50.45 %
      - 0.21 %
-     - 140 s
+     - 136 s
    * - ss_cold
      - 50.04 %
      - 49.22 %
      - 50.56 %
      - 0.28 %
-     - 121 s
+     - 146 s
    * - ss_hot
      - 49.74 %
      - 49.00 %
      - 50.27 %
      - 0.27 %
-     - 113 s
+     - 133 s
    * - ff_cold
      - 50.16 %
      - 49.68 %
      - 50.46 %
      - 0.17 %
-     - 112 s
+     - 127 s
    * - ff_hot
      - 50.12 %
      - 49.67 %
      - 50.41 %
      - 0.17 %
-     - 113 s
+     - 131 s
 
 The least margin to the 48.5 to 51.5 % rows is 0.50 % at ss_hot, where the nominal copy
 already sits 0.26 % low. The level shifters' cross-coupled pull-ups are single-fin devices,

@@ -44,7 +44,8 @@ nothing at ring rate sees vdd. Everything else runs on vdd.
 ```
 
 The logic's ports, registers and sequence are described in `doc/logic.rst`, and the loop
-bench's two runs and its figures in `doc/loop_bench.rst`. The duty bench is described in `doc/duty_bench.rst`.
+bench's two runs and its figures in `doc/loop_bench.rst`. The duty bench is described in
+`doc/duty_bench.rst`.
 
 ## 2. Results
 
@@ -60,10 +61,10 @@ ring's frequency by 0.05 % (`make ring-step`, doc/results/ring-step-CORNER.txt).
 | ring_fmax, fastest band at vctrl 0.45 V | at least 3.0 GHz | 3.625 (ss_cold) to 5.124 GHz (ff_hot); 4.270 GHz at tt | CI run, ring bench, five corners (schematic) |
 | band_overlap | at least 5 % | 9.14 % (ss_hot) to 13.60 % (ff_cold); 11.49 % at tt | CI run, ring bench, five corners (schematic) |
 | ring current at 3 GHz | about 0.5 to 1 mA (plan) | 1.17 mA at ss_cold to 1.61 mA at ff_hot; 1.39 mA and 0.78 mW at tt | CI run, ring bench, five corners (schematic) |
-| lock_time, worst ratio, from regulator ready | at most 3.0 µs | 1.448 to 1.456 µs at the five corners | CI run, model bench: the RTL in Icarus around the model of each corner |
+| lock_time, worst ratio, from regulator ready | at most 3.0 µs | 1.448 to 1.460 µs at the five corners | CI run, model bench: the RTL in Icarus around the model of each corner |
 | bandwidth_low, bandwidth_high | 3 to 20 MHz | 4.60 (ss_hot) to 14.09 MHz (ss_hot) over every band search can choose and N = 6 to 12 | CI run, model bench, five corners (model) |
 | phase_margin | at least 50° | 63.9° (ff_hot) to 69.8° (ss_cold) | CI run, model bench, five corners (model) |
-| random_jitter, 10 kHz to 125 MHz at 1.5 GHz | at most 4 ps rms | 1.31 (ff_hot) to 1.92 ps (ss_cold); 1.76 ps at tt | CI run, model bench, five corners (model, estimate from device noise with the BSIM-CMG default flicker) |
+| random_jitter, 10 kHz to 125 MHz at 1.5 GHz | at most 4 ps rms | 1.34 (ff_hot) to 1.92 ps (ss_cold); 1.86 ps at tt | CI run, model bench, five corners (model, estimate from device noise with the BSIM-CMG default flicker) |
 | lock_typical | locked | locked: the settling run settled to 7.47 ps after a 189 ps step from the preset, 620 ns after the first reference edge, with vctrl at 0.3467 V; the ten-cycle transistor run counted 12 ring cycles per reference cycle, stayed within 11.43 ps, corrected in the right direction and ran 507 ppm from the reference at the settled point | CI run, loop bench, tt (settling run with a behavioural ring and dividers, then ten cycles of the whole transistor top) |
 | lock_every_corner | locked | locked at all five corners: settled errors -7.43 (ss_cold) to 7.94 ps (ss_hot), ten-cycle errors 11.43 to 21.03 ps, gaps -482 to 894 ppm | CI run, loop bench, five corners |
 | model_agreement | at most 20 % | 2.13 % (ss_hot) to 5.77 % (ss_cold); 3.61 % at tt | CI run, loop bench: settling run against the model's sampled phase-step response |
@@ -76,7 +77,7 @@ ring's frequency by 0.05 % (`make ring-step`, doc/results/ring-step-CORNER.txt).
 | lock held from -40 to 105 °C at fixed L | vctrl within 0.15 to 0.45 V (plan) | holds in all 28 cases (ss and ff, both directions, N = 6 to 12), vctrl 0.184 to 0.356 V after the move | make model-band-drift (doc/results/model-band-drift.txt, model with ring tables from the schematic) |
 | band reach of each chosen band, on both sides of vpre | half the step plus 1/W plus the drift over temperature and supply (plan) | holds in 1 of 35 cases: 9.4 to 16.1 % above vpre and 12.7 to 15.4 % below it against needs of 13.6 to 20.4 %, most of it the drift of vreg (`doc/failures/band-reach-budget.rst`) | make model-band-reach (doc/results/model-band-reach.txt, model with ring tables from the schematic) |
 | pump up and down currents, N = 12, vctrl 0.30 V | within 10 % over 0.15 to 0.45 V (plan) | up and down within 0.48 % of each other at the five corners; each within 7.1 % over the range (ss_hot) | make pump-corners (doc/results/pump-CORNER.txt, schematic) |
-| duty_low, duty_high, 1.5 GHz into 20 fF, 30 seeds | 48.5 to 51.5 % | 49.00 (ss_hot) to 50.56 % (ss_cold); 49.46 to 50.45 % at tt | standalone runs of the duty bench at the five corners (schematic, flattened output divider with an offset on every device, `doc/duty_bench.rst`) |
+| duty_low, duty_high, 1.5 GHz into 20 fF, 30 seeds | 48.5 to 51.5 % | 49.00 (ss_hot) to 50.56 % (ss_cold); 49.46 to 50.45 % at tt | CI run, duty bench, five corners (schematic, flattened output divider with an offset on every device, `doc/duty_bench.rst`) |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 10 cases, 0 unknown bits | 0 failures in 21 cases, 0 unknown bits | CI run, logic bench (cocotb and Icarus around the plant, model) |
 
 Each block's shortest bench was also run at three crossings of the ranges (fast and hot at
