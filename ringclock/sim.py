@@ -15,6 +15,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "ringclock.limits.toml"
+OUTSIDE = ROOT / "ringclock" / "outside.toml"
 CROSSINGS = ROOT / "ringclock" / "crossings.toml"
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
@@ -33,9 +34,9 @@ CORNER_FIELDS = ("name", "process", "vdd", "temp")
 
 
 def corners():
-    """The corners of the limits, and the crossings that standalone runs may also take."""
+    """The corners of the limits, and the extremes and crossings run outside CI."""
     found = {}
-    for path in (LIMITS, CROSSINGS):
+    for path in (LIMITS, OUTSIDE, CROSSINGS):
         with open(path, "rb") as handle:
             table = tomllib.load(handle)
         for corner in table.get("corner", []):
