@@ -58,6 +58,56 @@ def run_reset(runner, build_dir):
 
 
 # ------------------------------------------------------------------------------------------
+# Tally
+# ------------------------------------------------------------------------------------------
+
+def listed_reasons(listed):
+    if not isinstance(listed, list):
+        raise BenchError("listed_misses must be a list")
+    reasons = {}
+    for entry in listed:
+        fields = entry if isinstance(entry, dict) else {}
+        filled = all(isinstance(value, str) and value.strip() for value in fields.values())
+        if sorted(fields) != ["case", "check", "reason"] or not filled:
+            raise BenchError(f"listed miss needs a case, a check and a reason: {entry!r}")
+        reasons[(fields["case"], fields["check"])] = fields["reason"]
+    return reasons
+
+
+def tally(records, listed):
+    """Failures and the lines to print.
+
+    A miss counts unless its case and check are listed with a reason. A listed miss that
+    does not occur counts too, so that the list never outlives the fault it excuses.
+    """
+    reasons = listed_reasons(listed)
+    failures = 0
+    seen = set()
+    lines = []
+    for record in records:
+        misses = [check for check in record["checks"] if not check["ok"]]
+        unlisted = [check for check in misses if (record["case"], check["check"]) not in reasons]
+        verdict = "pass" if not misses else "miss" if unlisted else "listed miss"
+        lines.append(f"case {record['case']}: {verdict}")
+        for check in misses:
+            key = (record["case"], check["check"])
+            detail = check["detail"].strip()
+            if key in reasons:
+                seen.add(key)
+                lines.append(f"  listed miss: {check['check']} ({detail}), {reasons[key]}")
+            else:
+                failures += 1
+                lines.append(f"  miss: {check['check']} ({detail})")
+    for case, check in sorted(set(reasons) - seen):
+        failures += 1
+        lines.append(f"listed miss did not occur: {case}: {check}")
+    lines.append(f"listed misses: {len(reasons) or 'none'}")
+    for (case, check), reason in sorted(reasons.items()):
+        lines.append(f"  {case}: {check}, {reason}")
+    return failures, lines
+
+
+# ------------------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------------------
 
@@ -69,13 +119,10 @@ def main():
     records = run_cases(runner, build_dir)
     reset = run_reset(runner, build_dir)
 
-    failures = 0
-    for record in records:
-        misses = [check for check in record["checks"] if not check["ok"]]
-        failures += len(misses)
-        print(f"case {record['case']}: {'miss' if misses else 'pass'}")
-        for check in misses:
-            print(f"  miss: {check['check']} ({check['detail'].strip()})")
+    if "listed_misses" not in CASES:
+        raise BenchError("the case file has no listed_misses")
+    failures, lines = tally(records, CASES["listed_misses"])
+    print("\n".join(lines))
     if reset["bits"]:
         print(f"unknown after reset: {', '.join(reset['bits'])}")
     simulation = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -5,14 +5,15 @@ Control logic
 The control logic (ctrl) starts the bias and the regulator, chooses the ring's band with
 the loop filter preset, closes the loop and watches it for loss of lock. It is synthesisable
 SystemVerilog in ``rtl/``, one module a file, clocked by the 250 MHz reference. Nothing in it
-runs at ring rate. The only other clock is fb, the divided ring, and only a Gray counter of
-its rising edges runs on it.
+runs at ring rate. The only other clock is fb, the divided ring. A Gray counter of its
+rising edges and a watchdog that sees a stopped reference run on it.
 
 1. Ports
 ========
 
 The reference input is named ref_clk because ref is a reserved word in SystemVerilog. Every
-output comes from a flop, and the table gives its value while rst_n is low.
+output comes from a flop, except lock and out_en, which the watchdog of section 6 also gates.
+The table gives each output's value while rst_n is low.
 
 .. list-table::
    :header-rows: 1
@@ -38,9 +39,14 @@ output comes from a flop, and the table gives its value while rst_n is low.
      - 1
      -
      - asynchronous reset, released through two flops on ref_clk
+   * - vreg_ok
+     - in
+     - 1
+     -
+     - regulator power-good, synchronised by two flops on ref_clk
    * - reg_we, reg_addr, reg_wdata
      - in
-     - 1, 2, 8
+     - 1, 3, 8
      -
      - register write, sampled on the rising edge of ref_clk
    * - reg_rdata
@@ -87,19 +93,25 @@ output comes from a flop, and the table gives its value while rst_n is low.
      - out
      - 1
      - 0
-     - output clock enable
-   * - lock, cal_fail, band, reg_ready
+     - output clock enable, forced low while ref is stopped
+   * - lock, cal_fail, band, reg_ready, reg_fail
      - out
-     - 1, 1, 4, 1
+     - 1, 1, 4, 1, 1
      - 0
-     - status, also readable in the STATUS register
+     - status, also readable in the STATUS register (lock is forced low while ref is stopped)
+   * - lock_late, ref_lost
+     - out
+     - 1, 1
+     - 0
+     - events, also readable in the EVENTS register
 
 2. Registers
 ============
 
-Four registers are written and read on ref_clk. A write to RATIO or BAND after the regulator
-wait restarts the sequence from the preset wait of section 4 and clears cal_fail. A write
-during the wait is taken up when the first search starts.
+Five registers are written and read on ref_clk. A write to RATIO or BAND after regulator
+ready restarts the sequence from the preset wait of section 4 and clears cal_fail, lock_late
+and ref_lost. A write during the regulator wait is taken up when the first search starts,
+and a write after reg_fail has no effect until reset.
 
 .. list-table::
    :header-rows: 1
@@ -128,15 +140,21 @@ during the wait is taken up when the first search starts.
        is used.
    * - 3
      - STATUS
-     - [7:4], [2], [1], [0]
+     - [7:4], [3], [2], [1], [0]
      - 0
-     - chosen band, reg_ready, cal_fail and lock (read only)
+     - chosen band, reg_fail, reg_ready, cal_fail and lock (read only)
+   * - 4
+     - EVENTS
+     - [1], [0]
+     - 0
+     - ref_lost and lock_late (read only). Both hold until RATIO or BAND is written.
 
 3. Parameters
 =============
 
-The counts are parameters of ctrl. Their values follow the startup bench's rows and the
-lock-time budget.
+The counts are parameters of ctrl, in reference cycles unless the table says otherwise.
+Their values follow the startup bench's rows and the 3 µs lock-time budget in section 5 of
+the plan, which gives 1 µs to the search and 0.5 µs to the lock count.
 
 .. list-table::
    :header-rows: 1
@@ -147,7 +165,11 @@ lock-time budget.
      - basis
    * - REGULATOR_WAIT
      - 10000
-     - 40 µs, twice the 20 µs limit of the regulator_settle row
+     - 40 µs, twice the 20 µs limit of the regulator_settle row, the least wait before
+       vreg_ok is looked at
+   * - REGULATOR_TIMEOUT
+     - 10000
+     - 40 µs more for vreg_ok, so reg_fail comes 80 µs after ldo_en
    * - PRESET_WAIT
      - 128
      - 0.512 µs, twice the 0.25 µs limit of the preset_charge row
@@ -156,21 +178,33 @@ lock-time budget.
      - reference cycles in a counting window (W)
    * - LOCK_WINDOWS
      - 4
-     - clean windows in a row that assert lock (K)
+     - clean windows in a row that assert lock (K). K·W is 0.512 µs, the plan's lock count.
+   * - LOCK_BUDGET
+     - 750
+     - 3 µs from regulator ready to lock, past which lock_late is set
+   * - SEARCH_BUDGET
+     - 250
+     - 1 µs for the band search
    * - ACQUIRE_WINDOWS
-     - 20
-     - windows after the pump is enabled before an acquisition counts as failed
+     - 11 (derived)
+     - (LOCK_BUDGET − SEARCH_BUDGET − K·W) / W rounded down, 1.408 µs. An acquisition fails
+       when it has not locked after ACQUIRE_WINDOWS + K = 15 windows.
    * - START_TIMEOUT
      - 64
      - reference cycles a window waits for the ring before it reads a count of 0
+   * - STOP_EDGES
+     - 16
+     - fb edges without a reference toggle that mean ref has stopped
 
 4. Sequence
 ===========
 
 After reset the sequencer enables bias and regulator and counts REGULATOR_WAIT reference
-cycles with preset held and the ring off. The end of that count is regulator ready, and
-reg_ready is asserted. The sequencer then latches N from RATIO onto n and searches the band
-as section 5 describes, with preset still held.
+cycles with preset held and the ring off. It then waits for the synchronised vreg_ok. The
+first cycle with both is regulator ready, and reg_ready is asserted. The sequencer then
+latches N from RATIO onto n and searches the band as section 5 describes, with preset still
+held. The regulator's power-good comparator is part of its rebuild, and until then the
+plant of section 8 drives vreg_ok 20 µs after ldo_en rises.
 
 When the band is chosen, ring_en is pulsed low once more while L takes the band, preset is
 released and the pump is enabled in the same cycle. Windows then run back to back. A window
@@ -178,16 +212,28 @@ that counts exactly W is clean, and lock is asserted after LOCK_WINDOWS clean wi
 row. out_en follows one cycle later. In lock, a write to DIVIDE drops out_en for one cycle,
 moves m, and raises out_en again.
 
-From regulator ready to lock the plant of section 7 takes 1.31 to 1.45 µs at N = 6 to 12 with
-its typical band table. The search takes about 0.8 µs of that.
+From regulator ready to lock the plant of section 8 takes 1.32 to 1.45 µs at N = 6 to 12 with
+its typical band table. The search takes about 0.8 µs of that. Because an acquisition ends
+after 15 windows (1.92 µs), a lock from a search within its 1 µs always comes inside the
+3 µs budget.
+
+A timer starts at regulator ready, and at the start of the search that follows a write to
+RATIO or BAND, a loss of lock or a stopped reference. A failed acquisition does not restart
+it. When lock is asserted more than LOCK_BUDGET cycles after the timer started, lock_late is
+set. A late lock therefore comes from a search that overran its budget, or from a lock that
+needed a second or third acquisition.
 
 Any window that does not count exactly W while locked is a loss of lock. lock and out_en
 fall, the pump is disabled and preset is asserted, and the next search starts after
 PRESET_WAIT cycles so that C1 has charged to vpre. An acquisition that has not seen
-LOCK_WINDOWS clean windows in a row within ACQUIRE_WINDOWS windows has failed and starts
-over the same way. After three failed acquisitions, or when no band brackets the target,
+LOCK_WINDOWS clean windows in a row within ACQUIRE_WINDOWS + LOCK_WINDOWS windows has failed
+and starts over the same way. After three failed acquisitions, or when no band brackets the target,
 cal_fail is set, the ring and the pump are turned off with preset held, and out_en stays
 low until RATIO or BAND is written.
+
+If vreg_ok has not risen REGULATOR_TIMEOUT cycles after the counted wait, reg_fail is set
+and the sequencer stops as it does on cal_fail, with the ring never started and reg_ready
+low. Only a reset starts it again. vreg_ok is not watched after regulator ready.
 
 5. Band search
 ==============
@@ -214,7 +260,24 @@ at least W - 1 and the slower at most W + 1, which leaves one count for the quan
 window. If bisection ends on band 15 and it counts more than W + 1, or the pair does not
 bracket the target, no band brackets it and cal_fail is set.
 
-6. Timing
+6. Watchdog
+===========
+
+Every flop of the sequencer runs on ref_clk, so a stopped reference would freeze lock and
+out_en high while the detector pumps vctrl to its rail. A flop on ref_clk toggles every
+cycle, and the watchdog on fb synchronises the toggle and counts fb edges since it last
+changed. After STOP_EDGES edges without a change it raises ref_stopped, which forces the lock
+and out_en outputs low at once. At the fastest search rate of fb (about 854 MHz) the toggle
+changes every 3.4 fb edges, so 16 edges leave a wide margin.
+
+ref_stopped is synchronised back into the ref_clk domain. When ref runs again, the rising
+edge of that flag sets ref_lost and restarts the sequence as a loss of lock does, and the
+flag is then acknowledged back to the watchdog, which clears it. The forced-low outputs
+therefore stay low until the sequencer's own lock and out_en have been cleared. If the
+sequencer has meanwhile reached FAIL with the ring off, the flag clears once a write to RATIO
+or BAND has started the ring again.
+
+7. Timing
 =========
 
 The window logic and the L register run on the falling edge of ref_clk, and everything else
@@ -222,7 +285,55 @@ on the rising edge. The paths from the window counter's done and count to the se
 from ring_en and the trial band to L, have half a reference period (2 ns). The Gray count
 from the fb domain is asynchronous to ref_clk and ends at the first synchroniser flop.
 
-7. Verification
+The constraints for the OpenROAD flow are in ``rtl/ctrl.sdc``, in the ASAP7 units of ps and
+fF. The table lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 48
+
+   * - constraint
+     - value
+     - reason
+   * - clock ref on ref_clk
+     - 4000 ps
+     - 250 MHz reference
+   * - clock fb on fb
+     - 1170 ps
+     - fastest search rate, 5.124 GHz (fastest band at ff_hot) over N = 6
+   * - ref and fb asynchronous groups
+     - -allow_paths
+     - a plain group would outrank the bound below in OpenSTA and drop it
+   * - max delay from fb to ref, clock latency ignored
+     - 1000 ps
+     - the Gray bus settles within one fb period, so a sample is off by one count at most.
+       It also covers ref_stopped into its synchroniser.
+   * - false path, hold from fb to ref
+     -
+     - asynchronous crossing
+   * - false path from ref to the asynchronous pins of the fb flops
+     -
+     - the reset changes only while fb is stopped
+   * - false path from ref to the data pins of the fb flops
+     -
+     - toggle and acknowledge into the watchdog's synchronisers
+   * - false path from rst_n and vreg_ok
+     -
+     - both are synchronised on entry
+   * - input delay of reg_we, reg_addr, reg_wdata
+     - 800 ps
+     - register port driven from a master on ref
+
+The half-cycle paths of the falling-edge windows keep their 2000 ps, and no exception
+relaxes them. ``tests/test_sdc.py`` maps the RTL with Yosys onto the ASAP7 RVT cells at TT
+(not the flow's own synthesis) and reads it into OpenSTA with these constraints. It checks
+that the nine crossing endpoints (eight Gray bits and ref_stopped) are timed against
+1000 ps, that no hold check from fb to ref and no path from ref to fb is timed, that a
+falling-edge window path is timed over half a period, and that plain asynchronous groups
+would leave the crossing untimed. The flow itself, with its setup and hold rows, has not
+been run on the logic yet.
+
+8. Verification
 ===============
 
 The logic bench (``make logic``, ``benches/logic.py``) runs the RTL in Icarus through cocotb,
@@ -234,10 +345,15 @@ transistor. The same plant gives the model's lock time through ``ringclock.logic
 
 Every case checks the edges as well. L changes only while ring_en has been low, ring_en is
 low before every trial and every pulse lasts one reference cycle, and m changes only while
-out_en is low. A locked case checks the lock time of at most 3 µs from regulator ready, that
-the kept band is the one whose count was nearer W and one of the two bands around the
-target, and, after 2 µs of settling, that lock held, vctrl lies within 0.15 to 0.45 V and fb
-is within 20 ps of ref. The cases are listed below.
+out_en is low. A locked case checks the lock time of at most 3 µs from regulator ready and
+that lock_late matches it, and, after 2 µs of settling, that lock held, vctrl lies within
+0.15 to 0.45 V and fb is within 20 ps of ref.
+
+The kept band is checked against the plant's own table, not against the logic's counts. The
+expected band is the one whose frequency at the preset is nearest N·fref. A window reads the
+floor of a band's count W·f/(N·fref) or one more, and a tie goes to the faster band, so a
+neighbour of that band is also accepted when some pair of readings puts it ahead. The cases
+are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -262,7 +378,8 @@ is within 20 ps of ref. The cases are listed below.
    * - out_of_range_cal_fail
      - table 20 % up at N = 6, cal_fail with the output never enabled
    * - failed_acquisitions
-     - dead pump, three acquisitions, then cal_fail with the output never enabled
+     - dead pump, three acquisitions of 15 windows each, then cal_fail with the output never
+       enabled
    * - edge_skew_m20ps to edge_skew_p20ps
      - fb at -20, -5, 0, 5 and 20 ps from ref with 3 ps rms of seeded jitter, 1000 windows
        each without loss of lock
@@ -272,6 +389,33 @@ is within 20 ps of ref. The cases are listed below.
      - DIVIDE written in lock, m moved behind out_en, lock held
    * - register_access
      - read-back, RATIO held within 6 to 12, STATUS before ready and in lock
+   * - fast_end_cal_fail
+     - table 20 % down at N = 12, so band 0 counts 29.8. The search ends on bands 1 and 0 and
+       sets cal_fail with the output never enabled.
+   * - dead_feedback
+     - fb held low at the logic's input in lock. The next window reads 0 and drops lock, every
+       search window then times out with a count of 0, and cal_fail is set.
+   * - reset_while_running
+     - rst_n low for four cycles in lock. Every output takes its reset value, vreg_ok falls
+       with ldo_en, and the logic waits for the regulator again and relocks.
+   * - reference_stopped
+     - ref held low for 1 µs in lock. lock and out_en fall within 0.2 µs while the detector
+       pumps vctrl to its rail, neither rises again before the relock, and EVENTS reads
+       ref_lost.
+   * - regulator_never_ready
+     - vreg_ok never rises. reg_fail is set 20000 cycles after ldo_en, the ring never starts,
+       a RATIO write is ignored and STATUS reads 0x08.
+   * - regulator_late
+     - vreg_ok rises 60 µs after ldo_en, past the counted wait. reg_ready follows it within
+       four cycles and lock comes within 3 µs of reg_ready.
+   * - slow_acquisition
+     - pump at 0.8 µA a leg at N = 10. Two acquisitions give up after 15 windows, the third
+       locks 8.7 µs after regulator ready, and lock_late is set.
+
+A check that misses counts as a failure unless its case and check are listed under
+listed_misses in ``tests/cases/logic_cases.json`` with a reason. The bench prints a listed
+miss with its reason and prints the whole list, and a listed miss that no longer occurs
+counts as a failure. No case is listed at present.
 
 The reset test runs from reset through ring_en rising and one whole search, and counts every
 output bit that is ever X or Z. The results below are from one run of ``benches/logic.py``
@@ -288,10 +432,10 @@ output bit that is ever X or Z. The results below are from one run of ``benches/
    * - failures
      - at most 0
      - 0
-     - 57 to 65 s for the whole bench in four runs
+     - 26 to 28 s for the whole bench in three runs
    * - cases
      - at least 10
-     - 21
+     - 28
      -
    * - reset_unknown_bits
      - at most 0
@@ -299,5 +443,5 @@ output bit that is ever X or Z. The results below are from one run of ``benches/
      -
 
 The planted fault ``tests/faults/logic_window_rising_edge.patch`` moves the window logic to
-the rising edge of ref_clk. With it the bench reports 53 failures in 17 cases, because the
-locked fb edges land on that edge and windows read W - 1 or W + 1.
+the rising edge of ref_clk. With it the bench reports 77 failures in 22 cases in 13 s of
+CPU, because the locked fb edges land on that edge and windows read W - 1 or W + 1.

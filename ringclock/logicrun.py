@@ -12,22 +12,23 @@ import tempfile
 import cocotb
 from cocotb.clock import Clock
 from cocotb.handle import Immediate
-from cocotb.triggers import RisingEdge, Timer
+from cocotb.triggers import FallingEdge, First, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from ringclock.plant import Plant, checked_params
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-RTL = ["reset_sync.sv", "fb_counter.sv", "window_counter.sv", "sequencer.sv", "registers.sv",
-       "ctrl.sv"]
+RTL = ["reset_sync.sv", "synchroniser.sv", "fb_counter.sv", "watchdog.sv", "window_counter.sv",
+       "sequencer.sv", "registers.sv", "ctrl.sv"]
 TOP = "ctrl"
 
 FEMTO = 1e15
 CONTROLS = ("ring_en", "l", "n", "m", "cp_en", "preset", "out_en", "lock", "cal_fail", "band",
-            "reg_ready", "bias_en", "ldo_en")
-ADDRESS = {"ratio": 0, "divide": 1, "band": 2, "status": 3}
+            "reg_ready", "bias_en", "ldo_en", "reg_fail", "lock_late", "ref_lost")
+ADDRESS = {"ratio": 0, "divide": 1, "band": 2, "status": 3, "events": 4}
 
 RELEASE_CYCLES = 3
+VREG_OK_AFTER_S = 20e-6
 LOCK_TIMEOUT_S = 40e-6
 ENV_PARAMS = "RINGCLOCK_LOGIC_PARAMS"
 ENV_RATIOS = "RINGCLOCK_LOGIC_RATIOS"
@@ -43,15 +44,22 @@ class LogicRunError(RuntimeError):
 # ------------------------------------------------------------------------------------------
 
 class ClosedLoop:
-    """Drives ref and fb of the logic, one plant cycle at a time.
+    """Drives ref, fb and vreg_ok of the logic, one plant cycle at a time.
 
     Each cycle is computed at the falling edge of ref before its rising edge, from the
     controls held at that moment, so fb edges up to half a period early can be placed.
+    vreg_ok rises vreg_ok_after_s after ldo_en and falls with it, or never with None.
     """
 
+    # one regulator per simulation, the last loop started owns it
+    regulator_task = None
+
     def __init__(self, dut, params, fb_skew_s=0.0, fb_jitter_s=0.0, seed=1, probes=(),
-                 unknown=None):
+                 unknown=None, vreg_ok_after_s=VREG_OK_AFTER_S):
         self.dut = dut
+        self.vreg_ok_after = vreg_ok_after_s
+        self.reference = True
+        self.fb_dead = False
         self.unknown = unknown
         self.period = round(FEMTO / params["fref_hz"])
         self.origin = round(get_sim_time("fs"))
@@ -105,16 +113,52 @@ class ClosedLoop:
         dut.ref_clk.value = 0
         dut.fb.value = 0
         dut.rst_n.value = 0
+        dut.vreg_ok.value = 0
         dut.reg_we.value = 0
         dut.reg_addr.value = 0
         dut.reg_wdata.value = 0
+        if ClosedLoop.regulator_task is not None:
+            ClosedLoop.regulator_task.cancel()
+        ClosedLoop.regulator_task = cocotb.start_soon(self.regulator())
         await Timer(self.period // 2, unit="fs")
         await self.run(reset_cycles)
         dut.rst_n.value = 1
         await self.run(RELEASE_CYCLES)
 
+    async def regulator(self):
+        ldo_en = self.dut.ldo_en
+        while True:
+            await RisingEdge(ldo_en)
+            if self.vreg_ok_after is None:
+                continue
+            settled = Timer(round(self.vreg_ok_after * FEMTO), unit="fs")
+            if await First(settled, FallingEdge(ldo_en)) is settled:
+                self.dut.vreg_ok.value = 1
+                await FallingEdge(ldo_en)
+            self.dut.vreg_ok.value = 0
+
+    async def reset(self, cycles):
+        """Hold rst_n low for whole cycles from this falling edge, then release it."""
+        self.dut.rst_n.value = 0
+        await self.run(cycles)
+        self.dut.rst_n.value = 1
+        await self.run(RELEASE_CYCLES)
+
+    def stop_feedback(self):
+        """Hold fb low at the logic's input from now on, as a dead divider would."""
+        self.fb_dead = True
+        self.events = [event for event in self.events if event[2] is not self.fb]
+        heapq.heapify(self.events)
+        self.fb.value = Immediate(0)
+
+    async def stop_reference(self, cycles):
+        """Hold ref low for whole cycles while the ring and the detector run on."""
+        self.reference = False
+        await self.run(cycles)
+        self.reference = True
+
     async def wait_regulator(self):
-        """Run the counted regulator wait on a plain clock, then resume the loop.
+        """Run the regulator wait on a plain clock up to reg_ready or reg_fail, then resume.
 
         The ring is off and C1 is preset all through the wait, so the plant has nothing to
         compute and only its time moves on.
@@ -123,11 +167,11 @@ class ClosedLoop:
                        and not run.writing)
         if self.events or self.writes or self.last("ring_en") or not self.last("preset"):
             raise LogicRunError("regulator wait entered with the ring running or C1 free")
-        if self.last("reg_ready"):
+        if self.last("reg_ready") or self.last("reg_fail"):
             return
         clock = Clock(self.dut.ref_clk, self.period, unit="fs")
         clock.start(start_high=False)
-        await RisingEdge(self.dut.reg_ready)
+        await First(RisingEdge(self.dut.reg_ready), RisingEdge(self.dut.reg_fail))
         clock.stop()
         if (self.now - self.origin) % self.period:
             raise LogicRunError("plain clock left the reference grid")
@@ -161,7 +205,7 @@ class ClosedLoop:
         if self.writing:
             dut.reg_we.value = 0
             self.writing = False
-        if self.writes:
+        if self.writes and self.reference:
             address, value = self.writes.pop(0)
             dut.reg_addr.value = address
             dut.reg_wdata.value = value
@@ -173,9 +217,12 @@ class ClosedLoop:
         now = self.now
         ring_en, band, ratio, _, cp_en, preset = controls[:6]
         rise = self.origin + (self.cycles + 1) * self.period
-        for time, level in self.plant.cycle(ring_en, band, ratio, cp_en, preset):
-            self.push(max(round(time * FEMTO), now + 1), self.fb, level)
-        self.push(rise, self.ref, 1)
+        edges = self.plant.cycle(ring_en, band, ratio, cp_en, preset, self.reference)
+        if not self.fb_dead:
+            for time, level in edges:
+                self.push(max(round(time * FEMTO), now + 1), self.fb, level)
+        if self.reference:
+            self.push(rise, self.ref, 1)
         self.cycles += 1
 
         # events up to the next falling edge

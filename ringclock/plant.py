@@ -29,6 +29,32 @@ def band_table(de_s, fs_s, bands=BANDS):
     return 1.0 / (2.0 * (codes * de_s[None, :] + fs_s[None, :]))
 
 
+def search_bands(freq_hz, params, ratio, window):
+    """The band nearest N fref at the preset, every band a search may keep, and the counts.
+
+    A window reads the floor of its count or one more, and a tie goes to the faster band,
+    so a neighbour is allowed when some pair of readings puts it ahead of the nearest band.
+    """
+    vctrl, freq = checked_params(dict(params, freq_hz=freq_hz))
+    if not 1 <= ratio <= 15 or window < 1:
+        raise PlantError(f"ratio {ratio} or window {window} out of range")
+    preset = np.array([np.interp(params["vpre_v"], vctrl, row) for row in freq])
+    counts = window * preset / (ratio * params["fref_hz"])
+    nearest = int(np.argmin(np.abs(counts - window)))
+
+    def distances(band):
+        return [abs(reading - window) for reading in {math.floor(counts[band]),
+                                                      math.ceil(counts[band])}]
+
+    allowed = {nearest}
+    for other in (nearest - 1, nearest + 1):
+        if 0 <= other < BANDS:
+            best, worst = min(distances(other)), max(distances(nearest))
+            if best < worst or (best == worst and other < nearest):
+                allowed.add(other)
+    return nearest, sorted(allowed), counts
+
+
 def checked_params(params):
     missing = [key for key in KEYS if key not in params]
     if missing:
@@ -193,10 +219,11 @@ class Plant:
         self.down = not self.up
         self.up = False
 
-    def cycle(self, ring_en, band, ratio, cp_en, preset):
+    def cycle(self, ring_en, band, ratio, cp_en, preset, reference=True):
         """Advance one reference period from a rising ref edge and return the fb edges.
 
-        Each edge is (time, level) as the logic sees it.
+        Each edge is (time, level) as the logic sees it. With reference false the period
+        passes without a ref edge, as with a stopped reference.
         """
         if not 1 <= ratio <= 15 or not 0 <= band < BANDS:
             raise PlantError(f"ratio {ratio} or band {band} out of range")
@@ -216,8 +243,9 @@ class Plant:
         self.ring_en = bool(ring_en)
         self.band = band
 
-        self.ref_edges.append(start)
-        self.reference_edge()
+        if reference:
+            self.ref_edges.append(start)
+            self.reference_edge()
         edges = []
         time = start
         while time < stop:

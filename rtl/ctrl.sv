@@ -5,20 +5,24 @@
 `timescale 1ns / 1fs
 
 module ctrl #(
-    parameter int WINDOW          = 32,
-    parameter int REGULATOR_WAIT  = 10000,
-    parameter int PRESET_WAIT     = 128,
-    parameter int LOCK_WINDOWS    = 4,
-    parameter int ACQUIRE_WINDOWS = 20,
-    parameter int START_TIMEOUT   = 64
+    parameter int WINDOW            = 32,
+    parameter int REGULATOR_WAIT    = 10000,
+    parameter int REGULATOR_TIMEOUT = 10000,
+    parameter int PRESET_WAIT       = 128,
+    parameter int LOCK_WINDOWS      = 4,
+    parameter int LOCK_BUDGET       = 750,
+    parameter int SEARCH_BUDGET     = 250,
+    parameter int START_TIMEOUT     = 64,
+    parameter int STOP_EDGES        = 16
 ) (
     input  logic       ref_clk,
     input  logic       fb,
     input  logic       rst_n,
+    input  logic       vreg_ok,
 
     // register port
     input  logic       reg_we,
-    input  logic [1:0] reg_addr,
+    input  logic [2:0] reg_addr,
     input  logic [7:0] reg_wdata,
     output logic [7:0] reg_rdata,
 
@@ -37,7 +41,10 @@ module ctrl #(
     output logic       lock,
     output logic       cal_fail,
     output logic [3:0] band,
-    output logic       reg_ready
+    output logic       reg_ready,
+    output logic       reg_fail,
+    output logic       lock_late,
+    output logic       ref_lost
 );
 
     localparam int WIDTH = 8;
@@ -52,6 +59,13 @@ module ctrl #(
     logic             override;
     logic [3:0]       override_band;
     logic             restart;
+    logic             vreg_ok_sync;
+    logic             ref_toggle;
+    logic             ref_stopped;
+    logic             ref_stop_seen;
+    logic             stop_ack;
+    logic             lock_held;
+    logic             out_en_held;
 
     reset_sync u_reset (
         .ref_clk    (ref_clk),
@@ -59,10 +73,50 @@ module ctrl #(
         .rst_sync_n (rst_sync_n)
     );
 
+    // --------------------------------------------------------------------------------------
+    // Feedback domain
+    // --------------------------------------------------------------------------------------
+
     fb_counter #(.WIDTH(WIDTH)) u_fb_counter (
         .fb    (fb),
         .rst_n (rst_sync_n),
         .gray  (fb_gray)
+    );
+
+    watchdog #(.STOP_EDGES(STOP_EDGES)) u_watchdog (
+        .fb          (fb),
+        .rst_n       (rst_sync_n),
+        .ref_toggle  (ref_toggle),
+        .ack         (stop_ack),
+        .ref_stopped (ref_stopped)
+    );
+
+    // --------------------------------------------------------------------------------------
+    // Reference domain
+    // --------------------------------------------------------------------------------------
+
+    always_ff @(posedge ref_clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            ref_toggle <= 1'b0;
+            stop_ack   <= 1'b0;
+        end else begin
+            ref_toggle <= !ref_toggle;
+            stop_ack   <= ref_stop_seen;
+        end
+    end
+
+    synchroniser u_stop_sync (
+        .clk   (ref_clk),
+        .rst_n (rst_sync_n),
+        .d     (ref_stopped),
+        .q     (ref_stop_seen)
+    );
+
+    synchroniser u_vreg_sync (
+        .clk   (ref_clk),
+        .rst_n (rst_sync_n),
+        .d     (vreg_ok),
+        .q     (vreg_ok_sync)
     );
 
     window_counter #(
@@ -79,15 +133,19 @@ module ctrl #(
     );
 
     sequencer #(
-        .WIDTH           (WIDTH),
-        .WINDOW          (WINDOW),
-        .REGULATOR_WAIT  (REGULATOR_WAIT),
-        .PRESET_WAIT     (PRESET_WAIT),
-        .LOCK_WINDOWS    (LOCK_WINDOWS),
-        .ACQUIRE_WINDOWS (ACQUIRE_WINDOWS)
+        .WIDTH             (WIDTH),
+        .WINDOW            (WINDOW),
+        .REGULATOR_WAIT    (REGULATOR_WAIT),
+        .REGULATOR_TIMEOUT (REGULATOR_TIMEOUT),
+        .PRESET_WAIT       (PRESET_WAIT),
+        .LOCK_WINDOWS      (LOCK_WINDOWS),
+        .LOCK_BUDGET       (LOCK_BUDGET),
+        .SEARCH_BUDGET     (SEARCH_BUDGET)
     ) u_sequencer (
         .ref_clk       (ref_clk),
         .rst_n         (rst_sync_n),
+        .vreg_ok       (vreg_ok_sync),
+        .ref_stop_seen (ref_stop_seen),
         .ratio         (ratio),
         .divide        (divide),
         .override      (override),
@@ -104,11 +162,14 @@ module ctrl #(
         .m             (m),
         .cp_en         (cp_en),
         .preset        (preset),
-        .out_en        (out_en),
-        .lock          (lock),
+        .out_en        (out_en_held),
+        .lock          (lock_held),
         .cal_fail      (cal_fail),
         .band          (band),
-        .reg_ready     (reg_ready)
+        .reg_ready     (reg_ready),
+        .reg_fail      (reg_fail),
+        .lock_late     (lock_late),
+        .ref_lost      (ref_lost)
     );
 
     registers u_registers (
@@ -123,10 +184,18 @@ module ctrl #(
         .override      (override),
         .override_band (override_band),
         .restart       (restart),
-        .lock          (lock),
+        .lock          (lock_held),
         .cal_fail      (cal_fail),
         .reg_ready     (reg_ready),
+        .reg_fail      (reg_fail),
+        .lock_late     (lock_late),
+        .ref_lost      (ref_lost),
         .band          (band)
     );
+
+    // The sequencer's flops freeze with ref, so the watchdog gates lock and out_en directly.
+    // Its flag is held until the sequencer has cleared both.
+    assign lock   = lock_held && !ref_stopped;
+    assign out_en = out_en_held && !ref_stopped;
 
 endmodule

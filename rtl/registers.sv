@@ -10,7 +10,7 @@ module registers (
 
     // register port
     input  logic       reg_we,
-    input  logic [1:0] reg_addr,
+    input  logic [2:0] reg_addr,
     input  logic [7:0] reg_wdata,
     output logic [7:0] reg_rdata,
 
@@ -25,13 +25,17 @@ module registers (
     input  logic       lock,
     input  logic       cal_fail,
     input  logic       reg_ready,
+    input  logic       reg_fail,
+    input  logic       lock_late,
+    input  logic       ref_lost,
     input  logic [3:0] band
 );
 
-    localparam logic [1:0] ADDR_RATIO  = 2'd0;
-    localparam logic [1:0] ADDR_DIVIDE = 2'd1;
-    localparam logic [1:0] ADDR_BAND   = 2'd2;
-    localparam logic [1:0] ADDR_STATUS = 2'd3;
+    localparam logic [2:0] ADDR_RATIO  = 3'd0;
+    localparam logic [2:0] ADDR_DIVIDE = 3'd1;
+    localparam logic [2:0] ADDR_BAND   = 3'd2;
+    localparam logic [2:0] ADDR_STATUS = 3'd3;
+    localparam logic [2:0] ADDR_EVENTS = 3'd4;
 
     // The feedback divider counts 6 to 12 only, so a ratio outside is held at the nearer end.
     logic [3:0] ratio_field;
@@ -75,7 +79,8 @@ module registers (
             ADDR_RATIO:  reg_rdata = {4'd0, ratio};
             ADDR_DIVIDE: reg_rdata = {6'd0, divide};
             ADDR_BAND:   reg_rdata = {3'd0, override, override_band};
-            ADDR_STATUS: reg_rdata = {band, 1'b0, reg_ready, cal_fail, lock};
+            ADDR_STATUS: reg_rdata = {band, reg_fail, reg_ready, cal_fail, lock};
+            ADDR_EVENTS: reg_rdata = {6'd0, ref_lost, lock_late};
             default:     reg_rdata = 8'd0;
         endcase
     end

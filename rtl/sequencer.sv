@@ -5,16 +5,22 @@
 `timescale 1ns / 1fs
 
 module sequencer #(
-    parameter int WIDTH            = 8,
-    parameter int WINDOW           = 32,
-    parameter int REGULATOR_WAIT   = 10000,
-    parameter int PRESET_WAIT      = 128,
-    parameter int LOCK_WINDOWS     = 4,
-    parameter int ACQUIRE_WINDOWS  = 20,
-    parameter int ATTEMPTS         = 3
+    parameter int WIDTH             = 8,
+    parameter int WINDOW            = 32,
+    parameter int REGULATOR_WAIT    = 10000,
+    parameter int REGULATOR_TIMEOUT = 10000,
+    parameter int PRESET_WAIT       = 128,
+    parameter int LOCK_WINDOWS      = 4,
+    parameter int LOCK_BUDGET       = 750,
+    parameter int SEARCH_BUDGET     = 250,
+    parameter int ATTEMPTS          = 3
 ) (
     input  logic             ref_clk,
     input  logic             rst_n,
+
+    // synchronised inputs
+    input  logic             vreg_ok,
+    input  logic             ref_stop_seen,
 
     // registers
     input  logic [3:0]       ratio,
@@ -43,7 +49,10 @@ module sequencer #(
     output logic             lock,
     output logic             cal_fail,
     output logic [3:0]       band,
-    output logic             reg_ready
+    output logic             reg_ready,
+    output logic             reg_fail,
+    output logic             lock_late,
+    output logic             ref_lost
 );
 
     // --------------------------------------------------------------------------------------
@@ -56,7 +65,16 @@ module sequencer #(
 
     typedef enum logic [1:0] {BISECT, NEIGHBOUR, SELECT} step_t;
 
-    localparam int WAIT_WIDTH = $clog2(REGULATOR_WAIT > PRESET_WAIT ? REGULATOR_WAIT : PRESET_WAIT) + 1;
+    localparam int REGULATOR_END = REGULATOR_WAIT + REGULATOR_TIMEOUT;
+    localparam int LONGEST_WAIT  = REGULATOR_END > PRESET_WAIT ? REGULATOR_END : PRESET_WAIT;
+    localparam int WAIT_WIDTH    = $clog2(LONGEST_WAIT) + 1;
+    localparam int TIMER_WIDTH   = $clog2(LOCK_BUDGET + 1);
+
+    // Acquisition gets what the lock budget leaves after the search and the lock count
+    // (3 us - 1 us - 4 windows = 11 windows), and the K clean windows come on top.
+    localparam int ACQUIRE_WINDOWS = (LOCK_BUDGET - SEARCH_BUDGET - LOCK_WINDOWS * WINDOW) / WINDOW;
+    localparam int ACQUIRE_LIMIT   = ACQUIRE_WINDOWS + LOCK_WINDOWS;
+
     localparam logic [WIDTH-1:0] TARGET  = WIDTH'(WINDOW);
     localparam logic [WIDTH-1:0] LOWEST  = WIDTH'(WINDOW - 1);
     localparam logic [WIDTH-1:0] HIGHEST = WIDTH'(WINDOW + 1);
@@ -71,6 +89,9 @@ module sequencer #(
     logic [7:0]              windows;
     logic [3:0]              clean;
     logic [1:0]              failures;
+    logic [TIMER_WIDTH-1:0]  lock_timer;
+    logic                    timed_restart;
+    logic                    stop_seen_last;
 
     // --------------------------------------------------------------------------------------
     // Neighbour decision
@@ -130,30 +151,41 @@ module sequencer #(
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            state      <= OFF;
-            step       <= BISECT;
-            wait_count <= '0;
-            trial      <= 4'd0;
-            bit_index  <= 2'd3;
-            last_band  <= 4'd0;
-            last_count <= '0;
-            windows    <= '0;
-            clean      <= '0;
-            failures   <= '0;
-            measure    <= 1'b0;
-            bias_en    <= 1'b0;
-            ldo_en     <= 1'b0;
-            ring_en    <= 1'b0;
-            n          <= 4'd12;
-            m          <= 2'd0;
-            cp_en      <= 1'b0;
-            preset     <= 1'b1;
-            out_en     <= 1'b0;
-            lock       <= 1'b0;
-            cal_fail   <= 1'b0;
-            band       <= 4'd0;
-            reg_ready  <= 1'b0;
+            state          <= OFF;
+            step           <= BISECT;
+            wait_count     <= '0;
+            trial          <= 4'd0;
+            bit_index      <= 2'd3;
+            last_band      <= 4'd0;
+            last_count     <= '0;
+            windows        <= '0;
+            clean          <= '0;
+            failures       <= '0;
+            measure        <= 1'b0;
+            bias_en        <= 1'b0;
+            ldo_en         <= 1'b0;
+            ring_en        <= 1'b0;
+            n              <= 4'd12;
+            m              <= 2'd0;
+            cp_en          <= 1'b0;
+            preset         <= 1'b1;
+            out_en         <= 1'b0;
+            lock           <= 1'b0;
+            cal_fail       <= 1'b0;
+            band           <= 4'd0;
+            reg_ready      <= 1'b0;
+            reg_fail       <= 1'b0;
+            lock_late      <= 1'b0;
+            ref_lost       <= 1'b0;
+            lock_timer     <= '0;
+            timed_restart  <= 1'b0;
+            stop_seen_last <= 1'b0;
         end else begin
+            stop_seen_last <= ref_stop_seen;
+
+            // time since regulator ready or the last restart request, held at the budget
+            if (lock_timer != TIMER_WIDTH'(LOCK_BUDGET))
+                lock_timer <= lock_timer + 1'b1;
 
             // output divider select, moved only behind a closed gate
             if (!out_en)
@@ -170,20 +202,28 @@ module sequencer #(
                     state      <= REGULATOR;
                 end
 
+                // counted minimum, then vreg_ok up to the timeout
                 REGULATOR: begin
                     wait_count <= wait_count + 1'b1;
-                    if (wait_count == WAIT_WIDTH'(REGULATOR_WAIT - 1)) begin
-                        reg_ready <= 1'b1;
-                        state     <= START;
+                    if (wait_count >= WAIT_WIDTH'(REGULATOR_WAIT - 1) && vreg_ok) begin
+                        reg_ready  <= 1'b1;
+                        lock_timer <= '0;
+                        state      <= START;
+                    end else if (wait_count == WAIT_WIDTH'(REGULATOR_END - 1)) begin
+                        reg_fail <= 1'b1;
+                        state    <= FAIL;
                     end
                 end
 
                 // search entry
                 START: begin
-                    n        <= ratio;
-                    preset   <= 1'b1;
-                    cp_en    <= 1'b0;
-                    cal_fail <= 1'b0;
+                    if (timed_restart)
+                        lock_timer <= '0;
+                    timed_restart <= 1'b0;
+                    n             <= ratio;
+                    preset        <= 1'b1;
+                    cp_en         <= 1'b0;
+                    cal_fail      <= 1'b0;
                     if (override) begin
                         step  <= SELECT;
                         trial <= override_band;
@@ -260,9 +300,11 @@ module sequencer #(
                             lock     <= 1'b1;
                             failures <= '0;
                             state    <= LOCKED;
+                            if (lock_timer == TIMER_WIDTH'(LOCK_BUDGET))
+                                lock_late <= 1'b1;
                         end else begin
                             clean <= (count == TARGET) ? clean + 1'b1 : '0;
-                            if (windows == 8'(ACQUIRE_WINDOWS - 1)) begin
+                            if (windows == 8'(ACQUIRE_LIMIT - 1)) begin
                                 failures   <= failures + 1'b1;
                                 wait_count <= '0;
                                 if (failures == 2'(ATTEMPTS - 1)) begin
@@ -279,10 +321,11 @@ module sequencer #(
                 // any window off by one count is a loss of lock
                 LOCKED: begin
                     if (done && count != TARGET) begin
-                        lock       <= 1'b0;
-                        out_en     <= 1'b0;
-                        wait_count <= '0;
-                        state      <= RESTART;
+                        lock          <= 1'b0;
+                        out_en        <= 1'b0;
+                        wait_count    <= '0;
+                        timed_restart <= 1'b1;
+                        state         <= RESTART;
                     end else if (out_en && m != divide) begin
                         out_en <= 1'b0;
                     end else if (!out_en && m == divide) begin
@@ -315,17 +358,37 @@ module sequencer #(
                 default: state <= OFF;
             endcase
 
+            // A stopped ref is acted on once, as its flag rises. The flag stays up until fb runs
+            // again, which after a failed search is only once a new search has started.
+            if (ref_stop_seen && !stop_seen_last) begin
+                ref_lost <= 1'b1;
+                if (reg_ready && state != FAIL) begin
+                    measure       <= 1'b0;
+                    cp_en         <= 1'b0;
+                    preset        <= 1'b1;
+                    lock          <= 1'b0;
+                    out_en        <= 1'b0;
+                    failures      <= '0;
+                    wait_count    <= '0;
+                    timed_restart <= 1'b1;
+                    state         <= RESTART;
+                end
+            end
+
             // ratio or band override written after start-up
             if (restart && reg_ready) begin
-                measure    <= 1'b0;
-                cp_en      <= 1'b0;
-                preset     <= 1'b1;
-                lock       <= 1'b0;
-                out_en     <= 1'b0;
-                cal_fail   <= 1'b0;
-                failures   <= '0;
-                wait_count <= '0;
-                state      <= RESTART;
+                measure       <= 1'b0;
+                cp_en         <= 1'b0;
+                preset        <= 1'b1;
+                lock          <= 1'b0;
+                out_en        <= 1'b0;
+                cal_fail      <= 1'b0;
+                lock_late     <= 1'b0;
+                ref_lost      <= 1'b0;
+                failures      <= '0;
+                wait_count    <= '0;
+                timed_restart <= 1'b1;
+                state         <= RESTART;
             end
         end
     end

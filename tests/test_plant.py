@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 from scipy.integrate import solve_ivp
 
-from ringclock.plant import Filter, Plant, PlantError, band_table
+from ringclock.plant import Filter, Plant, PlantError, band_table, search_bands
 
 DE = [16.932e-12, 14.900e-12, 13.304e-12]
 FS = [169.318e-12, 149.000e-12, 133.036e-12]
@@ -25,6 +25,12 @@ def params(**changes):
 
 def rising(edges):
     return [time for time, level in edges if level]
+
+
+def counts_table(counts, ratio=8):
+    """A flat band table whose windows of 32 hold the given fb counts at N = ratio."""
+    rows = np.array(counts, dtype=float) * ratio * 250e6 / 32
+    return np.repeat(rows[:, None], 3, axis=1)
 
 
 # ------------------------------------------------------------------------------------------
@@ -57,6 +63,40 @@ def test_plant_refuses_a_missing_key():
     del value["vpre_v"]
     with pytest.raises(PlantError, match="vpre_v"):
         Plant(value)
+
+
+# ------------------------------------------------------------------------------------------
+# Band expected from the table
+# ------------------------------------------------------------------------------------------
+
+def test_search_band_is_the_nearest_by_frequency():
+    # band 1 gives 3.0506 GHz at 0.30 V, 32.54 counts against 3 GHz at N = 12
+    nearest, allowed, counts = search_bands(band_table(DE, FS), params(), 12, 32)
+    assert nearest == 1 and allowed == [1]
+    assert counts[1] == pytest.approx(32 / (2 * (DE[1] + FS[1])) / 3e9, rel=1e-9)
+
+
+SLOWER = [45, 43, 41, 39, 37, 35]
+TAIL = [28, 27, 26, 25, 24, 23, 22, 21, 20]
+
+
+@pytest.mark.parametrize("counts, allowed", [
+    # 32.3 reads 32 or 33, the faster 33.4 reads 33 at best: a tie, kept as the faster
+    (SLOWER[:4] + [33.4, 32.3] + [29.5] + TAIL, [4, 5]),
+    # 31.7 reads 31 or 32, the slower 30.6 reads 31 at best: a tie, lost as the slower
+    (SLOWER[:4] + [35.0, 31.7] + [30.6] + TAIL, [5]),
+    # 31.2 is nearer than 32.9, but 32.9 can read 32 while 31.2 reads 31
+    (SLOWER[:4] + [32.9, 31.2] + [28.5] + TAIL, [4, 5]),
+])
+def test_search_band_allows_a_neighbour_by_the_window_readings(counts, allowed):
+    assert search_bands(counts_table(counts), params(), 8, 32)[:2] == (5, allowed)
+
+
+@pytest.mark.parametrize("table, ratio", [(np.ones((15, 3)) * 1e9, 8),
+                                          (counts_table([32] * 16), 0)])
+def test_search_band_refuses_a_garbled_table_or_ratio(table, ratio):
+    with pytest.raises(PlantError):
+        search_bands(table, params(), ratio, 32)
 
 
 # ------------------------------------------------------------------------------------------
@@ -159,3 +199,20 @@ def test_closed_loop_settles_on_the_reference():
     error = (plant.fb_edges[-1] - plant.ref_edges[0]) % PERIOD
     assert min(error, PERIOD - error) < 1e-12
     assert plant.ring_frequency(1, plant.filter.v) == pytest.approx(3e9, rel=1e-6)
+
+
+def test_stopped_reference_leaves_the_pump_pulling_down():
+    plant = Plant(params())
+    for _ in range(3):
+        plant.cycle(1, 1, 12, 0, 1)
+    for _ in range(500):
+        plant.cycle(1, 1, 12, 1, 0)
+    references = len(plant.ref_edges)
+    fb_edges = len(plant.fb_edges)
+    locked = plant.filter.v
+    for _ in range(100):
+        plant.cycle(1, 1, 12, 1, 0, reference=False)
+    # 240 uA into 152.5 pF reaches the 0.05 V rail in about 150 ns, then C2 shares with C1
+    assert len(plant.ref_edges) == references
+    assert len(plant.fb_edges) > fb_edges + 50
+    assert locked > 0.25 and plant.filter.v < 0.07

@@ -9,24 +9,29 @@ import traceback
 
 import cocotb
 import numpy as np
-from cocotb.triggers import ReadOnly
+from cocotb.triggers import ReadOnly, RisingEdge
 
 from ringclock.logicrun import ADDRESS, CONTROLS, ENV_RESULTS, ClosedLoop, first_cycle
-from ringclock.plant import band_table
+from ringclock.plant import band_table, search_bands
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 CASES = json.loads((ROOT / "tests" / "cases" / "logic_cases.json").read_text())
 
-WINDOW         = 32
-PRESET_WAIT    = 128
-LOCK_LIMIT_S   = 3e-6
-SETTLE_S       = 2e-6
-PHASE_LIMIT_S  = 20e-12
-VCTRL_LOW      = 0.15
-VCTRL_HIGH     = 0.45
-ACQUISITIONS   = 3
-SEARCH_TRIALS  = 5
-MEASURE        = len(CONTROLS)
+WINDOW            = 32
+PRESET_WAIT       = 128
+REGULATOR_WAIT    = 10000
+REGULATOR_TIMEOUT = 10000
+LOCK_LIMIT_S      = 3e-6
+LOCK_BUDGET       = 750
+ACQUIRE_LIMIT     = 15
+SETTLE_S          = 2e-6
+PHASE_LIMIT_S     = 20e-12
+STOP_DETECT_S     = 0.2e-6
+VCTRL_LOW         = 0.15
+VCTRL_HIGH        = 0.45
+ACQUISITIONS      = 3
+SEARCH_TRIALS     = 5
+MEASURE           = len(CONTROLS)
 
 
 # ------------------------------------------------------------------------------------------
@@ -82,18 +87,9 @@ def plant_params(setting):
     return params
 
 
-def preset_frequencies(freq_hz, params):
-    return np.array([np.interp(params["vpre_v"], params["vctrl_v"], row) for row in freq_hz])
-
-
-def target_pair(freq_hz, params, ratio):
-    """The band at or above the target and the band below it, at the preset."""
-    above = np.nonzero(preset_frequencies(freq_hz, params) >= ratio * params["fref_hz"])[0]
-    if len(above) == 0:
-        return (0,)
-    if above[-1] == len(freq_hz) - 1:
-        return (int(above[-1]),)
-    return (int(above[-1]), int(above[-1]) + 1)
+def bracketed(freq_hz, params, ratio):
+    counts = search_bands(freq_hz, params, ratio, WINDOW)[2]
+    return bool(np.any(np.abs(counts - WINDOW) <= 1))
 
 
 # ------------------------------------------------------------------------------------------
@@ -134,6 +130,8 @@ class Watch:
         while True:
             await self.dut.l.value_change
             await ReadOnly()
+            if not level(self.dut.rst_n):
+                continue
             self.band_changes += 1
             if level(self.dut.ring_en) or self.ring_low_since >= self.now():
                 self.band_while_running.append(self.now())
@@ -147,8 +145,9 @@ class Watch:
                     self.pulse_widths.append(self.now() - self.ring_low_since)
                 self.ring_pulse_open = False
             else:
+                # a fall by reset or into a failed state is not a trial's pulse
                 self.ring_low_since = self.now()
-                self.ring_pulse_open = not level(self.dut.cal_fail)
+                self.ring_pulse_open = level(self.dut.rst_n) and not level(self.dut.cal_fail)
                 self.pulsed = True
 
     async def trial(self):
@@ -169,15 +168,6 @@ class Watch:
                 self.search_windows.append((level(self.dut.l),
                                             level(self.dut.u_window.count)))
 
-    def kept_band(self):
-        """Band that the nearer-count rule keeps from the last two search windows."""
-        if len(self.search_windows) < 2:
-            return None
-        (first_band, first_count), (second_band, second_count) = self.search_windows[-2:]
-        first = (abs(first_count - WINDOW), first_band)
-        second = (abs(second_count - WINDOW), second_band)
-        return min(first, second)[1]
-
     async def output(self):
         while True:
             await self.dut.out_en.value_change
@@ -189,18 +179,23 @@ class Watch:
         while True:
             await self.dut.m.value_change
             await ReadOnly()
+            if not level(self.dut.rst_n):
+                continue
             self.divide_changes += 1
             if level(self.dut.out_en) or self.out_en_low_since >= self.now():
                 self.divide_while_enabled.append(self.now())
 
-    def close(self, record):
+    def close(self, record, searched=True):
         for task in self.tasks:
             task.cancel()
         record.check("L changes only while ring_en is low", not self.band_while_running,
                      f"{self.band_changes} changes, running at {self.band_while_running[:3]} fs")
-        record.check("ring_en pulsed low before every trial",
-                     self.trials > 0 and not self.trials_without_pulse,
-                     f"{self.trials} trials, unpulsed at {self.trials_without_pulse[:3]} fs")
+        if searched:
+            record.check("ring_en pulsed low before every trial",
+                         self.trials > 0 and not self.trials_without_pulse,
+                         f"{self.trials} trials, unpulsed at {self.trials_without_pulse[:3]} fs")
+        else:
+            record.check("no trial started", self.trials == 0, f"{self.trials} trials")
         wrong = [width for width in self.pulse_widths if width != self.period]
         record.check("ring_en pulses last one reference cycle", not wrong,
                      f"{len(self.pulse_widths)} pulses, widths {wrong[:3]} fs")
@@ -241,15 +236,28 @@ def phase_error(loop):
     return offset - period if offset > period / 2 else offset
 
 
+def check_band(loop, record, ratio, band=None):
+    """The locked band against the plant's own table, or against the written override."""
+    kept = loop.last("band")
+    if band is not None:
+        return record.check("keeps the written band", kept == band and loop.last("l") == band,
+                            f"band {kept}, l {loop.last('l')}, written {band}")
+    nearest, allowed, counts = search_bands(loop.plant.freq, loop.plant.params, ratio, WINDOW)
+    return record.check("keeps the band nearest N fref by the plant's table",
+                        kept in allowed and loop.last("l") == kept,
+                        f"band {kept}, l {loop.last('l')}, nearest {nearest} at "
+                        f"{counts[nearest]:.2f} counts, allowed {allowed}")
+
+
 async def lock_and_settle(loop, watch, record, ratio, start=None, limit=LOCK_LIMIT_S,
                           band=None):
     """Run to lock from the given cycle, let the loop settle, and check the locked state.
 
-    The kept band must be the one that the last two search windows put nearer W, unless
-    a band is given, and must be one of the two bands around the target.
+    From regulator ready, lock_late must match the lock time. After a restart request
+    the timer starts with the search, so a lock within the limit must leave it clear.
     """
-    pair = target_pair(loop.plant.freq, loop.plant.params, ratio)
-    start = first_cycle(loop.column("reg_ready")) if start is None else start
+    ready = start is None
+    start = first_cycle(loop.column("reg_ready")) if ready else start
     locked = await run_until(loop, "lock", limit + 1e-6)
     lock_cycle = len(loop.trace) - 1
     seconds = (lock_cycle - start) / loop.plant.params["fref_hz"]
@@ -257,12 +265,10 @@ async def lock_and_settle(loop, watch, record, ratio, start=None, limit=LOCK_LIM
                  f"{seconds * 1e6:.3f} us")
     if not locked:
         return False
-    kept = watch.kept_band() if band is None else band
-    record.check("keeps the band of the nearer count",
-                 kept is not None and loop.last("band") == kept and loop.last("l") == kept,
-                 f"band {loop.last('band')}, l {loop.last('l')}, expected {kept}")
-    record.check("kept band is one of the pair around the target", loop.last("band") in pair,
-                 f"band {loop.last('band')}, pair {pair}")
+    late = lock_cycle - start > LOCK_BUDGET if ready else False
+    record.check("lock_late matches the lock time", loop.last("lock_late") == late,
+                 f"lock_late {loop.last('lock_late')} at {lock_cycle - start} cycles")
+    check_band(loop, record, ratio, band)
     await loop.run(cycles_of(loop, SETTLE_S))
     held = all(loop.column("lock")[lock_cycle:])
     record.check("holds lock while settling", held)
@@ -291,6 +297,25 @@ def preset_before_window(loop, start):
             break
         count += 1
     return count
+
+
+def acquisition_lengths(loop, start=0):
+    """Cycles that preset stays released in each acquisition after start."""
+    preset = loop.column("preset")
+    lengths = []
+    run = 0
+    for value in preset[start:]:
+        if not value:
+            run += 1
+        elif run:
+            lengths.append(run)
+            run = 0
+    return lengths + ([run] if run else [])
+
+
+def fits_limit(cycles):
+    """A failed acquisition takes its windows plus the wait for the ring's first edges."""
+    return ACQUIRE_LIMIT * WINDOW <= cycles <= ACQUIRE_LIMIT * WINDOW + 8
 
 
 async def read_register(loop, register):
@@ -413,6 +438,8 @@ async def out_of_range_cal_fail(dut, record):
     loop, watch = await cold_start(dut, params, value["ratio"])
     failed = await run_until(loop, "cal_fail", LOCK_LIMIT_S)
     record.check("cal_fail set when no band brackets the target", failed)
+    record.check("the plant has no band within one count of W",
+                 not bracketed(loop.plant.freq, params, value["ratio"]))
     await loop.run(cycles_of(loop, 5e-6))
     record.check("cal_fail held", loop.last("cal_fail"))
     record.check("output never enabled", not any(loop.column("out_en")))
@@ -431,6 +458,10 @@ async def failed_acquisitions(dut, record):
     preset = loop.column("preset")
     releases = sum(1 for index in range(1, len(preset)) if preset[index - 1] and not preset[index])
     record.check("three acquisitions tried", releases == ACQUISITIONS, f"{releases} tried")
+    lengths = acquisition_lengths(loop)
+    record.check(f"each acquisition gives up after {ACQUIRE_LIMIT} windows",
+                 len(lengths) == ACQUISITIONS and all(fits_limit(length) for length in lengths),
+                 f"{lengths} cycles with preset released")
     await loop.run(cycles_of(loop, 2e-6))
     record.check("output never enabled", not any(loop.column("out_en")))
     record.check("never locked", not any(loop.column("lock")))
@@ -518,4 +549,181 @@ async def register_access(dut, record):
     expected = (loop.last("band") << 4) | 0x4 | 0x1
     record.check("status shows band, ready and lock", status == expected,
                  f"{status:#04x} against {expected:#04x}")
+    watch.close(record)
+
+
+@case
+async def fast_end_cal_fail(dut, record):
+    value = setting("fast_end_cal_fail")
+    params = plant_params(value)
+    loop, watch = await cold_start(dut, params, value["ratio"])
+    failed = await run_until(loop, "cal_fail", LOCK_LIMIT_S)
+    record.check("cal_fail set when even band 0 is short of the target", failed)
+    record.check("the plant has no band within one count of W",
+                 not bracketed(loop.plant.freq, params, value["ratio"]))
+    tried = [band for band, _ in watch.search_windows]
+    record.check("search ends on bands 1 and 0", tried[-2:] == [1, 0] and len(tried) == 5,
+                 f"bands tried {tried}")
+    await loop.run(cycles_of(loop, 2e-6))
+    record.check("cal_fail held", loop.last("cal_fail"))
+    record.check("output never enabled", not any(loop.column("out_en")))
+    record.check("never locked", not any(loop.column("lock")))
+    record.check("ring and pump off, preset held",
+                 not loop.last("ring_en") and not loop.last("cp_en") and loop.last("preset"))
+    watch.close(record)
+
+
+@case
+async def dead_feedback(dut, record):
+    value = setting("dead_feedback")
+    params = plant_params(value)
+    loop, watch = await cold_start(dut, params, value["ratio"])
+    await lock_and_settle(loop, watch, record, value["ratio"])
+    searched = len(watch.search_windows)
+    loop.stop_feedback()
+    lost = await run_until(loop, "lock", 2 * WINDOW * 4e-9, value=0)
+    record.check("loses lock within two windows of fb stopping", lost)
+    record.check("output off once lock is lost", not loop.last("out_en"))
+    failed = await run_until(loop, "cal_fail", LOCK_LIMIT_S)
+    record.check("cal_fail set after a search that counts nothing", failed)
+    counts = [count for _, count in watch.search_windows[searched:]]
+    record.check("every search window reads 0", len(counts) == SEARCH_TRIALS
+                 and not any(counts), f"counts {counts}")
+    await loop.run(cycles_of(loop, 1e-6))
+    record.check("never locked again, output held off",
+                 not loop.last("lock") and not loop.last("out_en") and loop.last("cal_fail"))
+    watch.close(record)
+
+
+@case
+async def reset_while_running(dut, record):
+    value = setting("reset_while_running")
+    params = plant_params(value)
+    loop, watch = await cold_start(dut, params, value["ratio"])
+    await lock_and_settle(loop, watch, record, value["ratio"])
+    held = len(loop.trace)
+    await loop.reset(value["reset_cycles"])
+    during = loop.trace[held + 1:held + value["reset_cycles"]]
+    expected = {"ring_en": 0, "l": 0, "n": 12, "m": 0, "cp_en": 0, "preset": 1, "out_en": 0,
+                "lock": 0, "cal_fail": 0, "band": 0, "reg_ready": 0, "bias_en": 0,
+                "ldo_en": 0, "reg_fail": 0, "lock_late": 0, "ref_lost": 0}
+    wrong = {name: row[CONTROLS.index(name)] for row in during for name, reset in
+             expected.items() if row[CONTROLS.index(name)] != reset}
+    record.check("every output at its reset value while rst_n is low", during and not wrong,
+                 f"{wrong}")
+    record.check("vreg_ok falls with ldo_en", not int(dut.vreg_ok.value))
+    await loop.wait_regulator()
+    await loop.run(1)
+    ready = first_cycle(loop.column("reg_ready"), held + value["reset_cycles"])
+    record.check("regulator ready again after the counted wait",
+                 ready is not None and ready - held >= REGULATOR_WAIT,
+                 f"{None if ready is None else ready - held} cycles")
+    if ready is not None:
+        await lock_and_settle(loop, watch, record, value["ratio"], start=ready)
+    watch.close(record)
+
+
+@case
+async def reference_stopped(dut, record):
+    value = setting("reference_stopped")
+    params = plant_params(value)
+    loop, watch = await cold_start(dut, params, value["ratio"])
+    await lock_and_settle(loop, watch, record, value["ratio"])
+    rises = []
+
+    async def rising(name):
+        while True:
+            await RisingEdge(getattr(dut, name))
+            rises.append((name, round(cocotb.utils.get_sim_time("fs"))))
+
+    tasks = [cocotb.start_soon(rising(name)) for name in ("lock", "out_en")]
+    stopped = len(loop.trace)
+    vctrl = loop.plant.filter.v
+    await loop.stop_reference(cycles_of(loop, value["stop_s"]))
+    returned = len(loop.trace)
+    detected = first_cycle([not row for row in loop.column("out_en")], stopped)
+    delay = None if detected is None else (detected - stopped) / params["fref_hz"]
+    record.check(f"lock and out_en drop within {STOP_DETECT_S * 1e6:.1f} us of ref stopping",
+                 delay is not None and delay <= STOP_DETECT_S
+                 and not loop.trace[detected][CONTROLS.index("lock")],
+                 f"{None if delay is None else round(delay * 1e9, 1)} ns")
+    record.check("lock and out_en held low while ref is stopped",
+                 detected is not None and not any(loop.column("out_en")[detected:returned])
+                 and not any(loop.column("lock")[detected:returned]))
+    record.check("the detector pumps vctrl down while ref is stopped",
+                 loop.plant.filter.v < vctrl - 0.05,
+                 f"{vctrl:.3f} to {loop.plant.filter.v:.3f} V")
+    await lock_and_settle(loop, watch, record, value["ratio"], start=returned,
+                          limit=LOCK_LIMIT_S + PRESET_WAIT * 4e-9)
+    relocked = first_cycle(loop.column("lock"), returned)
+    for task in tasks:
+        task.cancel()
+    relock_time = None if relocked is None else relocked * loop.period + loop.origin
+    early = [rise for rise in rises if relock_time is None or rise[1] < relock_time - loop.period]
+    record.check("lock and out_en stay low from the stop to the relock", not early,
+                 f"rises at {early[:3]} fs")
+    events = await read_register(loop, "events")
+    record.check("EVENTS shows ref_lost and no late lock", events == 0x2, f"{events:#04x}")
+    watch.close(record)
+
+
+@case
+async def regulator_never_ready(dut, record):
+    value = setting("regulator_never_ready")
+    params = plant_params(value)
+    loop, watch = await cold_start(dut, params, value["ratio"], vreg_ok_after_s=None)
+    enabled = first_cycle(loop.column("ldo_en"))
+    failed = first_cycle(loop.column("reg_fail"))
+    record.check("reg_fail set at the end of the timeout",
+                 failed is not None and enabled is not None
+                 and abs(failed - enabled - REGULATOR_WAIT - REGULATOR_TIMEOUT) <= 2,
+                 f"{None if failed is None else failed - enabled} cycles after ldo_en")
+    loop.write("ratio", value["ratio"])
+    await loop.run(cycles_of(loop, 2e-6))
+    record.check("a RATIO write does not start a search", not any(loop.column("ring_en")))
+    record.check("never ready, never locked, output never enabled",
+                 not any(loop.column("reg_ready")) and not any(loop.column("lock"))
+                 and not any(loop.column("out_en")))
+    status = await read_register(loop, "status")
+    record.check("STATUS shows reg_fail alone", status == 0x08, f"{status:#04x}")
+    watch.close(record, searched=False)
+
+
+@case
+async def regulator_late(dut, record):
+    value = setting("regulator_late")
+    params = plant_params(value)
+    loop, watch = await cold_start(dut, params, value["ratio"],
+                                   vreg_ok_after_s=value["vreg_ok_after_s"])
+    enabled = first_cycle(loop.column("ldo_en"))
+    ready = first_cycle(loop.column("reg_ready"))
+    after = round(value["vreg_ok_after_s"] * params["fref_hz"])
+    record.check("reg_ready waits for the synchronised vreg_ok",
+                 ready is not None and enabled is not None
+                 and after <= ready - enabled <= after + 4,
+                 f"{None if ready is None else ready - enabled} cycles after ldo_en, "
+                 f"vreg_ok at {after}")
+    await lock_and_settle(loop, watch, record, value["ratio"])
+    watch.close(record)
+
+
+@case
+async def slow_acquisition(dut, record):
+    value = setting("slow_acquisition")
+    params = plant_params(value)
+    loop, watch = await cold_start(dut, params, value["ratio"])
+    ready = first_cycle(loop.column("reg_ready"))
+    locked = await run_until(loop, "lock", 15e-6)
+    cycles = len(loop.trace) - 1 - ready
+    record.check("locks after the 3 us budget", locked and cycles > LOCK_BUDGET,
+                 f"{cycles / params['fref_hz'] * 1e6:.3f} us")
+    record.check("lock_late set", loop.last("lock_late"))
+    lengths = acquisition_lengths(loop, ready)
+    record.check(f"earlier acquisitions give up after {ACQUIRE_LIMIT} windows",
+                 len(lengths) >= 2 and all(fits_limit(length) for length in lengths[:-1]),
+                 f"{lengths} cycles with preset released")
+    if locked:
+        check_band(loop, record, value["ratio"])
+    events = await read_register(loop, "events")
+    record.check("EVENTS shows lock_late", events == 0x1, f"{events:#04x}")
     watch.close(record)
