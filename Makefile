@@ -8,7 +8,7 @@ WIRES  ?= 1
 
 RESULTS = doc/results
 
-.PHONY: all netlist lock lock-full ring-restart ring-step duty-step ring-bands regulator-corners pump-corners crossings blocks test pytest signoff clean
+.PHONY: all netlist lock lock-full ring-restart ring-step steps ring-bands regulator-corners pump-corners crossings corners blocks test pytest signoff ci-record clean
 
 all: netlist lock
 
@@ -56,11 +56,21 @@ ring-step: netlist
 	  echo "exit $$?" >> $(RESULTS)/ring-step-$$corner.txt; \
 	done
 
-# Duty of the nominal output divider and five seeds at three steps, at tt
-duty-step: netlist
+# Step convergence of each kind of deck that CI runs, at the corners where its margins are
+# tightest: each printout names the chosen step and the figures at half of it
+STEP_CORNERS_duty    = tt ss_hot
+STEP_CORNERS_startup = tt ss_hot
+STEP_BENCHES         = duty startup
+
+$(addprefix step-,$(STEP_BENCHES)): step-%: netlist
 	mkdir -p $(RESULTS)
-	$(PYTHON) benches/duty.py --corner tt --step-study > $(RESULTS)/duty-step-tt.txt 2>&1; \
-	  echo "exit $$?" >> $(RESULTS)/duty-step-tt.txt
+	for corner in $(STEP_CORNERS_$*); do \
+	  /usr/bin/time -f "cpu %U s, wall %e s" $(PYTHON) benches/$*.py --corner $$corner --step-study \
+	    > $(RESULTS)/step-$*-$$corner.txt 2>&1; \
+	  echo "exit $$?" >> $(RESULTS)/step-$*-$$corner.txt; \
+	done
+
+steps: $(addprefix step-,$(STEP_BENCHES))
 
 # Band table at one corner, and the tuning plot from tt
 ring-bands: netlist
@@ -93,6 +103,19 @@ crossings: netlist
 	xargs -P $(CROSSING_JOBS) -n 2 sh -c '/usr/bin/time -f "cpu %U s, wall %e s" \
 	  $(PYTHON) benches/$$0.py --corner $$1 > $(RESULTS)/crossing-$$0-$$1.txt 2>&1; \
 	  echo "exit $$?" >> $(RESULTS)/crossing-$$0-$$1.txt'
+
+# Every CI bench that has corners, at the two extremes outside CI and at the crossings
+OUTSIDE_CORNERS = ss_cold ff_hot $(CROSSING_CORNERS)
+OUTSIDE_BENCHES = loop model ring duty startup
+OUTSIDE_JOBS    = 6
+
+corners: netlist
+	mkdir -p $(RESULTS)
+	for bench in $(OUTSIDE_BENCHES); do for corner in $(OUTSIDE_CORNERS); do \
+	  echo "$$bench $$corner"; done; done | \
+	xargs -P $(OUTSIDE_JOBS) -n 2 sh -c '/usr/bin/time -f "cpu %U s, wall %e s" \
+	  $(PYTHON) benches/$$0.py --corner $$1 > $(RESULTS)/corner-$$0-$$1.txt 2>&1; \
+	  echo "exit $$?" >> $(RESULTS)/corner-$$0-$$1.txt'
 
 blocks: netlist
 	mkdir -p $(RESULTS)
@@ -142,6 +165,11 @@ pytest: netlist
 
 signoff: netlist
 	signoff run signoff/ringclock.toml
+
+# Record of the last signoff run, with the whole run's time where .ci/run measured it
+ci-record:
+	$(PYTHON) -m ringclock.cirecord --report build/signoff/ringclock-w$(WIRES) \
+	  --output $(RESULTS)/ci-run.txt
 
 test: netlist pytest signoff
 	@echo "--- signoff/pending"

@@ -4,7 +4,9 @@
 # ==========================================================================================
 
 import argparse
+import importlib.util
 import pathlib
+import resource
 import sys
 
 import numpy as np
@@ -28,7 +30,11 @@ STOP_SECONDS   = 50e-6
 TAIL_SECONDS   = 4e-6
 SLOW_SCALE     = 1.2
 INTEGRATION    = "method=gear maxord=2"
-MAX_STEP       = "5n"
+# Halving 20 ns moves preset_c1_us by 3.8 ns at ss_hot against a tenth of its margin,
+# 5.6 ns, and 40 ns does not converge there (make step-startup).
+MAX_STEP       = 20e-9
+STUDY_STEPS    = (40e-9, 20e-9, 10e-9, 5e-9, 2.5e-9)
+STUDY_FIGURES  = ("vreg_settle_us", "preset_c1_us")
 # The ring and dividers are held stopped until the counted wait ends, so vreg carries only
 # the bleed and a stand-in for their supply capacitance.
 LOAD_FARAD     = 10e-12
@@ -76,7 +82,7 @@ def filter_load(preset, suffix):
     return f"Xlpf{suffix} vctrl{suffix} 0 {preset} vpre lpf", f"xlpf{suffix}.vcap"
 
 
-def power_up_deck(ctx):
+def power_up_deck(ctx, max_step=MAX_STEP, output="startup"):
     """Supply ramp from 0 V, enables after it, then a late preset on a second, empty filter.
 
     The sequencer holds bias_en and ldo_en low until the supply is up. With them tied to the
@@ -99,19 +105,19 @@ Cload vreg 0 {LOAD_FARAD}
 {late}
 Vpre  preset 0 pwl(0 0 {PRESET_SECONDS} 0 {PRESET_SECONDS + 50e-12} {{vdd}})
 .option {INTEGRATION} rshunt=1e10
-.tran 2n {STOP_SECONDS} 0 {MAX_STEP}
+.tran 2n {STOP_SECONDS} 0 {max_step:.4g}
 .control
 run
-wrdata startup.txt v(vref) v(vreg) v(vpre) v({early_c1}) v({late_c1}) v(vdd)
+wrdata {output}.txt v(vref) v(vreg) v(vpre) v({early_c1}) v({late_c1}) v(vdd)
 .endc
 .end
 """
 
 
-def measure(ctx):
-    sim.run_deck(ctx.directory, "startup", power_up_deck(ctx))
-    time, values = sim.read_wrdata(ctx.directory / "startup.txt", 6)
-    sim.require_end(time, STOP_SECONDS, "startup")
+def measure(ctx, max_step=MAX_STEP, name="startup"):
+    sim.run_deck(ctx.directory, name, power_up_deck(ctx, max_step, name))
+    time, values = sim.read_wrdata(ctx.directory / f"{name}.txt", 6)
+    sim.require_end(time, STOP_SECONDS, name)
     vref, vreg, vpre, early_cap, late_cap, vdd = values.T
     if abs(vdd[-1] - ctx.vdd) > 0.02:
         raise sim.SimulationError("supply did not reach the corner voltage")
@@ -137,10 +143,47 @@ def measure(ctx):
     return figures
 
 
+def step_study(corner):
+    """The rows' figures at each step of STUDY_STEPS, judged by the duty bench's halving rule."""
+    spec = importlib.util.spec_from_file_location("duty_bench", ROOT / "benches" / "duty.py")
+    duty = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(duty)
+
+    ctx = sim.Context.from_environment("startup", corner)
+    limits = duty.row_limits("startup", STUDY_FIGURES)
+    print(f"startup step study at {ctx.corner}: {INTEGRATION}, maximum step halved from "
+          f"{STUDY_STEPS[0] * 1e9:g} ns", flush=True)
+    print(f"{'step':>10s} " + " ".join(f"{figure:>15s}" for figure in STUDY_FIGURES)
+          + f" {'cpu':>9s}", flush=True)
+    studied = {}
+    for step in STUDY_STEPS:
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        figures = measure(ctx, step, f"step{step * 1e9:g}ns")
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        studied[step] = {figure: figures[figure] for figure in STUDY_FIGURES}
+        print(f"{step * 1e9:7.3g} ns " + " ".join(f"{studied[step][figure]:15.4f}"
+                                                for figure in STUDY_FIGURES)
+              + f" {cpu:7.1f} s", flush=True)
+    rows, chosen = duty.halving(studied, limits)
+    print("\n".join(duty.halving_lines(rows, chosen, MAX_STEP, "ns", 1e9)))
+    return 0 if chosen is not None else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="bias and regulator power-up bench")
     parser.add_argument("--corner", default=None)
+    parser.add_argument("--step-study", action="store_true",
+                        help="the rows' figures at five maximum steps")
     args = parser.parse_args(argv)
+    if args.step_study:
+        try:
+            return step_study(args.corner or "tt")
+        # The halving rule raises the duty bench's own error class, so errors are caught by
+        # their base classes here.
+        except (RuntimeError, ValueError, OSError) as error:
+            print(f"startup: {error}", file=sys.stderr)
+            return 1
     ctx = sim.Context.from_environment("startup", args.corner)
     try:
         figures = measure(ctx)

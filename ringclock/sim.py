@@ -17,13 +17,26 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "ringclock.limits.toml"
 OUTSIDE = ROOT / "ringclock" / "outside.toml"
 CROSSINGS = ROOT / "ringclock" / "crossings.toml"
-PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
-MODELS = PDK_ROOT / "asap7" / "models" / "ngspice"
 
 
 class SimulationError(RuntimeError):
     pass
+
+
+def kit_root():
+    """The kit's folder, from PDK_ROOT, which the machine's set-up gives."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set, so the ASAP7 models can't be found")
+    return pathlib.Path(root) / "asap7"
+
+
+def osdi_path():
+    return kit_root() / "models" / "osdi" / "bsimcmg.osdi"
+
+
+def models_path():
+    return kit_root() / "models" / "ngspice"
 
 
 # ------------------------------------------------------------------------------------------
@@ -55,7 +68,7 @@ def standalone_header(corner_name, directory, wires=1):
     params = corner.get("params", {})
     lines = [
         f"* {corner_name}",
-        f".include {MODELS / ('7nm_' + corner['process'].upper() + '.pm')}",
+        f".include {models_path() / ('7nm_' + corner['process'].upper() + '.pm')}",
         ".option seed=1",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
@@ -150,7 +163,7 @@ def write_spiceinit(directory):
     first, and an ngspice that starts in that moment reads it empty and runs without the
     device model, so the file is replaced whole, and only when its text changes.
     """
-    text = f"set num_threads=1\nosdi {OSDI}\n"
+    text = f"set num_threads=1\nosdi {osdi_path()}\n"
     path = pathlib.Path(directory) / ".spiceinit"
     if path.exists() and path.read_text() == text:
         return

@@ -76,7 +76,7 @@ def test_tran_stop_refuses_a_garbled_grid():
 def test_spiceinit_loads_the_model_and_is_not_rewritten(tmp_path):
     sim.write_spiceinit(tmp_path)
     path = tmp_path / ".spiceinit"
-    assert f"osdi {sim.OSDI}" in path.read_text().splitlines()
+    assert f"osdi {sim.osdi_path()}" in path.read_text().splitlines()
     os.utime(path, ns=(1_000_000_000, 1_000_000_000))
     sim.write_spiceinit(tmp_path)
     # an unchanged file is left alone, so a starting ngspice never meets it empty
@@ -90,7 +90,7 @@ def test_spiceinit_is_replaced_whole_when_it_differs(tmp_path):
     before = path.stat().st_ino
     sim.write_spiceinit(tmp_path)
     assert path.stat().st_ino != before
-    assert f"osdi {sim.OSDI}" in path.read_text().splitlines()
+    assert f"osdi {sim.osdi_path()}" in path.read_text().splitlines()
 
 
 def test_spiceinit_survives_threads_starting_decks(tmp_path):
@@ -104,7 +104,7 @@ def test_spiceinit_survives_threads_starting_decks(tmp_path):
     with concurrent.futures.ThreadPoolExecutor(8) as pool:
         for _ in range(200):
             pool.submit(start)
-    assert len(seen) == 200 and all(f"osdi {sim.OSDI}" in text for text in seen)
+    assert len(seen) == 200 and all(f"osdi {sim.osdi_path()}" in text for text in seen)
 
 
 # ------------------------------------------------------------------------------------------
