@@ -58,9 +58,10 @@ ring-step: netlist
 
 # Step convergence of each kind of deck that CI runs, at the corners where its margins are
 # tightest: each printout names the chosen step and the figures at half of it
+STEP_CORNERS_model   = tt ff_cold
 STEP_CORNERS_duty    = tt ss_hot
 STEP_CORNERS_startup = tt ss_hot
-STEP_BENCHES         = duty startup
+STEP_BENCHES         = model duty startup
 
 $(addprefix step-,$(STEP_BENCHES)): step-%: netlist
 	mkdir -p $(RESULTS)

@@ -9,6 +9,7 @@ import pathlib
 import re
 import resource
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -35,8 +36,9 @@ PRESET        = 0.30
 VCTRL_LIMITS  = (0.05, 0.60)
 WORKERS       = 2
 
-# Steps a period for the frequency decks and the kick runs.
-STEPS_FREQUENCY = 100
+# Deck steps, each set by its halving study (doc/results/step-model-CORNER.txt)
+TABLE_STEP      = 2e-12
+KICK_STEP       = 1.25e-12
 STEPS_JITTER    = 200
 RESTART         = 0.3e-9
 CODE_SWITCH     = 0.1e-9
@@ -49,11 +51,17 @@ KICK_NODE       = "e1"
 KICK_ELEMENT    = "xd1"
 KICK_INPUT      = "n0"
 KICK_COUNT      = 20
+# The fit drops the edges within 1.5 periods of a kick and needs an unmoved edge between two
+# kicks, so kicks lie more than 2.5 periods apart. The fraction 0.618 spreads their phases.
 KICK_SPACING    = 2.618
 KICK_CHARGE     = 200e-18
 KICK_WIDTH      = 4e-12
 SUPPLY_STEP     = 10e-3
 NOISE_PHASES    = 12
+
+# Halving study: every figure must move by less than this share of its margin
+STUDY_SHARE     = 0.1
+LIMITS          = ROOT / "signoff" / "ringclock.limits.toml"
 
 # source impedances and loads as in the ring bench
 CONTROL_OHM   = ring.CONTROL_OHM
@@ -227,10 +235,9 @@ class Band:
         return float(np.interp(target, curve, grid))
 
 
-def run_band(ctx, code, period_guess):
+def run_band(ctx, code, period_guess, step=TABLE_STEP, tag=""):
     """One band at the three vctrl points, each timed over one period as in the ring bench."""
     period = 1.1 * period_guess
-    tmax = min(period_guess / STEPS_FREQUENCY, ring.TMAX)
     plateaus = [SETTLE_SECONDS + ring.PLATEAU * period / ring.SPEED_UP[vctrl]
                 for vctrl in VCTRL_POINTS]
     # the first periods after the restart run on chain nodes that are still settling
@@ -240,8 +247,8 @@ def run_band(ctx, code, period_guess):
     points = [f"0 {VCTRL_POINTS[0]}"]
     for edge, before, value in zip(edges[1:], VCTRL_POINTS, VCTRL_POINTS[1:]):
         points.append(f"{edge:.6g} {before} {edge + VCTRL_EDGE:.6g} {value}")
-    name = f"band{code}"
-    time, values = run_ring(ctx, name, ring_deck(ctx, code, " ".join(points), stop, tmax), stop)
+    name = f"band{code}{tag}"
+    time, values = run_ring(ctx, name, ring_deck(ctx, code, " ".join(points), stop, step), stop)
     ck, vreg, vpre, current = values[:, 0], values[:, 1], values[:, 2], values[:, 3]
     level = 0.5 * float(np.mean(vreg[time > RESTART]))
     frequencies = []
@@ -300,7 +307,7 @@ def chosen_codes(rows, ratio):
     return [code for code, value in enumerate(distance) if value == best]
 
 
-def ring_table(ctx):
+def ring_table(ctx, step=TABLE_STEP, tag=""):
     guesses = {code: 2 * 1.3 * (length * 30e-12 + 113e-12)
                for code, length in enumerate(ring.BAND_ELEMENTS)}
     # start from the two bands nearest the end ratios by the ring's first-cut equation
@@ -311,7 +318,8 @@ def ring_table(ctx):
     with ThreadPoolExecutor(WORKERS) as pool:
         while wanted - bands.keys():
             todo = sorted(wanted - bands.keys())
-            for band in pool.map(lambda code: run_band(ctx, code, guesses[code]), todo):
+            for band in pool.map(lambda code: run_band(ctx, code, guesses[code], step, tag),
+                                 todo):
                 bands[band.code] = band
                 print(f"  band {band.code}: " + " ".join(f"{f / 1e9:.4f}" for f in band.frequencies)
                       + " GHz", file=sys.stderr)
@@ -326,14 +334,18 @@ def ring_table(ctx):
 # Impulse sensitivity and supply gain of the ring at the noise ratio's lock point
 # ------------------------------------------------------------------------------------------
 
-def kick_run(ctx, band, vctrl, kicked):
+def kick_run(ctx, band, vctrl, kicked, tmax=KICK_STEP, tag=""):
     """The ring at the lock point, with or without kicks into e1, then a step of its supply."""
     period = 1 / band.frequency(vctrl)
-    tmax = min(period / STEPS_JITTER, ring.TMAX)
+    if period / tmax < STEPS_JITTER:
+        raise BenchError(f"a {tmax * 1e12:.3g} ps step gives fewer than {STEPS_JITTER} steps "
+                         f"a {period * 1e12:.1f} ps cycle")
     first = RESTART + 1.5e-9
     kicks = first + period * (0.13 + KICK_SPACING * np.arange(KICK_COUNT))
     step_at = kicks[-1] + 4 * period
-    stop = step_at + 2e-9
+    # The kicked run stops one period after the supply step, because the supply gain comes
+    # from the quiet run alone. The extra period keeps a partner for a late quiet edge.
+    stop = step_at + (period if kicked else 2e-9)
     extra = ""
     if kicked:
         points = ["0 0"]
@@ -344,14 +356,15 @@ def kick_run(ctx, band, vctrl, kicked):
         extra = f"Ikick 0 {KICK_NODE} pwl({' '.join(points)})"
     supply = f"0 0 {step_at:.6e} 0 {step_at + 20e-12:.6e} {-SUPPLY_STEP}"
     deck = ring_deck(ctx, band.code, f"0 {vctrl}", stop, tmax, extra, supply_pwl=supply)
-    name = f"kick{band.code}" if kicked else f"quiet{band.code}"
+    name = f"{'kick' if kicked else 'quiet'}{band.code}{tag}"
     time, values = run_ring(ctx, name, deck, stop)
     return time, values, kicks, period, step_at, stop
 
 
-def impulse_and_supply(ctx, band, vctrl):
+def impulse_and_supply(ctx, band, vctrl, step=KICK_STEP, tag=""):
     with ThreadPoolExecutor(2) as pool:
-        quiet, loud = pool.map(lambda kicked: kick_run(ctx, band, vctrl, kicked), (False, True))
+        quiet, loud = pool.map(lambda kicked: kick_run(ctx, band, vctrl, kicked, step, tag),
+                               (False, True))
     time, values, kicks, period, step_at, stop = quiet
     level = 0.5 * float(np.mean(values[time > RESTART + 1e-9, 1]))
     window = lambda edges: edges[(edges > kicks[0] - 3 * period) & (edges < step_at)]
@@ -372,14 +385,19 @@ def impulse_and_supply(ctx, band, vctrl):
     supply_after = float(np.mean(values[time > stop - 1.5e-9, 7]))
     kvdd = (after - before) / (supply_after - supply_before)
 
-    # bias points over the last quiet cycle before the supply step
-    start = quiet_edges[-2]
-    grid = start + period * (np.arange(NOISE_PHASES) + 0.5) / NOISE_PHASES
+    hot = dict(phase=phase, sensitivity=sensitivity, element_delay=element_delay, kvdd=kvdd,
+               period=period, ring_current=band.current, cycle=(time, values, quiet_edges[-2]))
+    return bias_points(hot, NOISE_PHASES)
+
+
+def bias_points(hot, count):
+    """The quiet run's last whole cycle before the supply step, sampled at count phases."""
+    time, values, start = hot["cycle"]
+    period = hot["period"]
+    grid = start + period * (np.arange(count) + 0.5) / count
     waves = {name: np.interp(grid, time, values[:, column])
              for name, column in (("in", 4), ("out", 5), ("mid", 6), ("vreg", 7))}
-    phases = (grid - start) / period
-    return dict(phase=phase, sensitivity=sensitivity, element_delay=element_delay, kvdd=kvdd,
-                period=period, bias_phases=phases, bias=waves, ring_current=band.current)
+    return dict(hot, bias_phases=(grid - start) / period, bias=waves)
 
 
 # ------------------------------------------------------------------------------------------
@@ -407,7 +425,7 @@ def element_probe(ctx):
                         ".subckt ring_delay_probe in vctrl out vreg vss mid", 1)
 
 
-def noise_deck(ctx, hot, vctrl, ratio, load_ohm):
+def noise_deck(ctx, hot, vctrl, ratio, load_ohm, tag=""):
     """Current noise into e1 at bias points over the cycle, pump and filter noise, vreg noise."""
     bias = hot["bias"]
     spectra = " ".join(f"{value:g}" for value in (NOISE_FREQUENCIES[0], NOISE_FREQUENCIES[-1]))
@@ -435,18 +453,18 @@ def noise_deck(ctx, hot, vctrl, ratio, load_ohm):
               f"{junctions(DIODE_FINS)}",
               "Xldo vdd 0 vdd vref_r ibias_r vreg_r ldo", f"Rload vreg_r 0 {load_ohm:.6g}",
               ".control"]
-    for index in range(NOISE_PHASES):
+    for index in range(len(bias["in"])):
         lines += [f"alter @vein[dc] = {bias['in'][index]:.6f}",
                   f"alter @vemid[dc] = {bias['mid'][index]:.6f}",
                   f"alter @veout[dc] = {bias['out'][index]:.6f}",
                   f"alter @vevreg[dc] = {bias['vreg'][index]:.6f}",
                   f"noise v(esense) vsup dec {decades} {spectra}", f"setplot noise{2 * index + 1}",
-                  f"wrdata element{index}.txt onoise_spectrum"]
+                  f"wrdata element{index}{tag}.txt onoise_spectrum"]
     outputs = (("psense", "pump"), ("fvc", "filter"), ("vreg_r", "regulator"))
     for index, (output, name) in enumerate(outputs):
         lines += [f"noise v({output}) vsup dec {decades} {spectra}",
-                  f"setplot noise{2 * (NOISE_PHASES + index) + 1}",
-                  f"wrdata {name}_noise.txt onoise_spectrum"]
+                  f"setplot noise{2 * (len(bias['in']) + index) + 1}",
+                  f"wrdata {name}_noise{tag}.txt onoise_spectrum"]
     lines += [
               ".endc", ".end"]
     return "\n".join(line for line in lines if line) + "\n"
@@ -460,15 +478,15 @@ def read_spectrum(path):
     return frequency, density
 
 
-def device_noise(ctx, hot, vctrl, ratio):
+def device_noise(ctx, hot, vctrl, ratio, tag=""):
     load_ohm = float(np.mean(hot["bias"]["vreg"])) / hot["ring_current"]
-    sim.run_deck(ctx.directory, "noise", noise_deck(ctx, hot, vctrl, ratio, load_ohm))
-    element = [read_spectrum(ctx.directory / f"element{index}.txt")
-               for index in range(NOISE_PHASES)]
+    sim.run_deck(ctx.directory, f"noise{tag}", noise_deck(ctx, hot, vctrl, ratio, load_ohm, tag))
+    element = [read_spectrum(ctx.directory / f"element{index}{tag}.txt")
+               for index in range(len(hot["bias"]["in"]))]
     frequency = element[0][0]
     spectra = {"element": np.array([density for _, density in element])}
     for name in ("pump", "filter", "regulator"):
-        grid, density = read_spectrum(ctx.directory / f"{name}_noise.txt")
+        grid, density = read_spectrum(ctx.directory / f"{name}_noise{tag}.txt")
         if len(grid) != len(frequency) or not np.allclose(grid, frequency):
             raise BenchError(f"{name} noise is on another frequency grid")
         spectra[name] = density
@@ -490,6 +508,46 @@ def ring_free_running(frequency, element, hot, carrier):
     nodes = 2 * hot["period"] / (2 * hot["element_delay"])
     fractional = nodes * (white_term + flicker_term)
     return (carrier / frequency) ** 2 * fractional / 2, nodes
+
+
+# ------------------------------------------------------------------------------------------
+# Detector reset width
+# ------------------------------------------------------------------------------------------
+
+RESET_START  = 0.5e-9
+RESET_CYCLES = 2
+
+
+def reset_deck(ctx):
+    """Detector and pump at zero phase error, ref and fb rising together every cycle."""
+    edges = [RESET_START + cycle * pump.PERIOD for cycle in range(RESET_CYCLES)]
+    stop = RESET_CYCLES * pump.PERIOD + 0.2e-9
+    lines = ["* detector reset width for the loop model", ctx.includes(*pump.blocks(False)),
+             "Vdd vdd 0 {vdd}", "Vhold vc 0 0.30"]
+    lines += pump.clock_source("ref", "ref", edges)
+    lines += pump.clock_source("fb", "fb", edges)
+    lines += pump.bias_lines("p", False)
+    lines += pump.code_lines("p", NOISE_RATIO)
+    lines += ["Xpfd vdd 0 ref fb up upb dn dnb pfd",
+              pump.pump_instance("p", "up", "upb", "dn", "dnb", "vc"),
+              ".options method=trap", ".control", f"tran 1p {stop:.4e} 0 5p",
+              "wrdata reset.txt v(up) v(dn)", ".endc", ".end"]
+    return "\n".join(lines) + "\n", stop
+
+
+def reset_width(ctx):
+    """Time both legs are on in the last cycle, the first one settling the detector."""
+    text, stop = reset_deck(ctx)
+    sim.run_deck(ctx.directory, "reset", text)
+    time, values = sim.read_wrdata(ctx.directory / "reset.txt", 2)
+    sim.require_end(time, stop, "reset")
+    time, keep = np.unique(time, return_index=True)
+    values = values[keep]
+    window = time >= (RESET_CYCLES - 1) * pump.PERIOD
+    try:
+        return pump.overlap(time[window], values[window, 0], values[window, 1], ctx.vdd / 2)
+    except pump.MeasurementError as error:
+        raise BenchError(f"reset width: {error}") from error
 
 
 # ------------------------------------------------------------------------------------------
@@ -605,7 +663,7 @@ def plant_params(bands, rows, vctrl, currents, passives):
             "measured_codes": sorted(bands)}
 
 
-def lock_time(params, directory):
+def lock_time(params, directory, folder="logic"):
     try:
         from ringclock import logicrun
     except ImportError as error:
@@ -613,7 +671,7 @@ def lock_time(params, directory):
                          f"({error})") from error
     try:
         times = logicrun.lock_time_us(params, ratios=RATIOS,
-                                      workdir=pathlib.Path(directory) / "logic")
+                                      workdir=pathlib.Path(directory) / folder)
     except Exception as error:
         # any failure of the RTL run leaves no figure, whatever raised it
         raise BenchError(f"lock-time run failed: {error}") from error
@@ -644,6 +702,222 @@ def plot_noise(path, frequency, sources, carrier):
 
 
 # ------------------------------------------------------------------------------------------
+# Figures of one corner
+# ------------------------------------------------------------------------------------------
+
+class Cost:
+    """CPU of the child processes, charged to the part of the bench that just ran."""
+
+    def __init__(self):
+        self.parts = {}
+        self.mark = self.now()
+
+    @staticmethod
+    def now():
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return usage.ru_utime + usage.ru_stime
+
+    def charge(self, part):
+        now = self.now()
+        self.parts[part] = self.parts.get(part, 0.0) + now - self.mark
+        self.mark = now
+
+    def lines(self):
+        return [f"  cpu {part:28s} {seconds:7.1f} s" for part, seconds in self.parts.items()]
+
+
+def loop_figures(cases):
+    low, high, margin = worst(cases)
+    return {"bw_min_mhz": low / 1e6, "bw_max_mhz": high / 1e6, "pm_min_deg": margin}
+
+
+def noise_case(cases):
+    return next(case for case in cases if case["ratio"] == NOISE_RATIO)
+
+
+def jitter(ctx, case, hot, duty, tag=""):
+    """Output jitter by source at the noise ratio, from the kicks and the .noise deck."""
+    frequency, spectra = device_noise(ctx, hot, case["vctrl"], NOISE_RATIO, tag)
+    return jitter_from(case, hot, duty, frequency, spectra)
+
+
+def jitter_from(case, hot, duty, frequency, spectra):
+    carrier = NOISE_RATIO * FREF
+    ring_ssb, nodes = ring_free_running(frequency, spectra["element"], hot, carrier)
+    sources = noise.ring_output(case["params"], frequency, ring_ssb, duty * spectra["pump"],
+                                spectra["filter"], spectra["regulator"], hot["kvdd"])
+    return dict(by_source=noise.jitter_by_source(frequency, sources, carrier), nodes=nodes,
+                frequency=frequency, spectra=spectra, sources=sources)
+
+
+def print_cases(cases, bands, rows, passives):
+    for case in cases:
+        print(f"  N {case['ratio']:2d} band {case['code']:2d} vctrl {case['vctrl']:.3f} V "
+              f"Kvco/f {case['kvco_per_v']:.3f}/V Icp {case['params']['icp_a'] * 1e6:6.1f} uA "
+              f"up-dn {case['mismatch_pct']:+.1f} % bw {case['bandwidth'] / 1e6:6.2f} MHz "
+              f"pm {case['margin']:5.1f} deg", file=sys.stderr)
+    fitted = [code for code in range(len(rows)) if code not in bands]
+    print(f"  bands {', '.join(map(str, sorted(bands)))} measured; "
+          f"{', '.join(map(str, fitted))} filled from f = 1/(2 (L de + fs)) fitted to them "
+          f"at each vctrl", file=sys.stderr)
+    print(f"  filter {passives['r_ohm']:.4g} ohm, {passives['c1_f'] * 1e12:.4g} pF, "
+          f"{passives['c2_f'] * 1e12:.4g} pF", file=sys.stderr)
+
+
+def print_jitter(result, hot, duty):
+    h_mean, h_rms = model.sensitivity_moments(hot["phase"], hot["sensitivity"])
+    print(f"  e1 sensitivity mean {h_mean:.4g} rms {h_rms:.4g} s/C, {result['nodes']:.1f} equal "
+          f"nodes, supply gain {hot['kvdd'] / 1e9:.3f} GHz/V, pump on {duty * 100:.2f} % of a "
+          f"cycle", file=sys.stderr)
+    # devices are silent in a transient, so this is an estimate from .noise and the kicks
+    print("  random jitter 10 kHz to 125 MHz at 1.5 GHz, estimated from device noise "
+          "(flicker from the BSIM-CMG defaults NOIA, NOIB, NOIC):", file=sys.stderr)
+    for name, value in result["by_source"].items():
+        print(f"  jitter {name:14s} {value * 1e12:.3f} ps rms", file=sys.stderr)
+
+
+# ------------------------------------------------------------------------------------------
+# Halving study of the deck settings
+# ------------------------------------------------------------------------------------------
+
+def model_limits(path=LIMITS):
+    """Lower and upper limit of each model figure, from the locked limits."""
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"cannot read the limits: {error}") from error
+    limits = {}
+    for spec in table.get("spec", []):
+        figure = str(spec.get("figure", ""))
+        if not figure.startswith("model."):
+            continue
+        low, high = spec.get("min"), spec.get("max")
+        if low is None and high is None:
+            raise BenchError(f"{figure} has neither min nor max")
+        limits[figure.split(".", 1)[1]] = (low, high)
+    wanted = {"lock_time_us", "bw_min_mhz", "bw_max_mhz", "pm_min_deg", "rj_rms_ps"}
+    if wanted - limits.keys():
+        raise BenchError(f"the limits give no {', '.join(sorted(wanted - limits.keys()))}")
+    return limits
+
+
+def margin_to(limit, value):
+    """Distance from a figure to the nearer of its limits, negative when it misses."""
+    low, high = limit
+    distances = [value - low] if low is not None else []
+    distances += [high - value] if high is not None else []
+    if not distances or not np.isfinite(value):
+        raise BenchError(f"no margin for {value!r} against {limit!r}")
+    return min(distances)
+
+
+def study_rows(limits, chosen, halved):
+    """Each figure with its margin at the chosen setting, its move on halving, and whether
+    that move stays under STUDY_SHARE of the margin."""
+    rows = []
+    for name in chosen:
+        if name not in halved:
+            raise BenchError(f"the halved run gave no {name}")
+        margin = margin_to(limits[name], chosen[name])
+        move = halved[name] - chosen[name]
+        converged = margin > 0 and abs(move) < STUDY_SHARE * margin
+        rows.append((name, chosen[name], halved[name], move, margin, converged))
+    return rows
+
+
+def study_lines(title, rows):
+    lines = [f"  {title}",
+             f"    {'figure':12s} {'chosen':>9s} {'halved':>9s} {'move':>9s} {'margin':>9s}  verdict"]
+    for name, first, second, move, margin, converged in rows:
+        lines.append(f"    {name:12s} {first:9.4f} {second:9.4f} {move:+9.4f} {margin:9.4f}  "
+                     f"{'converged' if converged else 'MOVES'}")
+    return lines
+
+
+def frequency_move(first, second):
+    """Largest relative move of a measured band frequency between two ring tables."""
+    common = sorted(set(first) & set(second))
+    if not common:
+        raise BenchError("the two ring tables share no measured band")
+    return max(float(np.max(np.abs(second[code].frequencies / first[code].frequencies - 1)))
+               for code in common)
+
+
+def step_study(ctx, passives, cost):
+    """Ring table and kick decks at the chosen step and half of it, .noise at the chosen
+    number of phases and twice it, with every figure that each feeds."""
+    limits = model_limits()
+    vctrl, currents = pump_sweep(ctx)
+    duty = reset_width(ctx) * FREF
+    cost.charge("pump sweep and reset width")
+
+    # ring table
+    tables = {}
+    for tag, step in (("", TABLE_STEP), ("_half", TABLE_STEP / 2)):
+        bands, rows = ring_table(ctx, step, tag)
+        cost.charge(f"ring table at {step * 1e12:g} ps")
+        cases = loop_cases(bands, rows, vctrl, currents, passives)
+        params = plant_params(bands, rows, vctrl, currents, passives)
+        figures = loop_figures(cases)
+        figures["lock_time_us"] = lock_time(params, ctx.directory, f"logic{tag}")[0]
+        cost.charge("lock time")
+        tables[tag] = dict(bands=bands, rows=rows, cases=cases, figures=figures)
+        print(f"  ring table at {step * 1e12:g} ps:", file=sys.stderr)
+        print_cases(cases, bands, rows, passives)
+
+    # kick decks at the chosen table's noise case
+    case = noise_case(tables[""]["cases"])
+    band = tables[""]["bands"][case["code"]]
+    kicked = {}
+    for tag, step in (("", KICK_STEP), ("_half", KICK_STEP / 2)):
+        hot = impulse_and_supply(ctx, band, case["vctrl"], step, tag)
+        cost.charge(f"kick decks at {step * 1e12:g} ps")
+        kicked[tag] = dict(hot=hot, result=jitter(ctx, case, hot, duty, tag))
+        cost.charge(f"noise, {NOISE_PHASES} phases")
+    doubled = bias_points(kicked[""]["hot"], 2 * NOISE_PHASES)
+    phases_result = jitter(ctx, case, doubled, duty, "_double")
+    cost.charge(f"noise, {2 * NOISE_PHASES} phases")
+
+    # jitter of the halved table's loop on the chosen kicks and noise
+    chosen = kicked[""]["result"]
+    halved_case = noise_case(tables["_half"]["cases"])
+    table_jitter = jitter_from(halved_case, kicked[""]["hot"], duty, chosen["frequency"],
+                               chosen["spectra"])
+    rj = lambda result: result["by_source"]["total"] * 1e12
+    tables[""]["figures"]["rj_rms_ps"] = rj(chosen)
+    tables["_half"]["figures"]["rj_rms_ps"] = rj(table_jitter)
+
+    lines = [f"step study at {ctx.corner}",
+             f"  limits from the locked limits; a figure converges when halving moves it by "
+             f"less than {STUDY_SHARE:g} of its margin"]
+    rows = study_rows(limits, tables[""]["figures"], tables["_half"]["figures"])
+    lines += study_lines(f"ring table decks, {TABLE_STEP * 1e12:g} ps against "
+                         f"{TABLE_STEP * 0.5e12:g} ps", rows)
+    lines.append(f"    largest move of a measured band frequency "
+                 f"{100 * frequency_move(tables['']['bands'], tables['_half']['bands']):.3f} %")
+    period = kicked[""]["hot"]["period"]
+    kick_rows = study_rows(limits, {"rj_rms_ps": rj(chosen)},
+                           {"rj_rms_ps": rj(kicked["_half"]["result"])})
+    lines += study_lines(f"kick decks, {KICK_STEP * 1e12:g} ps against {KICK_STEP * 0.5e12:g} ps "
+                         f"({period / KICK_STEP:.0f} and {2 * period / KICK_STEP:.0f} steps a "
+                         f"cycle)", kick_rows)
+    noise_rows = study_rows(limits, {"rj_rms_ps": rj(chosen)}, {"rj_rms_ps": rj(phases_result)})
+    lines += study_lines(f".noise decks, {NOISE_PHASES} against {2 * NOISE_PHASES} phases",
+                         noise_rows)
+    choices = [[(case["ratio"], case["code"]) for case in tables[tag]["cases"]]
+               for tag in ("", "_half")]
+    same_bands = choices[0] == choices[1]
+    lines.append(f"    band choice at every ratio {'unchanged' if same_bands else 'CHANGED'}")
+    every = rows + kick_rows + noise_rows
+    settled = same_bands and all(row[-1] for row in every)
+    lines.append(f"  chosen: ring table {TABLE_STEP * 1e12:g} ps, kick decks "
+                 f"{KICK_STEP * 1e12:g} ps, .noise at {NOISE_PHASES} phases: "
+                 f"{'converged' if settled else 'NOT CONVERGED'}")
+    return lines, settled
+
+
+# ------------------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------------------
 
@@ -653,9 +927,26 @@ def main(argv=None):
     parser.add_argument("--plot", default=None, help="write the phase noise by source to this PNG")
     parser.add_argument("--sweep", action="store_true",
                         help="also sweep Kvco and the passives by 20 %%")
+    parser.add_argument("--step-study", action="store_true",
+                        help="halve each deck's step and double the .noise phases instead")
     args = parser.parse_args(argv)
     ctx = sim.Context.from_environment("model", args.corner)
     print(f"model bench at {ctx.corner}", file=sys.stderr)
+    cost = Cost()
+
+    if args.step_study:
+        try:
+            passives = filter_values(ROOT / "build" / "blocks" / "lpf.sp",
+                                     header_params(ctx.header))
+            probe_ring(ctx.directory, [KICK_INPUT, KICK_NODE])
+            lines, settled = step_study(ctx, passives, cost)
+        except (sim.SimulationError, measure.MeasurementError, model.ModelError,
+                BenchError) as error:
+            print(f"model step study failed: {error}", file=sys.stderr)
+            return 1
+        print("\n".join(lines + cost.lines()))
+        print(f"child cpu time {cost.now():.1f} s")
+        return 0 if settled else 1
 
     figures = {}
     failed = []
@@ -663,21 +954,12 @@ def main(argv=None):
         passives = filter_values(ROOT / "build" / "blocks" / "lpf.sp", header_params(ctx.header))
         probe_ring(ctx.directory, [KICK_INPUT, KICK_NODE])
         bands, rows = ring_table(ctx)
+        cost.charge(f"ring table at {TABLE_STEP * 1e12:g} ps")
         vctrl, currents = pump_sweep(ctx)
+        cost.charge("pump sweep")
         cases = loop_cases(bands, rows, vctrl, currents, passives)
-        figures["bw_min_mhz"], figures["bw_max_mhz"], figures["pm_min_deg"] = (
-            value / 1e6 if index < 2 else value for index, value in enumerate(worst(cases)))
-        for case in cases:
-            print(f"  N {case['ratio']:2d} band {case['code']:2d} vctrl {case['vctrl']:.3f} V "
-                  f"Kvco/f {case['kvco_per_v']:.3f}/V Icp {case['params']['icp_a'] * 1e6:6.1f} uA "
-                  f"up-dn {case['mismatch_pct']:+.1f} % bw {case['bandwidth'] / 1e6:6.2f} MHz "
-                  f"pm {case['margin']:5.1f} deg", file=sys.stderr)
-        fitted = [code for code in range(len(rows)) if code not in bands]
-        print(f"  bands {', '.join(map(str, sorted(bands)))} measured; "
-              f"{', '.join(map(str, fitted))} filled from f = 1/(2 (L de + fs)) fitted to them "
-              f"at each vctrl", file=sys.stderr)
-        print(f"  filter {passives['r_ohm']:.4g} ohm, {passives['c1_f'] * 1e12:.4g} pF, "
-              f"{passives['c2_f'] * 1e12:.4g} pF", file=sys.stderr)
+        figures.update(loop_figures(cases))
+        print_cases(cases, bands, rows, passives)
 
         if args.sweep:
             print("  sweep   Kvco   R     C     bw_min  bw_max  pm_min", file=sys.stderr)
@@ -686,28 +968,17 @@ def main(argv=None):
                       f"{low / 1e6:6.2f}  {high / 1e6:6.2f}  {margin:5.1f}", file=sys.stderr)
 
         # noise at the ratio of the jitter row
-        case = next(case for case in cases if case["ratio"] == NOISE_RATIO)
-        carrier = NOISE_RATIO * FREF
+        case = noise_case(cases)
         hot = impulse_and_supply(ctx, bands[case["code"]], case["vctrl"])
-        frequency, spectra = device_noise(ctx, hot, case["vctrl"], NOISE_RATIO)
-        _, reset, _, _ = pump.run_phase(ctx, False)
-        duty = reset * FREF
-        ring_ssb, nodes = ring_free_running(frequency, spectra["element"], hot, carrier)
-        sources = noise.ring_output(case["params"], frequency, ring_ssb, duty * spectra["pump"],
-                                    spectra["filter"], spectra["regulator"], hot["kvdd"])
-        jitter = noise.jitter_by_source(frequency, sources, carrier)
-        figures["rj_rms_ps"] = jitter["total"] * 1e12
-        h_mean, h_rms = model.sensitivity_moments(hot["phase"], hot["sensitivity"])
-        print(f"  e1 sensitivity mean {h_mean:.4g} rms {h_rms:.4g} s/C, {nodes:.1f} equal nodes, "
-              f"supply gain {hot['kvdd'] / 1e9:.3f} GHz/V, pump on {duty * 100:.2f} % of a cycle",
-              file=sys.stderr)
-        # devices are silent in a transient, so this is an estimate from .noise and the kicks
-        print("  random jitter 10 kHz to 125 MHz at 1.5 GHz, estimated from device noise "
-              "(flicker from the BSIM-CMG defaults NOIA, NOIB, NOIC):", file=sys.stderr)
-        for name, value in jitter.items():
-            print(f"  jitter {name:14s} {value * 1e12:.3f} ps rms", file=sys.stderr)
+        cost.charge(f"kick decks at {KICK_STEP * 1e12:g} ps")
+        duty = reset_width(ctx) * FREF
+        cost.charge("reset width")
+        result = jitter(ctx, case, hot, duty)
+        cost.charge(f"noise, {NOISE_PHASES} phases")
+        figures["rj_rms_ps"] = result["by_source"]["total"] * 1e12
+        print_jitter(result, hot, duty)
         if args.plot:
-            plot_noise(args.plot, frequency, sources, carrier)
+            plot_noise(args.plot, result["frequency"], result["sources"], NOISE_RATIO * FREF)
 
         params = plant_params(bands, rows, vctrl, currents, passives)
         (ctx.directory / "plant.json").write_text(json.dumps(params, indent=1))
@@ -724,11 +995,12 @@ def main(argv=None):
         except BenchError as error:
             print(f"model bench failed: {error}", file=sys.stderr)
             failed.append(str(error))
+        cost.charge("lock time")
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"child cpu time {usage.ru_utime + usage.ru_stime:.1f} s", file=sys.stderr)
+    print("\n".join(cost.lines()), file=sys.stderr)
+    print(f"child cpu time {cost.now():.1f} s", file=sys.stderr)
     return 1 if failed else 0
 
 

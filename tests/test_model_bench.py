@@ -130,3 +130,111 @@ def test_ring_deck_sets_its_code_after_the_operating_point():
 def test_ring_deck_code_zero_holds_every_bit_low():
     sources = code_sources(bench.ring_deck(DeckContext(), 0, "0 0.3", 5e-9, 1e-12))
     assert set(sources.values()) == {"0"}
+
+
+# ------------------------------------------------------------------------------------------
+# Halving study
+# ------------------------------------------------------------------------------------------
+
+def test_model_limits_from_file():
+    limits = bench.model_limits(CASES / "model_limits.toml")
+    assert limits == {"lock_time_us": (None, 3.0), "bw_min_mhz": (3, None),
+                      "bw_max_mhz": (None, 20), "pm_min_deg": (50, None),
+                      "rj_rms_ps": (None, 4)}
+
+
+def test_model_limits_missing_row_fails(tmp_path):
+    text = (CASES / "model_limits.toml").read_text().replace("model.rj_rms_ps", "model.other")
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(bench.BenchError):
+        bench.model_limits(path)
+
+
+def test_model_limits_garbled_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text("[[spec]\nfigure = model.rj_rms_ps\n")
+    with pytest.raises(bench.BenchError):
+        bench.model_limits(path)
+    with pytest.raises(bench.BenchError):
+        bench.model_limits(tmp_path / "absent.toml")
+
+
+def test_margin_to_either_limit():
+    assert bench.margin_to((3, None), 4.6) == pytest.approx(1.6)
+    assert bench.margin_to((None, 4), 1.5) == pytest.approx(2.5)
+    assert bench.margin_to((3, 20), 18.0) == pytest.approx(2.0)
+    assert bench.margin_to((3, 20), 5.0) == pytest.approx(2.0)
+    assert bench.margin_to((50, None), 45.0) == pytest.approx(-5.0)
+    with pytest.raises(bench.BenchError):
+        bench.margin_to((None, 4), float("nan"))
+
+
+def test_study_rows_judge_each_move_by_its_margin():
+    limits = {"pm_min_deg": (50, None), "rj_rms_ps": (None, 4)}
+    chosen = {"pm_min_deg": 60.0, "rj_rms_ps": 2.0}
+    # pm margin 10 deg allows less than 1 deg; rj margin 2 ps allows less than 0.2 ps
+    rows = bench.study_rows(limits, chosen, {"pm_min_deg": 60.9, "rj_rms_ps": 2.25})
+    verdicts = {row[0]: row[-1] for row in rows}
+    assert verdicts == {"pm_min_deg": True, "rj_rms_ps": False}
+    moves = {row[0]: row[3] for row in rows}
+    assert moves["rj_rms_ps"] == pytest.approx(0.25)
+    rows = bench.study_rows(limits, chosen, {"pm_min_deg": 58.9, "rj_rms_ps": 1.85})
+    verdicts = {row[0]: row[-1] for row in rows}
+    assert verdicts == {"pm_min_deg": False, "rj_rms_ps": True}
+
+
+def test_study_row_that_misses_its_limit_never_converges():
+    rows = bench.study_rows({"rj_rms_ps": (None, 4)}, {"rj_rms_ps": 4.5}, {"rj_rms_ps": 4.5})
+    assert rows[0][-1] is False
+
+
+def test_study_rows_without_halved_figure_fail():
+    with pytest.raises(bench.BenchError):
+        bench.study_rows({"rj_rms_ps": (None, 4)}, {"rj_rms_ps": 2.0}, {})
+
+
+def test_frequency_move_is_the_largest_of_the_common_bands():
+    first = {1: bench.Band(1, [2.0e9, 2.5e9, 3.0e9], 0.3, 1e-3, 0.4e-9),
+             2: bench.Band(2, [1.0e9, 1.5e9, 2.0e9], 0.3, 1e-3, 0.4e-9)}
+    second = {1: bench.Band(1, [2.0e9, 2.5e9, 3.006e9], 0.3, 1e-3, 0.4e-9),
+              2: bench.Band(2, [0.99e9, 1.5e9, 2.0e9], 0.3, 1e-3, 0.4e-9),
+              3: bench.Band(3, [5e9, 6e9, 7e9], 0.3, 1e-3, 0.4e-9)}
+    assert bench.frequency_move(first, second) == pytest.approx(0.01)
+    assert bench.frequency_move(second, first) == pytest.approx(0.01 / 0.99)
+    with pytest.raises(bench.BenchError):
+        bench.frequency_move(first, {3: second[3]})
+
+
+def test_bias_points_sample_the_cycle_at_mid_phases():
+    time = np.linspace(0, 1e-9, 1001)
+    values = np.column_stack([time * 1e9 * (column + 1) for column in range(9)])
+    hot = dict(period=0.4e-9, cycle=(time, values, 0.2e-9))
+    four = bench.bias_points(hot, 4)
+    assert four["bias_phases"] == pytest.approx([0.125, 0.375, 0.625, 0.875])
+    # column 4 is the element input, which rises by 5 V a nanosecond here
+    assert four["bias"]["in"] == pytest.approx(5 * (0.2 + 0.4 * np.array([0.125, 0.375, 0.625, 0.875])))
+    eight = bench.bias_points(hot, 8)
+    assert len(eight["bias"]["vreg"]) == 8
+    assert eight["bias"]["vreg"][0] == pytest.approx(8 * (0.2 + 0.4 / 16))
+
+
+# ------------------------------------------------------------------------------------------
+# Reset-width deck
+# ------------------------------------------------------------------------------------------
+
+def test_reset_deck_runs_ref_and_fb_together():
+    text, stop = bench.reset_deck(DeckContext())
+    sources = {line.split()[0]: line.split(None, 3)[3] for line in text.splitlines()
+               if line.startswith(("Vref", "Vfb"))}
+    assert sources["Vref"] == sources["Vfb"]
+    assert sources["Vref"].count("{vdd}") == 2 * bench.RESET_CYCLES
+    assert stop == pytest.approx(bench.RESET_CYCLES * bench.pump.PERIOD + 0.2e-9)
+    assert f"tran 1p {stop:.4e}" in text
+
+
+def test_kick_deck_below_the_jitter_step_count_fails():
+    band = bench.Band(1, [2.0e9, 2.5e9, 3.0e9], 0.3, 1e-3, 0.4e-9)
+    # 2.5 GHz at 0.3 V is a 400 ps cycle, so 2.5 ps gives only 160 steps
+    with pytest.raises(bench.BenchError):
+        bench.kick_run(DeckContext(), band, 0.3, False, 2.5e-12)
