@@ -194,7 +194,7 @@ the plan, which gives 1 µs to the search and 0.5 µs to the lock count.
      - reference cycles a window waits for the ring before it reads a count of 0
    * - STOP_EDGES
      - 16
-     - fb edges without a reference toggle that mean ref has stopped
+     - fb edges without a change of the reference count that mean ref has stopped
 
 4. Sequence
 ===========
@@ -264,11 +264,16 @@ bracket the target, no band brackets it and cal_fail is set.
 ===========
 
 Every flop of the sequencer runs on ref_clk, so a stopped reference would freeze lock and
-out_en high while the detector pumps vctrl to its rail. A flop on ref_clk toggles every
-cycle, and the watchdog on fb synchronises the toggle and counts fb edges since it last
+out_en high while the detector pumps vctrl to its rail. A 3-bit Gray counter on ref_clk
+advances every cycle, and the watchdog on fb synchronises it and counts fb edges since it last
 changed. After STOP_EDGES edges without a change it raises ref_stopped, which forces the lock
-and out_en outputs low at once. At the fastest search rate of fb (about 854 MHz) the toggle
+and out_en outputs low at once. At the fastest search rate of fb (about 854 MHz) the count
 changes every 3.4 fb edges, so 16 edges leave a wide margin.
+
+A single toggle would not do, because fb sampling it near fref/2 sees a level that holds for
+many edges. A search trial at N = 12 with the ring near 1.5 GHz would then read as a stopped
+reference. The Gray count holds still only when fb is near fref/8 (31 MHz) or slower, which
+is well below the slowest band at N = 12.
 
 ref_stopped is synchronised back into the ref_clk domain. When ref runs again, the rising
 edge of that flag sets ref_lost and restarts the sequence as a loss of lock does, and the
@@ -316,7 +321,7 @@ fF. The table lists them.
      - the reset changes only while fb is stopped
    * - false path from ref to the data pins of the fb flops
      -
-     - toggle and acknowledge into the watchdog's synchronisers
+     - reference count and acknowledge into the watchdog's synchronisers
    * - false path from rst_n and vreg_ok
      -
      - both are synchronised on entry
@@ -369,6 +374,9 @@ are listed below.
      - band 0 at 0.2 % below 3.0 GHz and band 15 at 0.2 % above 1.5 GHz lock in range
    * - neighbour_below, neighbour_above
      - band 2 at 0.2 % below and above 3.0 GHz with its other neighbour 14 % away
+   * - half_reference_trial
+     - first trial at N = 12 with fb at 124.6 MHz, 0.4 % below fref/2, as at ss_hot. The
+       watchdog must not read it as a stopped reference.
    * - ratio_change
      - lock at N = 8, write 11, preset held for PRESET_WAIT, relock
    * - band_override
@@ -432,10 +440,10 @@ output bit that is ever X or Z. The results below are from one run of ``benches/
    * - failures
      - at most 0
      - 0
-     - 26 to 28 s for the whole bench in three runs
+     - 27.5 s for the whole bench
    * - cases
      - at least 10
-     - 28
+     - 29
      -
    * - reset_unknown_bits
      - at most 0
@@ -443,5 +451,5 @@ output bit that is ever X or Z. The results below are from one run of ``benches/
      -
 
 The planted fault ``tests/faults/logic_window_rising_edge.patch`` moves the window logic to
-the rising edge of ref_clk. With it the bench reports 77 failures in 22 cases in 13 s of
+the rising edge of ref_clk. With it the bench reports 77 failures in 22 cases in 14 s of
 CPU, because the locked fb edges land on that edge and windows read W - 1 or W + 1.

@@ -29,7 +29,7 @@ set_false_path -hold -from [get_clocks fb] -to [get_clocks ref]
 # reset into the fb flops, released while fb is stopped
 set_false_path -from [get_clocks ref] -to [all_registers -clock fb -async_pins]
 
-# ref toggle and acknowledge into the watchdog's synchronisers
+# ref Gray count and acknowledge into the watchdog's synchronisers
 set_false_path -from [get_clocks ref] -to [all_registers -clock fb -data_pins]
 
 # The window counter and the L register run on the falling edge of ref, so their paths to

@@ -60,7 +60,8 @@ module ctrl #(
     logic [3:0]       override_band;
     logic             restart;
     logic             vreg_ok_sync;
-    logic             ref_toggle;
+    logic [2:0]       ref_cycles;
+    logic [2:0]       ref_gray;
     logic             ref_stopped;
     logic             ref_stop_seen;
     logic             stop_ack;
@@ -86,7 +87,7 @@ module ctrl #(
     watchdog #(.STOP_EDGES(STOP_EDGES)) u_watchdog (
         .fb          (fb),
         .rst_n       (rst_sync_n),
-        .ref_toggle  (ref_toggle),
+        .ref_gray    (ref_gray),
         .ack         (stop_ack),
         .ref_stopped (ref_stopped)
     );
@@ -97,10 +98,12 @@ module ctrl #(
 
     always_ff @(posedge ref_clk or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
-            ref_toggle <= 1'b0;
+            ref_cycles <= '0;
+            ref_gray   <= '0;
             stop_ack   <= 1'b0;
         end else begin
-            ref_toggle <= !ref_toggle;
+            ref_cycles <= ref_cycles + 1'b1;
+            ref_gray   <= ref_cycles ^ (ref_cycles >> 1);
             stop_ack   <= ref_stop_seen;
         end
     end

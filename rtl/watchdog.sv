@@ -7,26 +7,33 @@
 module watchdog #(
     parameter int STOP_EDGES = 16
 ) (
-    input  logic fb,
-    input  logic rst_n,
-    input  logic ref_toggle,
-    input  logic ack,
-    output logic ref_stopped
+    input  logic       fb,
+    input  logic       rst_n,
+    input  logic [2:0] ref_gray,
+    input  logic       ack,
+    output logic       ref_stopped
 );
 
     localparam int EDGE_WIDTH = $clog2(STOP_EDGES + 1);
 
-    logic                  toggle_sync;
-    logic                  toggle_last;
+    logic [2:0]            gray_first;
+    logic [2:0]            gray_sync;
+    logic [2:0]            gray_last;
     logic                  ack_sync;
     logic [EDGE_WIDTH-1:0] edges;
 
-    synchroniser u_toggle (
-        .clk   (fb),
-        .rst_n (rst_n),
-        .d     (ref_toggle),
-        .q     (toggle_sync)
-    );
+    // The reference is seen as a Gray count of its cycles, not a toggle. A toggle sampled by
+    // fb near fref/2 aliases to a level that holds for a hundred edges or more, and the count
+    // holds still only near fref/8 and below, far under the slowest search rate.
+    always_ff @(posedge fb or negedge rst_n) begin
+        if (!rst_n) begin
+            gray_first <= '0;
+            gray_sync  <= '0;
+        end else begin
+            gray_first <= ref_gray;
+            gray_sync  <= gray_first;
+        end
+    end
 
     synchroniser u_ack (
         .clk   (fb),
@@ -35,14 +42,14 @@ module watchdog #(
         .q     (ack_sync)
     );
 
-    // fb edges since the last reference toggle
+    // fb edges since the reference count last moved
     always_ff @(posedge fb or negedge rst_n) begin
         if (!rst_n) begin
-            toggle_last <= 1'b0;
-            edges       <= '0;
+            gray_last <= '0;
+            edges     <= '0;
         end else begin
-            toggle_last <= toggle_sync;
-            if (toggle_sync != toggle_last)
+            gray_last <= gray_sync;
+            if (gray_sync != gray_last)
                 edges <= '0;
             else if (edges != EDGE_WIDTH'(STOP_EDGES))
                 edges <= edges + 1'b1;

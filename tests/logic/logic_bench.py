@@ -381,6 +381,11 @@ async def neighbour_above(dut, record):
 
 
 @case
+async def half_reference_trial(dut, record):
+    await plain_lock(dut, record, "half_reference_trial")
+
+
+@case
 async def ratio_change(dut, record):
     value = setting("ratio_change")
     params = plant_params(value)
