@@ -46,14 +46,14 @@ ring-restart: netlist
 	mkdir -p $(RESULTS)
 	$(PYTHON) benches/ring_restart.py --corner tt 2>&1 | tee $(RESULTS)/ring-restart-tt.txt
 
-# Step convergence of the fastest and slowest band, kept whether it passes or not
-RING_STEP_CORNERS = tt ff_cold
+# Every band at the ring bench's step and at half of it, kept whether it passes or not
+RING_STEP_CORNERS = tt ff_cold ss_hot
 
 ring-step: netlist
 	mkdir -p $(RESULTS)
 	for corner in $(RING_STEP_CORNERS); do \
-	  $(PYTHON) benches/ring.py --corner $$corner --step-study > $(RESULTS)/ring-step-$$corner.txt 2>&1; \
-	  echo "exit $$?" >> $(RESULTS)/ring-step-$$corner.txt; \
+	  $(PYTHON) benches/ring.py --corner $$corner --step-study > $(RESULTS)/step-ring-$$corner.txt 2>&1; \
+	  echo "exit $$?" >> $(RESULTS)/step-ring-$$corner.txt; \
 	done
 
 # Step convergence of each kind of deck that CI runs, at the corners where its margins are
@@ -71,7 +71,7 @@ $(addprefix step-,$(STEP_BENCHES)): step-%: netlist
 	  echo "exit $$?" >> $(RESULTS)/step-$*-$$corner.txt; \
 	done
 
-steps: $(addprefix step-,$(STEP_BENCHES))
+steps: ring-step $(addprefix step-,$(STEP_BENCHES))
 
 # Band table at one corner, and the tuning plot from tt
 ring-bands: netlist

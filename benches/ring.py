@@ -9,6 +9,7 @@ import resource
 import shutil
 import sys
 import time as clock
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -45,8 +46,12 @@ SETTLE_SECONDS = 60e-12
 PLATEAU        = 1.6
 WARM_PERIODS   = 1.5
 TMAX           = 1e-12
+BAND_TMAX      = 4e-12
 GROUPS         = 3
 TARGET_HZ      = 3.0e9
+
+# Ring-rate decks of other benches cap their step at TMAX. The band decks run at BAND_TMAX,
+# the largest step at which halving moves none of this bench's rows by a tenth of its margin.
 
 # Plateaus are timed from the tt guess, stretched by the process and a margin. A period
 # between two like edges of n0 depends only on delays after the first, so one period is
@@ -57,6 +62,10 @@ TARGET_HZ      = 3.0e9
 PACE           = {"ss": 1.35, "tt": 1.0, "ff": 0.85}
 SLOW_MARGIN    = 1.2
 SPEED_UP       = {0.15: 1.0, 0.30: 1.1, 0.45: 1.2}
+
+# a share of periods this large on whole steps means the ring has locked to the step
+GRID_TOLERANCE = 0.02
+GRID_SHARE_MAX = 0.25
 
 VCTRL_OHM      = 10
 VCTRL_FARAD    = 2.5e-12
@@ -273,8 +282,8 @@ def groups(codes, count):
     return [codes[index::count] for index in range(count) if codes[index::count]]
 
 
-def run_all(ctx, codes, tmax, label=""):
-    with ThreadPoolExecutor(GROUPS) as pool:
+def run_all(ctx, codes, tmax, label="", jobs=GROUPS):
+    with ThreadPoolExecutor(jobs) as pool:
         found = pool.map(lambda group: run_group(ctx, group, tmax, label), groups(codes, GROUPS))
         bands = [band for result in found for band in result]
     return sorted(bands, key=lambda band: band.code)
@@ -398,27 +407,97 @@ def plot(bands, path, corner):
 # Step study
 # ------------------------------------------------------------------------------------------
 
-def step_study(ctx, codes, caps):
-    """Frequencies of the given codes at each step cap, and the move from each halving."""
-    with ThreadPoolExecutor(GROUPS) as pool:
-        found = list(pool.map(lambda cap: run_group(ctx, codes, cap, f"_cap{cap * 1e15:.0f}fs"),
-                              caps))
-    print(f"ring step study at {ctx.corner}, codes {codes}, trap, reltol default")
+def ring_limits(path=sim.LIMITS):
+    """Limits of the ring rows as {figure: (min or max, value)}, from the limits file."""
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    limits = {}
+    for row in table.get("spec", []):
+        bench, _, figure = str(row.get("figure", "")).partition(".")
+        if bench != "ring":
+            continue
+        for kind in ("min", "max"):
+            if kind in row:
+                limits[figure] = (kind, float(row[kind]))
+    if not limits:
+        raise measure.MeasurementError(f"no ring rows in {path}")
+    return limits
+
+
+def least_overlap(bands):
+    """Codes of the neighbouring pair with the least overlap, and that overlap in percent."""
+    ranges = [(np.min(band.frequencies), np.max(band.frequencies)) for band in bands]
+    overlaps = measure.band_overlaps(ranges)
+    index = int(np.argmin(overlaps))
+    return bands[index].code, bands[index + 1].code, float(overlaps[index])
+
+
+def frequency_move(coarse, fine):
+    """Largest move of any plateau's frequency in percent, with its code and vctrl."""
+    worst = (0.0, None, None)
+    for first, second in zip(coarse, fine):
+        if first.code != second.code or len(first.frequencies) != len(second.frequencies):
+            raise measure.MeasurementError("the two runs do not hold the same plateaus")
+        moves = 100 * np.abs(first.frequencies / second.frequencies - 1)
+        index = int(np.argmax(moves))
+        if moves[index] > worst[0] or worst[1] is None:
+            worst = (float(moves[index]), first.code, VCTRL_POINTS[index])
+    return worst
+
+
+def step_study(ctx, step, limits, jobs=GROUPS):
+    """The bench's own figures at the step and at half of it, and whether the step converged."""
+    codes = list(range(len(BAND_TAPS)))
+    runs = []
+    for cap in (step, step / 2):
+        before = cpu_seconds()
+        bands = run_all(ctx, codes, cap, f"_cap{cap * 1e15:.0f}fs", jobs)
+        runs.append((cap, bands, figures(bands, ctx.vdd), cpu_seconds() - before))
+    (_, coarse, coarse_figures, _), (_, fine, fine_figures, _) = runs
+    moves = measure.step_moves(coarse_figures, fine_figures, limits)
+
+    role = "the bench's step" if abs(step / BAND_TMAX - 1) < 1e-9 else "a trial step"
+    print(f"ring step study at {ctx.corner}: every code of L at {step * 1e12:g} ps ({role}) "
+          f"and at {step * 0.5e12:g} ps, trap")
+    for cap, _, _, cpu in runs:
+        print(f"ngspice cpu at {cap * 1e12:g} ps: {cpu:.0f} s")
+
+    print()
     print(f"{'cap_ps':>7} {'code':>4} " + " ".join(f"{v:>9.3f}V" for v in VCTRL_POINTS))
-    for cap, bands in zip(caps, found):
+    for cap, bands, _, _ in runs:
         for band in bands:
             print(f"{cap * 1e12:7.3f} {band.code:4d} "
                   + " ".join(f"{f / 1e9:10.5f}" for f in band.frequencies))
-    worst = {}
-    for (cap, coarse), (half, fine) in zip(zip(caps, found), zip(caps[1:], found[1:])):
-        move = max(float(np.max(np.abs(a.frequencies / b.frequencies - 1)))
-                   for a, b in zip(coarse, fine)) * 100
-        gain = max(float(np.max(np.abs(secant_gains(a) / secant_gains(b) - 1)))
-                   for a, b in zip(coarse, fine)) * 100
-        worst[cap] = move
-        print(f"halving {cap * 1e12:.3f} to {half * 1e12:.3f} ps moves f by at most {move:.3f} %, "
-              f"Kvco/f by at most {gain:.2f} %")
-    return worst
+
+    print()
+    coarse_label, fine_label = f"{step * 1e12:g} ps", f"{step * 0.5e12:g} ps"
+    print(f"{'figure':<24} {coarse_label:>12} {fine_label:>12} {'move':>11} {'margin':>11}  verdict")
+    for row in moves:
+        margin = "-" if row.margin is None else f"{row.margin:11.5g}"
+        verdict = {None: "no limit", True: "converged", False: "not converged"}[row.converged]
+        print(f"{row.name:<24} {row.coarse:12.6g} {row.fine:12.6g} {row.move:11.3e} "
+              f"{margin:>11}  {verdict}")
+
+    print()
+    for cap, bands, _, _ in runs:
+        low, high, overlap = least_overlap(bands)
+        print(f"least overlap at {cap * 1e12:g} ps: codes {low} and {high}, {overlap:.4f} %")
+    move, code, vctrl = frequency_move(coarse, fine)
+    print(f"largest frequency move: {move:.3f} %, code {code} at {vctrl:.2f} V")
+    periods = [1 / band.frequencies for band in coarse]
+    share = measure.grid_share(periods, step, GRID_TOLERANCE)
+    print(f"periods at {coarse_label} within {GRID_TOLERANCE:g} of a whole number of steps: "
+          f"{100 * share:.1f} % (about {200 * GRID_TOLERANCE:g} % when not locked to the step)")
+
+    failed = [row.name for row in moves if row.converged is False]
+    if share > GRID_SHARE_MAX:
+        failed.append("periods on the step grid")
+    if failed:
+        print(f"step {coarse_label}: not converged ({', '.join(failed)})")
+        return False
+    print(f"step {coarse_label}: converged, every limited figure moves by less than a tenth "
+          "of its margin")
+    return True
 
 
 # ------------------------------------------------------------------------------------------
@@ -429,27 +508,31 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="ring oscillator bands")
     parser.add_argument("--corner", default=None)
     parser.add_argument("--plot", default=None, help="write the tuning curves to this PNG")
+    parser.add_argument("--step", type=float, default=BAND_TMAX * 1e12,
+                        help="maximum time step of the band decks in ps")
     parser.add_argument("--step-study", action="store_true",
-                        help="run the fastest and slowest band at the cap, twice it and half it")
+                        help="every band at the step and at half of it, with each figure's move")
+    parser.add_argument("--jobs", type=int, default=GROUPS,
+                        help=f"decks run at once, at most {GROUPS}")
     args = parser.parse_args(argv)
     ctx = sim.Context.from_environment("ring", args.corner)
+    step = args.step * 1e-12
+    if not 1 <= args.jobs <= GROUPS:
+        parser.error(f"--jobs must lie between 1 and {GROUPS}")
+    jobs = args.jobs
 
     started = clock.time()
     if args.step_study:
-        caps = (2 * TMAX, TMAX, TMAX / 2)
         try:
-            worst = step_study(ctx, (0, len(BAND_TAPS) - 1), caps)
-        except (sim.SimulationError, measure.MeasurementError) as error:
+            converged = step_study(ctx, step, ring_limits(), jobs)
+        except (sim.SimulationError, measure.MeasurementError, OSError) as error:
             print(f"ring: {error}", file=sys.stderr)
             return 1
         print(f"ring: ngspice cpu {cpu_seconds():.0f} s, wall {clock.time() - started:.0f} s")
-        if worst[TMAX] >= 0.1:
-            print(f"ring: the bench's cap of {TMAX * 1e12:g} ps has not converged")
-            return 1
-        return 0
+        return 0 if converged else 1
 
     try:
-        bands = run_all(ctx, list(range(len(BAND_TAPS))), TMAX)
+        bands = run_all(ctx, list(range(len(BAND_TAPS))), step, jobs=jobs)
         result = figures(bands, ctx.vdd)
     except (sim.SimulationError, measure.MeasurementError) as error:
         print(f"ring: {error}", file=sys.stderr)

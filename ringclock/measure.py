@@ -175,3 +175,67 @@ def secant_gains(volts, frequencies):
     if not np.all(np.isfinite(volts)) or np.any(np.diff(volts) <= 0):
         raise MeasurementError("control voltages must rise")
     return np.diff(frequencies) / np.diff(volts) / (0.5 * (frequencies[1:] + frequencies[:-1]))
+
+
+# ------------------------------------------------------------------------------------------
+# Step convergence
+# ------------------------------------------------------------------------------------------
+
+class StepMove:
+    def __init__(self, name, coarse, fine, limit=None, kind=None):
+        self.name = name
+        self.coarse = coarse
+        self.fine = fine
+        self.move = coarse - fine
+        self.limit = limit
+        self.kind = kind
+        self.margin = None
+        if kind == "min":
+            self.margin = coarse - limit
+        elif kind == "max":
+            self.margin = limit - coarse
+
+    @property
+    def converged(self):
+        """True or False for a figure with a limit, None for one without."""
+        if self.margin is None:
+            return None
+        return self.margin > 0 and abs(self.move) < 0.1 * self.margin
+
+
+def step_moves(coarse, fine, limits):
+    """Each figure at a step and at half of it, with its margin to its limit if it has one.
+
+    limits maps a figure's name to ("min" or "max", value). Every limited figure and every
+    figure of either run must be present in both runs.
+    """
+    if set(coarse) != set(fine):
+        missing = sorted(set(coarse) ^ set(fine))
+        raise MeasurementError(f"figures missing from one of the runs: {', '.join(missing)}")
+    for name, (kind, _) in limits.items():
+        if name not in coarse:
+            raise MeasurementError(f"no figure {name} to hold against its limit")
+        if kind not in ("min", "max"):
+            raise MeasurementError(f"limit kind of {name} is {kind}, not min or max")
+    moves = []
+    for name in coarse:
+        values = np.array([coarse[name], fine[name]], dtype=float)
+        if not np.all(np.isfinite(values)):
+            raise MeasurementError(f"figure {name} is not finite")
+        kind, limit = limits.get(name, (None, None))
+        moves.append(StepMove(name, float(values[0]), float(values[1]), limit, kind))
+    return moves
+
+
+def grid_share(periods, step, tolerance=0.02):
+    """Share of periods within tolerance steps of a whole number of steps.
+
+    Periods that fall at random against the step give a share near twice the tolerance.
+    """
+    periods = _positive(*np.ravel(periods))
+    if not np.isfinite(step) or step <= 0:
+        raise MeasurementError("the step must be positive")
+    if not 0 < tolerance < 0.5:
+        raise MeasurementError("the tolerance must lie between 0 and half a step")
+    ratio = periods / step
+    return float(np.mean(np.abs(ratio - np.round(ratio)) < tolerance))

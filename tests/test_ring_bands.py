@@ -240,3 +240,91 @@ def test_figures_refuse_a_band_faster_than_the_one_before():
 def test_figures_need_every_code():
     with pytest.raises(bench.measure.MeasurementError):
         bench.figures(known_bands()[:15], 0.70)
+
+
+# ------------------------------------------------------------------------------------------
+# Plateau timing
+# ------------------------------------------------------------------------------------------
+
+def test_plateaus_hold_an_edge_and_a_period_at_the_slowest_corner():
+    # the slowest corner of each process against tt, from the bench's own runs
+    slowest = {"ss": 1.18, "tt": 1.0, "ff": 0.915}
+    for process, factor in slowest.items():
+        schedule = bench.Schedule(range(16), bench.PACE[process])
+        for plateau in schedule.plateaus:
+            period = factor / (bench.GUESS_GHZ[plateau.code] * 1e9)
+            period /= bench.SPEED_UP[plateau.vctrl]
+            assert plateau.stop - plateau.start - bench.SETTLE_SECONDS >= 1.6 * period
+
+
+def test_slow_process_stretches_every_plateau():
+    def timed(plateau):
+        return plateau.stop - plateau.start - bench.SETTLE_SECONDS + bench.EDGE_SECONDS
+
+    slow = bench.Schedule((4,), bench.PACE["ss"]).plateaus
+    typical = bench.Schedule((4,), bench.PACE["tt"]).plateaus
+    for first, second in zip(slow, typical):
+        assert timed(first) == pytest.approx(bench.PACE["ss"] * timed(second), rel=1e-9)
+
+
+def test_pace_refuses_an_unknown_process():
+    assert bench.pace("ss_hot") == bench.PACE["ss"]
+    with pytest.raises(bench.measure.MeasurementError):
+        bench.pace("nokit_hot")
+
+
+# ------------------------------------------------------------------------------------------
+# Step study
+# ------------------------------------------------------------------------------------------
+
+CASES = ROOT / "tests" / "cases"
+
+
+def test_ring_limits_keep_only_ring_rows():
+    limits = bench.ring_limits(CASES / "ring_limits.toml")
+    assert limits == {"fmin_ghz": ("max", 1.5), "overlap_min_pct": ("min", 5.0)}
+
+
+def test_ring_limits_of_the_project_name_the_three_rows():
+    limits = bench.ring_limits()
+    assert set(limits) == {"fmin_ghz", "fmax_ghz", "overlap_min_pct"}
+
+
+def test_ring_limits_refuse_a_garbled_or_empty_file():
+    with pytest.raises(Exception):
+        bench.ring_limits(CASES / "ring_limits_garbled.toml")
+    with pytest.raises(bench.measure.MeasurementError):
+        bench.ring_limits(CASES / "ring_limits_other.toml")
+    with pytest.raises(OSError):
+        bench.ring_limits(CASES / "ring_limits_missing.toml")
+
+
+def test_least_overlap_names_its_pair():
+    bands = known_bands()
+    # band 6 is pulled down, so it overlaps band 5 least
+    bands[6].frequencies = bands[6].frequencies * 0.97
+    low, high, overlap = bench.least_overlap(bands)
+    assert (low, high) == (5, 6)
+    ranges = [(np.min(band.frequencies), np.max(band.frequencies)) for band in bands]
+    assert overlap == pytest.approx(np.min(bench.measure.band_overlaps(ranges)))
+    bands = known_bands()
+    bands[11].frequencies = bands[11].frequencies * 1.03
+    assert bench.least_overlap(bands)[:2] == (11, 12)
+
+
+def test_frequency_move_takes_the_largest_either_way():
+    coarse, fine = known_bands(), known_bands()
+    coarse[3].frequencies = coarse[3].frequencies * np.array([1.0, 0.995, 1.0])
+    coarse[9].frequencies = coarse[9].frequencies * np.array([1.0, 1.0, 1.008])
+    move, code, vctrl = bench.frequency_move(coarse, fine)
+    assert (code, vctrl) == (9, 0.45)
+    assert move == pytest.approx(0.8)
+    move, code, vctrl = bench.frequency_move(fine, coarse)
+    assert (code, vctrl) == (9, 0.45)
+    assert move == pytest.approx(100 * (1 / 1.008 - 1) * -1)
+
+
+def test_frequency_move_needs_the_same_plateaus():
+    coarse, fine = known_bands(), known_bands()
+    with pytest.raises(bench.measure.MeasurementError):
+        bench.frequency_move(coarse, fine[::-1])

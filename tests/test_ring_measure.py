@@ -184,3 +184,77 @@ def test_first_period_needs_two_like_edges():
     garbled[100] = np.nan
     with pytest.raises(measure.MeasurementError):
         measure.first_period(time, garbled, 0.275, 0.0, 4e-9)
+
+
+# ------------------------------------------------------------------------------------------
+# Step convergence
+# ------------------------------------------------------------------------------------------
+
+LIMITS = {"fmin_ghz": ("max", 1.5), "overlap_min_pct": ("min", 5.0)}
+
+
+def test_step_moves_against_each_limit():
+    coarse = {"fmin_ghz": 1.00, "overlap_min_pct": 9.0, "vreg_v": 0.55}
+    fine = {"fmin_ghz": 1.04, "overlap_min_pct": 9.5, "vreg_v": 0.56}
+    moves = {row.name: row for row in measure.step_moves(coarse, fine, LIMITS)}
+    # fmin: 0.5 GHz to its ceiling, moved 0.04 GHz
+    assert moves["fmin_ghz"].margin == pytest.approx(0.5)
+    assert moves["fmin_ghz"].move == pytest.approx(-0.04)
+    assert moves["fmin_ghz"].converged is True
+    # overlap: 4 points above its floor, moved 0.5 points, more than a tenth
+    assert moves["overlap_min_pct"].margin == pytest.approx(4.0)
+    assert moves["overlap_min_pct"].move == pytest.approx(-0.5)
+    assert moves["overlap_min_pct"].converged is False
+    assert moves["vreg_v"].margin is None and moves["vreg_v"].converged is None
+
+
+def test_step_moves_do_not_depend_on_the_sign_of_the_move():
+    up = measure.step_moves({"fmin_ghz": 1.0}, {"fmin_ghz": 1.06}, {"fmin_ghz": ("max", 1.5)})
+    down = measure.step_moves({"fmin_ghz": 1.0}, {"fmin_ghz": 0.94}, {"fmin_ghz": ("max", 1.5)})
+    assert up[0].converged is False and down[0].converged is False
+    up = measure.step_moves({"fmin_ghz": 1.0}, {"fmin_ghz": 1.04}, {"fmin_ghz": ("max", 1.5)})
+    down = measure.step_moves({"fmin_ghz": 1.0}, {"fmin_ghz": 0.96}, {"fmin_ghz": ("max", 1.5)})
+    assert up[0].converged is True and down[0].converged is True
+
+
+def test_step_moves_fail_a_figure_past_its_limit():
+    moves = measure.step_moves({"fmin_ghz": 1.6}, {"fmin_ghz": 1.6}, {"fmin_ghz": ("max", 1.5)})
+    assert moves[0].margin == pytest.approx(-0.1)
+    assert moves[0].converged is False
+
+
+def test_step_moves_refuse_missing_or_garbled_figures():
+    with pytest.raises(measure.MeasurementError):
+        measure.step_moves({"fmin_ghz": 1.0}, {"fmin_ghz": 1.0, "fmax_ghz": 4.0}, {})
+    with pytest.raises(measure.MeasurementError):
+        measure.step_moves({"fmax_ghz": 4.0}, {"fmax_ghz": 4.0}, {"fmin_ghz": ("max", 1.5)})
+    with pytest.raises(measure.MeasurementError):
+        measure.step_moves({"fmin_ghz": np.nan}, {"fmin_ghz": 1.0}, {})
+    with pytest.raises(measure.MeasurementError):
+        measure.step_moves({"fmin_ghz": 1.0}, {"fmin_ghz": 1.0}, {"fmin_ghz": ("below", 1.5)})
+
+
+def test_grid_share_finds_periods_on_the_step():
+    step = 4e-12
+    locked = step * np.array([50, 61, 75, 120, 250])
+    assert measure.grid_share(locked, step) == pytest.approx(1.0)
+    # a quarter of a step off the grid is well outside the tolerance
+    assert measure.grid_share(locked + 0.25 * step, step) == pytest.approx(0.0)
+    assert measure.grid_share(locked[:4].tolist() + [252.5 * step], step) == pytest.approx(0.8)
+
+
+def test_grid_share_of_free_periods_is_about_twice_the_tolerance():
+    periods = np.random.default_rng(5).uniform(190e-12, 1.2e-9, 4000)
+    assert measure.grid_share(periods, 4e-12, 0.02) == pytest.approx(0.04, abs=0.01)
+    assert measure.grid_share(periods, 4e-12, 0.1) == pytest.approx(0.2, abs=0.02)
+
+
+def test_grid_share_refuses_garbled_input():
+    with pytest.raises(measure.MeasurementError):
+        measure.grid_share([200e-12, np.nan], 4e-12)
+    with pytest.raises(measure.MeasurementError):
+        measure.grid_share([200e-12, -1e-12], 4e-12)
+    with pytest.raises(measure.MeasurementError):
+        measure.grid_share([200e-12], 0.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.grid_share([200e-12], 4e-12, 0.5)

@@ -1,30 +1,79 @@
-Ring bench is far over its CPU allowance
-========================================
+Ring bench over its CPU allowance
+=================================
 
-At the converged step of 1 ps the ring bench takes about 1760 s of ngspice CPU at tt, against
-an allowance of about 240 s a corner. Each band needs a restart and five control points, and
-the deck holds about 420 BSIM-CMG devices, which cost about 3 ms a Newton iteration at three
-iterations a step, whether a device switches or not.
+The ring bench runs every code of L at three control points (0.15, 0.30 and 0.45 V) in three
+decks of about 420 BSIM-CMG devices. Every device is evaluated about three times a time
+step whether it switches or not, so the bench's cost follows its number of steps. At a 1 ps
+cap it took 636 to 1131 s of ngspice CPU a corner in three clean-clone CI runs, against an
+allowance of 360 s a corner (18 CPU minutes over CI's three corners).
 
-The bench was cut as far as its figures allow: bands run one after another in three decks
-(one operating point each, no retry), a period is timed from the first rising edge after
-vctrl settles, since that period depends only on delays after its own start, one period is
-timed a point, and the plateaus are sized from a table of tt frequencies stretched for the
-process. Fewer vctrl points would drop the least and greatest Kvco/f of each band, and a
-larger step moves f by 0.25 %. The allowance has to be traded from other benches, or the ring
-table shared with the model bench.
+1. Step of the band decks
+-------------------------
 
-Second attempt: the bench now runs three vctrl points a band (0.15, 0.30 and 0.45 V, the
-range ends and the preset), each plateau 1.6 periods long with the edge timed by
-measure.first_period, and the plateaus of the slow points shortened by the ring's own
-speed-up. Kvco/f of a band is now the secant over the whole range at the preset
-(kvco_preset), and the inner secants are dropped. A standalone run at tt (python3
-benches/ring.py --corner tt) took 942 s of CPU, with fmin 0.9745 GHz, fmax 4.2697 GHz,
-overlap 11.49 %, 1.393 mA and 0.776 mW at 3 GHz. That is still four times the allowance.
+The band decks now run at a 4 ps cap (``BAND_TMAX``), the largest step at which halving
+moves each of the bench's rows by less than a tenth of its margin to its limit. Ring-rate
+decks of other benches keep the 1 ps cap (``TMAX``). ``make ring-step`` runs every code at
+the bench's step and at half of it, and prints every figure of the bench with its move and,
+for the rows, its margin (doc/results/step-ring-CORNER.txt, schematic). The rows moved as
+follows from 4 to 2 ps.
 
-Why the allowance cannot hold at this step: ngspice spends about 9 us per device per Newton
-iteration, about three iterations a 1 ps step, and scratch runs with looser and tighter
-reltol and vntol gave the same count (their scripts were not kept). With the step left to the
-truncation error the frequency moved 0.5 to 1 %, and trtol = 1 with reltol = 1e-4 needs as
-many points as the 1 ps cap. Sixteen bands at three points and a restart need about 50 ns
-of ring time, 50 000 steps of 420 devices: about 570 s before the operating points.
+=======  ===============  =========  =========  ========  =======
+corner   figure           4 ps       2 ps       move      margin
+=======  ===============  =========  =========  ========  =======
+tt       fmin_ghz         0.9708     0.9741     -0.0033   0.529
+tt       fmax_ghz         4.2401     4.2638     -0.0237   1.240
+tt       overlap_min_pct  11.029     11.422     -0.393    6.029
+ss_hot   fmin_ghz         0.8411     0.8443     -0.0031   0.659
+ss_hot   fmax_ghz         3.6144     3.6303     -0.0159   0.614
+ss_hot   overlap_min_pct  8.868      9.097      -0.229    3.868
+ff_cold  fmin_ghz         1.1097     1.1133     -0.0036   0.390
+ff_cold  fmax_ghz         4.9561     4.9692     -0.0132   1.956
+ff_cold  overlap_min_pct  13.364     13.487     -0.123    8.364
+=======  ===============  =========  =========  ========  =======
+
+The least overlap lies between codes 0 and 1 at every corner and both steps. The largest
+ratio of move to margin is that of band_overlap at tt, 0.065. At 8 ps the study fails at tt,
+where band_overlap moves by 2.68 points against a margin of 3.35 (doc/results/step-ring-tt-8ps.txt),
+so 4 ps is kept.
+
+A starved ring can lock onto a coarse step grid. At 4 ps, 4.2 to 10.4 % of a corner's 48
+periods lie within 0.02 of a whole number of steps, against about 4 % for periods that do
+not follow the step. The fastest band at ff_cold (4.96 GHz) has 50 steps a cycle, and the
+fastest at ff_hot (5.12 GHz, outside CI) 49.
+
+Halving the step moves a single plateau's frequency by up to 0.95 % (code 12 at 0.45 V,
+ff_cold), and 140 of the 144 frequencies of the three corners read lower at 4 ps. The printed figures that carry no row move
+by more than the rows. At ff_cold reach_min_pct moves by 0.93 points and kvco_norm_min by
+6 %. At ss_hot preset_margin_fast_pct moves by 0.36 points from 1.78 %, which is more than a
+tenth of its distance to the end-band rule of the plan. These figures are read from a 1 or
+2 ps run where such a move matters.
+
+2. Plateau timing
+-----------------
+
+The plateaus and the restarts are timed as before. A scratch run at ss_hot at 4 ps, in two decks,
+with the plateaus cut to the slowest corner of each process (ss at 1.2 times the tt period and a
+margin of 1.1) took 11 % less CPU. It moved the fast bands at 0.30 and 0.45 V by up to
+0.2 % and band_overlap by 0.15 points against the present timing in the same two decks, so the shorter schedule
+does not measure the same thing and was dropped. The option ``--jobs`` limits how many of
+the three decks run at once and leaves the decks unchanged.
+
+3. Result
+---------
+
+Standalone runs of the bench (``python3 benches/ring.py --corner C --jobs 2``) gave the
+following CPU and rows. No cut from the plan's list was needed, so every band keeps its
+three control points and ``make ring-bands`` is unchanged.
+
+=======  ================  ========  ========  ===============
+corner   ngspice CPU (s)   fmin_ghz  fmax_ghz  overlap_min_pct
+=======  ================  ========  ========  ===============
+tt       177               0.9708    4.2401    11.029
+ss_hot   244               0.8411    3.6144    8.868
+ff_cold  169               1.1097    4.9561    13.364
+=======  ================  ========  ========  ===============
+
+The same decks cost 5 to 10 % more CPU from one run to the next on this machine, and the
+study's own run at 4 ps took 186 s at tt, 235 s at ss_hot and 190 s at ff_cold. The bench has
+not yet been timed in a clean-clone CI run at this step, and it has not been run at 4 ps at
+ss_cold, ff_hot or the crossings.
