@@ -8,7 +8,7 @@ WIRES  ?= 1
 
 RESULTS = doc/results
 
-.PHONY: all netlist lock lock-full ring-restart ring-step steps ring-bands regulator-corners pump-corners crossings corners blocks test pytest signoff ci-record clean
+.PHONY: all netlist lock lock-full ring-restart ring-step loop-step steps ring-bands regulator-corners pump-corners crossings corners blocks test pytest signoff ci-record clean
 
 all: netlist lock
 
@@ -54,6 +54,16 @@ ring-step: netlist
 	for corner in $(RING_STEP_CORNERS); do \
 	  $(PYTHON) benches/ring.py --corner $$corner --step-study > $(RESULTS)/step-ring-$$corner.txt 2>&1; \
 	  echo "exit $$?" >> $(RESULTS)/step-ring-$$corner.txt; \
+	done
+
+# Loop bench at its steps and at half of them, about 1.5 h of wall time a corner
+LOOP_STEP_CORNERS ?= tt ss_hot ff_cold
+
+loop-step: netlist
+	mkdir -p $(RESULTS)
+	for corner in $(LOOP_STEP_CORNERS); do \
+	  $(PYTHON) benches/loop.py --corner $$corner --step-study > $(RESULTS)/step-loop-$$corner.txt 2>&1; \
+	  echo "exit $$?" >> $(RESULTS)/step-loop-$$corner.txt; \
 	done
 
 # Step convergence of each kind of deck that CI runs, at the corners where its margins are

@@ -6,6 +6,7 @@
 import argparse
 import concurrent.futures
 import hashlib
+import json
 import os
 import pathlib
 import re
@@ -22,6 +23,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from behavioural import RingFit, ring_and_dividers  # noqa: E402
 from capacitance import CapacitanceError, spice_value  # noqa: E402
+from ring import BAND_ELEMENTS  # noqa: E402
 from ringclock import loopmeasure, measure, netlist, sim  # noqa: E402
 
 # ------------------------------------------------------------------------------------------
@@ -37,7 +39,12 @@ PRESET_VCTRL   = 0.30
 FIT_SPAN       = 0.06
 VCTRL_MIN      = 0.15
 VCTRL_MAX      = 0.45
-BANDS          = range(16)
+BANDS          = range(len(BAND_ELEMENTS))
+
+# de and fs of f = 1/(2(L·de + fs)) at 0.30 V and tt, from the ring bench's end bands (3.762
+# and 1.138 GHz at 2 and 19 elements), which place the first probe of the band choice
+ELEMENT_DELAY  = 18.02e-12
+FIXED_DELAY    = 96.86e-12
 
 # ------------------------------------------------------------------------------------------
 # Sources and loads
@@ -54,13 +61,14 @@ CONTROL_EDGE   = 20e-12
 # Simulator settings
 # ------------------------------------------------------------------------------------------
 
-# Every deck that runs the transistor ring uses the same 1 ps step, in the band fit and in the
-# whole top alike, because the ring's frequency follows the step until it converges. Halving
-# 1 ps moves a band by 0.01 to 0.02 %, and halving 2 ps moves it by 0.25 %.
+# The band fit and the whole top share one step, because gap_ppm compares the two and the
+# ring's frequency follows the step. A trial at 2 ps and 5 ps failed its halving check at
+# ss_hot and ff_cold (doc/results/step-loop-CORNER.txt), so every deck runs at half of it.
+# The settling run stalls on the detector's resets above 5 ps, and at ss_hot 2.5 ps moves
+# its settled error by 0.03 ps from 1.25 ps (doc/failures/loop-settle-step.rst).
+PROBE_TMAX      = 1e-12
 RING_TMAX       = 1e-12
-# The settling run stalls on the detector's first reset at ff_cold with a 10 ps step, so
-# it runs at 5 ps at every corner.
-SETTLE_TMAX     = 5e-12
+SETTLE_TMAX     = 2.5e-12
 FULL_SEGMENT_PS = 50_000
 
 # ------------------------------------------------------------------------------------------
@@ -325,7 +333,7 @@ def periodic_reference(vdd, first_edge):
     return "\n".join([f"Vref   ref_source 0 PULSE({values})", f"Rref   ref_source ref {REF_OHMS}"])
 
 
-def transient(stop, tmax, saves, name, control=True, start=None):
+def transient(stop, tmax, saves, name, control=True, start=None, ring=False):
     """Transient lines; without control the deck is left for a segmented run.
 
     start holds node voltages to begin from instead of an operating point. The print step
@@ -337,7 +345,7 @@ def transient(stop, tmax, saves, name, control=True, start=None):
         for first in range(0, len(names), 6):
             lines.append(".ic " + " ".join(f"v({node})={start[node]:.6g}"
                                            for node in names[first:first + 6]))
-    tstep = tmax if tmax == RING_TMAX else tmax / 2
+    tstep = tmax if ring else tmax / 2
     lines.append(f".tran {tstep:.3e} {sim.tran_stop(stop):.6e} 0 {tmax:.3e}"
                  + (" uic" if start else ""))
     if control:
@@ -387,7 +395,7 @@ def preload_source(node, preload, ring_start):
 
 
 def ring_deck(ctx, band, vctrl, stop, name, ring_start=RING_START, dividers=True, start=None,
-              preload=0.0, vctrl_points=None, held_preload=False):
+              preload=0.0, vctrl_points=None, held_preload=False, tmax=None):
     """bias, ldo, ring and both dividers in transistors, with vctrl held by a source.
 
     held_preload draws the preload as a constant current, for an operating-point deck.
@@ -419,7 +427,7 @@ def ring_deck(ctx, band, vctrl, stop, name, ring_start=RING_START, dividers=True
                    "xoutdiv vreg vdd 0 ck m0 m1 out_en ck_out outdiv",
                    f"Cload   ck_out 0 {OUTPUT_LOAD}"]) if dividers else "",
         "",
-        transient(stop, RING_TMAX, RING_SAVES, name, start=start),
+        transient(stop, tmax or RING_TMAX, RING_SAVES, name, start=start, ring=True),
     ])
 
 
@@ -510,7 +518,7 @@ def top_deck(ctx, band, ref_edges, timed, stop, tmax, name, vctrl_start, saves, 
     held = start["xdut.vpre"] if vctrl_start is None else vctrl_start
     for node in lpf_capacitor_nodes():
         start["xdut." + ("" if node == "vctrl" else "xlpf.") + node] = held
-    lines += ["", transient(stop, tmax, saves, name, control, start=start)]
+    lines += ["", transient(stop, tmax, saves, name, control, start=start, ring=True)]
     return "\n".join(lines)
 
 
@@ -529,12 +537,13 @@ class RingPoint:
 
 
 def ring_point(ctx, band, vctrl, preload, stop=None, name=None, ring_start=RING_START,
-               window=RING_WINDOW, settle=RING_SETTLE):
+               window=RING_WINDOW, settle=RING_SETTLE, tmax=None):
     """Ring frequency over the whole periods of the last window, with the plateau settled."""
     stop = stop or ring_start + settle + window
     name = name or f"ring_l{band}_v{round(vctrl * 1000)}"
     start = operating_point(ctx, band, vctrl, name, preload=preload)
-    text = ring_deck(ctx, band, vctrl, stop, name, ring_start, start=start, preload=preload)
+    text = ring_deck(ctx, band, vctrl, stop, name, ring_start, start=start, preload=preload,
+                     tmax=tmax)
     sim.run_deck(ctx.directory, name, text)
     time, values = sim.read_wrdata(ctx.directory / f"{name}.txt", len(RING_SAVES))
     sim.require_end(time, stop, name)
@@ -617,11 +626,11 @@ def ring_points(ctx, run, band, preloads, jobs, **timing):
 
 
 def choose_band(ctx):
-    """Bisect on L for the preset frequency nearest the target.
+    """Probe the band that the ring's equation puts nearest the target, then its neighbours.
 
-    A longer ring is slower, so the bisection keeps the faster band in low and the slower in
-    high, and the two it ends on are compared. The probes are short, because the fit runs its
-    points again with the band's own load.
+    The equation's delays are scaled by the first probe to the corner, and probing goes on
+    until two neighbouring bands straddle the target. The probes are short, because the fit
+    runs its points again with the band's own load.
     """
     run = "band choice"
     seen = {}
@@ -629,27 +638,29 @@ def choose_band(ctx):
     def probe(band):
         if band not in seen:
             seen[band] = ring_points(ctx, run, band, {PRESET_VCTRL: PRELOAD_PER_HZ * TARGET}, 1,
-                                     settle=PROBE_SETTLE, window=PROBE_WINDOW)[PRESET_VCTRL]
+                                     settle=PROBE_SETTLE, window=PROBE_WINDOW,
+                                     tmax=PROBE_TMAX)[PRESET_VCTRL]
         return seen[band].frequency
 
-    low, high = min(BANDS), max(BANDS)
-    while high - low > 1:
-        middle = (low + high) // 2
-        if probe(middle) > TARGET:
-            low = middle
-        else:
-            high = middle
-    probe(low)
-    probe(high)
+    first = loopmeasure.equation_band(BAND_ELEMENTS, ELEMENT_DELAY, FIXED_DELAY, TARGET)
+    predicted = 1 / (2 * (BAND_ELEMENTS[first] * ELEMENT_DELAY + FIXED_DELAY))
+    scale = predicted / probe(first)
+    band = loopmeasure.equation_band(BAND_ELEMENTS, scale * ELEMENT_DELAY, scale * FIXED_DELAY,
+                                     TARGET)
+    while band is not None:
+        probe(band)
+        band = loopmeasure.next_band({key: point.frequency for key, point in seen.items()},
+                                     TARGET, len(BANDS))
     ordered = sorted(seen)
     frequencies = [seen[band].frequency for band in ordered]
-    if np.any(np.diff(frequencies) >= 0):
+    if len(ordered) < 2 or np.any(np.diff(frequencies) >= 0):
         raise BenchError("preset frequency does not fall with the band: "
                          + ", ".join(f"{band}: {value / 1e9:.4f} GHz"
                                      for band, value in zip(ordered, frequencies)))
     band = min(seen, key=lambda key: abs(seen[key].frequency - TARGET))
     log(run, f"band {band} chosen: {seen[band].frequency / 1e9:.4f} GHz at "
-             f"{PRESET_VCTRL:.2f} V, {len(seen)} bands run")
+             f"{PRESET_VCTRL:.2f} V, {len(seen)} bands run from band {first} of the ring's "
+             f"equation, delays scaled by {scale:.3f}")
     return band, seen[band]
 
 
@@ -1148,6 +1159,7 @@ def plot_settling(verdict, path, title):
 # ------------------------------------------------------------------------------------------
 
 FIGURES = {}
+RECORD = {}
 
 
 def report(name, value):
@@ -1169,10 +1181,14 @@ def loop_bench(ctx, args):
     report("band", band)
     report("preset_ghz", round(points[PRESET_VCTRL].frequency / 1e9, 4))
     report("fit_residual_mhz", round(fit.residual / 1e6, 3))
+    RECORD["probe_ghz"] = preset_point.frequency / 1e9
+    RECORD["fit_ghz"] = {f"{vctrl:.4f}": point.frequency / 1e9 for vctrl, point in points.items()}
 
     # The behavioural loop locks where the fit meets the target, so the transistor run can
     # start there at the same time as the settling run. The gap below checks that point.
     vfit = fit.vctrl_for(TARGET)
+    RECORD["fit_lock_v"] = vfit
+    RECORD["fit_kvco_ghz_per_v"] = fit.gain(vfit) / 1e9
     with concurrent.futures.ThreadPoolExecutor(max_workers=min(args.jobs, 2)) as pool:
         settling = pool.submit(settling_run, ctx, band, fit, points, args.settle_ns * 1e-9)
         if not args.settle_only:
@@ -1231,6 +1247,167 @@ def loop_bench(ctx, args):
     return settle, spent
 
 
+# ------------------------------------------------------------------------------------------
+# Step study
+# ------------------------------------------------------------------------------------------
+
+def scale_steps(scale):
+    global PROBE_TMAX, RING_TMAX, SETTLE_TMAX
+    if not 0 < scale <= 1:
+        raise BenchError(f"step scale {scale} must lie in (0, 1]")
+    PROBE_TMAX, RING_TMAX, SETTLE_TMAX = (scale * PROBE_TMAX, scale * RING_TMAX,
+                                          scale * SETTLE_TMAX)
+
+
+FREQUENCY_MARGIN = 0.025
+
+
+def figure_margins(figures):
+    """Room of each figure to its limit, keyed by the deck that feeds it.
+
+    A band frequency is given a margin of 2.5 % of itself, so that it may move by 0.25 %.
+    Kvco enters step_error_pct through a step response whose gain to Kvco is below one, so
+    its relative move is held to the margin of step_error_pct.
+    """
+    def value(name):
+        if name not in figures:
+            raise BenchError(f"figure {name} missing from a study run")
+        return float(figures[name])
+
+    fit = {f"f at {vctrl} V (GHz)": FREQUENCY_MARGIN * float(ghz)
+           for vctrl, ghz in sorted(figures["fit_ghz"].items())}
+    lock_v = value("fit_lock_v")
+    fit["fitted lock point (V)"] = min(lock_v - VCTRL_MIN, VCTRL_MAX - lock_v)
+    fit["Kvco at it (GHz/V)"] = (value("fit_kvco_ghz_per_v")
+                                 * (20 - value("step_error_pct")) / 100)
+    vctrl = value("settle_vctrl_v")
+    return {
+        "band choice": {"preset f of the probe (GHz)": FREQUENCY_MARGIN * value("probe_ghz")},
+        "band fit": fit,
+        "settling run": {
+            "settled error (ps)": LOCK_TOLERANCE * 1e12 - abs(value("settle_error_ps")),
+            "error pp (ps)": 2 * LOCK_TOLERANCE * 1e12 - value("settle_error_pp_ps"),
+            "lock time (ns)": SETTLE_CAP * 1e9 - value("settle_lock_ns"),
+            "vctrl (V)": min(vctrl - VCTRL_MIN, VCTRL_MAX - vctrl),
+            "vctrl drift (mV)": DRIFT_LIMIT * 1e3 - value("settle_drift_mv"),
+            "step_error_pct": 20 - value("step_error_pct"),
+        },
+        "transistor run": {
+            "largest phase error (ps)": ERROR_LIMIT * 1e12 - value("transistor_error_max_ps"),
+            "gap_ppm": GAP_LIMIT * 1e6 - abs(value("gap_ppm")),
+            "power_mw": 20 - value("power_mw"),
+            "spur_dbc": -35 - value("spur_dbc"),
+        },
+    }
+
+
+STUDY_NAMES = {
+    "preset f of the probe (GHz)": "probe_ghz",
+    "fitted lock point (V)": "fit_lock_v",
+    "Kvco at it (GHz/V)": "fit_kvco_ghz_per_v",
+    "settled error (ps)": "settle_error_ps",
+    "error pp (ps)": "settle_error_pp_ps",
+    "lock time (ns)": "settle_lock_ns",
+    "vctrl (V)": "settle_vctrl_v",
+    "vctrl drift (mV)": "settle_drift_mv",
+    "step_error_pct": "step_error_pct",
+    "largest phase error (ps)": "transistor_error_max_ps",
+    "gap_ppm": "gap_ppm",
+    "power_mw": "power_mw",
+    "spur_dbc": "spur_dbc",
+}
+
+
+def study_value(figures, label):
+    if label.startswith("f at "):
+        table, name = figures.get("fit_ghz", {}), label.split()[2]
+    else:
+        table, name = figures, STUDY_NAMES[label]
+    if name not in table:
+        raise BenchError(f"figure {label} missing from a study run")
+    return float(table[name])
+
+
+def compare_steps(chosen, half):
+    """Lines of the study and whether every deck holds at its chosen step."""
+    steps = chosen["steps_ps"]
+    deck_steps = {"band choice": steps["probe"], "band fit": steps["ring"],
+                  "settling run": steps["settle"], "transistor run": steps["ring"]}
+    lines = [f"{'deck':15s} {'figure':28s} {'chosen':>10s} {'half':>10s} {'move':>9s} "
+             f"{'margin':>9s} holds"]
+    holds = {}
+    for label, key in (("band", "band"), ("count", "count_ok"), ("correction", "correction_ok"),
+                       ("lock", "locked")):
+        if chosen.get(key) != half.get(key):
+            raise BenchError(f"{label} differs between the steps: {chosen.get(key)} against "
+                             f"{half.get(key)}, so the figures do not compare")
+    if set(chosen["fit_ghz"]) != set(half["fit_ghz"]):
+        lines.append("the second fit deck's points differ between the steps; they are "
+                     "compared through the fitted lock point and Kvco")
+        shared = set(chosen["fit_ghz"]) & set(half["fit_ghz"])
+        chosen = dict(chosen, fit_ghz={key: chosen["fit_ghz"][key] for key in shared})
+        half = dict(half, fit_ghz={key: half["fit_ghz"][key] for key in shared})
+    for deck, margins in figure_margins(chosen).items():
+        holds[deck] = True
+        for label, margin in margins.items():
+            first, second = study_value(chosen, label), study_value(half, label)
+            move, kept = loopmeasure.step_move(first, second, margin)
+            holds[deck] &= kept
+            lines.append(f"{deck:15s} {label:28s} {first:10.5g} {second:10.5g} {move:9.3g} "
+                         f"{margin:9.3g} {'yes' if kept else 'no'}")
+    lines.append("")
+    for deck, kept in holds.items():
+        step = deck_steps[deck]
+        verdict = ("every figure moves by less than a tenth of its margin, so the step holds"
+                   if kept else "a figure moves by a tenth of its margin or more, so the step "
+                   "must be halved")
+        lines.append(f"{deck}: {step:g} ps against {step / 2:g} ps, {verdict}")
+    return lines, all(holds.values())
+
+
+def step_study(corner, jobs):
+    """The bench at the chosen steps and at half of them, side by side."""
+    directory = ROOT / "runs" / "loop" / corner
+    directory.mkdir(parents=True, exist_ok=True)
+    # The half-step run has the longer transistor run, so it takes the second process.
+    runs = {"chosen": (1.0, max(1, jobs - 2)), "half": (0.5, min(2, jobs - 1))}
+    processes = {}
+    for label, (scale, share) in runs.items():
+        record = directory / f"step-{label}.json"
+        record.unlink(missing_ok=True)
+        command = [sys.executable, str(pathlib.Path(__file__).resolve()), "--corner", corner,
+                   "--jobs", str(share), "--step-scale", str(scale), "--record", str(record)]
+        output = open(directory / f"step-{label}.out", "w")
+        processes[label] = (subprocess.Popen(command, stdout=output, stderr=subprocess.STDOUT),
+                            record, output)
+    records = {}
+    for label, (process, record, output) in processes.items():
+        process.wait()
+        output.close()
+        if process.returncode != 0 or not record.exists():
+            raise BenchError(f"the {label} run failed (exit {process.returncode}), see "
+                             f"{output.name}")
+        records[label] = json.loads(record.read_text())
+    text, holds = study_text(corner, records)
+    print(text)
+    return 0 if holds else 1
+
+
+def study_text(corner, records):
+    """The printout of a step study from the records of its two runs."""
+    lines, holds = compare_steps(records["chosen"], records["half"])
+    header = [f"loop step study at {corner}: trap, every deck at its chosen maximum step and "
+              "at half of it",
+              "a step holds when every figure of its deck moves by less than a tenth of its "
+              "margin; band frequencies", "have a margin of 2.5 % of themselves and Kvco that "
+              "of step_error_pct in percent", "steps: " + ", ".join(
+                  f"{deck} {value:g} ps" for deck, value in records["chosen"]["steps_ps"].items())]
+    for label, record in records.items():
+        header.append(f"{label} run CPU: " + ", ".join(
+            f"{part} {value:.0f} s" for part, value in record["cpu_s"].items()))
+    return "\n".join(header + [""] + lines), holds
+
+
 def summary(ctx, spent):
     figures = FIGURES
     lines = [f"loop bench at {ctx.corner}: locked {figures.get('locked', 0)}, band "
@@ -1260,10 +1437,31 @@ def main(argv=None):
     parser.add_argument("--plot", action="store_true", help="plot the settling run")
     parser.add_argument("--summary", action="store_true",
                         help="print a short summary instead of the figures and the log")
+    parser.add_argument("--step-study", action="store_true",
+                        help="run at the chosen steps and at half of them, and compare")
+    parser.add_argument("--step-scale", type=float, default=1.0,
+                        help="run every deck at this fraction of its step")
+    parser.add_argument("--record", help="write the figures and fit points to this JSON file")
     args = parser.parse_args(argv)
     if not 1 <= args.jobs <= 3:
         parser.error("--jobs must be 1 to 3")
-    ctx = sim.Context.from_environment("loop", args.corner)
+    if args.step_study:
+        if not args.corner or args.jobs != 3:
+            parser.error("--step-study needs --corner and three jobs")
+        return step_study(args.corner, args.jobs)
+    scale_steps(args.step_scale)
+    if args.step_scale == 1:
+        ctx = sim.Context.from_environment("loop", args.corner)
+    elif not args.corner:
+        parser.error("--step-scale needs --corner")
+    else:
+        # own header and cells, because the run at the chosen steps rewrites the parent's
+        directory = ROOT / "runs" / "loop" / args.corner / f"step-{args.step_scale:g}"
+        directory.mkdir(parents=True, exist_ok=True)
+        table = sim.corners()[args.corner]
+        ctx = sim.Context(args.corner, sim.standalone_header(args.corner, directory),
+                          sim.standalone_netlist(directory), directory, table["vdd"],
+                          table["temp"])
     log.open(ctx.directory / ("lock_full.log" if args.full else "loop.log"), args.summary)
     log("bench", f"corner {ctx.corner}, vdd {ctx.vdd} V, {ctx.temp} C, in {ctx.directory}")
     if args.summary:
@@ -1276,6 +1474,13 @@ def main(argv=None):
             spent = {}
         else:
             _, spent = loop_bench(ctx, args)
+            if args.record:
+                RECORD.update(FIGURES)
+                RECORD["cpu_s"] = spent
+                RECORD["steps_ps"] = {"probe": round(PROBE_TMAX * 1e12, 6),
+                                      "ring": round(RING_TMAX * 1e12, 6),
+                                      "settle": round(SETTLE_TMAX * 1e12, 6)}
+                pathlib.Path(args.record).write_text(json.dumps(RECORD, indent=1) + "\n")
     finally:
         if not args.summary:
             for name, value in FIGURES.items():

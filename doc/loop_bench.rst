@@ -24,7 +24,7 @@ transistor run start together once the fit is known.
      - what it gives
    * - band choice
      - bias, ldo, ring, fbdiv, outdiv and pump in transistors, vctrl held at 0.30 V by a
-       source, bisection on L; each probe settles 0.3 ns and is timed over 2.5 ns
+       source; each probe settles 0.3 ns and is timed over 2.5 ns
      - the band whose preset frequency lies nearest 3.0 GHz, and its load on vreg
    * - band fit
      - the same circuit in two decks of three and two vctrl plateaus (0.24, 0.30 and
@@ -39,6 +39,14 @@ transistor run start together once the fit is known.
    * - transistor run
      - the whole top in transistors, pump off until the first reference edge
      - the count, the sign of the correction, power and spur
+
+The band choice starts from the band that the ring's equation f = 1/(2(L·de + fs)) puts
+nearest 3.0 GHz, with de = 18.02 ps and fs = 96.86 ps taken from the end bands of the ring
+bench at tt and 0.30 V. The first probe scales both delays to the corner, and the band they
+then give is probed next. Probing then steps towards 3.0 GHz until two neighbouring bands
+lie on either side of it, and the nearer of the two is chosen. Two or three probes are
+usual. The preset frequency must fall with the band over every band probed, or the bench
+stops.
 
 2. Lock verdict
 ===============
@@ -175,14 +183,144 @@ keeps the error and the bench exits non-zero.
    * - deck
      - method
      - maximum step
-   * - band choice, band fit, transistor run
+   * - band choice
      - trap
-     - 1 ps, at which halving the step moves a band's frequency by 0.01 to 0.02 %
+     - 1 ps
+   * - band fit, transistor run
+     - trap
+     - 1 ps, the same in both because gap_ppm compares them
    * - settling run
      - trap
-     - 5 ps, because 10 ps stalls at ff_cold on the detector's first reset
+     - 2.5 ps, below the 5 ps at which every larger step tried stalls on a detector reset
+       (doc/failures/loop-settle-step.rst)
 
-7. Capacitance bench
+Each step is the largest at which halving it moves every figure that the deck feeds by
+less than a tenth of that figure's margin to its limit. ``python3 benches/loop.py --corner
+CORNER --step-study`` runs the whole bench at these steps and at half of them, one run
+beside the other, and prints every figure with its move and margin. It exits non-zero when
+a deck does not hold. The margins are taken from the run at the chosen steps, as the table
+gives them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - figure
+     - margin
+   * - band choice, band fit
+     - probe frequency, fit frequencies at the points that both runs share
+     - 2.5 % of the frequency, so that a move below 0.25 % holds
+   * - band fit
+     - fitted lock point
+     - distance to 0.15 V or 0.45 V
+   * - band fit
+     - Kvco at the fitted lock point
+     - the margin of step_error_pct, as a fraction of Kvco, because the model's step
+       response moves by less than Kvco does
+   * - settling run
+     - settle_error_ps, settle_error_pp_ps
+     - 10 ps less the magnitude of the error, 20 ps less the peak to peak
+   * - settling run
+     - settle_lock_ns, settle_vctrl_v, settle_drift_mv
+     - 1200 ns less the lock time, distance to 0.15 V or 0.45 V, 1 mV less the drift
+   * - settling run
+     - step_error_pct
+     - 20 % less the figure
+   * - transistor run
+     - transistor_error_max_ps, gap_ppm
+     - 30 ps less the error, 1000 ppm less the magnitude of the gap
+   * - transistor run
+     - power_mw, spur_dbc
+     - 20 mW less the power, -35 dBc less the spur
+
+The band, the count, the correction and the verdict must be the same in both runs, or the
+study stops. The study was run on a trial of twice these steps (2 ps for the ring decks and
+5 ps for the settling run) against the steps of the table, at tt, ss_hot and ff_cold
+(doc/results/step-loop-CORNER.txt). Every deck held at tt. At ss_hot and ff_cold some figures
+moved by more than a tenth of their margins, as the table shows, so the trial's steps were
+halved at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, at ss_hot unless named
+     - trial steps
+     - steps of the table
+     - move
+     - a tenth of the margin
+   * - Kvco at the fitted lock point
+     - 1.787 GHz/V
+     - 1.820 GHz/V
+     - 1.85 %
+     - 1.79 %
+   * - settle_error_ps
+     - 7.95 ps
+     - 8.76 ps
+     - 0.81 ps
+     - 0.21 ps
+   * - gap_ppm at ff_cold
+     - 526 ppm
+     - 905 ppm
+     - 379 ppm
+     - 47 ppm
+   * - transistor_error_max_ps at ff_cold
+     - 18.08 ps
+     - 12.31 ps
+     - 5.77 ps
+     - 1.19 ps
+   * - spur_dbc at ff_cold
+     - -69.57 dBc
+     - -62.60 dBc
+     - 6.97 dB
+     - 3.46 dB
+
+The settling deck alone was also run at ss_hot on the fit of the trial, so that only its own
+step changed. Its settled error read 7.95, 8.78 and 8.75 ps at 5, 2.5 and 1.25 ps, and
+step_error_pct 2.12, 2.56 and 2.55 %. The settling run at 2.5 ps therefore holds at ss_hot.
+
+The ring decks at 1 ps have not been checked against 0.5 ps in the loop bench. This matters
+most for gap_ppm at ff_cold, which reads 905 ppm against 1000 ppm. For the ring decks, the ring bench's record moved the frequency by 0.05 %
+and Kvco/f by 0.16 % from 1 ps to 0.5 ps (doc/results/ring-step-tt.txt).
+
+7. CPU time
+===========
+
+The bench was run standalone at the three CI corners at the settings of section 6
+(``python3 benches/loop.py --corner CORNER``, one thread a deck, settling run and transistor
+run one after the other). The table gives the CPU of ngspice in each part, in seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - band choice
+     - band fit
+     - settling run
+     - transistor run
+     - total
+   * - tt
+     - 82
+     - 525
+     - 901
+     - 813
+     - 2323
+   * - ss_hot
+     - 116
+     - 502
+     - 1370
+     - 838
+     - 2829
+   * - ff_cold
+     - 90
+     - 597
+     - 580
+     - 934
+     - 2205
+
+The three corners take 7357 s together, against 60 minutes in the plan (architecture,
+section 5), so the step alone cannot meet the allowance.
+
+8. Capacitance bench
 ====================
 
 The capacitance bench reads every capacitor under the top ringclock in the built block
