@@ -2,97 +2,121 @@
 CPU time of the benches
 ==========================================================================================
 
-ngspice with the BSIM-CMG OSDI model costs about 10 us per device per Newton iteration on
-this machine, so a bench's time follows its number of time steps times the devices in its
-deck. Every ring-rate deck runs at a 1 ps maximum step, the setting at which halving the step
-moves the ring's frequency by less than 0.1 % (doc/results/ring-step-CORNER.txt). That step
-costs about six times the steps of the first release's decks, and the resized ring does not
-change the device count. signoff runs the corners of every bench, and several benches, at the
-same time, so CI's wall time is set by the total CPU over the eight cores.
+ngspice with the BSIM-CMG OSDI model costs about 9 us per device per Newton iteration on this
+machine, so a bench's time follows its number of time steps times the devices in its deck.
+signoff runs the three corners of every bench, and several benches, at the same time, so CI's
+wall time on eight cores is set by the longest bench, and on two cores by the total CPU. The
+plan gives the whole .ci/run 180 CPU minutes at three corners, and the benches that exist
+before the supply, pfdcp and flow benches 145 of them.
 
 1. Clean-clone CI run
 =====================
 
-The whole .ci/run was timed with /usr/bin/time in a fresh clone with an empty HOME, on the
-commit that adds the duty bench and the circuit fault on the filter. The table gives each
-bench's CPU a corner from that run (user and system time of its ngspice and Python children,
-as each bench prints it), against the allowance of the plan (architecture, section 5), which
-is given over five corners.
+The whole .ci/run was timed with /usr/bin/time in a fresh clone with an empty HOME, and make
+ci-record wrote its figures into doc/results/ci-run.txt. The table gives each bench's CPU a
+corner from that record against its allowance from the plan, which is given over the three
+corners.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
-     - CPU a corner in the CI run
-     - allowance, five corners
+     - CPU a corner in the CI record
+     - allowance, three corners
    * - ring
-     - 636 (ff_hot) to 962 s (ss_cold); 723 s at tt
-     - 20 min
+     - 208 (ff_cold) to 271 s (ss_hot); 215 s at tt
+     - 18 min (360 s a corner)
    * - loop
-     - 2178 (ff_hot) to 2542 s (ss_hot): band choice 178 to 205 s, fit 540 to 608 s,
-       settling run 370 to 788 s, ten-cycle transistor run 978 to 1035 s
-     - 50 min
+     - 2066 (ff_cold) to 2737 s (ss_hot); 2316 s at tt. Band choice 92 to 142 s, fit 520
+       to 542 s, settling run 552 to 1289 s, ten-cycle transistor run 784 to 872 s
+     - 60 min (1200 s a corner)
    * - model
-     - 726 (ff_cold) to 788 s (tt)
-     - 25 min
+     - 419 (ss_hot) to 469 s (ff_cold); 451 s at tt
+     - 37 min with the fault below (490 s a corner for each run)
+   * - circuit fault on the filter (the model bench on a patched copy)
+     - 367 (ss_hot) to 404 s (tt)
+     - 12 min, traded with the model bench's 37
    * - duty
-     - 127 (ff_cold) to 146 s (ss_cold)
-     - 15 min
-   * - circuit fault on the filter (the model bench at five corners on a patched copy)
-     - 555 to 677 s a corner, in the run of the commit before
-     - 25 min
-   * - startup
-     - about 5 s
-     - 2 min with its fault
-   * - logic
-     - 25 s of simulation, run once
-     - 5 min with its fault
-   * - capacitance
-     - under 1 s, run once
-     - none
-   * - planted faults (startup and logic)
-     - 17 s together
-     - in the benches' allowances
+     - 75 (tt) to 87 s (ff_cold) of ngspice
+     - 7 min
+   * - startup and its fault
+     - about 2 s a corner
+     - 2 min
+   * - logic and its fault
+     - 27.5 s and about 14 s, run once each
+     - 3 min
+   * - build, pytest and capacitance
+     - about 1 minute
+     - 3 min
 
-The whole run of the commit before this one, which first carried the circuit fault and whose
-model bench stopped at tt (doc/failures/model-kick-window.rst), took 336 CPU minutes (20085 s
-user, 99 s system) and 60 minutes of wall time. Standalone duty-bench runs of about 15 CPU
-minutes shared the machine during it. The budget of 200 CPU minutes is not met (pending
-ci-cpu-budget).
+The whole run took 178.6 CPU minutes (10657 s user, 60 s system) and 42.6
+minutes of wall time on eight cores. The budget of 145 CPU minutes is not met (pending
+ci-cpu-budget). Nearly all of the excess is the loop bench, whose decks fail their halving
+check at any step above 1 ps for the ring and 2.5 ps for the settling run (next section). The
+cuts that the plan lists were weighed in its order. The ring bench needs none, since it holds
+its allowance at its own step. The model's .noise phases cost about 12 s a corner, so halving
+them saves nothing. Leaving the settling run's agreement figure to a make target would save
+only its last 40 reference cycles. None of them brings the loop bench near 1200 s a corner.
 
-Earlier runs: the run on the commit that keeps each ring plateau to its first whole period took 316 CPU minutes (user and system, 18881 s and 96 s) and 48 minutes of
-wall time on eight cores, against the budget of 200 CPU minutes; the run before these cuts
-took 575 CPU minutes. A second clean-clone run, on the commit that adds the regulator
-results of ss_cold and ff_hot and changes no bench, took 337 CPU minutes (20145 s user,
-102 s system) and 50 minutes of wall time, with the loop bench at 2226 to 2494 s a corner,
-the ring bench at 686 to 1005 s and the model bench at 757 to 875 s; the same decks cost
-5 to 10 % more CPU from one run to the next on this machine. A third clean-clone run, on the
-commit whose pump takes its down bias from a replica loop, took 343 CPU minutes (20478 s
-user, 108 s system) and 53 minutes of wall time, with the loop bench at 2073 to 2513 s a
-corner, the ring bench at 769 to 1131 s and the model bench at 805 to 902 s. Two model-case
-runs (make model-band-drift and model-band-reach, one thread each) shared the machine for
-its first half hour. The budget is not met (pending ci-cpu-budget). The ring, loop and
-model benches each need their 1 ps ring-rate decks, and the plan's allowances were set
-before the convergence run fixed that step. The circuit fault that moves a model row reruns
-the model bench at five corners, which adds about 50 CPU minutes.
+2. Steps from the halving record
+================================
 
-Why the budget cannot hold at this step, by count: ngspice spends about 9 us per device per
-Newton iteration with the BSIM-CMG OSDI model, about three iterations a 1 ps step, and
-scratch runs with looser and tighter reltol and vntol took the same number of iterations
-(their scripts were not kept). With the step left to the truncation error the ring's frequency
-moved 0.5 to 1 %, and trtol = 1 with reltol = 1e-4 took as many points as the 1 ps cap. The
-ten-cycle transistor run alone is 45 ns of the whole top, about 850 s a corner, 71 CPU
-minutes over five corners; the ring bench's sixteen bands at three points need about 50 ns
-of ring time, about 570 s a corner before the operating points. These two alone use more
-than half of the budget.
+Each deck's step is the largest at which halving it moves every figure that the deck feeds by
+less than a tenth of that figure's margin to its limit. The table gives the chosen step of each
+kind of deck and the record that chose it.
 
-A third attempt tried two ngspice options on one ring deck (code 0 at tt, 2.715 ns at the
-1 ps step, one thread, scratch decks not kept). The KLU solver (.options klu) took 25.5 s of
-CPU against 24.2 s with the default solver, and device bypass (bypass=1) took 30.2 s and gave
-the same periods. Neither option cuts the device evaluations that set the time, so the
-budget is still not met, and a re-plan of the allowances is asked for.
+.. list-table::
+   :header-rows: 1
 
-2. Benches outside CI
+   * - deck
+     - step
+     - record
+   * - ring bench, every band at three vctrl points
+     - 4 ps
+     - make ring-step (doc/results/step-ring-CORNER.txt at tt, ss_hot and ff_cold): halving
+       moves band_overlap by 0.39 points against a margin of 6.0 at tt, and 8 ps fails there
+   * - loop bench, band-choice probes, band fit and ten-cycle transistor run
+     - 1 ps
+     - make loop-step (doc/results/step-loop-CORNER.txt): from 2 ps, Kvco at the lock point
+       moved 1.85 % against 1.79 % allowed at ss_hot, and gap_ppm 526 to 905 ppm at ff_cold
+   * - loop bench, settling run
+     - 2.5 ps
+     - from 5 ps the settled error moved 0.81 ps against 0.21 ps allowed at ss_hot, and 2.5 ps
+       against 1.25 ps moved it by 0.03 ps (doc/failures/loop-settle-step.rst). Steps above
+       5 ps stop with "Timestep too small".
+   * - model bench, ring table
+     - 2 ps
+     - make step-model (doc/results/step-model-CORNER.txt at tt and ff_cold): every row moves
+       by less than a tenth of its margin, and the band choice does not change
+   * - model bench, kick decks
+     - 1.25 ps, 267 steps a cycle at 3 GHz
+     - the same record; at 200 steps a cycle random_jitter moved 0.241 ps against 0.209 ps
+       allowed (doc/results/step-model-tt-kick200.txt)
+   * - model bench, .noise
+     - 12 phases
+     - the same record: 24 phases move random_jitter by 0.02 to 0.05 ps
+   * - duty bench
+     - 4 ps
+     - make step-duty (doc/results/step-duty-CORNER.txt at tt and ss_hot): 0.013 points against
+       0.050 allowed at ss_hot
+   * - startup bench
+     - 20 ns
+     - make step-startup (doc/results/step-startup-CORNER.txt at tt and ss_hot): preset_c1_us
+       moved 3.8 ns against 5.6 ns allowed at ss_hot
+
+The loop bench's record was made at 2 and 5 ps against their halves. Its chosen 1 and 2.5 ps
+have not been compared with 0.5 and 1.25 ps in the whole bench, which make loop-step does in
+about 1.5 hours of wall time a corner.
+
+3. Earlier runs
+===============
+
+The second release ran CI at five corners with every ring-rate deck at 1 ps. Its clean-clone
+runs took 316 to 414 CPU minutes and 48 to 91 minutes of wall time, with the loop bench at
+1987 to 2542 s a corner, the ring bench at 610 to 1131 s and the model bench at 667 to 902 s.
+KLU and device bypass cut nothing on a ring deck (25.5 and 30.2 s against 24.2 s).
+
+4. Benches outside CI
 =====================
 
 These run as make targets, and their printouts are kept in doc/results.
@@ -103,15 +127,24 @@ These run as make targets, and their printouts are kept in doc/results.
    * - run
      - CPU
      - where
-   * - ring step study, bands 0 and 15 at 2, 1 and 0.5 ps
-     - 992 s at tt, 799 s at ff_cold
+   * - ring step record, every band at 4 and 2 ps
+     - 523 s at tt (ngspice), about 600 to 640 s at ss_hot and ff_cold
      - make ring-step
-   * - ring bench at tt (five vctrl points a band, before the cut)
+   * - loop step record, 2 and 5 ps against 1 and 2.5 ps
+     - 1150 to 1513 s and 2205 to 2829 s a corner
+     - make loop-step (it now compares 1 and 2.5 ps with their halves)
+   * - model step record
+     - 1167 s at tt, 1197 s at ff_cold
+     - make step-model
+   * - duty step record, 8 to 1 ps
+     - 423 s at tt, 432 s at ss_hot
+     - make step-duty
+   * - startup step record, 40 to 2.5 ns
+     - 19 s at tt, 16 s at ss_hot
+     - make step-startup
+   * - ring bench at tt (five vctrl points a band, 1 ps)
      - 1761 s
      - make ring-bands CORNER=tt
-   * - ring bench at tt (three vctrl points a band)
-     - 942 s
-     - python3 benches/ring.py --corner tt
    * - regulator bench with the ring as its load
      - 503 to 609 s a corner
      - make regulator-corners
@@ -119,11 +152,12 @@ These run as make targets, and their printouts are kept in doc/results.
      - 1601 s at tt
      - make model-sweep CORNER=tt
    * - logic fault on a patched copy
-     - 25 to 29 s
+     - 13 to 14 s
      - signoff's fault run, or benches/logic.py on a patched copy
    * - whole-transistor settling run, 700 ns at tt (first release)
      - about 420 to 500 s for every 50 ns
-     - make lock-full (doc/results/lock-full-tt.txt)
+     - make lock-full (doc/results/lock-full-tt.txt, first release, figures read back by a
+       script that was not kept)
    * - pump
      - 28 to 33 s a corner
      - make pump-corners (doc/results/pump-CORNER.txt)

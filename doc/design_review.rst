@@ -261,7 +261,7 @@ does the rest of RV10 after its replica loop. They stand in signoff/pending unti
      - blocks bandwidth_high
      - Band plan first, then Iu·R scaled once (R = 900 ohm, C1 = 166 pF) to centre the
        window. The pump stays plain.
-     - model bench, CI run: 4.62 to 13.88 MHz and 64.0 deg or more over the five corners.
+     - model bench, second release's last CI run at five corners: 4.60 to 14.09 MHz and 63.9 deg or more.
        The sweep at tt with Kvco ±20 % and crossed passives gives 4.27 to 17.3 MHz with
        60.1 deg or more (doc/results/model-sweep-tt.txt). Kvco/f over the whole control
        range is still 0.61 to 1.13 per volt over the five corners (pending ring-kvco).
@@ -451,3 +451,204 @@ simulation. The table gives each fault shown and what answers it.
      - logic bench. The dividers bench counts N = 6 and 12 exactly at every step from 3.0
        to 10 GHz at the five corners (fbdiv_fmax_ghz = 10, the highest step tried,
        doc/results/dividers-CORNER.txt), above the 5.1 GHz of the fastest band at ff_hot.
+
+6. Review of the second release
+===============================
+
+The second release was reviewed as landed. Its netlists, leaf cells, benches, model, logic,
+recorded results and sign-off files were read side by side, small decks were run on the built
+cells (the ring's supply split, the element's foot, DC sweeps of bias and regulator, band
+decks at eleven control points), the logic bench and a synthesis of the RTL were run, and a
+clean clone ran CI with an empty HOME. The table gives each finding and what answers it.
+RV23 to RV28 are answered in this release, and RV29 and RV30 in part. RV18 to RV22 belong to the model's repair, which
+measures the gain where the loop locks and checks it on the transistor ring, and RV13 to RV16
+to the rebuild of the ring, the reference and the regulator that follows it. RV17 belongs to
+the third release's duty and supply work. Each of those stands in signoff/pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 26 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - RV13
+     - Band 2 at tt moves 1.62 % for 1 % of vreg, against the plan's 1 %/%, because half
+       the half period is the unstarved select path.
+     - costs supply_jitter, random_jitter and band reach
+     - Every gate in the loop starved from one control current, or the loop's overhead cut
+       to one gate.
+     - open, with the ring's rebuild (pending ring-supply-gain).
+   * - RV14
+     - The element's shared foot sits in triode, so band 1's local Kvco/f runs from 0.39 to
+       1.41 per volt.
+     - blocks bandwidth_high
+     - One foot per inverter held in saturation, and a linear transconductor for vctrl.
+     - open, with the ring's rebuild (pending ring-kvco).
+   * - RV15
+     - vref rises 11 to 19 mV over the supply range.
+     - costs band reach
+     - More headroom in the reference, with vreg = k·vref.
+     - open, with the reference's rebuild (pending rv15-reference-supply).
+   * - RV16
+     - The pass device cannot shut off, so a 0.5 mA bleed absorbs its leak.
+     - costs power and start-up
+     - A pass device that shuts off and a driver that pulls its gate to vdd.
+     - open, with the regulator's rebuild (pending rv9-bleed-output-path).
+   * - RV17
+     - Duty 3σ is 0.4 % inside the floor at ss_hot, and the vdd output chain adds about
+       2.6 ps pp under ripple.
+     - costs duty and supply_jitter
+     - A symmetric latch with 4-fin pull-ups, and only the last shifter and the driver on
+       vdd.
+     - open, third release (pending rv8-duty-path, rv9-bleed-output-path).
+   * - RV18
+     - The model's parabola puts band 1 at tt, N = 12 at 0.228 V with Kvco/f 1.02 per volt,
+       where the band's own deck gives 1.35 to 1.38 per volt at 0.250 V.
+     - wrong figure, bandwidth_high
+     - Kvco as the local slope within ±20 mV of the lock point.
+     - open, with the model's repair (pending rv18-local-gain).
+   * - RV19
+     - The agreement run shares the model's fitted gain and passes a loop gain 1.5 times
+       wrong.
+     - untested, model_agreement
+     - Compare the model with the transistor ring after a known phase step.
+     - open, with the model's repair (pending rv19-agreement-transistor-ring).
+   * - RV20
+     - 77 % of the jitter is regulator flicker from the default noise parameters.
+     - fragile, random_jitter
+     - Print the jitter with flicker at ×0.1 and ×10, and add or bound the missing terms.
+     - open, with the model's repair (pending rv20-jitter-flicker).
+   * - RV21
+     - The ring's impulse sensitivity moved 35 % between two runs of one ring.
+     - unconverged, random_jitter
+     - 50 kicks and 48 or more phases, each checked by halving.
+     - open, with the model's repair (pending rv21-impulse-sensitivity).
+   * - RV22
+     - The model's band choice misses cases that the RTL's search picks, and drifted lock
+       points get no loop check.
+     - unchecked cases
+     - Bands from the RTL's own search on the corner's table, and bandwidth and phase
+       margin at the drifted points.
+     - open, with the model's repair (pending rv22-band-cases).
+   * - RV23
+     - The fb Gray bus reaches the ref domain's first synchroniser flop with no clock on fb,
+       no asynchronous groups, no bound on the bus's skew and no false path for the reset
+       into the fb flops.
+     - blocks flow_setup and flow_hold
+     - One SDC beside the RTL: ref at 4000 ps, fb at 1170 ps (the fastest band over the
+       lowest ratio), the crossings bounded at 1000 ps data path only or cut one by one,
+       the reset into the fb flops cut, and the half-cycle window paths timed. A plain
+       asynchronous group drops the bound in OpenSTA, so the groups carry -allow_paths
+       (doc/failures/logic-sdc-clock-groups.rst).
+     - tests/test_sdc.py maps the RTL with Yosys onto the kit's cells and times the SDC in
+       OpenSTA (every crossing endpoint against 1000 ps); tests/test_rtl.py synthesises the
+       RTL with read_slang and finds 0 latches. The flow's own rows come with the flow
+       (pending flow rows).
+   * - RV24
+     - An acquisition of 20 windows of 128 ns lets a loop that reaches its fourth clean
+       window in window 18 to 20 assert lock at 3.1 to 3.4 µs with no flag.
+     - hides a lock_time miss
+     - The acquisition limit is what is left of 3 µs after 1 µs of search and the lock
+       count of 4 windows (0.512 µs): 11 windows, so an acquisition gives up after 15. A
+       lock later than 750 reference cycles from regulator ready sets lock_late.
+     - logic bench, case slow_acquisition (lock at 8.68 µs after two failed acquisitions,
+       lock_late set); lock_late is 0 in every ratio's lock from cold.
+   * - RV25
+     - With ref held low in lock, lock and out_en stay high while the detector pumps vctrl
+       to its rail.
+     - unsafe output
+     - A watchdog on fb, reset asynchronously, counts 16 fb edges with no change of a ref
+       toggle and forces lock and out_en low, and the event is held in a register.
+     - logic bench, case reference_stopped (lock and out_en fall 96 ns after ref stops).
+   * - RV26
+     - With the bias stuck at zero, the blind timer raises reg_ready and search walks to
+       band 0 and sets cal_fail.
+     - wrong diagnosis
+     - A synchronised vreg_ok input that the sequencer waits for after its counted
+       minimum, with a timeout that sets reg_fail. The plant drives vreg_ok. The analog
+       comparator comes with the regulator's rebuild.
+     - logic bench, cases regulator_never_ready (reg_fail at 20,000 cycles) and
+       regulator_late.
+   * - RV27
+     - The bench never took the fast-end calibration failure, a dead fb, a reset while
+       running or a lost ref, and accepted either band of the nearer-count pair.
+     - untested paths
+     - Seven new cases, and each chosen band is checked against the plant's own table with
+       the floor-or-floor-plus-one count and the tie rule.
+     - logic bench: 0 failures in 29 cases, among them the seven new ones and half_reference_trial, whose first trial runs near half the reference rate (doc/failures/logic-watchdog-alias.rst).
+   * - RV28
+     - Six pending rows quoted stale figures, the documents disagreed on one CI run, and
+       two result files held machine paths.
+     - untraceable figures
+     - make ci-record writes each clean-clone CI run's figures, CPU and verdict into
+       doc/results/ci-run.txt, and the documents cite that record. A test fails on any
+       absolute machine path in a committed text file. Figures of runs that were not kept
+       are marked where they stand.
+     - tests/test_cirecord.py and tests/test_committed_paths.py; doc/results/ci-run.txt.
+   * - RV29
+     - The circuit fault on the filter reruns the whole model bench at every corner.
+     - over budget
+     - The model bench's ring table runs at 2 ps and its kicks at 1.25 ps from its step
+       record, with a short reset deck. The figures of the model stay in one bench, because
+       the locked rows name them as the model bench's, so the split into a loop-dynamics
+       bench and a jitter bench waits for a change of the locked limits.
+     - doc/cpu_time.rst from the CI record: 419 to 469 s a corner for the bench, 367 (ss_hot) to 404 s (tt) for
+       its fault.
+   * - RV30
+     - Clean-clone runs took 316 to 414 CPU minutes at five corners.
+     - CI may not land
+     - Three corners in CI (tt, ss_hot, ff_cold), ss_cold and ff_hot in make corners, and
+       each deck's step from a halving record (make steps, make loop-step): ring bands at
+       4 ps, the model's ring table at 2 ps and kicks at 1.25 ps, duty at 4 ps, startup at
+       20 ns. The loop bench's decks fail their halving check above 1 ps and 2.5 ps.
+     - doc/cpu_time.rst from the CI record: 178.6 CPU minutes against 145, not met
+       (pending ci-cpu-budget, loop-bench-time). make corners has not run yet (pending
+       corners-outside-ci).
+
+7. Review of the repair plan
+============================
+
+The repair plan and its orders were reviewed before they were taken up, by one reviewer who
+read the specification, the revised plan and the findings above. Five faults were shown, and
+each changed the plan before work began.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 26 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - PR1
+     - The loop bench alone cost 109 to 127 CPU minutes at three corners against 55, and the
+       other repairs added more.
+     - CI may not land
+     - Spur and power before the phase step, closely spaced kicks, the supply bench's length
+       from its own record, one step rule, and an ordered list of cuts.
+     - doc/cpu_time.rst; the budget is not met (pending ci-cpu-budget).
+   * - PR2
+     - The older orders still named 200 CPU minutes.
+     - CI may not land
+     - The plan's budget replaces them, and the existing benches hold to 145.
+     - doc/cpu_time.rst.
+   * - PR3
+     - A signed supply-gain row would fail a good ring and pass a bad one.
+     - wrong row
+     - The row holds the magnitude, the worse of a step up and down.
+     - with the ring's rebuild (pending ring-supply-gain).
+   * - PR4
+     - vref and vreg were bounded at odds.
+     - wrong row
+     - vreg = k·vref, with vreg bounded.
+     - with the reference's rebuild (pending rv15-reference-supply).
+   * - PR5
+     - Drifted lock points were judged nowhere.
+     - unchecked cases
+     - The linearity window covers drifted lock points, and make model-band-drift gives
+       bandwidth and phase margin there.
+     - with the model's repair (pending rv22-band-cases).

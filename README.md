@@ -17,6 +17,12 @@ locks at every corner. The duty bench runs the output divider over 30 mismatch s
 every corner. The supply and static-phase-error benches, doubled wire loads, the logic's
 OpenROAD flow and the datasheet follow in the third and fourth releases.
 
+CI holds three corners: tt, ss_hot (0.665 V, 105 °C) and ff_cold (0.735 V, -40 °C).
+ss_cold and ff_hot run every CI bench outside CI with the crossings (`make corners`). Each
+deck's step comes from a halving record (`make steps`, `make loop-step`). The logic waits for
+the regulator's vreg_ok, limits its acquisition to the 3 µs lock budget and flags a late
+lock, and drops lock and out_en through a watchdog on fb when the reference stops.
+
 ## 1. Block diagram
 
 The ring, the feedback divider and the output divider's toggle stages run on vreg, so that
@@ -50,35 +56,42 @@ bench's two runs and its figures in `doc/loop_bench.rst`. The duty bench is desc
 ## 2. Results
 
 The figures below come from ngspice simulations of the schematic (pre-layout) or from the
-phase-domain model, as each row says. None comes from an extracted layout. Each names the
-run that made it, and "CI run" is one clean-clone run of `signoff run` at the five corners.
-Every ring-rate deck uses trap with a 1 ps maximum step, at which halving the step moves the
-ring's frequency by 0.05 % (`make ring-step`, doc/results/ring-step-CORNER.txt).
+phase-domain model, as each row says. None comes from an extracted layout. "CI record" is the
+clean-clone run of `signoff run` at the three CI corners whose figures `make ci-record` wrote
+into doc/results/ci-run.txt. `make corners`, which runs every CI bench at ss_cold and ff_hot
+and at the crossings, has not run on this release, so the last column gives the second
+release's five-corner CI run at those two corners where one exists, marked as such. The
+decks' steps come from their halving records (doc/cpu_time.rst, section 2).
 
-| row or figure | limit | result | run |
+| row or figure | limit | tt | ss_hot | ff_cold | ss_cold and ff_hot | run |
+|---|---|---|---|---|---|---|
+| ring_fmin, slowest band at vctrl 0.15 V | at most 1.5 GHz | 0.971 GHz | 0.841 GHz | 1.110 GHz | second release: 0.835 (ss_cold) to 1.173 GHz (ff_hot) | CI record, ring bench (schematic) |
+| ring_fmax, fastest band at vctrl 0.45 V | at least 3.0 GHz | 4.240 GHz | 3.614 GHz | 4.956 GHz | second release: 3.625 (ss_cold) to 5.124 GHz (ff_hot) | CI record, ring bench (schematic) |
+| band_overlap | at least 5 % | 11.03 % | 8.87 % | 13.36 % | not run | CI record, ring bench (schematic) |
+| ring current at 3 GHz | about 0.5 to 1 mA (plan) | 1.40 mA, 0.78 mW | 1.30 mA | 1.51 mA | second release: 1.17 (ss_cold) to 1.61 mA (ff_hot) | CI record, ring bench (schematic) |
+| lock_time, worst ratio, from regulator ready | at most 3.0 µs | 1.456 µs | 1.452 µs | 1.452 µs | not run | CI record, model bench: the RTL in Icarus around the model |
+| bandwidth_low, bandwidth_high | 3 to 20 MHz | 5.45 to 13.26 MHz | 4.57 to 14.04 MHz | 6.56 to 12.09 MHz | not run | CI record, model bench (model) |
+| phase_margin | at least 50° | 69.0° | 68.5° | 64.6° | not run | CI record, model bench (model) |
+| random_jitter, 10 kHz to 125 MHz at 1.5 GHz | at most 4 ps rms | 1.75 ps | 1.76 ps | 1.57 ps | not run | CI record, model bench (model, estimate from device noise with the BSIM-CMG default flicker) |
+| lock_typical, lock_every_corner | locked | locked: settled to 7.40 ps, 620 ns after the first reference edge; transistor run within 11.43 ps, 514 ppm | locked: 8.76 ps, 1032 ns; 21.03 ps, -474 ppm | locked: 5.35 ps, 288 ns; 12.31 ps, 905 ppm | not run | CI record, loop bench (settling run with a behavioural ring and dividers, then ten cycles of the whole transistor top) |
+| model_agreement | at most 20 % | 3.52 % | 2.57 % | 2.93 % | not run | CI record, loop bench: settling run against the model's sampled phase-step response |
+| power, ring at 3.0 GHz, output 1.5 GHz | at most 20 mW at tt | 1.85 mW | 1.62 mW | 2.21 mW | not run | CI record, loop bench, reference cycles 1 to 9 of the ten-cycle transistor run |
+| reference spur, N = 12 | at most -35 dBc at ss_hot | -68.0 dBc | -82.5 dBc | -62.6 dBc | not run | CI record, loop bench, reference cycles 1 to 9 of the ten-cycle transistor run |
+| capacitance, every capacitor at its nominal value | at most 500 pF (own row) | 497.0 pF, about 0.050 mm² at 10 fF/µm² | | | | CI record, capacitance bench |
+| vreg settling from power-up, passives +20 % | at most 20 µs (own row) | 17.81 µs | 17.63 µs | 17.83 µs | not run | CI record, startup bench |
+| C1 preset to 1 % of vpre, passives +20 % | at most 0.25 µs (own row) | 0.108 µs | 0.191 µs | 0.066 µs | not run | CI record, startup bench |
+| duty_low, duty_high, 1.5 GHz into 20 fF, 30 seeds | 48.5 to 51.5 % | 49.49 to 50.47 % | 49.01 to 50.29 % | 49.71 to 50.49 % | second release: 50.56 % at ss_cold | CI record, duty bench (schematic, flattened output divider with an offset on every device, `doc/duty_bench.rst`) |
+| logic_bench, logic_cases, logic_reset | 0 failures, at least 10 cases, 0 unknown bits | 0 failures in 29 cases, 0 unknown bits | | | | CI record, logic bench (cocotb and Icarus around the plant, model) |
+
+The block and model cases below run outside CI as make targets, and their figures come from
+the second release's ring, regulator and pump, which this release does not change.
+
+| figure | limit | result | run |
 |---|---|---|---|
-| ring_fmin, slowest band at vctrl 0.15 V | at most 1.5 GHz | 0.835 (ss_cold) to 1.173 GHz (ff_hot); 0.974 GHz at tt | CI run, ring bench, five corners (schematic) |
-| ring_fmax, fastest band at vctrl 0.45 V | at least 3.0 GHz | 3.625 (ss_cold) to 5.124 GHz (ff_hot); 4.270 GHz at tt | CI run, ring bench, five corners (schematic) |
-| band_overlap | at least 5 % | 9.14 % (ss_hot) to 13.60 % (ff_cold); 11.49 % at tt | CI run, ring bench, five corners (schematic) |
-| ring current at 3 GHz | about 0.5 to 1 mA (plan) | 1.17 mA at ss_cold to 1.61 mA at ff_hot; 1.39 mA and 0.78 mW at tt | CI run, ring bench, five corners (schematic) |
-| lock_time, worst ratio, from regulator ready | at most 3.0 µs | 1.448 to 1.460 µs at the five corners | CI run, model bench: the RTL in Icarus around the model of each corner |
-| bandwidth_low, bandwidth_high | 3 to 20 MHz | 4.60 (ss_hot) to 14.09 MHz (ss_hot) over every band search can choose and N = 6 to 12 | CI run, model bench, five corners (model) |
-| phase_margin | at least 50° | 63.9° (ff_hot) to 69.8° (ss_cold) | CI run, model bench, five corners (model) |
-| random_jitter, 10 kHz to 125 MHz at 1.5 GHz | at most 4 ps rms | 1.34 (ff_hot) to 1.92 ps (ss_cold); 1.86 ps at tt | CI run, model bench, five corners (model, estimate from device noise with the BSIM-CMG default flicker) |
-| lock_typical | locked | locked: the settling run settled to 7.47 ps after a 189 ps step from the preset, 620 ns after the first reference edge, with vctrl at 0.3467 V; the ten-cycle transistor run counted 12 ring cycles per reference cycle, stayed within 11.43 ps, corrected in the right direction and ran 507 ppm from the reference at the settled point | CI run, loop bench, tt (settling run with a behavioural ring and dividers, then ten cycles of the whole transistor top) |
-| lock_every_corner | locked | locked at all five corners: settled errors -7.43 (ss_cold) to 7.94 ps (ss_hot), ten-cycle errors 11.43 to 21.03 ps, gaps -482 to 894 ppm | CI run, loop bench, five corners |
-| model_agreement | at most 20 % | 2.13 % (ss_hot) to 5.77 % (ss_cold); 3.61 % at tt | CI run, loop bench: settling run against the model's sampled phase-step response |
-| power, ring at 3.0 GHz, output 1.5 GHz | at most 20 mW | 1.85 mW at tt | CI run, loop bench, reference cycles 1 to 9 of the ten-cycle transistor run, tt |
-| reference spur, N = 12 | at most -35 dBc at the slow corners | -72.5 dBc at ss_cold, -82.5 dBc at ss_hot; -68.0 dBc at tt, -62.6 dBc at ff_cold, -74.0 dBc at ff_hot | CI run, loop bench, reference cycles 1 to 9 of the ten-cycle transistor run |
-| capacitance, every capacitor at its nominal value | at most 500 pF (own row) | 497.0 pF, about 0.050 mm² at 10 fF/µm² | CI run, capacitance bench |
-| vreg settling from power-up, passives +20 % | at most 20 µs (own row) | 17.63 to 17.87 µs | CI run, startup bench, five corners |
-| C1 preset to 1 % of vpre, passives +20 % | at most 0.25 µs (own row) | 0.077 to 0.195 µs | CI run, startup bench, five corners |
 | regulator with the ring as its load | 60 mV headroom, 32 dB at 50 MHz | headroom 105 (ss_hot) to 184 mV (ff_cold), rejection 34.8 (ss_hot) to 44.1 dB (ff_cold) at the five corners; phase margin 62.9° (ss_cold) or more with the ring running and 84.5° or more with it stopped | regulator bench, schematic, make regulator-corners (doc/results/regulator-CORNER.txt) |
 | lock held from -40 to 105 °C at fixed L | vctrl within 0.15 to 0.45 V (plan) | holds in all 28 cases (ss and ff, both directions, N = 6 to 12), vctrl 0.184 to 0.356 V after the move | make model-band-drift (doc/results/model-band-drift.txt, model with ring tables from the schematic) |
 | band reach of each chosen band, on both sides of vpre | half the step plus 1/W plus the drift over temperature and supply (plan) | holds in 1 of 35 cases: 9.4 to 16.1 % above vpre and 12.7 to 15.4 % below it against needs of 13.6 to 20.4 %, most of it the drift of vreg (`doc/failures/band-reach-budget.rst`) | make model-band-reach (doc/results/model-band-reach.txt, model with ring tables from the schematic) |
 | pump up and down currents, N = 12, vctrl 0.30 V | within 10 % over 0.15 to 0.45 V (plan) | up and down within 0.48 % of each other at the five corners; each within 7.1 % over the range (ss_hot) | make pump-corners (doc/results/pump-CORNER.txt, schematic) |
-| duty_low, duty_high, 1.5 GHz into 20 fF, 30 seeds | 48.5 to 51.5 % | 49.00 (ss_hot) to 50.56 % (ss_cold); 49.46 to 50.45 % at tt | CI run, duty bench, five corners (schematic, flattened output divider with an offset on every device, `doc/duty_bench.rst`) |
-| logic_bench, logic_cases, logic_reset | 0 failures, at least 10 cases, 0 unknown bits | 0 failures in 21 cases, 0 unknown bits | CI run, logic bench (cocotb and Icarus around the plant, model) |
 
 Each block's shortest bench was also run at three crossings of the ranges (fast and hot at
 the low supply, and passives against devices both ways; `make crossings`). The ring,
@@ -87,9 +100,10 @@ current span and the pump bench's operating point miss at one crossing each, as
 `doc/crossings.rst` and `signoff/pending` list.
 
 The rows still open, and the parts of the specification not built yet, stand in
-`signoff/pending` with their reasons. The loop bench, the ring bench and the model bench
-each cost far more CPU at the convergent 1 ps step than the plan allows them, so the whole
-CI run exceeds its 200 CPU-minute budget (`doc/cpu_time.rst`).
+`signoff/pending` with their reasons. The ring, model, duty and startup benches hold their
+CPU allowances at their own steps, but the loop bench's decks fail their halving check above
+1 ps for the ring and 2.5 ps for the settling run, so it takes about twice its allowance and
+the whole CI run 178.6 CPU minutes against 145 (`doc/cpu_time.rst`).
 
 The tuning curves of the sixteen bands at tt are plotted in `doc/ring_tuning.png` (ring
 bench, schematic, with the bias and regulator in transistors), and the phase noise by source
@@ -100,13 +114,16 @@ The whole-transistor settling run (`make lock-full`) has not been rerun on this 
 ring and regulator. Its recorded figures and `doc/lock_transient.png` belong to the first
 release's ring: from the preset it locked 544 ns after the first reference edge to -2.4 ps.
 The run stopped with a collapsed time step just past its 700 ns stop, and its figures were
-read back from the saved segments by a script that was not kept.
+read back from the saved segments by a script that was not kept (doc/results/lock-full-tt.txt,
+whose first lines say so).
 
 ## 3. Tools and set-up
 
 The project needs `signoff`, the sign-off command installed on this machine, ngspice 45 with
 the BSIM-CMG OSDI model, xschem, Icarus Verilog 13, Yosys with read_slang, GNU make and
-Python 3.11 with numpy, scipy, matplotlib, pytest and cocotb 2.1. The ASAP7 kit is read from `$PDK_ROOT/asap7`. The last line that `signoff run`
+Python 3.11 with numpy, scipy, matplotlib, pytest and cocotb 2.1, and OpenSTA (`sta`) for
+the test of the logic's constraints. The ASAP7 kit is read from `$PDK_ROOT/asap7`, and the
+flow's ASAP7 platform from `$FLOW_HOME`. The last line that `signoff run`
 prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands in `signoff/pending`.
 
@@ -121,11 +138,13 @@ Longer runs are make targets whose results are recorded under `doc/results`.
 
 | target | what it runs |
 |---|---|
-| `make lock-full` | the whole-transistor settling run at tt, hours of CPU |
+| `make lock-full` | the whole-transistor settling run at tt, hours of CPU; the recorded run belongs to the first release's ring |
 | `make ring-restart` | the ring restart run with and without a ring_en pulse |
 | `make blocks CORNER=c` | the block benches (ring, startup, regulator, pump, dividers) at one corner |
-| `make duty-step` | the step convergence of the duty bench at tt, nominal copy and five seeds |
-| `make ring-step` | the step convergence of the fastest and slowest band at tt and ff_cold |
+| `make steps` | the halving record of the ring, model, duty and startup decks at their corners (`make ring-step`, `make step-model`, `make step-duty`, `make step-startup` one at a time) |
+| `make loop-step` | the halving record of the loop bench's decks at the three CI corners, about 1.5 hours of wall time a corner |
+| `make corners` | every CI bench at ss_cold, ff_hot and the crossings, one run folder a bench and corner, printouts in `doc/results/corner-BENCH-CORNER.txt` |
+| `make ci-record` | the record of the last `signoff run` (figures, verdict, CPU, the whole run's time where `.ci/run` measured it) in `doc/results/ci-run.txt` |
 | `make ring-bands CORNER=c` | the ring bench at one corner, and the tuning plot from tt |
 | `make regulator-corners` | the regulator bench with the ring as its load at every corner |
 | `make pump-corners` | the detector, pump and filter bench at every corner |
