@@ -167,6 +167,12 @@ class Log:
 log = Log()
 
 
+def shown(path):
+    """A run folder as printed: relative to the repository when it lies inside it."""
+    path = pathlib.Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -221,7 +227,7 @@ class Session:
         while not marker.exists():
             if self.process.poll() is not None:
                 raise sim.SimulationError(f"{self.name}: ngspice exit {self.process.returncode} "
-                                          f"before {end * 1e9:.1f} ns, see {self.log_path}")
+                                          f"before {end * 1e9:.1f} ns, see {shown(self.log_path)}")
             if self.timeout is not None and waited > self.timeout:
                 self.close()
                 raise sim.SimulationError(f"{self.name}: ngspice ran past {self.timeout} s")
@@ -246,7 +252,7 @@ class Session:
         if match:
             self.close()
             raise sim.SimulationError(f"{self.name}: '{match.group(0).strip()}' in "
-                                      f"{self.log_path}")
+                                      f"{shown(self.log_path)}")
 
     def close(self):
         """Stop ngspice and keep its CPU time."""
@@ -1080,10 +1086,10 @@ def sim_pipe(directory, commands, name):
     output = result.stdout + result.stderr
     log_path.write_text(output)
     if result.returncode != 0:
-        raise sim.SimulationError(f"{name}: ngspice exit {result.returncode}, see {log_path}")
+        raise sim.SimulationError(f"{name}: ngspice exit {result.returncode}, see {shown(log_path)}")
     match = sim.ERROR_PATTERN.search(output)
     if match:
-        raise sim.SimulationError(f"{name}: '{match.group(0).strip()}' in {log_path}")
+        raise sim.SimulationError(f"{name}: '{match.group(0).strip()}' in {shown(log_path)}")
     return output
 
 
@@ -1129,7 +1135,7 @@ def full_run(ctx, stop, plot):
         path = ctx.directory / "lock_full.png"
         plot_settling(verdict, path, f"whole-transistor loop at {ctx.corner}, band {band}, "
                                      f"N = {RATIO}")
-        log("bench", f"plot {path}")
+        log("bench", f"plot {shown(path)}")
     return 0
 
 
@@ -1218,7 +1224,7 @@ def loop_bench(ctx, args):
         path = ctx.directory / "lock.png"
         plot_settling(settle, path, f"settling run at {ctx.corner}, band {band}, N = {RATIO}, "
                                     "behavioural ring and dividers")
-        log("bench", f"plot {path}")
+        log("bench", f"plot {shown(path)}")
 
     if cycles is None:
         spent["total"] = cpu_seconds() - start
@@ -1420,7 +1426,7 @@ def summary(ctx, spent):
         lines.append(f"  transistor run: power {figures['power_mw']} mW, spur "
                      f"{figures['spur_dbc']} dBc, largest phase error "
                      f"{figures['transistor_error_max_ps']} ps, gap {figures['gap_ppm']} ppm")
-    lines.append(f"  {spent['total']:.0f} s CPU, log and plot in {ctx.directory}")
+    lines.append(f"  {spent['total']:.0f} s CPU, log and plot in {shown(ctx.directory)}")
     return "\n".join(lines)
 
 
@@ -1463,7 +1469,7 @@ def main(argv=None):
                           sim.standalone_netlist(directory), directory, table["vdd"],
                           table["temp"])
     log.open(ctx.directory / ("lock_full.log" if args.full else "loop.log"), args.summary)
-    log("bench", f"corner {ctx.corner}, vdd {ctx.vdd} V, {ctx.temp} C, in {ctx.directory}")
+    log("bench", f"corner {ctx.corner}, vdd {ctx.vdd} V, {ctx.temp} C, in {shown(ctx.directory)}")
     if args.summary:
         print(f"loop bench at {ctx.corner} running, log in {log.handle.name}",
               file=sys.stderr, flush=True)

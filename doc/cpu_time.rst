@@ -58,6 +58,16 @@ its allowance at its own step. The model's .noise phases cost about 12 s a corne
 them saves nothing. Leaving the settling run's agreement figure to a make target would save
 only its last 40 reference cycles. None of them brings the loop bench near 1200 s a corner.
 
+Three attempts on the loop bench are recorded. The first chose each deck's step from its
+halving record (section 2), and the second started the band choice from the ring's equation,
+which cut it from about 190 s to 92 to 142 s a corner. The third tried the plan's lever for
+the settling run, an oscillator whose edges follow the integral of f(vctrl) so that the step
+follows the reference and the detector: an XSPICE table oscillator in place of the B-source
+stalled at the first fb edge at every maximum step from 10 to 50 ps, as the B-source had, and
+leaving the regulator out of the settling deck saved nothing (55.3 s of CPU for 50 ns at
+2.5 ps either way; doc/failures/loop-settle-step.rst). The loop bench therefore keeps its
+steps, and the budget stays pending with its best figure, the CI record's 178.6 CPU minutes.
+
 2. Steps from the halving record
 ================================
 
@@ -145,6 +155,12 @@ These run as make targets, and their printouts are kept in doc/results.
    * - ring bench at tt (five vctrl points a band, 1 ps)
      - 1761 s
      - make ring-bands CORNER=tt
+   * - make corners on commit 1cabd8e, every CI bench at ss_cold, ff_hot and the three
+       crossings
+     - loop 2314 to 2779 s a corner (1694 s at ff_cold_rc_high, where it stopped), model 365 to
+       442 s, ring 160 to 271 s, duty 84 to 100 s, startup about 2 s; 25 runs, about 4.2 CPU
+       hours in all
+     - make corners (doc/results/corner-BENCH-CORNER.txt)
    * - regulator bench with the ring as its load
      - 503 to 609 s a corner
      - make regulator-corners

@@ -127,3 +127,17 @@ because both move the replica's accuracy and the loop's static phase error. The 
 with the pump's repair in the third release.
 
 The three misses stay listed in signoff/pending under crossings.
+
+4. Every CI bench at the crossings
+==================================
+
+``make corners`` ran every CI bench (ring, model, duty, startup and loop) at the three
+crossings and at ss_cold and ff_hot, on commit 1cabd8e, each printout in
+doc/results/corner-BENCH-CORNER.txt. Every figure holds its row at ff_hot_low and
+ss_hot_rc_low, where the loop locks with a settled error of 1.68 and 7.30 ps and
+step_error_pct of 1.49 and 2.74 %. At ff_cold_rc_high the ring, model, duty and startup
+benches hold their rows. The loop bench's band choice, fit and transistor run completed
+there (band 2, twelve ck cycles in every fb period, corrections of the right sign, power
+1.787 mW, spur -76.8 dBc), but its settling deck found no operating point, the same miss as
+the pump bench's detector and pump deck above, so the bench exits non-zero and gives no lock
+verdict or step_error_pct at that crossing. The miss stays listed under crossings.

@@ -605,8 +605,10 @@ the third release's duty and supply work. Each of those stands in signoff/pendin
        4 ps, the model's ring table at 2 ps and kicks at 1.25 ps, duty at 4 ps, startup at
        20 ns. The loop bench's decks fail their halving check above 1 ps and 2.5 ps.
      - doc/cpu_time.rst from the CI record: 178.6 CPU minutes against 145, not met
-       (pending ci-cpu-budget, loop-bench-time). make corners has not run yet (pending
-       corners-outside-ci).
+       (pending ci-cpu-budget, loop-bench-time), after three recorded attempts. make corners
+       ran on commit 1cabd8e (doc/results/corner-BENCH-CORNER.txt): every figure holds its
+       row except the loop bench at ff_cold_rc_high, whose settling deck finds no operating
+       point (pending crossings).
 
 7. Review of the repair plan
 ============================

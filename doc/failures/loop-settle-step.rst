@@ -49,3 +49,53 @@ The settling run therefore stays below 5 ps. Halving 5 ps moved the settled erro
 by 0.81 ps against the 0.21 ps that its margin allows, and halving 2.5 ps moved it by
 0.03 ps (doc/loop_bench.rst, section 6), so the settling run runs at 2.5 ps with its fixed
 1 GOhm hold. It costs 580 to 1370 s of CPU a corner.
+
+Third attempt: a table oscillator, and the regulator left out
+-------------------------------------------------------------
+
+The plan's lever for the settling run is a behavioural block whose fb edges follow the
+integral of f(vctrl), so that the step follows the reference and the detector rather than a
+fixed cap. The B-source above does that through a phase node and a tanh edge. The third
+attempt put the ngspice XSPICE ``square`` oscillator in its place: its frequency is read from
+a table of the band's fitted f(vctrl)/12 at 1 mV spacing, it integrates phase at every time
+point, and it sets a breakpoint at each of its own edges, whose ramps are straight lines. A
+test deck with a control ramp of 100 MHz in 100 ns put its tenth and 25th edges 1.8 and
+3.6 ps from the integral of the table (50 ps steps), where the XSPICE ``d_osc`` oscillator, which holds its
+frequency between its own edges, was 61 and 112 ps off and was not used.
+
+The settling deck of band 2 at tt, with the oscillator started by a gate source so that its
+first rise falls where the B-source's did, stopped with "Timestep too small" at the first fb
+edge (4.70 ns) at every setting below. The logs are kept in runs/loop/tt/trial-table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - maximum step
+     - change to the deck
+     - stopped at
+   * - 50 ps, 20 ps
+     - none
+     - 4.70 ns, the first fb edge
+   * - 20 ps
+     - Gear; trtol = 1 with reltol = 1e-4
+     - 4.70 ns
+   * - 20 ps
+     - fb edges of 100 ps in place of 20 ps
+     - 4.74 ns, halfway up the first fb edge
+   * - 10 ps
+     - none
+     - 4.78 ns
+
+At 5 ps the same deck ran its 200 ns in 114 s of CPU, against about 108 s for 200 ns of the
+B-source deck at 5 ps (479 s for 885 ns), so the table oscillator saves nothing at the steps
+that converge. The stall follows the detector and pump as fb crosses their threshold, not
+the shape of fb's source.
+
+The regulator in the settling deck feeds only the current source that stands for the ring's
+load, so it was also replaced by a source at its operating point. 50 ns at 2.5 ps took 55.3 s
+of CPU with the regulator and 55.3 s without it: the detector, pump and bias set the cost of
+a time step, and the regulator stays in the deck as the plan names it.
+
+With this third attempt the loop bench stays above its allowance, and the settling run at
+2.5 ps; the CPU stays listed as pending (ci-cpu-budget, loop-bench-time) with its best figure
+from the CI record.

@@ -58,29 +58,29 @@ bench's two runs and its figures in `doc/loop_bench.rst`. The duty bench is desc
 The figures below come from ngspice simulations of the schematic (pre-layout) or from the
 phase-domain model, as each row says. None comes from an extracted layout. "CI record" is the
 clean-clone run of `signoff run` at the three CI corners whose figures `make ci-record` wrote
-into doc/results/ci-run.txt. `make corners`, which runs every CI bench at ss_cold and ff_hot
-and at the crossings, has not run on this release, so the last column gives the second
-release's five-corner CI run at those two corners where one exists, marked as such. The
+into doc/results/ci-run.txt. The column "ss_cold and ff_hot" gives the worse of those two
+corners, with the corner named, from one run of `make corners` on commit 1cabd8e (every CI
+bench at ss_cold, ff_hot and the three crossings, doc/results/corner-BENCH-CORNER.txt). The
 decks' steps come from their halving records (doc/cpu_time.rst, section 2).
 
 | row or figure | limit | tt | ss_hot | ff_cold | ss_cold and ff_hot | run |
 |---|---|---|---|---|---|---|
-| ring_fmin, slowest band at vctrl 0.15 V | at most 1.5 GHz | 0.971 GHz | 0.841 GHz | 1.110 GHz | second release: 0.835 (ss_cold) to 1.173 GHz (ff_hot) | CI record, ring bench (schematic) |
-| ring_fmax, fastest band at vctrl 0.45 V | at least 3.0 GHz | 4.240 GHz | 3.614 GHz | 4.956 GHz | second release: 3.625 (ss_cold) to 5.124 GHz (ff_hot) | CI record, ring bench (schematic) |
-| band_overlap | at least 5 % | 11.03 % | 8.87 % | 13.36 % | not run | CI record, ring bench (schematic) |
-| ring current at 3 GHz | about 0.5 to 1 mA (plan) | 1.40 mA, 0.78 mW | 1.30 mA | 1.51 mA | second release: 1.17 (ss_cold) to 1.61 mA (ff_hot) | CI record, ring bench (schematic) |
-| lock_time, worst ratio, from regulator ready | at most 3.0 µs | 1.456 µs | 1.452 µs | 1.452 µs | not run | CI record, model bench: the RTL in Icarus around the model |
-| bandwidth_low, bandwidth_high | 3 to 20 MHz | 5.45 to 13.26 MHz | 4.57 to 14.04 MHz | 6.56 to 12.09 MHz | not run | CI record, model bench (model) |
-| phase_margin | at least 50° | 69.0° | 68.5° | 64.6° | not run | CI record, model bench (model) |
-| random_jitter, 10 kHz to 125 MHz at 1.5 GHz | at most 4 ps rms | 1.75 ps | 1.76 ps | 1.57 ps | not run | CI record, model bench (model, estimate from device noise with the BSIM-CMG default flicker) |
-| lock_typical, lock_every_corner | locked | locked: settled to 7.40 ps, 620 ns after the first reference edge; transistor run within 11.43 ps, 514 ppm | locked: 8.76 ps, 1032 ns; 21.03 ps, -474 ppm | locked: 5.35 ps, 288 ns; 12.31 ps, 905 ppm | not run | CI record, loop bench (settling run with a behavioural ring and dividers, then ten cycles of the whole transistor top) |
-| model_agreement | at most 20 % | 3.52 % | 2.57 % | 2.93 % | not run | CI record, loop bench: settling run against the model's sampled phase-step response |
-| power, ring at 3.0 GHz, output 1.5 GHz | at most 20 mW at tt | 1.85 mW | 1.62 mW | 2.21 mW | not run | CI record, loop bench, reference cycles 1 to 9 of the ten-cycle transistor run |
-| reference spur, N = 12 | at most -35 dBc at ss_hot | -68.0 dBc | -82.5 dBc | -62.6 dBc | not run | CI record, loop bench, reference cycles 1 to 9 of the ten-cycle transistor run |
+| ring_fmin, slowest band at vctrl 0.15 V | at most 1.5 GHz | 0.971 GHz | 0.841 GHz | 1.110 GHz | 1.162 GHz (ff_hot) | CI record and make corners, ring bench (schematic) |
+| ring_fmax, fastest band at vctrl 0.45 V | at least 3.0 GHz | 4.240 GHz | 3.614 GHz | 4.956 GHz | 3.619 GHz (ss_cold) | CI record and make corners, ring bench (schematic) |
+| band_overlap | at least 5 % | 11.03 % | 8.87 % | 13.36 % | 10.21 % (ff_hot) | CI record and make corners, ring bench (schematic) |
+| ring current at 3 GHz | about 0.5 to 1 mA (plan) | 1.40 mA, 0.78 mW | 1.30 mA | 1.51 mA | 1.74 mA (ff_hot); 1.17 mA at ss_cold | CI record and make corners, ring bench (schematic) |
+| lock_time, worst ratio, from regulator ready | at most 3.0 µs | 1.456 µs | 1.452 µs | 1.452 µs | 1.460 µs (ss_cold) | CI record and make corners, model bench: the RTL in Icarus around the model |
+| bandwidth_low, bandwidth_high | 3 to 20 MHz | 5.45 to 13.26 MHz | 4.57 to 14.04 MHz | 6.56 to 12.09 MHz | 5.25 MHz (ss_cold) to 12.76 MHz (ff_hot) | CI record and make corners, model bench (model) |
+| phase_margin | at least 50° | 69.0° | 68.5° | 64.6° | 63.7° (ff_hot) | CI record and make corners, model bench (model) |
+| random_jitter, 10 kHz to 125 MHz at 1.5 GHz | at most 4 ps rms | 1.75 ps | 1.76 ps | 1.57 ps | 1.98 ps (ss_cold) | CI record and make corners, model bench (model, estimate from device noise with the BSIM-CMG default flicker) |
+| lock_typical, lock_every_corner | locked | locked: settled to 7.40 ps, 620 ns after the first reference edge; transistor run within 11.43 ps, 514 ppm | locked: 8.76 ps, 1032 ns; 21.03 ps, -474 ppm | locked: 5.35 ps, 288 ns; 12.31 ps, 905 ppm | locked at both: ss_cold -7.05 ps, 776 ns; 19.32 ps, -277 ppm; ff_hot 4.39 ps, 320 ns; 11.87 ps, 37 ppm | CI record and make corners, loop bench (settling run with a behavioural ring and dividers, then ten cycles of the whole transistor top) |
+| model_agreement | at most 20 % | 3.52 % | 2.57 % | 2.93 % | 5.81 % (ss_cold) | CI record and make corners, loop bench: settling run against the model's sampled phase-step response |
+| power, ring at 3.0 GHz, output 1.5 GHz | at most 20 mW at tt | 1.85 mW | 1.62 mW | 2.21 mW | 2.45 mW (ff_hot) | CI record and make corners, loop bench, reference cycles 1 to 9 of the ten-cycle transistor run |
+| reference spur, N = 12 | at most -35 dBc at ss_hot | -68.0 dBc | -82.5 dBc | -62.6 dBc | -72.5 dBc (ss_cold) | CI record and make corners, loop bench, reference cycles 1 to 9 of the ten-cycle transistor run |
 | capacitance, every capacitor at its nominal value | at most 500 pF (own row) | 497.0 pF, about 0.050 mm² at 10 fF/µm² | | | | CI record, capacitance bench |
-| vreg settling from power-up, passives +20 % | at most 20 µs (own row) | 17.81 µs | 17.63 µs | 17.83 µs | not run | CI record, startup bench |
-| C1 preset to 1 % of vpre, passives +20 % | at most 0.25 µs (own row) | 0.108 µs | 0.191 µs | 0.066 µs | not run | CI record, startup bench |
-| duty_low, duty_high, 1.5 GHz into 20 fF, 30 seeds | 48.5 to 51.5 % | 49.49 to 50.47 % | 49.01 to 50.29 % | 49.71 to 50.49 % | second release: 50.56 % at ss_cold | CI record, duty bench (schematic, flattened output divider with an offset on every device, `doc/duty_bench.rst`) |
+| vreg settling from power-up, passives +20 % | at most 20 µs (own row) | 17.81 µs | 17.63 µs | 17.83 µs | 17.87 µs (ss_cold) | CI record and make corners, startup bench |
+| C1 preset to 1 % of vpre, passives +20 % | at most 0.25 µs (own row) | 0.108 µs | 0.191 µs | 0.066 µs | 0.136 µs (ss_cold) | CI record and make corners, startup bench |
+| duty_low, duty_high, 1.5 GHz into 20 fF, 30 seeds | 48.5 to 51.5 % | 49.49 to 50.47 % | 49.01 to 50.29 % | 49.71 to 50.49 % | 49.25 to 50.61 % (ss_cold) | CI record and make corners, duty bench (schematic, flattened output divider with an offset on every device, `doc/duty_bench.rst`) |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 10 cases, 0 unknown bits | 0 failures in 29 cases, 0 unknown bits | | | | CI record, logic bench (cocotb and Icarus around the plant, model) |
 
 The block and model cases below run outside CI as make targets, and their figures come from
@@ -92,6 +92,16 @@ the second release's ring, regulator and pump, which this release does not chang
 | lock held from -40 to 105 °C at fixed L | vctrl within 0.15 to 0.45 V (plan) | holds in all 28 cases (ss and ff, both directions, N = 6 to 12), vctrl 0.184 to 0.356 V after the move | make model-band-drift (doc/results/model-band-drift.txt, model with ring tables from the schematic) |
 | band reach of each chosen band, on both sides of vpre | half the step plus 1/W plus the drift over temperature and supply (plan) | holds in 1 of 35 cases: 9.4 to 16.1 % above vpre and 12.7 to 15.4 % below it against needs of 13.6 to 20.4 %, most of it the drift of vreg (`doc/failures/band-reach-budget.rst`) | make model-band-reach (doc/results/model-band-reach.txt, model with ring tables from the schematic) |
 | pump up and down currents, N = 12, vctrl 0.30 V | within 10 % over 0.15 to 0.45 V (plan) | up and down within 0.48 % of each other at the five corners; each within 7.1 % over the range (ss_hot) | make pump-corners (doc/results/pump-CORNER.txt, schematic) |
+
+The same run of `make corners` ran every CI bench at the three crossings of
+ringclock/crossings.toml. At ff_hot_low and ss_hot_rc_low every figure holds its row, the
+loop bench locking at both. At ff_cold_rc_high the ring, model, duty and startup benches hold
+their rows, but the loop bench fails: its settling deck, with the detector, pump, bias and
+regulator in transistors, finds no operating point, as the pump bench's detector and pump
+deck does at that crossing, so lock_every_corner and model_agreement have no figure there
+(doc/results/corner-loop-ff_cold_rc_high.txt, pending crossings). The loop bench printed its
+run folder as an absolute path on that commit; the clone's folder was taken out of the five
+loop printouts, and the bench now prints its folders relative to the repository.
 
 Each block's shortest bench was also run at three crossings of the ranges (fast and hot at
 the low supply, and passives against devices both ways; `make crossings`). The ring,
