@@ -63,7 +63,7 @@ CONTROL_EDGE   = 20e-12
 
 # The band fit and the whole top share one step, because gap_ppm compares the two and the
 # ring's frequency follows the step. A trial at 2 ps and 5 ps failed its halving check at
-# ss_hot and ff_cold (doc/results/step-loop-CORNER.txt), so every deck runs at half of it.
+# ss_hot and ff_cold (doc/results/step-loop-CORNER-2ps.txt), so every deck runs at half of it.
 # The settling run stalls on the detector's resets above 5 ps, and at ss_hot 2.5 ps moves
 # its settled error by 0.03 ps from 1.25 ps (doc/failures/loop-settle-step.rst).
 PROBE_TMAX      = 1e-12
@@ -918,20 +918,25 @@ def warm_top(ctx, run, band, vlock, preload):
                                  "whole top")
             end += PERIOD / 4
         period = float(edges[1] - edges[0])
+        # The filter starts at vlock, but the operating point and the idle pump move it by a
+        # fraction of a millivolt before the timed cycle, so the period is paired with the
+        # control voltage that the top held over that cycle.
+        vctrl = float(loopmeasure.cycle_means(time, values[:, 4], edges[:2])[0])
     except BaseException:
         session.close()
         raise
-    return session, edges[1], period
+    return session, edges[1], period, vctrl
 
 
 def transistor_run(ctx, band, vlock, gain_sign, preload):
     run = "transistor run"
-    session, first_fb, period = warm_top(ctx, run, band, vlock, preload)
+    session, first_fb, period, vtop = warm_top(ctx, run, band, vlock, preload)
     try:
         offset = PERIOD / period - 1
-        log(run, f"whole top at the fitted lock point {vlock:.4f} V with the pump off, started "
-                 f"under {preload * 1e3:.3f} mA on vreg: fb "
-                 f"period {period * 1e12:.1f} ps, {offset * 1e6:+.0f} ppm from the reference")
+        log(run, f"whole top started at the fitted lock point {vlock:.4f} V with the pump off, "
+                 f"under {preload * 1e3:.3f} mA on vreg: vctrl {vtop:.5f} V over the timed "
+                 f"cycle, fb period {period * 1e12:.1f} ps, {offset * 1e6:+.0f} ppm from the "
+                 f"reference")
 
         # Reference edge 0 lands on the fb edge after the first one. The source starts each
         # edge half its rise early, so that ref crosses vdd/2 on time. Edges 1 to 9 are left
@@ -949,7 +954,7 @@ def transistor_run(ctx, band, vlock, gain_sign, preload):
         session.close()
     log(run, f"{session.spent:.0f} s CPU in ngspice")
     ref, fb, ck, ck_out, vctrl, vreg, vdd, supply = values.T
-    result = {"cpu": session.spent, "offset": offset}
+    result = {"cpu": session.spent, "offset": offset, "vctrl": vtop}
 
     # count and phase
     start = nominal[0]
@@ -1233,11 +1238,13 @@ def loop_bench(ctx, args):
     spent["transistor run"] = cycles["cpu"]
 
     # gap between the settled lock point and the whole top's, as the top's frequency offset
-    # at the settled point
-    gap = cycles["offset"] + (fit.frequency(vlock) - fit.frequency(vfit)) / TARGET
-    log("transistor run", f"settled lock point {vlock:.4f} V against the fitted {vfit:.4f} V; "
-                          f"the whole top runs {gap * 1e6:+.0f} ppm off the reference at the "
-                          f"settled point, against {GAP_LIMIT * 1e6:.0f} ppm allowed")
+    # moved by the fit from the control voltage that the top held to the settled point
+    gap = loopmeasure.settled_gap(cycles["offset"], fit.frequency(cycles["vctrl"]),
+                                  fit.frequency(vlock), TARGET)
+    log("transistor run", f"settled lock point {vlock:.5f} V, fitted {vfit:.5f} V, whole top "
+                          f"timed at {cycles['vctrl']:.5f} V; the whole top runs "
+                          f"{gap * 1e6:+.0f} ppm off the reference at the settled point, "
+                          f"against {GAP_LIMIT * 1e6:.0f} ppm allowed")
     holds = (cycles["count_ok"] and cycles["correction_ok"]
              and cycles["error_max"] <= ERROR_LIMIT and abs(gap) <= GAP_LIMIT)
     report("gap_ppm", round(gap * 1e6, 0))

@@ -87,7 +87,7 @@ kind of deck and the record that chose it.
        moves band_overlap by 0.39 points against a margin of 6.0 at tt, and 8 ps fails there
    * - loop bench, band-choice probes, band fit and ten-cycle transistor run
      - 1 ps
-     - make loop-step (doc/results/step-loop-CORNER.txt): from 2 ps, Kvco at the lock point
+     - make loop-step on the trial steps (doc/results/step-loop-CORNER-2ps.txt): from 2 ps, Kvco at the lock point
        moved 1.85 % against 1.79 % allowed at ss_hot, and gap_ppm 526 to 905 ppm at ff_cold
    * - loop bench, settling run
      - 2.5 ps

@@ -236,7 +236,7 @@ gives them.
 The band, the count, the correction and the verdict must be the same in both runs, or the
 study stops. The study was run on a trial of twice these steps (2 ps for the ring decks and
 5 ps for the settling run) against the steps of the table, at tt, ss_hot and ff_cold
-(doc/results/step-loop-CORNER.txt). Every deck held at tt. At ss_hot and ff_cold some figures
+(doc/results/step-loop-CORNER-2ps.txt). Every deck held at tt. At ss_hot and ff_cold some figures
 moved by more than a tenth of their margins, as the table shows, so the trial's steps were
 halved at every corner.
 

@@ -77,6 +77,18 @@ def cycle_means(time, value, edges):
                      for first, second in zip(edges[:-1], edges[1:])])
 
 
+def settled_gap(offset, f_timed, f_settled, target):
+    """Offset of the whole top from the target at the settled control voltage.
+
+    offset is the top's measured frequency offset (f_top / target - 1) where the fit gives
+    f_timed; the fit's own move from f_timed to f_settled carries it to the settled point.
+    """
+    values = np.array([offset, f_timed, f_settled, target], dtype=float)
+    if not np.all(np.isfinite(values)) or target <= 0 or f_timed <= 0 or f_settled <= 0:
+        raise MeasurementError("the gap needs finite, positive frequencies")
+    return float(offset + (f_settled - f_timed) / target)
+
+
 def lock_verdict(ref_edges, errors, vctrl_means, cycles=20, tolerance=10e-12,
                  drift_limit=1e-3):
     """Lock holds when the last cycles stay within tolerance and vctrl has stopped moving.

@@ -490,3 +490,22 @@ def test_step_move_refuses_a_missing_figure():
         loopmeasure.step_move(None, 1.0, 1.0)
     with pytest.raises(MeasurementError):
         loopmeasure.step_move(1.0, float("nan"), 1.0)
+
+
+def test_settled_gap_carries_the_offset_along_the_fit():
+    # The top runs 500 ppm fast where the fit gives 3.000 GHz; the settled point lies where
+    # the fit gives 1.5 MHz less, so the top runs 500 - 500 = 0 ppm off there.
+    gap = loopmeasure.settled_gap(500e-6, 3.0e9, 3.0e9 - 1.5e6, 3.0e9)
+    assert gap == pytest.approx(0.0, abs=1e-12)
+    # a settled point above the timed one adds to the offset: the move's sign matters
+    gap = loopmeasure.settled_gap(500e-6, 3.0e9, 3.0e9 + 1.5e6, 3.0e9)
+    assert gap == pytest.approx(1000e-6, rel=1e-9)
+    # with the timed point above the settled one the offset is carried down instead
+    assert loopmeasure.settled_gap(500e-6, 3.0e9 + 1.5e6, 3.0e9, 3.0e9) == pytest.approx(0.0,
+                                                                                       abs=1e-12)
+
+
+def test_settled_gap_refuses_garbled_input():
+    for args in ((float("nan"), 3e9, 3e9, 3e9), (0.0, 3e9, 3e9, 0.0), (0.0, -1.0, 3e9, 3e9)):
+        with pytest.raises(MeasurementError):
+            loopmeasure.settled_gap(*args)
