@@ -84,8 +84,12 @@ the fb period between the first two fb edges after 5 ns of settling, one whole d
 cycle, and places reference edge 0 one such period after the second of them; the pump is
 enabled 0.5 ns after it. Edges 1
 to 9 keep the reference period. Edge 9 comes 10 ps late and edge 10 comes 10 ps early.
-The gap of the last row is the top's offset at the fitted lock point plus the fit's
-change of frequency between the fitted and the settled lock points.
+The gap of the last row is the top's offset over its timed fb period plus the fit's change
+of frequency between the control voltage that the top held over that period and the settled
+lock point. The top starts with its filter at the fitted lock point, but its operating point
+and the idle pump move vctrl by 0.1 to 0.3 mV before the timed period, which at ff_cold's
+4.3 GHz/V is about 400 ppm. Up to commit 7a0fd25 the gap took the fitted point in place of
+the held one, and read 905 ppm at ff_cold at 1 ps (doc/results/step-loop-ff_cold-fitted-gap.txt).
 
 3. Figures
 ==========
