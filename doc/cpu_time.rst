@@ -12,10 +12,19 @@ before the supply, pfdcp and flow benches 145 of them.
 1. Clean-clone CI run
 =====================
 
-The whole .ci/run was timed with /usr/bin/time in a fresh clone with an empty HOME, and make
-ci-record wrote its figures into doc/results/ci-run.txt. The table gives each bench's CPU a
-corner from that record against its allowance from the plan, which is given over the three
-corners.
+The whole .ci/run was timed with /usr/bin/time in a fresh clone of d4f5e56 with an empty
+HOME, and make ci-record wrote its figures into doc/results/ci-run.txt as it stood at commit
+8d3b591. The table gives each bench's CPU a corner from that record against its allowance
+from the plan, which is given over the three corners.
+
+The record now in doc/results/ci-run.txt is the clean-clone run of fbc3fe0 (exit 0, SIGNOFF
+OPEN, every row met that the earlier record met). It ran while a loop step study (five
+ngspice threads) shared the eight cores for its first 23 minutes, and every bench's CPU in it
+is 15 to 30 % above the earlier record's (loop 2634 to 3459 s a corner, model 491 to 553 s,
+its fault 563 to 629 s, ring 258 to 331 s), 228.6 CPU minutes and 55.8 minutes of wall time in
+all. The figures below keep the clean run of d4f5e56, whose decks and steps are the same; the
+only change to the benches since, the control voltage at which gap_ppm is taken, costs no
+simulation.
 
 .. list-table::
    :header-rows: 1
@@ -114,9 +123,12 @@ kind of deck and the record that chose it.
      - make step-startup (doc/results/step-startup-CORNER.txt at tt and ss_hot): preset_c1_us
        moved 3.8 ns against 5.6 ns allowed at ss_hot
 
-The loop bench's record was made at 2 and 5 ps against their halves. Its chosen 1 and 2.5 ps
-have not been compared with 0.5 and 1.25 ps in the whole bench, which make loop-step does in
-about 1.5 hours of wall time a corner.
+The loop bench's first record was made at 2 and 5 ps against their halves
+(doc/results/step-loop-CORNER-2ps.txt). make loop-step then compared the chosen 1 and 2.5 ps
+with 0.5 and 1.25 ps in the whole bench at tt, ss_hot and ff_cold, and every deck holds
+(doc/results/step-loop-CORNER.txt; doc/loop_bench.rst, section 6). At ff_cold it held only
+once gap_ppm was taken at the control voltage that the whole top held: at the fitted point it
+moved 20 ppm against 9.5 (doc/results/step-loop-ff_cold-fitted-gap.txt).
 
 3. Earlier runs
 ===============
@@ -142,7 +154,10 @@ These run as make targets, and their printouts are kept in doc/results.
      - make ring-step
    * - loop step record, 2 and 5 ps against 1 and 2.5 ps
      - 1150 to 1513 s and 2205 to 2829 s a corner
-     - make loop-step (it now compares 1 and 2.5 ps with their halves)
+     - the first make loop-step (doc/results/step-loop-CORNER-2ps.txt)
+   * - loop step record, 1 and 2.5 ps against 0.5 and 1.25 ps
+     - 2256 to 3017 s and 4375 to 5771 s a corner
+     - make loop-step (doc/results/step-loop-CORNER.txt)
    * - model step record
      - 1167 s at tt, 1197 s at ff_cold
      - make step-model

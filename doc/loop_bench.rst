@@ -282,9 +282,48 @@ The settling deck alone was also run at ss_hot on the fit of the trial, so that 
 step changed. Its settled error read 7.95, 8.78 and 8.75 ps at 5, 2.5 and 1.25 ps, and
 step_error_pct 2.12, 2.56 and 2.55 %. The settling run at 2.5 ps therefore holds at ss_hot.
 
-The ring decks at 1 ps have not been checked against 0.5 ps in the loop bench. This matters
-most for gap_ppm at ff_cold, which reads 905 ppm against 1000 ppm. For the ring decks, the ring bench's record moved the frequency by 0.05 %
-and Kvco/f by 0.16 % from 1 ps to 0.5 ps (doc/results/ring-step-tt.txt).
+``make loop-step`` then ran the steps of the table against half of them (0.5 ps for the ring
+decks, 1.25 ps for the settling run) at tt and ss_hot on commit 1cabd8e, and at ff_cold on
+commit 7a0fd25 (doc/results/step-loop-CORNER.txt). Every deck holds at every corner. The first
+run at ff_cold, with the gap taken at the fitted point, failed for the transistor run alone:
+gap_ppm read 905 and 885 ppm, a move of 20 ppm against the 9.5 ppm that its margin then
+allowed (doc/results/step-loop-ff_cold-fitted-gap.txt). With the gap taken at the control
+voltage that the top held (section 2), it reads 543 and 527 ppm, a move of 16 ppm against
+46 ppm, and the step holds. The moves at the chosen steps, against a tenth of each margin,
+are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Kvco at the fitted lock point
+     - 0.28 % against 1.65 %
+     - 0.47 % against 1.74 %
+     - 0.21 % against 1.71 %
+   * - settle_error_ps
+     - 0.09 against 0.26 ps
+     - 0.03 against 0.12 ps
+     - 0.24 against 0.47 ps
+   * - step_error_pct
+     - 0.06 against 1.65
+     - 0.00 against 1.74
+     - 0.13 against 1.71
+   * - gap_ppm
+     - 2 against 49 ppm (gap at the fitted point)
+     - 1 against 53 ppm (gap at the fitted point)
+     - 16 against 46 ppm
+   * - transistor_error_max_ps
+     - 0.03 against 1.86 ps
+     - 0.04 against 0.90 ps
+     - 0.29 against 1.77 ps
+
+The records at tt and ss_hot were made before the gap's change, so their gap_ppm is the gap at
+the fitted point. The change moves only gap_ppm; at ff_cold the top's vctrl sat 0.26 and
+0.24 mV above the fitted point in the two runs. The tt and ss_hot studies have not been rerun
+with the new gap.
 
 7. CPU time
 ===========

@@ -73,7 +73,7 @@ decks' steps come from their halving records (doc/cpu_time.rst, section 2).
 | bandwidth_low, bandwidth_high | 3 to 20 MHz | 5.45 to 13.26 MHz | 4.57 to 14.04 MHz | 6.56 to 12.09 MHz | 5.25 MHz (ss_cold) to 12.76 MHz (ff_hot) | CI record and make corners, model bench (model) |
 | phase_margin | at least 50° | 69.0° | 68.5° | 64.6° | 63.7° (ff_hot) | CI record and make corners, model bench (model) |
 | random_jitter, 10 kHz to 125 MHz at 1.5 GHz | at most 4 ps rms | 1.75 ps | 1.76 ps | 1.57 ps | 1.98 ps (ss_cold) | CI record and make corners, model bench (model, estimate from device noise with the BSIM-CMG default flicker) |
-| lock_typical, lock_every_corner | locked | locked: settled to 7.40 ps, 620 ns after the first reference edge; transistor run within 11.43 ps, 514 ppm | locked: 8.76 ps, 1032 ns; 21.03 ps, -474 ppm | locked: 5.35 ps, 288 ns; 12.31 ps, 905 ppm | locked at both: ss_cold -7.05 ps, 776 ns; 19.32 ps, -277 ppm; ff_hot 4.39 ps, 320 ns; 11.87 ps, 37 ppm | CI record and make corners, loop bench (settling run with a behavioural ring and dividers, then ten cycles of the whole transistor top) |
+| lock_typical, lock_every_corner | locked | locked: settled to 7.40 ps, 620 ns after the first reference edge; transistor run within 11.43 ps, 376 ppm | locked: 8.76 ps, 1032 ns; 21.03 ps, -374 ppm | locked: 5.35 ps, 288 ns; 12.31 ps, 543 ppm | locked at both: ss_cold -7.05 ps, 776 ns; 19.32 ps, -277 ppm; ff_hot 4.39 ps, 320 ns; 11.87 ps, 37 ppm (gap taken at the fitted point, before the change of doc/loop_bench.rst, section 2) | CI record and make corners, loop bench (settling run with a behavioural ring and dividers, then ten cycles of the whole transistor top) |
 | model_agreement | at most 20 % | 3.52 % | 2.57 % | 2.93 % | 5.81 % (ss_cold) | CI record and make corners, loop bench: settling run against the model's sampled phase-step response |
 | power, ring at 3.0 GHz, output 1.5 GHz | at most 20 mW at tt | 1.85 mW | 1.62 mW | 2.21 mW | 2.45 mW (ff_hot) | CI record and make corners, loop bench, reference cycles 1 to 9 of the ten-cycle transistor run |
 | reference spur, N = 12 | at most -35 dBc at ss_hot | -68.0 dBc | -82.5 dBc | -62.6 dBc | -72.5 dBc (ss_cold) | CI record and make corners, loop bench, reference cycles 1 to 9 of the ten-cycle transistor run |
@@ -112,8 +112,10 @@ current span and the pump bench's operating point miss at one crossing each, as
 The rows still open, and the parts of the specification not built yet, stand in
 `signoff/pending` with their reasons. The ring, model, duty and startup benches hold their
 CPU allowances at their own steps, but the loop bench's decks fail their halving check above
-1 ps for the ring and 2.5 ps for the settling run, so it takes about twice its allowance and
-the whole CI run 178.6 CPU minutes against 145 (`doc/cpu_time.rst`).
+1 ps for the ring and 2.5 ps for the settling run, so it takes about twice its allowance. The
+whole CI run took 178.6 CPU minutes against 145 in the clean-clone run of d4f5e56, and 228.6
+in the CI record of fbc3fe0, which shared the cores with a loop step study for its first 23
+minutes (`doc/cpu_time.rst`).
 
 The tuning curves of the sixteen bands at tt are plotted in `doc/ring_tuning.png` (ring
 bench, schematic, with the bias and regulator in transistors), and the phase noise by source
