@@ -30,7 +30,7 @@ simulation.
    :header-rows: 1
 
    * - bench
-     - CPU a corner in the CI record
+     - CPU a corner in the clean-clone run of d4f5e56
      - allowance, three corners
    * - ring
      - 208 (ff_cold) to 271 s (ss_hot); 215 s at tt
@@ -75,7 +75,7 @@ follows the reference and the detector: an XSPICE table oscillator in place of t
 stalled at the first fb edge at every maximum step from 10 to 50 ps, as the B-source had, and
 leaving the regulator out of the settling deck saved nothing (55.3 s of CPU for 50 ns at
 2.5 ps either way; doc/failures/loop-settle-step.rst). The loop bench therefore keeps its
-steps, and the budget stays pending with its best figure, the CI record's 178.6 CPU minutes.
+steps, and the budget stays pending with its best figure, the 178.6 CPU minutes of the clean-clone run of d4f5e56.
 
 2. Steps from the halving record
 ================================

@@ -595,7 +595,7 @@ the third release's duty and supply work. Each of those stands in signoff/pendin
        record, with a short reset deck. The figures of the model stay in one bench, because
        the locked rows name them as the model bench's, so the split into a loop-dynamics
        bench and a jitter bench waits for a change of the locked limits.
-     - doc/cpu_time.rst from the CI record: 419 to 469 s a corner for the bench, 367 (ss_hot) to 404 s (tt) for
+     - doc/cpu_time.rst from the clean-clone run of d4f5e56: 419 to 469 s a corner for the bench, 367 (ss_hot) to 404 s (tt) for
        its fault.
    * - RV30
      - Clean-clone runs took 316 to 414 CPU minutes at five corners.
@@ -604,7 +604,7 @@ the third release's duty and supply work. Each of those stands in signoff/pendin
        each deck's step from a halving record (make steps, make loop-step): ring bands at
        4 ps, the model's ring table at 2 ps and kicks at 1.25 ps, duty at 4 ps, startup at
        20 ns. The loop bench's decks fail their halving check above 1 ps and 2.5 ps.
-     - doc/cpu_time.rst from the CI record: 178.6 CPU minutes against 145, not met
+     - doc/cpu_time.rst from the clean-clone run of d4f5e56: 178.6 CPU minutes against 145, not met
        (pending ci-cpu-budget, loop-bench-time), after three recorded attempts. make corners
        ran on commit 1cabd8e (doc/results/corner-BENCH-CORNER.txt): every figure holds its
        row except the loop bench at ff_cold_rc_high, whose settling deck finds no operating
