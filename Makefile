@@ -8,9 +8,9 @@ WIRES  ?= 1
 
 RESULTS = doc/results
 
-.PHONY: all netlist lock lock-full ring-restart ring-step loop-step steps ring-bands regulator-corners pump-corners crossings corners blocks test pytest signoff ci-record clean
+.PHONY: all netlist model lock lock-full ring-restart ring-step loop-step steps ring-bands regulator-corners pump-corners crossings corners blocks test pytest signoff ci-record clean
 
-all: netlist lock
+all: netlist model
 
 # ------------------------------------------------------------------------------------------
 # Netlists
@@ -20,8 +20,12 @@ netlist:
 	$(PYTHON) -m ringclock.netlist
 
 # ------------------------------------------------------------------------------------------
-# Typical-corner lock
+# Typical-corner model and lock
 # ------------------------------------------------------------------------------------------
+
+# Ring table, loop cases, jitter and lock time, with their log on the terminal
+model: netlist
+	$(PYTHON) benches/model.py --corner $(CORNER)
 
 # The log and the plot of the settling run go to runs/loop/$(CORNER)
 lock: netlist

@@ -13,6 +13,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 import time as time_module
 
 import numpy as np
@@ -24,7 +25,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from behavioural import RingFit, ring_and_dividers  # noqa: E402
 from capacitance import CapacitanceError, spice_value  # noqa: E402
 from ring import BAND_ELEMENTS  # noqa: E402
-from ringclock import loopmeasure, measure, netlist, sim  # noqa: E402
+from ringclock import loopmeasure, measure, netlist, sim, tuning  # noqa: E402
 
 # ------------------------------------------------------------------------------------------
 # Operating point
@@ -70,6 +71,7 @@ PROBE_TMAX      = 1e-12
 RING_TMAX       = 1e-12
 SETTLE_TMAX     = 2.5e-12
 FULL_SEGMENT_PS = 50_000
+PROGRESS_STEP   = 20e-9
 
 # ------------------------------------------------------------------------------------------
 # Ring points
@@ -92,6 +94,13 @@ FIT_STEP       = 0.2e-9
 # lengthens a plateau.
 CYCLE_MARGIN   = 1.5
 ESTIMATE_SLOPE = 2.5
+LOCAL_MARGIN   = 0.05
+FIT_CAP        = 120e-9
+PAUSE_GAP      = 10e-12
+
+# The behavioural ring's curve passes through the three plateaus of the local gain exactly
+# and fits the others by least squares.
+CURVE_DEGREE   = 4
 
 # The regulator's operating point is found with the ring stopped, and its error amplifier
 # then takes several nanoseconds to settle to the ring's load, which at ss_hot moved the
@@ -110,7 +119,7 @@ PHASE_START    = 200e-12
 FB_RISE_MIN    = 15e-12
 SETTLE_FIRST   = 400e-9
 SETTLE_SEGMENT = 40e-9
-SETTLE_CAP     = 1200e-9
+SETTLE_CAP     = 1600e-9
 LOCK_CYCLES    = 20
 LOCK_TOLERANCE = 10e-12
 DRIFT_LIMIT    = 1e-3
@@ -121,12 +130,16 @@ COMPARE_CYCLES = 40
 # Transistor run
 # ------------------------------------------------------------------------------------------
 
-CYCLES         = 10
 MEASURED       = 8
 FIRST_MEASURED = 1
 STEP_EDGE      = FIRST_MEASURED + MEASURED
-RETURN_EDGE    = STEP_EDGE + 1
-STEP_SIZE      = 10e-12
+AFTER_STEP     = 4
+LAST_EDGE      = STEP_EDGE + AFTER_STEP
+TREND_CYCLES   = 4
+# The reference steps later, so that the moved edge and its pump pulse fall after the
+# window of power and spur, which ends on the unmoved edge.
+TOP_STEP       = 100e-12
+TOP_TAIL       = 0.4e-9
 KICK_SPAN      = 1e-9
 KICK_MINIMUM   = 0.2e-3
 GAP_LIMIT      = 1e-3
@@ -145,26 +158,32 @@ class BenchError(RuntimeError):
 # ------------------------------------------------------------------------------------------
 
 class Log:
-    """Progress lines to the run folder's log, and to stderr unless quiet."""
+    """Lines to the run folder's log, and to stderr unless quiet; progress lines always."""
 
     def __init__(self):
         self.handle = None
         self.quiet = False
+        self.lock = threading.Lock()
 
     def open(self, path, quiet):
         self.handle = open(path, "w")
         self.quiet = quiet
 
-    def __call__(self, run, text):
+    def __call__(self, run, text, progress=False):
         line = f"[{run}] {text}"
-        if self.handle:
-            self.handle.write(line + "\n")
-            self.handle.flush()
-        if not self.quiet:
-            print(line, file=sys.stderr, flush=True)
+        with self.lock:
+            if self.handle:
+                self.handle.write(line + "\n")
+                self.handle.flush()
+            if progress or not self.quiet:
+                print(line, file=sys.stderr, flush=True)
+
+    def progress(self, run, text):
+        self(run, f"{text}, {bench_cpu():.0f} s CPU in the bench so far", progress=True)
 
 
 log = Log()
+LIVE_SESSIONS = set()
 
 
 def shown(path):
@@ -176,6 +195,17 @@ def shown(path):
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def bench_cpu():
+    """CPU of every finished child and of the ngspice sessions still running."""
+    total = cpu_seconds()
+    for session in list(LIVE_SESSIONS):
+        try:
+            total += session.cpu()
+        except (OSError, IndexError, ValueError):
+            pass
+    return total
 
 
 class Session:
@@ -192,6 +222,7 @@ class Session:
         self.saves = saves
         self.timeout = timeout
         self.pauses = 0
+        self.reached = 0.0
         self.started = False
         self.spent = 0.0
         sim.write_spiceinit(self.directory)
@@ -203,6 +234,7 @@ class Session:
         self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.directory, text=True,
                                         stdin=subprocess.PIPE, stdout=self.log_file,
                                         stderr=subprocess.STDOUT)
+        LIVE_SESSIONS.add(self)
         self.send(f"source {name}.sp")
 
     def send(self, *commands):
@@ -214,15 +246,28 @@ class Session:
         ticks = fields.split()
         return (int(ticks[11]) + int(ticks[12])) / os.sysconf("SC_CLK_TCK")
 
-    def advance(self, end):
-        """Run on to the end time and return every saved point from zero."""
-        data = f"{self.name}_pause{self.pauses}.txt"
+    def advance(self, end, progress=None):
+        """Run on to the end time and return every saved point from zero.
+
+        With progress, the run also pauses every progress seconds of simulated time on the
+        way, without writing data, to report its CPU.
+        """
+        if progress:
+            first = int(np.floor(self.reached / progress)) + 1
+            for count in range(first, int(np.ceil(end / progress))):
+                self.pause(count * progress, data=False)
+        return self.pause(end)
+
+    def pause(self, end, data=True):
+        written = f"{self.name}_pause{self.pauses}.txt"
         marker = self.directory / f"{self.name}_pause{self.pauses}.done"
         self.pauses += 1
         self.send("delete all", f"stop when time > {end:.6e}",
                   "resume" if self.started else "run",
-                  f"wrdata {data} {' '.join(self.saves)}", f"shell touch {marker.name}")
+                  *([f"wrdata {written} {' '.join(self.saves)}"] if data else []),
+                  f"shell touch {marker.name}")
         self.started = True
+        self.reached = end
         waited = 0.0
         while not marker.exists():
             if self.process.poll() is not None:
@@ -234,9 +279,12 @@ class Session:
             time_module.sleep(0.2)
             waited += 0.2
         self.check_log()
-        time, values = sim.read_wrdata(self.directory / data, len(self.saves))
+        log.progress(self.run, f"{self.name}: {end * 1e9:.1f} ns simulated, {self.cpu():.0f} s "
+                               "CPU in this run")
+        if not data:
+            return None
+        time, values = sim.read_wrdata(self.directory / written, len(self.saves))
         sim.require_end(time, end, self.name)
-        log(self.run, f"{self.name}: {end * 1e9:.1f} ns simulated, {self.cpu():.1f} s CPU so far")
         return time, values
 
     def alter(self, source, points):
@@ -265,6 +313,7 @@ class Session:
         except subprocess.TimeoutExpired:
             self.process.kill()
             self.process.wait()
+        LIVE_SESSIONS.discard(self)
         self.log_file.close()
 
 
@@ -401,7 +450,7 @@ def preload_source(node, preload, ring_start):
 
 
 def ring_deck(ctx, band, vctrl, stop, name, ring_start=RING_START, dividers=True, start=None,
-              preload=0.0, vctrl_points=None, held_preload=False, tmax=None):
+              preload=0.0, vctrl_points=None, held_preload=False, tmax=None, control=True):
     """bias, ldo, ring and both dividers in transistors, with vctrl held by a source.
 
     held_preload draws the preload as a constant current, for an operating-point deck.
@@ -433,7 +482,8 @@ def ring_deck(ctx, band, vctrl, stop, name, ring_start=RING_START, dividers=True
                    "xoutdiv vreg vdd 0 ck m0 m1 out_en ck_out outdiv",
                    f"Cload   ck_out 0 {OUTPUT_LOAD}"]) if dividers else "",
         "",
-        transient(stop, tmax or RING_TMAX, RING_SAVES, name, start=start, ring=True),
+        transient(stop, tmax or RING_TMAX, RING_SAVES, name, control=control, start=start,
+                  ring=True),
     ])
 
 
@@ -510,7 +560,8 @@ def top_deck(ctx, band, ref_edges, timed, stop, tmax, name, vctrl_start, saves, 
     """The whole ringclock top in transistors."""
     lines = [
         f"* ringclock loop bench: whole top, band {band}",
-        ctx.includes(*BLOCKS, "ringclock"),
+        ctx.includes(*BLOCKS),
+        f'.include "{sensed_top(ctx).name}"',
         controls(ctx.vdd, band, timed),
         reference_source(ctx.vdd, ref_edges),
         "",
@@ -522,10 +573,31 @@ def top_deck(ctx, band, ref_edges, timed, stop, tmax, name, vctrl_start, saves, 
     start = operating_point(ctx, band, PRESET_VCTRL if vctrl_start is None else vctrl_start,
                             name, prefix="xdut.", preload=preload)
     held = start["xdut.vpre"] if vctrl_start is None else vctrl_start
+    if "xdut.iunit_cp" in start:
+        start["xdut.iunit_bias"] = start["xdut.iunit_cp"]
     for node in lpf_capacitor_nodes():
         start["xdut." + ("" if node == "vctrl" else "xlpf.") + node] = held
     lines += ["", transient(stop, tmax, saves, name, control, start=start, ring=True)]
     return "\n".join(lines)
+
+
+def sensed_top(ctx):
+    """The built top with a zero-volt source between the bias and the pump's unit current."""
+    path = ROOT / "build" / "blocks" / "ringclock.sp"
+    if not path.exists():
+        raise BenchError("block ringclock is not built: run make netlist")
+    lines = path.read_text().splitlines()
+    found = [index for index, line in enumerate(lines)
+             if line.split() and line.split()[0].lower() == "xbias"]
+    if len(found) != 1 or lines[found[0]].split().count("iunit_cp") != 1:
+        raise BenchError("the top's bias instance with one iunit_cp port was not found")
+    tokens = lines[found[0]].split()
+    tokens[tokens.index("iunit_cp")] = "iunit_bias"
+    lines[found[0]] = " ".join(tokens)
+    lines.insert(found[0] + 1, "Viunit iunit_cp iunit_bias 0")
+    sensed = ctx.directory / "ringclock_sensed.sp"
+    sensed.write_text("\n".join(lines) + "\n")
+    return sensed
 
 
 # ------------------------------------------------------------------------------------------
@@ -575,27 +647,63 @@ def cycle_window(frequency):
     return (RATIO + CYCLE_MARGIN) / frequency
 
 
-def ring_plateaus(ctx, run, band, vctrls, preload, estimates):
-    """One deck that holds vctrl at each point in turn once vreg has crept to its level.
+class PlateauDeck:
+    """One ring deck that holds vctrl at each point in turn, paused after each set of points.
 
     Each plateau lasts one whole divider cycle at a low estimate of its frequency, because the
     divider loads the ring differently in each of its RATIO states and only whole cycles leave
-    that pattern out. Returns a RingPoint a vctrl.
+    that pattern out. Later sets are added to the control source while the run is paused, so
+    vreg settles under the ring's load once.
     """
-    name = f"ring_l{band}_" + "_".join(f"v{round(vctrl * 1000)}" for vctrl in vctrls)
-    windows = [cycle_window(estimate) for estimate in estimates]
-    starts = [RING_START + FIT_SETTLE + sum(windows[:index]) + index * FIT_STEP
-              for index in range(len(vctrls))]
-    stop = starts[-1] + windows[-1]
-    corners = [(0.0, vctrls[0])]
-    for moment, before, after in zip(starts[1:], vctrls, vctrls[1:]):
-        corners += [(moment - FIT_STEP, before), (moment - FIT_STEP + CONTROL_EDGE, after)]
-    start = operating_point(ctx, band, vctrls[0], name, preload=preload)
-    text = ring_deck(ctx, band, vctrls[0], stop, name, start=start, preload=preload,
-                     vctrl_points=corners)
-    sim.run_deck(ctx.directory, name, text)
-    time, values = sim.read_wrdata(ctx.directory / f"{name}.txt", len(RING_SAVES))
-    sim.require_end(time, stop, name)
+
+    def __init__(self, ctx, run, band, preload, first):
+        self.ctx, self.run, self.band = ctx, run, band
+        self.name = f"ring_l{band}_fit"
+        self.corners = [(0.0, first)]
+        self.free = RING_START + FIT_SETTLE
+        self.held = first
+        self.preload = preload
+        self.session = None
+
+    def measure(self, vctrls, estimates):
+        """Plateaus at vctrls, in this order; returns a RingPoint a vctrl."""
+        windows = [cycle_window(estimate) for estimate in estimates]
+        starts = []
+        moment = self.free
+        for vctrl, window in zip(vctrls, windows):
+            if vctrl != self.held:
+                self.corners += [(moment, self.held), (moment + CONTROL_EDGE, vctrl)]
+                moment += FIT_STEP
+                self.held = vctrl
+            starts.append(moment)
+            moment += window
+        if moment > FIT_CAP:
+            raise BenchError(f"the fit deck would run past {FIT_CAP * 1e9:.0f} ns")
+        if self.session is None:
+            first = self.corners[0][1]
+            start = operating_point(self.ctx, self.band, first, self.name, preload=self.preload)
+            text = ring_deck(self.ctx, self.band, first, FIT_CAP, self.name, start=start,
+                             preload=self.preload, vctrl_points=self.corners, control=False)
+            self.session = Session(self.ctx, self.run, self.name, text, RING_SAVES)
+        else:
+            self.session.alter("vctrl", self.corners)
+        time, values = self.session.advance(moment, progress=PROGRESS_STEP)
+        self.free = time[-1] + PAUSE_GAP
+        points = plateau_points(self.ctx, self.name, time, values, vctrls, starts, windows)
+        for vctrl, point in points.items():
+            log(self.run, f"band {self.band} vctrl {vctrl:.4f} V: ck {point.frequency / 1e9:.4f} "
+                          f"GHz, vreg {point.vreg:.4f} V, vreg load {point.load * 1e3:.3f} mA, "
+                          f"in one deck started under {self.preload * 1e3:.3f} mA")
+        return points
+
+    def close(self):
+        if self.session is None:
+            return 0.0
+        self.session.close()
+        return self.session.spent
+
+
+def plateau_points(ctx, name, time, values, vctrls, starts, windows):
     ck, fb, _, vreg, sense, vpre = values.T
     rise = fb_rise_time(time, fb, ctx.vdd)
     fb_edges = measure.crossings(time, fb, ctx.vdd / 2)
@@ -608,13 +716,9 @@ def ring_plateaus(ctx, run, band, vctrls, preload, estimates):
         try:
             frequency = loopmeasure.divider_cycle_frequency(edges, RATIO)
         except loopmeasure.MeasurementError as error:
-            raise BenchError(f"{name} at {vctrl:.3f} V: {error}") from None
+            raise BenchError(f"{name} at {vctrl:.4f} V: {error}") from None
         points[vctrl] = RingPoint(frequency, vreg_mean, float(np.mean(sense[inside])),
                                   float(np.mean(vpre[inside])), rise, fb_edges)
-    for vctrl, point in points.items():
-        log(run, f"band {band} vctrl {vctrl:.3f} V: ck {point.frequency / 1e9:.4f} GHz, "
-                 f"vreg {point.vreg:.4f} V, vreg load {point.load * 1e3:.3f} mA, in one deck "
-                 f"started under {preload * 1e3:.3f} mA")
     return points
 
 
@@ -646,6 +750,8 @@ def choose_band(ctx):
             seen[band] = ring_points(ctx, run, band, {PRESET_VCTRL: PRELOAD_PER_HZ * TARGET}, 1,
                                      settle=PROBE_SETTLE, window=PROBE_WINDOW,
                                      tmax=PROBE_TMAX)[PRESET_VCTRL]
+            log.progress(run, f"band {band} probed: {seen[band].frequency / 1e9:.4f} GHz at "
+                              f"{PRESET_VCTRL:.2f} V")
         return seen[band].frequency
 
     first = loopmeasure.equation_band(BAND_ELEMENTS, ELEMENT_DELAY, FIXED_DELAY, TARGET)
@@ -664,47 +770,136 @@ def choose_band(ctx):
                          + ", ".join(f"{band}: {value / 1e9:.4f} GHz"
                                      for band, value in zip(ordered, frequencies)))
     band = min(seen, key=lambda key: abs(seen[key].frequency - TARGET))
-    log(run, f"band {band} chosen: {seen[band].frequency / 1e9:.4f} GHz at "
-             f"{PRESET_VCTRL:.2f} V, {len(seen)} bands run from band {first} of the ring's "
-             f"equation, delays scaled by {scale:.3f}")
+    log.progress(run, f"band {band} chosen: {seen[band].frequency / 1e9:.4f} GHz at "
+                      f"{PRESET_VCTRL:.2f} V, {len(seen)} bands run from band {first} of the "
+                      f"ring's equation, delays scaled by {scale:.3f}")
     return band, seen[band]
 
 
-def fit_band(ctx, band, preset_point, jobs):
-    """Cubic f(vctrl) of the chosen band, with points on both sides of the lock point.
+class LocalCurve(RingFit):
+    """f(vctrl) through the local plateaus exactly, fitted to every other point."""
 
-    A band's tuning curve is S-shaped, and a quadratic through five points spread over the
-    range missed them by 36 MHz at tt. Three points span the preset, one sits on the lock
-    point that those three predict, and one more lies beyond it. The ring's current follows
-    its frequency, so the first deck starts under the probe's current scaled by 1 per volt
-    to its first point, and the second under the current that the first three give there.
+    def __init__(self, others, local, degree=CURVE_DEGREE):
+        every = {**others, **local}
+        volts = sorted(every)
+        super().__init__(volts, [every[volt] for volt in volts], degree=degree)
+        try:
+            self.coefficients = loopmeasure.pinned_polynomial(others, local, degree)
+        except loopmeasure.MeasurementError as error:
+            raise BenchError(f"no curve through the plateaus: {error}") from None
+        self.residual = float(np.max(np.abs(self.frequency(np.array(volts))
+                                            - np.array([every[volt] for volt in volts]))))
+        travel = np.linspace(volts[0], volts[-1], 201)
+        if np.any(self.gain(travel) <= 0):
+            raise BenchError(f"the curve through the plateaus falls between {volts[0]:.3f} and "
+                             f"{volts[-1]:.3f} V")
+
+
+class BandFit:
+    """The chosen band's curve for the behavioural ring, and its lock point and local gain."""
+
+    def __init__(self, curve, coarse, local, lock, kvco):
+        self.curve = curve
+        self.coarse = coarse
+        self.local = local
+        self.lock = lock
+        self.kvco = kvco
+
+    def top_gain(self, vctrl, offset):
+        """Lock point and local gain of a top that runs offset off the target at vctrl.
+
+        The top's frequency is taken to keep its ratio to the curve near the lock point.
+        """
+        frequency = float(self.curve.frequency(vctrl)) / (1 + offset)
+        try:
+            lock, slope = tuning.local_gain(self.local, frequency)
+        except tuning.TuningError as error:
+            raise BenchError(f"the whole top's lock point: {error}") from None
+        return lock, slope * TARGET / frequency
+
+
+def local_plateaus(centre):
+    centre = float(np.clip(centre, VCTRL_MIN + tuning.SPAN, VCTRL_MAX - tuning.SPAN))
+    return tuning.span_points(centre)
+
+
+def fit_band(ctx, band, preset_point):
+    """Lock point and local gain of the chosen band, and a curve over the loop's travel.
+
+    Three plateaus span the preset, and the lock point that they predict gets three plateaus
+    of its own, 20 mV apart, whose parabola gives the lock point and the slope there. One more
+    plateau beyond the preset on the lock point's side widens the curve that the settling
+    run's ring follows. The ring's current follows its frequency, so the deck starts under the
+    probe's current scaled by 1 per volt to its first point.
     """
     run = "band fit"
     first = (PRESET_VCTRL - FIT_SPAN, PRESET_VCTRL, PRESET_VCTRL + FIT_SPAN)
     estimates = [preset_point.frequency * (1 - ESTIMATE_SLOPE * abs(vctrl - PRESET_VCTRL))
                  for vctrl in first]
-    points = ring_plateaus(ctx, run, band, first,
-                           preset_point.load * (1 + (first[0] - PRESET_VCTRL)), estimates)
-    vctrl = sorted(points)
-    guess = RingFit(vctrl, [points[v].frequency for v in vctrl]).vctrl_for(TARGET)
-    guess = float(np.clip(guess, VCTRL_MIN, VCTRL_MAX))
-    nearest = min(points, key=lambda known: abs(known - guess))
-    if abs(nearest - guess) < FIT_SPAN / 12:
-        guess = nearest + np.copysign(FIT_SPAN / 6, guess - nearest)
-    far = PRESET_VCTRL + np.copysign(2 * FIT_SPAN, guess - PRESET_VCTRL)
-    second = tuple(sorted((round(guess, 4), round(far, 4))))
-    line = RingFit(vctrl, [points[v].frequency for v in vctrl], degree=1)
-    estimates = [line.frequency(vctrl) * (1 - ESTIMATE_SLOPE * FIT_SPAN) for vctrl in second]
-    points.update(ring_plateaus(ctx, run, band, second, load_at(points, second[0]), estimates))
-    vctrl = sorted(points)
-    fit = RingFit(vctrl, [points[v].frequency for v in vctrl], degree=3)
-    lock = fit.vctrl_for(TARGET, guess=guess)
+    deck = PlateauDeck(ctx, run, band, preset_point.load * (1 + (first[0] - PRESET_VCTRL)),
+                       first[0])
+    try:
+        coarse = deck.measure(first, estimates)
+        frequencies = {vctrl: point.frequency for vctrl, point in coarse.items()}
+        try:
+            guess = tuning.estimate(frequencies, TARGET)
+        except tuning.TuningError as error:
+            raise BenchError(f"band {band}: {error}") from None
+        if guess is None:
+            volts = sorted(frequencies)
+            guess = RingFit(volts, [frequencies[volt] for volt in volts]).vctrl_for(TARGET)
+        line = RingFit(sorted(frequencies), [frequencies[v] for v in sorted(frequencies)],
+                       degree=1)
+
+        # local plateaus first, the far point last, each walked from the preset's side
+        local = local_plateaus(guess)
+        far = PRESET_VCTRL + np.copysign(2 * FIT_SPAN, guess - PRESET_VCTRL)
+        second = sorted(local, reverse=guess < PRESET_VCTRL)
+        if min(abs(far - vctrl) for vctrl in local) > FIT_SPAN / 3:
+            second.append(round(far, 4))
+        estimates = [line.frequency(vctrl) * (1 - (LOCAL_MARGIN if vctrl in local
+                                                    else ESTIMATE_SLOPE * FIT_SPAN))
+                     for vctrl in second]
+        points = deck.measure(second, estimates)
+        try:
+            lock, kvco = tuning.local_gain({v: points[v].frequency for v in local}, TARGET)
+        except tuning.TuningError as error:
+            # one more set of three around the better estimate that every point gives
+            every = {**frequencies, **{v: p.frequency for v, p in points.items()}}
+            better = tuning.estimate(every, TARGET)
+            log(run, f"local gain not read ({error}); three more plateaus around "
+                     f"{better if better is None else round(better, 4)} V")
+            if better is None:
+                raise BenchError(f"band {band} does not reach the target") from None
+            local = local_plateaus(better)
+            retry = [vctrl for vctrl in local if vctrl not in points]
+            points.update(deck.measure(retry, [line.frequency(v) * (1 - LOCAL_MARGIN)
+                                               for v in retry]))
+            try:
+                lock, kvco = tuning.local_gain({v: points[v].frequency for v in local},
+                                               TARGET)
+            except tuning.TuningError as again:
+                raise BenchError(f"band {band}: {again}") from None
+    finally:
+        spent = deck.close()
+    log.progress(run, f"band {band}: plateaus at {len(coarse) + len(points)} points, "
+                      f"{spent:.0f} s CPU in the fit deck")
     if not VCTRL_MIN <= lock <= VCTRL_MAX:
         raise BenchError(f"band {band} reaches the target only at {lock:.3f} V")
-    log(run, f"cubic f(vctrl) on {len(vctrl)} points, largest residual "
-             f"{fit.residual / 1e6:.2f} MHz, Kvco {fit.gain(lock) / 1e9:.3f} GHz/V at the "
-             f"fitted lock point {lock:.4f} V")
-    return fit, points
+
+    every = {**coarse, **points}
+    local_frequencies = {vctrl: every[vctrl].frequency for vctrl in local}
+    others = {vctrl: point.frequency for vctrl, point in every.items() if vctrl not in local}
+    curve = LocalCurve(others, local_frequencies)
+    curve_lock = curve.vctrl_for(TARGET, guess=lock)
+    log(run, f"local gain from the plateaus at {', '.join(f'{v:.4f}' for v in local)} V: lock "
+             f"point {lock:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V ({kvco / TARGET:.3f} f per volt)")
+    log(run, f"degree-{CURVE_DEGREE} curve through those three and fitted to the other "
+             f"{len(others)} points, largest residual {curve.residual / 1e6:.2f} MHz; it meets "
+             f"the target at {curve_lock:.4f} V with a slope of "
+             f"{curve.gain(curve_lock) / 1e9:.3f} GHz/V")
+    return BandFit(curve, {v: p.frequency for v, p in coarse.items()}, local_frequencies,
+                   lock, kvco), every
 
 
 def load_at(points, vctrl):
@@ -776,7 +971,7 @@ def settling_run(ctx, band, fit, points, cap):
         session.close()
     lock["cpu"] = session.spent
     lock["step"] = step
-    log(run, f"{session.spent:.0f} s CPU in ngspice")
+    log.progress(run, f"{session.spent:.0f} s CPU in ngspice")
     return lock
 
 
@@ -784,7 +979,7 @@ def settle_until_locked(ctx, run, session, cap, first_fb):
     """Pause every few cycles once the loop could have settled, and stop when it has locked."""
     end = min(SETTLE_FIRST, cap)
     while True:
-        time, values = session.advance(end)
+        time, values = session.advance(end, progress=PROGRESS_STEP)
         verdict = judge_settling(ctx, run, time, values, first_fb - PERIOD / 2, quiet=True)
         log(run, f"at {end * 1e9:.0f} ns: last {LOCK_CYCLES} errors within "
                  f"{np.max(np.abs(verdict['errors'][-LOCK_CYCLES - 1:-1])) * 1e12:.1f} ps, "
@@ -832,12 +1027,12 @@ def phase_step(ctx, run, session, first_ref, now, first_fb):
     quiet = first_ref + (cycle + 0.75) * PERIOD
     if quiet < now:
         quiet += PERIOD
-    session.advance(quiet)
+    session.advance(quiet, progress=PROGRESS_STEP)
     session.alter_pulse("vref", pulse_values(ctx.vdd, first_ref - PHASE_STEP))
     following = int(np.ceil((quiet - first_ref) / PERIOD))
     step_time = first_ref + following * PERIOD - PHASE_STEP + REF_EDGE / 2
     stop = step_time + COMPARE_CYCLES * PERIOD + PERIOD / 4
-    time, values = session.advance(stop)
+    time, values = session.advance(stop, progress=PROGRESS_STEP)
     ref_edges = measure.crossings(time, values[:, 0], ctx.vdd / 2)
     ref_edges = ref_edges[ref_edges >= first_fb - PERIOD / 2]
     fb_edges = measure.crossings(time, values[:, 1], ctx.vdd / 2)
@@ -860,29 +1055,59 @@ def phase_step(ctx, run, session, first_ref, now, first_fb):
             "step_time": step_time, "static": static}
 
 
-def model_agreement(ctx, run, fit, settle):
-    """step_error_pct: the largest gap between the run's and the model's step response."""
-    try:
-        from ringclock import model
-    except ImportError as error:
-        log(run, f"no model to compare with ({error}), step_error_pct not computed")
-        return None
+def loop_params(ctx, icp, kvco):
+    params = {"fref_hz": FREF, "ratio": RATIO, "icp_a": icp, "kvco_hz_per_v": float(kvco)}
+    params.update(filter_values(ctx))
+    return params
+
+
+def settle_agreement(ctx, run, fit, settle):
+    """settle_step_error_pct: the largest gap between the run's and the model's step response."""
+    from ringclock import model
+
     step = settle["step"]
     if not settle["unit_current"] > 0:
         raise BenchError("the pump's unit current was not read or flows the wrong way")
-    params = {"fref_hz": FREF, "ratio": RATIO, "icp_a": RATIO * settle["unit_current"],
-              "kvco_hz_per_v": float(fit.gain(settle["vctrl"]))}
-    params.update(filter_values(ctx))
+    params = loop_params(ctx, RATIO * settle["unit_current"], fit.kvco)
     predicted = model.phase_step_error(params, step["times"], PHASE_STEP)
     result = loopmeasure.step_error_pct(step["errors"], predicted, PHASE_STEP)
     log(run, "model parameters: " + ", ".join(f"{key} {value:.4g}"
                                                 for key, value in params.items()))
     log(run, "step response (settling run / model), ps: " + " ".join(
         f"{a * 1e12:.1f}/{b * 1e12:.1f}" for a, b in zip(step["errors"], predicted)))
-    log(run, f"step_error_pct: largest difference of the two responses over "
+    log(run, f"settle_step_error_pct: largest difference of the two responses over "
              f"{len(predicted)} reference cycles after the step, in % of the "
              f"{PHASE_STEP * 1e12:.0f} ps step: {result:.2f}")
     return result
+
+
+def top_agreement(ctx, run, fit, cycles):
+    """step_error_pct: the model's correction of the top's phase step against the run's."""
+    from ringclock import model
+
+    if not cycles["icp"] > 0:
+        raise BenchError("the whole top's pump current was not read or flows the wrong way")
+    lock, kvco = fit.top_gain(cycles["vctrl"], cycles["offset"])
+    params = loop_params(ctx, cycles["icp"], kvco)
+    predicted = model.phase_step_corrections(params, AFTER_STEP, -TOP_STEP)
+    measured = cycles["corrections"]
+    result = loopmeasure.correction_error_pct(measured, predicted)
+    log(run, f"model parameters: Icp of the run, Kvco local at the top's lock point "
+             f"{lock:.4f} V: " + ", ".join(f"{key} {value:.4g}" for key, value in params.items()))
+    trend = cycles["trend"]
+    errors = cycles["errors"][STEP_EDGE:LAST_EDGE + 1]
+    model_errors = trend + np.concatenate(([-TOP_STEP], -TOP_STEP - predicted))
+    log(run, f"edge, error of the run, line through edges {STEP_EDGE - TREND_CYCLES} to "
+             f"{STEP_EDGE - 1}, error of the model on that line, ps: " + "; ".join(
+                 f"{STEP_EDGE + k} {a * 1e12:.2f} {b * 1e12:.2f} {c * 1e12:.2f}"
+                 for k, (a, b, c) in enumerate(zip(errors, trend, model_errors))))
+    log(run, "correction after k cycles (run / model, difference in % of the run's), ps: "
+             + " ".join(f"k={k + 1} {a * 1e12:.2f}/{b * 1e12:.2f} {100 * (b - a) / a:+.1f}%"
+                        for k, (a, b) in enumerate(zip(measured, predicted))))
+    log(run, f"step_error_pct: largest difference of the model's correction from the run's "
+             f"over the {AFTER_STEP} cycles after the {TOP_STEP * 1e12:.0f} ps step, in % of "
+             f"the run's: {result:.2f}")
+    return result, params
 
 
 # ------------------------------------------------------------------------------------------
@@ -890,7 +1115,7 @@ def model_agreement(ctx, run, fit, settle):
 # ------------------------------------------------------------------------------------------
 
 TOP_SAVES = ["v(ref)", "v(xdut.fb)", "v(xdut.ck)", "v(ck_out)", "v(xdut.vctrl)",
-             "v(xdut.vreg)", "v(vdd)", "i(vvdd)"]
+             "v(xdut.vreg)", "v(vdd)", "i(vvdd)", "i(v.xdut.viunit)"]
 
 
 def warm_top(ctx, run, band, vlock, preload):
@@ -940,20 +1165,18 @@ def transistor_run(ctx, band, vlock, gain_sign, preload):
 
         # Reference edge 0 lands on the fb edge after the first one. The source starts each
         # edge half its rise early, so that ref crosses vdd/2 on time. Edges 1 to 9 are left
-        # alone for the spur and power window, then ref steps later at edge 9 and earlier at
-        # edge 10.
-        nominal = first_fb + period + PERIOD * np.arange(CYCLES + 1)
+        # alone for the spur and power window, and every edge from 9 on comes TOP_STEP late.
+        nominal = first_fb + period + PERIOD * np.arange(LAST_EDGE + 1)
         edges = nominal - REF_EDGE / 2
-        edges[STEP_EDGE:] += STEP_SIZE
-        edges[RETURN_EDGE:] -= 2 * STEP_SIZE
-        stop = edges[RETURN_EDGE] + KICK_SPAN + 0.1e-9
+        edges[STEP_EDGE:] += TOP_STEP
+        stop = nominal[LAST_EDGE] + TOP_STEP + TOP_TAIL
         session.alter("vref", ref_points(ctx.vdd, edges))
         session.alter("vcp_en", step_points(ctx.vdd, rises=[edges[0] + 0.5e-9]))
-        time, values = session.advance(stop)
+        time, values = session.advance(stop, progress=PROGRESS_STEP)
     finally:
         session.close()
-    log(run, f"{session.spent:.0f} s CPU in ngspice")
-    ref, fb, ck, ck_out, vctrl, vreg, vdd, supply = values.T
+    log.progress(run, f"{session.spent:.0f} s CPU in ngspice")
+    ref, fb, ck, ck_out, vctrl, vreg, vdd, supply, unit = values.T
     result = {"cpu": session.spent, "offset": offset, "vctrl": vtop}
 
     # count and phase
@@ -963,40 +1186,47 @@ def transistor_run(ctx, band, vlock, gain_sign, preload):
     fb_edges = fb_edges[fb_edges >= start - PERIOD / 2]
     ck_edges = measure.crossings(time, ck, vreg_level / 2)
     counts = loopmeasure.counts_per_period(ck_edges, fb_edges)
-    result["count_ok"] = bool(len(counts) >= CYCLES - 1 and np.all(counts == RATIO))
+    result["count_ok"] = bool(len(counts) >= LAST_EDGE and np.all(counts == RATIO))
     seen_ref = measure.crossings(time, ref, ctx.vdd / 2)
-    if len(seen_ref) != CYCLES + 1 or np.max(np.abs(seen_ref - edges - REF_EDGE / 2)) > 1e-12:
+    if len(seen_ref) != LAST_EDGE + 1 or np.max(np.abs(seen_ref - edges - REF_EDGE / 2)) > 1e-12:
         raise BenchError("the reference edges of the transistor run are not where they were "
                          "placed")
     seen_ref, errors = loopmeasure.phase_errors(seen_ref, fb_edges)
-    result["error_max"] = float(np.max(np.abs(errors)))
+    result["errors"] = errors
+    result["error_max"] = float(np.max(np.abs(errors[:STEP_EDGE])))
     log(run, "ck cycles per fb period: " + " ".join(str(count) for count in counts))
     log(run, "phase error (fb - ref) per cycle, ps: "
              + " ".join(f"{error * 1e12:.1f}" for error in errors))
 
-    # correction of the forced steps
-    kick = loopmeasure.kicks(time, vctrl, seen_ref[:CYCLES + 1], KICK_SPAN, KICK_SPAN)
-    correction = loopmeasure.correction_check(kick, STEP_EDGE, RETURN_EDGE, gain_sign,
-                                              KICK_MINIMUM)
-    result["correction_ok"] = correction["ok"]
-    log(run, "vctrl kick at each reference edge, mV: "
-             + " ".join(f"{value * 1e3:.3f}" for value in kick))
-    log(run, f"ref {STEP_SIZE * 1e12:.0f} ps later at edge {STEP_EDGE}: kick moved "
-             f"{correction['later'] * 1e3:+.3f} mV, ref {STEP_SIZE * 1e12:.0f} ps early at "
-             f"edge {RETURN_EDGE}: {correction['earlier'] * 1e3:+.3f} mV, right sign "
-             f"{int(correction['ok'])}")
+    # correction of the step
+    kick = loopmeasure.kicks(time, vctrl, seen_ref[STEP_EDGE - 1:STEP_EDGE + 1], KICK_SPAN,
+                             KICK_SPAN)
+    corrections, trend = loopmeasure.step_corrections(errors, STEP_EDGE, AFTER_STEP,
+                                                      TREND_CYCLES, -TOP_STEP)
+    result["corrections"], result["trend"] = corrections, trend
+    check = loopmeasure.correction_check(kick, 1, corrections, -TOP_STEP, gain_sign,
+                                         KICK_MINIMUM)
+    result["correction_ok"] = check["ok"]
+    log(run, f"ref {TOP_STEP * 1e12:.0f} ps later from edge {STEP_EDGE}: vctrl kick "
+             f"{kick[1] * 1e3:+.3f} mV against {kick[0] * 1e3:+.3f} mV at the edge before, a "
+             f"move of {check['kick'] * 1e3:+.3f} mV; corrections after 1 to {AFTER_STEP} cycles "
+             + " ".join(f"{value * 1e12:.2f}" for value in corrections)
+             + f" ps; right sign {int(result['correction_ok'])}")
 
-    # power and spur with no forced step inside
+    # power, spur and pump current with no forced step inside
     window_start, window_stop = loopmeasure.clean_window(nominal, edges + REF_EDGE / 2,
                                                          FIRST_MEASURED, MEASURED)
     result["power"] = loopmeasure.average_power(time, -supply, vdd, window_start, window_stop)
     worst, lower, upper = loopmeasure.spur_dbc(time, ck_out, TARGET / OUT_RATIO, FREF,
                                                window_start, window_stop)
     result["spur"] = worst
+    unit_current = float(loopmeasure.cycle_means(time, unit, [window_start, window_stop])[0])
+    result["icp"] = RATIO * unit_current
     log(run, f"power {result['power'] * 1e3:.3f} mW, spur {lower:.1f} / {upper:.1f} dBc "
-             f"below / above the carrier, over reference cycles {FIRST_MEASURED} to "
-             f"{FIRST_MEASURED + MEASURED} ({window_start * 1e9:.2f} to "
-             f"{window_stop * 1e9:.2f} ns), which hold no forced step")
+             f"below / above the carrier, pump unit current {unit_current * 1e6:.2f} uA, over "
+             f"reference cycles {FIRST_MEASURED} to {FIRST_MEASURED + MEASURED - 1} "
+             f"({window_start * 1e9:.2f} to {window_stop * 1e9:.2f} ns), which hold no forced "
+             "step")
     return result
 
 
@@ -1187,31 +1417,31 @@ def loop_bench(ctx, args):
     band, preset_point = choose_band(ctx)
     spent["band choice"] = cpu_seconds() - before
     before = cpu_seconds()
-    fit, points = fit_band(ctx, band, preset_point, args.jobs)
+    fit, points = fit_band(ctx, band, preset_point)
     spent["band fit"] = cpu_seconds() - before
     report("band", band)
-    report("preset_ghz", round(points[PRESET_VCTRL].frequency / 1e9, 4))
-    report("fit_residual_mhz", round(fit.residual / 1e6, 3))
+    report("preset_ghz", round(fit.coarse[PRESET_VCTRL] / 1e9, 4))
+    report("fit_residual_mhz", round(fit.curve.residual / 1e6, 3))
+    report("kvco_ghz_per_v", round(fit.kvco / 1e9, 3))
     RECORD["probe_ghz"] = preset_point.frequency / 1e9
     RECORD["fit_ghz"] = {f"{vctrl:.4f}": point.frequency / 1e9 for vctrl, point in points.items()}
+    RECORD["fit_lock_v"] = fit.lock
+    RECORD["fit_kvco_ghz_per_v"] = fit.kvco / 1e9
 
-    # The behavioural loop locks where the fit meets the target, so the transistor run can
-    # start there at the same time as the settling run. The gap below checks that point.
-    vfit = fit.vctrl_for(TARGET)
-    RECORD["fit_lock_v"] = vfit
-    RECORD["fit_kvco_ghz_per_v"] = fit.gain(vfit) / 1e9
+    # The behavioural loop locks where the curve meets the target, within a fraction of a
+    # millivolt of the local lock point, so the transistor run starts there at the same time
+    # as the settling run. The gap below checks that point.
     with concurrent.futures.ThreadPoolExecutor(max_workers=min(args.jobs, 2)) as pool:
-        settling = pool.submit(settling_run, ctx, band, fit, points, args.settle_ns * 1e-9)
+        settling = pool.submit(settling_run, ctx, band, fit.curve, points, args.settle_ns * 1e-9)
         if not args.settle_only:
-            transistor = pool.submit(transistor_run, ctx, band, vfit, np.sign(fit.gain(vfit)),
-                                     load_at(points, vfit))
+            transistor = pool.submit(transistor_run, ctx, band, fit.lock, np.sign(fit.kvco),
+                                     load_at(points, fit.lock))
         settle = settling.result()
         cycles = None if args.settle_only else transistor.result()
     spent["settling run"] = settle["cpu"]
 
     run = "settling run"
     vlock = settle["vctrl"]
-    report("kvco_ghz_per_v", round(fit.gain(vlock) / 1e9, 3))
     report("settle_locked", int(settle["locked"]))
     report("settle_error_ps", round(settle["settled_error"] * 1e12, 2))
     report("settle_error_pp_ps", round(settle["error_pp"] * 1e12, 2))
@@ -1220,11 +1450,9 @@ def loop_bench(ctx, args):
     report("settle_vctrl_v", round(vlock, 4))
     report("settle_drift_mv", round(settle["vctrl_drift"] * 1e3, 3))
     if settle["step"] is not None:
-        agreement = model_agreement(ctx, run, fit, settle)
-        if agreement is not None:
-            report("step_error_pct", round(agreement, 2))
+        report("settle_step_error_pct", round(settle_agreement(ctx, run, fit, settle), 2))
     else:
-        log(run, "no lock, so no phase step and no step_error_pct")
+        log(run, "no lock, so no phase step and no settle_step_error_pct")
     if args.plot:
         path = ctx.directory / "lock.png"
         plot_settling(settle, path, f"settling run at {ctx.corner}, band {band}, N = {RATIO}, "
@@ -1233,20 +1461,26 @@ def loop_bench(ctx, args):
 
     if cycles is None:
         spent["total"] = cpu_seconds() - start
-        log("bench", "CPU: " + ", ".join(f"{part} {value:.0f} s" for part, value in spent.items()))
+        log.progress("bench", "CPU: " + ", ".join(f"{part} {value:.0f} s"
+                                                  for part, value in spent.items()))
         return settle, spent
     spent["transistor run"] = cycles["cpu"]
 
     # gap between the settled lock point and the whole top's, as the top's frequency offset
-    # moved by the fit from the control voltage that the top held to the settled point
-    gap = loopmeasure.settled_gap(cycles["offset"], fit.frequency(cycles["vctrl"]),
-                                  fit.frequency(vlock), TARGET)
-    log("transistor run", f"settled lock point {vlock:.5f} V, fitted {vfit:.5f} V, whole top "
-                          f"timed at {cycles['vctrl']:.5f} V; the whole top runs "
-                          f"{gap * 1e6:+.0f} ppm off the reference at the settled point, "
-                          f"against {GAP_LIMIT * 1e6:.0f} ppm allowed")
+    # moved by the curve from the control voltage that the top held to the settled point
+    run = "transistor run"
+    curve = fit.curve
+    gap = loopmeasure.settled_gap(cycles["offset"], curve.frequency(cycles["vctrl"]),
+                                  curve.frequency(vlock), TARGET)
+    log(run, f"settled lock point {vlock:.5f} V, local {fit.lock:.5f} V, whole top timed at "
+             f"{cycles['vctrl']:.5f} V; the whole top runs {gap * 1e6:+.0f} ppm off the "
+             f"reference at the settled point, against {GAP_LIMIT * 1e6:.0f} ppm allowed")
+    agreement, params = top_agreement(ctx, run, fit, cycles)
     holds = (cycles["count_ok"] and cycles["correction_ok"]
              and cycles["error_max"] <= ERROR_LIMIT and abs(gap) <= GAP_LIMIT)
+    report("step_error_pct", round(agreement, 2))
+    report("icp_ua", round(params["icp_a"] * 1e6, 2))
+    report("top_kvco_ghz_per_v", round(params["kvco_hz_per_v"] / 1e9, 3))
     report("gap_ppm", round(gap * 1e6, 0))
     report("count_ok", int(cycles["count_ok"]))
     report("correction_ok", int(cycles["correction_ok"]))
@@ -1255,7 +1489,8 @@ def loop_bench(ctx, args):
     report("spur_dbc", round(cycles["spur"], 2))
     report("locked", int(settle["locked"] and holds))
     spent["total"] = cpu_seconds() - start
-    log("bench", "CPU: " + ", ".join(f"{part} {value:.0f} s" for part, value in spent.items())
+    log.progress("bench", "CPU: " + ", ".join(f"{part} {value:.0f} s"
+                                              for part, value in spent.items())
                  + " (the total adds the operating points)")
     return settle, spent
 
@@ -1279,8 +1514,8 @@ def figure_margins(figures):
     """Room of each figure to its limit, keyed by the deck that feeds it.
 
     A band frequency is given a margin of 2.5 % of itself, so that it may move by 0.25 %.
-    Kvco enters step_error_pct through a step response whose gain to Kvco is below one, so
-    its relative move is held to the margin of step_error_pct.
+    Kvco enters both agreement figures, the transistor run's at a gain of about one, so its
+    relative move is held to the smaller of their margins.
     """
     def value(name):
         if name not in figures:
@@ -1291,8 +1526,8 @@ def figure_margins(figures):
            for vctrl, ghz in sorted(figures["fit_ghz"].items())}
     lock_v = value("fit_lock_v")
     fit["fitted lock point (V)"] = min(lock_v - VCTRL_MIN, VCTRL_MAX - lock_v)
-    fit["Kvco at it (GHz/V)"] = (value("fit_kvco_ghz_per_v")
-                                 * (20 - value("step_error_pct")) / 100)
+    worst = max(value("step_error_pct"), value("settle_step_error_pct"))
+    fit["Kvco at it (GHz/V)"] = value("fit_kvco_ghz_per_v") * (20 - worst) / 100
     vctrl = value("settle_vctrl_v")
     return {
         "band choice": {"preset f of the probe (GHz)": FREQUENCY_MARGIN * value("probe_ghz")},
@@ -1303,10 +1538,11 @@ def figure_margins(figures):
             "lock time (ns)": SETTLE_CAP * 1e9 - value("settle_lock_ns"),
             "vctrl (V)": min(vctrl - VCTRL_MIN, VCTRL_MAX - vctrl),
             "vctrl drift (mV)": DRIFT_LIMIT * 1e3 - value("settle_drift_mv"),
-            "step_error_pct": 20 - value("step_error_pct"),
+            "settle_step_error_pct": 20 - value("settle_step_error_pct"),
         },
         "transistor run": {
             "largest phase error (ps)": ERROR_LIMIT * 1e12 - value("transistor_error_max_ps"),
+            "step_error_pct": 20 - value("step_error_pct"),
             "gap_ppm": GAP_LIMIT * 1e6 - abs(value("gap_ppm")),
             "power_mw": 20 - value("power_mw"),
             "spur_dbc": -35 - value("spur_dbc"),
@@ -1323,6 +1559,7 @@ STUDY_NAMES = {
     "lock time (ns)": "settle_lock_ns",
     "vctrl (V)": "settle_vctrl_v",
     "vctrl drift (mV)": "settle_drift_mv",
+    "settle_step_error_pct": "settle_step_error_pct",
     "step_error_pct": "step_error_pct",
     "largest phase error (ps)": "transistor_error_max_ps",
     "gap_ppm": "gap_ppm",
@@ -1428,11 +1665,12 @@ def summary(ctx, spent):
     if "settle_lock_ns" in figures:
         lines.append(f"  settling run: lock {figures['settle_lock_ns']} ns after the first "
                      f"reference edge, static error {figures['settle_error_ps']} ps, step "
-                     f"error {figures.get('step_error_pct', 'not computed')} %")
+                     f"error {figures.get('settle_step_error_pct', 'not computed')} %")
     if "power_mw" in figures:
         lines.append(f"  transistor run: power {figures['power_mw']} mW, spur "
-                     f"{figures['spur_dbc']} dBc, largest phase error "
-                     f"{figures['transistor_error_max_ps']} ps, gap {figures['gap_ppm']} ppm")
+                     f"{figures['spur_dbc']} dBc, largest phase error before the step "
+                     f"{figures['transistor_error_max_ps']} ps, gap {figures['gap_ppm']} ppm, "
+                     f"step error {figures['step_error_pct']} %")
     lines.append(f"  {spent['total']:.0f} s CPU, log and plot in {shown(ctx.directory)}")
     return "\n".join(lines)
 
@@ -1478,7 +1716,7 @@ def main(argv=None):
     log.open(ctx.directory / ("lock_full.log" if args.full else "loop.log"), args.summary)
     log("bench", f"corner {ctx.corner}, vdd {ctx.vdd} V, {ctx.temp} C, in {shown(ctx.directory)}")
     if args.summary:
-        print(f"loop bench at {ctx.corner} running, log in {log.handle.name}",
+        print(f"loop bench at {ctx.corner} running, log in {shown(log.handle.name)}",
               file=sys.stderr, flush=True)
 
     try:

@@ -118,7 +118,70 @@ def probe_ring(directory, nodes):
     return path
 
 
-def ring_deck(ctx, code, vctrl_pwl, stop, tmax, extra="", supply_pwl="0 0"):
+def loop_gates(code):
+    """Each gate that the band's loop passes through, with the loop node that it drives."""
+    length = ring.BAND_ELEMENTS[code]
+    group = code // 4
+    gates = [("xstart", "n0")]
+    for element in range(1, length + 1):
+        gates += [(f"xd{element}", f"xd{element}.mid"), (f"xd{element}", f"e{element}")]
+    gates += [(f"xt{code}", f"t{code}"), (f"xg{group}", f"or{group}"),
+              (f"xs{group}", f"ors{group}"), ("xsum", "tap")]
+    return gates
+
+
+def kick_probe(directory, netlist, kicked, name="ring_kick"):
+    """The built ring with n0, e1 and a kick port on each named loop node brought out.
+
+    A node inside a delay element (xd1.mid) gets its port through a copy of the element's
+    cell with a zero-volt source onto mid, so that the node keeps its own name.
+    """
+    text = (ROOT / "build" / "blocks" / "ring.sp").read_text()
+    line = re.search(r"^\.subckt ring (.*)$", text, re.MULTILINE | re.IGNORECASE)
+    if not line:
+        raise BenchError("the built ring has no .subckt ring line")
+    cells = pathlib.Path(netlist).read_text()
+    ports, extra = [], []
+    for index, node in enumerate(kicked):
+        port = f"kick{index}"
+        ports.append(port)
+        if "." not in node:
+            if not re.search(rf"\s{node}\s", text):
+                raise BenchError(f"the ring has no node {node}")
+            extra.append(f"Vkick{index} {port} {node} 0")
+            continue
+        instance, inner = node.split(".")
+        match = re.search(rf"^{instance}\s+(.*?)\s+(\w+)\s*$", text, re.MULTILINE)
+        if not match:
+            raise BenchError(f"the ring has no instance {instance}")
+        cell = match.group(2)
+        body = re.search(rf"^\.subckt {cell} (.*?)$(.*?)^\.ends", cells,
+                         re.MULTILINE | re.DOTALL | re.IGNORECASE)
+        if not body or not re.search(rf"\s{inner}\s", body.group(2)):
+            raise BenchError(f"cell {cell} has no inner node {inner}")
+        copy = f"{cell}_kick{index}"
+        extra.append(f".subckt {copy} {body.group(1)} kin\n{body.group(2).strip()}\n"
+                     f"Vkin kin {inner} 0\n.ends")
+        text = text.replace(match.group(0), f"{instance} {match.group(1)} {port} {copy}")
+    subckts = [block for block in extra if block.startswith(".subckt")]
+    sources = [block for block in extra if not block.startswith(".subckt")]
+    outer = " ".join([KICK_INPUT, KICK_NODE] + ports)
+    text = text.replace(line.group(0), f".subckt ring_kick {line.group(1)} {outer}")
+    text = text.replace(".ends ring", "\n".join(sources + [".ends ring_kick"]))
+    path = pathlib.Path(directory) / f"{name}.sp"
+    path.write_text("\n".join(subckts + [text]) + "\n")
+    return path, "ring_kick", [KICK_INPUT, KICK_NODE] + ports
+
+
+def ring_deck(ctx, code, vctrl_pwl, stop, tmax, extra="", supply_pwl="0 0", probe=None,
+              supply=None, saves=()):
+    """The ring at one band on its regulator, or on an ideal supply of the given voltage.
+
+    probe is the file, cell and extra ports of a probed ring (probe_ring by default), and saves
+    are further vectors written after the nine standard ones.
+    """
+    probe_path, probe_cell, probe_ports = probe or (
+        pathlib.Path(ctx.directory) / "ring_probe.sp", "ring_probe", (KICK_INPUT, KICK_NODE))
     levels = [(code >> bit) & 1 for bit in range(4)]
     # Every deck finds its operating point at code 0 and sets its code while the ring is
     # still held, because at ss_cold the operating point of code 13 failed on the bias.
@@ -129,16 +192,18 @@ def ring_deck(ctx, code, vctrl_pwl, stop, tmax, extra="", supply_pwl="0 0"):
     loads = "\n".join(f"Nlp{index} y{index} ck vring vring pmos_lvt l=20n nfin=2 {junctions(2)}\n"
                       f"Nln{index} y{index} ck 0 0 nmos_lvt l=20n nfin=2 {junctions(2)}"
                       for index in (1, 2))
-    saves = (f"v(ck) v(vreg) v(vpre) i(vring) v({KICK_INPUT}) v({KICK_NODE}) "
-             f"v(xring.{KICK_ELEMENT}.mid) v(vring) v(vctrl)")
+    vectors = [f"v(ck) v(vreg) v(vpre) i(vring) v({KICK_INPUT}) v({KICK_NODE})",
+               f"v(xring.{KICK_ELEMENT}.mid) v(vring) v(vctrl)", *saves]
+    regulator = ("Xldo  vdd 0 vdd vref ibias vreg ldo" if supply is None
+                 else f"Vreg  vreg 0 {supply:.6f}")
     return f"""* ring band {code} for the loop model
 {ctx.includes("bias", "ldo")}
-.include "{ctx.directory / 'ring_probe.sp'}"
+.include "{probe_path}"
 
 * supply and references
 Vsup  vdd 0 {{vdd}}
 Xbias vdd 0 vdd iu ibias vref vpre bias
-Xldo  vdd 0 vdd vref ibias vreg ldo
+{regulator}
 Npd   iu iu vdd vdd pmos_lvt l=20n nfin={DIODE_FINS} {junctions(DIODE_FINS)}
 
 * control voltage on the filter's shunt capacitor
@@ -153,7 +218,7 @@ Ren   ens ring_en {CONTROL_OHM}
 
 * ring, its supply probe and the divider inputs it drives
 Vring vreg vring pwl({supply_pwl})
-Xring vring 0 vctrl ring_en l0 l1 l2 l3 ck {KICK_INPUT} {KICK_NODE} ring_probe
+Xring vring 0 vctrl ring_en l0 l1 l2 l3 ck {' '.join(probe_ports)} {probe_cell}
 Cck   ck 0 {{{CK_LOAD_FARAD:g}*c_scale}}
 {loads}
 {extra}
@@ -162,15 +227,15 @@ Cck   ck 0 {{{CK_LOAD_FARAD:g}*c_scale}}
 .tran {tmax:.4g} {sim.tran_stop(stop):.12g} 0 {tmax:.4g}
 .control
 run
-wrdata {{name}}.txt {saves}
+wrdata {{name}}.txt {' '.join(vectors)}
 .endc
 .end
 """
 
 
-def run_ring(ctx, name, text, stop):
+def run_ring(ctx, name, text, stop, columns=9):
     sim.run_deck(ctx.directory, name, text.replace("{name}", name))
-    time, values = sim.read_wrdata(ctx.directory / f"{name}.txt", 9)
+    time, values = sim.read_wrdata(ctx.directory / f"{name}.txt", columns)
     sim.require_end(time, stop, name)
     time, keep = np.unique(time, return_index=True)
     return time, values[keep]

@@ -15,11 +15,11 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import pump  # noqa: E402
-from ringclock import measure, model, noise, sim  # noqa: E402
+from ringclock import noise, sensitivity, sim  # noqa: E402
 from model_decks import (  # noqa: E402
-    DIODE_FINS, FREF, KICK_NODE, NOISE_RATIO, OUTPUT_DIVIDE, PRESET,
-    RESTART, BenchError, junctions, plateau_frequency, ring_deck, run_ring, study_lines,
-    study_rows)
+    DIODE_FINS, FREF, KICK_INPUT, KICK_NODE, NOISE_RATIO, OUTPUT_DIVIDE, PRESET, RESTART,
+    BenchError, junctions, kick_probe, loop_gates, plateau_frequency, ring_deck, run_ring,
+    study_lines, study_rows)
 
 # ------------------------------------------------------------------------------------------
 # Kicks and noise phases, each set by its halving study (doc/results/step-model-CORNER.txt)
@@ -27,90 +27,404 @@ from model_decks import (  # noqa: E402
 
 KICK_STEP       = 1.25e-12
 STEPS_JITTER    = 200
-KICK_COUNT      = 20
-# The fit drops the edges within 1.5 periods of a kick and needs an unmoved edge between two
-# kicks, so kicks lie more than 2.5 periods apart. The fraction 0.618 spreads their phases.
-KICK_SPACING    = 2.618
+KICK_COUNT      = 50
+# One kick a cycle, their phases rising over one cycle: 72 % of a node's kicks lie in the
+# windows around its own edges, the rest spread over the quiet remainder. An edge counts
+# only from 0.75 periods after a kick, once every loop node has switched since it.
+KICK_SETTLE     = 0.75
+KICK_BEFORE     = 0.10
+KICK_AFTER      = 0.04
+KICK_DENSE      = 0.72
 KICK_CHARGE     = 200e-18
 KICK_WIDTH      = 4e-12
+WARM_SECONDS    = 1.2e-9
+QUIET_BEFORE    = 6
+QUIET_AFTER     = 4
 SUPPLY_STEP     = 10e-3
-NOISE_PHASES    = 12
+STEP_SETTLE     = 0.3e-9
+NOISE_PHASES    = 48
+WAVE_POINTS     = 600
 
 NOISE_FREQUENCIES = np.logspace(3, 9.5, 66)
+# one point a decade
+GATE_FREQUENCIES  = (1e5, 1e6, 1e7)
+FLICKER_REFERENCE = 1e6
+FLICKER_SCALES    = (0.1, 10.0)
+
+# Terms carried at their allocations in the plan's jitter budget, not simulated (doc/jitter.rst)
+UNSIMULATED_PS = {"detector and divider": 0.5, "output path": 0.3}
 
 
 # ------------------------------------------------------------------------------------------
-# Impulse sensitivity and supply gain of the ring at the noise ratio's lock point
+# Loop nodes and their nets in the ring decks
 # ------------------------------------------------------------------------------------------
 
-def kick_run(ctx, band, vctrl, kicked, tmax=KICK_STEP, tag=""):
-    """The ring at the lock point, with or without kicks into e1, then a step of its supply."""
-    period = 1 / band.frequency(vctrl)
-    if period / tmax < STEPS_JITTER:
-        raise BenchError(f"a {tmax * 1e12:.3g} ps step gives fewer than {STEPS_JITTER} steps "
-                         f"a {period * 1e12:.1f} ps cycle")
-    first = RESTART + 1.5e-9
-    kicks = first + period * (0.13 + KICK_SPACING * np.arange(KICK_COUNT))
-    step_at = kicks[-1] + 4 * period
-    # The kicked run stops one period after the supply step, because the supply gain comes
-    # from the quiet run alone. The extra period keeps a partner for a late quiet edge.
-    stop = step_at + (period if kicked else 2e-9)
-    extra = ""
-    if kicked:
+STANDARD_VECTORS = ["v(ck)", "v(vreg)", "v(vpre)", "i(vring)", f"v({KICK_INPUT})",
+                    f"v({KICK_NODE})", "v(xring.xd1.mid)", "v(vring)", "v(vctrl)"]
+
+
+def ring_instances():
+    """Nets and cell of every instance line of the built ring."""
+    text = (ROOT / "build" / "blocks" / "ring.sp").read_text()
+    header = re.search(r"^\.subckt ring (.*)$", text, re.MULTILINE | re.IGNORECASE)
+    if not header:
+        raise BenchError("the built ring has no .subckt ring line")
+    instances = {}
+    for line in text.splitlines():
+        tokens = line.split()
+        if tokens and tokens[0].lower().startswith("x"):
+            instances[tokens[0]] = (tokens[1:-1], tokens[-1])
+    return header.group(1).split(), instances
+
+
+def net_vector(net, ports):
+    """The saved vector of a ring net in a deck whose probe brings out n0 and e1."""
+    outer = {"vreg": "v(vring)", "vss": None, "vctrl": "v(vctrl)", "ring_en": "v(ring_en)",
+             "ck": "v(ck)", "l0": "v(l0)", "l1": "v(l1)", "l2": "v(l2)", "l3": "v(l3)"}
+    if "." in net:
+        return f"v(xring.{net})"
+    if net in (KICK_INPUT, KICK_NODE):
+        return f"v({net})"
+    if net in ports:
+        return outer[net]
+    return f"v(xring.{net})"
+
+
+def loop_nets(code):
+    """Every net on a port of a loop gate, and each loop node with its driving gate."""
+    ports, instances = ring_instances()
+    gates = loop_gates(code)
+    nets, nodes = [], []
+    for instance, node in gates:
+        if instance not in instances:
+            raise BenchError(f"the ring has no instance {instance}")
+        for net in instances[instance][0]:
+            if net != "vss" and net not in nets:
+                nets.append(net)
+        nodes.append(node)
+    for node in nodes:
+        if "." in node and node not in nets:
+            nets.append(node)
+    return ports, instances, gates, nets
+
+
+# ------------------------------------------------------------------------------------------
+# Regulator at the ring's load, and the supply the kick runs take from it
+# ------------------------------------------------------------------------------------------
+
+def regulator_deck(ctx, load, tag=""):
+    """Bias and regulator into the ring's measured load: mean current, conductance and
+    capacitance. Without a conductance only the operating point is written."""
+    current, conductance, capacitance = load
+    lines = ["* regulator into the ring's load for the loop model", ctx.includes("bias", "ldo"),
+             "Vsup vdd 0 {vdd} ac 1",
+             "Xrb vdd 0 vdd iunit_r ibias_r vref_r vpre_r bias",
+             f"Nrd iunit_r iunit_r vdd vdd pmos_lvt l=20n nfin={DIODE_FINS} "
+             f"{junctions(DIODE_FINS)}",
+             "Xldo vdd 0 vdd vref_r ibias_r vreg_r ldo"]
+    if conductance is None:
+        lines += [f"Iring vreg_r 0 dc {current:.6e}", ".control", "op",
+                  "echo vreg_op = $&v(vreg_r)", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+    lines += [f"Iring vreg_r 0 dc {current:.6e}", f"Rring vreg_r 0 {1 / conductance:.6g}",
+              f"Cring vreg_r 0 {capacitance:.6e}", ".control", "set filetype=ascii",
+              f"noise v(vreg_r) vsup dec 10 {NOISE_FREQUENCIES[0]:g} {NOISE_FREQUENCIES[-1]:g} 1",
+              "setplot noise1", f"write regulator_noise{tag}.raw", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def regulator_voltage(ctx, current):
+    output = sim.run_deck(ctx.directory, "regulator_op", regulator_deck(ctx, (current, None, None)))
+    match = re.search(r"vreg_op = ([-+0-9.eE]+)", output)
+    if not match:
+        raise BenchError("the regulator's operating point printed no vreg")
+    return float(match.group(1))
+
+
+# ------------------------------------------------------------------------------------------
+# Kick runs
+# ------------------------------------------------------------------------------------------
+
+def kick_plan(period, phases, reference):
+    """Kick times at the given phases of the cycle, which rise over one cycle, one kick a cycle.
+
+    reference is a rising edge of e1 in a run of the same ring, which sets phase 0. Two
+    kicks are then between one and about one and a tenth periods apart.
+    """
+    phases = np.asarray(phases, dtype=float)
+    if len(phases) < 2 or np.any(np.diff(phases) <= 0) or phases[0] < 0 or phases[-1] >= 1:
+        raise BenchError("kick phases must rise within one cycle")
+    start = RESTART + WARM_SECONDS + QUIET_BEFORE * period
+    base = reference + np.ceil((start - reference) / period) * period
+    kicks = base + period * (np.arange(len(phases)) + phases)
+    quiet_end = kicks[-1] + period * (KICK_SETTLE + QUIET_AFTER)
+    return kicks, quiet_end
+
+
+def stratified_phases(edges, dense, sparse, before=KICK_BEFORE, after=KICK_AFTER):
+    """Phases in the cycle, dense of them in the windows around the given edges, the rest
+    spread evenly over the remainder. Each window runs from before ahead of an edge to after
+    behind it, because a node's sensitivity lies around its own edges and its driver's."""
+    grid = (np.arange(4000) + 0.5) / 4000
+    inside = np.zeros(len(grid), dtype=bool)
+    for edge in edges:
+        inside |= ((grid - edge + before) % 1) < before + after
+    phases = []
+    for mask, count in ((inside, dense), (~inside, sparse)):
+        if count == 0:
+            continue
+        if not np.any(mask):
+            raise BenchError("a kick window covers the whole cycle or none of it")
+        # even steps in the measure of the chosen region
+        measure = np.cumsum(mask) / np.count_nonzero(mask)
+        targets = (np.arange(count) + 0.5) / count
+        phases.append(grid[np.searchsorted(measure, targets)])
+    return np.sort(np.concatenate(phases))
+
+
+def kick_sources(targets):
+    """One current source a kicked port, each a train of triangles of KICK_CHARGE."""
+    lines = []
+    peak = 2 * KICK_CHARGE / KICK_WIDTH
+    for port, times in targets.items():
         points = ["0 0"]
-        peak = 2 * KICK_CHARGE / KICK_WIDTH
-        for kick in kicks:
+        for kick in times:
             points.append(f"{kick - KICK_WIDTH / 2:.6e} 0 {kick:.6e} {peak:.6e} "
                           f"{kick + KICK_WIDTH / 2:.6e} 0")
-        extra = f"Ikick 0 {KICK_NODE} pwl({' '.join(points)})"
-    supply = f"0 0 {step_at:.6e} 0 {step_at + 20e-12:.6e} {-SUPPLY_STEP}"
-    deck = ring_deck(ctx, band.code, f"0 {vctrl}", stop, tmax, extra, supply_pwl=supply)
-    name = f"{'kick' if kicked else 'quiet'}{band.code}{tag}"
-    time, values = run_ring(ctx, name, deck, stop)
-    return time, values, kicks, period, step_at, stop
+        lines.append(f"Ik{port} 0 {port} pwl({' '.join(points)})")
+    return "\n".join(lines)
 
 
-def impulse_and_supply(ctx, band, vctrl, step=KICK_STEP, tag=""):
-    with ThreadPoolExecutor(2) as pool:
-        quiet, loud = pool.map(lambda kicked: kick_run(ctx, band, vctrl, kicked, step, tag),
-                               (False, True))
-    time, values, kicks, period, step_at, stop = quiet
-    level = 0.5 * float(np.mean(values[time > RESTART + 1e-9, 1]))
-    window = lambda edges: edges[(edges > kicks[0] - 3 * period) & (edges < step_at)]
-    quiet_edges = window(measure.crossings(time, values[:, 5], level, "rise"))
-    loud_edges = model.pair_edges(quiet_edges,
-                                  measure.crossings(loud[0], loud[1][:, 5], level, "rise"), period)
-    phase, sensitivity = model.impulse_sensitivity(kicks, loud_edges, quiet_edges, KICK_CHARGE)
+def ring_period(ctx, band, vctrl, supply, nets, name, step=KICK_STEP):
+    """The ring's own period and every loop node's edges at the lock point, on the kick
+    runs' supply and step.
 
-    # element delay from its input to e1 sets how many equal nodes the loop holds
-    inputs = measure.crossings(time, values[:, 4], level, "rise")
-    delays = [edge - inputs[inputs < edge][-1] for edge in quiet_edges[-3:]]
-    element_delay = float(np.median(delays))
+    The kicks are placed by phase from this run: a period from the table's curve was 2 %
+    off the ring here, which bunched 50 kicks into a tenth of a cycle.
+    """
+    guess = 1 / band.frequency(vctrl)
+    if guess / step < STEPS_JITTER:
+        raise BenchError(f"a {step * 1e12:.3g} ps step gives fewer than {STEPS_JITTER} steps "
+                         f"a {guess * 1e12:.1f} ps cycle")
+    probe = kick_probe(ctx.directory, ctx.netlist, [], f"{name}_probe")
+    stop = RESTART + WARM_SECONDS + 5 * guess
+    ring_ports, _ = ring_instances()
+    saves = [vector for vector in (net_vector(net, ring_ports) for net in nets)
+             if vector not in STANDARD_VECTORS]
+    deck = ring_deck(ctx, band.code, f"0 {vctrl}", stop, step, probe=probe, supply=supply,
+                     saves=saves)
+    time, values = run_ring(ctx, name, deck, stop, 9 + len(saves))
+    columns = dict(zip(STANDARD_VECTORS + saves, values.T))
+    rises = sensitivity.crossings(time, columns[f"v({KICK_NODE})"], supply / 2, "rise")
+    rises = rises[rises > RESTART + WARM_SECONDS]
+    if len(rises) < 4:
+        raise BenchError(f"{name}: {len(rises)} edges of e1 after the ring's start")
+    period = float(np.mean(np.diff(rises[-4:])))
+    grid = rises[-2] + period * (np.arange(WAVE_POINTS) + 0.5) / WAVE_POINTS
+    edges = {}
+    for net in nets:
+        wave = np.interp(grid, time, columns[net_vector(net, ring_ports)])
+        try:
+            edges[net] = sensitivity.cycle_edges(wave, supply / 2)
+        except sensitivity.SensitivityError:
+            continue
+    return period, float(rises[-1]), edges
 
-    # supply gain from the step of the ring's own supply after the kicks
-    before = plateau_frequency(time, values[:, 0], level, step_at - 1.5e-9, step_at)
-    after = plateau_frequency(time, values[:, 0], level, stop - 1.5e-9, stop)
-    supply_before = float(np.mean(values[(time > step_at - 1.5e-9) & (time < step_at), 7]))
-    supply_after = float(np.mean(values[time > stop - 1.5e-9, 7]))
-    kvdd = (after - before) / (supply_after - supply_before)
 
-    hot = dict(phase=phase, sensitivity=sensitivity, element_delay=element_delay, kvdd=kvdd,
-               period=period, ring_current=band.current, cycle=(time, values, quiet_edges[-2]))
-    return bias_points(hot, NOISE_PHASES)
+def kick_run(ctx, band, vctrl, supply, plan, nets, name, period, reference, step=KICK_STEP,
+             supply_step=False):
+    """The ring on an ideal supply at the lock point, kicked at each (loop node, phase) of
+    plan, and with a step of its supply after the quiet end if asked."""
+    if period / step < STEPS_JITTER:
+        raise BenchError(f"a {step * 1e12:.3g} ps step gives fewer than {STEPS_JITTER} steps "
+                         f"a {period * 1e12:.1f} ps cycle")
+    assignment = [node for node, _ in plan]
+    kicks, quiet_end = kick_plan(period, [phase for _, phase in plan], reference)
+    kicked = sorted(set(assignment))
+    probe = kick_probe(ctx.directory, ctx.netlist, kicked, f"{name}_probe")
+    ports = probe[2][2:]
+    targets = {ports[kicked.index(node)]: kicks[[index for index, target in
+                                                 enumerate(assignment) if target == node]]
+               for node in kicked}
+    stop = quiet_end + (STEP_SETTLE + 3.5 * period if supply_step else 0.0)
+    supply_pwl = (f"0 0 {quiet_end:.6e} 0 {quiet_end + 20e-12:.6e} {-SUPPLY_STEP}"
+                  if supply_step else "0 0")
+    ring_ports, _ = ring_instances()
+    saves = [net_vector(net, ring_ports) for net in nets]
+    saves = [vector for vector in saves if vector not in STANDARD_VECTORS]
+    deck = ring_deck(ctx, band.code, f"0 {vctrl}", stop, step, kick_sources(targets),
+                     supply_pwl=supply_pwl, probe=probe, supply=supply, saves=saves)
+    time, values = run_ring(ctx, name, deck, stop, 9 + len(saves))
+    columns = dict(zip(STANDARD_VECTORS + saves, values.T))
+    return dict(time=time, columns=columns, kicks=kicks, quiet_end=quiet_end, stop=stop,
+                period=period, assignment=assignment, name=name)
 
 
-def bias_points(hot, count):
-    """The quiet run's last whole cycle before the supply step, sampled at count phases."""
-    time, values, start = hot["cycle"]
-    period = hot["period"]
-    grid = start + period * (np.arange(count) + 0.5) / count
-    waves = {name: np.interp(grid, time, values[:, column])
-             for name, column in (("in", 4), ("out", 5), ("mid", 6), ("vreg", 7))}
-    return dict(hot, bias_phases=(grid - start) / period, bias=waves)
+def loop_edges(run, nodes, ring_ports, level):
+    """Rising and falling edges of every loop node over the run's quiet-ended window."""
+    time = run["time"]
+    window = (time > RESTART + WARM_SECONDS) & (time < run["quiet_end"] - KICK_WIDTH)
+    edges = {}
+    for node in nodes:
+        wave = run["columns"][net_vector(node, ring_ports)]
+        for direction in ("rise", "fall"):
+            edges[f"{node} {direction}"] = sensitivity.crossings(time[window], wave[window],
+                                                                 level, direction)
+    return edges
+
+
+def measured_sensitivity(run, nodes, ring_ports, level):
+    """Each kick's shift per coulomb and its phase from e1's rising edge."""
+    edges = loop_edges(run, nodes, ring_ports, level)
+    try:
+        fit = sensitivity.kick_shifts(run["kicks"], edges, KICK_SETTLE * run["period"],
+                                      KICK_WIDTH)
+        phase = sensitivity.kick_phases(run["kicks"], edges[f"{KICK_NODE} rise"], fit["period"])
+    except sensitivity.SensitivityError as error:
+        raise BenchError(f"impulse sensitivity: {error}") from error
+    return dict(phase=phase, h=fit["shift"] / KICK_CHARGE, period=fit["period"],
+                residual=fit["residual"], edges=edges)
+
+
+def quiet_cycle(run, edges, nets, ring_ports, points):
+    """Every saved net over the last whole cycle before the first kick, at points phases."""
+    rises = edges[f"{KICK_NODE} rise"]
+    rises = rises[rises < run["kicks"][0] - KICK_WIDTH]
+    if len(rises) < 2:
+        raise BenchError("no whole quiet cycle before the first kick")
+    start, period = rises[-2], rises[-1] - rises[-2]
+    grid = (np.arange(points) + 0.5) / points
+    times = start + period * grid
+    return {net: np.interp(times, run["time"], run["columns"][net_vector(net, ring_ports)])
+            for net in nets}
+
+
+def supply_response(run, level):
+    """Supply gain, mean current and the ring's incremental conductance and capacitance from
+    the step after the quiet end, each over whole periods."""
+    time, columns = run["time"], run["columns"]
+    step_at = run["quiet_end"]
+    ck = columns["v(ck)"]
+    before = plateau_frequency(time, ck, level, step_at - 1.5e-9, step_at)
+    after = plateau_frequency(time, ck, level, step_at + STEP_SETTLE, run["stop"])
+    supply = columns["v(vring)"]
+    current = columns["i(vring)"]
+    rises = sensitivity.crossings(time, columns[f"v({KICK_NODE})"], level, "rise")
+    ahead = rises[rises < step_at][-4:]
+    behind = rises[rises > step_at + STEP_SETTLE][:3]
+    if len(ahead) < 4 or len(behind) < 3:
+        raise BenchError("too few edges around the supply step")
+
+    def mean_over(start, stop, wave):
+        inside = (time >= start) & (time <= stop)
+        return float(np.trapezoid(wave[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+    current_before = mean_over(ahead[0], ahead[-1], current)
+    current_after = mean_over(behind[0], behind[-1], current)
+    supply_before = mean_over(ahead[0], ahead[-1], supply)
+    supply_after = mean_over(behind[0], behind[-1], supply)
+    change = supply_after - supply_before
+    conductance = (current_after - current_before) / change
+    # charge beyond the two mean currents, from the last whole period before the step to the
+    # second after it
+    start, stop = ahead[-2], behind[1]
+    inside = (time >= start) & (time <= stop)
+    charge = (np.trapezoid(current[inside], time[inside]) - current_before * (step_at - start)
+              - current_after * (stop - step_at))
+    return dict(kvdd=(after - before) / change, current=current_before,
+                conductance=conductance, capacitance=float(charge / change))
 
 
 # ------------------------------------------------------------------------------------------
-# Device noise
+# Node capacitance from the netlist
+# ------------------------------------------------------------------------------------------
+
+def fin_deck(ctx, vreg):
+    """Gate and diffusion capacitance of one fin of each kind at mid swing, and the wire load."""
+    half = vreg / 2
+    lines = ["* capacitance per fin for the loop model", ctx.includes(),
+             f"Vrail rail 0 {vreg:.4f}", f"Vhalf half 0 {half:.4f}",
+             f"Vgn gn 0 {half:.4f} ac 1", f"Vgp gp 0 {half:.4f} ac 1",
+             f"Vdn dn 0 {half:.4f} ac 1", f"Vdp dp 0 {half:.4f} ac 1", "Vw w 0 0 ac 1",
+             f"Ngn half gn 0 0 nmos_lvt l=20n nfin=10 {junctions(10)}",
+             f"Ngp half gp rail rail pmos_lvt l=20n nfin=10 {junctions(10)}",
+             f"Ndn dn half 0 0 nmos_lvt l=20n nfin=10 {junctions(10)}",
+             f"Ndp dp half rail rail pmos_lvt l=20n nfin=10 {junctions(10)}",
+             "Cw w 0 {cw}", ".control", "ac lin 1 1e9 1e9"]
+    names = ("vgn", "vgp", "vdn", "vdp", "vw")
+    lines += [f"let c{name} = imag(i({name}))" for name in names]
+    lines += ["echo fins = " + " ".join(f"$&c{name}" for name in names), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def fin_capacitance(ctx, vreg):
+    output = sim.run_deck(ctx.directory, "fins", fin_deck(ctx, vreg))
+    match = re.search(r"fins = (.*)", output)
+    if not match:
+        raise BenchError("the capacitance deck printed nothing")
+    values = [abs(float(value)) / (2 * np.pi * 1e9) for value in match.group(1).split()]
+    if len(values) != 5 or not all(value > 0 for value in values):
+        raise BenchError(f"the capacitance deck gave {match.group(1)!r}")
+    return dict(gate_nmos=values[0] / 10, gate_pmos=values[1] / 10, drain_nmos=values[2] / 10,
+                drain_pmos=values[3] / 10, wire=values[4])
+
+
+def device_lines(text):
+    """Kit devices of a cell: name, drain, gate, source, kind and fins."""
+    devices = []
+    for line in text.splitlines():
+        tokens = line.split()
+        if not tokens or not tokens[0].upper().startswith("N") or len(tokens) < 6:
+            continue
+        fins = re.search(r"nfin=(\d+)", line)
+        kind = "pmos" if tokens[5].lower().startswith("pmos") else "nmos"
+        if not fins or not tokens[5].lower().startswith(("nmos", "pmos")):
+            raise BenchError(f"cannot read the device line {line!r}")
+        devices.append((tokens[0], tokens[1], tokens[2], tokens[3], kind, int(fins.group(1))))
+    return devices
+
+
+def node_capacitance(node, instances, netlist, per_fin):
+    """Gate and diffusion fins on a loop node, times the capacitance of one fin, and wires."""
+    total = 0.0
+    wires = 0
+    if "." in node:
+        instance, inner = node.split(".")
+        places = [(instances[instance][1], inner)]
+    else:
+        places = []
+        for nets, cell in instances.values():
+            places += [(cell, cell_ports_cached(netlist, cell)[0][position])
+                       for position, net in enumerate(nets) if net == node]
+        wires += len(re.findall(rf"^Cwire_\S+ {re.escape(node)} 0",
+                                (ROOT / "build" / "blocks" / "ring.sp").read_text(),
+                                re.MULTILINE))
+    if not places:
+        raise BenchError(f"no gate of the ring touches {node}")
+    for cell, port in places:
+        _, text = cell_ports_cached(netlist, cell)
+        for _, drain, gate, source, kind, fins in device_lines(text):
+            if gate == port:
+                total += fins * per_fin[f"gate_{kind}"]
+            total += fins * per_fin[f"drain_{kind}"] * ((drain == port) + (source == port))
+        wires += len(re.findall(rf"^Cwire_\S+ {re.escape(port)} 0", text, re.MULTILINE))
+    return total + wires * per_fin["wire"]
+
+
+_CELLS = {}
+
+
+def cell_ports_cached(netlist, cell):
+    """Ports and text of a cell, read once a netlist."""
+    key = (str(netlist), cell)
+    if key not in _CELLS:
+        text = cell_text(netlist, cell)
+        _CELLS[key] = (text.splitlines()[0].split()[2:], text)
+    return _CELLS[key]
+
+
+# ------------------------------------------------------------------------------------------
+# Device noise of the loop gates over the cycle
 # ------------------------------------------------------------------------------------------
 
 def cell_text(netlist, cell):
@@ -122,101 +436,161 @@ def cell_text(netlist, cell):
     return match.group(0)
 
 
-def element_probe(ctx):
-    """The ring's delay element with its inner node brought out."""
-    text = cell_text(ctx.netlist, "ring_delay")
-    first = text.splitlines()[0].split()
-    if first[2:] != ["in", "vctrl", "out", "vreg", "vss"]:
-        raise BenchError(f"ring_delay ports are {first[2:]}, not in vctrl out vreg vss")
-    if not re.search(r"\smid\s", text):
-        raise BenchError("ring_delay has no inner node mid")
-    return text.replace(text.splitlines()[0],
-                        ".subckt ring_delay_probe in vctrl out vreg vss mid", 1)
+def gate_copies(ctx, code):
+    """One copy of each loop gate with its ports held, the loop node it drives sensed.
+
+    A delay element appears twice, once for mid and once for its output, with mid brought out
+    as a port. Returns the cells' text, the copies and each device's entry for the noise sum.
+    """
+    ring_ports, instances, gates, _ = loop_nets(code)
+    subckts, copies, devices = {}, [], []
+    for number, (instance, node) in enumerate(gates):
+        nets, cell = instances[instance]
+        ports, text = cell_ports_cached(ctx.netlist, cell)
+        name = cell
+        if instance.startswith("xd"):
+            # the element's output inverter must see the cycle's own mid, not its DC answer
+            if not re.search(r"\smid\s", text):
+                raise BenchError(f"cell {cell} has no inner node mid")
+            name = f"{cell}_noise"
+            subckts[name] = text.replace(text.splitlines()[0],
+                                         f".subckt {name} {' '.join(ports)} mid", 1)
+            nets = nets + [f"{instance}.mid"]
+        if node not in nets:
+            raise BenchError(f"{instance} does not drive {node}")
+        sensed = nets.index(node)
+        copy = f"xc{number}"
+        copies.append(dict(copy=copy, cell=name, nets=nets, sensed=sensed, node=node))
+        for device, *_, kind, _ in device_lines(text):
+            devices.append((node, f"{instance}.{device}", -1 if kind == "nmos" else 1, kind,
+                            f"onoise_n.{copy}.{device.lower()}"))
+    return subckts, copies, devices
 
 
-def noise_deck(ctx, hot, vctrl, ratio, load_ohm, tag=""):
-    """Current noise into e1 at bias points over the cycle, pump and filter noise, vreg noise."""
-    bias = hot["bias"]
-    spectra = " ".join(f"{value:g}" for value in (NOISE_FREQUENCIES[0], NOISE_FREQUENCIES[-1]))
-    decades = 10
-    lines = [f"* device noise for the loop model", ctx.includes("bias", "ldo", "cp", "lpf"),
-             element_probe(ctx),
+def gate_noise_deck(ctx, code, bias, phases, tag=""):
+    subckts, copies, _ = gate_copies(ctx, code)
+    lines = ["* current noise of every loop gate over the cycle", ctx.includes(),
+             *[text for name, text in subckts.items() if name.endswith("_noise")],
+             "Vsum sum 0 0", "Hsum hsum 0 Vsum 1", "Vac acin 0 0 ac 1", "Racin acin 0 1k"]
+    holders = []
+    for copy in copies:
+        pins = []
+        for position, net in enumerate(copy["nets"]):
+            if net == "vss":
+                pins.append("0")
+                continue
+            pin = f"{copy['copy']}_{position}"
+            source = f"vh{copy['copy']}_{position}"
+            ground = "sum" if position == copy["sensed"] else "0"
+            lines.append(f"{source} {pin} {ground} {bias[net][0]:.6f}")
+            holders.append((source, net))
+            pins.append(pin)
+        lines.append(f"{copy['copy']} {' '.join(pins)} {copy['cell']}")
+    lines += [".control", "set filetype=ascii"]
+    low, high = GATE_FREQUENCIES[0], GATE_FREQUENCIES[-1]
+    for index in range(len(phases)):
+        lines += [f"alter @{source}[dc] = {bias[net][index]:.6f}" for source, net in holders]
+        lines += [f"noise v(hsum) vac dec 1 {low:g} {high:g} 1",
+                  f"setplot noise{2 * index + 1}", f"write gates{tag}_{index}.raw"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_raw(path):
+    """Names and values of an ascii raw file, one row a point."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise BenchError(f"missing simulation output {path.name}")
+    text = path.read_text()
+    head, _, body = text.partition("Values:")
+    match = re.search(r"No\. Variables:\s*(\d+)\s*No\. Points:\s*(\d+)", head)
+    names = re.findall(r"^\s+\d+\s+(\S+)\s+\S+", head.split("Variables:")[-1], re.MULTILINE)
+    if not match or not body:
+        raise BenchError(f"{path.name} is not an ascii raw file")
+    count, points = int(match.group(1)), int(match.group(2))
+    try:
+        values = np.array(body.split(), dtype=float)
+    except ValueError as error:
+        raise BenchError(f"{path.name}: {error}") from error
+    if len(names) != count or len(values) != points * (count + 1):
+        raise BenchError(f"{path.name}: {len(values)} numbers for {count} vectors at {points} points")
+    return names, values.reshape(points, count + 1)[:, 1:]
+
+
+def gate_noise(ctx, code, bias, phases, tag=""):
+    """White and flicker current noise of every loop device at each phase."""
+    sim.run_deck(ctx.directory, f"gates{tag}", gate_noise_deck(ctx, code, bias, phases, tag))
+    _, _, devices = gate_copies(ctx, code)
+    white = np.empty((len(phases), len(devices)))
+    flicker = np.empty((len(phases), len(devices)))
+    flicker_low = flicker_high = 0.0
+    reference = GATE_FREQUENCIES.index(FLICKER_REFERENCE)
+    for index in range(len(phases)):
+        names, values = read_raw(ctx.directory / f"gates{tag}_{index}.raw")
+        column = {name: position for position, name in enumerate(names)}
+        for number, (*_, vector) in enumerate(devices):
+            if vector not in column or f"{vector}_1overf" not in column:
+                raise BenchError(f"gate noise has no vector {vector}")
+            total = values[:, column[vector]] ** 2
+            slow = values[:, column[f"{vector}_1overf"]] ** 2
+            white[index, number] = max(total[-1] - slow[-1], 0.0)
+            flicker[index, number] = slow[reference]
+            flicker_low += slow[0]
+            flicker_high += slow[-1]
+    if flicker_low <= 0 or flicker_high <= 0:
+        raise BenchError("the loop gates show no flicker noise")
+    exponent = np.log(flicker_low / flicker_high) / np.log(GATE_FREQUENCIES[-1] / GATE_FREQUENCIES[0])
+    return white, flicker, [device[:4] for device in devices], float(exponent)
+
+
+# ------------------------------------------------------------------------------------------
+# Pump, filter and regulator noise
+# ------------------------------------------------------------------------------------------
+
+def loop_noise_deck(ctx, vctrl, ratio, tag=""):
+    """Pump current noise into a held vctrl and the filter's own vctrl noise."""
+    lines = ["* pump and filter noise for the loop model", ctx.includes("bias", "cp", "lpf"),
              "Vsup vdd 0 {vdd} ac 1", "Vhigh high 0 {vdd}",
-             "* delay element held at one point of its cycle",
-             f"Vein ein 0 {bias['in'][0]:.6f}", f"Vemid emid 0 {bias['mid'][0]:.6f}",
-             f"Veout eout_s 0 {bias['out'][0]:.6f}", "Vesense eout_s eout 0",
-             f"Vevreg evreg 0 {bias['vreg'][0]:.6f}", f"Vevc evc 0 {vctrl:.6f}",
-             "Xel ein evc eout evreg 0 emid ring_delay_probe",
-             "Hel esense 0 Vesense 1",
-             "* pump with both legs on, into a held vctrl",
              *pump.bias_lines("p", False),
              f"Vpvc pvc_s 0 {vctrl:.6f}", "Vpsense pvc_s pvc 0"]
     lines += pump.code_lines("p", ratio)
     lines += [pump.pump_instance("p", "high", "0", "high", "0", "pvc"), "Hpump psense 0 Vpsense 1",
-              "* filter alone, preset off",
-              f"Vfvp fvp 0 {PRESET}", f"Rfbias fvc fvp 1e12",
-              "Xlpf fvc 0 0 fvp lpf",
-              "* regulator loaded by the ring's mean current",
-              "Xrb vdd 0 vdd iunit_r ibias_r vref_r vpre_r bias",
-              f"Nrd iunit_r iunit_r vdd vdd pmos_lvt l=20n nfin={DIODE_FINS} "
-              f"{junctions(DIODE_FINS)}",
-              "Xldo vdd 0 vdd vref_r ibias_r vreg_r ldo", f"Rload vreg_r 0 {load_ohm:.6g}",
-              ".control"]
-    for index in range(len(bias["in"])):
-        lines += [f"alter @vein[dc] = {bias['in'][index]:.6f}",
-                  f"alter @vemid[dc] = {bias['mid'][index]:.6f}",
-                  f"alter @veout[dc] = {bias['out'][index]:.6f}",
-                  f"alter @vevreg[dc] = {bias['vreg'][index]:.6f}",
-                  f"noise v(esense) vsup dec {decades} {spectra}", f"setplot noise{2 * index + 1}",
-                  f"wrdata element{index}{tag}.txt onoise_spectrum"]
-    outputs = (("psense", "pump"), ("fvc", "filter"), ("vreg_r", "regulator"))
-    for index, (output, name) in enumerate(outputs):
-        lines += [f"noise v({output}) vsup dec {decades} {spectra}",
-                  f"setplot noise{2 * (len(bias['in']) + index) + 1}",
-                  f"wrdata {name}_noise{tag}.txt onoise_spectrum"]
-    lines += [
-              ".endc", ".end"]
+              f"Vfvp fvp 0 {PRESET}", "Rfbias fvc fvp 1e12", "Xlpf fvc 0 0 fvp lpf",
+              ".control", "set filetype=ascii"]
+    for index, (output, name) in enumerate((("psense", "pump"), ("fvc", "filter"))):
+        lines += [f"noise v({output}) vsup dec 10 {NOISE_FREQUENCIES[0]:g} "
+                  f"{NOISE_FREQUENCIES[-1]:g} 1", f"setplot noise{2 * index + 1}",
+                  f"write {name}_noise{tag}.raw"]
+    lines += [".endc", ".end"]
     return "\n".join(line for line in lines if line) + "\n"
 
 
-def read_spectrum(path):
-    frequency, values = sim.read_wrdata(path, 1)
-    density = values[:, 0] ** 2
-    if len(frequency) < 20 or not np.all(np.isfinite(density)):
-        raise BenchError(f"{path}: spectrum is short or not finite")
-    return frequency, density
+def split_spectrum(path):
+    """Total and flicker density of a noise run, flicker being the sum of the devices' 1/f."""
+    names, values = read_raw(path)
+    if "frequency" not in names or "onoise_spectrum" not in names:
+        raise BenchError(f"{pathlib.Path(path).name} holds no output noise spectrum")
+    frequency = values[:, names.index("frequency")]
+    total = values[:, names.index("onoise_spectrum")] ** 2
+    slow = sum((values[:, position] ** 2 for position, name in enumerate(names)
+                if name.endswith("_1overf")), np.zeros(len(frequency)))
+    if len(frequency) < 20 or not np.all(np.isfinite(total)):
+        raise BenchError(f"{pathlib.Path(path).name}: spectrum is short or not finite")
+    if not np.allclose(frequency, NOISE_FREQUENCIES, rtol=1e-6):
+        raise BenchError(f"{pathlib.Path(path).name} is on another frequency grid")
+    return dict(white=np.maximum(total - slow, 0.0), flicker=np.minimum(slow, total))
 
 
-def device_noise(ctx, hot, vctrl, ratio, tag=""):
-    load_ohm = float(np.mean(hot["bias"]["vreg"])) / hot["ring_current"]
-    sim.run_deck(ctx.directory, f"noise{tag}", noise_deck(ctx, hot, vctrl, ratio, load_ohm, tag))
-    element = [read_spectrum(ctx.directory / f"element{index}{tag}.txt")
-               for index in range(len(hot["bias"]["in"]))]
-    frequency = element[0][0]
-    spectra = {"element": np.array([density for _, density in element])}
-    for name in ("pump", "filter", "regulator"):
-        grid, density = read_spectrum(ctx.directory / f"{name}_noise{tag}.txt")
-        if len(grid) != len(frequency) or not np.allclose(grid, frequency):
-            raise BenchError(f"{name} noise is on another frequency grid")
-        spectra[name] = density
-    return frequency, spectra
-
-
-def ring_free_running(frequency, element, hot, carrier):
-    """L(f) of the free ring from e1's sensitivity and its current noise over the cycle."""
-    phase, sensitivity = hot["phase"], hot["sensitivity"]
-    order = np.argsort(phase)
-    wrapped_phase = np.concatenate((phase[order][-1:] - 1, phase[order], phase[order][:1] + 1))
-    wrapped = np.concatenate((sensitivity[order][-1:], sensitivity[order], sensitivity[order][:1]))
-    h = np.interp(hot["bias_phases"], wrapped_phase, wrapped)
-    white = element[:, -1]
-    flicker = np.maximum(element - white[:, None], 0)
-    white_term = float(np.mean(h ** 2 * white))
-    flicker_term = np.mean(h[:, None] * np.sqrt(flicker), axis=0) ** 2
-    # every element of the loop carries two nodes like e1
-    nodes = 2 * hot["period"] / (2 * hot["element_delay"])
-    fractional = nodes * (white_term + flicker_term)
-    return (carrier / frequency) ** 2 * fractional / 2, nodes
+def loop_noise(ctx, vctrl, ratio, load, tag=""):
+    with ThreadPoolExecutor(2) as pool:
+        jobs = [pool.submit(sim.run_deck, ctx.directory, f"loop_noise{tag}",
+                            loop_noise_deck(ctx, vctrl, ratio, tag)),
+                pool.submit(sim.run_deck, ctx.directory, f"regulator_noise{tag}",
+                            regulator_deck(ctx, load, tag))]
+        for job in jobs:
+            job.result()
+    return {name: split_spectrum(ctx.directory / f"{name}_noise{tag}.raw")
+            for name in ("pump", "filter", "regulator")}
 
 
 # ------------------------------------------------------------------------------------------
@@ -260,8 +634,245 @@ def reset_width(ctx):
 
 
 # ------------------------------------------------------------------------------------------
-# Pump current over vctrl
+# Sensitivity of every loop node
 # ------------------------------------------------------------------------------------------
+
+def kick_assignment(code, edges, count=KICK_COUNT):
+    """(loop node, phase) of each kick of the two runs, in rising phase.
+
+    The first run kicks e1, the second mid of the first element with half the kicks and the
+    select path with the other half, each path node at its own edges and once between them.
+    """
+    path = [node for instance, node in loop_gates(code) if not instance.startswith("xd")]
+    dense = round(KICK_DENSE * count)
+    first = [(KICK_NODE, phase) for phase in
+             stratified_phases(edges[KICK_NODE], dense, count - dense)]
+    half = count // 2
+    second = [("xd1.mid", phase) for phase in
+              stratified_phases(edges["xd1.mid"], round(KICK_DENSE * half),
+                                half - round(KICK_DENSE * half))]
+    share = (count - half) // len(path)
+    for node in path:
+        rise, fall = edges[node]
+        middle = (rise + ((fall - rise) % 1) / 2) % 1
+        offsets = [-0.015, 0.005]
+        phases = [(edge + offset) % 1 for edge in (rise, fall) for offset in offsets] + [middle]
+        second += [(node, phase) for phase in phases[:share]]
+    second.sort(key=lambda item: item[1])
+    phases = np.array([phase for _, phase in second])
+    if np.any(np.diff(phases) <= 0):
+        raise BenchError("two kicks of the second run fall at one phase")
+    return first, second
+
+
+def sensitivities(kicked, waves, caps, period, level, halve=False):
+    """h of every loop node on the wave grid, and the check of the waveform model.
+
+    e1 and mid of the first element are kicked 50 and 25 times. The other elements' nodes
+    take the kicked node of their own kind, moved onto their own edges and scaled by the
+    ratio of capacitances, because a kick into either node of an element also moves the
+    shared foot and the waveform model cannot see that. The select path takes the waveform
+    model scaled to the kicked nodes. halve keeps every other kick of each node.
+    """
+    model_h = sensitivity.waveform_sensitivity(waves, caps, period)
+    grid = (np.arange(WAVE_POINTS) + 0.5) / WAVE_POINTS
+    samples = {}
+    for run in kicked:
+        for index, node in enumerate(run["assignment"]):
+            samples.setdefault(node, []).append((run["phase"][index], run["h"][index]))
+    if halve:
+        samples = {node: values[::2] for node, values in samples.items()}
+    at = lambda node, phase: np.interp(phase, grid, model_h[node], period=1)
+    calibration = [node for node in (KICK_NODE, "xd1.mid") if node in samples]
+    measured = np.concatenate([[h for _, h in samples[node]] for node in calibration])
+    modelled = np.concatenate([[at(node, phase) for phase, _ in samples[node]]
+                               for node in calibration])
+    scale, misfit = sensitivity.calibrate(measured, modelled)
+    checks = {}
+    for node, values in samples.items():
+        phase = np.array([phase for phase, _ in values])
+        h = np.array([h for _, h in values])
+        modelled = scale * np.array([at(node, value) for value in phase])
+        checks[node] = dict(count=len(h), measured_rms=float(np.sqrt(np.mean(h ** 2))),
+                            model_rms=float(np.sqrt(np.mean(modelled ** 2))),
+                            misfit=float(np.sqrt(np.mean((h - modelled) ** 2) /
+                                                 max(np.mean(h ** 2), 1e-300))))
+    used = {node: scale * values for node, values in model_h.items()}
+    for node in calibration:
+        phase = np.array([phase for phase, _ in samples[node]])
+        h = np.array([h for _, h in samples[node]])
+        used[node] = sensitivity.periodic_interp(phase, h, grid)
+    edges = {node: sensitivity.cycle_edges(wave, level) for node, wave in waves.items()}
+    for node in waves:
+        source = "xd1.mid" if node.endswith(".mid") else KICK_NODE
+        if node in calibration or not node.startswith(("xd", "e")) or source not in used:
+            continue
+        used[node] = sensitivity.moved_sensitivity(used[source], edges[source], edges[node],
+                                                   caps[source] / caps[node])
+    return dict(h=used, scale=scale, misfit=misfit, checks=checks, kicked=calibration)
+
+
+# ------------------------------------------------------------------------------------------
+# Figures of one corner
+# ------------------------------------------------------------------------------------------
+
+def measure_ring(ctx, case, bands, step=KICK_STEP, tag=""):
+    """Kick runs, node capacitance and the quiet cycle at the noise case's lock point."""
+    band = bands[case["code"]]
+    vctrl = case["vctrl"]
+    supply = regulator_voltage(ctx, band.current)
+    ring_ports, instances, gates, nets = loop_nets(band.code)
+    nodes = [node for _, node in gates]
+    period, reference, edges = ring_period(ctx, band, vctrl, supply, nets, f"period{tag}", step)
+    first, second = kick_assignment(band.code, edges)
+    with ThreadPoolExecutor(2) as pool:
+        runs = list(pool.map(
+            lambda job: kick_run(ctx, band, vctrl, supply, job[0], nets, job[1], period,
+                                 reference, step, job[2]),
+            ((first, f"kick_e1{tag}", True), (second, f"kick_path{tag}", False))))
+    level = supply / 2
+    kicked = []
+    for run in runs:
+        found = measured_sensitivity(run, nodes, ring_ports, level)
+        kicked.append(dict(run, **found))
+    response = supply_response(runs[0], level)
+    period = kicked[0]["period"]
+    waves_all = quiet_cycle(runs[0], kicked[0]["edges"], nets, ring_ports, WAVE_POINTS)
+    per_fin = fin_capacitance(ctx, supply)
+    caps = {node: node_capacitance(node, instances, ctx.netlist, per_fin) for node in nodes}
+    bias = quiet_cycle(runs[0], kicked[0]["edges"], nets, ring_ports, NOISE_PHASES)
+    return dict(band=band, vctrl=vctrl, supply=supply, period=period, kicked=kicked,
+                waves={node: waves_all[node] for node in nodes}, caps=caps, per_fin=per_fin,
+                bias=bias, response=response, nodes=nodes, ring_ports=ring_ports)
+
+
+def ring_terms(ring, gate, halve_kicks=False, keep_phases=None):
+    """White and flicker levels of the free ring from the chosen kicks and noise phases."""
+    found = sensitivities(ring["kicked"], ring["waves"], ring["caps"], ring["period"],
+                          ring["supply"] / 2, halve_kicks)
+    phases = (np.arange(NOISE_PHASES) + 0.5) / NOISE_PHASES
+    white, flicker = gate["white"], gate["flicker"]
+    if keep_phases is not None:
+        phases, white, flicker = phases[keep_phases], white[keep_phases], flicker[keep_phases]
+    levels = sensitivity.ring_fractional_noise(found["h"], phases, gate["devices"], white,
+                                               flicker)
+    return dict(found, **levels)
+
+
+def jitter_figures(case, ring, terms, gate, loop, duty, flicker_scale=1.0):
+    """Output jitter by source with every flicker density scaled by flicker_scale."""
+    carrier = NOISE_RATIO * FREF
+    white = sum(terms["white"].values())
+    flicker = sum(terms["flicker"].values())
+    ring_ssb = sensitivity.ring_ssb(NOISE_FREQUENCIES, carrier, white, flicker,
+                                    FLICKER_REFERENCE, gate["exponent"], flicker_scale)
+    mixed = {name: parts["white"] + flicker_scale * parts["flicker"]
+             for name, parts in loop.items()}
+    sources = noise.ring_output(case["params"], NOISE_FREQUENCIES, ring_ssb,
+                                duty * mixed["pump"], mixed["filter"], mixed["regulator"],
+                                ring["response"]["kvdd"])
+    by_source = noise.jitter_by_source(NOISE_FREQUENCIES, sources, carrier)
+    simulated = by_source["total"]
+    extra = sum((value * 1e-12) ** 2 for value in UNSIMULATED_PS.values())
+    by_source["total"] = float(np.sqrt(simulated ** 2 + extra))
+    return dict(by_source=by_source, simulated=simulated, sources=sources)
+
+
+def ring_share(case, ring, terms, gate, loop, duty):
+    return jitter_figures(case, ring, terms, gate, loop, duty)["by_source"]["ring"]
+
+
+def estimate(ctx, case, ring, duty, cost=None, tag=""):
+    """Gate noise, loop noise and every jitter figure from one set of kick runs."""
+    phases = (np.arange(NOISE_PHASES) + 0.5) / NOISE_PHASES
+    white, flicker, devices, exponent = gate_noise(ctx, ring["band"].code, ring["bias"],
+                                                   phases, tag)
+    gate = dict(white=white, flicker=flicker, devices=devices, exponent=exponent)
+    response = ring["response"]
+    if response["conductance"] <= 0 or response["capacitance"] <= 0:
+        raise BenchError(f"the ring's supply load reads {response['conductance']:.4g} S and "
+                         f"{response['capacitance']:.4g} F")
+    load = (response["current"] - response["conductance"] * ring["supply"],
+            response["conductance"], response["capacitance"])
+    loop = loop_noise(ctx, case["vctrl"], NOISE_RATIO, load, tag)
+    if cost:
+        cost.charge(f"noise, {NOISE_PHASES} phases")
+    terms = ring_terms(ring, gate)
+    halved_kicks = ring_terms(ring, gate, halve_kicks=True)
+    halved_phases = ring_terms(ring, gate, keep_phases=np.arange(0, NOISE_PHASES, 2))
+    figures = {scale: jitter_figures(case, ring, terms, gate, loop, duty, scale)
+               for scale in (1.0,) + FLICKER_SCALES}
+    return dict(gate=gate, loop=loop, terms=terms, figures=figures, duty=duty,
+                halved_kicks=halved_kicks, halved_phases=halved_phases,
+                shares={"kicks 50": ring_share(case, ring, terms, gate, loop, duty),
+                        "kicks 25": ring_share(case, ring, halved_kicks, gate, loop, duty),
+                        "phases 48": ring_share(case, ring, terms, gate, loop, duty),
+                        "phases 24": ring_share(case, ring, halved_phases, gate, loop, duty)})
+
+
+def ring_parts(case, ring, result):
+    """The ring's jitter from its white noise alone and from each kind's flicker alone."""
+    terms = result["terms"]
+    white = dict(terms, flicker={kind: 0.0 for kind in terms["flicker"]})
+    nmos = dict(terms, white={kind: 0.0 for kind in terms["white"]},
+                flicker={kind: (value if kind == "nmos" else 0.0)
+                         for kind, value in terms["flicker"].items()})
+    pmos = dict(terms, white={kind: 0.0 for kind in terms["white"]},
+                flicker={kind: (value if kind == "pmos" else 0.0)
+                         for kind, value in terms["flicker"].items()})
+    return {name: ring_share(case, ring, part, result["gate"], result["loop"], result["duty"])
+            for name, part in (("white", white), ("nmos flicker", nmos), ("pmos flicker", pmos))}
+
+
+def print_jitter(case, ring, result):
+    log = lambda text: print(f"  {text}", file=sys.stderr)
+    terms = result["terms"]
+    response = ring["response"]
+    log(f"ring band {ring['band'].code} at {ring['vctrl']:.3f} V on an ideal {ring['supply']:.4f} V "
+        f"supply (the regulator's operating point): period {ring['period'] * 1e12:.2f} ps")
+    for run in ring["kicked"]:
+        spacing = np.diff(run["kicks"]) / run["period"]
+        log(f"kick run {run['name']}: {len(run['h'])} kicks of {KICK_CHARGE * 1e18:.0f} aC, "
+            f"{spacing.min():.3f} to {spacing.max():.3f} periods apart, fit residual "
+            f"{run['residual'] * 1e15:.2f} fs")
+    for node, check in terms["checks"].items():
+        log(f"sensitivity {node:8s} {check['count']:2d} kicks rms {check['measured_rms']:8.2f} "
+            f"s/C, model {check['model_rms']:8.2f} s/C, misfit {100 * check['misfit']:5.1f} %")
+    for node in terms["kicked"]:
+        curve = terms["h"][node]
+        log(f"sensitivity {node} over the cycle: mean {np.mean(curve):.2f} s/C, rms "
+            f"{np.sqrt(np.mean(curve ** 2)):.2f} s/C")
+    log(f"waveform model scaled by {terms['scale']:.3f} to the kicks of "
+        f"{' and '.join(terms['kicked'])}, misfit {100 * terms['misfit']:.1f} %; kicked "
+        f"sensitivity used for every element node (moved onto its own edges), the model for "
+        f"the select path")
+    caps = ", ".join(f"{node} {value * 1e15:.2f}" for node, value in ring["caps"].items())
+    log(f"node capacitance (fF): {caps}")
+    log(f"supply gain {response['kvdd'] / 1e9:.3f} GHz/V; ring load on the regulator "
+        f"{response['current'] * 1e3:.3f} mA, {response['conductance'] * 1e3:.3f} mS, "
+        f"{response['capacitance'] * 1e12:.3f} pF; pump on {result['duty'] * 100:.2f} % of a cycle")
+    white = sum(terms["white"].values())
+    log(f"ring fractional noise: white {white:.4g} /Hz, flicker at "
+        f"{FLICKER_REFERENCE / 1e6:g} MHz nmos {terms['flicker'].get('nmos', 0):.4g} /Hz, "
+        f"pmos {terms['flicker'].get('pmos', 0):.4g} /Hz, slope f^-{result['gate']['exponent']:.3f}")
+    log("random jitter 10 kHz to 125 MHz at 1.5 GHz, an estimate from device noise; flicker from "
+        "the BSIM-CMG defaults NOIA 6.25e39, NOIB 3.125e24, NOIC 8.75e7, since the kit's cards "
+        "hold no noise parameters")
+    for name, value in result["figures"][1.0]["by_source"].items():
+        if name != "total":
+            log(f"jitter {name:22s} {value * 1e12:.3f} ps rms")
+    for name, value in UNSIMULATED_PS.items():
+        log(f"jitter {name:22s} {value:.3f} ps rms, the plan's allocation, not simulated")
+    log("jitter reference clock        not included: an ideal source outside the IP")
+    for name, value in ring_parts(case, ring, result).items():
+        log(f"jitter ring, {name:16s} {value * 1e12:.3f} ps rms")
+    for name, value in result["shares"].items():
+        log(f"ring share at {name:10s} {value * 1e12:.3f} ps rms")
+    for scale in (FLICKER_SCALES[0], 1.0, FLICKER_SCALES[1]):
+        figures = result["figures"][scale]
+        log(f"jitter total, flicker x{scale:<4g}  {figures['by_source']['total'] * 1e12:.3f} ps "
+            f"rms ({figures['simulated'] * 1e12:.3f} ps simulated)")
+
 
 def plot_noise(path, frequency, sources, carrier):
     import matplotlib
@@ -284,97 +895,64 @@ def plot_noise(path, frequency, sources, carrier):
 
 
 # ------------------------------------------------------------------------------------------
-# Figures of one corner
-# ------------------------------------------------------------------------------------------
-
-
-def jitter(ctx, case, hot, duty, tag=""):
-    """Output jitter by source at the noise ratio, from the kicks and the .noise deck."""
-    frequency, spectra = device_noise(ctx, hot, case["vctrl"], NOISE_RATIO, tag)
-    return jitter_from(case, hot, duty, frequency, spectra)
-
-
-def jitter_from(case, hot, duty, frequency, spectra):
-    carrier = NOISE_RATIO * FREF
-    ring_ssb, nodes = ring_free_running(frequency, spectra["element"], hot, carrier)
-    sources = noise.ring_output(case["params"], frequency, ring_ssb, duty * spectra["pump"],
-                                spectra["filter"], spectra["regulator"], hot["kvdd"])
-    return dict(by_source=noise.jitter_by_source(frequency, sources, carrier), nodes=nodes,
-                frequency=frequency, spectra=spectra, sources=sources)
-
-
-def print_jitter(result, hot, duty):
-    h_mean, h_rms = model.sensitivity_moments(hot["phase"], hot["sensitivity"])
-    print(f"  e1 sensitivity mean {h_mean:.4g} rms {h_rms:.4g} s/C, {result['nodes']:.1f} equal "
-          f"nodes, supply gain {hot['kvdd'] / 1e9:.3f} GHz/V, pump on {duty * 100:.2f} % of a "
-          f"cycle", file=sys.stderr)
-    # devices are silent in a transient, so this is an estimate from .noise and the kicks
-    print("  random jitter 10 kHz to 125 MHz at 1.5 GHz, estimated from device noise "
-          "(flicker from the BSIM-CMG defaults NOIA, NOIB, NOIC):", file=sys.stderr)
-    for name, value in result["by_source"].items():
-        print(f"  jitter {name:14s} {value * 1e12:.3f} ps rms", file=sys.stderr)
-
-
-# ------------------------------------------------------------------------------------------
-# Halving study of the deck settings
-# ------------------------------------------------------------------------------------------
-
-
-
-# ------------------------------------------------------------------------------------------
 # The model bench's jitter figures, and their halving study
 # ------------------------------------------------------------------------------------------
 
 def bench_jitter(ctx, case, bands, cost, plot=None):
     """Jitter figures at the noise case: a dict of case (ratio, code, vctrl, params) and the
     measured bands by code, each with code, current and frequency(vctrl)."""
-    hot = impulse_and_supply(ctx, bands[case["code"]], case["vctrl"])
+    ring = measure_ring(ctx, case, bands)
     cost.charge(f"kick decks at {KICK_STEP * 1e12:g} ps")
     duty = reset_width(ctx) * FREF
     cost.charge("reset width")
-    result = jitter(ctx, case, hot, duty)
-    cost.charge(f"noise, {NOISE_PHASES} phases")
-    print_jitter(result, hot, duty)
+    result = estimate(ctx, case, ring, duty, cost)
+    print_jitter(case, ring, result)
     if plot:
-        plot_noise(plot, result["frequency"], result["sources"], NOISE_RATIO * FREF)
-    return {"rj_rms_ps": result["by_source"]["total"] * 1e12}
+        plot_noise(plot, NOISE_FREQUENCIES, result["figures"][1.0]["sources"], NOISE_RATIO * FREF)
+    figures = result["figures"]
+    return {"rj_rms_ps": figures[1.0]["by_source"]["total"] * 1e12,
+            "rj_flicker_low_ps": figures[FLICKER_SCALES[0]]["by_source"]["total"] * 1e12,
+            "rj_flicker_high_ps": figures[FLICKER_SCALES[1]]["by_source"]["total"] * 1e12}
 
 
 def chosen_settings():
-    return f"kick decks {KICK_STEP * 1e12:g} ps, .noise at {NOISE_PHASES} phases"
+    return (f"kick decks {KICK_STEP * 1e12:g} ps with {KICK_COUNT} kicks, .noise at "
+            f"{NOISE_PHASES} phases")
 
 
 def step_rows(ctx, case, bands, halved_case, limits, cost):
     """Kick decks at the chosen step and half of it, .noise at the chosen number of phases and
-    twice it, at the chosen table's noise case; and the jitter of the halved table's noise
-    case on the chosen kicks and noise. Returns the study lines, the study rows, and rj_rms_ps
-    of the chosen and of the halved table."""
+    half of them, at the chosen table's noise case; and the jitter of the halved table's
+    noise case on the chosen kicks and noise. Returns the study lines, the study rows, and
+    rj_rms_ps of the chosen and of the halved table."""
     duty = reset_width(ctx) * FREF
     cost.charge("reset width")
-    band = bands[case["code"]]
-    kicked = {}
+    results = {}
     for tag, step in (("", KICK_STEP), ("_half", KICK_STEP / 2)):
-        hot = impulse_and_supply(ctx, band, case["vctrl"], step, tag)
+        ring = measure_ring(ctx, case, bands, step, tag)
         cost.charge(f"kick decks at {step * 1e12:g} ps")
-        kicked[tag] = dict(hot=hot, result=jitter(ctx, case, hot, duty, tag))
-        cost.charge(f"noise, {NOISE_PHASES} phases")
-    doubled = bias_points(kicked[""]["hot"], 2 * NOISE_PHASES)
-    phases_result = jitter(ctx, case, doubled, duty, "_double")
-    cost.charge(f"noise, {2 * NOISE_PHASES} phases")
+        results[tag] = (ring, estimate(ctx, case, ring, duty, cost, tag))
+    ring, chosen = results[""]
+    print_jitter(case, ring, chosen)
+    rj = lambda result: result["figures"][1.0]["by_source"]["total"] * 1e12
+    table = jitter_figures(halved_case, ring, chosen["terms"], chosen["gate"], chosen["loop"],
+                           duty)["by_source"]["total"] * 1e12
 
-    chosen = kicked[""]["result"]
-    table_jitter = jitter_from(halved_case, kicked[""]["hot"], duty, chosen["frequency"],
-                               chosen["spectra"])
-    rj = lambda result: result["by_source"]["total"] * 1e12
-
+    # 24 alternate phases of the chosen 48, through the whole loop
+    halved = jitter_figures(case, ring, chosen["halved_phases"], chosen["gate"], chosen["loop"],
+                            duty)["by_source"]["total"] * 1e12
+    few_kicks = jitter_figures(case, ring, chosen["halved_kicks"], chosen["gate"],
+                               chosen["loop"], duty)["by_source"]["total"] * 1e12
     lines = []
-    period = kicked[""]["hot"]["period"]
     kick_rows = study_rows(limits, {"rj_rms_ps": rj(chosen)},
-                           {"rj_rms_ps": rj(kicked["_half"]["result"])})
+                           {"rj_rms_ps": rj(results["_half"][1])})
     lines += study_lines(f"kick decks, {KICK_STEP * 1e12:g} ps against {KICK_STEP * 0.5e12:g} ps "
-                         f"({period / KICK_STEP:.0f} and {2 * period / KICK_STEP:.0f} steps a "
-                         f"cycle)", kick_rows)
-    noise_rows = study_rows(limits, {"rj_rms_ps": rj(chosen)}, {"rj_rms_ps": rj(phases_result)})
-    lines += study_lines(f".noise decks, {NOISE_PHASES} against {2 * NOISE_PHASES} phases",
-                         noise_rows)
-    return lines, kick_rows + noise_rows, rj(chosen), rj(table_jitter)
+                         f"({ring['period'] / KICK_STEP:.0f} and "
+                         f"{2 * ring['period'] / KICK_STEP:.0f} steps a cycle)", kick_rows)
+    count_rows = study_rows(limits, {"rj_rms_ps": rj(chosen)}, {"rj_rms_ps": few_kicks})
+    lines += study_lines(f"kicks, {KICK_COUNT} against the alternate {KICK_COUNT // 2}",
+                         count_rows)
+    noise_rows = study_rows(limits, {"rj_rms_ps": rj(chosen)}, {"rj_rms_ps": halved})
+    lines += study_lines(f".noise decks, {NOISE_PHASES} against the alternate "
+                         f"{NOISE_PHASES // 2} phases", noise_rows)
+    return lines, kick_rows + count_rows + noise_rows, rj(chosen), table

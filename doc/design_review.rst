@@ -460,9 +460,10 @@ recorded results and sign-off files were read side by side, small decks were run
 cells (the ring's supply split, the element's foot, DC sweeps of bias and regulator, band
 decks at eleven control points), the logic bench and a synthesis of the RTL were run, and a
 clean clone ran CI with an empty HOME. The table gives each finding and what answers it.
-RV23 to RV28 are answered in this release, and RV29 and RV30 in part. RV18 to RV22 belong to the model's repair, which
-measures the gain where the loop locks and checks it on the transistor ring, and RV13 to RV16
-to the rebuild of the ring, the reference and the regulator that follows it. RV17 belongs to
+RV23 to RV28 are answered in this release, and RV29 and RV30 in part. RV18 to RV22 are
+answered by the model's repair, which measures the gain where the loop locks and checks it on
+the transistor ring, and RV13 to RV16 belong to the rebuild of the ring, the reference and the
+regulator that follows it. RV17 belongs to
 the third release's duty and supply work. Each of those stands in signoff/pending until then.
 
 .. list-table::
@@ -509,30 +510,44 @@ the third release's duty and supply work. Each of those stands in signoff/pendin
        where the band's own deck gives 1.35 to 1.38 per volt at 0.250 V.
      - wrong figure, bandwidth_high
      - Kvco as the local slope within ±20 mV of the lock point.
-     - open, with the model's repair (pending rv18-local-gain).
+     - The model bench and the loop bench take Kvco from plateaus at the lock point and
+       20 mV either side (ringclock/tuning.py, tests/test_tuning.py with an S-shaped band on
+       which the wide parabola is 31 % off); R1 re-centred from 900 to 680 ohm on those
+       gains; bandwidth_low, bandwidth_high and phase_margin in the CI record.
    * - RV19
      - The agreement run shares the model's fitted gain and passes a loop gain 1.5 times
        wrong.
      - untested, model_agreement
      - Compare the model with the transistor ring after a known phase step.
-     - open, with the model's repair (pending rv19-agreement-transistor-ring).
+     - step_error_pct from the transistor run's 100 ps step over four cycles, scored on the
+       corrections; tests/test_loopmeasure.py fails gain ×1.5 and ×0.7 and C2 ×3; the
+       settling run's figure stays as settle_step_error_pct; CI record.
    * - RV20
      - 77 % of the jitter is regulator flicker from the default noise parameters.
      - fragile, random_jitter
      - Print the jitter with flicker at ×0.1 and ×10, and add or bound the missing terms.
-     - open, with the model's repair (pending rv20-jitter-flicker).
+     - rj_flicker_low_ps and rj_flicker_high_ps beside rj_rms_ps from one split of every
+       spectrum into white and each device's flicker; the regulator loaded by the ring's
+       measured current, conductance and capacitance. The detector, divider and output path
+       are carried at their allocations, not simulated (pending rv20-detector-output-noise).
    * - RV21
      - The ring's impulse sensitivity moved 35 % between two runs of one ring.
      - unconverged, random_jitter
      - 50 kicks and 48 or more phases, each checked by halving.
-     - open, with the model's repair (pending rv21-impulse-sensitivity).
+     - 50 kicks into e1 and 25 into xd1.mid, one a cycle, and .noise at 48 phases, each
+       printed at half the count (tests/test_sensitivity.py); NMOS and PMOS flicker apart.
+       The select path's nodes use a calibrated waveform model (pending
+       rv21-select-path-sensitivity).
    * - RV22
      - The model's band choice misses cases that the RTL's search picks, and drifted lock
        points get no loop check.
      - unchecked cases
      - Bands from the RTL's own search on the corner's table, and bandwidth and phase
        margin at the drifted points.
-     - open, with the model's repair (pending rv22-band-cases).
+     - The bands of every ratio are the RTL's lock band in the lock-time run and the set
+       that search may keep (tests/test_model_bench.py); make model-band-drift gives
+       bandwidth and phase margin at every drifted lock point
+       (doc/results/model-band-drift.txt).
    * - RV23
      - The fb Gray bus reaches the ref domain's first synchroniser flop with no clock on fb,
        no asynchronous groups, no bound on the bus's skew and no false path for the reset

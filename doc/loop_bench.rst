@@ -6,9 +6,10 @@ The loop bench closes ringclock at N = 12 and M = 2 at one corner and shows that
 The whole loop in transistors would take hours of CPU a corner, so two runs stand in for
 it. The settling run keeps every block in transistors except the ring and the dividers,
 which are a behavioural model fitted to the transistor ring at the same corner. The
-transistor run is the whole top in transistors for ten reference cycles, started at the
-lock point. Both runs start from the same band choice and fit. A command bench reads the
-capacitance of the built netlists for the capacitance row.
+transistor run is the whole top in transistors for thirteen reference cycles, started at
+the lock point, with a known step of the reference after its first nine. Both runs start
+from the same band choice and fit. A command bench reads the capacitance of the built
+netlists for the capacitance row.
 
 1. Runs
 =======
@@ -27,18 +28,21 @@ transistor run start together once the fit is known.
        source; each probe settles 0.3 ns and is timed over 2.5 ns
      - the band whose preset frequency lies nearest 3.0 GHz, and its load on vreg
    * - band fit
-     - the same circuit in two decks of three and two vctrl plateaus (0.24, 0.30 and
-       0.36 V, then the lock point that those three predict and a point 0.12 V beyond the
-       preset); each deck lets vreg settle 5 ns under the ring's load before its first
+     - the same circuit in one deck of six or seven vctrl plateaus, which pauses after
+       the first three (0.24, 0.30 and 0.36 V) and then holds three plateaus 20 mV apart
+       around the lock point that those three predict, and a point 0.12 V beyond the preset
+       on the lock point's side; vreg settles 5 ns under the ring's load before the first
        plateau, and each plateau lasts one whole divider cycle
-     - a cubic f(vctrl) on five points, its residual and Kvco at the lock point
+     - the lock point and Kvco from the three local plateaus, and the curve of the settling
+       run's ring
    * - settling run
      - bias, ldo, pfd, cp and lpf in transistors, ring and dividers behavioural
      - lock from the preset with a 200 ps phase error, then the response to a 100 ps
        step of the reference
    * - transistor run
      - the whole top in transistors, pump off until the first reference edge
-     - the count, the sign of the correction, power and spur
+     - the count, power, spur, the pump current and the response to a 100 ps step of the
+       reference
 
 The band choice starts from the band that the ring's equation f = 1/(2(L·de + fs)) puts
 nearest 3.0 GHz, with de = 18.02 ps and fs = 96.86 ps taken from the end bands of the ring
@@ -47,6 +51,19 @@ then give is probed next. Probing then steps towards 3.0 GHz until two neighbour
 lie on either side of it, and the nearer of the two is chosen. Two or three probes are
 usual. The preset frequency must fall with the band over every band probed, or the bench
 stops.
+
+Wherever the bench uses Kvco it is the local slope at the lock point. The straight lines
+between the first three plateaus give the first estimate of the lock point, or the parabola
+through them when the target lies beyond them, and the three local plateaus are placed at it
+and 20 mV either side. The point beyond the preset is left out when it lies within 20 mV of
+a local plateau. The parabola through them gives the
+lock point and its slope (ringclock/tuning.py). When the lock point lies more than 10 mV
+from the middle plateau, three more plateaus are run around the estimate of every point so
+far, and a second miss stops the bench. The settling run's ring still needs a curve over its
+whole travel. It is a quartic that passes exactly through the three local plateaus and fits
+the other three or four points by least squares, and it must rise over the span of the
+points, or the bench stops. Its slope where it meets the target is printed beside the local
+gain.
 
 2. Lock verdict
 ===============
@@ -69,24 +86,49 @@ on its own phase error at each reference edge (fb minus ref).
    * - ck cycles per fb period, every cycle
      - transistor
      - exactly 12
-   * - kick of vctrl against the edge before, at the later and at the earlier step
+   * - kick of vctrl at the step edge against the edge before, and the correction after
+       each of the four cycles that follow the step
      - transistor
-     - right sign, 0.2 mV or more
-   * - largest phase error over the ten cycles
+     - right sign, the kick 0.2 mV or more
+   * - largest phase error at reference edges 0 to 8, before the step
      - transistor
      - 30 ps
    * - frequency of the whole top at the settled lock point, against the reference
      - transistor
      - 1000 ppm
 
-The transistor run holds the pump off while the ring starts and ref stays low. It times
-the fb period between the first two fb edges after 5 ns of settling, one whole divider
-cycle, and places reference edge 0 one such period after the second of them; the pump is
-enabled 0.5 ns after it. Edges 1
-to 9 keep the reference period. Edge 9 comes 10 ps late and edge 10 comes 10 ps early.
-The gap of the last row is the top's offset over its timed fb period plus the fit's change
+The transistor run follows the timeline below. Reference edges are counted from 0, and the
+reference period T is 4 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - time
+     - event
+   * - 0.1 ns
+     - ring enabled, pump off, filter at the local lock point, ref low
+   * - from 5.1 ns
+     - fb period timed between the first two fb edges, one whole divider cycle
+   * - edge 0
+     - one timed fb period after the second of those edges; the pump is enabled 0.5 ns later
+   * - edges 1 to 9
+     - one reference period apart; power, spur and the pump's unit current are taken over
+       cycles 1 to 8, from edge 1 to the unmoved time of edge 9
+   * - edges 9 to 13
+     - each 100 ps later than the reference period gives, so the loop sees a phase step
+       of -100 ps at edge 9 and corrects it over the next four cycles
+   * - edge 13 + 0.5 ns
+     - end of the run, about 66 ns
+
+The step is the settling run's 100 ps, which is large against the few picoseconds that the
+errors drift before it and small enough to stay in the linear range of the detector and
+the pump. It moves the reference later rather than earlier, so that the moved edge 9 and
+its pump pulse fall after the window of power and spur, which ends on the unmoved edge 9,
+and no fourteenth cycle is needed.
+
+The gap of the last row is the top's offset over its timed fb period plus the curve's change
 of frequency between the control voltage that the top held over that period and the settled
-lock point. The top starts with its filter at the fitted lock point, but its operating point
+lock point. The top starts with its filter at the local lock point, but its operating point
 and the idle pump move vctrl by 0.1 to 0.3 mV before the timed period, which at ff_cold's
 4.3 GHz/V is about 400 ppm. Up to commit 7a0fd25 the gap took the fitted point in place of
 the held one, and read 905 ppm at ff_cold at 1 ps (doc/results/step-loop-ff_cold-fitted-gap.txt).
@@ -104,28 +146,35 @@ a schematic simulation in ngspice.
      - run
      - meaning
    * - band, preset_ghz
-     - band choice
-     - chosen band and its ring frequency at 0.30 V
+     - band choice, band fit
+     - chosen band and its ring frequency at 0.30 V in the fit deck
    * - fit_residual_mhz
      - band fit
-     - largest distance of the five points from the cubic
+     - largest distance of the fit's points from the settling run's curve
    * - kvco_ghz_per_v
      - band fit
-     - slope of the cubic at the settled lock point
+     - local slope at the lock point, from the three local plateaus
    * - settle_locked, settle_lock_ns, settle_error_ps, settle_vctrl_v
      - settling
      - lock, lock time from the first reference edge, mean error and vctrl over the last
        20 cycles
-   * - step_error_pct
+   * - settle_step_error_pct
      - settling
-     - agreement of the settling run with the phase-domain model (section 4)
+     - agreement of the settling run with the phase-domain model (section 4.2)
+   * - step_error_pct
+     - transistor
+     - agreement of the transistor run with the phase-domain model (section 4.1)
+   * - icp_ua, top_kvco_ghz_per_v
+     - transistor
+     - the pump current of the run and the local Kvco at the top's lock point, which the
+       model takes for step_error_pct
    * - gap_ppm, count_ok, correction_ok, transistor_error_max_ps
      - transistor
      - the conditions of section 2
    * - power_mw, spur_dbc
      - transistor
      - supply power and the worse sideband at 1.5 GHz ± 250 MHz of ck_out, over reference
-       cycles 1 to 9, which hold no forced step
+       cycles 1 to 8, which hold no forced step
    * - locked
      - both
      - 1 when every condition of section 2 holds
@@ -133,34 +182,166 @@ a schematic simulation in ngspice.
 4. Agreement with the model
 ===========================
 
-Once the settling run has locked, every later reference edge moves 100 ps earlier. The
-run's error at the 40 reference edges from the step on, less the mean error of the 20
-cycles before it, is compared with the phase-domain model's response to the same step.
-step_error_pct is the largest difference of the two over those 40 cycles, in percent of
-the 100 ps step. The model takes the parameters that the bench itself measures at the
-corner.
+Both runs are compared with the phase-domain model's response to their own step, and the
+model takes the parameters that the bench itself measures at the corner. The table gives
+their sources.
 
 .. list-table::
    :header-rows: 1
 
    * - parameter
-     - source
-   * - kvco_hz_per_v
-     - slope of the band fit at the settled lock point
+     - transistor run (step_error_pct)
+     - settling run (settle_step_error_pct)
    * - icp_a
-     - 12 times the unit current from the bias to the pump, read in the settling run
+     - 12 times the unit current from the bias to the pump, read in the run over cycles 1
+       to 8
+     - 12 times the same current, read in the settling run over its last 20 cycles
+   * - kvco_hz_per_v
+     - local slope of the three local plateaus at the top's own lock point, where the curve
+       gives the target less the top's offset
+     - local slope at the lock point of the band fit
    * - r_ohm, c1_f, c2_f
      - the built filter netlist, scaled by the corner's r_scale and c_scale
+     - the same
 
-The model's pump delivers each cycle's charge at the reference edge that starts it, as
-the pump does: the error at edge k+1 is the sum of the responses of vctrl's phase to the
-pulses of edges 0 to k, each pulse the error times Icp, with the filter's impedance taken
-in its time form (T·Icp·Kvco/(N(C1+C2))·(t + (R·C1 − τ)(1 − e^(−t/τ))), τ = R·C1·C2/(C1+C2)).
-A continuous-time response delayed by half a period, the model of the second release's first
+The transistor run's top is the built ringclock netlist with one zero-volt source added
+between the bias and the pump's unit-current input, so that the current can be read. The
+model's pump delivers each cycle's charge at the reference edge that starts it, as the pump
+does: the error at edge k+1 is the sum of the responses of vctrl's phase to the pulses of
+edges 0 to k, each pulse the error times Icp, with the filter's impedance taken in its time
+form (T·Icp·Kvco/(N(C1+C2))·(t + (R·C1 − τ)(1 − e^(−t/τ))), τ = R·C1·C2/(C1+C2)). A
+continuous-time response delayed by half a period, the model of the second release's first
 CI run, corrected 7 ps in the first cycle at ff_cold where the settling run corrected 29 ps,
-and read 14 to 23 % against the 20 % of the model_agreement row (doc/failures/model-step-continuous.rst).
+and read 14 to 23 % against the 20 % of the model_agreement row
+(doc/failures/model-step-continuous.rst).
 
-5. Regulator load in the ring decks
+4.1 Transistor run
+------------------
+
+The whole top starts a few hundred ppm off the reference, so its errors drift by a few
+picoseconds over the cycles before the step while the pump pulls it in. The least-squares
+line L(k) through the errors e(k) at edges 5 to 8 stands for the path that the loop would
+have taken without the step, and is taken off every error from edge 9 on. The error at edge
+9 must then read the placed -100 ps within 10 ps, or the bench stops. The run's correction
+after k cycles is::
+
+   c(k) = (e(9) − L(9)) − (e(9 + k) − L(9 + k)),   k = 1 to 4
+
+The model's correction m(k) is the same difference of its own response to a step of
+-100 ps. step_error_pct is the largest over the four cycles of::
+
+   100 · abs(m(k) − c(k)) / abs(c(k))
+
+The first corrections carry the loop gain and C2 almost in proportion, which the largest
+difference of the errors in percent of the step does not. The table gives both for a model
+that is wrong by a known factor, against the same model with the right parameters standing
+for the run, at the ss_cold parameters of the second release's corner record (Icp 201.5 µA,
+Kvco 4.674 GHz/V, R 1080 Ω, C1 199.2 pF, C2 3 pF, doc/results/corner-loop-ss_cold.txt).
+The figures come from the model alone, and tests/test_model.py and tests/test_loopmeasure.py
+hold them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - model
+     - m(k)/c(k) − 1, k = 1 to 4
+     - step_error_pct
+     - largest difference of the errors, % of the step
+   * - loop gain × 1.5
+     - +50, +41, +31, +22 %
+     - 50
+     - 22
+   * - loop gain × 0.7
+     - -30, -28, -24, -21 %
+     - 30
+     - 18
+   * - C2 × 3
+     - -53, -41, -30, -18 %
+     - 53
+     - 21
+
+In the model, a top that starts 300 or 1000 ppm off the reference moves the figure by 0.4 or
+1.3 % with the line taken off. The line also takes off a steady drift of any size, such as a
+static error that is still building up, which a constant from edge 8 alone would leave in
+every correction (2 ps a cycle would move the first correction at ss_cold by 8 %).
+
+The bench was run at tt and ss_hot on the tree after commit b0b8331 (``python3
+benches/loop.py --corner CORNER``, schematic). At tt it read step_error_pct 4.76 % and
+settle_step_error_pct 3.35 %. Its transistor run held Icp at 244.1 µA, and its local Kvco
+at the top's lock point (0.3463 V) was 2.918 GHz/V, with R 900 Ω, C1 166 pF and C2 2.5 pF.
+The errors before the step rose from 0.7 to 2.9 ps, and the line through edges 5 to 8 rose
+0.11 ps a cycle. At ss_hot (band 1, lock point 0.3923 V, Kvco 1.788 GHz/V at the top's
+lock point, Icp 209.6 µA) it read 7.53 % and 2.60 %. The table gives the corrections of both
+runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cycles after the step
+     - 1
+     - 2
+     - 3
+     - 4
+   * - c(k), transistor run at tt
+     - -17.08 ps
+     - -35.47 ps
+     - -50.94 ps
+     - -63.50 ps
+   * - m(k), model at tt
+     - -17.89 ps
+     - -35.99 ps
+     - -51.28 ps
+     - -63.67 ps
+   * - m(k)/c(k) − 1 at tt
+     - +4.8 %
+     - +1.5 %
+     - +0.7 %
+     - +0.3 %
+   * - c(k), transistor run at ss_hot
+     - -8.93 ps
+     - -20.54 ps
+     - -31.97 ps
+     - -42.29 ps
+   * - m(k), model at ss_hot
+     - -9.60 ps
+     - -21.19 ps
+     - -32.41 ps
+     - -42.57 ps
+   * - m(k)/c(k) − 1 at ss_hot
+     - +7.5 %
+     - +3.2 %
+     - +1.4 %
+     - +0.7 %
+
+At both corners the transistor ring's first correction falls short of the model's by 5 to
+8 %, and the gap closes over the next cycles, as a larger C2 would make it. The model leaves
+out the capacitance that the ring and the pump add on vctrl, which may account for it, but
+that has not been checked.
+
+4.2 Settling run
+----------------
+
+Once the settling run has locked, every later reference edge moves 100 ps earlier. The
+run's error at the 40 reference edges from the step on, less the mean error of the 20
+cycles before it, is compared with the model's response to the same step.
+settle_step_error_pct is the largest difference of the two over those 40 cycles, in percent
+of the 100 ps step. The behavioural ring follows the curve through the local plateaus, so
+this figure tests the detector, the pump and the filter, and the ring only through the fit.
+
+5. Terminal lines
+=================
+
+The bench writes every line of its log to runs/loop/CORNER/loop.log. Without --summary, as
+under signoff, every line also goes to stderr and stdout carries only the figures as
+``name = value``. With --summary, as in ``make lock``, stderr carries only the progress
+lines and stdout a short summary at the end. A progress line is printed when a band is probed
+or chosen, when the fit deck ends, at every 20 ns of simulated time in the fit deck, the
+settling run and the transistor run, and when a run ends. Each gives the CPU of its own
+ngspice process and of the whole bench so far, as in this line of the run at tt::
+
+   [transistor run] cycles: 40.0 ns simulated, 617 s CPU in this run, 1887 s CPU in the bench so far
+
+6. Regulator load in the ring decks
 ===================================
 
 Each ring deck finds its operating point with the ring stopped, so vreg starts unloaded and
@@ -168,13 +349,14 @@ its amplifier takes several nanoseconds to follow the ring's current: at ss_hot 
 about 1.3 mV over 10 ns, enough to move the ring by 0.25 % after a fit's window. Every ring
 deck therefore carries a current source on vreg that stands for the ring's load at the
 operating point and ramps off over 0.3 ns as the ring starts (the band choice 1.35 mA, the
-fit's first deck the probe's load scaled by 1 per volt, the second deck and the whole top
-the load that the first deck's points give at their own vctrl). The ring's period also
+fit deck the probe's load scaled by 1 per volt, the whole top the load that the fit's points
+give at the lock point). The fit deck's later plateaus follow its first three in the same
+run, so vreg settles under the ring's load once. The ring's period also
 follows the divider's twelve states, so a plateau of six periods read up to 400 ppm off its
 cycle mean; every fit plateau and the whole top's fb period are therefore timed over whole
 divider cycles (doc/failures/loop-regulator-creep.rst).
 
-6. Simulator settings
+7. Simulator settings
 =====================
 
 Each deck runs one setting at every corner, given in the table, and stops on a whole
@@ -219,20 +401,20 @@ gives them.
      - distance to 0.15 V or 0.45 V
    * - band fit
      - Kvco at the fitted lock point
-     - the margin of step_error_pct, as a fraction of Kvco, because the model's step
-       response moves by less than Kvco does
+     - the smaller margin of step_error_pct and settle_step_error_pct, as a fraction of
+       Kvco, because the transistor run's first correction moves about as Kvco does
    * - settling run
      - settle_error_ps, settle_error_pp_ps
      - 10 ps less the magnitude of the error, 20 ps less the peak to peak
    * - settling run
      - settle_lock_ns, settle_vctrl_v, settle_drift_mv
-     - 1200 ns less the lock time, distance to 0.15 V or 0.45 V, 1 mV less the drift
+     - 1600 ns less the lock time, distance to 0.15 V or 0.45 V, 1 mV less the drift
    * - settling run
-     - step_error_pct
+     - settle_step_error_pct
      - 20 % less the figure
    * - transistor run
-     - transistor_error_max_ps, gap_ppm
-     - 30 ps less the error, 1000 ppm less the magnitude of the gap
+     - transistor_error_max_ps, gap_ppm, step_error_pct
+     - 30 ps less the error, 1000 ppm less the magnitude of the gap, 20 % less the figure
    * - transistor run
      - power_mw, spur_dbc
      - 20 mW less the power, -35 dBc less the spur
@@ -325,12 +507,18 @@ the fitted point. The change moves only gap_ppm; at ff_cold the top's vctrl sat 
 0.24 mV above the fitted point in the two runs. The tt and ss_hot studies have not been rerun
 with the new gap.
 
-7. CPU time
+Every record above was made with the earlier fit, a cubic through five points whose slope
+gave Kvco, and with the earlier ten-cycle transistor run, whose reference moved 10 ps late at
+edge 9 and 10 ps early at edge 10. Its step_error_pct is the settling run's figure, now
+settle_step_error_pct. The local plateaus, the curve through them and the transistor run's
+100 ps step have not been through the study yet. Their decks keep the steps of the table.
+
+8. CPU time
 ===========
 
-The bench was run standalone at the three CI corners at the settings of section 6
-(``python3 benches/loop.py --corner CORNER``, one thread a deck, settling run and transistor
-run one after the other). The table gives the CPU of ngspice in each part, in seconds.
+The bench with the earlier fit and transistor run was run standalone at the three CI corners
+at the settings of section 7 (``python3 benches/loop.py --corner CORNER``, one thread a
+deck). The table gives the CPU of ngspice in each part, in seconds.
 
 .. list-table::
    :header-rows: 1
@@ -363,7 +551,37 @@ run one after the other). The table gives the CPU of ngspice in each part, in se
 The three corners take 7357 s together, against 60 minutes in the plan (architecture,
 section 5), so the step alone cannot meet the allowance.
 
-8. Capacitance bench
+The bench as this document describes it, with the local plateaus in the fit deck and the
+thirteen-cycle transistor run, was run at tt and ss_hot on the tree after commit b0b8331,
+in the same way. The table gives its CPU from the bench's own cost line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - band choice
+     - band fit
+     - settling run
+     - transistor run
+     - total
+   * - tt
+     - 76
+     - 577
+     - 945
+     - 1054
+     - 2655
+   * - ss_hot
+     - 150
+     - 541
+     - 1403
+     - 1058
+     - 3157
+
+Against the earlier table, the fit deck's plateaus cost 52 s more at tt and 39 s more at
+ss_hot than the earlier five in two decks, because vreg now settles once. The transistor
+run's three added cycles cost 241 s at tt and 220 s at ss_hot.
+
+9. Capacitance bench
 ====================
 
 The capacitance bench reads every capacitor under the top ringclock in the built block

@@ -250,7 +250,7 @@ def first_cycle(values, after=0):
 
 
 async def lock_time_from_reset(dut, params, ratio):
-    """Seconds from regulator ready to lock, or None."""
+    """Seconds from regulator ready to lock and the band held at lock, or None and None."""
     loop = ClosedLoop(dut, params)
     await loop.start()
     loop.write("ratio", ratio)
@@ -263,8 +263,11 @@ async def lock_time_from_reset(dut, params, ratio):
     await loop.run(limit, until=lambda run: run.last("lock") or run.last("cal_fail"))
     locked = first_cycle(loop.column("lock"), ready)
     if locked is None:
-        return None
-    return (locked - ready) / params["fref_hz"]
+        return None, None
+    band, length = loop.column("band")[locked], loop.column("l")[locked]
+    if band != length:
+        raise LogicRunError(f"ratio {ratio}: lock with band register {band} but L = {length}")
+    return (locked - ready) / params["fref_hz"], band
 
 
 @cocotb.test()
@@ -273,8 +276,9 @@ async def lock_time(dut):
     ratios = [int(ratio) for ratio in os.environ[ENV_RATIOS].split(",")]
     results = {}
     for ratio in ratios:
-        seconds = await lock_time_from_reset(dut, params, ratio)
-        results[str(ratio)] = None if seconds is None else round(seconds * 1e6, 6)
+        seconds, band = await lock_time_from_reset(dut, params, ratio)
+        results[str(ratio)] = {"lock_us": None if seconds is None else round(seconds * 1e6, 6),
+                               "band": band}
     pathlib.Path(os.environ[ENV_RESULTS]).write_text(json.dumps(results))
 
 
@@ -311,8 +315,9 @@ def run_module(runner, build_dir, module, environment, log_name):
         raise LogicRunError(f"{module} did not pass, see {log_name}.log in {build_dir}")
 
 
-def lock_time_us(params, ratios=range(6, 13), workdir=None):
-    """Lock time in microseconds from regulator ready, for each ratio, or None."""
+def lock_runs(params, ratios=range(6, 13), workdir=None):
+    """For each ratio, the lock time in microseconds from regulator ready and the band that
+    the logic holds at lock, both None when it never locks."""
     checked_params(params)
     ratios = [int(ratio) for ratio in ratios]
     if not ratios or any(not 6 <= ratio <= 12 for ratio in ratios):
@@ -335,4 +340,17 @@ def lock_time_us(params, ratios=range(6, 13), workdir=None):
     results = json.loads(results_path.read_text())
     if sorted(results) != sorted(str(ratio) for ratio in ratios):
         raise LogicRunError("lock-time run did not cover every ratio")
-    return {ratio: results[str(ratio)] for ratio in ratios}
+    runs = {}
+    for ratio in ratios:
+        entry = results[str(ratio)]
+        if not isinstance(entry, dict) or set(entry) != {"lock_us", "band"}:
+            raise LogicRunError(f"lock-time run gave {entry!r} for ratio {ratio}")
+        if (entry["lock_us"] is None) != (entry["band"] is None):
+            raise LogicRunError(f"ratio {ratio}: a lock time without a band or the reverse")
+        runs[ratio] = (entry["lock_us"], entry["band"])
+    return runs
+
+
+def lock_time_us(params, ratios=range(6, 13), workdir=None):
+    """Lock time in microseconds from regulator ready, for each ratio, or None."""
+    return {ratio: time for ratio, (time, _) in lock_runs(params, ratios, workdir).items()}

@@ -150,27 +150,28 @@ def correction_sign(baseline, stepped, minimum):
     return (1 if change > 0 else -1), change
 
 
-def correction_check(kicks, step_index, return_index, gain_sign, minimum):
-    """Whether the pump answered both forced reference steps in the right direction.
+def correction_check(kicks, step_index, corrections, step, gain_sign, minimum):
+    """Whether the pump answered a forced step of the phase error in the right direction.
 
-    The reference moves later at step_index and earlier at return_index. A later reference
-    means that the ring runs fast, so with a rising gain the kick must fall at step_index and
-    rise again at return_index. Each kick is judged against the one an edge before it.
+    A negative step means that the reference came later, so that the ring runs ahead, and
+    with a rising gain the kick must fall at step_index against the edge before, by minimum
+    or more. Every correction of the error must carry the step's sign.
     """
     kicks = np.asarray(kicks, dtype=float)
+    corrections = np.asarray(corrections, dtype=float)
     if kicks.ndim != 1 or not np.all(np.isfinite(kicks)):
         raise MeasurementError("kicks must be a finite one-dimensional list")
-    if not 1 <= step_index < return_index < len(kicks):
-        raise MeasurementError("step and return edges must follow an edge and lie in the kicks")
-    if gain_sign == 0 or not np.isfinite(gain_sign):
-        raise MeasurementError("the ring's gain has no sign")
-    expected = -1 if gain_sign > 0 else 1
-    later, later_change = correction_sign(kicks[step_index - 1:step_index],
-                                          kicks[step_index:step_index + 1], minimum)
-    earlier, earlier_change = correction_sign(kicks[return_index - 1:return_index],
-                                              kicks[return_index:return_index + 1], minimum)
-    return {"ok": bool(later == expected and earlier == -expected),
-            "later": later_change, "earlier": earlier_change}
+    if corrections.ndim != 1 or len(corrections) == 0 or not np.all(np.isfinite(corrections)):
+        raise MeasurementError("corrections must be a finite, non-empty list")
+    if not 1 <= step_index < len(kicks):
+        raise MeasurementError("the step edge must follow an edge and lie in the kicks")
+    if gain_sign == 0 or not np.isfinite(gain_sign) or step == 0 or not np.isfinite(step):
+        raise MeasurementError("the ring's gain or the step has no sign")
+    expected = int(np.sign(step) * np.sign(gain_sign))
+    sign, change = correction_sign(kicks[step_index - 1:step_index],
+                                   kicks[step_index:step_index + 1], minimum)
+    return {"ok": bool(sign == expected and np.all(np.sign(corrections) == np.sign(step))),
+            "kick": change}
 
 
 def next_edge(edges):
@@ -207,17 +208,61 @@ def counts_per_period(fast_edges, slow_edges):
     return np.diff(position)
 
 
-def step_error_pct(measured, predicted, step):
-    """Largest difference of two phase-step responses, in percent of the step."""
+def paired(measured, predicted, what):
+    """Two equal, non-empty, finite one-dimensional arrays."""
     measured = np.asarray(measured, dtype=float)
     predicted = np.asarray(predicted, dtype=float)
     if measured.ndim != 1 or measured.shape != predicted.shape or len(measured) == 0:
-        raise MeasurementError("the two responses must be non-empty and of equal length")
+        raise MeasurementError(f"the two {what}s must be non-empty and of equal length")
     if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(predicted))):
-        raise MeasurementError("a response holds a value that is not finite")
+        raise MeasurementError(f"a {what} holds a value that is not finite")
+    return measured, predicted
+
+
+def step_error_pct(measured, predicted, step):
+    """Largest difference of two phase-step responses, in percent of the step."""
+    measured, predicted = paired(measured, predicted, "response")
     if not np.isfinite(step) or step == 0:
         raise MeasurementError("the step must be finite and non-zero")
     return float(100 * np.max(np.abs(measured - predicted)) / abs(step))
+
+
+def step_corrections(errors, step_index, cycles, trend_cycles, step):
+    """Correction of a forced phase step after each of the cycles that follow it.
+
+    errors holds the phase error at each reference edge, and the reference moves by the step
+    at step_index. The line through the last trend_cycles errors before the step stands for
+    the path that the loop would have taken without it, and is taken off every error first.
+    The correction after k cycles is then the error at the step edge less the error k edges
+    later. The step read at its own edge must match the one placed within a tenth of it.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or not np.all(np.isfinite(errors)):
+        raise MeasurementError("errors must be a finite one-dimensional list")
+    if int(cycles) != cycles or cycles < 1 or int(trend_cycles) != trend_cycles \
+            or trend_cycles < 2:
+        raise MeasurementError("at least one cycle after the step and two before it are needed")
+    if not np.isfinite(step) or step == 0:
+        raise MeasurementError("the step must be finite and non-zero")
+    if step_index < trend_cycles or step_index + cycles >= len(errors):
+        raise MeasurementError(f"{len(errors)} errors hold no {trend_cycles} cycles before "
+                               f"edge {step_index} and {cycles} after it")
+    before = np.arange(step_index - trend_cycles, step_index)
+    line = np.polyfit(before, errors[before], 1)
+    after = np.arange(step_index, step_index + cycles + 1)
+    moved = errors[after] - np.polyval(line, after)
+    if abs(moved[0] - step) > 0.1 * abs(step):
+        raise MeasurementError(f"the error at the step edge moved by {moved[0] * 1e12:.1f} ps, "
+                               f"not by the {step * 1e12:.1f} ps placed")
+    return moved[0] - moved[1:], np.polyval(line, after)
+
+
+def correction_error_pct(measured, predicted):
+    """Largest difference of predicted from measured corrections, in percent of the measured."""
+    measured, predicted = paired(measured, predicted, "correction")
+    if np.any(measured == 0):
+        raise MeasurementError("a measured correction is zero")
+    return float(100 * np.max(np.abs(predicted - measured) / np.abs(measured)))
 
 
 # ------------------------------------------------------------------------------------------
@@ -290,6 +335,38 @@ def average_power(time, current, voltage, start, stop):
     if power <= 0:
         raise MeasurementError("supply delivers no power: check the current's sign")
     return power
+
+
+# ------------------------------------------------------------------------------------------
+# Tuning curve through the local plateaus
+# ------------------------------------------------------------------------------------------
+
+def pinned_polynomial(points, pinned, degree):
+    """Polynomial coefficients, highest power first, through every pinned point exactly.
+
+    points and pinned map vctrl to frequency. The polynomial passes through each pinned point
+    and fits the other points by least squares.
+    """
+    every = dict(points)
+    every.update(pinned)
+    volts = np.array(sorted(every), dtype=float)
+    freqs = np.array([every[volt] for volt in sorted(every)], dtype=float)
+    fixed = np.array(sorted(pinned), dtype=float)
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(freqs))) or np.any(freqs <= 0):
+        raise MeasurementError("curve points must be finite, with positive frequencies")
+    if int(degree) != degree or not len(fixed) <= degree < len(volts):
+        raise MeasurementError(f"a degree-{degree} curve through {len(fixed)} pinned points "
+                               f"needs more than {degree} points, not {len(volts)}")
+    scale = float(np.mean(freqs))
+    design = np.vander(volts, degree + 1)
+    constraint = np.vander(fixed, degree + 1)
+    size = degree + 1
+    system = np.block([[2 * design.T @ design, constraint.T],
+                       [constraint, np.zeros((len(fixed), len(fixed)))]])
+    right = np.concatenate((2 * design.T @ (freqs / scale),
+                            [pinned[volt] / scale for volt in sorted(pinned)]))
+    solution = np.linalg.solve(system, right)
+    return solution[:size] * scale
 
 
 # ------------------------------------------------------------------------------------------

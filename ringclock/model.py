@@ -144,6 +144,15 @@ def phase_step_error(params, times, step_s):
     return result
 
 
+def phase_step_corrections(params, cycles, step_s):
+    """Correction of a reference step after each of the next cycles: e_0 - e_k, k = 1..cycles."""
+    p = check_params(params)
+    if int(cycles) != cycles or cycles < 1:
+        raise ModelError("cycles must be a whole number of one or more")
+    errors = phase_step_error(p, np.arange(int(cycles) + 1) / p["fref_hz"], step_s)
+    return errors[0] - errors[1:]
+
+
 # ------------------------------------------------------------------------------------------
 # Jitter
 # ------------------------------------------------------------------------------------------

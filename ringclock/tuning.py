@@ -1,15 +1,11 @@
 # ==========================================================================================
 # tuning.py : lock point and local gain of one band from its measured plateaus
 # ==========================================================================================
-#
-# Wherever the loop uses Kvco it is the local slope at the lock point, measured within
-# SPAN of it (plan, section 4): a band's coarse table gives the first estimate of the lock
-# point, plateaus at that estimate and SPAN either side of it are run, and the parabola
-# through those three gives the lock point and the slope there. A curve through distant
-# points put the second release's lock points 20 mV off and their gains up to 40 % low.
 
 import numpy as np
 
+# A parabola through 0.15, 0.30 and 0.45 V put lock points 20 mV off and their gains up to
+# 40 % low, so the gain is only ever taken from plateaus within SPAN of the lock point.
 SPAN = 0.02
 
 
@@ -84,3 +80,15 @@ def local_gain(points, target, span=SPAN):
                           f"the middle of the plateaus {', '.join(f'{x:.4f}' for x in v)} V, "
                           f"each within {span * 1e3:.0f} mV of it")
     return float(lock), float(slope_of(roots[0]))
+
+
+def recentre(points, target):
+    """Centre of the second set of plateaus: the straight-line estimate between plateaus, or
+    the line through the two end plateaus when the target lies beyond them."""
+    inside = estimate(points, target)
+    if inside is not None:
+        return inside
+    volts, freqs = _points(points)
+    pair = slice(0, 2) if target < freqs[0] else slice(-2, None)
+    v, f = volts[pair], freqs[pair]
+    return float(v[0] + (target - f[0]) * (v[1] - v[0]) / (f[1] - f[0]))

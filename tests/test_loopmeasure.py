@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from ringclock import loopmeasure
+from ringclock import loopmeasure, model
 from ringclock.measure import MeasurementError
 
 CARRIER = 1.5e9
@@ -266,48 +266,58 @@ def test_average_power_refuses_a_swapped_sign_or_window():
 # Correction check
 # ------------------------------------------------------------------------------------------
 
-def step_kicks(later=-0.8e-3, earlier=1.5e-3):
-    """Kicks of a locked loop with ref later at edge 9 and earlier at edge 10."""
+def step_kicks(change=-7e-3):
+    """Kicks of a locked loop whose reference steps at edge 9."""
     kicks = np.full(11, 0.05e-3)
-    kicks[9] += later
-    kicks[10] += later + earlier
+    kicks[9] += change
     return kicks
 
 
+RIGHT = np.array([-17e-12, -35e-12, -51e-12, -63e-12])
+
+
 def test_correction_check_accepts_the_right_signs():
-    result = loopmeasure.correction_check(step_kicks(), 9, 10, 1.0, 0.2e-3)
+    result = loopmeasure.correction_check(step_kicks(), 9, RIGHT, -100e-12, 1.0, 0.2e-3)
     assert result["ok"]
-    assert result["later"] == pytest.approx(-0.8e-3)
-    assert result["earlier"] == pytest.approx(1.5e-3)
+    assert result["kick"] == pytest.approx(-7e-3)
+    assert loopmeasure.correction_check(step_kicks(7e-3), 9, -RIGHT, 100e-12, 1.0,
+                                        0.2e-3)["ok"]
 
 
-def test_correction_check_refuses_a_reversed_pump():
-    assert not loopmeasure.correction_check(-step_kicks(), 9, 10, 1.0, 0.2e-3)["ok"]
-    assert not loopmeasure.correction_check(step_kicks(0.8e-3, -1.5e-3), 9, 10, 1.0,
+def test_correction_check_refuses_a_reversed_pump_or_correction():
+    assert not loopmeasure.correction_check(step_kicks(7e-3), 9, RIGHT, -100e-12, 1.0,
                                             0.2e-3)["ok"]
-    assert not loopmeasure.correction_check(step_kicks(-0.8e-3, -1.5e-3), 9, 10, 1.0,
+    assert not loopmeasure.correction_check(step_kicks(), 9, -RIGHT, -100e-12, 1.0,
+                                            0.2e-3)["ok"]
+    wrong_last = RIGHT * np.array([1, 1, 1, -1])
+    assert not loopmeasure.correction_check(step_kicks(), 9, wrong_last, -100e-12, 1.0,
                                             0.2e-3)["ok"]
 
 
 def test_correction_check_follows_the_gain_sign():
-    assert not loopmeasure.correction_check(step_kicks(), 9, 10, -1.0, 0.2e-3)["ok"]
-    assert loopmeasure.correction_check(step_kicks(0.8e-3, -1.5e-3), 9, 10, -1.0,
+    assert not loopmeasure.correction_check(step_kicks(), 9, RIGHT, -100e-12, -1.0,
+                                            0.2e-3)["ok"]
+    assert loopmeasure.correction_check(step_kicks(7e-3), 9, RIGHT, -100e-12, -1.0,
                                         0.2e-3)["ok"]
 
 
 def test_correction_check_refuses_a_kick_too_small_or_a_bad_input():
-    assert not loopmeasure.correction_check(step_kicks(-0.1e-3, 1.5e-3), 9, 10, 1.0,
+    assert not loopmeasure.correction_check(step_kicks(-0.1e-3), 9, RIGHT, -100e-12, 1.0,
                                             0.2e-3)["ok"]
     with pytest.raises(MeasurementError):
-        loopmeasure.correction_check(step_kicks(), 0, 10, 1.0, 0.2e-3)
+        loopmeasure.correction_check(step_kicks(), 0, RIGHT, -100e-12, 1.0, 0.2e-3)
     with pytest.raises(MeasurementError):
-        loopmeasure.correction_check(step_kicks(), 9, 11, 1.0, 0.2e-3)
+        loopmeasure.correction_check(step_kicks(), 11, RIGHT, -100e-12, 1.0, 0.2e-3)
     with pytest.raises(MeasurementError):
-        loopmeasure.correction_check(step_kicks(), 9, 10, 0.0, 0.2e-3)
+        loopmeasure.correction_check(step_kicks(), 9, RIGHT, -100e-12, 0.0, 0.2e-3)
+    with pytest.raises(MeasurementError):
+        loopmeasure.correction_check(step_kicks(), 9, RIGHT, 0.0, 1.0, 0.2e-3)
+    with pytest.raises(MeasurementError):
+        loopmeasure.correction_check(step_kicks(), 9, [], -100e-12, 1.0, 0.2e-3)
     garbled = step_kicks()
     garbled[4] = np.nan
     with pytest.raises(MeasurementError):
-        loopmeasure.correction_check(garbled, 9, 10, 1.0, 0.2e-3)
+        loopmeasure.correction_check(garbled, 9, RIGHT, -100e-12, 1.0, 0.2e-3)
 
 
 # ------------------------------------------------------------------------------------------
@@ -380,6 +390,139 @@ def test_step_error_refuses_a_garbled_response():
     garbled[3] = np.inf
     with pytest.raises(MeasurementError):
         loopmeasure.step_error_pct(garbled, predicted, 100e-12)
+
+
+# ------------------------------------------------------------------------------------------
+# Correction of the transistor run's phase step
+# ------------------------------------------------------------------------------------------
+
+# the loop of the ss_cold run, and a step of the reference 100 ps late at edge 9
+SS_COLD = dict(fref_hz=250e6, ratio=12, icp_a=201.5e-6, kvco_hz_per_v=4.674e9, r_ohm=1080.0,
+               c1_f=199.2e-12, c2_f=3e-12)
+STEP_AT = 9
+LATE = -100e-12
+
+
+def top_errors(params, step=LATE, offset_ppm=-300, static=7e-12, last=13, noise=0.0):
+    """Errors of a loop that starts offset_ppm off the reference and is stepped at edge 9."""
+    period = 1 / params["fref_hz"]
+    edges = np.arange(last + 1)
+    drift = -offset_ppm * 1e-6 * period
+    errors = np.full(len(edges), static)
+    for edge in edges[1:]:
+        errors += model.phase_step_error(params, period * (edges - edge), drift)
+    errors += model.phase_step_error(params, period * (edges - STEP_AT), step)
+    return errors + noise * np.random.default_rng(11).standard_normal(len(edges))
+
+
+def figure(errors, params, step=LATE):
+    measured, _ = loopmeasure.step_corrections(errors, STEP_AT, 4, 4, step)
+    return loopmeasure.correction_error_pct(measured, model.phase_step_corrections(params, 4,
+                                                                                   step))
+
+
+WRONG = {"gain x1.5": dict(SS_COLD, icp_a=1.5 * SS_COLD["icp_a"]),
+         "gain x0.7": dict(SS_COLD, kvco_hz_per_v=0.7 * SS_COLD["kvco_hz_per_v"]),
+         "C2 x3": dict(SS_COLD, c2_f=3 * SS_COLD["c2_f"])}
+
+
+@pytest.mark.parametrize("step", [LATE, -LATE])
+def test_the_true_model_agrees_through_the_drift(step):
+    for offset in (-300, 300, -1000):
+        assert figure(top_errors(SS_COLD, step, offset), SS_COLD, step) < 2.0
+
+
+@pytest.mark.parametrize("name", sorted(WRONG))
+def test_a_wrong_loop_fails_the_twenty_percent_row(name):
+    errors = top_errors(SS_COLD)
+    assert figure(errors, WRONG[name]) > 20
+    assert figure(top_errors(SS_COLD, noise=0.3e-12), SS_COLD) < 10
+    assert figure(top_errors(SS_COLD, noise=0.3e-12), WRONG[name]) > 20
+
+
+def test_the_first_correction_of_a_wrong_gain_reads_as_worked():
+    measured, _ = loopmeasure.step_corrections(top_errors(SS_COLD, offset_ppm=0), STEP_AT, 4,
+                                               4, LATE)
+    predicted = model.phase_step_corrections(WRONG["gain x1.5"], 4, LATE)
+    assert 100 * (predicted / measured - 1) == pytest.approx([50, 41, 31, 22], abs=1)
+    assert figure(top_errors(SS_COLD, offset_ppm=0), WRONG["gain x1.5"]) == pytest.approx(50,
+                                                                                           abs=1)
+
+
+def test_a_linear_drift_leaves_the_corrections_alone():
+    errors = top_errors(SS_COLD, offset_ppm=0)
+    tilted = errors + 2e-12 * np.arange(len(errors))
+    plain, _ = loopmeasure.step_corrections(errors, STEP_AT, 4, 4, LATE)
+    moved, trend = loopmeasure.step_corrections(tilted, STEP_AT, 4, 4, LATE)
+    assert moved == pytest.approx(plain, abs=1e-16)
+    assert trend == pytest.approx(7e-12 + 2e-12 * np.arange(STEP_AT, STEP_AT + 5), abs=1e-16)
+
+
+def test_a_step_of_the_wrong_sign_fails():
+    with pytest.raises(MeasurementError):
+        loopmeasure.step_corrections(top_errors(SS_COLD, step=-LATE), STEP_AT, 4, 4, LATE)
+    measured, _ = loopmeasure.step_corrections(top_errors(SS_COLD), STEP_AT, 4, 4, LATE)
+    swapped = model.phase_step_corrections(SS_COLD, 4, -LATE)
+    assert loopmeasure.correction_error_pct(measured, swapped) == pytest.approx(200, abs=1)
+    with pytest.raises(MeasurementError):
+        loopmeasure.step_corrections(top_errors(SS_COLD, step=0.5 * LATE), STEP_AT, 4, 4, LATE)
+
+
+def test_a_truncated_or_garbled_run_fails():
+    errors = top_errors(SS_COLD)
+    with pytest.raises(MeasurementError):
+        loopmeasure.step_corrections(errors[:STEP_AT + 4], STEP_AT, 4, 4, LATE)
+    with pytest.raises(MeasurementError):
+        loopmeasure.step_corrections(errors[6:], STEP_AT - 6, 4, 4, LATE)
+    garbled = errors.copy()
+    garbled[11] = np.nan
+    with pytest.raises(MeasurementError):
+        loopmeasure.step_corrections(garbled, STEP_AT, 4, 4, LATE)
+    with pytest.raises(MeasurementError):
+        loopmeasure.step_corrections(errors, STEP_AT, 4, 1, LATE)
+    with pytest.raises(MeasurementError):
+        loopmeasure.step_corrections(errors, STEP_AT, 4, 4, 0.0)
+    measured, _ = loopmeasure.step_corrections(errors, STEP_AT, 4, 4, LATE)
+    predicted = model.phase_step_corrections(SS_COLD, 4, LATE)
+    with pytest.raises(MeasurementError):
+        loopmeasure.correction_error_pct(measured[:3], predicted)
+    with pytest.raises(MeasurementError):
+        loopmeasure.correction_error_pct(np.where(np.arange(4) == 2, np.inf, measured),
+                                         predicted)
+    with pytest.raises(MeasurementError):
+        loopmeasure.correction_error_pct(np.zeros(4), predicted)
+    with pytest.raises(MeasurementError):
+        loopmeasure.correction_error_pct([], [])
+
+
+# ------------------------------------------------------------------------------------------
+# Curve through the local plateaus
+# ------------------------------------------------------------------------------------------
+
+def s_curve(vctrl):
+    vctrl = np.asarray(vctrl, dtype=float)
+    return 2.4e9 * (1 + 0.3 * (vctrl - 0.3) + 0.1 * np.tanh((vctrl - 0.27) / 0.05))
+
+
+def test_pinned_curve_meets_its_pinned_points_and_recovers_a_quartic():
+    others = {v: float(s_curve(v)) for v in (0.18, 0.24, 0.30, 0.36)}
+    pinned = {v: float(s_curve(v)) for v in (0.25, 0.27, 0.29)}
+    curve = loopmeasure.pinned_polynomial(others, pinned, 4)
+    assert np.polyval(curve, list(pinned)) == pytest.approx(list(pinned.values()), abs=1.0)
+    quartic = np.array([3e11, -2e11, 4e10, 2e9, 2e9])
+    others = {v: float(np.polyval(quartic, v)) for v in (0.18, 0.24, 0.30, 0.36)}
+    pinned = {v: float(np.polyval(quartic, v)) for v in (0.25, 0.27, 0.29)}
+    assert loopmeasure.pinned_polynomial(others, pinned, 4) == pytest.approx(quartic, rel=1e-6)
+
+
+def test_pinned_curve_refuses_too_few_or_garbled_points():
+    pinned = {0.25: 2.9e9, 0.27: 3.0e9, 0.29: 3.1e9}
+    with pytest.raises(MeasurementError):
+        loopmeasure.pinned_polynomial({0.30: 3.15e9}, pinned, 4)
+    with pytest.raises(MeasurementError):
+        loopmeasure.pinned_polynomial({0.30: 3.15e9, 0.36: 3.3e9}, pinned, 2)
+    with pytest.raises(MeasurementError):
+        loopmeasure.pinned_polynomial({0.30: np.nan, 0.36: 3.3e9, 0.18: 2.7e9}, pinned, 4)
 
 
 # ------------------------------------------------------------------------------------------

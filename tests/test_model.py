@@ -109,6 +109,34 @@ def test_step_error_falls_first_then_overshoots():
     assert np.min(error) < 0
 
 
+SS_COLD = dict(fref_hz=250e6, ratio=12, icp_a=201.5e-6, kvco_hz_per_v=4.674e9, r_ohm=1080.0,
+               c1_f=199.2e-12, c2_f=3e-12)
+
+
+@pytest.mark.parametrize("change, expected, largest", [
+    (dict(icp_a=1.5 * 201.5e-6), [50, 41, 31, 22], 22),
+    (dict(kvco_hz_per_v=0.7 * 4.674e9), [-30, -28, -24, -21], 18),
+    (dict(c2_f=9e-12), [-53, -41, -30, -18], 21)])
+def test_corrections_of_a_wrong_loop(change, expected, largest):
+    step = 100e-12
+    truth = model.phase_step_corrections(SS_COLD, 4, step)
+    wrong = model.phase_step_corrections(dict(SS_COLD, **change), 4, step)
+    assert 100 * (wrong / truth - 1) == pytest.approx(expected, abs=0.6)
+    # the errors themselves differ by far less, in percent of the step
+    assert 100 * np.max(np.abs(wrong - truth)) / step == pytest.approx(largest, abs=0.6)
+
+
+def test_corrections_follow_the_step_and_refuse_bad_cycles():
+    first = model.phase_step_corrections(LOOP, 4, 10e-12)
+    error = model.phase_step_error(LOOP, np.arange(5) / LOOP["fref_hz"], 10e-12)
+    assert first == pytest.approx(error[0] - error[1:], rel=1e-12)
+    assert np.all(first > 0) and np.all(np.diff(first) > 0)
+    assert model.phase_step_corrections(LOOP, 4, -10e-12) == pytest.approx(-first)
+    for cycles in (0, 2.5):
+        with pytest.raises(model.ModelError):
+            model.phase_step_corrections(LOOP, cycles, 10e-12)
+
+
 # ------------------------------------------------------------------------------------------
 # Jitter integral
 # ------------------------------------------------------------------------------------------

@@ -77,14 +77,69 @@ def test_worst_in_both_orders():
 def test_worst_of_nothing_fails():
     with pytest.raises(bench.BenchError):
         bench.worst([])
+    with pytest.raises(bench.BenchError):
+        bench.worst_cases([])
 
 
-def test_chosen_band_is_nearest_count():
-    # preset frequencies 3.2, 3.0 and 2.8 GHz: N = 12 wants 3.0 GHz
-    rows = [[3.0e9, 3.2e9, 3.4e9], [2.8e9, 3.0e9, 3.2e9], [2.6e9, 2.8e9, 3.0e9]]
-    assert bench.chosen_codes(rows, 12) == [1]
-    assert bench.chosen_codes(rows[::-1], 12) == [1]
-    assert bench.chosen_codes(rows, 11) == [2]
+def test_worst_cases_are_named_in_both_orders():
+    low = dict(ratio=6, code=10, bandwidth=4e6, margin=66.0)
+    high = dict(ratio=12, code=1, bandwidth=19e6, margin=58.0)
+    middle = dict(ratio=9, code=5, bandwidth=9e6, margin=71.0)
+    for cases in ([low, high, middle], [middle, high, low]):
+        named = bench.worst_cases(cases)
+        assert named["bandwidth low"] is low
+        assert named["bandwidth high"] is high
+        assert named["phase margin"] is high
+
+
+def test_noise_case_is_the_rtl_pick_at_n12():
+    cases = [dict(ratio=12, code=1, picked=False), dict(ratio=12, code=2, picked=True),
+             dict(ratio=11, code=2, picked=True)]
+    assert bench.noise_case(cases) is cases[1]
+    assert bench.noise_case(cases[::-1]) is cases[1]
+    with pytest.raises(bench.BenchError):
+        bench.noise_case([cases[0], cases[2]])
+
+
+def counts_rows(counts, ratio):
+    """Sixteen rows whose preset frequency gives the window counts at one ratio."""
+    return [[count * ratio * bench.FREF / bench.WINDOW * scale for scale in (0.8, 1.0, 1.2)]
+            for count in counts]
+
+
+PLANT = {"fref_hz": bench.FREF, "icp_unit_a": 20e-6, "r_ohm": 1e3, "c1_f": 150e-12,
+         "c2_f": 2.5e-12, "vctrl_min_v": 0.05, "vctrl_max_v": 0.6, "vctrl_v": [0.15, 0.30, 0.45],
+         "vpre_v": 0.30, "ring_start_s": 0.5e-9}
+# at N = 8, band 5 reads 32 or 33 and band 4 reads 33 or 34: a tie that the faster band keeps
+COUNTS = [45, 43, 41, 39, 33.4, 32.3, 29.5, 28, 27, 26, 25, 24, 23, 22, 21, 20]
+
+
+def test_band_cases_hold_the_allowed_set_and_the_rtl_pick():
+    params = dict(PLANT, freq_hz=counts_rows(COUNTS, 8))
+    for pick in (4, 5):
+        pairs, strays = bench.band_cases(params, {8: pick})
+        assert [code for ratio, code in pairs if ratio == 8] == [4, 5]
+        assert strays == []
+
+
+def test_an_rtl_pick_outside_the_allowed_set_is_kept_and_reported():
+    params = dict(PLANT, freq_hz=counts_rows(COUNTS, 8))
+    pairs, strays = bench.band_cases(params, {8: 6})
+    assert [code for ratio, code in pairs if ratio == 8] == [4, 5, 6]
+    assert len(strays) == 1 and "band 6" in strays[0]
+
+
+def test_a_ratio_without_an_rtl_lock_keeps_the_allowed_set():
+    params = dict(PLANT, freq_hz=counts_rows(COUNTS, 8))
+    pairs, strays = bench.band_cases(params, {})
+    assert [code for ratio, code in pairs if ratio == 8] == [4, 5]
+    assert strays == []
+
+
+def test_band_cases_refuse_a_garbled_table():
+    params = dict(PLANT, freq_hz=counts_rows(COUNTS[:15], 8))
+    with pytest.raises(bench.BenchError):
+        bench.band_cases(params, {8: 5})
 
 
 def test_lock_point_and_gain():
@@ -204,3 +259,155 @@ def test_frequency_move_is_the_largest_of_the_common_bands():
     assert bench.frequency_move(second, first) == pytest.approx(0.01 / 0.99)
     with pytest.raises(bench.BenchError):
         bench.frequency_move(first, {3: second[3]})
+
+
+# ------------------------------------------------------------------------------------------
+# Lock points from plateau decks
+# ------------------------------------------------------------------------------------------
+
+def test_edge_frequency_of_a_known_clock_uses_rising_and_falling_pairs():
+    time = np.arange(0, 3e-9, 0.5e-12)
+    # 2.5 GHz, high for 40 % of a cycle
+    wave = np.where((time * 2.5e9) % 1 < 0.4, 0.5, 0.0)
+    frequency, span = bench.edge_frequency(time, wave, 0.25, 0.1e-9, 1.3e-9)
+    assert frequency == pytest.approx(2.5e9, rel=2e-3)
+    assert span[1] - span[0] == pytest.approx(0.8e-9, rel=2e-3)
+    with pytest.raises(bench.BenchError):
+        bench.edge_frequency(time, wave, 0.25, 0.1e-9, 0.3e-9)
+    with pytest.raises(bench.BenchError):
+        bench.edge_frequency(time, np.zeros_like(time), 0.25, 0.1e-9, 2e-9)
+
+
+def s_curve(vctrl):
+    return 2.6e9 + 0.6e9 * np.tanh((np.asarray(vctrl) - 0.28) / 0.09)
+
+
+def s_slope(vctrl):
+    return 0.6e9 / 0.09 / np.cosh((vctrl - 0.28) / 0.09) ** 2
+
+
+def pwl_of(text):
+    line = next(line for line in text.splitlines() if line.startswith("Vctl"))
+    values = [float(value) for value in line[line.index("(") + 1:line.rindex(")")].split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def synthetic_ring(curve, calls):
+    """A stand-in for run_ring: a clock whose frequency follows vctrl through curve."""
+    def run(ctx, name, text, stop):
+        calls.append((name, text))
+        time = np.arange(0, stop, 0.25e-12)
+        moments, levels = pwl_of(text)
+        vctrl = np.interp(time, moments, levels)
+        rate = np.where(time > bench.RESTART, curve(vctrl), 0.0)
+        phase = np.concatenate(([0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * np.diff(time))))
+        values = np.zeros((len(time), 9))
+        values[:, 0] = 0.28 + 0.28 * np.sin(2 * np.pi * phase) * (time > bench.RESTART)
+        values[:, 1] = 0.56
+        values[:, 3] = 1e-3 + 1e-3 * vctrl
+        values[:, 8] = vctrl
+        return time, values
+    return run
+
+
+def coarse_band(code, curve):
+    return bench.Band(code, [float(curve(v)) for v in bench.VCTRL_POINTS], 0.3, 1e-3, 0.4e-9)
+
+
+def test_lock_deck_times_each_plateau_after_it_settles(monkeypatch):
+    calls = []
+    monkeypatch.setattr(bench, "run_ring", synthetic_ring(s_curve, calls))
+    band = coarse_band(3, s_curve)
+    found = bench.run_lock_deck(DeckContext(), band, {"a": 0.26, "b": 0.36})
+    assert len(calls) == 1
+    for key, centre in (("a", 0.26), ("b", 0.36)):
+        points, current = found[key]
+        assert sorted(points) == list(bench.tuning.span_points(centre))
+        for volt, frequency in points.items():
+            assert frequency == pytest.approx(float(s_curve(volt)), rel=1e-4)
+        assert current == pytest.approx(1e-3 + 1e-3 * centre, rel=1e-6)
+
+
+def test_lock_points_on_an_s_curve_give_the_local_slope(monkeypatch):
+    calls = []
+    monkeypatch.setattr(bench, "run_ring", synthetic_ring(s_curve, calls))
+    target = float(s_curve(0.25))
+    # the coarse parabola puts this lock point more than 10 mV off, so a second deck runs
+    band = coarse_band(4, s_curve)
+    assert abs(band.lock_point(target) - 0.25) > 0.01
+    monkeypatch.setattr(bench, "FREF", target / 12)
+    locks = bench.lock_points(DeckContext(), {4: band}, [(12, 4)])
+    lock = locks[(12, 4)]
+    assert lock.runs == 2 and [name for name, _ in calls] == ["lock4", "lock4_again"]
+    assert lock.vctrl == pytest.approx(0.25, abs=1e-3)
+    assert lock.slope == pytest.approx(float(s_slope(0.25)), rel=0.02)
+    assert lock.frequency(lock.vctrl) == pytest.approx(target, rel=1e-4)
+
+
+def test_lock_points_on_a_straight_band_need_one_deck(monkeypatch):
+    calls = []
+    line = lambda v: 2.0e9 + 3.0e9 * np.asarray(v)
+    monkeypatch.setattr(bench, "run_ring", synthetic_ring(line, calls))
+    monkeypatch.setattr(bench, "FREF", float(line(0.33)) / 12)
+    locks = bench.lock_points(DeckContext(), {2: coarse_band(2, line)}, [(12, 2)])
+    assert len(calls) == 1 and locks[(12, 2)].runs == 1
+    assert locks[(12, 2)].slope == pytest.approx(3.0e9, rel=0.005)
+
+
+def test_a_lock_point_that_escapes_twice_fails(monkeypatch):
+    calls = []
+    monkeypatch.setattr(bench, "run_ring", synthetic_ring(s_curve, calls))
+    monkeypatch.setattr(bench, "FREF", float(s_curve(0.25)) / 12)
+    monkeypatch.setattr(bench.tuning, "recentre", lambda points, target: sorted(points)[1])
+    with pytest.raises(bench.BenchError):
+        bench.lock_points(DeckContext(), {4: coarse_band(4, s_curve)}, [(12, 4)])
+    assert len(calls) == 2
+
+
+def test_a_band_that_cannot_reach_its_target_fails(monkeypatch):
+    monkeypatch.setattr(bench, "run_ring", synthetic_ring(s_curve, []))
+    monkeypatch.setattr(bench, "FREF", 4.0e9 / 12)
+    with pytest.raises(bench.BenchError):
+        bench.lock_points(DeckContext(), {4: coarse_band(4, s_curve)}, [(12, 4)])
+    with pytest.raises(bench.BenchError):
+        bench.lock_points(DeckContext(), {4: coarse_band(4, s_curve)}, [(12, 5)])
+
+
+def test_shape_offset_needs_two_spread_cases_and_fits_a_line():
+    assert bench.shape_offset([(0.23, 0.25)]) is None
+    assert bench.shape_offset([(0.30, 0.31), (0.305, 0.31), (0.31, 0.31)]) is None
+    offset = bench.shape_offset([(0.23, 0.25), (0.30, 0.30), (0.37, 0.35)])
+    assert offset(0.23) == pytest.approx(0.02)
+    assert offset(0.335) == pytest.approx(-0.01)
+    # never more than twice the span
+    assert offset(0.0) == pytest.approx(2 * bench.tuning.SPAN)
+
+
+def test_bands_run_from_both_ends_inwards():
+    first = {1: 0.25, 2: 0.35, 3: 0.28, 5: 0.33, 7: 0.24}
+    assert bench.outside_in(first, first) == [7, 2, 1, 5, 3]
+
+
+def test_later_waves_start_nearer_the_lock_on_like_bands(monkeypatch):
+    # five bands of one S shape, scaled in frequency, with targets on their steep parts
+    scales = {code: 1.0 - 0.08 * code for code in range(5)}
+    targets = {code: float(s_curve(0.23 + 0.035 * code)) * scales[code] for code in range(5)}
+    calls = []
+
+    def run(ctx, name, text, stop):
+        code = int(name[4:].split("_")[0])
+        return synthetic_ring(lambda v: s_curve(v) * scales[code], calls)(ctx, name, text, stop)
+
+    monkeypatch.setattr(bench, "run_ring", run)
+    monkeypatch.setattr(bench, "FREF", 1.0)
+    bands = {code: coarse_band(code, lambda v, code=code: s_curve(v) * scales[code])
+             for code in range(5)}
+    pairs = [(targets[code], code) for code in range(5)]
+    locks = bench.lock_points(DeckContext(), bands, pairs)
+    for (target, code), lock in locks.items():
+        truth = 0.23 + 0.035 * code
+        assert lock.vctrl == pytest.approx(truth, abs=1e-3)
+        assert lock.slope == pytest.approx(float(s_slope(truth)) * scales[code], rel=0.02)
+    # the outer bands run first on the table's estimate; the rest start from the fitted move
+    later = [name for name, _ in calls if name.endswith("_again")]
+    assert sorted(later) == ["lock0_again", "lock4_again"] and len(calls) == 7

@@ -1,5 +1,5 @@
 # ==========================================================================================
-# test_model_jitter.py : decks and sampling of the model bench's jitter part
+# test_model_jitter.py : decks, loop nodes and readers of the model bench's jitter part
 # ==========================================================================================
 
 import importlib.util
@@ -16,31 +16,154 @@ spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / 
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 jitter = bench.model_jitter
+decks = sys.modules["model_decks"]
+
+CASES = ROOT / "tests" / "cases" / "noise_raw"
+NETLIST = None
 
 
 class DeckContext:
     directory = pathlib.Path("/nowhere")
 
+    @property
+    def netlist(self):
+        return NETLIST
+
     def includes(self, *blocks):
         return "\n".join(f'.include "{block}.sp"' for block in blocks)
 
 
-def test_bias_points_sample_the_cycle_at_mid_phases():
-    time = np.linspace(0, 1e-9, 1001)
-    values = np.column_stack([time * 1e9 * (column + 1) for column in range(9)])
-    hot = dict(period=0.4e-9, cycle=(time, values, 0.2e-9))
-    four = jitter.bias_points(hot, 4)
-    assert four["bias_phases"] == pytest.approx([0.125, 0.375, 0.625, 0.875])
-    # column 4 is the element input, which rises by 5 V a nanosecond here
-    assert four["bias"]["in"] == pytest.approx(5 * (0.2 + 0.4 * np.array([0.125, 0.375, 0.625, 0.875])))
-    eight = jitter.bias_points(hot, 8)
-    assert len(eight["bias"]["vreg"]) == 8
-    assert eight["bias"]["vreg"][0] == pytest.approx(8 * (0.2 + 0.4 / 16))
+@pytest.fixture(scope="module", autouse=True)
+def ring_cells(tmp_path_factory):
+    """The built ring's cells in one file, as the bench's netlist gives them."""
+    global NETLIST
+    cells = sorted((ROOT / "build" / "cells").glob("ring_*.sp"))
+    if not cells:
+        pytest.fail("no built ring cells: run make netlist first")
+    NETLIST = tmp_path_factory.mktemp("cells") / "cells.spice"
+    NETLIST.write_text("".join(cell.read_text() for cell in cells))
 
 
 # ------------------------------------------------------------------------------------------
-# Reset-width deck
+# Loop nodes
 # ------------------------------------------------------------------------------------------
+
+def test_band_one_loop_runs_through_three_elements_and_the_select_path():
+    nodes = [node for _, node in decks.loop_gates(1)]
+    assert nodes == ["n0", "xd1.mid", "e1", "xd2.mid", "e2", "xd3.mid", "e3",
+                     "t1", "or0", "ors0", "tap"]
+    slow = dict(decks.loop_gates(13))
+    assert slow["xt13"] == "t13" and slow["xg3"] == "or3" and slow["xs3"] == "ors3"
+    assert len([gate for gate, _ in decks.loop_gates(13) if gate.startswith("xd")]) == 2 * 15
+
+
+def test_gate_copies_sense_each_node_once_and_hold_mid_of_every_element():
+    _, copies, devices = jitter.gate_copies(DeckContext(), 9)
+    sensed = [copy["nets"][copy["sensed"]] for copy in copies]
+    assert sensed == [node for _, node in decks.loop_gates(9)]
+    gated = [copy for copy in copies if copy["cell"] == "ring_delayg_noise"]
+    # code 9 runs through e10, whose element is gated by l3
+    assert len(gated) == 2 and gated[0]["nets"][-1] == "xd10.mid"
+    foot = [device for device in devices if device[1] == "xd1.N5"]
+    assert [device[0] for device in foot] == ["xd1.mid", "e1"]
+    assert all(device[2] == -1 and device[3] == "nmos" for device in foot)
+    assert {device[2] for device in devices if device[3] == "pmos"} == {1}
+
+
+def test_kick_probe_brings_out_inner_and_outer_nodes(tmp_path):
+    path, cell, ports = decks.kick_probe(tmp_path, NETLIST, ["t1", "xd1.mid"], "probe")
+    text = path.read_text()
+    assert ports == ["n0", "e1", "kick0", "kick1"]
+    assert ".subckt ring_kick vreg vss vctrl ring_en l0 l1 l2 l3 ck n0 e1 kick0 kick1" in text
+    assert "Vkick0 kick0 t1 0" in text
+    assert "xd1 n0 vctrl e1 vreg vss kick1 ring_delay_kick1" in text
+    assert "Vkin kin mid 0" in text
+    with pytest.raises(decks.BenchError):
+        decks.kick_probe(tmp_path, NETLIST, ["xd1.nowhere"], "probe")
+    with pytest.raises(decks.BenchError):
+        decks.kick_probe(tmp_path, NETLIST, ["e99"], "probe")
+
+
+def test_node_capacitance_counts_gate_and_diffusion_fins():
+    _, instances = jitter.ring_instances()
+    per_fin = dict(gate_nmos=1.0, gate_pmos=10.0, drain_nmos=100.0, drain_pmos=1000.0,
+                   wire=1e4)
+    # t1: drains of two 20-fin pull-ups and one 40-fin pull-down, gates of xg0's second
+    # input (96 and 192 fins), the ring's wire
+    t1 = jitter.node_capacitance("t1", instances, NETLIST, per_fin)
+    assert t1 == pytest.approx(40 * 1000 + 40 * 100 + 96 * 10 + 192 + 1e4)
+    mid = jitter.node_capacitance("xd1.mid", instances, NETLIST, per_fin)
+    assert mid == pytest.approx(96 * 1000 + 144 * 100 + 96 * 10 + 144 + 1e4)
+
+
+EDGES = {"e1": (0.0, 0.58), "xd1.mid": (0.56, 0.98), "n0": (0.95, 0.51), "t1": (0.77, 0.20),
+         "or0": (0.29, 0.82), "ors0": (0.87, 0.39), "tap": (0.45, 0.90)}
+
+
+def in_window(phase, edges):
+    return any(((phase - edge + jitter.KICK_BEFORE) % 1) < jitter.KICK_BEFORE + jitter.KICK_AFTER
+               for edge in edges)
+
+
+def test_kick_assignment_puts_most_kicks_at_the_nodes_own_edges():
+    first, second = jitter.kick_assignment(1, EDGES)
+    assert [node for node, _ in first] == ["e1"] * jitter.KICK_COUNT
+    assert sum(in_window(phase, EDGES["e1"]) for _, phase in first) == 36
+    mid = [phase for node, phase in second if node == "xd1.mid"]
+    assert len(mid) == jitter.KICK_COUNT // 2
+    assert sum(in_window(phase, EDGES["xd1.mid"]) for phase in mid) == 18
+    path = [node for node, _ in second if node != "xd1.mid"]
+    assert sorted(set(path)) == ["n0", "or0", "ors0", "t1", "tap"]
+    assert all(path.count(node) == 5 for node in set(path))
+    for plan in (first, second):
+        phases = [phase for _, phase in plan]
+        assert phases == sorted(phases) and 0 <= phases[0] and phases[-1] < 1
+
+
+def test_kick_plan_keeps_one_kick_a_cycle_at_its_phase():
+    first, _ = jitter.kick_assignment(1, EDGES)
+    phases = np.array([phase for _, phase in first])
+    period, reference = 333e-12, 1.9e-9
+    kicks, quiet_end = jitter.kick_plan(period, phases, reference)
+    spacing = np.diff(kicks) / period
+    assert np.all(spacing > 1) and np.all(spacing < 1.1)
+    assert ((kicks - reference) / period) % 1 == pytest.approx(phases, abs=1e-9)
+    assert kicks[0] > jitter.RESTART + jitter.WARM_SECONDS + jitter.QUIET_BEFORE * period
+    assert quiet_end - kicks[-1] == pytest.approx((0.75 + jitter.QUIET_AFTER) * period)
+    with pytest.raises(jitter.BenchError):
+        jitter.kick_plan(period, phases[::-1], reference)
+
+
+# ------------------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------------------
+
+def test_kick_deck_below_the_jitter_step_count_fails():
+    band = bench.Band(1, [2.0e9, 2.5e9, 3.0e9], 0.3, 1e-3, 0.4e-9)
+    # 2.5 GHz at 0.3 V is a 400 ps cycle, so 2.5 ps gives only 160 steps
+    with pytest.raises(jitter.BenchError):
+        jitter.kick_run(DeckContext(), band, 0.3, 0.55, [("e1", 0.1), ("e1", 0.2)], [], "kick",
+                        0.4e-9, 1e-9, 2.5e-12)
+
+
+def test_ring_deck_on_an_ideal_supply_keeps_its_first_columns():
+    text = decks.ring_deck(DeckContext(), 1, "0 0.25", 1e-9, 1e-12, supply=0.5512,
+                           saves=["v(xring.t1)"])
+    assert "Vreg  vreg 0 0.551200" in text and "Xldo" not in text
+    saved = text.split("wrdata {name}.txt ")[1].splitlines()[0].split()
+    assert saved[:4] == ["v(ck)", "v(vreg)", "v(vpre)", "i(vring)"]
+    assert saved[-1] == "v(xring.t1)"
+    assert "Xldo  vdd 0 vdd vref ibias vreg ldo" in decks.ring_deck(DeckContext(), 1, "0 0.25",
+                                                                    1e-9, 1e-12)
+
+
+def test_regulator_deck_loads_with_the_ring_not_a_resistor():
+    text = jitter.regulator_deck(DeckContext(), (1.2e-3, 4e-3, 0.5e-12))
+    assert "Iring vreg_r 0 dc 1.200000e-03" in text
+    assert "Rring vreg_r 0 250" in text
+    assert "Cring vreg_r 0 5.000000e-13" in text
+    assert "noise v(vreg_r)" in text
+
 
 def test_reset_deck_runs_ref_and_fb_together():
     text, stop = jitter.reset_deck(DeckContext())
@@ -52,8 +175,46 @@ def test_reset_deck_runs_ref_and_fb_together():
     assert f"tran 1p {stop:.4e}" in text
 
 
-def test_kick_deck_below_the_jitter_step_count_fails():
-    band = bench.Band(1, [2.0e9, 2.5e9, 3.0e9], 0.3, 1e-3, 0.4e-9)
-    # 2.5 GHz at 0.3 V is a 400 ps cycle, so 2.5 ps gives only 160 steps
+# ------------------------------------------------------------------------------------------
+# Readers
+# ------------------------------------------------------------------------------------------
+
+def test_raw_file_gives_every_device_vector():
+    names, values = jitter.read_raw(CASES / "sample.raw")
+    assert names == ["frequency", "onoise_spectrum", "onoise_n.xc0.n1", "onoise_n.xc0.n1_1overf"]
+    assert values.shape == (3, 4)
+    assert values[1, 0] == pytest.approx(1e6)
+    assert values[2, 3] == pytest.approx(4e-12)
+
+
+def test_garbled_or_missing_raw_file_fails():
     with pytest.raises(jitter.BenchError):
-        jitter.kick_run(DeckContext(), band, 0.3, False, 2.5e-12)
+        jitter.read_raw(CASES / "garbled.raw")
+    with pytest.raises(jitter.BenchError):
+        jitter.read_raw(CASES / "absent.raw")
+
+
+def test_quiet_cycle_samples_the_last_cycle_before_the_kicks():
+    time = np.linspace(0, 4e-9, 4001)
+    columns = {vector: time * 1e9 for vector in jitter.STANDARD_VECTORS}
+    columns["v(xring.t1)"] = 2 * time * 1e9
+    run = dict(time=time, columns=columns, kicks=np.array([3.0e-9, 3.3e-9]))
+    edges = {"e1 rise": np.array([1.0e-9, 1.4e-9, 1.8e-9, 2.2e-9, 2.6e-9, 3.1e-9])}
+    ports, _ = jitter.ring_instances()
+    waves = jitter.quiet_cycle(run, edges, ["t1", "e1"], ports, 4)
+    grid = 2.2 + 0.4 * (np.arange(4) + 0.5) / 4
+    assert waves["e1"] == pytest.approx(grid)
+    assert waves["t1"] == pytest.approx(2 * grid)
+
+
+def test_spectrum_splits_into_white_and_each_devices_flicker():
+    # 4e-22 V^2/Hz white and 1/f parts of 1e-16 and 3e-16 V^2 over f
+    parts = jitter.split_spectrum(CASES / "spectrum.raw")
+    frequency = jitter.NOISE_FREQUENCIES
+    assert parts["white"] == pytest.approx(np.full(len(frequency), 4e-22), rel=1e-4, abs=1e-26)
+    assert parts["flicker"] == pytest.approx(4e-16 / frequency, rel=1e-6)
+
+
+def test_spectrum_on_another_grid_fails():
+    with pytest.raises(jitter.BenchError):
+        jitter.split_spectrum(CASES / "sample.raw")

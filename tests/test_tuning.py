@@ -95,3 +95,16 @@ def test_span_points_are_centred():
     assert tuning.span_points(0.2512) == (0.2312, 0.2512, 0.2712)
     with pytest.raises(tuning.TuningError):
         tuning.span_points(0.25, 0.0)
+
+
+def test_recentre_interpolates_inside_and_extends_beyond_the_plateaus():
+    line = {v: 3e9 + 4e9 * (v - 0.3) for v in (0.28, 0.30, 0.32)}
+    assert tuning.recentre(line, 3.06e9) == pytest.approx(0.315)
+    # beyond either end, along the line through the two end plateaus
+    assert tuning.recentre(line, 3.12e9) == pytest.approx(0.33)
+    assert tuning.recentre(line, 2.84e9) == pytest.approx(0.26)
+    bent = {0.28: 2.90e9, 0.30: 3.00e9, 0.32: 3.04e9}
+    assert tuning.recentre(bent, 3.08e9) == pytest.approx(0.34)
+    assert tuning.recentre(bent, 2.80e9) == pytest.approx(0.26)
+    with pytest.raises(tuning.TuningError):
+        tuning.recentre({0.30: 3e9}, 3e9)

@@ -7,9 +7,9 @@
 * ------------------------------------------------------------------------------------------
 * Filter
 * ------------------------------------------------------------------------------------------
-R1    vctrl  vcap  {900*r_scale}                     $ with Icp, centres the bandwidth on 3.3 to 18 MHz
-C1    vcap   vss   {166p*c_scale}                     $ zero at 1.07 MHz with R1, inside the capacitance budget
-C2    vctrl  vss   {2.5p*c_scale}                     $ pole at 72 MHz, filters the pump's pulses
+R1    vctrl  vcap  {680*r_scale}                     $ with Icp, centres the local-gain bandwidths on 3 to 20 MHz
+C1    vcap   vss   {166p*c_scale}                     $ zero at 1.41 MHz with R1, inside the capacitance budget
+C2    vctrl  vss   {2.5p*c_scale}                     $ pole at 95 MHz, filters the pump's pulses
 
 * ------------------------------------------------------------------------------------------
 * Preset switch

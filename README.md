@@ -143,7 +143,8 @@ Two commands do all the set-up on a fresh machine.
 
 | command | what it does |
 |---|---|
-| `make` | builds the netlists and runs the typical-corner loop bench, printing a short summary and writing its lock plot and log to `runs/loop/tt` |
+| `make` | builds the netlists and runs the model bench at tt (ring table, lock-point plateaus, the RTL's lock-time run, kick and .noise decks), printing its log and figures as it goes and writing its decks to `runs/model/tt`; about 12 CPU minutes and 7 minutes of wall time on two cores |
+| `make lock` | the closed-loop bench at tt (band choice, fit, settling run and transistor run), printing one progress line at each stage and every 20 ns of simulated time with the CPU spent so far, then a short summary; its lock plot and log go to `runs/loop/tt`; about 45 CPU minutes and 25 minutes of wall time |
 | `make test` | builds the netlists, runs the pytest tests, runs `signoff run signoff/ringclock.toml` and prints `signoff/pending` (this is what CI runs) |
 
 Longer runs are make targets whose results are recorded under `doc/results`.
