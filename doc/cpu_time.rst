@@ -12,60 +12,58 @@ before the supply, pfdcp and flow benches 145 of them.
 1. Clean-clone CI run
 =====================
 
-The whole .ci/run was timed with /usr/bin/time in a fresh clone of d4f5e56 with an empty
-HOME, and make ci-record wrote its figures into doc/results/ci-run.txt as it stood at commit
-8d3b591. The table gives each bench's CPU a corner from that record against its allowance
-from the plan, which is given over the three corners.
-
-The record now in doc/results/ci-run.txt is the clean-clone run of fbc3fe0 (exit 0, SIGNOFF
-OPEN, every row met that the earlier record met). It ran while a loop step study (five
-ngspice threads) shared the eight cores for its first 23 minutes, and every bench's CPU in it
-is 15 to 30 % above the earlier record's (loop 2634 to 3459 s a corner, model 491 to 553 s,
-its fault 563 to 629 s, ring 258 to 331 s), 228.6 CPU minutes and 55.8 minutes of wall time in
-all. The figures below keep the clean run of d4f5e56, whose decks and steps are the same; the
-only change to the benches since, the control voltage at which gap_ppm is taken, costs no
-simulation.
+The whole .ci/run was timed with /usr/bin/time in a fresh clone of 74e4597 with an empty
+HOME, and make ci-record wrote its figures into doc/results/ci-run.txt. Nothing else ran on
+the machine during it. The table gives each bench's CPU a corner from that record against its
+allowance from the plan, which is given over the three corners.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
-     - CPU a corner in the clean-clone run of d4f5e56
+     - CPU a corner in the clean-clone run of 74e4597
      - allowance, three corners
    * - ring
-     - 208 (ff_cold) to 271 s (ss_hot); 215 s at tt
+     - 259 (ff_cold) to 325 s (ss_hot); 271 s at tt
      - 18 min (360 s a corner)
    * - loop
-     - 2066 (ff_cold) to 2737 s (ss_hot); 2316 s at tt. Band choice 92 to 142 s, fit 520
-       to 542 s, settling run 552 to 1289 s, ten-cycle transistor run 784 to 872 s
+     - 2632 (ff_cold) to 2817 s (ss_hot); 2702 s at tt. Band choice 107 to 171 s, fit with
+       the lock-point plateaus 597 to 693 s, settling run 630 to 967 s, transistor run with
+       its phase step 1080 to 1193 s
      - 60 min (1200 s a corner)
    * - model
-     - 419 (ss_hot) to 469 s (ff_cold); 451 s at tt
+     - 720 (ss_hot) to 802 s (tt): loop dynamics 356 to 435 s (table 203 to 213 s, lock
+       points 148 to 224 s), kick decks 315 to 345 s, .noise at 48 phases 10 to 27 s
      - 37 min with the fault below (490 s a corner for each run)
    * - circuit fault on the filter (the model bench on a patched copy)
-     - 367 (ss_hot) to 404 s (tt)
+     - 577 (ff_cold) to 635 s (tt)
      - 12 min, traded with the model bench's 37
    * - duty
-     - 75 (tt) to 87 s (ff_cold) of ngspice
+     - 89 (ff_cold) to 100 s (tt) of ngspice
      - 7 min
    * - startup and its fault
      - about 2 s a corner
      - 2 min
    * - logic and its fault
-     - 27.5 s and about 14 s, run once each
+     - 26.6 s and 13.0 s, run once each
      - 3 min
    * - build, pytest and capacitance
      - about 1 minute
      - 3 min
 
-The whole run took 178.6 CPU minutes (10657 s user, 60 s system) and 42.6
-minutes of wall time on eight cores. The budget of 145 CPU minutes is not met (pending
-ci-cpu-budget). Nearly all of the excess is the loop bench, whose decks fail their halving
-check at any step above 1 ps for the ring and 2.5 ps for the settling run (next section). The
-cuts that the plan lists were weighed in its order. The ring bench needs none, since it holds
-its allowance at its own step. The model's .noise phases cost about 12 s a corner, so halving
-them saves nothing. Leaving the settling run's agreement figure to a make target would save
-only its last 40 reference cycles. None of them brings the loop bench near 1200 s a corner.
+The whole run took 225.1 CPU minutes (13428 s user, 76 s system) and 49.9 minutes of wall
+time on eight cores. Neither the 145 CPU minutes of the benches that exist now nor the 180 of
+the whole plan is met (pending ci-cpu-budget). Against the clean run of d4f5e56 (section 3)
+the loop bench grew by 80 to 570 s a corner, mostly the transistor run's phase step and the
+four cycles after it, and the model bench and its fault by 300 and 210 s a corner, the
+lock-point plateaus and the 50 kicks into e1 with 25 into xd1.mid. The cuts that the plan
+lists were weighed in its order. The ring bench at two end points would save about a third
+of 855 s, and halving the .noise phases about 10 s a corner. Leaving the settling run's
+agreement figure to a make target would save its last 40 reference cycles, about 160 s a
+corner, but the loop bench prints that figure beside the transistor run's. Together they
+come to about 13 minutes and leave the run above 180, so none was taken. A lock in which the
+loop-dynamics rows come from a bench of their own would let the planted fault on the filter
+rerun only that part (about 400 s a corner), as section 5 of the plan intends.
 
 Three attempts on the loop bench are recorded. The first chose each deck's step from its
 halving record (section 2), and the second started the band choice from the ring's equation,
@@ -75,7 +73,7 @@ follows the reference and the detector: an XSPICE table oscillator in place of t
 stalled at the first fb edge at every maximum step from 10 to 50 ps, as the B-source had, and
 leaving the regulator out of the settling deck saved nothing (55.3 s of CPU for 50 ns at
 2.5 ps either way; doc/failures/loop-settle-step.rst). The loop bench therefore keeps its
-steps, and the budget stays pending with its best figure, the 178.6 CPU minutes of the clean-clone run of d4f5e56.
+steps, and the budget stays pending with the figure of this run.
 
 2. Steps from the halving record
 ================================
@@ -94,7 +92,7 @@ kind of deck and the record that chose it.
      - 4 ps
      - make ring-step (doc/results/step-ring-CORNER.txt at tt, ss_hot and ff_cold): halving
        moves band_overlap by 0.39 points against a margin of 6.0 at tt, and 8 ps fails there
-   * - loop bench, band-choice probes, band fit and ten-cycle transistor run
+   * - loop bench, band-choice probes, band fit and transistor run
      - 1 ps
      - make loop-step on the trial steps (doc/results/step-loop-CORNER-2ps.txt): from 2 ps, Kvco at the lock point
        moved 1.85 % against 1.79 % allowed at ss_hot, and gap_ppm 526 to 905 ppm at ff_cold
@@ -111,9 +109,15 @@ kind of deck and the record that chose it.
      - 1.25 ps, 267 steps a cycle at 3 GHz
      - the same record; at 200 steps a cycle random_jitter moved 0.241 ps against 0.209 ps
        allowed (doc/results/step-model-tt-kick200.txt)
-   * - model bench, .noise
-     - 12 phases
-     - the same record: 24 phases move random_jitter by 0.02 to 0.05 ps
+   * - model bench, lock-point decks
+     - 2 ps
+     - make step-model at tt on the tree of commit 74e4597 before R1 was re-centred
+       (doc/results/step-model-tt.txt): bw_max_mhz moved 0.03 MHz against 0.09 allowed; the
+       ff_cold record predates the lock-point decks
+   * - model bench, kicks and .noise
+     - 50 kicks into e1 and 25 into xd1.mid, 48 phases
+     - every run prints the ring's share at half the kicks and half the phases; in the record
+       above they move random_jitter by 0.006 and 0.005 ps against 0.23 ps allowed
    * - duty bench
      - 4 ps
      - make step-duty (doc/results/step-duty-CORNER.txt at tt and ss_hot): 0.013 points against
@@ -132,6 +136,12 @@ moved 20 ppm against 9.5 (doc/results/step-loop-ff_cold-fitted-gap.txt).
 
 3. Earlier runs
 ===============
+
+The clean-clone run of d4f5e56, before the model's repair, took 178.6 CPU minutes (10657 s
+user, 60 s system) and 42.6 minutes of wall time: loop 2066 to 2737 s a corner with a
+ten-cycle transistor run of 784 to 872 s, model 419 to 469 s, its fault 367 to 404 s, ring 208
+to 271 s. The record of fbc3fe0 read 228.6 CPU minutes with a loop step study sharing the
+cores for its first 23 minutes.
 
 The second release ran CI at five corners with every ring-rate deck at 1 ps. Its clean-clone
 runs took 316 to 414 CPU minutes and 48 to 91 minutes of wall time, with the loop bench at

@@ -230,7 +230,8 @@ that current, conductance and capacitance.
 
 The table gives the figures of the run in runs/model-jitter/tt (tt, band 1 at 0.25 V, Icp
 249.1 uA, filter 900 ohm, 166 pF and 2.5 pF, Kvco/f 1.36 per volt), model on schematic
-netlists.
+netlists. The run was made before R1 was re-centred to 680 Ω, and the CI record holds
+the figures on 680 Ω.
 
 .. list-table::
    :header-rows: 1

@@ -268,7 +268,8 @@ every correction (2 ps a cycle would move the first correction at ss_cold by 8 %
 The bench was run at tt and ss_hot on the tree after commit b0b8331 (``python3
 benches/loop.py --corner CORNER``, schematic). At tt it read step_error_pct 4.76 % and
 settle_step_error_pct 3.35 %. Its transistor run held Icp at 244.1 µA, and its local Kvco
-at the top's lock point (0.3463 V) was 2.918 GHz/V, with R 900 Ω, C1 166 pF and C2 2.5 pF.
+at the top's lock point (0.3463 V) was 2.918 GHz/V, with R 900 Ω, C1 166 pF and C2 2.5 pF. These runs were made before R1 was re-centred to
+680 Ω (doc/model_bench.rst, section 4); the CI record holds the figures on 680 Ω.
 The errors before the step rose from 0.7 to 2.9 ps, and the line through edges 5 to 8 rose
 0.11 ps a cycle. At ss_hot (band 1, lock point 0.3923 V, Kvco 1.788 GHz/V at the top's
 lock point, Icp 209.6 µA) it read 7.53 % and 2.60 %. The table gives the corrections of both

@@ -172,6 +172,15 @@ cases span 5.93 to 19.83 MHz, and a scale of 0.736 puts them at 4.38 to 13.69 MH
 centred in the rows' 3 to 20 MHz. These scales come from the model alone (the cases.json
 files of the runs above), with every other parameter held.
 
+Iu·R was re-centred once on these local gains. R1 of the loop filter moved from 900 to
+680 Ω (a scale of 0.756), which leaves the pump and its bias alone and moves the filter's
+zero from 1.07 to 1.41 MHz. In the model the highest case at tt (N = 12, band 1) goes from
+19.12 MHz and 67.0° to 13.23 MHz and 69.2°, and the lowest case at ss_hot moves in
+proportion. The bench at ff_cold on the re-centred filter (`python3 benches/model.py
+--corner ff_cold`, schematic, on the tree of commit 74e4597) gave 8.21 to 14.31 MHz and a
+least phase margin of 62.6° (N = 6, band 13), against 10.25 to 19.83 MHz and 67.0° before.
+The CI record (doc/results/ci-run.txt) holds the three CI corners on the re-centred filter.
+
 5. Drift cases
 ==============
 
@@ -186,36 +195,21 @@ reaches the target within 0.15 to 0.45 V is lost. Each moved case is judged agai
 bandwidth and phase-margin rows, and every loss or miss is counted in drift_failures. The
 record is doc/results/model-band-drift.txt.
 
-In that record no case is lost. The moved lock points span 0.211 to 0.394 V, and the lowest
-is ss_hot N = 10 band 1 (from 0.2546 V at ss_cold), at 10.90 MHz. Two moves miss the
-bandwidth row, and both end on the cold corner's own case of the same band. The table
-lists them.
+The record was made on the re-centred filter (R1 680 Ω), on the tree of commit 74e4597.
+Every one of the 39 moves holds both rows, and no case is lost. The drifted bandwidths span
+4.65 MHz (ss_cold to ss_hot, N = 6, band 8 at 0.3065 V, 0.973 per volt) to 15.27 MHz
+(ss_hot to ss_cold, N = 12, band 0 at 0.2741 V, 1.546 per volt), and the least drifted
+phase margin is 57.0° (ff_hot to ff_cold, N = 6, band 14 at 0.3489 V, 1.104 per volt).
+Before the re-centring the same run on 900 Ω missed the bandwidth row twice, at 22.68 MHz
+(ss_hot to ss_cold, N = 12, band 0) and 20.55 MHz (ff_hot to ff_cold, N = 12, band 3).
 
-.. list-table::
-   :header-rows: 1
-
-   * - move
-     - case
-     - lock point, local Kvco/f
-     - bandwidth
-     - phase margin
-   * - ss_hot to ss_cold
-     - N = 12, band 0
-     - 0.2741 V, 1.546 per volt
-     - 22.68 MHz
-     - 63.1°
-   * - ff_hot to ff_cold
-     - N = 12, band 3
-     - 0.3114 V, 1.497 per volt
-     - 20.55 MHz
-     - 66.8°
-
-The second case is the one that gives bw_max_mhz at ff_cold, which the bench itself read
-as 19.83 MHz at the same lock point with 1.456 per volt. Its plateaus there were centred
-6.8 mV above the lock point, and in the drift run 1.9 mV below it. On this band the slope
-falls from about 1.61 to 1.34 per volt over those 40 mV, so the parabola's slope at the lock
-point moves by about 3 % with the plateaus' position, and a cubic through all six plateaus
-gives 1.461 per volt. A figure within 3 % of a row's limit is therefore not a clear pass.
+The second of those is the case that gave bw_max_mhz at ff_cold, which the bench itself
+read as 19.83 MHz at the same lock point with 1.456 per volt. Its plateaus there were
+centred 6.8 mV above the lock point, and in the drift run 1.9 mV below it. On this band the
+slope falls from about 1.61 to 1.34 per volt over those 40 mV, so the parabola's slope at
+the lock point moves by about 3 % with the plateaus' position, and a cubic through all six
+plateaus gives 1.461 per volt. A figure within 3 % of a row's limit is therefore not a clear
+pass, which the re-centring removes.
 
 6. Step study
 =============

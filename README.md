@@ -17,6 +17,13 @@ locks at every corner. The duty bench runs the output divider over 30 mismatch s
 every corner. The supply and static-phase-error benches, doubled wire loads, the logic's
 OpenROAD flow and the datasheet follow in the third and fourth releases.
 
+The model takes its loop gains where the loop locks: every band that the RTL's search picks
+on the corner's table, or that search may keep, is run at its lock point and 20 mV either
+side, and the loop filter's resistor is centred on those gains. The loop bench's transistor
+run takes a 100 ps reference step after eight clean cycles, and the model predicts its
+correction cycle by cycle. The jitter comes from 50 kicks and 48 noise phases, each checked
+at half the count, and is printed with flicker at 0.1 and 10 times the model's default.
+
 CI holds three corners: tt, ss_hot (0.665 V, 105 °C) and ff_cold (0.735 V, -40 °C).
 ss_cold and ff_hot run every CI bench outside CI with the crossings (`make corners`). Each
 deck's step comes from a halving record (`make steps`, `make loop-step`). The logic waits for
@@ -69,14 +76,14 @@ decks' steps come from their halving records (doc/cpu_time.rst, section 2).
 | ring_fmax, fastest band at vctrl 0.45 V | at least 3.0 GHz | 4.240 GHz | 3.614 GHz | 4.956 GHz | 3.619 GHz (ss_cold) | CI record and make corners, ring bench (schematic) |
 | band_overlap | at least 5 % | 11.03 % | 8.87 % | 13.36 % | 10.21 % (ff_hot) | CI record and make corners, ring bench (schematic) |
 | ring current at 3 GHz | about 0.5 to 1 mA (plan) | 1.40 mA, 0.78 mW | 1.30 mA | 1.51 mA | 1.74 mA (ff_hot); 1.17 mA at ss_cold | CI record and make corners, ring bench (schematic) |
-| lock_time, worst ratio, from regulator ready | at most 3.0 µs | 1.456 µs | 1.452 µs | 1.452 µs | 1.460 µs (ss_cold) | CI record and make corners, model bench: the RTL in Icarus around the model |
-| bandwidth_low, bandwidth_high | 3 to 20 MHz | 5.45 to 13.26 MHz | 4.57 to 14.04 MHz | 6.56 to 12.09 MHz | 5.25 MHz (ss_cold) to 12.76 MHz (ff_hot) | CI record and make corners, model bench (model) |
-| phase_margin | at least 50° | 69.0° | 68.5° | 64.6° | 63.7° (ff_hot) | CI record and make corners, model bench (model) |
-| random_jitter, 10 kHz to 125 MHz at 1.5 GHz | at most 4 ps rms | 1.75 ps | 1.76 ps | 1.57 ps | 1.98 ps (ss_cold) | CI record and make corners, model bench (model, estimate from device noise with the BSIM-CMG default flicker) |
-| lock_typical, lock_every_corner | locked | locked: settled to 7.40 ps, 620 ns after the first reference edge; transistor run within 11.43 ps, 376 ppm | locked: 8.76 ps, 1032 ns; 21.03 ps, -374 ppm | locked: 5.35 ps, 288 ns; 12.31 ps, 543 ppm | locked at both: ss_cold -7.05 ps, 776 ns; 19.32 ps, -277 ppm; ff_hot 4.39 ps, 320 ns; 11.87 ps, 37 ppm (gap taken at the fitted point, before the change of doc/loop_bench.rst, section 2) | CI record and make corners, loop bench (settling run with a behavioural ring and dividers, then ten cycles of the whole transistor top) |
-| model_agreement | at most 20 % | 3.52 % | 2.57 % | 2.93 % | 5.81 % (ss_cold) | CI record and make corners, loop bench: settling run against the model's sampled phase-step response |
-| power, ring at 3.0 GHz, output 1.5 GHz | at most 20 mW at tt | 1.85 mW | 1.62 mW | 2.21 mW | 2.45 mW (ff_hot) | CI record and make corners, loop bench, reference cycles 1 to 9 of the ten-cycle transistor run |
-| reference spur, N = 12 | at most -35 dBc at ss_hot | -68.0 dBc | -82.5 dBc | -62.6 dBc | -72.5 dBc (ss_cold) | CI record and make corners, loop bench, reference cycles 1 to 9 of the ten-cycle transistor run |
+| lock_time, worst ratio, from regulator ready | at most 3.0 µs | 1.456 µs | 1.452 µs | 1.452 µs | 1.460 µs (ss_cold, on 1cabd8e, before the model's repair) | CI record, model bench: the RTL in Icarus around the model |
+| bandwidth_low, bandwidth_high, over the RTL's band choices at local gains | 3 to 20 MHz | 6.20 to 13.22 MHz | 4.65 to 11.52 MHz | 8.21 to 14.31 MHz | not rerun since the model's repair | CI record, model bench (model on gains measured within 20 mV of each lock point, `doc/model_bench.rst`) |
+| phase_margin | at least 50° | 66.6° | 68.6° | 62.6° | not rerun since the model's repair | CI record, model bench (model) |
+| random_jitter, 10 kHz to 125 MHz at 1.5 GHz | at most 4 ps rms | 1.85 ps (1.84 and 1.99 ps with flicker ×0.1 and ×10) | 2.12 ps (2.10 and 2.33 ps) | 1.59 ps (1.58 and 1.66 ps) | not rerun since the model's repair | CI record, model bench (model, estimate from device noise; flicker from the BSIM-CMG defaults NOIA, NOIB, NOIC, since the kit's cards hold no noise parameters; the detector, divider and output path carried at the plan's 0.5 and 0.3 ps, `doc/jitter.rst`) |
+| lock_typical, lock_every_corner | locked | locked: settled to 6.46 ps, 428 ns after the first reference edge; transistor run within 2.68 ps before its step, 98 ppm | locked: 7.44 ps, 628 ns; 4.27 ps, -121 ppm | locked: 2.00 ps, 208 ns; 2.32 ps, 127 ppm | not rerun since the loop's repair | CI record, loop bench (settling run with a behavioural ring and dividers, then thirteen cycles of the whole transistor top with a 100 ps reference step after the eighth, `doc/loop_bench.rst`) |
+| model_agreement, transistor run | at most 20 % | 3.29 % (settling run 2.97 %) | 6.28 % (2.18 %) | 0.99 % (1.43 %) | not rerun since the loop's repair | CI record, loop bench: the model's correction of the 100 ps step over four cycles against the transistor run's, with the run's Icp and local Kvco; the settling run's figure is settle_step_error_pct |
+| power, ring at 3.0 GHz, output 1.5 GHz | at most 20 mW at tt | 1.85 mW | 1.62 mW | 2.21 mW | 2.45 mW (ff_hot, on 1cabd8e) | CI record, loop bench, reference cycles 1 to 8 of the transistor run, before its step |
+| reference spur, N = 12 | at most -35 dBc at ss_hot | -79.2 dBc | -81.4 dBc | -77.2 dBc | -72.5 dBc (ss_cold, on 1cabd8e) | CI record, loop bench, reference cycles 1 to 8 of the transistor run, before its step |
 | capacitance, every capacitor at its nominal value | at most 500 pF (own row) | 497.0 pF, about 0.050 mm² at 10 fF/µm² | | | | CI record, capacitance bench |
 | vreg settling from power-up, passives +20 % | at most 20 µs (own row) | 17.81 µs | 17.63 µs | 17.83 µs | 17.87 µs (ss_cold) | CI record and make corners, startup bench |
 | C1 preset to 1 % of vpre, passives +20 % | at most 0.25 µs (own row) | 0.108 µs | 0.191 µs | 0.066 µs | 0.136 µs (ss_cold) | CI record and make corners, startup bench |
@@ -89,7 +96,7 @@ the second release's ring, regulator and pump, which this release does not chang
 | figure | limit | result | run |
 |---|---|---|---|
 | regulator with the ring as its load | 60 mV headroom, 32 dB at 50 MHz | headroom 105 (ss_hot) to 184 mV (ff_cold), rejection 34.8 (ss_hot) to 44.1 dB (ff_cold) at the five corners; phase margin 62.9° (ss_cold) or more with the ring running and 84.5° or more with it stopped | regulator bench, schematic, make regulator-corners (doc/results/regulator-CORNER.txt) |
-| lock held from -40 to 105 °C at fixed L | vctrl within 0.15 to 0.45 V (plan) | holds in all 28 cases (ss and ff, both directions, N = 6 to 12), vctrl 0.184 to 0.356 V after the move | make model-band-drift (doc/results/model-band-drift.txt, model with ring tables from the schematic) |
+| lock held from -40 to 105 °C at fixed L, with the loop at the drifted point | vctrl within 0.15 to 0.45 V (plan), bandwidth and phase-margin rows | holds in all 39 moves (ss and ff, both directions, N = 6 to 12, the RTL's bands and those search may keep), vctrl 0.211 to 0.394 V after the move, bandwidth 4.65 to 15.27 MHz, phase margin 57.0° or more | make model-band-drift on 74e4597 (doc/results/model-band-drift.txt, model with ring tables and lock-point plateaus from the schematic) |
 | band reach of each chosen band, on both sides of vpre | half the step plus 1/W plus the drift over temperature and supply (plan) | holds in 1 of 35 cases: 9.4 to 16.1 % above vpre and 12.7 to 15.4 % below it against needs of 13.6 to 20.4 %, most of it the drift of vreg (`doc/failures/band-reach-budget.rst`) | make model-band-reach (doc/results/model-band-reach.txt, model with ring tables from the schematic) |
 | pump up and down currents, N = 12, vctrl 0.30 V | within 10 % over 0.15 to 0.45 V (plan) | up and down within 0.48 % of each other at the five corners; each within 7.1 % over the range (ss_hot) | make pump-corners (doc/results/pump-CORNER.txt, schematic) |
 
@@ -110,17 +117,21 @@ current span and the pump bench's operating point miss at one crossing each, as
 `doc/crossings.rst` and `signoff/pending` list.
 
 The rows still open, and the parts of the specification not built yet, stand in
-`signoff/pending` with their reasons. The ring, model, duty and startup benches hold their
-CPU allowances at their own steps, but the loop bench's decks fail their halving check above
-1 ps for the ring and 2.5 ps for the settling run, so it takes about twice its allowance. The
-whole CI run took 178.6 CPU minutes against 145 in the clean-clone run of d4f5e56, and 228.6
-in the CI record of fbc3fe0, which shared the cores with a loop step study for its first 23
-minutes (`doc/cpu_time.rst`).
+`signoff/pending` with their reasons. The ring and duty benches hold their CPU allowances at
+their own steps. The loop bench's decks fail their halving check above 1 ps for the ring and
+2.5 ps for the settling run, and its transistor run now carries a phase step after its eight
+clean cycles, so it takes 2632 to 2817 s a corner against 1200 s. The model bench (720 to
+802 s a corner) and its planted fault (577 to 635 s) both run the jitter's kick and .noise
+decks. The whole CI run took 225.1 CPU minutes and 49.9 minutes of wall time in the
+clean-clone run of 74e4597, against 145 for these benches and 180 in all
+(`doc/cpu_time.rst`).
 
 The tuning curves of the sixteen bands at tt are plotted in `doc/ring_tuning.png` (ring
 bench, schematic, with the bias and regulator in transistors), and the phase noise by source
-at tt in `doc/phase_noise.png` (model, from .noise and impulse-sensitivity runs of the
-schematic, flicker from the BSIM-CMG defaults NOIA, NOIB and NOIC).
+at tt in `doc/phase_noise.png`, from the run of `make model-sweep CORNER=tt` on 74e4597
+(doc/results/model-sweep-tt.txt; model, from the .noise and impulse-sensitivity runs of the
+schematic, flicker from the BSIM-CMG defaults NOIA, NOIB and NOIC). That run gives the same
+jitter as the CI record at tt.
 
 The whole-transistor settling run (`make lock-full`) has not been rerun on this release's
 ring and regulator. Its recorded figures and `doc/lock_transient.png` belong to the first
@@ -143,8 +154,8 @@ Two commands do all the set-up on a fresh machine.
 
 | command | what it does |
 |---|---|
-| `make` | builds the netlists and runs the model bench at tt (ring table, lock-point plateaus, the RTL's lock-time run, kick and .noise decks), printing its log and figures as it goes and writing its decks to `runs/model/tt`; about 12 CPU minutes and 7 minutes of wall time on two cores |
-| `make lock` | the closed-loop bench at tt (band choice, fit, settling run and transistor run), printing one progress line at each stage and every 20 ns of simulated time with the CPU spent so far, then a short summary; its lock plot and log go to `runs/loop/tt`; about 45 CPU minutes and 25 minutes of wall time |
+| `make` | builds the netlists and runs the model bench at tt (ring table, lock-point plateaus, the RTL's lock-time run, kick and .noise decks), printing its log and figures as it goes and writing its decks to `runs/model/tt`; about 13 CPU minutes (802 s at tt in the CI record) and 7 minutes of wall time on two or more cores |
+| `make lock` | the closed-loop bench at tt (band choice, fit, settling run and transistor run), printing one progress line at each stage and every 20 ns of simulated time with the CPU spent so far, then a short summary; its lock plot and log go to `runs/loop/tt`; about 45 CPU minutes and 35 minutes of wall time |
 | `make test` | builds the netlists, runs the pytest tests, runs `signoff run signoff/ringclock.toml` and prints `signoff/pending` (this is what CI runs) |
 
 Longer runs are make targets whose results are recorded under `doc/results`.
