@@ -18,7 +18,6 @@ spec.loader.exec_module(bench)
 jitter = bench.model_jitter
 decks = sys.modules["model_decks"]
 
-CASES = ROOT / "tests" / "cases" / "noise_raw"
 NETLIST = None
 
 
@@ -179,19 +178,46 @@ def test_reset_deck_runs_ref_and_fb_together():
 # Readers
 # ------------------------------------------------------------------------------------------
 
-def test_raw_file_gives_every_device_vector():
-    names, values = jitter.read_raw(CASES / "sample.raw")
-    assert names == ["frequency", "onoise_spectrum", "onoise_n.xc0.n1", "onoise_n.xc0.n1_1overf"]
+def write_raw(path, names, rows, last=None):
+    """An ngspice ASCII noise file of the given vectors; last replaces the final value."""
+    lines = ["Title: * noise case", "Date: none", "Plotname: Noise Spectral Density Curves",
+             "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {len(rows)}",
+             "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'frequency grid=3' if index == 0 else 'voltage-density'}"
+              for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point, row in enumerate(rows):
+        lines.append(f" {point}\t{row[0]:.9e}")
+        lines += [f"\t{value:.9e}" for value in row[1:]]
+        lines.append("")
+    if last is not None:
+        lines[-2] = f"\t{last}"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+SAMPLE_NAMES = ["frequency", "onoise_spectrum", "onoise_n.xc0.n1", "onoise_n.xc0.n1_1overf"]
+SAMPLE_ROWS = [(1e5, 5e-11, 5e-11, 4e-11), (1e6, 2e-11, 2e-11, 1.264911e-11),
+               (1e7, 3.162278e-11, 3.162278e-11, 4e-12)]
+
+
+def test_raw_file_gives_every_device_vector(tmp_path):
+    names, values = jitter.read_raw(write_raw(tmp_path / "sample.raw", SAMPLE_NAMES,
+                                              SAMPLE_ROWS))
+    assert names == SAMPLE_NAMES
     assert values.shape == (3, 4)
     assert values[1, 0] == pytest.approx(1e6)
     assert values[2, 3] == pytest.approx(4e-12)
 
 
-def test_garbled_or_missing_raw_file_fails():
+def test_garbled_or_missing_raw_file_fails(tmp_path):
+    # the file ends in the first value of its last point
+    garbled = write_raw(tmp_path / "garbled.raw", SAMPLE_NAMES, SAMPLE_ROWS[:1], last="9.0e-11")
+    garbled.write_text(garbled.read_text().replace("\t5.000000000e-11\n\t9.0e-11", "\t9.0e-11"))
     with pytest.raises(jitter.BenchError):
-        jitter.read_raw(CASES / "garbled.raw")
+        jitter.read_raw(garbled)
     with pytest.raises(jitter.BenchError):
-        jitter.read_raw(CASES / "absent.raw")
+        jitter.read_raw(tmp_path / "absent.raw")
 
 
 def test_quiet_cycle_samples_the_last_cycle_before_the_kicks():
@@ -207,14 +233,18 @@ def test_quiet_cycle_samples_the_last_cycle_before_the_kicks():
     assert waves["t1"] == pytest.approx(2 * grid)
 
 
-def test_spectrum_splits_into_white_and_each_devices_flicker():
+def test_spectrum_splits_into_white_and_each_devices_flicker(tmp_path):
     # 4e-22 V^2/Hz white and 1/f parts of 1e-16 and 3e-16 V^2 over f
-    parts = jitter.split_spectrum(CASES / "spectrum.raw")
     frequency = jitter.NOISE_FREQUENCIES
+    rows = [(f, np.sqrt(4e-22 + 4e-16 / f), np.sqrt(2e-22 + 1e-16 / f), np.sqrt(1e-16 / f),
+             np.sqrt(2e-22 + 3e-16 / f), np.sqrt(3e-16 / f)) for f in frequency]
+    names = ["frequency", "onoise_spectrum", "onoise_n.xa.n1", "onoise_n.xa.n1_1overf",
+             "onoise_n.xb.n2", "onoise_n.xb.n2_1overf"]
+    parts = jitter.split_spectrum(write_raw(tmp_path / "spectrum.raw", names, rows))
     assert parts["white"] == pytest.approx(np.full(len(frequency), 4e-22), rel=1e-4, abs=1e-26)
     assert parts["flicker"] == pytest.approx(4e-16 / frequency, rel=1e-6)
 
 
-def test_spectrum_on_another_grid_fails():
+def test_spectrum_on_another_grid_fails(tmp_path):
     with pytest.raises(jitter.BenchError):
-        jitter.split_spectrum(CASES / "sample.raw")
+        jitter.split_spectrum(write_raw(tmp_path / "sample.raw", SAMPLE_NAMES, SAMPLE_ROWS))
