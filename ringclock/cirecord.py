@@ -33,6 +33,10 @@ CPU_PATTERNS = (
 
 TIMING_KEYS = ("user_s", "system_s", "wall_s", "exit")
 
+# A figure line as the benches print it; a line of this shape whose value is no number is
+# garbled and stops the record.
+FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$", re.MULTILINE)
+
 
 class RecordError(RuntimeError):
     pass
@@ -169,6 +173,35 @@ def bench_logs(folder):
     return found
 
 
+def bench_figures(text, where):
+    """{name: printed value} of one bench log, the last line of each name winning."""
+    figures = {}
+    for name, value in FIGURE_LINE.findall(text):
+        try:
+            number(float(value), f"{where} {name}")
+        except (ValueError, RecordError) as error:
+            raise RecordError(f"{where}: {name} = {value} is not a number") from error
+        figures[name] = value
+    return figures
+
+
+def printed_figures(folder):
+    """{(bench, name): {corner: value}} and the corners, from the spec run's bench logs."""
+    spec = pathlib.Path(folder) / "spec"
+    table, corners = {}, []
+    for bench in sorted(path for path in spec.glob("*") if path.is_dir()):
+        for corner in sorted(path for path in bench.glob("*") if path.is_dir()):
+            log = corner / "command.log"
+            if not log.is_file():
+                continue
+            if corner.name not in corners:
+                corners.append(corner.name)
+            found = bench_figures(log.read_text(errors="replace"), f"{bench.name} {corner.name}")
+            for name, value in found.items():
+                table.setdefault((bench.name, name), {})[corner.name] = value
+    return table, corners
+
+
 def load_timing(path, report_path):
     """The whole run's time from /usr/bin/time, or a reason why the run was not timed."""
     path = pathlib.Path(path)
@@ -235,7 +268,7 @@ def title(text):
     return ["", text, "=" * len(text), ""]
 
 
-def render(report, values, limits, logs, timing, commit, changed, folder, stamps):
+def render(report, values, limits, logs, timing, commit, changed, folder, stamps, printed=None):
     """Lines of the record."""
     lines = [f"Record of one CI run, written by {TARGET} (python3 -m ringclock.cirecord) from",
              f"{folder}/report.json and the bench logs beside it. It is rewritten by every",
@@ -305,6 +338,18 @@ def render(report, values, limits, logs, timing, commit, changed, folder, stamps
     if not cpu_rows:
         raise RecordError(f"no bench log under {folder}")
     lines += table(("run", "bench", "corner", "cpu s"), cpu_rows)
+
+    lines += title("6. Printed figures")
+    lines.append("Every 'name = value' line that each bench of the spec run printed, as printed, "
+                 "by corner.")
+    lines.append("")
+    figures, corners = printed or ({}, [])
+    if not figures:
+        raise RecordError(f"no bench of {folder} printed a figure")
+    order = sorted(corners, key=lambda corner: (corner != "tt", corner))
+    lines += table(("bench", "figure", *order),
+                   [(bench, name, *(seen.get(corner, "-") for corner in order))
+                    for (bench, name), seen in sorted(figures.items())])
     return [neutral(line) for line in lines]
 
 
@@ -327,7 +372,8 @@ def write_record(folder, config=CONFIG, output=OUTPUT, timing_path=TIMING, git=g
               "record": utc(datetime.datetime.now(datetime.timezone.utc).timestamp())}
     shown = folder.resolve()
     shown = shown.relative_to(ROOT) if shown.is_relative_to(ROOT) else folder
-    lines = render(report, values, limits, logs, timing, commit, changed, shown, stamps)
+    printed = printed_figures(folder)
+    lines = render(report, values, limits, logs, timing, commit, changed, shown, stamps, printed)
     pathlib.Path(output).parent.mkdir(parents=True, exist_ok=True)
     pathlib.Path(output).write_text("\n".join(lines) + "\n")
     return lines

@@ -217,3 +217,31 @@ def test_values_of_a_row_the_report_lacks_fail(tmp_path):
     values = folder / "spec" / "values.csv"
     values.write_text(values.read_text() + "ring_fmax,tt,4.27,GHz,schematic\n")
     assert run_main(folder, tmp_path)[0] == 1
+
+
+# ------------------------------------------------------------------------------------------
+# Printed figures
+# ------------------------------------------------------------------------------------------
+
+def test_printed_figures_by_bench_and_corner(tmp_path):
+    rows = [cells(line) for line in section(record(CASE, tmp_path), "6. Printed figures")]
+    header = next(row for row in rows if row[0] == "bench")
+    assert header == ("bench", "figure", "tt", "ss_hot")
+    assert ("startup", "preset_c1_us", "-", "0.195322") in rows
+    assert ("startup", "vreg_final_v", "-", "0.56929") in rows
+    assert ("logic", "cases", "21", "-") in rows
+    assert not any(row[0] == "logic" and row[1] == "case" for row in rows)
+
+
+def test_last_printed_value_of_a_name_wins():
+    assert cirecord.bench_figures("band = 2\nband = 1\nnote: band = 3 here\n", "log") == \
+        {"band": "1"}
+
+
+@pytest.mark.parametrize("line", ["vreg_ok_delay_ns = 1.2.3", "wide_threshold_ps = nan",
+                                  "total_pf = lots"])
+def test_garbled_printed_figure_fails(tmp_path, line):
+    folder = copy_case(tmp_path)
+    log = folder / "spec" / "startup" / "ss_hot" / "command.log"
+    log.write_text(log.read_text() + line + "\n")
+    assert run_main(folder, tmp_path)[0] == 1
