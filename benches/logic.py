@@ -12,9 +12,10 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ringclock import logicrun  # noqa: E402
+from ringclock import logicrun, logicsta  # noqa: E402
 
 CASES = json.loads((ROOT / "tests" / "cases" / "logic_cases.json").read_text())
+STATE = ("cal_fail", "reg_fail", "out_en", "lock", "reg_ready", "false_locks")
 
 
 class BenchError(RuntimeError):
@@ -107,6 +108,40 @@ def tally(records, listed):
     return failures, lines
 
 
+def end_states(records):
+    """The lines of every case that keeps its end state, and the sum of its false locks."""
+    lines = []
+    total = 0
+    for record in records:
+        state = record.get("state")
+        if state is None:
+            continue
+        if not isinstance(state, dict) or sorted(state) != sorted(STATE):
+            raise BenchError(f"case {record['case']} has a garbled end state: {state!r}")
+        for key in STATE:
+            value = state[key]
+            if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+                raise BenchError(f"case {record['case']}: {key} reads {value!r}")
+            lines.append(f"{record['case']}_{key} = {value}")
+        total += state["false_locks"]
+    if not lines:
+        raise BenchError("no case kept its end state")
+    lines.append(f"logic_false_locks = {total}")
+    return lines
+
+
+def in_lock_slacks(work):
+    """Setup slack of the in-lock path from fb into ref's falling edge, at TT and SS."""
+    slacks = {}
+    for corner in ("tt", "ss"):
+        folder = work / f"sta_{corner}"
+        folder.mkdir(parents=True, exist_ok=True)
+        cells = logicsta.libraries(folder, corner)
+        netlist = logicsta.synthesise(folder, cells)
+        slacks[corner] = logicsta.in_lock_slack(folder, cells, netlist, logicsta.SDC.read_text())
+    return slacks
+
+
 # ------------------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------------------
@@ -125,9 +160,22 @@ def main():
     print("\n".join(lines))
     if reset["bits"]:
         print(f"unknown after reset: {', '.join(reset['bits'])}")
+    states = end_states(records)
+
+    # A timing run that cannot find the in-lock path is a failure of the logic, not a crash.
+    try:
+        slacks = in_lock_slacks(build_dir)
+    except logicsta.TimingError as error:
+        failures += 1
+        slacks = {}
+        print(f"miss: in-lock timing ({str(error).strip()[-300:]})")
+
     simulation = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu time of the simulations: {simulation.ru_utime + simulation.ru_stime:.1f} s")
-
+    print("\n".join(states))
+    for corner, name in (("tt", "in_lock_slack_ps"), ("ss", "in_lock_slack_ss_ps")):
+        if corner in slacks:
+            print(f"{name} = {slacks[corner]:.1f}")
     print(f"failures = {failures}")
     print(f"cases = {len(records)}")
     print(f"reset_unknown_bits = {reset['reset_unknown_bits']}")

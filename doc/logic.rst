@@ -44,6 +44,11 @@ The table gives each output's value while rst_n is low.
      - 1
      -
      - regulator power-good, synchronised by two flops on ref_clk
+   * - wide
+     - in
+     - 1
+     -
+     - detector's wide-pulse flag, synchronised by two flops on ref_clk
    * - reg_we, reg_addr, reg_wdata
      - in
      - 1, 3, 8
@@ -99,9 +104,9 @@ The table gives each output's value while rst_n is low.
      - 1, 1, 4, 1, 1
      - 0
      - status, also readable in the STATUS register (lock is forced low while ref is stopped)
-   * - lock_late, ref_lost
+   * - lock_late, ref_lost, vreg_lost
      - out
-     - 1, 1
+     - 1, 1, 1
      - 0
      - events, also readable in the EVENTS register
 
@@ -109,9 +114,9 @@ The table gives each output's value while rst_n is low.
 ============
 
 Five registers are written and read on ref_clk. A write to RATIO or BAND after regulator
-ready restarts the sequence from the preset wait of section 4 and clears cal_fail, lock_late
-and ref_lost. A write during the regulator wait is taken up when the first search starts,
-and a write after reg_fail has no effect until reset.
+ready restarts the sequence from the preset wait of section 4 and clears cal_fail,
+lock_late, ref_lost and vreg_lost. A write during the regulator wait is taken up when the
+first search starts, and a write after reg_fail has no effect until reset.
 
 .. list-table::
    :header-rows: 1
@@ -145,9 +150,10 @@ and a write after reg_fail has no effect until reset.
      - chosen band, reg_fail, reg_ready, cal_fail and lock (read only)
    * - 4
      - EVENTS
-     - [1], [0]
+     - [2], [1], [0]
      - 0
-     - ref_lost and lock_late (read only). Both hold until RATIO or BAND is written.
+     - vreg_lost, ref_lost and lock_late (read only). Each holds until RATIO or BAND is
+       written.
 
 3. Parameters
 =============
@@ -179,6 +185,13 @@ the plan, which gives 1 µs to the search and 0.5 µs to the lock count.
    * - LOCK_WINDOWS
      - 4
      - clean windows in a row that assert lock (K). K·W is 0.512 µs, the plan's lock count.
+   * - LOCK_HOLD
+     - 8
+     - windows (1.024 µs) that lock must hold before a loss stops counting as a failed
+       acquisition and the failure count clears
+   * - VREG_OK_CYCLES
+     - 16
+     - consecutive cycles of the synchronised vreg_ok that count as power good
    * - LOCK_BUDGET
      - 750
      - 3 µs from regulator ready to lock, past which lock_late is set
@@ -200,40 +213,50 @@ the plan, which gives 1 µs to the search and 0.5 µs to the lock count.
 ===========
 
 After reset the sequencer enables bias and regulator and counts REGULATOR_WAIT reference
-cycles with preset held and the ring off. It then waits for the synchronised vreg_ok. The
-first cycle with both is regulator ready, and reg_ready is asserted. The sequencer then
-latches N from RATIO onto n and searches the band as section 5 describes, with preset still
-held. The regulator's power-good comparator is part of its rebuild, and until then the
-plant of section 8 drives vreg_ok 20 µs after ldo_en rises.
+cycles with preset held and the ring off. It then waits until the synchronised vreg_ok has
+been high for VREG_OK_CYCLES cycles in a row, so a single pulse from a comparator that
+chatters as vreg rises does not start the search. The first cycle with both is regulator
+ready, and reg_ready is asserted. The sequencer then latches N from RATIO onto n and
+searches the band as section 5 describes, with preset still held. The regulator's power-good
+comparator is part of its rebuild, and until then the plant of section 8 drives vreg_ok.
 
 When the band is chosen, ring_en is pulsed low once more while L takes the band, preset is
 released and the pump is enabled in the same cycle. Windows then run back to back. A window
-that counts exactly W is clean, and lock is asserted after LOCK_WINDOWS clean windows in a
-row. out_en follows one cycle later. In lock, a write to DIVIDE drops out_en for one cycle,
-moves m, and raises out_en again.
+is clean when it counts exactly W and the synchronised wide flag stayed low all through it,
+and lock is asserted after LOCK_WINDOWS clean windows in a row. The count alone would pass a
+ring running free within 1/(K·W) of N·fref, whose phase drifts through the detector's
+threshold of about 0.2 ns long before K windows have passed. out_en follows one cycle later.
+In lock, a write to DIVIDE drops out_en for one cycle, moves m, and raises out_en again.
 
-From regulator ready to lock the plant of section 8 takes 1.32 to 1.45 µs at N = 6 to 12 with
-its typical band table. The search takes about 0.8 µs of that. Because an acquisition ends
-after 15 windows (1.92 µs), a lock from a search within its 1 µs always comes inside the
-3 µs budget.
+From regulator ready to lock the plant of section 8 takes 1.57 µs at N = 12 and 1.70 µs at
+N = 6 with its typical band table. The search takes about 0.8 µs of that. Because an
+acquisition ends after 15 windows (1.92 µs), a lock from a search within its 1 µs always
+comes inside the 3 µs budget.
 
 A timer starts at regulator ready, and at the start of the search that follows a write to
-RATIO or BAND, a loss of lock or a stopped reference. A failed acquisition does not restart
-it. When lock is asserted more than LOCK_BUDGET cycles after the timer started, lock_late is
+RATIO or BAND, a loss of lock after lock has held LOCK_HOLD windows, a stopped reference or
+a loss of vreg_ok. A failed acquisition does not restart it. When lock is asserted more than LOCK_BUDGET cycles after the timer started, lock_late is
 set. A late lock therefore comes from a search that overran its budget, or from a lock that
 needed a second or third acquisition.
 
-Any window that does not count exactly W while locked is a loss of lock. lock and out_en
-fall, the pump is disabled and preset is asserted, and the next search starts after
-PRESET_WAIT cycles so that C1 has charged to vpre. An acquisition that has not seen
-LOCK_WINDOWS clean windows in a row within ACQUIRE_WINDOWS + LOCK_WINDOWS windows has failed
-and starts over the same way. After three failed acquisitions, or when no band brackets the target,
-cal_fail is set, the ring and the pump are turned off with preset held, and out_en stays
-low until RATIO or BAND is written.
+Any window that is not clean while locked is a loss of lock. lock and out_en fall, the pump
+is disabled and preset is asserted, and the next search starts after PRESET_WAIT cycles so
+that C1 has charged to vpre. An acquisition that has not seen LOCK_WINDOWS clean windows in
+a row within ACQUIRE_WINDOWS + LOCK_WINDOWS windows has failed and starts over the same way.
+A loss of lock within LOCK_HOLD windows of lock also counts as a failed acquisition, and the
+failure count clears only once lock has held that long. After three failed acquisitions, or
+when no band brackets the target, cal_fail is set, the ring and the pump are turned off with
+preset held, and out_en stays low until RATIO or BAND is written.
 
-If vreg_ok has not risen REGULATOR_TIMEOUT cycles after the counted wait, reg_fail is set
+If vreg_ok has not held REGULATOR_TIMEOUT cycles after the counted wait, reg_fail is set
 and the sequencer stops as it does on cal_fail, with the ring never started and reg_ready
-low. Only a reset starts it again. vreg_ok is not watched after regulator ready.
+low. Only a reset starts it again.
+
+After regulator ready vreg_ok is watched in every state. Its loss stops the ring and the
+pump, asserts preset, drops lock and out_en, clears reg_ready and cal_fail and sets
+vreg_lost. The sequence then waits out PRESET_WAIT and waits for vreg_ok to hold again. That
+wait has no timeout, so a brown-out of any length ends in a new search and never in FAIL,
+and STATUS blames the regulator (reg_ready 0) rather than calibration.
 
 5. Band search
 ==============
@@ -322,9 +345,26 @@ fF. The table lists them.
    * - false path from ref to the data pins of the fb flops
      -
      - reference count and acknowledge into the watchdog's synchronisers
-   * - false path from rst_n and vreg_ok
+   * - clock fb_lock on fb, added to fb
+     - 4000 ps, rise at 0
+     - fb in lock, at the reference period and aligned with ref
+   * - source latency of fb_lock
+     - 50 ps, 52.5 late and 47.5 early
+     - the feedback divider's ring-to-fb delay, 46.5 ps at ss_hot (the worst CI corner of
+       the divider bench's fb_delay_ps), rounded up. OpenSTA does not derate an ideal
+       latency, so the 5 % is applied to it directly.
+   * - fb and fb_lock physically exclusive
      -
-     - both are synchronised on entry
+     - the two are one port in different modes
+   * - false path from fb_lock to the rising edge of ref, and from ref to fb_lock
+     -
+     - only the Gray bus into the falling-edge synchroniser is an in-lock path
+   * - timing derate
+     - 1.05 late, 0.95 early
+     - the specification's 5 % derate
+   * - false path from rst_n, vreg_ok and wide
+     -
+     - all three are synchronised on entry
    * - input delay of reg_we, reg_addr, reg_wdata
      - 800 ps
      - register port driven from a master on ref
@@ -335,18 +375,32 @@ relaxes them. ``tests/test_sdc.py`` maps the RTL with Yosys onto the ASAP7 RVT c
 that the nine crossing endpoints (eight Gray bits and ref_stopped) are timed against
 1000 ps, that no hold check from fb to ref and no path from ref to fb is timed, that a
 falling-edge window path is timed over half a period, and that plain asynchronous groups
-would leave the crossing untimed. The flow itself, with its setup and hold rows, has not
-been run on the logic yet.
+would leave the crossing untimed.
+
+In lock a Gray change launched by fb's rising edge must reach the first synchroniser flop
+before the falling edge of ref_clk, 2 ns after the rising one, so fb's latency counts
+against that half cycle. The test checks that the in-lock path meets at the 50 ps latency on
+the TT and SS cells, that its slack falls by 1.05 times any added latency, and that a
+latency of 1.8 ns fails on the SS cells and one of 2.0 ns on the TT cells. The slack is
+1840.0 ps at 50 ps, 2.5 ps at 1.8 ns and -207.5 ps at 2.0 ns on the TT cells, and 1786.0 ps,
+-51.5 ps and -261.5 ps on the SS cells, so the window closes at a latency of about 1.80 ns
+(TT) and 1.75 ns (SS). The logic bench prints the slack at the measured latency as
+in_lock_slack_ps (TT) and in_lock_slack_ss_ps (SS). The flow itself, with its setup and hold
+rows, has not been run on the logic yet.
 
 8. Verification
 ===============
 
-The logic bench (``make logic``, ``benches/logic.py``) runs the RTL in Icarus through cocotb,
-closed around a reference-cycle plant. The plant holds the ring's frequency table, the
-divider, a tri-state detector and the pump into R, C1 and C2, whose state it updates exactly
-over each pump pulse. The band tables come from f = 1/(2(L·de + fs)) with de and fs at 0.15,
-0.30 and 0.45 V given in ``tests/cases/logic_cases.json``, so the bench simulates no
-transistor. The same plant gives the model's lock time through ``ringclock.logicrun``.
+The logic bench (``make logic``, ``benches/logic.py``) runs the RTL in Icarus through
+cocotb, closed around a reference-cycle plant. The plant holds the ring's frequency table,
+the divider, a tri-state detector and the pump into R, C1 and C2, whose state it updates
+exactly over each pump pulse. The band tables come from f = 1/(2(L·de + fs)) with de and fs
+at 0.15, 0.30 and 0.45 V given in ``tests/cases/logic_cases.json``, so the bench simulates
+no transistor. The detector's wide flag is sampled 0.2 ns (wide_threshold_s) after each
+pulse starts and reads high when the pulse is still on, so it is high in every reference
+cycle whose phase error exceeds the threshold. A dead pump is a pump current of 0, which
+leaves the ring running free at its band's frequency at the preset. The same plant gives the
+model's lock time through ``ringclock.logicrun``.
 
 Every case checks the edges as well. L changes only while ring_en has been low, ring_en is
 low before every trial and every pulse lasts one reference cycle, and m changes only while
@@ -417,8 +471,31 @@ are listed below.
      - vreg_ok rises 60 µs after ldo_en, past the counted wait. reg_ready follows it within
        four cycles and lock comes within 3 µs of reg_ready.
    * - slow_acquisition
-     - pump at 0.8 µA a leg at N = 10. Two acquisitions give up after 15 windows, the third
-       locks 8.7 µs after regulator ready, and lock_late is set.
+     - pump at 2.2 µA a leg at N = 10. The first acquisition gives up after 15 windows, the
+       second locks 5.96 µs after regulator ready, and lock_late is set. At 0.8 to 2.1 µA
+       and at 2.3 µA the phase does not settle within the threshold in 15 windows and all
+       three acquisitions fail, as they should.
+   * - dead_pump_n6 to dead_pump_n12
+     - pump current 0, so the ring runs free at its band's frequency at the preset. Three
+       acquisitions fail, cal_fail is set, and lock and out_en never rise.
+   * - kept_band_off_0p1pct to kept_band_off_2pct
+     - pump current 0 at N = 12 with the band table scaled so that the kept band runs 0.1,
+       0.5, 1 and 2 % above N·fref at the preset. The search keeps that band, then cal_fail
+       as above.
+   * - vreg_ok_single_pulse
+     - one 4 ns vreg_ok pulse 45 µs after ldo_en. No search starts and reg_fail is set at
+       the end of the timeout.
+   * - brown_out_1us, brown_out_100us
+     - vreg_ok low in lock for 1 µs and 100 µs with the ring table at 0.75. lock and out_en
+       fall within four cycles, reg_ready stays low with cal_fail and reg_fail clear, STATUS
+       reads no calibration failure, and the logic relocks within 3 µs of reg_ready once
+       vreg_ok has held. EVENTS reads vreg_lost.
+
+The cases from dead_pump on, and regulator_never_ready, keep their end state and print it
+as name = number lines (case_cal_fail, case_reg_fail, case_out_en, case_lock,
+case_reg_ready and case_false_locks), with logic_false_locks as their sum. A false lock is a
+lock assertion while the ring is not phase-locked: every assertion with the pump dead, and
+otherwise one during which the detector's wide flag rises while vreg_ok has stayed high.
 
 A check that misses counts as a failure unless its case and check are listed under
 listed_misses in ``tests/cases/logic_cases.json`` with a reason. The bench prints a listed
@@ -440,16 +517,25 @@ output bit that is ever X or Z. The results below are from one run of ``benches/
    * - failures
      - at most 0
      - 0
-     - 27.5 s for the whole bench
+     - 49.9 s for the whole bench, its timing runs included
    * - cases
      - at least 10
-     - 29
+     - 45
      -
    * - reset_unknown_bits
      - at most 0
      - 0
      -
+   * - logic_false_locks
+     -
+     - 0
+     -
+   * - in_lock_slack_ps, in_lock_slack_ss_ps
+     -
+     - 1840.0, 1786.0 ps
+     -
 
 The planted fault ``tests/faults/logic_window_rising_edge.patch`` moves the window logic to
-the rising edge of ref_clk. With it the bench reports 77 failures in 22 cases in 14 s of
-CPU, because the locked fb edges land on that edge and windows read W - 1 or W + 1.
+the rising edge of ref_clk. With it the bench reports 86 failures in 24 cases in 41.5 s of
+CPU, because the locked fb edges land on that edge and windows read W - 1 or W + 1. One of
+the 86 is the timing run, which no longer finds an in-lock path into the falling edge.

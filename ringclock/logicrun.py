@@ -24,7 +24,7 @@ TOP = "ctrl"
 
 FEMTO = 1e15
 CONTROLS = ("ring_en", "l", "n", "m", "cp_en", "preset", "out_en", "lock", "cal_fail", "band",
-            "reg_ready", "bias_en", "ldo_en", "reg_fail", "lock_late", "ref_lost")
+            "reg_ready", "bias_en", "ldo_en", "reg_fail", "lock_late", "ref_lost", "vreg_lost")
 ADDRESS = {"ratio": 0, "divide": 1, "band": 2, "status": 3, "events": 4}
 
 RELEASE_CYCLES = 3
@@ -44,22 +44,30 @@ class LogicRunError(RuntimeError):
 # ------------------------------------------------------------------------------------------
 
 class ClosedLoop:
-    """Drives ref, fb and vreg_ok of the logic, one plant cycle at a time.
+    """Drives ref, fb, wide and vreg_ok of the logic, one plant cycle at a time.
 
     Each cycle is computed at the falling edge of ref before its rising edge, from the
     controls held at that moment, so fb edges up to half a period early can be placed.
     vreg_ok rises vreg_ok_after_s after ldo_en and falls with it, or never with None.
+    vreg_ok_pattern replaces that rise by levels at given seconds after ldo_en rises.
     """
 
     # one regulator per simulation, the last loop started owns it
     regulator_task = None
 
     def __init__(self, dut, params, fb_skew_s=0.0, fb_jitter_s=0.0, seed=1, probes=(),
-                 unknown=None, vreg_ok_after_s=VREG_OK_AFTER_S):
+                 unknown=None, vreg_ok_after_s=VREG_OK_AFTER_S, vreg_ok_pattern=None):
         self.dut = dut
-        self.vreg_ok_after = vreg_ok_after_s
+        if vreg_ok_pattern is None:
+            vreg_ok_pattern = [] if vreg_ok_after_s is None else [(vreg_ok_after_s, 1)]
+        times = [time for time, _ in vreg_ok_pattern]
+        if any(time <= 0 for time in times) or times != sorted(set(times)):
+            raise LogicRunError("vreg_ok pattern times must rise from above zero")
+        self.vreg_ok_pattern = [(round(time * FEMTO), int(bool(level)))
+                                for time, level in vreg_ok_pattern]
         self.reference = True
         self.fb_dead = False
+        self.sagged = None
         self.unknown = unknown
         self.period = round(FEMTO / params["fref_hz"])
         self.origin = round(get_sim_time("fs"))
@@ -71,6 +79,7 @@ class ClosedLoop:
         self.writes = []
         self.writing = False
         self.fb = dut.fb
+        self.wide = dut.wide
         self.ref = dut.ref_clk
         self.raw = [getattr(dut, name)._handle for name in CONTROLS]
         self.raw += [probe._handle for probe in probes]
@@ -112,6 +121,7 @@ class ClosedLoop:
         dut = self.dut
         dut.ref_clk.value = 0
         dut.fb.value = 0
+        dut.wide.value = 0
         dut.rst_n.value = 0
         dut.vreg_ok.value = 0
         dut.reg_we.value = 0
@@ -129,13 +139,32 @@ class ClosedLoop:
         ldo_en = self.dut.ldo_en
         while True:
             await RisingEdge(ldo_en)
-            if self.vreg_ok_after is None:
-                continue
-            settled = Timer(round(self.vreg_ok_after * FEMTO), unit="fs")
-            if await First(settled, FallingEdge(ldo_en)) is settled:
-                self.dut.vreg_ok.value = 1
+            enabled = self.now
+            for time, level in self.vreg_ok_pattern:
+                due = Timer(enabled + time - self.now, unit="fs")
+                if await First(due, FallingEdge(ldo_en)) is not due:
+                    break
+                self.dut.vreg_ok.value = level
+            else:
                 await FallingEdge(ldo_en)
             self.dut.vreg_ok.value = 0
+
+    def brown_out(self, ring_scale):
+        """vreg_ok low from this falling edge, with the ring's table scaled as a sagging vreg
+        would slow it, until recover() is called."""
+        if self.sagged is not None:
+            raise LogicRunError("a brown-out is already under way")
+        self.sagged = self.plant.freq
+        self.dut.vreg_ok.value = 0
+        self.plant.retune(self.sagged * ring_scale)
+
+    def recover(self):
+        """vreg_ok high again and the ring's own table back."""
+        if self.sagged is None:
+            raise LogicRunError("no brown-out to recover from")
+        self.plant.retune(self.sagged)
+        self.sagged = None
+        self.dut.vreg_ok.value = 1
 
     async def reset(self, cycles):
         """Hold rst_n low for whole cycles from this falling edge, then release it."""
@@ -145,8 +174,9 @@ class ClosedLoop:
         await self.run(RELEASE_CYCLES)
 
     def stop_feedback(self):
-        """Hold fb low at the logic's input from now on, as a dead divider would."""
+        """Hold fb low at the logic and the detector from now on, as a dead divider would."""
         self.fb_dead = True
+        self.plant.divider_dead = True
         self.events = [event for event in self.events if event[2] is not self.fb]
         heapq.heapify(self.events)
         self.fb.value = Immediate(0)
@@ -221,6 +251,9 @@ class ClosedLoop:
         if not self.fb_dead:
             for time, level in edges:
                 self.push(max(round(time * FEMTO), now + 1), self.fb, level)
+        for time, level in self.plant.wide_changes:
+            self.push(max(round(time * FEMTO), now + 1), self.wide, int(level))
+        self.plant.wide_changes.clear()
         if self.reference:
             self.push(rise, self.ref, 1)
         self.cycles += 1

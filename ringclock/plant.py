@@ -10,6 +10,7 @@ import numpy as np
 
 KEYS = ("fref_hz", "vctrl_v", "freq_hz", "icp_unit_a", "r_ohm", "c1_f", "c2_f", "vpre_v",
         "vctrl_min_v", "vctrl_max_v", "ring_start_s")
+OPTIONAL = {"wide_threshold_s": 0.2e-9}
 BANDS = 16
 RESTART_EDGES = 3
 RAIL_TOLERANCE = 1e-6
@@ -55,6 +56,19 @@ def search_bands(freq_hz, params, ratio, window):
     return nearest, sorted(allowed), counts
 
 
+def offset_table(freq_hz, params, ratio, window, fraction):
+    """The band table scaled so that the band nearest N fref runs fraction off it at the
+    preset. Its neighbours stay a whole band step away, so a search keeps that band."""
+    nearest = search_bands(freq_hz, params, ratio, window)[0]
+    freq = np.asarray(freq_hz, dtype=float)
+    preset = np.interp(params["vpre_v"], params["vctrl_v"], freq[nearest])
+    scale = ratio * params["fref_hz"] * (1 + fraction) / preset
+    scaled = freq * scale
+    if search_bands(scaled, params, ratio, window)[1] != [nearest]:
+        raise PlantError(f"a band {fraction:+.2%} off leaves a neighbour within reach")
+    return scaled
+
+
 def checked_params(params):
     missing = [key for key in KEYS if key not in params]
     if missing:
@@ -67,7 +81,7 @@ def checked_params(params):
         raise PlantError(f"freq_hz must hold {BANDS} rows of {len(vctrl)} frequencies")
     if not np.all(np.isfinite(freq)) or np.any(freq <= 0):
         raise PlantError("freq_hz must be finite and positive")
-    for key in KEYS:
+    for key in KEYS + tuple(key for key in OPTIONAL if key in params):
         if key in ("vctrl_v", "freq_hz"):
             continue
         value = params[key]
@@ -76,6 +90,8 @@ def checked_params(params):
     for key in ("fref_hz", "r_ohm", "c1_f", "c2_f"):
         if params[key] <= 0:
             raise PlantError(f"{key} must be positive")
+    if params.get("wide_threshold_s", OPTIONAL["wide_threshold_s"]) <= 0:
+        raise PlantError("wide_threshold_s must be positive")
     if params["icp_unit_a"] < 0 or params["ring_start_s"] < 0:
         raise PlantError("icp_unit_a and ring_start_s must not be negative")
     if not params["vctrl_min_v"] < params["vctrl_max_v"]:
@@ -134,6 +150,9 @@ class Plant:
     progress counts feedback cycles since the last edge of fb, which toggles when it reaches
     half a cycle. Keeping only this fraction holds its precision over long runs. fb_skew_s
     and fb_jitter_s move the edges that the logic sees and leave the detector's own.
+
+    The detector's wide flag is sampled wide_threshold_s after up or dn rises and holds
+    until the next pulse. Its changes collect in wide_changes as (time, level).
     """
 
     def __init__(self, params, fb_skew_s=0.0, fb_jitter_s=0.0, seed=1, start_s=0.0):
@@ -157,6 +176,11 @@ class Plant:
         self.running_from = math.inf
         self.ref_edges = []
         self.fb_edges = []
+        self.threshold = params.get("wide_threshold_s", OPTIONAL["wide_threshold_s"])
+        self.wide = False
+        self.wide_due = None
+        self.wide_changes = []
+        self.divider_dead = False
 
     # ring
     def retune(self, freq_hz):
@@ -211,13 +235,39 @@ class Plant:
         return high
 
     # detector
-    def reference_edge(self):
+    def reference_edge(self, time):
+        self.sample_wide(time)
+        started = not self.down and not self.up
+        ended = self.down
         self.up = not self.down
         self.down = False
+        self.pulse_edge(time, started, ended)
 
-    def feedback_edge(self):
+    def feedback_edge(self, time):
+        self.sample_wide(time)
+        started = not self.up and not self.down
+        ended = self.up
         self.down = not self.up
         self.up = False
+        self.pulse_edge(time, started, ended)
+
+    def pulse_edge(self, time, started, ended):
+        if ended and self.wide_due is not None:
+            self.set_wide(self.wide_due, False)
+            self.wide_due = None
+        if started:
+            self.wide_due = time + self.threshold
+
+    def sample_wide(self, time):
+        """A sample due by time finds the pulse still high, since no edge has ended it."""
+        if self.wide_due is not None and self.wide_due <= time:
+            self.set_wide(self.wide_due, True)
+            self.wide_due = None
+
+    def set_wide(self, time, level):
+        if level != self.wide:
+            self.wide = level
+            self.wide_changes.append((time, level))
 
     def cycle(self, ring_en, band, ratio, cp_en, preset, reference=True):
         """Advance one reference period from a rising ref edge and return the fb edges.
@@ -245,7 +295,7 @@ class Plant:
 
         if reference:
             self.ref_edges.append(start)
-            self.reference_edge()
+            self.reference_edge(start)
         edges = []
         time = start
         while time < stop:
@@ -266,10 +316,11 @@ class Plant:
             self.level = not self.level
             level = self.level
             time += step
-            if level:
+            if level and not self.divider_dead:
                 self.fb_edges.append(time)
-                self.feedback_edge()
+                self.feedback_edge(time)
             edges.append((time + self.skew + self.jitter * self.rng.standard_normal(), level))
+        self.sample_wide(stop)
         self.time = stop
         return edges
 

@@ -37,6 +37,33 @@ set_false_path -from [get_clocks ref] -to [all_registers -clock fb -data_pins]
 # relax them.
 
 # ------------------------------------------------------------------------------------------
+# In-lock window
+# ------------------------------------------------------------------------------------------
+
+# In lock fb runs at the reference period with its rising edge on ref's, so a Gray change
+# must settle before the falling edge of ref, where the window counter samples it. fb_lock
+# times that half-cycle path as a synchronous one. Its source latency is the feedback
+# divider's ring-to-fb delay, 46.5 ps at ss_hot in the divider bench (the worst CI corner),
+# rounded up to 50 ps. OpenSTA does not derate an ideal latency, so the 5 % is applied here.
+set fb_latency 50
+create_clock -name fb_lock -period 4000 -waveform {0 2000} -add [get_ports fb]
+set_clock_latency -source -late  [expr {$fb_latency * 1.05}] [get_clocks fb_lock]
+set_clock_latency -source -early [expr {$fb_latency * 0.95}] [get_clocks fb_lock]
+set_clock_groups -physically_exclusive -group [get_clocks fb] -group [get_clocks fb_lock]
+
+# Only the Gray bus into the falling-edge synchroniser is an in-lock path. The watchdog
+# flag into its rising-edge synchroniser keeps its asynchronous bound above.
+set_false_path -from [get_clocks fb_lock] -rise_to [get_clocks ref]
+set_false_path -from [get_clocks ref] -to [get_clocks fb_lock]
+
+# ------------------------------------------------------------------------------------------
+# Derate
+# ------------------------------------------------------------------------------------------
+
+set_timing_derate -late  1.05
+set_timing_derate -early 0.95
+
+# ------------------------------------------------------------------------------------------
 # Inputs
 # ------------------------------------------------------------------------------------------
 
@@ -44,4 +71,4 @@ set_false_path -from [get_clocks ref] -to [all_registers -clock fb -data_pins]
 set_input_delay 800 -clock ref [get_ports {reg_we reg_addr* reg_wdata*}]
 
 # synchronised on entry
-set_false_path -from [get_ports {rst_n vreg_ok}]
+set_false_path -from [get_ports {rst_n vreg_ok wide}]

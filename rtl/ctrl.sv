@@ -12,6 +12,8 @@ module ctrl #(
     parameter int LOCK_WINDOWS      = 4,
     parameter int LOCK_BUDGET       = 750,
     parameter int SEARCH_BUDGET     = 250,
+    parameter int LOCK_HOLD         = 8,
+    parameter int VREG_OK_CYCLES    = 16,
     parameter int START_TIMEOUT     = 64,
     parameter int STOP_EDGES        = 16
 ) (
@@ -19,6 +21,7 @@ module ctrl #(
     input  logic       fb,
     input  logic       rst_n,
     input  logic       vreg_ok,
+    input  logic       wide,
 
     // register port
     input  logic       reg_we,
@@ -44,7 +47,8 @@ module ctrl #(
     output logic       reg_ready,
     output logic       reg_fail,
     output logic       lock_late,
-    output logic       ref_lost
+    output logic       ref_lost,
+    output logic       vreg_lost
 );
 
     localparam int WIDTH = 8;
@@ -60,6 +64,7 @@ module ctrl #(
     logic [3:0]       override_band;
     logic             restart;
     logic             vreg_ok_sync;
+    logic             wide_sync;
     logic [2:0]       ref_cycles;
     logic [2:0]       ref_gray;
     logic             ref_stopped;
@@ -122,6 +127,15 @@ module ctrl #(
         .q     (vreg_ok_sync)
     );
 
+    // The detector's wide flag changes a threshold after each of its pulses starts, which is
+    // asynchronous to ref_clk, and holds until the next pulse.
+    synchroniser u_wide_sync (
+        .clk   (ref_clk),
+        .rst_n (rst_sync_n),
+        .d     (wide),
+        .q     (wide_sync)
+    );
+
     window_counter #(
         .WIDTH         (WIDTH),
         .WINDOW        (WINDOW),
@@ -143,11 +157,14 @@ module ctrl #(
         .PRESET_WAIT       (PRESET_WAIT),
         .LOCK_WINDOWS      (LOCK_WINDOWS),
         .LOCK_BUDGET       (LOCK_BUDGET),
-        .SEARCH_BUDGET     (SEARCH_BUDGET)
+        .SEARCH_BUDGET     (SEARCH_BUDGET),
+        .LOCK_HOLD         (LOCK_HOLD),
+        .VREG_OK_CYCLES    (VREG_OK_CYCLES)
     ) u_sequencer (
         .ref_clk       (ref_clk),
         .rst_n         (rst_sync_n),
         .vreg_ok       (vreg_ok_sync),
+        .wide          (wide_sync),
         .ref_stop_seen (ref_stop_seen),
         .ratio         (ratio),
         .divide        (divide),
@@ -172,7 +189,8 @@ module ctrl #(
         .reg_ready     (reg_ready),
         .reg_fail      (reg_fail),
         .lock_late     (lock_late),
-        .ref_lost      (ref_lost)
+        .ref_lost      (ref_lost),
+        .vreg_lost     (vreg_lost)
     );
 
     registers u_registers (
@@ -193,6 +211,7 @@ module ctrl #(
         .reg_fail      (reg_fail),
         .lock_late     (lock_late),
         .ref_lost      (ref_lost),
+        .vreg_lost     (vreg_lost),
         .band          (band)
     );
 

@@ -28,6 +28,7 @@ module registers (
     input  logic       reg_fail,
     input  logic       lock_late,
     input  logic       ref_lost,
+    input  logic       vreg_lost,
     input  logic [3:0] band
 );
 
@@ -80,7 +81,7 @@ module registers (
             ADDR_DIVIDE: reg_rdata = {6'd0, divide};
             ADDR_BAND:   reg_rdata = {3'd0, override, override_band};
             ADDR_STATUS: reg_rdata = {band, reg_fail, reg_ready, cal_fail, lock};
-            ADDR_EVENTS: reg_rdata = {6'd0, ref_lost, lock_late};
+            ADDR_EVENTS: reg_rdata = {5'd0, vreg_lost, ref_lost, lock_late};
             default:     reg_rdata = 8'd0;
         endcase
     end

@@ -13,6 +13,8 @@ module sequencer #(
     parameter int LOCK_WINDOWS      = 4,
     parameter int LOCK_BUDGET       = 750,
     parameter int SEARCH_BUDGET     = 250,
+    parameter int LOCK_HOLD         = 8,
+    parameter int VREG_OK_CYCLES    = 16,
     parameter int ATTEMPTS          = 3
 ) (
     input  logic             ref_clk,
@@ -20,6 +22,7 @@ module sequencer #(
 
     // synchronised inputs
     input  logic             vreg_ok,
+    input  logic             wide,
     input  logic             ref_stop_seen,
 
     // registers
@@ -52,7 +55,8 @@ module sequencer #(
     output logic             reg_ready,
     output logic             reg_fail,
     output logic             lock_late,
-    output logic             ref_lost
+    output logic             ref_lost,
+    output logic             vreg_lost
 );
 
     // --------------------------------------------------------------------------------------
@@ -69,6 +73,8 @@ module sequencer #(
     localparam int LONGEST_WAIT  = REGULATOR_END > PRESET_WAIT ? REGULATOR_END : PRESET_WAIT;
     localparam int WAIT_WIDTH    = $clog2(LONGEST_WAIT) + 1;
     localparam int TIMER_WIDTH   = $clog2(LOCK_BUDGET + 1);
+    localparam int HOLD_WIDTH    = $clog2(LOCK_HOLD + 1);
+    localparam int GOOD_WIDTH    = $clog2(VREG_OK_CYCLES + 1);
 
     // Acquisition gets what the lock budget leaves after the search and the lock count
     // (3 us - 1 us - 4 windows = 11 windows), and the K clean windows come on top.
@@ -89,6 +95,12 @@ module sequencer #(
     logic [7:0]              windows;
     logic [3:0]              clean;
     logic [1:0]              failures;
+    logic [HOLD_WIDTH-1:0]   held;
+    logic                    wide_seen;
+    logic                    window_clean;
+    logic [GOOD_WIDTH-1:0]   vreg_run;
+    logic                    vreg_good;
+    logic                    powered;
     logic [TIMER_WIDTH-1:0]  lock_timer;
     logic                    timed_restart;
     logic                    stop_seen_last;
@@ -133,6 +145,32 @@ module sequencer #(
     end
 
     // --------------------------------------------------------------------------------------
+    // Power-good filter
+    // --------------------------------------------------------------------------------------
+    // vreg_ok counts as good only after VREG_OK_CYCLES high cycles in a row, so a single
+    // pulse from a comparator that chatters as vreg rises never starts the search.
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            vreg_run <= '0;
+        else if (!vreg_ok)
+            vreg_run <= '0;
+        else if (vreg_run != GOOD_WIDTH'(VREG_OK_CYCLES))
+            vreg_run <= vreg_run + 1'b1;
+    end
+
+    assign vreg_good = (vreg_run == GOOD_WIDTH'(VREG_OK_CYCLES));
+
+    // --------------------------------------------------------------------------------------
+    // Lock test
+    // --------------------------------------------------------------------------------------
+    // A window is clean when it counts exactly W and the detector's wide flag stayed low all
+    // through it. A ring running free within 1/(K W) of N fref passes the count, but its
+    // phase drifts through the 0.2 ns threshold long before K windows have passed.
+
+    assign window_clean = (count == TARGET) && !wide_seen && !wide;
+
+    // --------------------------------------------------------------------------------------
     // Band code
     // --------------------------------------------------------------------------------------
     // L is loaded on the falling edge, half a cycle after ring_en falls and half a cycle
@@ -161,6 +199,9 @@ module sequencer #(
             windows        <= '0;
             clean          <= '0;
             failures       <= '0;
+            held           <= '0;
+            wide_seen      <= 1'b0;
+            powered        <= 1'b0;
             measure        <= 1'b0;
             bias_en        <= 1'b0;
             ldo_en         <= 1'b0;
@@ -177,6 +218,7 @@ module sequencer #(
             reg_fail       <= 1'b0;
             lock_late      <= 1'b0;
             ref_lost       <= 1'b0;
+            vreg_lost      <= 1'b0;
             lock_timer     <= '0;
             timed_restart  <= 1'b0;
             stop_seen_last <= 1'b0;
@@ -202,51 +244,59 @@ module sequencer #(
                     state      <= REGULATOR;
                 end
 
-                // counted minimum, then vreg_ok up to the timeout
+                // counted minimum before vreg_ok is looked at
                 REGULATOR: begin
                     wait_count <= wait_count + 1'b1;
-                    if (wait_count >= WAIT_WIDTH'(REGULATOR_WAIT - 1) && vreg_ok) begin
-                        reg_ready  <= 1'b1;
-                        lock_timer <= '0;
-                        state      <= START;
-                    end else if (wait_count == WAIT_WIDTH'(REGULATOR_END - 1)) begin
-                        reg_fail <= 1'b1;
-                        state    <= FAIL;
-                    end
+                    if (wait_count == WAIT_WIDTH'(REGULATOR_WAIT - 1))
+                        state <= START;
                 end
 
-                // search entry
+                // Search entry, once vreg_ok has held. The timeout runs at power-up alone, so
+                // a brown-out of any length ends in a new search and never in FAIL.
                 START: begin
-                    if (timed_restart)
-                        lock_timer <= '0;
-                    timed_restart <= 1'b0;
-                    n             <= ratio;
-                    preset        <= 1'b1;
-                    cp_en         <= 1'b0;
-                    cal_fail      <= 1'b0;
-                    if (override) begin
-                        step  <= SELECT;
-                        trial <= override_band;
-                    end else begin
-                        step      <= BISECT;
-                        trial     <= 4'b1000;
-                        bit_index <= 2'd3;
-                    end
+                    preset  <= 1'b1;
+                    cp_en   <= 1'b0;
                     ring_en <= 1'b0;
-                    state   <= STOP;
+                    if (!vreg_good) begin
+                        if (!powered) begin
+                            wait_count <= wait_count + 1'b1;
+                            if (wait_count == WAIT_WIDTH'(REGULATOR_END - 1)) begin
+                                reg_fail <= 1'b1;
+                                state    <= FAIL;
+                            end
+                        end
+                    end else begin
+                        if (timed_restart || !powered)
+                            lock_timer <= '0;
+                        timed_restart <= 1'b0;
+                        reg_ready     <= 1'b1;
+                        powered       <= 1'b1;
+                        n             <= ratio;
+                        cal_fail      <= 1'b0;
+                        if (override) begin
+                            step  <= SELECT;
+                            trial <= override_band;
+                        end else begin
+                            step      <= BISECT;
+                            trial     <= 4'b1000;
+                            bit_index <= 2'd3;
+                        end
+                        state <= STOP;
+                    end
                 end
 
                 // one reference cycle with the ring stopped before every trial
                 STOP: begin
                     ring_en <= 1'b1;
                     if (step == SELECT) begin
-                        band    <= trial;
-                        preset  <= 1'b0;
-                        cp_en   <= 1'b1;
-                        measure <= 1'b1;
-                        windows <= '0;
-                        clean   <= '0;
-                        state   <= ACQUIRE;
+                        band      <= trial;
+                        preset    <= 1'b0;
+                        cp_en     <= 1'b1;
+                        measure   <= 1'b1;
+                        windows   <= '0;
+                        clean     <= '0;
+                        wide_seen <= 1'b0;
+                        state     <= ACQUIRE;
                     end else begin
                         measure <= 1'b1;
                         state   <= COUNT;
@@ -294,16 +344,19 @@ module sequencer #(
 
                 // K clean windows in a row, within a bounded number of windows
                 ACQUIRE: begin
+                    if (wide)
+                        wide_seen <= 1'b1;
                     if (done) begin
-                        windows <= windows + 1'b1;
-                        if (count == TARGET && clean == 4'(LOCK_WINDOWS - 1)) begin
-                            lock     <= 1'b1;
-                            failures <= '0;
-                            state    <= LOCKED;
+                        wide_seen <= 1'b0;
+                        windows   <= windows + 1'b1;
+                        if (window_clean && clean == 4'(LOCK_WINDOWS - 1)) begin
+                            lock  <= 1'b1;
+                            held  <= '0;
+                            state <= LOCKED;
                             if (lock_timer == TIMER_WIDTH'(LOCK_BUDGET))
                                 lock_late <= 1'b1;
                         end else begin
-                            clean <= (count == TARGET) ? clean + 1'b1 : '0;
+                            clean <= window_clean ? clean + 1'b1 : '0;
                             if (windows == 8'(ACQUIRE_LIMIT - 1)) begin
                                 failures   <= failures + 1'b1;
                                 wait_count <= '0;
@@ -318,18 +371,38 @@ module sequencer #(
                     end
                 end
 
-                // any window off by one count is a loss of lock
+                // Any window that is not clean is a loss of lock. Within the first LOCK_HOLD
+                // windows it counts as a failed acquisition, and the failure count clears
+                // only once lock has held that long.
                 LOCKED: begin
-                    if (done && count != TARGET) begin
-                        lock          <= 1'b0;
-                        out_en        <= 1'b0;
-                        wait_count    <= '0;
-                        timed_restart <= 1'b1;
-                        state         <= RESTART;
-                    end else if (out_en && m != divide) begin
-                        out_en <= 1'b0;
-                    end else if (!out_en && m == divide) begin
-                        out_en <= 1'b1;
+                    if (wide)
+                        wide_seen <= 1'b1;
+                    if (done)
+                        wide_seen <= 1'b0;
+                    if (done && !window_clean) begin
+                        lock       <= 1'b0;
+                        out_en     <= 1'b0;
+                        wait_count <= '0;
+                        state      <= RESTART;
+                        if (held == HOLD_WIDTH'(LOCK_HOLD)) begin
+                            timed_restart <= 1'b1;
+                        end else begin
+                            failures <= failures + 1'b1;
+                            if (failures == 2'(ATTEMPTS - 1)) begin
+                                cal_fail <= 1'b1;
+                                state    <= FAIL;
+                            end
+                        end
+                    end else begin
+                        if (done && held != HOLD_WIDTH'(LOCK_HOLD)) begin
+                            held <= held + 1'b1;
+                            if (held == HOLD_WIDTH'(LOCK_HOLD - 1))
+                                failures <= '0;
+                        end
+                        if (out_en && m != divide)
+                            out_en <= 1'b0;
+                        else if (!out_en && m == divide)
+                            out_en <= 1'b1;
                     end
                 end
 
@@ -385,6 +458,25 @@ module sequencer #(
                 cal_fail      <= 1'b0;
                 lock_late     <= 1'b0;
                 ref_lost      <= 1'b0;
+                vreg_lost     <= 1'b0;
+                failures      <= '0;
+                wait_count    <= '0;
+                timed_restart <= 1'b1;
+                state         <= RESTART;
+            end
+
+            // Loss of vreg_ok after regulator ready, in any state. The ring stops with C1
+            // preset, and START waits for vreg_ok to hold again without a timeout.
+            if (reg_ready && !vreg_ok) begin
+                measure       <= 1'b0;
+                ring_en       <= 1'b0;
+                cp_en         <= 1'b0;
+                preset        <= 1'b1;
+                lock          <= 1'b0;
+                out_en        <= 1'b0;
+                cal_fail      <= 1'b0;
+                reg_ready     <= 1'b0;
+                vreg_lost     <= 1'b1;
                 failures      <= '0;
                 wait_count    <= '0;
                 timed_restart <= 1'b1;

@@ -54,3 +54,41 @@ def test_a_listed_miss_that_does_not_occur_counts():
 def test_a_listed_miss_without_a_reason_is_refused(listed):
     with pytest.raises(logic.BenchError):
         logic.tally(RECORDS, listed)
+
+
+# ------------------------------------------------------------------------------------------
+# End states
+# ------------------------------------------------------------------------------------------
+
+def stated(case, false_locks, cal_fail=1):
+    entry = record(case, ("locks", True))
+    entry["state"] = {"cal_fail": cal_fail, "reg_fail": 0, "out_en": 0, "lock": 0,
+                      "reg_ready": 1, "false_locks": false_locks}
+    return entry
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_end_states_print_each_flag_and_sum_the_false_locks(order):
+    records = [stated("dead_pump_n9", 3), record("plain", ("locks", True)),
+               stated("brown_out_1us", 1, cal_fail=0)][::order]
+    lines = logic.end_states(records)
+    assert "dead_pump_n9_false_locks = 3" in lines
+    assert "dead_pump_n9_cal_fail = 1" in lines and "brown_out_1us_cal_fail = 0" in lines
+    assert lines[-1] == "logic_false_locks = 4"
+    assert not any(line.startswith("plain_") for line in lines)
+    assert len(lines) == 2 * len(logic.STATE) + 1
+
+
+@pytest.mark.parametrize("state", [{"cal_fail": 1}, {**stated("a", 0)["state"], "lock": True},
+                                   {**stated("a", 0)["state"], "false_locks": -1},
+                                   {**stated("a", 0)["state"], "out_en": "0"}, "cal_fail"])
+def test_a_garbled_end_state_is_refused(state):
+    entry = record("broken", ("locks", True))
+    entry["state"] = state
+    with pytest.raises(logic.BenchError):
+        logic.end_states([stated("fine", 0), entry])
+
+
+def test_no_end_state_at_all_is_refused():
+    with pytest.raises(logic.BenchError):
+        logic.end_states(RECORDS)

@@ -64,3 +64,15 @@ def test_lock_time_refuses_a_missing_parameter(tmp_path):
     del value["c1_f"]
     with pytest.raises(PlantError):
         logicrun.lock_time_us(value, ratios=[12], workdir=tmp_path)
+
+
+def test_a_ring_running_free_never_locks(tmp_path):
+    # with the pump dead the band counts near W, but its phase drifts through the wide flag
+    value = dict(params("typical"), icp_unit_a=0.0)
+    assert logicrun.lock_runs(value, ratios=[9], workdir=tmp_path) == {9: (None, None)}
+
+
+@pytest.mark.parametrize("pattern", [[(0.0, 1)], [(2e-6, 1), (1e-6, 0)], [(1e-6, 1), (1e-6, 0)]])
+def test_a_garbled_vreg_ok_pattern_is_refused(pattern):
+    with pytest.raises(logicrun.LogicRunError):
+        logicrun.ClosedLoop(None, params("typical"), vreg_ok_pattern=pattern)

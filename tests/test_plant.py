@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 from scipy.integrate import solve_ivp
 
-from ringclock.plant import Filter, Plant, PlantError, band_table, search_bands
+from ringclock.plant import Filter, Plant, PlantError, band_table, offset_table, search_bands
 
 DE = [16.932e-12, 14.900e-12, 13.304e-12]
 FS = [169.318e-12, 149.000e-12, 133.036e-12]
@@ -216,3 +216,77 @@ def test_stopped_reference_leaves_the_pump_pulling_down():
     assert len(plant.ref_edges) == references
     assert len(plant.fb_edges) > fb_edges + 50
     assert locked > 0.25 and plant.filter.v < 0.07
+
+
+# ------------------------------------------------------------------------------------------
+# Wide flag
+# ------------------------------------------------------------------------------------------
+
+def flat(frequency_hz):
+    return np.full((16, 3), frequency_hz)
+
+
+def free_run(plant, cycles, band=3, ratio=12):
+    """The wide level at the end of each cycle of a ring held at the preset."""
+    levels = []
+    for _ in range(cycles):
+        plant.cycle(1, band, ratio, 0, 1)
+        levels.append(plant.wide)
+    return levels
+
+
+@pytest.mark.parametrize("threshold_s, wide", [(0.2e-9, True), (0.4e-9, False)])
+def test_wide_follows_a_steady_phase_error(threshold_s, wide):
+    # fb at N fref from a start delay that puts its edges 0.3 ns after ref's
+    plant = Plant(params(freq_hz=flat(3e9), ring_start_s=2.3e-9, wide_threshold_s=threshold_s))
+    levels = free_run(plant, 12)
+    assert plant.fb_edges[-1] - plant.ref_edges[-1] == pytest.approx(0.3e-9, abs=1e-15)
+    assert levels[2:] == [wide] * 10
+    last_time, last_level = plant.wide_changes[-1]
+    assert (last_level, last_time % PERIOD) == (wide, pytest.approx(threshold_s, abs=1e-15))
+
+
+@pytest.mark.parametrize("threshold_s, expected", [(0.2e-9, 20), (0.4e-9, 40)])
+def test_wide_is_low_only_while_a_drifting_phase_is_within_the_threshold(threshold_s, expected):
+    # 0.5 % fast from a 0.5 ns lag drifts 20 ps a cycle into a lead of 2.5 ns, so the phase
+    # spends 2 threshold / 20 ps cycles inside on both sides of zero
+    plant = Plant(params(freq_hz=flat(3e9 * 1.005), ring_start_s=2.5e-9,
+                         wide_threshold_s=threshold_s))
+    levels = free_run(plant, 150)
+    lead = plant.ref_edges[-1] - plant.fb_edges[-1] + PERIOD
+    assert lead == pytest.approx(2.5e-9, abs=0.05e-9)
+    assert abs(levels.count(False) - expected) <= 1
+    assert levels[:5] == [True] * 5 and levels[-5:] == [True] * 5
+
+
+def test_a_dead_divider_holds_wide_high():
+    plant = Plant(params(freq_hz=flat(3e9), ring_start_s=2.1e-9))
+    assert free_run(plant, 10)[-1] is False
+    plant.divider_dead = True
+    assert free_run(plant, 3) == [True] * 3
+
+
+@pytest.mark.parametrize("threshold_s", [0.0, -0.2e-9, float("nan"), "0.2e-9"])
+def test_a_garbled_wide_threshold_is_refused(threshold_s):
+    with pytest.raises(PlantError):
+        Plant(params(wide_threshold_s=threshold_s))
+
+
+# ------------------------------------------------------------------------------------------
+# Kept band off N fref
+# ------------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("fraction", [0.001, -0.005, 0.02])
+def test_offset_table_puts_the_kept_band_the_given_fraction_off(fraction):
+    value = params()
+    nearest = search_bands(value["freq_hz"], value, 12, 32)[0]
+    moved = offset_table(value["freq_hz"], value, 12, 32, fraction)
+    assert np.interp(0.30, [0.15, 0.30, 0.45], moved[nearest]) == pytest.approx(
+        12 * 250e6 * (1 + fraction), rel=1e-12)
+    assert search_bands(moved, value, 12, 32)[:2] == (nearest, [nearest])
+
+
+def test_offset_table_refuses_an_offset_that_brings_a_neighbour_within_reach():
+    value = params()
+    with pytest.raises(PlantError):
+        offset_table(value["freq_hz"], value, 12, 32, 0.06)

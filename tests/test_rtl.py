@@ -59,3 +59,34 @@ def test_icarus_compiles_without_warnings(tmp_path):
                              "-s", TOP] + SOURCES, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stderr
     assert result.stderr.strip() == ""
+
+
+def ports(sources, tmp_path):
+    """Inputs and outputs of the top, by Yosys' reading of the sources."""
+    yosys = shutil.which("yosys")
+    if yosys is None:
+        pytest.fail("yosys is not on PATH, so the ports cannot be read")
+    script = (f"read_slang {' '.join(sources)} --top {TOP}; hierarchy -top {TOP}; "
+              f"tee -q -o {tmp_path / 'inputs.txt'} select -list {TOP}/i:*; "
+              f"tee -q -o {tmp_path / 'outputs.txt'} select -list {TOP}/o:*")
+    result = subprocess.run([yosys, "-q", "-p", script], capture_output=True, text=True,
+                            cwd=tmp_path, timeout=300)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    found = [set(re.findall(rf"^{TOP}/(\w+)$", (tmp_path / f"{kind}.txt").read_text(),
+                            re.MULTILINE)) for kind in ("inputs", "outputs")]
+    return found[0], found[1]
+
+
+def test_top_takes_wide_and_reports_vreg_lost(tmp_path):
+    inputs, outputs = ports(SOURCES, tmp_path)
+    assert {"ref_clk", "fb", "rst_n", "vreg_ok", "wide"} <= inputs
+    assert {"vreg_lost", "reg_ready", "reg_fail", "cal_fail", "lock", "out_en"} <= outputs
+    assert not inputs & outputs
+
+
+def test_port_reading_fails_on_a_garbled_source(tmp_path):
+    source = tmp_path / "ctrl.sv"
+    source.write_text("module ctrl (input logic wide, output logic q);\n    assign q = ;\n"
+                      "endmodule\n")
+    with pytest.raises(AssertionError):
+        ports([str(source)], tmp_path)

@@ -2,88 +2,48 @@
 # test_sdc.py : crossing constraints of the logic in OpenSTA
 # ==========================================================================================
 
-import gzip
-import os
 import pathlib
 import re
-import shutil
-import subprocess
 
 import pytest
 
-from ringclock.logicrun import RTL, TOP
+from ringclock import logicsta
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SDC = ROOT / "rtl" / "ctrl.sdc"
-LIBRARIES = ("asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib",
-             "asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz",
-             "asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz")
-CROSSING_ENDPOINTS = 9
-
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not on PATH")
-    return path
+CROSSING_ENDPOINTS  = 9
+MEASURED_LATENCY_PS = 50
+LONG_LATENCY_PS     = 1800
+FAILING_LATENCY_PS  = 2000
 
 
 @pytest.fixture(scope="module")
 def mapped(tmp_path_factory):
     """The RTL mapped by Yosys onto the ASAP7 RVT cells at TT, with the libraries used."""
-    flow = os.environ.get("FLOW_HOME")
-    if not flow:
-        pytest.fail("FLOW_HOME is not set, so the ASAP7 libraries cannot be found")
     work = tmp_path_factory.mktemp("sdc")
-    libraries = []
-    for name in LIBRARIES:
-        source = pathlib.Path(flow) / "platforms" / "asap7" / "lib" / "NLDM" / name
-        target = work / name.removesuffix(".gz")
-        opener = gzip.open if name.endswith(".gz") else open
-        with opener(source, "rb") as packed:
-            target.write_bytes(packed.read())
-        libraries.append(target)
-    sources = " ".join(str(ROOT / "rtl" / name) for name in RTL)
-    liberty = " ".join(f"-liberty {path}" for path in libraries)
-    script = (f"read_slang {sources} --top {TOP}; synth -top {TOP} -flatten; "
-              f"dfflibmap -liberty {libraries[0]}; abc {liberty}; opt_clean -purge; "
-              f"hilomap -hicell TIEHIx1_ASAP7_75t_R H -locell TIELOx1_ASAP7_75t_R L; "
-              f"setundef -zero; write_verilog -noattr {work / 'ctrl.v'}")
-    result = subprocess.run([tool("yosys"), "-q", "-p", script], capture_output=True,
-                            text=True, cwd=work, timeout=300)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    return work, libraries
+    cells = logicsta.libraries(work, "tt")
+    return work, cells, logicsta.synthesise(work, cells)
 
 
 def timing(mapped, sdc_text):
     """OpenSTA's reports of the crossings and the reference paths, by section."""
-    work, libraries = mapped
-    sdc = work / "case.sdc"
-    sdc.write_text(sdc_text)
-    commands = [f"read_liberty {path}" for path in libraries]
-    commands += [f"read_verilog {work / 'ctrl.v'}", f"link_design {TOP}", f"read_sdc {sdc}"]
+    sections = {}
     for label, path_from, path_to, delay in (("fb_ref_max", "fb", "ref", "max"),
                                              ("fb_ref_min", "fb", "ref", "min"),
                                              ("ref_fb", "ref", "fb", "min_max")):
-        commands += [f'puts "@@ {label}"',
-                     f"report_checks -from [get_clocks {path_from}] -to [get_clocks {path_to}] "
-                     f"-path_delay {delay} -format end -group_path_count 100"]
-    commands += ['puts "@@ ref_ref"',
-                 "report_checks -from [get_clocks ref] -to [get_clocks ref] -path_delay max "
-                 "-group_path_count 20 -digits 0", "exit"]
-    script = work / "case.tcl"
-    script.write_text("\n".join(commands) + "\n")
-    result = subprocess.run([tool("sta"), "-no_splash", "-exit", str(script)],
-                            capture_output=True, text=True, timeout=300)
-    output = result.stdout + result.stderr
-    # the kit's libraries warn about their own timing groups, the constraints must not warn
-    if result.returncode != 0 or re.search(r"^(Error|Warning \d+: (?!\S+\.lib line))", output,
-                                           re.MULTILINE):
-        raise RuntimeError(output[-2000:])
-    sections = dict(re.findall(r"^@@ (\w+)\n(.*?)(?=^@@ |\Z)", output, re.MULTILINE | re.DOTALL))
-    if sorted(sections) != ["fb_ref_max", "fb_ref_min", "ref_fb", "ref_ref"]:
-        raise RuntimeError(f"report sections {sorted(sections)}")
-    return sections
+        sections[label] = (f"report_checks -from [get_clocks {path_from}] "
+                           f"-to [get_clocks {path_to}] -path_delay {delay} -format end "
+                           f"-group_path_count 100")
+    sections["ref_ref"] = ("report_checks -from [get_clocks ref] -to [get_clocks ref] "
+                           "-path_delay max -group_path_count 20 -digits 0")
+    try:
+        return logicsta.reports(*mapped, sdc_text, sections)
+    except logicsta.TimingError as error:
+        raise RuntimeError(str(error)) from error
+
+
+def in_lock(mapped, latency_ps):
+    return logicsta.in_lock_slack(*mapped, logicsta.with_latency(SDC.read_text(), latency_ps))
 
 
 def bounded(report):
@@ -122,3 +82,60 @@ def test_plain_asynchronous_groups_would_drop_the_bound(mapped):
 def test_a_garbled_constraint_fails(mapped):
     with pytest.raises(RuntimeError):
         timing(mapped, SDC.read_text() + "set_max_delay -from [get_clocks nokit] 1000\n")
+
+
+# ------------------------------------------------------------------------------------------
+# In-lock window
+# ------------------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def slow(tmp_path_factory):
+    """The same mapping onto the SS cells, the corner where the in-lock window is tightest."""
+    work = tmp_path_factory.mktemp("sdc_ss")
+    cells = logicsta.libraries(work, "ss")
+    return work, cells, logicsta.synthesise(work, cells)
+
+
+def test_in_lock_path_meets_at_the_measured_latency(mapped, slow):
+    assert f"set fb_latency {MEASURED_LATENCY_PS}\n" in SDC.read_text()
+    assert logicsta.in_lock_slack(*mapped, SDC.read_text()) > 1000
+    assert logicsta.in_lock_slack(*slow, SDC.read_text()) > 1000
+
+
+def test_in_lock_slack_carries_the_derated_latency(mapped):
+    near, far = in_lock(mapped, MEASURED_LATENCY_PS), in_lock(mapped, LONG_LATENCY_PS)
+    assert near - far == pytest.approx(1.05 * (LONG_LATENCY_PS - MEASURED_LATENCY_PS), abs=0.2)
+
+
+def test_a_long_latency_fails_the_in_lock_path(mapped, slow):
+    assert in_lock(slow, LONG_LATENCY_PS) < 0
+    assert in_lock(mapped, FAILING_LATENCY_PS) < 0
+
+
+def test_in_lock_report_fails_without_its_clock(mapped):
+    text = SDC.read_text()
+    start = text.index("create_clock -name fb_lock")
+    end = text.index("set_false_path -from [get_clocks ref] -to [get_clocks fb_lock]")
+    stripped = text[:start] + text[end:].split("\n", 1)[1]
+    with pytest.raises(logicsta.TimingError):
+        logicsta.in_lock_slack(*mapped, stripped)
+
+
+def test_slack_reading_needs_exactly_one_path():
+    met = "  1971.7   data required time\n         92.5   slack (MET)\n"
+    violated = "        -12.3   slack (VIOLATED)\n"
+    assert logicsta.path_slack(met) == 92.5
+    assert logicsta.path_slack(violated) == -12.3
+    with pytest.raises(logicsta.TimingError):
+        logicsta.path_slack(met + violated)
+    with pytest.raises(logicsta.TimingError):
+        logicsta.path_slack("No paths found.\n")
+
+
+def test_latency_is_replaced_once_or_refused():
+    text = "set fb_latency 50\n"
+    assert logicsta.with_latency(text, 1800) == "set fb_latency 1800\n"
+    with pytest.raises(logicsta.TimingError):
+        logicsta.with_latency("create_clock -name ref -period 4000 [get_ports ref_clk]\n", 1800)
+    with pytest.raises(logicsta.TimingError):
+        logicsta.with_latency(text + text, 1800)

@@ -12,7 +12,7 @@ import numpy as np
 from cocotb.triggers import ReadOnly, RisingEdge
 
 from ringclock.logicrun import ADDRESS, CONTROLS, ENV_RESULTS, ClosedLoop, first_cycle
-from ringclock.plant import band_table, search_bands
+from ringclock.plant import band_table, offset_table, search_bands
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 CASES = json.loads((ROOT / "tests" / "cases" / "logic_cases.json").read_text())
@@ -23,6 +23,7 @@ REGULATOR_WAIT    = 10000
 REGULATOR_TIMEOUT = 10000
 LOCK_LIMIT_S      = 3e-6
 LOCK_BUDGET       = 750
+VREG_OK_CYCLES    = 16
 ACQUIRE_LIMIT     = 15
 SETTLE_S          = 2e-6
 PHASE_LIMIT_S     = 20e-12
@@ -30,8 +31,12 @@ STOP_DETECT_S     = 0.2e-6
 VCTRL_LOW         = 0.15
 VCTRL_HIGH        = 0.45
 ACQUISITIONS      = 3
+FREE_RUN_LIMIT_S  = 20e-6
+BROWN_OUT_DETECT  = 4
 SEARCH_TRIALS     = 5
 MEASURE           = len(CONTROLS)
+WIDE              = MEASURE + 1
+VREG_OK           = MEASURE + 2
 
 
 # ------------------------------------------------------------------------------------------
@@ -42,6 +47,7 @@ class Record:
     def __init__(self, name):
         self.name = name
         self.checks = []
+        self.state = None
 
     def check(self, label, ok, detail=""):
         self.checks.append({"check": label, "ok": bool(ok), "detail": str(detail)})
@@ -49,7 +55,10 @@ class Record:
 
     def save(self):
         with open(os.environ[ENV_RESULTS], "a") as results:
-            results.write(json.dumps({"case": self.name, "checks": self.checks}) + "\n")
+            entry = {"case": self.name, "checks": self.checks}
+            if self.state is not None:
+                entry["state"] = self.state
+            results.write(json.dumps(entry) + "\n")
 
 
 def case(function):
@@ -145,9 +154,11 @@ class Watch:
                     self.pulse_widths.append(self.now() - self.ring_low_since)
                 self.ring_pulse_open = False
             else:
-                # a fall by reset or into a failed state is not a trial's pulse
+                # a fall by reset, into a failed state or at a loss of vreg_ok is not a
+                # trial's pulse
                 self.ring_low_since = self.now()
-                self.ring_pulse_open = level(self.dut.rst_n) and not level(self.dut.cal_fail)
+                self.ring_pulse_open = (level(self.dut.rst_n) and not level(self.dut.cal_fail)
+                                        and level(self.dut.reg_ready))
                 self.pulsed = True
 
     async def trial(self):
@@ -209,7 +220,8 @@ class Watch:
 # ------------------------------------------------------------------------------------------
 
 async def cold_start(dut, params, ratio, writes=(), **options):
-    loop = ClosedLoop(dut, params, probes=(dut.u_sequencer.measure,), **options)
+    loop = ClosedLoop(dut, params, probes=(dut.u_sequencer.measure, dut.wide, dut.vreg_ok),
+                      **options)
     await loop.start()
     watch = Watch(dut, loop.period)
     loop.write("ratio", ratio)
@@ -322,6 +334,69 @@ async def read_register(loop, register):
     loop.dut.reg_addr.value = ADDRESS[register]
     await loop.run(1)
     return int(loop.dut.reg_rdata.value)
+
+
+def false_locks(loop, dead=False):
+    """Lock assertions while the ring is not phase-locked.
+
+    With the pump dead every assertion is false. Otherwise an assertion is false when the
+    detector's wide flag rises during it while vreg_ok has stayed high, so that a lock
+    dropped by a brown-out is not held against the logic.
+    """
+    lock = loop.column("lock")
+    wide = [row[WIDE] for row in loop.trace]
+    good = [row[VREG_OK] for row in loop.trace]
+    count = 0
+    index = 0
+    while index < len(lock):
+        if not lock[index]:
+            index += 1
+            continue
+        end = index
+        while end < len(lock) and lock[end]:
+            end += 1
+        if dead:
+            count += 1
+        else:
+            for cycle in range(index, end):
+                if not good[cycle]:
+                    break
+                if wide[cycle]:
+                    count += 1
+                    break
+        index = end
+    return count
+
+
+def end_state(loop, record, dead=False):
+    """The status at the end of a case and its false locks, kept with its record."""
+    record.state = {name: int(loop.last(name)) for name in ("cal_fail", "reg_fail", "out_en",
+                                                           "lock", "reg_ready")}
+    record.state["false_locks"] = false_locks(loop, dead)
+    record.check("no false lock", record.state["false_locks"] == 0,
+                 f"{record.state['false_locks']} false locks")
+
+
+async def fails_without_a_loop(loop, watch, record):
+    """A ring that runs free must end in cal_fail with the output off and no lock."""
+    ready = first_cycle(loop.column("reg_ready"))
+    failed = await run_until(loop, "cal_fail", FREE_RUN_LIMIT_S)
+    seconds = (len(loop.trace) - ready) / loop.plant.params["fref_hz"]
+    record.check("cal_fail set", failed, f"{seconds * 1e6:.2f} us after reg_ready")
+    preset = loop.column("preset")
+    releases = sum(1 for index in range(1, len(preset)) if preset[index - 1] and not preset[index])
+    record.check("three acquisitions tried", releases == ACQUISITIONS, f"{releases} tried")
+    await loop.run(cycles_of(loop, 2e-6))
+    record.check("cal_fail held, reg_fail clear",
+                 loop.last("cal_fail") and not loop.last("reg_fail"))
+    record.check("output never enabled", not any(loop.column("out_en")),
+                 f"{sum(loop.column('out_en'))} cycles enabled")
+    record.check("never locked", not any(loop.column("lock")),
+                 f"{sum(loop.column('lock'))} cycles locked")
+    record.check("ring and pump off, preset held",
+                 not loop.last("ring_en") and not loop.last("cp_en") and loop.last("preset"))
+    end_state(loop, record, dead=True)
+    watch.close(record)
 
 
 # ------------------------------------------------------------------------------------------
@@ -611,7 +686,8 @@ async def reset_while_running(dut, record):
     during = loop.trace[held + 1:held + value["reset_cycles"]]
     expected = {"ring_en": 0, "l": 0, "n": 12, "m": 0, "cp_en": 0, "preset": 1, "out_en": 0,
                 "lock": 0, "cal_fail": 0, "band": 0, "reg_ready": 0, "bias_en": 0,
-                "ldo_en": 0, "reg_fail": 0, "lock_late": 0, "ref_lost": 0}
+                "ldo_en": 0, "reg_fail": 0, "lock_late": 0, "ref_lost": 0,
+                "vreg_lost": 0}
     wrong = {name: row[CONTROLS.index(name)] for row in during for name, reset in
              expected.items() if row[CONTROLS.index(name)] != reset}
     record.check("every output at its reset value while rst_n is low", during and not wrong,
@@ -691,6 +767,7 @@ async def regulator_never_ready(dut, record):
                  and not any(loop.column("out_en")))
     status = await read_register(loop, "status")
     record.check("STATUS shows reg_fail alone", status == 0x08, f"{status:#04x}")
+    end_state(loop, record)
     watch.close(record, searched=False)
 
 
@@ -705,7 +782,7 @@ async def regulator_late(dut, record):
     after = round(value["vreg_ok_after_s"] * params["fref_hz"])
     record.check("reg_ready waits for the synchronised vreg_ok",
                  ready is not None and enabled is not None
-                 and after <= ready - enabled <= after + 4,
+                 and after <= ready - enabled <= after + VREG_OK_CYCLES + 4,
                  f"{None if ready is None else ready - enabled} cycles after ldo_en, "
                  f"vreg_ok at {after}")
     await lock_and_settle(loop, watch, record, value["ratio"])
@@ -732,3 +809,124 @@ async def slow_acquisition(dut, record):
     events = await read_register(loop, "events")
     record.check("EVENTS shows lock_late", events == 0x1, f"{events:#04x}")
     watch.close(record)
+
+
+@case
+async def dead_pump(dut, record):
+    value = setting("dead_pump")
+    params = plant_params(value)
+    records = []
+    for ratio in value["ratios"]:
+        segment = Record(f"dead_pump_n{ratio}")
+        loop, watch = await cold_start(dut, params, ratio)
+        await fails_without_a_loop(loop, watch, segment)
+        records.append(segment)
+    record.check("every ratio run", len(records) == len(value["ratios"]))
+    return records
+
+
+@case
+async def kept_band_off(dut, record):
+    value = setting("kept_band_off")
+    params = plant_params(value)
+    records = []
+    for fraction in value["fractions"]:
+        segment = Record(f"kept_band_off_{fraction * 100:g}pct".replace(".", "p"))
+        moved = dict(params, freq_hz=offset_table(params["freq_hz"], params, value["ratio"],
+                                                  WINDOW, fraction).tolist())
+        loop, watch = await cold_start(dut, moved, value["ratio"])
+        nearest = search_bands(moved["freq_hz"], moved, value["ratio"], WINDOW)[0]
+        await fails_without_a_loop(loop, watch, segment)
+        segment.check("kept the band nearest N fref", loop.last("band") == nearest,
+                      f"band {loop.last('band')}, nearest {nearest}")
+        records.append(segment)
+    record.check("every offset run", len(records) == len(value["fractions"]))
+    return records
+
+
+@case
+async def vreg_ok_single_pulse(dut, record):
+    value = setting("vreg_ok_single_pulse")
+    params = plant_params(value)
+    rise = value["pulse_at_s"]
+    samples = []
+
+    async def sampled():
+        while True:
+            await RisingEdge(dut.vreg_ok_sync)
+            samples.append(round(cocotb.utils.get_sim_time("fs")))
+
+    task = cocotb.start_soon(sampled())
+    loop, watch = await cold_start(dut, params, value["ratio"],
+                                   vreg_ok_pattern=[(rise, 1), (rise + value["pulse_s"], 0)])
+    task.cancel()
+    record.check("the pulse reached the logic as one synchronised high cycle",
+                 len(samples) == 1, f"{len(samples)} rises")
+    enabled = first_cycle(loop.column("ldo_en"))
+    failed = first_cycle(loop.column("reg_fail"))
+    record.check("reg_fail set at the end of the timeout",
+                 failed is not None and enabled is not None
+                 and abs(failed - enabled - REGULATOR_WAIT - REGULATOR_TIMEOUT) <= 2,
+                 f"{None if failed is None else failed - enabled} cycles after ldo_en")
+    await loop.run(cycles_of(loop, 2e-6))
+    record.check("never ready, no trial, output never enabled",
+                 not any(loop.column("reg_ready")) and not any(loop.column("ring_en"))
+                 and not any(loop.column("out_en")) and not any(loop.column("lock")))
+    status = await read_register(loop, "status")
+    record.check("STATUS shows reg_fail alone", status == 0x08, f"{status:#04x}")
+    end_state(loop, record)
+    watch.close(record, searched=False)
+
+
+async def brown_out(dut, record, name):
+    value = setting(name)
+    params = plant_params(value)
+    loop, watch = await cold_start(dut, params, value["ratio"])
+    await lock_and_settle(loop, watch, record, value["ratio"])
+    fell = len(loop.trace)
+    cycles = cycles_of(loop, value["seconds"])
+    loop.brown_out(value["ring_scale"])
+    await loop.run(cycles // 2)
+    status = await read_register(loop, "status")
+    record.check("STATUS blames the regulator, not calibration", status & 0x0F == 0,
+                 f"{status:#04x} halfway through")
+    await loop.run(cycles - cycles // 2 - 1)
+    loop.recover()
+    restored = len(loop.trace)
+    lost = first_cycle([not row for row in loop.column("lock")], fell)
+    record.check(f"lock and out_en drop within {BROWN_OUT_DETECT} cycles of vreg_ok",
+                 lost is not None and lost - fell <= BROWN_OUT_DETECT
+                 and not loop.trace[lost][CONTROLS.index("out_en")],
+                 f"{None if lost is None else lost - fell} cycles")
+    during = loop.trace[fell + BROWN_OUT_DETECT:restored]
+    held = {name: sum(row[CONTROLS.index(name)] for row in during)
+            for name in ("lock", "out_en", "reg_ready", "ring_en", "cp_en", "cal_fail",
+                         "reg_fail")}
+    record.check("ring, pump, lock, output and reg_ready off while vreg_ok is low",
+                 not any(held.values()) and all(row[CONTROLS.index("preset")] for row in during),
+                 f"cycles high {held}")
+    ready = first_cycle(loop.column("reg_ready"), restored)
+    if ready is None:
+        await run_until(loop, "reg_ready", (VREG_OK_CYCLES + PRESET_WAIT + 8) * 4e-9)
+        ready = first_cycle(loop.column("reg_ready"), restored)
+    record.check("reg_ready again once vreg_ok has held",
+                 ready is not None and ready - restored >= VREG_OK_CYCLES,
+                 f"{None if ready is None else ready - restored} cycles after vreg_ok")
+    if ready is not None:
+        await lock_and_settle(loop, watch, record, value["ratio"], start=ready)
+    events = await read_register(loop, "events")
+    record.check("EVENTS shows vreg_lost alone", events == 0x4, f"{events:#04x}")
+    record.check("never failed", not any(loop.column("cal_fail"))
+                 and not any(loop.column("reg_fail")))
+    end_state(loop, record)
+    watch.close(record)
+
+
+@case
+async def brown_out_1us(dut, record):
+    await brown_out(dut, record, "brown_out_1us")
+
+
+@case
+async def brown_out_100us(dut, record):
+    await brown_out(dut, record, "brown_out_100us")

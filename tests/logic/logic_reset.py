@@ -12,7 +12,8 @@ from ringclock.logicrun import ENV_RESULTS, ClosedLoop
 from logic_bench import plant_params, setting
 
 OUTPUTS = ("bias_en", "ldo_en", "ring_en", "l", "n", "m", "cp_en", "preset", "out_en", "lock",
-           "cal_fail", "band", "reg_ready", "reg_fail", "lock_late", "ref_lost", "reg_rdata")
+           "cal_fail", "band", "reg_ready", "reg_fail", "lock_late", "ref_lost", "vreg_lost",
+           "reg_rdata")
 SEARCH_LIMIT = 2000
 
 
