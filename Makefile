@@ -8,9 +8,9 @@ WIRES  ?= 1
 
 RESULTS = doc/results
 
-.PHONY: all netlist model lock lock-full ring-restart ring-step loop-step steps ring-bands regulator-corners pump-corners crossings corners blocks test pytest signoff ci-record clean
+.PHONY: all netlist model jitter lock lock-full ring-restart ring-step loop-step steps ring-bands regulator-corners pump-corners crossings corners blocks test pytest signoff ci-record clean
 
-all: netlist model
+all: netlist model jitter
 
 # ------------------------------------------------------------------------------------------
 # Netlists
@@ -23,9 +23,14 @@ netlist:
 # Typical-corner model and lock
 # ------------------------------------------------------------------------------------------
 
-# Ring table, loop cases, jitter and lock time, with their log on the terminal
+# Ring table, loop cases and lock time, with their log on the terminal
 model: netlist
 	$(PYTHON) benches/model.py --corner $(CORNER)
+
+# Band search, lock point, kicks and noise at N = 12; the phase-noise plot comes from tt
+jitter: netlist
+	$(PYTHON) benches/jitter.py --corner $(CORNER) \
+	  $(if $(filter tt,$(CORNER)),--plot doc/phase_noise.png)
 
 # The log and the plot of the settling run go to runs/loop/$(CORNER)
 lock: netlist
@@ -73,9 +78,10 @@ loop-step: netlist
 # Step convergence of each kind of deck that CI runs, at the corners where its margins are
 # tightest: each printout names the chosen step and the figures at half of it
 STEP_CORNERS_model   = tt ff_cold
+STEP_CORNERS_jitter  = tt ff_cold
 STEP_CORNERS_duty    = tt ss_hot
 STEP_CORNERS_startup = tt ss_hot
-STEP_BENCHES         = model duty startup
+STEP_BENCHES         = model jitter duty startup
 
 $(addprefix step-,$(STEP_BENCHES)): step-%: netlist
 	mkdir -p $(RESULTS)
@@ -121,7 +127,7 @@ crossings: netlist
 
 # Every CI bench that has corners, at the two extremes outside CI and at the crossings
 OUTSIDE_CORNERS = ss_cold ff_hot $(CROSSING_CORNERS)
-OUTSIDE_BENCHES = loop model ring duty startup
+OUTSIDE_BENCHES = loop model jitter ring duty startup
 OUTSIDE_JOBS    = 6
 
 corners: netlist
@@ -145,11 +151,10 @@ blocks: netlist
 
 .PHONY: model-sweep model-band-drift model-band-reach
 
-# Kvco and passives at +-20 %, crossed, at one corner; the phase-noise plot comes from tt
+# Kvco and passives at +-20 %, crossed, at one corner
 model-sweep: netlist
 	mkdir -p $(RESULTS)
 	$(PYTHON) benches/model.py --corner $(CORNER) --sweep \
-	  $(if $(filter tt,$(CORNER)),--plot doc/phase_noise.png) \
 	  > $(RESULTS)/model-sweep-$(CORNER).txt 2>&1; \
 	  echo "exit $$?" >> $(RESULTS)/model-sweep-$(CORNER).txt
 

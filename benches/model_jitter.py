@@ -3,6 +3,7 @@
 # model_jitter.py : the ring's impulse sensitivity, device noise and the loop's jitter
 # ==========================================================================================
 
+import math
 import pathlib
 import re
 import sys
@@ -895,7 +896,7 @@ def plot_noise(path, frequency, sources, carrier):
 
 
 # ------------------------------------------------------------------------------------------
-# The model bench's jitter figures, and their halving study
+# The jitter bench's figures, and their halving study
 # ------------------------------------------------------------------------------------------
 
 def bench_jitter(ctx, case, bands, cost, plot=None):
@@ -909,10 +910,39 @@ def bench_jitter(ctx, case, bands, cost, plot=None):
     print_jitter(case, ring, result)
     if plot:
         plot_noise(plot, NOISE_FREQUENCIES, result["figures"][1.0]["sources"], NOISE_RATIO * FREF)
-    figures = result["figures"]
-    return {"rj_rms_ps": figures[1.0]["by_source"]["total"] * 1e12,
-            "rj_flicker_low_ps": figures[FLICKER_SCALES[0]]["by_source"]["total"] * 1e12,
-            "rj_flicker_high_ps": figures[FLICKER_SCALES[1]]["by_source"]["total"] * 1e12}
+    return bench_figures(result["figures"])
+
+
+def figure_name(source):
+    """Printed name of one source's share, as rj_pump_and_bias_ps for "pump and bias"."""
+    words = re.findall(r"[a-z0-9]+", str(source).lower())
+    if not words:
+        raise BenchError(f"no figure name for the source {source!r}")
+    return "rj_" + "_".join(words) + "_ps"
+
+
+def bench_figures(figures):
+    """rj_rms_ps, the totals at flicker x0.1 and x10, and the share of every simulated
+    source, in ps, from the figures of estimate() by flicker scale."""
+    wanted = (1.0,) + FLICKER_SCALES
+    missing = [scale for scale in wanted if "total" not in figures.get(scale, {}).get(
+        "by_source", {})]
+    if missing:
+        raise BenchError(f"no jitter total at flicker x{', x'.join(map(str, missing))}")
+    result = {"rj_rms_ps": figures[1.0]["by_source"]["total"] * 1e12,
+              "rj_flicker_low_ps": figures[FLICKER_SCALES[0]]["by_source"]["total"] * 1e12,
+              "rj_flicker_high_ps": figures[FLICKER_SCALES[1]]["by_source"]["total"] * 1e12}
+    for source, seconds in figures[1.0]["by_source"].items():
+        if source == "total":
+            continue
+        name = figure_name(source)
+        if name in result:
+            raise BenchError(f"two sources print as {name}")
+        result[name] = seconds * 1e12
+    for name, value in result.items():
+        if not math.isfinite(value) or value < 0:
+            raise BenchError(f"{name} reads {value!r}")
+    return result
 
 
 def chosen_settings():

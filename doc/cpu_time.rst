@@ -65,6 +65,17 @@ come to about 13 minutes and leave the run above 180, so none was taken. A lock 
 loop-dynamics rows come from a bench of their own would let the planted fault on the filter
 rerun only that part (about 400 s a corner), as section 5 of the plan intends.
 
+The jitter bench now runs apart from the model bench, and the filter fault reruns the model
+bench alone. One `signoff sim` run of each at tt, on the tree of commit e115ab1 with that
+split, took 423.4 s for the model bench (ring table 203.7 s, lock points 215.1 s, pump
+sweep 1.9 s, lock-time run 2.6 s) and 503.2 s for the jitter bench (band search 82.4 s,
+lock point 32.8 s, pump sweep 2.9 s, kick decks 364.2 s, reset width 4.4 s, .noise
+16.4 s), against 802.1 s for the whole model bench at tt in the CI record. The jitter
+bench's own band search, lock point and pump sweep add 118 s, and the filter fault at tt
+should fall from 635 s to about the model bench's 423 s, which was not run. The plan allows
+360 s a corner for the model bench and 520 s for the jitter bench, so the model bench is
+63 s over at tt. Neither bench was run at ss_hot or ff_cold after the split.
+
 Three attempts on the loop bench are recorded. The first chose each deck's step from its
 halving record (section 2), and the second started the band choice from the ring's equation,
 which cut it from about 190 s to 92 to 142 s a corner. The third tried the plan's lever for
@@ -101,20 +112,21 @@ kind of deck and the record that chose it.
      - from 5 ps the settled error moved 0.81 ps against 0.21 ps allowed at ss_hot, and 2.5 ps
        against 1.25 ps moved it by 0.03 ps (doc/failures/loop-settle-step.rst). Steps above
        5 ps stop with "Timestep too small".
-   * - model bench, ring table
+   * - model bench, ring table, and the jitter bench's band search
      - 2 ps
      - make step-model (doc/results/step-model-CORNER.txt at tt and ff_cold): every row moves
        by less than a tenth of its margin, and the band choice does not change
-   * - model bench, kick decks
+   * - jitter bench, kick decks
      - 1.25 ps, 267 steps a cycle at 3 GHz
      - the same record; at 200 steps a cycle random_jitter moved 0.241 ps against 0.209 ps
-       allowed (doc/results/step-model-tt-kick200.txt)
-   * - model bench, lock-point decks
+       allowed (doc/results/step-model-tt-kick200.txt); make step-jitter at tt
+       (doc/results/step-jitter-tt.txt) moved it by 0.0012 ps at 0.625 ps, against 0.215 ps
+   * - model and jitter benches, lock-point decks
      - 2 ps
      - make step-model at tt on the tree of commit 74e4597 before R1 was re-centred
        (doc/results/step-model-tt.txt): bw_max_mhz moved 0.03 MHz against 0.09 allowed; the
        ff_cold record predates the lock-point decks
-   * - model bench, kicks and .noise
+   * - jitter bench, kicks and .noise
      - 50 kicks into e1 and 25 into xd1.mid, 48 phases
      - every run prints the ring's share at half the kicks and half the phases; in the record
        above they move random_jitter by 0.006 and 0.005 ps against 0.23 ps allowed
@@ -168,9 +180,13 @@ These run as make targets, and their printouts are kept in doc/results.
    * - loop step record, 1 and 2.5 ps against 0.5 and 1.25 ps
      - 2256 to 3017 s and 4375 to 5771 s a corner
      - make loop-step (doc/results/step-loop-CORNER.txt)
-   * - model step record
+   * - model step record, with the jitter decks that the model bench then ran
      - 1167 s at tt, 1197 s at ff_cold
      - make step-model
+   * - jitter step record, band search and lock point at 2 and 1 ps, kicks at 1.25 and
+       0.625 ps
+     - 1413 s at tt
+     - make step-jitter (doc/results/step-jitter-tt.txt)
    * - duty step record, 8 to 1 ps
      - 423 s at tt, 432 s at ss_hot
      - make step-duty

@@ -3,7 +3,8 @@ Random jitter estimate
 ==========================================================================================
 
 ngspice devices are silent in a transient, so the random jitter of ringclock is an estimate
-from device noise, made by the model bench at N = 12 and the band that search picks for it.
+from device noise, made by the jitter bench (benches/jitter.py) at N = 12 on the band that
+the RTL's search keeps on the bench's own ring decks.
 The free ring's phase noise comes from its impulse sensitivity, measured by small charge
 kicks in transient runs, and from the current noise of every loop device, taken by .noise at
 48 points of the cycle. The linear loop model shapes the ring's noise and adds the noise of
@@ -11,7 +12,110 @@ the pump, the filter and the regulator, each from its own .noise run. The result
 rms jitter from 10 kHz to 125 MHz at the 1.5 GHz output. Every figure here comes from the
 model on schematic netlists, never from an extracted layout.
 
-1. Sources
+1. Bench
+========
+
+The jitter bench runs once a corner and measures everything it needs itself, because
+benches share no results. Its runs follow in the order below, each on the schematic
+netlists at the corner under test.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - circuit
+     - what it gives
+   * - band search
+     - bias, ldo and ring with its divider load, one deck a band counted by the search,
+       plateaus at 0.15, 0.30 and 0.45 V at 2 ps (the model bench's ring-table deck)
+     - the band that the RTL keeps at N = 12
+   * - lock point
+     - the same circuit, plateaus at the estimate and 20 mV either side of it at 2 ps
+       (the model bench's lock-point deck)
+     - lock point, local Kvco and ring supply current
+   * - pump sweep
+     - bias and pump at N = 6 and 12, vctrl swept 0.15 to 0.45 V
+     - Icp and its up-down mismatch at the lock point
+   * - kick decks
+     - the ring at the lock point on an ideal supply (section 3)
+     - impulse sensitivity, the quiet cycle, supply gain and load
+   * - reset width
+     - detector and pump at zero phase error
+     - the share of a cycle in which both pump legs are on
+   * - .noise
+     - loop gates at 48 phases, pump, filter, regulator (sections 5 and 7)
+     - device noise of every source
+
+Each band that the search counts is run at its own vpre, and its count is the floor of
+W·f/(N·fref) with W = 32, f taken straight between the plateaus that enclose vpre. The
+search bisects on L from band 8, a count of at least W marking a band as fast, and then
+counts the neighbour on the far side of the last trial. The band of the pair whose count
+lies nearer W is kept, and the faster band on a tie. A pair that does not bracket W within
+one count, or a slowest band that counts above W + 1, fails the bench, as it sets cal_fail
+in the RTL. The search counts five times, so at most five ring decks are run.
+
+A window can read the floor of its count or one more, by the phase at which it opens. The
+bench takes the floor at every band, so one fixed rule picks the band. At tt, N = 12, bands
+1 and 2 count 34.31 and 30.27 and read 34 and 30, a tie that goes to the faster band 1. A
+reading one higher on either band would keep band 2 instead. The model bench's lock-time run
+at tt on the same tree, the RTL in Icarus around the reference-cycle plant, locked on band 1
+at N = 12 as well.
+
+The loop at the lock point takes Icp from the pump sweep, blended between N = 6 and 12,
+the local Kvco and the built filter at the corner's passive scale, as the model bench does.
+The log prints the case with its bandwidth and phase margin for reference only, since the
+model bench holds those rows. The figures below are printed as name = number lines, and the
+log ends with the CPU of every simulator child as "child cpu time".
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+     - row
+   * - rj_rms_ps
+     - total with the carried terms, flicker at the BSIM-CMG defaults
+     - random_jitter
+   * - rj_flicker_low_ps, rj_flicker_high_ps
+     - the same total with every flicker density scaled by 0.1 and by 10
+     - none
+   * - rj_ring_ps, rj_pump_and_bias_ps, rj_filter_ps, rj_regulator_ps
+     - each simulated source alone, in the closed loop
+     - none
+
+`python3 benches/jitter.py --corner CORNER --step-study` (make step-jitter) runs the band
+search and the lock point at 2 and 1 ps, the kick decks at 1.25 and 0.625 ps, and the
+estimate on the alternate 25 kicks and 24 phases. The chosen steps and counts are those of
+the model bench's halving records (make step-model at tt and ff_cold), which were made while
+that bench still ran these decks. The jitter bench's own study at tt
+(doc/results/step-jitter-tt.txt, schematic, on the tree of commit e115ab1 with the split)
+converged, with the moves of rj_rms_ps below against a tenth of its 2.15 ps margin. The band
+search kept band 1 at both steps, and its probed frequencies moved by 0.176 % at most. The
+study took 1413 s of CPU. It was not run at ff_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - halving
+     - rj_rms_ps
+     - move
+   * - chosen setting
+     - 1.8500 ps
+     - reference
+   * - lock-point decks at 1 ps (0.2499 V, 1.355 per volt)
+     - 1.8509 ps
+     - +0.0009 ps
+   * - kick decks at 0.625 ps
+     - 1.8512 ps
+     - +0.0012 ps
+   * - alternate 25 kicks
+     - 1.8436 ps
+     - -0.0064 ps
+   * - alternate 24 phases
+     - 1.8444 ps
+     - -0.0056 ps
+
+2. Sources
 ==========
 
 The table lists each term of the estimate and what it rests on.
@@ -26,7 +130,7 @@ The table lists each term of the estimate and what it rests on.
      - impulse sensitivity of every loop node times its devices' current noise over the
        cycle, high-passed by the loop
      - kicks into e1 and mid of the first element, the sensitivity of the other nodes as
-       in section 3, .noise of frozen gates, BSIM-CMG default flicker
+       in section 4, .noise of frozen gates, BSIM-CMG default flicker
    * - pump and bias
      - .noise of the pump's current into a held vctrl with both legs on, scaled by the
        share of the cycle in which the detector's reset pulse holds both legs on
@@ -52,10 +156,10 @@ the printed total, so that the row can only read high on their account. The refe
 clock's own phase noise belongs to the system, not to the IP, and the regulator's reference
 (vref from the bias block) is inside the regulator term.
 
-2. Impulse sensitivity
+3. Impulse sensitivity
 ======================
 
-2.1 Ring decks
+3.1 Ring decks
 --------------
 
 Every ring deck of the estimate holds the built ring at its band code and at the lock
@@ -72,7 +176,7 @@ crossing of every loop node. The kicks are placed by phase from it, one kick a c
 kicks are 1.0 to about 1.1 periods apart. A period taken from the ring table's curve was 2 %
 off the ring, which bunched a sweep of 50 kicks into a tenth of the cycle.
 
-2.2 Kicks
+3.2 Kicks
 ---------
 
 The table gives the two kick runs. Each kick is a triangle of 200 aC and 4 ps. A node's
@@ -93,9 +197,9 @@ spread evenly over the remainder.
      - 25 into mid of the first element (18 in its windows), 5 into each select-path
        node (tap gate, group nand4, group nand2f, sum nand4, start nand2f), two at each
        of its edges and one between them
-     - the check of section 3
+     - the check of section 4
 
-2.3 Extraction
+3.3 Extraction
 --------------
 
 Each loop node's rising and falling edges form one class of edges, 22 in band 1. Without
@@ -115,7 +219,7 @@ interpolated linearly over the cycle. The halving check keeps every other kick o
 in phase order and repeats the whole estimate, and the bench prints the ring's share for
 both.
 
-3. Sensitivity of the other loop nodes
+4. Sensitivity of the other loop nodes
 ======================================
 
 Kicking each of the seven node kinds of the loop (element mid and output, tap gate, group
@@ -139,7 +243,7 @@ run of one device of each kind, and the node's wire loads.
 
 The check compares the scaled model with the select-path kicks of the second run and with
 the kicked element nodes. The table gives the rms misfit at tt, as a share of the measured
-rms, from the run in runs/model-jitter/tt.
+rms, from the jitter bench's run of section 8.
 
 .. list-table::
    :header-rows: 1
@@ -151,45 +255,45 @@ rms, from the run in runs/model-jitter/tt.
      - misfit
    * - e1
      - 50
-     - 475
-     - 311
+     - 478
+     - 312
      - 61 %
    * - mid of the first element
      - 25
-     - 523
-     - 546
-     - 48 %
+     - 529
+     - 550
+     - 50 %
    * - tap gate (t1)
      - 5
-     - 4511
-     - 4284
+     - 4500
+     - 4323
      - 9 %
    * - group nand4 (or0)
      - 5
      - 713
-     - 999
-     - 49 %
+     - 1006
+     - 50 %
    * - group nand2f (ors0)
      - 5
-     - 1226
-     - 1650
-     - 35 %
+     - 1227
+     - 1666
+     - 36 %
    * - sum nand4 (tap)
      - 5
-     - 717
-     - 711
-     - 31 %
+     - 710
+     - 718
+     - 30 %
    * - start nand2f (n0)
      - 5
-     - 854
-     - 1066
+     - 859
+     - 1076
      - 35 %
 
 The model places the select path's sensitivity within about 1.4 times of the kicks but
 misses the element nodes' shapes, which is why those nodes use their kicked kind. Its
-scale a was 0.76 at tt.
+scale a was 0.771 at tt.
 
-4. Device noise over the cycle
+5. Device noise over the cycle
 ==============================
 
 The quiet cycle before the first kick is sampled at 48 phases. One .noise deck holds a copy
@@ -208,7 +312,7 @@ and averaged over the cycle before it is squared, NMOS and PMOS apart. The noise
 are interpolated linearly between phases onto the 600-point grid of the sensitivity. The
 halving check repeats the estimate on the alternate 24 phases.
 
-5. Flicker
+6. Flicker
 ==========
 
 The kit's model cards hold no noise parameters, so every device's flicker takes the
@@ -217,7 +321,7 @@ filter's and the regulator's spectra are each split into white and flicker from 
 .noise runs, and the bench returns the jitter with every flicker density scaled by 0.1
 (rj_flicker_low_ps) and by 10 (rj_flicker_high_ps) beside rj_rms_ps.
 
-6. Regulator and supply gain
+7. Regulator and supply gain
 ============================
 
 After the four quiet periods the first kick run steps its supply by 10 mV. The step gives
@@ -225,62 +329,80 @@ the ring's supply gain, its mean current, its incremental conductance and, from 
 beyond the two mean currents, its capacitance. The regulator's .noise deck loads vreg with
 that current, conductance and capacitance.
 
-7. Figures at tt
+8. Figures at tt
 ================
 
-The table gives the figures of the run in runs/model-jitter/tt (tt, band 1 at 0.25 V, Icp
-249.1 uA, filter 900 ohm, 166 pF and 2.5 pF, Kvco/f 1.36 per volt), model on schematic
-netlists. The run was made before R1 was re-centred to 680 Ω, and the CI record holds
-the figures on 680 Ω.
+The table gives the figures of one run of the jitter bench, `signoff sim
+signoff/ringclock.toml jitter --corner tt` on the tree of commit e115ab1 with the bench
+split from the model bench, model on schematic netlists. The search kept band 1 at N = 12,
+with its lock point at 0.2503 V, Kvco/f 1.356 per volt, Icp 248.7 uA and the filter at
+680 ohm, 166 pF and 2.5 pF. rj_rms_ps reads 1.85001 ps, as the model bench did at tt in
+the CI record of 74e4597, and the two flicker totals round to its 1.84 and 1.99 ps.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - value
-   * - ring, 50 kicks and 48 phases
-     - 0.912 ps
+   * - ring, 50 kicks and 48 phases (rj_ring_ps)
+     - 1.016 ps
    * - ring, alternate 25 kicks
-     - 0.899 ps
+     - 1.005 ps
    * - ring, alternate 24 phases
-     - 0.903 ps
+     - 1.006 ps
    * - ring white, NMOS flicker, PMOS flicker
-     - 0.904, 0.081, 0.090 ps
-   * - pump and bias
-     - 0.401 ps
-   * - filter
-     - 0.326 ps
-   * - regulator
-     - 1.203 ps
+     - 1.006, 0.098, 0.109 ps
+   * - pump and bias (rj_pump_and_bias_ps)
+     - 0.350 ps
+   * - filter (rj_filter_ps)
+     - 0.319 ps
+   * - regulator (rj_regulator_ps)
+     - 1.351 ps
    * - simulated total
-     - 1.595 ps
+     - 1.756 ps
    * - total with the carried terms (rj_rms_ps)
-     - 1.699 ps
+     - 1.850 ps
    * - flicker x0.1 (rj_flicker_low_ps)
-     - 1.688 ps
+     - 1.836 ps
    * - flicker x10 (rj_flicker_high_ps)
-     - 1.805 ps
+     - 1.987 ps
    * - supply gain, ring load on vreg
-     - 8.90 GHz/V, 1.343 mA, 7.21 mS, 0.84 pF
+     - 8.887 GHz/V, 1.344 mA, 7.007 mS, 1.100 pF
+   * - pump on, share of a cycle
+     - 1.06 %
 
-The CPU of each part at tt follows, as the range over three runs of the same decks on a
-machine shared with other runs.
+The CPU of each part of that run follows, on a machine shared with other runs. The plan
+allows the jitter bench 26 CPU minutes over the three CI corners, 520 s a corner.
 
 .. list-table::
    :header-rows: 1
 
    * - part
      - CPU
+   * - band search, four ring decks at 2 ps (bands 8, 4, 2 and 1)
+     - 82.4 s
+   * - lock point, two decks at 2 ps
+     - 32.8 s
+   * - pump sweep
+     - 2.9 s
    * - kick decks (period run, two kick runs, regulator operating point, fin capacitance)
-     - 276 to 315 s
+     - 364.2 s
    * - detector reset width
-     - 4.5 to 4.8 s
+     - 4.4 s
    * - .noise (48 phases of the loop gates, pump, filter, regulator)
-     - 8.8 to 10.7 s
-   * - jitter part in all
-     - 306 to 331 s
+     - 16.4 s
+   * - jitter bench in all
+     - 503.2 s
 
-8. Limits
+`make jitter` at tt also writes the phase noise by source at the output to
+doc/phase_noise.png. The plot there now was made by make model-sweep on the tree of commit
+74e4597, before the split, from the same decks.
+
+The first figures of the estimate, from runs before R1 was re-centred to 680 ohm (900 ohm,
+band 1 at 0.25 V, Icp 249.1 uA), gave 1.699 ps for rj_rms_ps with the kick decks at 276 to
+315 s of CPU.
+
+9. Limits
 =========
 
 The estimate holds each gate at one point of its cycle for .noise, so its inner nodes take

@@ -3,12 +3,12 @@ Model bench: loop cases and gains
 ==========================================================================================
 
 The model bench (benches/model.py) measures the blocks of ringclock at one corner in
-ngspice and closes a linear phase-domain loop on them. This document covers the loop
-dynamics part: which bands and lock points the loop is judged on, and how the oscillator's
-gain is taken there. Bandwidth, phase margin and lock time come from this part. The jitter
-part (benches/model_jitter.py) takes the noise case that it hands over and is described
-with its own code. Every figure below is a model figure built on schematic simulations of
-the corner under test. No extracted layout is used.
+ngspice and closes a linear phase-domain loop on them. It gives bandwidth, phase margin
+and lock time, and this document covers which bands and lock points the loop is judged on
+and how the oscillator's gain is taken there. The random jitter comes from the jitter bench
+(benches/jitter.py, described in the random jitter estimate), which finds its own band and
+lock point at N = 12 with the same ring decks. Every figure below is a model figure built
+on schematic simulations of the corner under test. No extracted layout is used.
 
 1. Runs
 =======
@@ -52,7 +52,7 @@ A window reads the floor of its count or one more, and a tie between neighbours 
 the faster band, so a neighbour of the nearest band is allowed when some pair of readings
 puts it ahead. The band that the RTL locked on in the lock-time run is added to the set.
 When it lies outside the set, the bench fails and names the ratio, and the case is still
-taken. The RTL's band at N = 12 is the noise case of the jitter part.
+taken.
 
 The earlier rule, the band whose count at 0.30 V lies nearest W, missed tt N = 9 band 5,
 ss_cold N = 7 and 9, ss_hot N = 12 band 1 and ff_hot N = 10 to 12 on the CI tables of the
@@ -215,17 +215,18 @@ pass, which the re-centring removes.
 =============
 
 `python3 benches/model.py --corner CORNER --step-study` runs the table at 2 and 1 ps, and
-the lock-point decks on the chosen table at 2 and 1 ps, and hands both noise cases to the
-jitter part's own halving rows. The table's rows are lock_time_us, the largest move of a
-band frequency and whether every RTL pick and allowed set stays the same. The lock-point
-rows are bw_min_mhz, bw_max_mhz, pm_min_deg and rj_rms_ps, with the largest move of a lock
-point and of a local Kvco/f. A figure converges when halving moves it by less than a tenth
-of its margin to its limit.
+the lock-point decks on the chosen table at 2 and 1 ps. The table's rows are lock_time_us,
+the largest move of a band frequency and whether every RTL pick and allowed set stays the
+same. The lock-point rows are bw_min_mhz, bw_max_mhz and pm_min_deg, with the largest move
+of a lock point and of a local Kvco/f. A figure converges when halving moves it by less
+than a tenth of its margin to its limit.
 
-The study at tt converged. Its moves on halving are listed below. The table's bands moved
-by 0.177 % at most, and every RTL pick and allowed set stayed the same. A lock point moved
-by 1.31 mV at most, and a local Kvco/f by 2.03 % (N = 12, band 2, 0.941 against 0.960 per
-volt).
+The study at tt was made while this bench still ran the jitter decks, so its record also
+holds rj_rms_ps on the chosen and the halved lock points. The jitter bench now runs those
+decks on its own lock point, with the same steps. The study at tt converged. Its moves on
+halving are listed below. The table's bands moved by 0.177 % at most, and every RTL pick
+and allowed set stayed the same. A lock point moved by 1.31 mV at most, and a local Kvco/f
+by 2.03 % (N = 12, band 2, 0.941 against 0.960 per volt).
 
 .. list-table::
    :header-rows: 1
@@ -269,3 +270,9 @@ The loop dynamics part (pump sweep, table, lock-time run and lock points) is pri
 ss_hot and 299 s at ff_cold, of which the lock points took 180, 150 and 123 s. The table
 alone cost 141 to 191 s at tt over five runs, depending on the load that other runs put on
 the machine.
+
+Without the jitter decks, one run at tt (`signoff sim signoff/ringclock.toml model --corner
+tt`, schematic, on the tree of commit e115ab1 with the jitter bench apart) gave lock_time_us
+1.456, bw_min_mhz 6.203, bw_max_mhz 13.216 and pm_min_deg 66.579, as in the CI record at tt,
+over ten cases. It took 423.4 s of CPU: pump sweep 1.9 s, table 203.7 s, lock-time
+run 2.6 s and lock points 215.1 s.

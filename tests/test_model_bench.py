@@ -1,9 +1,10 @@
 # ==========================================================================================
-# test_model_bench.py : parsing and worst-case picks of the model bench
+# test_model_bench.py : parsing, lock points and worst-case picks of the model bench
 # ==========================================================================================
 
 import importlib.util
 import pathlib
+import sys
 
 import numpy as np
 import pytest
@@ -14,6 +15,7 @@ CASES = ROOT / "tests" / "cases"
 spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
+decks = sys.modules["model_decks"]
 
 
 # ------------------------------------------------------------------------------------------
@@ -21,7 +23,7 @@ spec.loader.exec_module(bench)
 # ------------------------------------------------------------------------------------------
 
 def test_filter_values_at_corner_scale():
-    values = bench.filter_values(CASES / "model_lpf.sp", {"r_scale": 1.2, "c_scale": 0.8})
+    values = decks.filter_values(CASES / "model_lpf.sp", {"r_scale": 1.2, "c_scale": 0.8})
     assert values["r_ohm"] == pytest.approx(1200.0)
     assert values["c1_f"] == pytest.approx(120e-12)
     assert values["c2_f"] == pytest.approx(2e-12)
@@ -31,8 +33,8 @@ def test_filter_without_scale_fails(tmp_path):
     text = (CASES / "model_lpf.sp").read_text().replace("{150p*c_scale}", "150p")
     path = tmp_path / "lpf.sp"
     path.write_text(text)
-    with pytest.raises(bench.BenchError):
-        bench.filter_values(path, {"r_scale": 1.0, "c_scale": 1.0})
+    with pytest.raises(decks.BenchError):
+        decks.filter_values(path, {"r_scale": 1.0, "c_scale": 1.0})
 
 
 def test_filter_missing_capacitor_fails(tmp_path):
@@ -40,27 +42,27 @@ def test_filter_missing_capacitor_fails(tmp_path):
                      if not line.startswith("C2"))
     path = tmp_path / "lpf.sp"
     path.write_text(text)
-    with pytest.raises(bench.BenchError):
-        bench.filter_values(path, {"r_scale": 1.0, "c_scale": 1.0})
+    with pytest.raises(decks.BenchError):
+        decks.filter_values(path, {"r_scale": 1.0, "c_scale": 1.0})
 
 
 def test_header_scales(tmp_path):
     path = tmp_path / "header.spice"
     path.write_text(".temp 105\n.param vdd=0.665\n.param r_scale=1.2\n.param c_scale=1.2\n")
-    assert bench.header_params(path) == {"r_scale": 1.2, "c_scale": 1.2}
+    assert decks.header_params(path) == {"r_scale": 1.2, "c_scale": 1.2}
     path.write_text(".param r_scale=1.2\n")
-    with pytest.raises(bench.BenchError):
-        bench.header_params(path)
+    with pytest.raises(decks.BenchError):
+        decks.header_params(path)
 
 
 @pytest.mark.parametrize("text, value", [("1k", 1e3), ("2.5p", 2.5e-12), ("1meg", 1e6), ("150", 150.0)])
 def test_spice_values(text, value):
-    assert bench.parse_value(text) == pytest.approx(value)
+    assert decks.parse_value(text) == pytest.approx(value)
 
 
 def test_garbled_spice_value_fails():
-    with pytest.raises(bench.BenchError):
-        bench.parse_value("1kk")
+    with pytest.raises(decks.BenchError):
+        decks.parse_value("1kk")
 
 
 # ------------------------------------------------------------------------------------------
@@ -75,9 +77,9 @@ def test_worst_in_both_orders():
 
 
 def test_worst_of_nothing_fails():
-    with pytest.raises(bench.BenchError):
+    with pytest.raises(decks.BenchError):
         bench.worst([])
-    with pytest.raises(bench.BenchError):
+    with pytest.raises(decks.BenchError):
         bench.worst_cases([])
 
 
@@ -90,15 +92,6 @@ def test_worst_cases_are_named_in_both_orders():
         assert named["bandwidth low"] is low
         assert named["bandwidth high"] is high
         assert named["phase margin"] is high
-
-
-def test_noise_case_is_the_rtl_pick_at_n12():
-    cases = [dict(ratio=12, code=1, picked=False), dict(ratio=12, code=2, picked=True),
-             dict(ratio=11, code=2, picked=True)]
-    assert bench.noise_case(cases) is cases[1]
-    assert bench.noise_case(cases[::-1]) is cases[1]
-    with pytest.raises(bench.BenchError):
-        bench.noise_case([cases[0], cases[2]])
 
 
 def counts_rows(counts, ratio):
@@ -138,12 +131,12 @@ def test_a_ratio_without_an_rtl_lock_keeps_the_allowed_set():
 
 def test_band_cases_refuse_a_garbled_table():
     params = dict(PLANT, freq_hz=counts_rows(COUNTS[:15], 8))
-    with pytest.raises(bench.BenchError):
+    with pytest.raises(decks.BenchError):
         bench.band_cases(params, {8: 5})
 
 
 def test_lock_point_and_gain():
-    band = bench.Band(3, [2.0e9, 2.5e9, 3.0e9], 0.3, 1e-3, 0.4e-9)
+    band = decks.Band(3, [2.0e9, 2.5e9, 3.0e9], 0.3, 1e-3, 0.4e-9)
     assert band.lock_point(2.75e9) == pytest.approx(0.375, abs=1e-4)
     assert band.gain(0.3) == pytest.approx(1e9 / 0.3, rel=1e-9)
     assert band.lock_point(3.1e9) is None
@@ -153,10 +146,10 @@ def test_pump_current_blends_the_measured_ratios():
     vctrl = np.array([0.15, 0.30, 0.45])
     currents = {"u6": np.full(3, 120e-6), "d6": np.full(3, 120e-6),
                 "u12": np.full(3, 252e-6), "d12": np.full(3, 228e-6)}
-    icp, mismatch = bench.pump_current(vctrl, currents, 12, 0.3)
+    icp, mismatch = decks.pump_current(vctrl, currents, 12, 0.3)
     assert icp == pytest.approx(240e-6)
     assert mismatch == pytest.approx(0.1)
-    assert bench.pump_current(vctrl, currents, 6, 0.3)[0] == pytest.approx(120e-6)
+    assert decks.pump_current(vctrl, currents, 6, 0.3)[0] == pytest.approx(120e-6)
 
 
 # ------------------------------------------------------------------------------------------
@@ -176,14 +169,14 @@ def code_sources(text):
 
 
 def test_ring_deck_sets_its_code_after_the_operating_point():
-    sources = code_sources(bench.ring_deck(DeckContext(), 13, "0 0.3", 5e-9, 1e-12))
-    step = f"pwl(0 0 {bench.CODE_SWITCH:.4g} 0 {bench.CODE_SWITCH + 20e-12:.4g} {{vdd}})"
+    sources = code_sources(decks.ring_deck(DeckContext(), 13, "0 0.3", 5e-9, 1e-12))
+    step = f"pwl(0 0 {decks.CODE_SWITCH:.4g} 0 {decks.CODE_SWITCH + 20e-12:.4g} {{vdd}})"
     assert sources == {"Vl0": step, "Vl1": "0", "Vl2": step, "Vl3": step}
-    assert bench.CODE_SWITCH + 20e-12 < bench.RESTART
+    assert decks.CODE_SWITCH + 20e-12 < decks.RESTART
 
 
 def test_ring_deck_code_zero_holds_every_bit_low():
-    sources = code_sources(bench.ring_deck(DeckContext(), 0, "0 0.3", 5e-9, 1e-12))
+    sources = code_sources(decks.ring_deck(DeckContext(), 0, "0 0.3", 5e-9, 1e-12))
     assert set(sources.values()) == {"0"}
 
 
@@ -192,73 +185,82 @@ def test_ring_deck_code_zero_holds_every_bit_low():
 # ------------------------------------------------------------------------------------------
 
 def test_model_limits_from_file():
-    limits = bench.model_limits(CASES / "model_limits.toml")
+    limits = decks.model_limits(CASES / "model_limits.toml")
     assert limits == {"lock_time_us": (None, 3.0), "bw_min_mhz": (3, None),
-                      "bw_max_mhz": (None, 20), "pm_min_deg": (50, None),
-                      "rj_rms_ps": (None, 4)}
+                      "bw_max_mhz": (None, 20), "pm_min_deg": (50, None)}
+
+
+def test_jitter_limits_from_file():
+    limits = decks.model_limits(CASES / "model_limits.toml", "jitter", decks.JITTER_FIGURES)
+    assert limits == {"rj_rms_ps": (None, 4)}
 
 
 def test_model_limits_missing_row_fails(tmp_path):
-    text = (CASES / "model_limits.toml").read_text().replace("model.rj_rms_ps", "model.other")
+    text = (CASES / "model_limits.toml").read_text()
     path = tmp_path / "limits.toml"
-    path.write_text(text)
-    with pytest.raises(bench.BenchError):
-        bench.model_limits(path)
+    path.write_text(text.replace("model.pm_min_deg", "model.other"))
+    with pytest.raises(decks.BenchError):
+        decks.model_limits(path)
+    path.write_text(text.replace("jitter.rj_rms_ps", "model.rj_rms_ps"))
+    with pytest.raises(decks.BenchError):
+        decks.model_limits(path, "jitter", decks.JITTER_FIGURES)
 
 
 def test_model_limits_garbled_fails(tmp_path):
     path = tmp_path / "limits.toml"
-    path.write_text("[[spec]\nfigure = model.rj_rms_ps\n")
-    with pytest.raises(bench.BenchError):
-        bench.model_limits(path)
-    with pytest.raises(bench.BenchError):
-        bench.model_limits(tmp_path / "absent.toml")
+    path.write_text("[[spec]\nfigure = jitter.rj_rms_ps\n")
+    with pytest.raises(decks.BenchError):
+        decks.model_limits(path)
+    with pytest.raises(decks.BenchError):
+        decks.model_limits(path, "jitter", decks.JITTER_FIGURES)
+    with pytest.raises(decks.BenchError):
+        decks.model_limits(tmp_path / "absent.toml")
 
 
 def test_margin_to_either_limit():
-    assert bench.margin_to((3, None), 4.6) == pytest.approx(1.6)
-    assert bench.margin_to((None, 4), 1.5) == pytest.approx(2.5)
-    assert bench.margin_to((3, 20), 18.0) == pytest.approx(2.0)
-    assert bench.margin_to((3, 20), 5.0) == pytest.approx(2.0)
-    assert bench.margin_to((50, None), 45.0) == pytest.approx(-5.0)
-    with pytest.raises(bench.BenchError):
-        bench.margin_to((None, 4), float("nan"))
+    assert decks.margin_to((3, None), 4.6) == pytest.approx(1.6)
+    assert decks.margin_to((None, 4), 1.5) == pytest.approx(2.5)
+    assert decks.margin_to((3, 20), 18.0) == pytest.approx(2.0)
+    assert decks.margin_to((3, 20), 5.0) == pytest.approx(2.0)
+    assert decks.margin_to((50, None), 45.0) == pytest.approx(-5.0)
+    with pytest.raises(decks.BenchError):
+        decks.margin_to((None, 4), float("nan"))
 
 
 def test_study_rows_judge_each_move_by_its_margin():
     limits = {"pm_min_deg": (50, None), "rj_rms_ps": (None, 4)}
     chosen = {"pm_min_deg": 60.0, "rj_rms_ps": 2.0}
     # pm margin 10 deg allows less than 1 deg; rj margin 2 ps allows less than 0.2 ps
-    rows = bench.study_rows(limits, chosen, {"pm_min_deg": 60.9, "rj_rms_ps": 2.25})
+    rows = decks.study_rows(limits, chosen, {"pm_min_deg": 60.9, "rj_rms_ps": 2.25})
     verdicts = {row[0]: row[-1] for row in rows}
     assert verdicts == {"pm_min_deg": True, "rj_rms_ps": False}
     moves = {row[0]: row[3] for row in rows}
     assert moves["rj_rms_ps"] == pytest.approx(0.25)
-    rows = bench.study_rows(limits, chosen, {"pm_min_deg": 58.9, "rj_rms_ps": 1.85})
+    rows = decks.study_rows(limits, chosen, {"pm_min_deg": 58.9, "rj_rms_ps": 1.85})
     verdicts = {row[0]: row[-1] for row in rows}
     assert verdicts == {"pm_min_deg": False, "rj_rms_ps": True}
 
 
 def test_study_row_that_misses_its_limit_never_converges():
-    rows = bench.study_rows({"rj_rms_ps": (None, 4)}, {"rj_rms_ps": 4.5}, {"rj_rms_ps": 4.5})
+    rows = decks.study_rows({"rj_rms_ps": (None, 4)}, {"rj_rms_ps": 4.5}, {"rj_rms_ps": 4.5})
     assert rows[0][-1] is False
 
 
 def test_study_rows_without_halved_figure_fail():
-    with pytest.raises(bench.BenchError):
-        bench.study_rows({"rj_rms_ps": (None, 4)}, {"rj_rms_ps": 2.0}, {})
+    with pytest.raises(decks.BenchError):
+        decks.study_rows({"rj_rms_ps": (None, 4)}, {"rj_rms_ps": 2.0}, {})
 
 
 def test_frequency_move_is_the_largest_of_the_common_bands():
-    first = {1: bench.Band(1, [2.0e9, 2.5e9, 3.0e9], 0.3, 1e-3, 0.4e-9),
-             2: bench.Band(2, [1.0e9, 1.5e9, 2.0e9], 0.3, 1e-3, 0.4e-9)}
-    second = {1: bench.Band(1, [2.0e9, 2.5e9, 3.006e9], 0.3, 1e-3, 0.4e-9),
-              2: bench.Band(2, [0.99e9, 1.5e9, 2.0e9], 0.3, 1e-3, 0.4e-9),
-              3: bench.Band(3, [5e9, 6e9, 7e9], 0.3, 1e-3, 0.4e-9)}
-    assert bench.frequency_move(first, second) == pytest.approx(0.01)
-    assert bench.frequency_move(second, first) == pytest.approx(0.01 / 0.99)
-    with pytest.raises(bench.BenchError):
-        bench.frequency_move(first, {3: second[3]})
+    first = {1: decks.Band(1, [2.0e9, 2.5e9, 3.0e9], 0.3, 1e-3, 0.4e-9),
+             2: decks.Band(2, [1.0e9, 1.5e9, 2.0e9], 0.3, 1e-3, 0.4e-9)}
+    second = {1: decks.Band(1, [2.0e9, 2.5e9, 3.006e9], 0.3, 1e-3, 0.4e-9),
+              2: decks.Band(2, [0.99e9, 1.5e9, 2.0e9], 0.3, 1e-3, 0.4e-9),
+              3: decks.Band(3, [5e9, 6e9, 7e9], 0.3, 1e-3, 0.4e-9)}
+    assert decks.frequency_move(first, second) == pytest.approx(0.01)
+    assert decks.frequency_move(second, first) == pytest.approx(0.01 / 0.99)
+    with pytest.raises(decks.BenchError):
+        decks.frequency_move(first, {3: second[3]})
 
 
 # ------------------------------------------------------------------------------------------
@@ -269,13 +271,13 @@ def test_edge_frequency_of_a_known_clock_uses_rising_and_falling_pairs():
     time = np.arange(0, 3e-9, 0.5e-12)
     # 2.5 GHz, high for 40 % of a cycle
     wave = np.where((time * 2.5e9) % 1 < 0.4, 0.5, 0.0)
-    frequency, span = bench.edge_frequency(time, wave, 0.25, 0.1e-9, 1.3e-9)
+    frequency, span = decks.edge_frequency(time, wave, 0.25, 0.1e-9, 1.3e-9)
     assert frequency == pytest.approx(2.5e9, rel=2e-3)
     assert span[1] - span[0] == pytest.approx(0.8e-9, rel=2e-3)
-    with pytest.raises(bench.BenchError):
-        bench.edge_frequency(time, wave, 0.25, 0.1e-9, 0.3e-9)
-    with pytest.raises(bench.BenchError):
-        bench.edge_frequency(time, np.zeros_like(time), 0.25, 0.1e-9, 2e-9)
+    with pytest.raises(decks.BenchError):
+        decks.edge_frequency(time, wave, 0.25, 0.1e-9, 0.3e-9)
+    with pytest.raises(decks.BenchError):
+        decks.edge_frequency(time, np.zeros_like(time), 0.25, 0.1e-9, 2e-9)
 
 
 def s_curve(vctrl):
@@ -299,10 +301,10 @@ def synthetic_ring(curve, calls):
         time = np.arange(0, stop, 0.25e-12)
         moments, levels = pwl_of(text)
         vctrl = np.interp(time, moments, levels)
-        rate = np.where(time > bench.RESTART, curve(vctrl), 0.0)
+        rate = np.where(time > decks.RESTART, curve(vctrl), 0.0)
         phase = np.concatenate(([0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * np.diff(time))))
         values = np.zeros((len(time), 9))
-        values[:, 0] = 0.28 + 0.28 * np.sin(2 * np.pi * phase) * (time > bench.RESTART)
+        values[:, 0] = 0.28 + 0.28 * np.sin(2 * np.pi * phase) * (time > decks.RESTART)
         values[:, 1] = 0.56
         values[:, 3] = 1e-3 + 1e-3 * vctrl
         values[:, 8] = vctrl
@@ -311,18 +313,18 @@ def synthetic_ring(curve, calls):
 
 
 def coarse_band(code, curve):
-    return bench.Band(code, [float(curve(v)) for v in bench.VCTRL_POINTS], 0.3, 1e-3, 0.4e-9)
+    return decks.Band(code, [float(curve(v)) for v in decks.VCTRL_POINTS], 0.3, 1e-3, 0.4e-9)
 
 
 def test_lock_deck_times_each_plateau_after_it_settles(monkeypatch):
     calls = []
-    monkeypatch.setattr(bench, "run_ring", synthetic_ring(s_curve, calls))
+    monkeypatch.setattr(decks, "run_ring", synthetic_ring(s_curve, calls))
     band = coarse_band(3, s_curve)
-    found = bench.run_lock_deck(DeckContext(), band, {"a": 0.26, "b": 0.36})
+    found = decks.run_lock_deck(DeckContext(), band, {"a": 0.26, "b": 0.36})
     assert len(calls) == 1
     for key, centre in (("a", 0.26), ("b", 0.36)):
         points, current = found[key]
-        assert sorted(points) == list(bench.tuning.span_points(centre))
+        assert sorted(points) == list(decks.tuning.span_points(centre))
         for volt, frequency in points.items():
             assert frequency == pytest.approx(float(s_curve(volt)), rel=1e-4)
         assert current == pytest.approx(1e-3 + 1e-3 * centre, rel=1e-6)
@@ -330,13 +332,13 @@ def test_lock_deck_times_each_plateau_after_it_settles(monkeypatch):
 
 def test_lock_points_on_an_s_curve_give_the_local_slope(monkeypatch):
     calls = []
-    monkeypatch.setattr(bench, "run_ring", synthetic_ring(s_curve, calls))
+    monkeypatch.setattr(decks, "run_ring", synthetic_ring(s_curve, calls))
     target = float(s_curve(0.25))
     # the coarse parabola puts this lock point more than 10 mV off, so a second deck runs
     band = coarse_band(4, s_curve)
     assert abs(band.lock_point(target) - 0.25) > 0.01
-    monkeypatch.setattr(bench, "FREF", target / 12)
-    locks = bench.lock_points(DeckContext(), {4: band}, [(12, 4)])
+    monkeypatch.setattr(decks, "FREF", target / 12)
+    locks = decks.lock_points(DeckContext(), {4: band}, [(12, 4)])
     lock = locks[(12, 4)]
     assert lock.runs == 2 and [name for name, _ in calls] == ["lock4", "lock4_again"]
     assert lock.vctrl == pytest.approx(0.25, abs=1e-3)
@@ -347,45 +349,45 @@ def test_lock_points_on_an_s_curve_give_the_local_slope(monkeypatch):
 def test_lock_points_on_a_straight_band_need_one_deck(monkeypatch):
     calls = []
     line = lambda v: 2.0e9 + 3.0e9 * np.asarray(v)
-    monkeypatch.setattr(bench, "run_ring", synthetic_ring(line, calls))
-    monkeypatch.setattr(bench, "FREF", float(line(0.33)) / 12)
-    locks = bench.lock_points(DeckContext(), {2: coarse_band(2, line)}, [(12, 2)])
+    monkeypatch.setattr(decks, "run_ring", synthetic_ring(line, calls))
+    monkeypatch.setattr(decks, "FREF", float(line(0.33)) / 12)
+    locks = decks.lock_points(DeckContext(), {2: coarse_band(2, line)}, [(12, 2)])
     assert len(calls) == 1 and locks[(12, 2)].runs == 1
     assert locks[(12, 2)].slope == pytest.approx(3.0e9, rel=0.005)
 
 
 def test_a_lock_point_that_escapes_twice_fails(monkeypatch):
     calls = []
-    monkeypatch.setattr(bench, "run_ring", synthetic_ring(s_curve, calls))
-    monkeypatch.setattr(bench, "FREF", float(s_curve(0.25)) / 12)
-    monkeypatch.setattr(bench.tuning, "recentre", lambda points, target: sorted(points)[1])
-    with pytest.raises(bench.BenchError):
-        bench.lock_points(DeckContext(), {4: coarse_band(4, s_curve)}, [(12, 4)])
+    monkeypatch.setattr(decks, "run_ring", synthetic_ring(s_curve, calls))
+    monkeypatch.setattr(decks, "FREF", float(s_curve(0.25)) / 12)
+    monkeypatch.setattr(decks.tuning, "recentre", lambda points, target: sorted(points)[1])
+    with pytest.raises(decks.BenchError):
+        decks.lock_points(DeckContext(), {4: coarse_band(4, s_curve)}, [(12, 4)])
     assert len(calls) == 2
 
 
 def test_a_band_that_cannot_reach_its_target_fails(monkeypatch):
-    monkeypatch.setattr(bench, "run_ring", synthetic_ring(s_curve, []))
-    monkeypatch.setattr(bench, "FREF", 4.0e9 / 12)
-    with pytest.raises(bench.BenchError):
-        bench.lock_points(DeckContext(), {4: coarse_band(4, s_curve)}, [(12, 4)])
-    with pytest.raises(bench.BenchError):
-        bench.lock_points(DeckContext(), {4: coarse_band(4, s_curve)}, [(12, 5)])
+    monkeypatch.setattr(decks, "run_ring", synthetic_ring(s_curve, []))
+    monkeypatch.setattr(decks, "FREF", 4.0e9 / 12)
+    with pytest.raises(decks.BenchError):
+        decks.lock_points(DeckContext(), {4: coarse_band(4, s_curve)}, [(12, 4)])
+    with pytest.raises(decks.BenchError):
+        decks.lock_points(DeckContext(), {4: coarse_band(4, s_curve)}, [(12, 5)])
 
 
 def test_shape_offset_needs_two_spread_cases_and_fits_a_line():
-    assert bench.shape_offset([(0.23, 0.25)]) is None
-    assert bench.shape_offset([(0.30, 0.31), (0.305, 0.31), (0.31, 0.31)]) is None
-    offset = bench.shape_offset([(0.23, 0.25), (0.30, 0.30), (0.37, 0.35)])
+    assert decks.shape_offset([(0.23, 0.25)]) is None
+    assert decks.shape_offset([(0.30, 0.31), (0.305, 0.31), (0.31, 0.31)]) is None
+    offset = decks.shape_offset([(0.23, 0.25), (0.30, 0.30), (0.37, 0.35)])
     assert offset(0.23) == pytest.approx(0.02)
     assert offset(0.335) == pytest.approx(-0.01)
     # never more than twice the span
-    assert offset(0.0) == pytest.approx(2 * bench.tuning.SPAN)
+    assert offset(0.0) == pytest.approx(2 * decks.tuning.SPAN)
 
 
 def test_bands_run_from_both_ends_inwards():
     first = {1: 0.25, 2: 0.35, 3: 0.28, 5: 0.33, 7: 0.24}
-    assert bench.outside_in(first, first) == [7, 2, 1, 5, 3]
+    assert decks.outside_in(first, first) == [7, 2, 1, 5, 3]
 
 
 def test_later_waves_start_nearer_the_lock_on_like_bands(monkeypatch):
@@ -398,12 +400,12 @@ def test_later_waves_start_nearer_the_lock_on_like_bands(monkeypatch):
         code = int(name[4:].split("_")[0])
         return synthetic_ring(lambda v: s_curve(v) * scales[code], calls)(ctx, name, text, stop)
 
-    monkeypatch.setattr(bench, "run_ring", run)
-    monkeypatch.setattr(bench, "FREF", 1.0)
+    monkeypatch.setattr(decks, "run_ring", run)
+    monkeypatch.setattr(decks, "FREF", 1.0)
     bands = {code: coarse_band(code, lambda v, code=code: s_curve(v) * scales[code])
              for code in range(5)}
     pairs = [(targets[code], code) for code in range(5)]
-    locks = bench.lock_points(DeckContext(), bands, pairs)
+    locks = decks.lock_points(DeckContext(), bands, pairs)
     for (target, code), lock in locks.items():
         truth = 0.23 + 0.035 * code
         assert lock.vctrl == pytest.approx(truth, abs=1e-3)

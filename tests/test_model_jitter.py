@@ -1,5 +1,5 @@
 # ==========================================================================================
-# test_model_jitter.py : decks, loop nodes and readers of the model bench's jitter part
+# test_model_jitter.py : band search, decks, loop nodes and readers of the jitter bench
 # ==========================================================================================
 
 import importlib.util
@@ -12,7 +12,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+spec = importlib.util.spec_from_file_location("jitter_bench", ROOT / "benches" / "jitter.py")
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 jitter = bench.model_jitter
@@ -138,7 +138,7 @@ def test_kick_plan_keeps_one_kick_a_cycle_at_its_phase():
 # ------------------------------------------------------------------------------------------
 
 def test_kick_deck_below_the_jitter_step_count_fails():
-    band = bench.Band(1, [2.0e9, 2.5e9, 3.0e9], 0.3, 1e-3, 0.4e-9)
+    band = decks.Band(1, [2.0e9, 2.5e9, 3.0e9], 0.3, 1e-3, 0.4e-9)
     # 2.5 GHz at 0.3 V is a 400 ps cycle, so 2.5 ps gives only 160 steps
     with pytest.raises(jitter.BenchError):
         jitter.kick_run(DeckContext(), band, 0.3, 0.55, [("e1", 0.1), ("e1", 0.2)], [], "kick",
@@ -248,3 +248,160 @@ def test_spectrum_splits_into_white_and_each_devices_flicker(tmp_path):
 def test_spectrum_on_another_grid_fails(tmp_path):
     with pytest.raises(jitter.BenchError):
         jitter.split_spectrum(write_raw(tmp_path / "sample.raw", SAMPLE_NAMES, SAMPLE_ROWS))
+
+
+# ------------------------------------------------------------------------------------------
+# Band search of the RTL
+# ------------------------------------------------------------------------------------------
+
+def test_window_count_is_the_floor_of_whole_cycles():
+    assert bench.window_count(3.0e9, 12) == 32
+    assert bench.window_count(2.99e9, 12) == 31
+    assert bench.window_count(3.1e9, 12) == 33
+    assert bench.window_count(3.0e9, 6) == 64
+
+
+@pytest.mark.parametrize("frequency", [0.0, -3e9, float("nan"), float("inf"), True, "3e9", None])
+def test_window_count_of_a_garbled_frequency_fails(frequency):
+    with pytest.raises(decks.BenchError):
+        bench.window_count(frequency, 12)
+
+
+def counts_from(values):
+    return dict(enumerate(values))
+
+
+def test_search_bisects_from_band_8_and_keeps_the_band_on_w():
+    # a count of 40 - L at band L
+    code, trials = bench.rtl_search(counts_from([40 - band for band in range(16)]))
+    assert code == 8
+    assert trials == [(8, 32), (12, 28), (10, 30), (9, 31), (8, 32)]
+
+
+@pytest.mark.parametrize("counts, kept, neighbour", [
+    # last trial 3 slow, its faster neighbour 2: a tie of 33 against 31
+    ([35, 34, 33, 31, 30, 29, 28, 27, 26, 25, 24, 23, 22, 21, 20, 19], 2, 2),
+    # last trial 3 fast, its slower neighbour 4: the same tie the other way round
+    ([37, 36, 35, 33, 31, 30, 29, 28, 27, 26, 25, 24, 23, 22, 21, 20], 3, 4),
+])
+def test_a_tie_goes_to_the_faster_band_in_either_order(counts, kept, neighbour):
+    code, trials = bench.rtl_search(counts_from(counts))
+    assert code == kept
+    assert [band for band, _ in trials] == [8, 4, 2, 3, neighbour]
+
+
+def test_the_band_nearer_w_is_kept_whether_slower_or_faster():
+    # last trial 3 fast at 33, its slower neighbour 4 on W
+    counts = [37, 36, 35, 33, 32, 30, 29, 28, 27, 26, 25, 24, 23, 22, 21, 20]
+    assert bench.rtl_search(counts_from(counts))[0] == 4
+    # last trial 3 slow at 31, its faster neighbour 2 on W
+    counts = [35, 34, 32, 31, 30, 29, 28, 27, 26, 25, 24, 23, 22, 21, 20, 19]
+    assert bench.rtl_search(counts_from(counts))[0] == 2
+
+
+def test_the_search_takes_a_callable():
+    seen = []
+
+    def count(band):
+        seen.append(band)
+        return 40 - band
+
+    assert bench.rtl_search(count)[0] == 8
+    assert seen == [8, 12, 10, 9, 8]
+
+
+def test_the_slowest_band_is_kept_within_one_count():
+    assert bench.rtl_search(counts_from([33] * 16)) == (15, [(8, 33), (12, 33), (14, 33),
+                                                             (15, 33)])
+    with pytest.raises(decks.BenchError):
+        bench.rtl_search(counts_from([34] * 16))
+
+
+def test_a_ring_slow_at_every_band_fails():
+    with pytest.raises(decks.BenchError):
+        bench.rtl_search(counts_from([30] * 16))
+
+
+@pytest.mark.parametrize("reading", [None, 31.5, -1, True, "32"])
+def test_a_garbled_count_fails(reading):
+    counts = counts_from([40 - band for band in range(16)])
+    counts[12] = reading
+    with pytest.raises(decks.BenchError):
+        bench.rtl_search(counts)
+
+
+def test_a_missing_count_fails():
+    counts = counts_from([40 - band for band in range(16)])
+    del counts[10]
+    with pytest.raises(decks.BenchError):
+        bench.rtl_search(counts)
+
+
+def test_preset_frequency_lies_on_the_line_between_plateaus():
+    band = decks.Band(5, [2.0e9, 2.6e9, 3.0e9], 0.225, 1e-3, 0.4e-9)
+    assert bench.preset_frequency(band) == pytest.approx(2.3e9)
+    band.vpre = 0.375
+    assert bench.preset_frequency(band) == pytest.approx(2.8e9)
+
+
+class CornerContext:
+    corner = "tt"
+
+
+def test_band_choice_runs_only_the_bands_that_the_search_counts(monkeypatch):
+    runs = []
+
+    def run_band(ctx, code, guess, step, tag):
+        runs.append(code)
+        # band L at 3.0 GHz (W exactly at N = 12) for L = 6, 0.1 GHz slower per step of L
+        frequency = 3.0e9 - 0.1e9 * (code - 6)
+        return decks.Band(code, [frequency - 0.5e9, frequency, frequency + 0.5e9], 0.30,
+                          1e-3, 0.4e-9)
+
+    monkeypatch.setattr(bench, "run_band", run_band)
+    code, bands, trials = bench.choose_band(CornerContext())
+    assert code == 6
+    assert [band for band, _ in trials] == [8, 4, 6, 7, 6]
+    assert runs == [8, 4, 6, 7] and sorted(bands) == [4, 6, 7, 8]
+
+
+# ------------------------------------------------------------------------------------------
+# Printed figures
+# ------------------------------------------------------------------------------------------
+
+def by_scale(total, ring=1.2e-12, pump=0.4e-12):
+    return {"by_source": {"ring": ring, "pump and bias": pump, "filter": 0.1e-12,
+                          "regulator": 0.3e-12, "total": total}}
+
+
+def test_bench_figures_name_the_totals_and_every_source_in_ps():
+    figures = {1.0: by_scale(1.8e-12), 0.1: by_scale(1.5e-12), 10.0: by_scale(3.1e-12)}
+    printed = jitter.bench_figures(figures)
+    assert printed == pytest.approx({"rj_rms_ps": 1.8, "rj_flicker_low_ps": 1.5,
+                                     "rj_flicker_high_ps": 3.1, "rj_ring_ps": 1.2,
+                                     "rj_pump_and_bias_ps": 0.4, "rj_filter_ps": 0.1,
+                                     "rj_regulator_ps": 0.3})
+
+
+def test_bench_figures_keep_low_and_high_flicker_apart():
+    figures = {1.0: by_scale(1.8e-12), 0.1: by_scale(3.1e-12), 10.0: by_scale(1.5e-12)}
+    printed = jitter.bench_figures(figures)
+    assert printed["rj_flicker_low_ps"] == pytest.approx(3.1)
+    assert printed["rj_flicker_high_ps"] == pytest.approx(1.5)
+
+
+def test_bench_figures_missing_a_scale_or_garbled_fail():
+    with pytest.raises(decks.BenchError):
+        jitter.bench_figures({1.0: by_scale(1.8e-12), 0.1: by_scale(1.5e-12)})
+    with pytest.raises(decks.BenchError):
+        jitter.bench_figures({1.0: by_scale(float("nan")), 0.1: by_scale(1.5e-12),
+                              10.0: by_scale(3.1e-12)})
+    with pytest.raises(decks.BenchError):
+        jitter.bench_figures({1.0: {"by_source": {"ring": 1e-12}}, 0.1: by_scale(1.5e-12),
+                              10.0: by_scale(3.1e-12)})
+
+
+def test_figure_names_refuse_a_source_without_words():
+    assert jitter.figure_name("Pump and bias") == "rj_pump_and_bias_ps"
+    with pytest.raises(decks.BenchError):
+        jitter.figure_name(" - ")

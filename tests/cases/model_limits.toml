@@ -22,7 +22,7 @@ min    = 50
 
 [[spec]]
 name   = "random_jitter"
-figure = "model.rj_rms_ps"
+figure = "jitter.rj_rms_ps"
 max    = 4
 
 [[spec]]
