@@ -146,7 +146,7 @@ GAP_LIMIT      = 1e-3
 ERROR_LIMIT    = 30e-12
 CYCLES_CAP     = 80e-9
 
-BLOCKS = ("bias", "ldo", "ring", "fbdiv", "outdiv", "pfd", "cp", "lpf")
+BLOCKS = ("bias", "ldo", "pgood", "ring", "fbdiv", "outdiv", "pfd", "cp", "lpf")
 
 
 class BenchError(RuntimeError):
@@ -566,7 +566,7 @@ def top_deck(ctx, band, ref_edges, timed, stop, tmax, name, vctrl_start, saves, 
         reference_source(ctx.vdd, ref_edges),
         "",
         "xdut vdd 0 ref bias_en ldo_en ring_en l0 l1 l2 l3 n0 n1 n2 n3 m0 m1 cp_en preset",
-        "+ out_en ck_out ringclock",
+        "+ out_en ck_out vreg_ok ringclock",
         f"Cload ck_out 0 {OUTPUT_LOAD}",
         preload_source("xdut.vreg", preload, RING_START),
     ]
@@ -577,6 +577,8 @@ def top_deck(ctx, band, ref_edges, timed, stop, tmax, name, vctrl_start, saves, 
         start["xdut.iunit_bias"] = start["xdut.iunit_cp"]
     for node in lpf_capacitor_nodes():
         start["xdut." + ("" if node == "vctrl" else "xlpf.") + node] = held
+    # The power-good reference filter is 2 us long, so it starts charged to vpre.
+    start["xdut.xpgood.ref"] = start["xdut.vpre"]
     lines += ["", transient(stop, tmax, saves, name, control, start=start, ring=True)]
     return "\n".join(lines)
 

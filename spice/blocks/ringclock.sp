@@ -3,13 +3,14 @@
 * ==========================================================================================
 
 .subckt ringclock vdd vss ref bias_en ldo_en ring_en l0 l1 l2 l3 n0 n1 n2 n3 m0 m1 cp_en
-+ preset out_en ck_out
++ preset out_en ck_out vreg_ok
 
 * ------------------------------------------------------------------------------------------
 * Bias and regulator
 * ------------------------------------------------------------------------------------------
 xbias   vdd vss bias_en iunit_cp ibias_ldo vref vpre                   bias    $ Iu and the references
 xldo    vdd vss ldo_en vref ibias_ldo vreg                             ldo     $ supply of every ring-rate block
+xpgood  vdd vss ldo_en ibias_ldo vpre vreg vreg_ok                     pgood   $ vreg within its window
 
 * ------------------------------------------------------------------------------------------
 * Oscillator and dividers
