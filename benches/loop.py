@@ -24,6 +24,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from behavioural import RingFit, ring_and_dividers  # noqa: E402
 from capacitance import CapacitanceError, spice_value  # noqa: E402
+from pump import junctions, overlap  # noqa: E402
 from ring import BAND_ELEMENTS  # noqa: E402
 from ringclock import loopmeasure, measure, netlist, sim, tuning  # noqa: E402
 
@@ -145,6 +146,29 @@ KICK_MINIMUM   = 0.2e-3
 GAP_LIMIT      = 1e-3
 ERROR_LIMIT    = 30e-12
 CYCLES_CAP     = 80e-9
+
+# ------------------------------------------------------------------------------------------
+# Wide flag of the detector
+# ------------------------------------------------------------------------------------------
+
+# The threshold search runs the detector alone at a 1 ns clock, because the flag's timing
+# ends within half of it and the idle rest of a 4 ns cycle would only cost steps. Each
+# direction tries its two ends and then halves the bracket, one cycle a try, with the next
+# fb edge placed at each pause. wide is read WIDE_SAMPLE of a cycle after ref, before the
+# earliest next fb edge (WIDE_HIGH early), and after the flag's edge at ss_hot (about 0.4 ns).
+# fb is high for 0.3 ns only, because a jump from zero to WIDE_HIGH early left it low for
+# 0.1 ns at 50 % duty, which the slow chain behind fb swallowed.
+WIDE_PERIOD    = 1e-9
+WIDE_FB_HIGH   = 0.3e-9
+WIDE_LOW       = 80e-12
+WIDE_HIGH      = 400e-12
+WIDE_FINE      = 5e-12
+WIDE_SAMPLE    = 0.55
+WIDE_STOPPED   = 3
+WIDE_CYCLES    = 40
+WIDE_TMAX      = 2e-12
+WIDE_LOAD      = 0.5e-15
+SWITCH_FINS    = 30
 
 BLOCKS = ("bias", "ldo", "ring", "fbdiv", "outdiv", "pfd", "cp", "lpf")
 
@@ -336,11 +360,11 @@ def step_points(vdd, rises=(), falls=(), start_high=False):
     return points
 
 
-def ref_points(vdd, edges):
-    """Reference clock as PWL corners, rising at each given time, 50 % duty."""
+def ref_points(vdd, edges, high=PERIOD / 2):
+    """Reference clock as PWL corners, rising at each given time and high for high."""
     points = [(0.0, 0.0)]
     for edge in edges:
-        middle = edge + PERIOD / 2
+        middle = edge + high
         points += [(edge, 0.0), (edge + REF_EDGE, vdd), (middle, vdd), (middle + REF_EDGE, 0.0)]
     if len(edges) == 0:
         points.append((1e-6, 0.0))
@@ -566,7 +590,7 @@ def top_deck(ctx, band, ref_edges, timed, stop, tmax, name, vctrl_start, saves, 
         reference_source(ctx.vdd, ref_edges),
         "",
         "xdut vdd 0 ref bias_en ldo_en ring_en l0 l1 l2 l3 n0 n1 n2 n3 m0 m1 cp_en preset",
-        "+ out_en ck_out ringclock",
+        "+ out_en ck_out wide ringclock",
         f"Cload ck_out 0 {OUTPUT_LOAD}",
         preload_source("xdut.vreg", preload, RING_START),
     ]
@@ -912,6 +936,118 @@ def load_at(points, vctrl):
 
 
 # ------------------------------------------------------------------------------------------
+# Wide flag of the detector
+# ------------------------------------------------------------------------------------------
+
+def switch_loads():
+    """One inverter of the pump's switch size on each detector output."""
+    lines = []
+    for node in ("up", "upb", "dn", "dnb"):
+        for kind, rail in (("p", "vdd"), ("n", "0")):
+            lines.append(f"N{node}{kind} {node}_load {node} {rail} {rail} {kind}mos_lvt l=20n "
+                         f"nfin={SWITCH_FINS} {junctions(SWITCH_FINS)}")
+    return "\n".join(lines)
+
+
+def wide_threshold(ctx):
+    """Least phase offset that sets wide in each direction, and the reset pulse beside it.
+
+    Two cycles at zero offset come first (the first clears the detector's start state, the
+    second gives the reset pulse), then the search with fb late (up wide), a cycle at zero,
+    the search with fb early (dn wide), and WIDE_STOPPED cycles with fb stopped low.
+    """
+    run = "wide flag"
+    name = "wide"
+    ref_edges = 0.5e-9 + WIDE_PERIOD * np.arange(WIDE_CYCLES)
+    saves = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(wide)"]
+    text = "\n".join([
+        "* ringclock loop bench: wide flag of the detector",
+        ctx.includes("pfd"),
+        controls(ctx.vdd, 0, {}),
+        f"Vref   ref_source 0 {pwl(ref_points(ctx.vdd, ref_edges, WIDE_PERIOD / 2))}",
+        f"Rref   ref_source ref {REF_OHMS}",
+        f"Vfb    fb_source 0 {pwl(ref_points(ctx.vdd, ref_edges[:2], WIDE_FB_HIGH))}",
+        f"Rfb    fb_source fb {REF_OHMS}",
+        "",
+        "xpfd    vdd 0 ref fb up upb dn dnb wide pfd",
+        switch_loads(),
+        f"Cwide   wide 0 {WIDE_LOAD}",
+        "",
+        transient(ref_edges[-1], WIDE_TMAX, saves, name, control=False),
+    ])
+    fb_edges = list(ref_edges[:2])
+    tries = {"lead": ([], []), "lag": ([], [])}
+    zero, stopped = [], []
+    run_data = []
+    session = Session(ctx, run, name, text, saves)
+
+    def read_next():
+        """Run to the read point of the next cycle and return wide there."""
+        index = len(run_data)
+        if index >= WIDE_CYCLES - 1:
+            raise BenchError("the wide search ran past the deck's reference edges")
+        time, values = session.advance(ref_edges[index] + REF_EDGE / 2
+                                       + WIDE_SAMPLE * WIDE_PERIOD)
+        run_data.append((time, values))
+        return bool(loopmeasure.levels_at(time, values[:, 4], [time[-1]], 0.2 * ctx.vdd,
+                                          0.8 * ctx.vdd)[0])
+
+    def place(offset):
+        fb_edges.append(ref_edges[len(fb_edges)] + offset)
+        session.alter("vfb", ref_points(ctx.vdd, fb_edges, WIDE_FB_HIGH))
+
+    try:
+        read_next()
+        zero.append(read_next())
+        for side, sign in (("lead", 1), ("lag", -1)):
+            offsets, flags = tries[side]
+            offset = WIDE_HIGH
+            while offset is not None:
+                place(sign * offset)
+                offsets.append(offset)
+                flags.append(read_next())
+                offset = (WIDE_LOW if len(offsets) == 1
+                          else loopmeasure.next_offset(offsets, flags, WIDE_FINE))
+            if side == "lead":
+                place(0.0)
+                zero.append(read_next())
+        for _ in range(WIDE_STOPPED):
+            stopped.append(read_next())
+    finally:
+        session.close()
+    time, values = run_data[-1]
+
+    # reset pulse in the second cycle at zero offset
+    seen = measure.crossings(time, values[:, 0], ctx.vdd / 2)
+    if len(seen) != len(run_data) or np.max(np.abs(seen - ref_edges[:len(seen)]
+                                                 - REF_EDGE / 2)) > 1e-12:
+        raise BenchError("wide flag: the reference edges are not where they were placed")
+    fb_seen = measure.crossings(time, values[:, 1], ctx.vdd / 2)
+    if len(fb_seen) != len(fb_edges) or np.max(np.abs(fb_seen - np.array(fb_edges)
+                                                      - REF_EDGE / 2)) > 1e-12:
+        raise BenchError("wide flag: the fb edges are not where they were placed")
+    inside = (time >= seen[1] - WIDE_PERIOD / 4) & (time <= seen[1] + WIDE_SAMPLE * WIDE_PERIOD)
+    result = {"reset": overlap(time[inside], values[inside, 2], values[inside, 3], ctx.vdd / 2),
+              "zero": np.array(zero), "stopped": np.array(stopped), "cpu": session.spent}
+    for side in ("lead", "lag"):
+        offsets, flags = tries[side]
+        result[side] = loopmeasure.flag_threshold(offsets, np.array(flags, dtype=bool))[0]
+    log(run, f"wide set from fb {result['lead'] * 1e12:.0f} ps late (up wide) and "
+             f"{result['lag'] * 1e12:.0f} ps early (dn wide), to {WIDE_FINE * 1e12:.0f} ps, "
+             f"over {len(run_data)} cycles of {WIDE_PERIOD * 1e9:.0f} ns; reset pulse "
+             f"{result['reset'] * 1e12:.1f} ps with switch-sized loads in place of the pump; "
+             "at zero offset wide reads " + " ".join(str(int(level)) for level in zero)
+             + ", with fb stopped " + " ".join(str(int(level)) for level in stopped)
+             + f"; {session.spent:.1f} s CPU")
+    for side in ("lead", "lag"):
+        log(run, f"{side} tries, ps (flag): " + " ".join(
+            f"{offset * 1e12:.1f} ({int(flag)})" for offset, flag in zip(*tries[side])))
+    if np.any(result["zero"]):
+        raise BenchError("wide is set at zero phase offset")
+    return result
+
+
+# ------------------------------------------------------------------------------------------
 # Settling run on the behavioural ring and dividers
 # ------------------------------------------------------------------------------------------
 
@@ -938,7 +1074,7 @@ def settling_run(ctx, band, fit, points, cap):
     model = ring_and_dividers(fit, RATIO, phase_start, ring_start, rise, float(np.mean(loads)))
     timed = {"preset": step_points(ctx.vdd, falls=[release], start_high=True),
              "cp_en": step_points(ctx.vdd, rises=[release])}
-    saves = ["v(ref)", "v(fb)", "v(vctrl)", "i(viunit)"]
+    saves = ["v(ref)", "v(fb)", "v(vctrl)", "i(viunit)", "v(wide)"]
     name = "settle"
     text = "\n".join([
         f"* ringclock loop bench: settling run, band {band}, behavioural ring and dividers",
@@ -951,7 +1087,7 @@ def settling_run(ctx, band, fit, points, cap):
         "Viunit  iunit_cp iunit_bias 0",
         "xldo    vdd 0 ldo_en vref ibias_ldo vreg ldo",
         "xmodel  vdd 0 vreg vctrl fb ring_divider_model",
-        "xpfd    vdd 0 ref fb up upb dn dnb pfd",
+        "xpfd    vdd 0 ref fb up upb dn dnb wide pfd",
         "xcp     vdd 0 up upb dn dnb iunit_cp n0 n1 n2 n3 cp_en vctrl cp",
         "xlpf    vctrl 0 preset vpre lpf",
         "",
@@ -983,7 +1119,9 @@ def settle_until_locked(ctx, run, session, cap, first_fb):
         verdict = judge_settling(ctx, run, time, values, first_fb - PERIOD / 2, quiet=True)
         log(run, f"at {end * 1e9:.0f} ns: last {LOCK_CYCLES} errors within "
                  f"{np.max(np.abs(verdict['errors'][-LOCK_CYCLES - 1:-1])) * 1e12:.1f} ps, "
-                 f"vctrl drift {verdict['vctrl_drift'] * 1e3:.3f} mV")
+                 f"vctrl drift {verdict['vctrl_drift'] * 1e3:.3f} mV, "
+                 + ("wide not read before lock" if verdict["wide_cycles"] is None
+                    else f"wide in {verdict['wide_cycles']} cycles"))
         if verdict["locked"] or end >= cap:
             return time, values
         end = min(end + SETTLE_SEGMENT, cap)
@@ -999,6 +1137,16 @@ def judge_settling(ctx, run, time, values, start, quiet=False):
     means = loopmeasure.cycle_means(time, vctrl, ref_edges)
     verdict = loopmeasure.lock_verdict(ref_edges[:-1], errors[:-1], means, LOCK_CYCLES,
                                        LOCK_TOLERANCE, DRIFT_LIMIT)
+
+    # wide over the last locked cycles. Before lock fb can fall anywhere in the cycle, and so
+    # can the flag's edge, so it is read in lock alone.
+    verdict["wide_cycles"] = None
+    if verdict["locked"]:
+        window = ref_edges[-LOCK_CYCLES - 1:-1]
+        wide = loopmeasure.levels_at(time, values[:, 4], window + WIDE_SAMPLE * PERIOD,
+                                     0.2 * ctx.vdd, 0.8 * ctx.vdd)
+        verdict["wide_cycles"] = int(np.count_nonzero(wide))
+        verdict["locked"] = verdict["wide_cycles"] == 0
     verdict["errors"] = errors
     verdict["ref_edges"] = ref_edges
     verdict["settle_time"] = (None if verdict["lock_edge"] is None
@@ -1009,7 +1157,10 @@ def judge_settling(ctx, run, time, values, start, quiet=False):
     log(run, f"first phase error {errors[0] * 1e12:.1f} ps, settled error "
              f"{verdict['settled_error'] * 1e12:.2f} ps ({verdict['error_pp'] * 1e12:.2f} ps pp "
              f"over the last {LOCK_CYCLES} cycles), vctrl {verdict['vctrl']:.4f} V, drift "
-             f"{verdict['vctrl_drift'] * 1e3:.3f} mV, locked {int(verdict['locked'])}")
+             f"{verdict['vctrl_drift'] * 1e3:.3f} mV, "
+             + ("wide not read before lock" if verdict["wide_cycles"] is None
+                else f"wide in {verdict['wide_cycles']} of the last {LOCK_CYCLES} cycles")
+             + f", locked {int(verdict['locked'])}")
     if verdict["settle_time"] is None:
         log(run, "the phase error never stays within tolerance")
     else:
@@ -1115,7 +1266,7 @@ def top_agreement(ctx, run, fit, cycles):
 # ------------------------------------------------------------------------------------------
 
 TOP_SAVES = ["v(ref)", "v(xdut.fb)", "v(xdut.ck)", "v(ck_out)", "v(xdut.vctrl)",
-             "v(xdut.vreg)", "v(vdd)", "i(vvdd)", "i(v.xdut.viunit)"]
+             "v(xdut.vreg)", "v(vdd)", "i(vvdd)", "i(v.xdut.viunit)", "v(wide)"]
 
 
 def warm_top(ctx, run, band, vlock, preload):
@@ -1176,7 +1327,7 @@ def transistor_run(ctx, band, vlock, gain_sign, preload):
     finally:
         session.close()
     log.progress(run, f"{session.spent:.0f} s CPU in ngspice")
-    ref, fb, ck, ck_out, vctrl, vreg, vdd, supply, unit = values.T
+    ref, fb, ck, ck_out, vctrl, vreg, vdd, supply, unit, wide = values.T
     result = {"cpu": session.spent, "offset": offset, "vctrl": vtop}
 
     # count and phase
@@ -1195,6 +1346,13 @@ def transistor_run(ctx, band, vlock, gain_sign, preload):
     result["errors"] = errors
     result["error_max"] = float(np.max(np.abs(errors[:STEP_EDGE])))
     log(run, "ck cycles per fb period: " + " ".join(str(count) for count in counts))
+
+    # wide after the lock point, in every cycle read before the run ends
+    moments = seen_ref[1:] + WIDE_SAMPLE * PERIOD
+    moments = moments[moments < time[-1]]
+    flags = loopmeasure.levels_at(time, wide, moments, 0.2 * ctx.vdd, 0.8 * ctx.vdd)
+    result["wide_cycles"] = int(np.count_nonzero(flags))
+    log(run, f"wide in {result['wide_cycles']} of {len(flags)} reference cycles after edge 0")
     log(run, "phase error (fb - ref) per cycle, ps: "
              + " ".join(f"{error * 1e12:.1f}" for error in errors))
 
@@ -1409,11 +1567,23 @@ def report(name, value):
         log.handle.write(f"{name} = {value}\n")
 
 
+def report_wide(flag):
+    """Figures of the wide-flag run, with wide_threshold_ps the smaller of the two directions."""
+    report("wide_threshold_ps", round(min(flag["lead"], flag["lag"]) * 1e12, 1))
+    report("wide_threshold_up_ps", round(flag["lead"] * 1e12, 1))
+    report("wide_threshold_dn_ps", round(flag["lag"] * 1e12, 1))
+    report("pfd_reset_ps", round(flag["reset"] * 1e12, 1))
+    report("wide_fb_stopped", int(np.all(flag["stopped"])))
+
+
 def loop_bench(ctx, args):
     spent = {}
 
     start = cpu_seconds()
-    before = start
+    flag = wide_threshold(ctx)
+    report_wide(flag)
+    spent["wide flag"] = flag["cpu"]
+    before = cpu_seconds()
     band, preset_point = choose_band(ctx)
     spent["band choice"] = cpu_seconds() - before
     before = cpu_seconds()
@@ -1449,6 +1619,8 @@ def loop_bench(ctx, args):
         report("settle_lock_ns", round(settle["settle_time"] * 1e9, 1))
     report("settle_vctrl_v", round(vlock, 4))
     report("settle_drift_mv", round(settle["vctrl_drift"] * 1e3, 3))
+    if settle["wide_cycles"] is not None:
+        report("settle_wide_cycles", settle["wide_cycles"])
     if settle["step"] is not None:
         report("settle_step_error_pct", round(settle_agreement(ctx, run, fit, settle), 2))
     else:
@@ -1476,13 +1648,14 @@ def loop_bench(ctx, args):
              f"{cycles['vctrl']:.5f} V; the whole top runs {gap * 1e6:+.0f} ppm off the "
              f"reference at the settled point, against {GAP_LIMIT * 1e6:.0f} ppm allowed")
     agreement, params = top_agreement(ctx, run, fit, cycles)
-    holds = (cycles["count_ok"] and cycles["correction_ok"]
+    holds = (cycles["count_ok"] and cycles["correction_ok"] and cycles["wide_cycles"] == 0
              and cycles["error_max"] <= ERROR_LIMIT and abs(gap) <= GAP_LIMIT)
     report("step_error_pct", round(agreement, 2))
     report("icp_ua", round(params["icp_a"] * 1e6, 2))
     report("top_kvco_ghz_per_v", round(params["kvco_hz_per_v"] / 1e9, 3))
     report("gap_ppm", round(gap * 1e6, 0))
     report("count_ok", int(cycles["count_ok"]))
+    report("transistor_wide_cycles", cycles["wide_cycles"])
     report("correction_ok", int(cycles["correction_ok"]))
     report("transistor_error_max_ps", round(cycles["error_max"] * 1e12, 2))
     report("power_mw", round(cycles["power"] * 1e3, 4))
@@ -1683,6 +1856,8 @@ def main(argv=None):
     parser.add_argument("--settle-ns", type=float, default=SETTLE_CAP * 1e9,
                         help="longest settling run, or the length of the whole-transistor one")
     parser.add_argument("--jobs", type=int, default=3, help="ring points run side by side")
+    parser.add_argument("--wide-only", action="store_true",
+                        help="only the deck of the detector's wide flag")
     parser.add_argument("--settle-only", action="store_true",
                         help="band choice, fit and settling run, without the transistor run")
     parser.add_argument("--plot", action="store_true", help="plot the settling run")
@@ -1722,6 +1897,9 @@ def main(argv=None):
     try:
         if args.full:
             full_run(ctx, args.settle_ns * 1e-9, args.plot)
+            spent = {}
+        elif args.wide_only:
+            report_wide(wide_threshold(ctx))
             spent = {}
         else:
             _, spent = loop_bench(ctx, args)

@@ -208,7 +208,7 @@ def run_phase(ctx, standin):
     lines += clock_source("fb", "fb", fb_edges)
     lines += bias_lines("p", standin)
     lines += code_lines("p", 12)
-    lines += ["Xpfd vdd 0 ref fb up upb dn dnb pfd", pump_instance("p", "up", "upb", "dn", "dnb", "vc"),
+    lines += ["Xpfd vdd 0 ref fb up upb dn dnb wide pfd", pump_instance("p", "up", "upb", "dn", "dnb", "vc"),
               ".options method=trap",
               ".control", f"tran 1p {stop:.4e} 0 5p",
               f"wrdata {ctx.directory / 'pump_tran.dat'} i(vhold) v(up) v(upb) v(dn) v(dnb)",

@@ -23,6 +23,11 @@ transistor run start together once the fit is known.
    * - run
      - circuit
      - what it gives
+   * - wide flag
+     - pfd in transistors, each output loaded by one inverter of the pump's switch size
+       (30 fins a side), ref and fb from sources at a 1 ns clock
+     - the least phase offset that sets wide with fb late and with fb early, and the reset
+       pulse at zero offset
    * - band choice
      - bias, ldo, ring, fbdiv, outdiv and pump in transistors, vctrl held at 0.30 V by a
        source; each probe settles 0.3 ns and is timed over 2.5 ns
@@ -43,6 +48,18 @@ transistor run start together once the fit is known.
      - the whole top in transistors, pump off until the first reference edge
      - the count, power, spur, the pump current and the response to a 100 ps step of the
        reference
+
+The wide-flag run gives each phase offset one clock cycle and reads wide 0.55 ns after the
+reference edge, before the earliest next fb edge. Each direction tries 400 ps, which must
+set the flag, and 80 ps, which must leave it clear, and then halves the bracket down to
+5 ps, eight cycles a direction. Two cycles at zero offset come first (the first clears the
+detector's start state, the second gives the reset pulse), another comes between the two
+directions, and three cycles with fb stopped end the run, in which wide must read high. fb
+is high for 0.3 ns a cycle, because at 50 % duty the jump from a zero offset to 400 ps
+early left fb low for 0.1 ns, which the delay chain behind fb swallowed. The run pauses at
+every read and places the next fb edge from the answer. It costs about 48 s of CPU at tt
+at a 2 ps step. At 1 ps the thresholds at tt did not move and the reset pulse moved by
+0.2 ps, and at 4 ps the threshold with fb late moved by one 5 ps step.
 
 The band choice starts from the band that the ring's equation f = 1/(2(L·de + fs)) puts
 nearest 3.0 GHz, with de = 18.02 ps and fs = 96.86 ps taken from the end bands of the ring
@@ -83,6 +100,12 @@ on its own phase error at each reference edge (fb minus ref).
    * - vctrl drift over those cycles (peak to peak of the cycle means)
      - settling
      - 1 mV
+   * - wide read high, 2.2 ns after each of those reference edges
+     - settling
+     - never
+   * - wide read high, 2.2 ns after reference edges 1 to 12
+     - transistor
+     - never
    * - ck cycles per fb period, every cycle
      - transistor
      - exactly 12
@@ -145,6 +168,16 @@ a schematic simulation in ngspice.
    * - figure
      - run
      - meaning
+   * - wide_threshold_up_ps, wide_threshold_dn_ps, wide_threshold_ps
+     - wide flag
+     - least phase offset that sets wide with fb late (up wide) and with fb early (dn
+       wide), and the smaller of the two, to 5 ps
+   * - pfd_reset_ps
+     - wide flag
+     - overlap of up and dn above vdd/2 at zero offset
+   * - wide_fb_stopped
+     - wide flag
+     - 1 when wide reads high in each of the three cycles with fb stopped
    * - band, preset_ghz
      - band choice, band fit
      - chosen band and its ring frequency at 0.30 V in the fit deck
@@ -158,6 +191,10 @@ a schematic simulation in ngspice.
      - settling
      - lock, lock time from the first reference edge, mean error and vctrl over the last
        20 cycles
+   * - settle_wide_cycles
+     - settling
+     - cycles of the last 20 in which wide reads high, printed once the phase error and
+       drift conditions hold
    * - settle_step_error_pct
      - settling
      - agreement of the settling run with the phase-domain model (section 4.2)
@@ -168,7 +205,7 @@ a schematic simulation in ngspice.
      - transistor
      - the pump current of the run and the local Kvco at the top's lock point, which the
        model takes for step_error_pct
-   * - gap_ppm, count_ok, correction_ok, transistor_error_max_ps
+   * - gap_ppm, count_ok, correction_ok, transistor_error_max_ps, transistor_wide_cycles
      - transistor
      - the conditions of section 2
    * - power_mw, spur_dbc

@@ -119,6 +119,73 @@ def lock_verdict(ref_edges, errors, vctrl_means, cycles=20, tolerance=10e-12,
 
 
 # ------------------------------------------------------------------------------------------
+# Wide flag
+# ------------------------------------------------------------------------------------------
+
+def levels_at(time, value, moments, low, high):
+    """Logic level of a waveform at each moment, True above high and False below low.
+
+    A level between the two is undecided and refused.
+    """
+    time, value = checked(time, value)
+    moments = np.asarray(moments, dtype=float)
+    if moments.ndim != 1 or len(moments) == 0 or not np.all(np.isfinite(moments)):
+        raise MeasurementError("sample moments must be a finite, non-empty list")
+    if not low < high:
+        raise MeasurementError("the low threshold must lie below the high one")
+    if np.min(moments) < time[0] or np.max(moments) > time[-1]:
+        raise MeasurementError("a sample moment lies outside the waveform")
+    sampled = np.interp(moments, time, value)
+    undecided = np.nonzero((sampled > low) & (sampled < high))[0]
+    if len(undecided):
+        first = undecided[0]
+        raise MeasurementError(f"level {sampled[first]:.3f} at {moments[first]:.4g} s is "
+                               "neither low nor high")
+    return sampled >= high
+
+
+def flag_threshold(offsets, flags):
+    """Smallest offset that sets a flag, and the largest that leaves it clear.
+
+    The offsets may come in any order, but each must appear once, the smallest must leave
+    the flag clear, and every offset above the first that sets it must set it too.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    flags = np.asarray(flags)
+    if offsets.ndim != 1 or offsets.shape != flags.shape or len(offsets) < 2:
+        raise MeasurementError("one flag is needed for each of two or more offsets")
+    if flags.dtype != bool:
+        raise MeasurementError("flags must be true or false")
+    order = np.argsort(offsets, kind="stable")
+    offsets, flags = offsets[order], flags[order]
+    if not np.all(np.isfinite(offsets)) or np.any(np.diff(offsets) <= 0):
+        raise MeasurementError("offsets must be finite and each appear once")
+    if not np.any(flags):
+        raise MeasurementError(f"the flag is never set up to {offsets[-1] * 1e12:.1f} ps")
+    first = int(np.argmax(flags))
+    if first == 0:
+        raise MeasurementError(f"the flag is already set at {offsets[0] * 1e12:.1f} ps")
+    if not np.all(flags[first:]):
+        again = first + int(np.argmin(flags[first:]))
+        raise MeasurementError(f"the flag set at {offsets[first] * 1e12:.1f} ps is clear again "
+                               f"at {offsets[again] * 1e12:.1f} ps")
+    return float(offsets[first]), float(offsets[first - 1])
+
+
+def next_offset(offsets, flags, resolution):
+    """Middle of the bracket between the last clear and the first set offset.
+
+    Returns None once the bracket is no wider than resolution.
+    """
+    if not resolution > 0:
+        raise MeasurementError("the resolution must be positive")
+    first_set, last_clear = flag_threshold(offsets, flags)
+    if first_set - last_clear <= resolution * (1 + 1e-9):
+        return None
+    return 0.5 * (first_set + last_clear)
+
+
+# ------------------------------------------------------------------------------------------
 # Pump correction
 # ------------------------------------------------------------------------------------------
 

@@ -652,3 +652,104 @@ def test_settled_gap_refuses_garbled_input():
     for args in ((float("nan"), 3e9, 3e9, 3e9), (0.0, 3e9, 3e9, 0.0), (0.0, -1.0, 3e9, 3e9)):
         with pytest.raises(MeasurementError):
             loopmeasure.settled_gap(*args)
+
+
+# ------------------------------------------------------------------------------------------
+# Wide flag
+# ------------------------------------------------------------------------------------------
+
+PS = 1e-12
+
+
+def flag_wave(rise, fall, stop=4e-9, vdd=0.7):
+    """A flag that rises at rise and falls at fall, with 20 ps edges on an uneven grid."""
+    time = uneven_grid(stop)
+    value = vdd * np.clip((time - rise) / 20e-12, 0, 1) * np.clip((fall + 20e-12 - time)
+                                                                   / 20e-12, 0, 1)
+    return time, value
+
+
+def test_levels_are_read_at_each_moment():
+    time, value = flag_wave(1e-9, 2e-9)
+    levels = loopmeasure.levels_at(time, value, [0.5e-9, 1.5e-9, 2.5e-9, 1.1e-9], 0.14, 0.56)
+    assert levels.tolist() == [False, True, False, True]
+
+
+def test_a_level_between_the_thresholds_or_outside_the_run_fails():
+    time, value = flag_wave(1e-9, 2e-9)
+    with pytest.raises(MeasurementError, match="neither"):
+        loopmeasure.levels_at(time, value, [1.01e-9], 0.14, 0.56)
+    with pytest.raises(MeasurementError, match="outside"):
+        loopmeasure.levels_at(time, value, [5e-9], 0.14, 0.56)
+    with pytest.raises(MeasurementError):
+        loopmeasure.levels_at(time, value, [], 0.14, 0.56)
+    with pytest.raises(MeasurementError):
+        loopmeasure.levels_at(time, value, [1e-9], 0.56, 0.14)
+    with pytest.raises(MeasurementError):
+        loopmeasure.levels_at(time[::-1], value, [1e-9], 0.14, 0.56)
+    garbled = value.copy()
+    garbled[10] = np.nan
+    with pytest.raises(MeasurementError):
+        loopmeasure.levels_at(time, garbled, [1e-9], 0.14, 0.56)
+
+
+def test_threshold_of_a_rising_and_a_falling_sweep():
+    offsets = np.arange(80, 241, 10) * PS
+    flags = offsets >= 165 * PS
+    assert loopmeasure.flag_threshold(offsets, flags) == (pytest.approx(170 * PS),
+                                                          pytest.approx(160 * PS))
+    assert loopmeasure.flag_threshold(offsets[::-1], flags[::-1]) == (
+        pytest.approx(170 * PS), pytest.approx(160 * PS))
+    # the tries of a bisection come in no order
+    order = [0, 16, 8, 4, 12, 6, 10, 9]
+    assert loopmeasure.flag_threshold(offsets[order], flags[order]) == (
+        pytest.approx(170 * PS), pytest.approx(160 * PS))
+
+
+def test_a_flag_never_set_set_from_the_start_or_set_and_cleared_fails():
+    offsets = np.arange(80, 241, 10) * PS
+    with pytest.raises(MeasurementError, match="never set"):
+        loopmeasure.flag_threshold(offsets, np.zeros(len(offsets), dtype=bool))
+    with pytest.raises(MeasurementError, match="already set"):
+        loopmeasure.flag_threshold(offsets, np.ones(len(offsets), dtype=bool))
+    flags = offsets >= 165 * PS
+    flags[-3] = False
+    with pytest.raises(MeasurementError, match="clear again"):
+        loopmeasure.flag_threshold(offsets, flags)
+
+
+def test_garbled_sweeps_fail():
+    offsets = np.array([80, 160, 240]) * PS
+    flags = np.array([False, False, True])
+    for bad_offsets, bad_flags in ((offsets, flags[:2]), (offsets[:1], flags[:1]),
+                                   (np.array([80, 160, 160]) * PS, flags),
+                                   (np.array([80, np.nan, 240]) * PS, flags),
+                                   (offsets, np.array([0.0, 0.2, 1.0]))):
+        with pytest.raises(MeasurementError):
+            loopmeasure.flag_threshold(bad_offsets, bad_flags)
+
+
+def test_bisection_closes_on_the_threshold_to_the_resolution():
+    threshold = 167.3 * PS
+    offsets, flags = [400 * PS, 80 * PS], [True, False]
+    while True:
+        offset = loopmeasure.next_offset(offsets, flags, 5 * PS)
+        if offset is None:
+            break
+        offsets.append(offset)
+        flags.append(offset >= threshold)
+    first_set, last_clear = loopmeasure.flag_threshold(offsets, flags)
+    assert last_clear < threshold <= first_set
+    assert first_set - last_clear == pytest.approx(5 * PS)
+    assert len(offsets) == 8
+    assert loopmeasure.next_offset([80 * PS, 400 * PS], [False, True], 5 * PS) == (
+        pytest.approx(240 * PS))
+
+
+def test_bisection_refuses_a_bracket_that_is_not_one():
+    with pytest.raises(MeasurementError, match="never set"):
+        loopmeasure.next_offset([400 * PS, 80 * PS], [False, False], 5 * PS)
+    with pytest.raises(MeasurementError, match="already set"):
+        loopmeasure.next_offset([400 * PS, 80 * PS], [True, True], 5 * PS)
+    with pytest.raises(MeasurementError):
+        loopmeasure.next_offset([400 * PS, 80 * PS], [True, False], 0.0)

@@ -3,7 +3,7 @@
 * ==========================================================================================
 
 .subckt ringclock vdd vss ref bias_en ldo_en ring_en l0 l1 l2 l3 n0 n1 n2 n3 m0 m1 cp_en
-+ preset out_en ck_out
++ preset out_en ck_out wide
 
 * ------------------------------------------------------------------------------------------
 * Bias and regulator
@@ -21,7 +21,7 @@ xoutdiv vreg vdd vss ck m0 m1 out_en ck_out                            outdiv  $
 * ------------------------------------------------------------------------------------------
 * Detector, pump and filter
 * ------------------------------------------------------------------------------------------
-xpfd    vdd vss ref fb up upb dn dnb                                   pfd
+xpfd    vdd vss ref fb up upb dn dnb wide                              pfd     $ wide to the lock test
 xcp     vdd vss up upb dn dnb iunit_cp n0 n1 n2 n3 cp_en vctrl         cp      $ N legs of Iu
 xlpf    vctrl vss preset vpre                                          lpf     $ preset from vpre
 
