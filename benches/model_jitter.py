@@ -612,7 +612,7 @@ def reset_deck(ctx):
     lines += pump.clock_source("fb", "fb", edges)
     lines += pump.bias_lines("p", False)
     lines += pump.code_lines("p", NOISE_RATIO)
-    lines += ["Xpfd vdd 0 ref fb up upb dn dnb pfd",
+    lines += ["Xpfd vdd 0 ref fb up upb dn dnb wide pfd",
               pump.pump_instance("p", "up", "upb", "dn", "dnb", "vc"),
               ".options method=trap", ".control", f"tran 1p {stop:.4e} 0 5p",
               "wrdata reset.txt v(up) v(dn)", ".endc", ".end"]
