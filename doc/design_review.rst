@@ -122,7 +122,8 @@ severity, the fix, and what covers it now.
      - fix
      - covered by
    * - R1
-     - From cold, an unbuffered vpre divider behind the 100 kHz vref filter charges C1 with a
+     - From cold, an unbuffered vpre divider behind the 100 kHz vref filter charges C1 with
+       a
        time constant of 1.65 µs, so vctrl is still near 0.15 V after band search and a wrong
        band is kept.
      - blocks lock_time
@@ -190,7 +191,8 @@ or the reason for none, and what covers it.
        the 10.1 % the search needs with no drift.
      - blocks lock_time
      - reach gets its own lower bound on Kvco.
-     - open. The ring bench prints kvco_norm_min at every corner (pending band-reach-budget).
+     - open. The ring bench prints kvco_norm_min at every corner (pending band-reach-
+       budget).
    * - R7
      - vpre follows vref across its 0.505 to 0.595 V window and carries the buffer's offset,
        so the preset can sit 0.325 V plus 32 mV high, and the short side of the reach falls
@@ -261,7 +263,8 @@ does the rest of RV10 after its replica loop. They stand in signoff/pending unti
      - blocks bandwidth_high
      - Band plan first, then Iu·R scaled once (R = 900 ohm, C1 = 166 pF) to centre the
        window. The pump stays plain.
-     - model bench, second release's last CI run at five corners: 4.60 to 14.09 MHz and 63.9 deg or more.
+     - model bench, second release's last CI run at five corners: 4.60 to 14.09 MHz and 63.9
+       deg or more.
        The sweep at tt with Kvco ±20 % and crossed passives gives 4.27 to 17.3 MHz with
        60.1 deg or more (doc/results/model-sweep-tt.txt). Kvco/f over the whole control
        range is still 0.61 to 1.13 per volt over the five corners (pending ring-kvco).
@@ -593,7 +596,9 @@ the third release's duty and supply work. Each of those stands in signoff/pendin
      - untested paths
      - Seven new cases, and each chosen band is checked against the plant's own table with
        the floor-or-floor-plus-one count and the tie rule.
-     - logic bench: 0 failures in 29 cases, among them the seven new ones and half_reference_trial, whose first trial runs near half the reference rate (doc/failures/logic-watchdog-alias.rst).
+     - logic bench: 0 failures in 29 cases, among them the seven new ones and
+       half_reference_trial, whose first trial runs near half the reference rate
+       (doc/failures/logic-watchdog-alias.rst).
    * - RV28
      - Six pending rows quoted stale figures, the documents disagreed on one CI run, and
        two result files held machine paths.
@@ -610,7 +615,8 @@ the third release's duty and supply work. Each of those stands in signoff/pendin
        record, with a short reset deck. The figures of the model stay in one bench, because
        the locked rows name them as the model bench's, so the split into a loop-dynamics
        bench and a jitter bench waits for a change of the locked limits.
-     - doc/cpu_time.rst from the clean-clone run of d4f5e56: 419 to 469 s a corner for the bench, 367 (ss_hot) to 404 s (tt) for
+     - doc/cpu_time.rst from the clean-clone run of d4f5e56: 419 to 469 s a corner for the
+       bench, 367 (ss_hot) to 404 s (tt) for
        its fault.
    * - RV30
      - Clean-clone runs took 316 to 414 CPU minutes at five corners.
@@ -619,7 +625,8 @@ the third release's duty and supply work. Each of those stands in signoff/pendin
        each deck's step from a halving record (make steps, make loop-step): ring bands at
        4 ps, the model's ring table at 2 ps and kicks at 1.25 ps, duty at 4 ps, startup at
        20 ns. The loop bench's decks fail their halving check above 1 ps and 2.5 ps.
-     - doc/cpu_time.rst from the clean-clone run of d4f5e56: 178.6 CPU minutes against 145, not met
+     - doc/cpu_time.rst from the clean-clone run of d4f5e56: 178.6 CPU minutes against 145,
+       not met
        (pending ci-cpu-budget, loop-bench-time), after three recorded attempts. make corners
        ran on commit 1cabd8e (doc/results/corner-BENCH-CORNER.txt): every figure holds its
        row except the loop bench at ff_cold_rc_high, whose settling deck finds no operating
@@ -669,3 +676,75 @@ each changed the plan before work began.
      - The linearity window covers drifted lock points, and make model-band-drift gives
        bandwidth and phase margin there.
      - with the model's repair (pending rv22-band-cases).
+
+8. Review of the repairs of the second release
+==============================================
+
+The repairs of the second release were reviewed on the commit that carried them, with the
+model checked against a fine band sweep held out from it, the logic run against cases of the
+reviewers' own in Icarus and in OpenSTA, the CI's cost taken from its logs, and the documents
+read against the record. A second review of the repair order followed. The table gives the
+findings that this release answers. RV33 to RV39 and RO3 and RO4 belong to the loop bench's
+and the records' repair that follows, and stand in signoff/pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 26 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - RV31
+     - With the pump dead at N = 9 the logic asserted lock 19 times in 40 µs and never set
+       cal_fail, because a count over K·W = 128 cycles passes a ring running free within
+       1/128 of N·fref.
+     - wrong figure
+     - Lock needs K windows with exact counts in which the detector's wide flag never rose.
+       A
+       loss within the first windows after lock counts as a failed acquisition, and the
+       failure count clears only once lock has held.
+     - logic bench cases dead_pump_n6 to dead_pump_n12 and kept_band_off at 0.1, 0.5, 1 and
+       2 %, each ending in cal_fail with out_en low and no false lock; the settling and
+       transistor runs of the loop bench count no wide cycle after lock
+   * - RV32
+     - A single 4 ns vreg_ok pulse let the search run, a brown-out in lock ended in cal_fail
+       with reg_ready high, and no block drove vreg_ok.
+     - untested
+     - A power-good comparator on vreg in the top drives vreg_ok. The logic filters it over
+       several cycles, waits for it under the power-up timeout and watches it from then on.
+     - logic bench cases vreg_ok_single_pulse, brown_out_1us, brown_out_100us and
+       regulator_never_ready; the startup bench prints the comparator's thresholds and delay
+       at each CI corner
+   * - RV40
+     - A 1.8 ns source latency on fb left the worst crossing at +900.6 ps, since the
+       asynchronous bound ignores latency.
+     - untested
+     - The in-lock half-cycle window is timed as a synchronous path with fb's latency.
+     - tests/test_sdc.py, negative slack at 1.8 ns on the slow cells; the logic bench prints
+       the path's slack at the divider bench's latency (in_lock_slack_ps,
+       in_lock_slack_ss_ps)
+   * - RO1
+     - With the kept band 0.1 % off, fb drifts 4 ps a cycle and a level of fb sampled on ref
+       changes only every few hundred cycles.
+     - wrong fix
+     - The lock test reads the detector's pulse widths through its wide flag, which the
+       logic bench's plant models from the phase error.
+     - the plant's wide flag in tests/test_plant.py; the loop bench's threshold deck prints
+       the flag's threshold beside the reset pulse at each CI corner
+   * - RO2
+     - A latency on a clock of an asynchronous group times nothing.
+     - wrong fix
+     - A clock on fb at the reference period, aligned with ref and carrying the latency,
+       captured at ref's falling edge with the 5 % derate.
+     - tests/test_sdc.py, negative slack at 1.8 ns on the slow cells; the logic bench prints
+       the path's slack at the divider bench's latency (in_lock_slack_ps,
+       in_lock_slack_ss_ps)
+   * - RO5
+     - A brown-out longer than the 10,000-cycle start timeout ended in FAIL, which only a
+       register write leaves.
+     - lock-up
+     - The timeout applies at power-up only. After a loss the sequence waits for vreg_ok and
+       restarts when it holds.
+     - logic bench case brown_out_100us, which outlasts the power-up timeout and relocks

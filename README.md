@@ -21,14 +21,21 @@ The model takes its loop gains where the loop locks: every band that the RTL's s
 on the corner's table, or that search may keep, is run at its lock point and 20 mV either
 side, and the loop filter's resistor is centred on those gains. The loop bench's transistor
 run takes a 100 ps reference step after eight clean cycles, and the model predicts its
-correction cycle by cycle. The jitter comes from 50 kicks and 48 noise phases, each checked
-at half the count, and is printed with flicker at 0.1 and 10 times the model's default.
+correction cycle by cycle. The jitter bench stands apart from the model bench: it picks its
+own band at N = 12 with the RTL's search, measures the lock point, the local gain and the
+pump current there, and takes the jitter from 50 kicks and 48 noise phases, each checked at
+half the count, printed with flicker at 0.1 and 10 times the model's default.
 
 CI holds three corners: tt, ss_hot (0.665 V, 105 °C) and ff_cold (0.735 V, -40 °C).
 ss_cold and ff_hot run every CI bench outside CI with the crossings (`make corners`). Each
-deck's step comes from a halving record (`make steps`, `make loop-step`). The logic waits for
-the regulator's vreg_ok, limits its acquisition to the 3 µs lock budget and flags a late
-lock, and drops lock and out_en through a watchdog on fb when the reference stops.
+deck's step comes from a halving record (`make steps`, `make loop-step`). A power-good
+comparator on vreg drives the logic's vreg_ok, which must hold for 16 reference cycles before
+the search and is watched from then on, so a brown-out drops lock and out_en and the
+sequence restarts once vreg_ok holds again. Lock needs four windows of exact counts in which
+the detector's wide flag (an up or dn pulse longer than about 0.2 ns) never rose, so a ring
+running free near N·fref can't pass. The logic limits its acquisition to the 3 µs lock
+budget and flags a late lock, and drops lock and out_en through a watchdog on fb when the
+reference stops.
 
 ## 1. Block diagram
 
@@ -52,8 +59,10 @@ nothing at ring rate sees vdd. Everything else runs on vdd.
     │               └────┘                     │
     └──────────── fb (shifted to vdd) ─────────┘
 
+ pgood: vreg_ok from vreg against vpre      pfd: wide, an up or dn pulse over about 0.2 ns
+
  ctrl (SystemVerilog, on ref): sequencer, band search, lock detector, registers
-   bias_en ldo_en ring_en l[3:0] n[3:0] m[1:0] cp_en preset out_en
+   in: ref fb vreg_ok wide    out: bias_en ldo_en ring_en l[3:0] n[3:0] m[1:0] cp_en preset out_en
 ```
 
 The logic's ports, registers and sequence are described in `doc/logic.rst`, and the loop
