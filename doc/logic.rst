@@ -471,10 +471,14 @@ are listed below.
      - vreg_ok rises 60 µs after ldo_en, past the counted wait. reg_ready follows it within
        four cycles and lock comes within 3 µs of reg_ready.
    * - slow_acquisition
+     - pump at 0.8 µA a leg at N = 10, the setting of the earlier lock test. The phase does
+       not settle within the wide flag's threshold in 15 windows, every acquisition gives
+       up and no lock comes by 15 µs, so its three checks of a late lock are listed misses.
+   * - slow_acquisition_late
      - pump at 2.2 µA a leg at N = 10. The first acquisition gives up after 15 windows, the
-       second locks 5.96 µs after regulator ready, and lock_late is set. At 0.8 to 2.1 µA
-       and at 2.3 µA the phase does not settle within the threshold in 15 windows and all
-       three acquisitions fail, as they should.
+       second locks 5.96 µs after regulator ready, and lock_late is set. At 2.1 µA and at
+       2.3 µA all three acquisitions fail, so the late lock is reached only near this
+       setting.
    * - dead_pump_n6 to dead_pump_n12
      - pump current 0, so the ring runs free at its band's frequency at the preset. Three
        acquisitions fail, cal_fail is set, and lock and out_en never rise.
@@ -500,7 +504,8 @@ otherwise one during which the detector's wide flag rises while vreg_ok has stay
 A check that misses counts as a failure unless its case and check are listed under
 listed_misses in ``tests/cases/logic_cases.json`` with a reason. The bench prints a listed
 miss with its reason and prints the whole list, and a listed miss that no longer occurs
-counts as a failure. No case is listed at present.
+counts as a failure. The three late-lock checks of slow_acquisition are listed, with the
+reason given in the table above.
 
 The reset test runs from reset through ring_en rising and one whole search, and counts every
 output bit that is ever X or Z. The results below are from one run of ``benches/logic.py``
@@ -520,7 +525,7 @@ output bit that is ever X or Z. The results below are from one run of ``benches/
      - 49.9 s for the whole bench, its timing runs included
    * - cases
      - at least 10
-     - 45
+     - 46
      -
    * - reset_unknown_bits
      - at most 0

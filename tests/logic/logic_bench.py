@@ -789,9 +789,8 @@ async def regulator_late(dut, record):
     watch.close(record)
 
 
-@case
-async def slow_acquisition(dut, record):
-    value = setting("slow_acquisition")
+async def slow_lock(dut, record, name):
+    value = setting(name)
     params = plant_params(value)
     loop, watch = await cold_start(dut, params, value["ratio"])
     ready = first_cycle(loop.column("reg_ready"))
@@ -809,6 +808,16 @@ async def slow_acquisition(dut, record):
     events = await read_register(loop, "events")
     record.check("EVENTS shows lock_late", events == 0x1, f"{events:#04x}")
     watch.close(record)
+
+
+@case
+async def slow_acquisition(dut, record):
+    await slow_lock(dut, record, "slow_acquisition")
+
+
+@case
+async def slow_acquisition_late(dut, record):
+    await slow_lock(dut, record, "slow_acquisition_late")
 
 
 @case
