@@ -146,6 +146,7 @@ KICK_MINIMUM   = 0.2e-3
 GAP_LIMIT      = 1e-3
 ERROR_LIMIT    = 30e-12
 CYCLES_CAP     = 80e-9
+SETTLE_RSHUNT  = 1e9
 
 # ------------------------------------------------------------------------------------------
 # Wide flag of the detector
@@ -1093,6 +1094,11 @@ def settling_run(ctx, band, fit, points, cap):
         "xcp     vdd 0 up upb dn dnb iunit_cp n0 n1 n2 n3 cp_en vctrl cp",
         "xlpf    vctrl 0 preset vpre lpf",
         "",
+        # With the detector's wide flag in the deck, Newton finds no operating point at
+        # ff_cold, every node reading NaN after gmin and source stepping. A 1 GOhm shunt on
+        # every node lets gmin stepping converge there, and its 0.3 nA at vctrl moves the
+        # loop's static phase by about 6 fs against the pump's 200 uA.
+        f".options rshunt={SETTLE_RSHUNT:g}",
         transient(stop, SETTLE_TMAX, saves, name, control=False),
     ])
 
