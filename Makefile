@@ -8,7 +8,7 @@ WIRES  ?= 1
 
 RESULTS = doc/results
 
-.PHONY: all netlist model jitter lock lock-full ring-restart ring-step loop-step steps ring-bands regulator-corners pump-corners crossings corners blocks test pytest signoff ci-record clean
+.PHONY: all netlist model jitter jitter-select lock lock-full ring-restart ring-step loop-step steps ring-bands regulator-corners pump-corners crossings corners blocks test pytest signoff ci-record clean
 
 all: netlist model jitter
 
@@ -31,6 +31,18 @@ model: netlist
 jitter: netlist
 	$(PYTHON) benches/jitter.py --corner $(CORNER) \
 	  $(if $(filter tt,$(CORNER)),--plot doc/phase_noise.png)
+
+# Tap gate and group gates kicked 25 times each against their waveform model, the three
+# CI corners side by side with one ngspice run each
+JITTER_SELECT_CORNERS = tt ss_hot ff_cold
+
+jitter-select: netlist
+	mkdir -p $(RESULTS)
+	for corner in $(JITTER_SELECT_CORNERS); do echo $$corner; done | \
+	xargs -P 3 -n 1 sh -c '/usr/bin/time -f "cpu %U s, wall %e s" \
+	  $(PYTHON) benches/jitter_select.py --corner $$0 --jobs 1 \
+	  > $(RESULTS)/jitter-select-$$0.txt 2>&1; \
+	  echo "exit $$?" >> $(RESULTS)/jitter-select-$$0.txt'
 
 # The log and the plot of the settling run go to runs/loop/$(CORNER)
 lock: netlist

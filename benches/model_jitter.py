@@ -15,12 +15,13 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import model_decks  # noqa: E402
 import pump  # noqa: E402
 from ringclock import noise, sensitivity, sim  # noqa: E402
 from model_decks import (  # noqa: E402
     DIODE_FINS, FREF, KICK_INPUT, KICK_NODE, NOISE_RATIO, OUTPUT_DIVIDE, PRESET, RESTART,
-    BenchError, junctions, kick_probe, loop_gates, plateau_frequency, ring_deck, run_ring,
-    study_lines, study_rows)
+    STUDY_SHARE, BenchError, junctions, kick_probe, loop_gates, margin_to, plateau_frequency,
+    ring_deck, run_ring, study_lines, study_rows)
 
 # ------------------------------------------------------------------------------------------
 # Kicks and noise phases, each set by its halving study (doc/results/step-model-CORNER.txt)
@@ -45,6 +46,8 @@ SUPPLY_STEP     = 10e-3
 STEP_SETTLE     = 0.3e-9
 NOISE_PHASES    = 48
 WAVE_POINTS     = 600
+SELECT_KICKS    = 25
+PATH_SCALE      = False
 
 NOISE_FREQUENCIES = np.logspace(3, 9.5, 66)
 # one point a decade
@@ -583,7 +586,7 @@ def split_spectrum(path):
 
 
 def loop_noise(ctx, vctrl, ratio, load, tag=""):
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(model_decks.WORKERS) as pool:
         jobs = [pool.submit(sim.run_deck, ctx.directory, f"loop_noise{tag}",
                             loop_noise_deck(ctx, vctrl, ratio, tag)),
                 pool.submit(sim.run_deck, ctx.directory, f"regulator_noise{tag}",
@@ -666,14 +669,41 @@ def kick_assignment(code, edges, count=KICK_COUNT):
     return first, second
 
 
-def sensitivities(kicked, waves, caps, period, level, halve=False):
+def path_nodes(code):
+    """Tap gate, group nand4 and group nand2f of the band's select path."""
+    return [node for instance, node in loop_gates(code) if re.fullmatch(r"x[tgs]\d+", instance)]
+
+
+def select_assignment(edges, nodes, count=SELECT_KICKS):
+    """(node, phase) of each kick of the select-path run, count a node at its own edges.
+
+    Two nodes one gate apart share most of their windows, so a kick that lands on a phase
+    already taken is moved on by one point of the grid.
+    """
+    dense = round(KICK_DENSE * count)
+    plan = sorted((phase, node) for node in nodes
+                  for phase in stratified_phases(edges[node], dense, count - dense))
+    nudged, last = [], -1.0
+    for phase, node in plan:
+        phase = max(phase, last + 1 / 4000)
+        if phase >= 1:
+            raise BenchError("the select-path kicks do not fit in one cycle")
+        nudged.append((node, phase))
+        last = phase
+    return nudged
+
+
+def sensitivities(kicked, waves, caps, period, level, halve=False, replace=None,
+                  path_scale=False):
     """h of every loop node on the wave grid, and the check of the waveform model.
 
     e1 and mid of the first element are kicked 50 and 25 times. The other elements' nodes
     take the kicked node of their own kind, moved onto their own edges and scaled by the
     ratio of capacitances, because a kick into either node of an element also moves the
     shared foot and the waveform model cannot see that. The select path takes the waveform
-    model scaled to the kicked nodes. halve keeps every other kick of each node.
+    model scaled to the kicked nodes. halve keeps every other kick of each node. path_scale
+    sets each select-path node's own scale from its kicks, and replace maps a node to a
+    curve on the wave grid that is used as it stands.
     """
     model_h = sensitivity.waveform_sensitivity(waves, caps, period)
     grid = (np.arange(WAVE_POINTS) + 0.5) / WAVE_POINTS
@@ -699,7 +729,9 @@ def sensitivities(kicked, waves, caps, period, level, halve=False):
                             misfit=float(np.sqrt(np.mean((h - modelled) ** 2) /
                                                  max(np.mean(h ** 2), 1e-300))))
     used = {node: scale * values for node, values in model_h.items()}
+    origin = {node: "model" for node in used}
     for node in calibration:
+        origin[node] = "kicked"
         phase = np.array([phase for phase, _ in samples[node]])
         h = np.array([h for _, h in samples[node]])
         used[node] = sensitivity.periodic_interp(phase, h, grid)
@@ -710,15 +742,43 @@ def sensitivities(kicked, waves, caps, period, level, halve=False):
             continue
         used[node] = sensitivity.moved_sensitivity(used[source], edges[source], edges[node],
                                                    caps[source] / caps[node])
-    return dict(h=used, scale=scale, misfit=misfit, checks=checks, kicked=calibration)
+        origin[node] = "moved"
+    node_scales = {}
+    if path_scale:
+        for node in used:
+            if origin[node] == "model" and node in samples:
+                phase = np.array([phase for phase, _ in samples[node]])
+                h = np.array([h for _, h in samples[node]])
+                node_scales[node] = own_scale(h, np.interp(phase, grid, used[node], period=1))
+                used[node] = node_scales[node] * used[node]
+                origin[node] = "own scale"
+    for node, curve in (replace or {}).items():
+        if node not in used or len(curve) != len(grid):
+            raise BenchError(f"no loop node {node} on the wave grid to replace")
+        used[node] = np.asarray(curve, dtype=float)
+        origin[node] = "kicked"
+    return dict(h=used, scale=scale, misfit=misfit, checks=checks, kicked=calibration,
+                origin=origin, samples=samples, node_scales=node_scales)
+
+
+def own_scale(measured, modelled):
+    """Least-squares scale of a node's model onto its own kicks, from two kicks up."""
+    measured = np.asarray(measured, dtype=float)
+    modelled = np.asarray(modelled, dtype=float)
+    power = float(np.dot(modelled, modelled))
+    if measured.shape != modelled.shape or len(measured) < 2 or power <= 0:
+        raise BenchError("a node's own scale needs two kicks where the model is not zero")
+    return float(np.dot(measured, modelled)) / power
 
 
 # ------------------------------------------------------------------------------------------
 # Figures of one corner
 # ------------------------------------------------------------------------------------------
 
-def measure_ring(ctx, case, bands, step=KICK_STEP, tag=""):
-    """Kick runs, node capacitance and the quiet cycle at the noise case's lock point."""
+def measure_ring(ctx, case, bands, step=KICK_STEP, tag="", select=False):
+    """Kick runs, node capacitance and the quiet cycle at the noise case's lock point, and
+    with select a third run that kicks the tap gate and the group gates SELECT_KICKS times
+    each."""
     band = bands[case["code"]]
     vctrl = case["vctrl"]
     supply = regulator_voltage(ctx, band.current)
@@ -726,12 +786,19 @@ def measure_ring(ctx, case, bands, step=KICK_STEP, tag=""):
     nodes = [node for _, node in gates]
     period, reference, edges = ring_period(ctx, band, vctrl, supply, nets, f"period{tag}", step)
     first, second = kick_assignment(band.code, edges)
-    with ThreadPoolExecutor(2) as pool:
+    jobs = [(first, f"kick_e1{tag}", True), (second, f"kick_path{tag}", False)]
+    if select:
+        jobs.append((select_assignment(edges, path_nodes(band.code)), f"kick_select{tag}",
+                     False))
+    with ThreadPoolExecutor(model_decks.WORKERS) as pool:
         runs = list(pool.map(
             lambda job: kick_run(ctx, band, vctrl, supply, job[0], nets, job[1], period,
-                                 reference, step, job[2]),
-            ((first, f"kick_e1{tag}", True), (second, f"kick_path{tag}", False))))
+                                 reference, step, job[2]), jobs))
     level = supply / 2
+    selected = None
+    if select:
+        selected = dict(runs[2], **measured_sensitivity(runs[2], nodes, ring_ports, level))
+        runs = runs[:2]
     kicked = []
     for run in runs:
         found = measured_sensitivity(run, nodes, ring_ports, level)
@@ -744,20 +811,25 @@ def measure_ring(ctx, case, bands, step=KICK_STEP, tag=""):
     bias = quiet_cycle(runs[0], kicked[0]["edges"], nets, ring_ports, NOISE_PHASES)
     return dict(band=band, vctrl=vctrl, supply=supply, period=period, kicked=kicked,
                 waves={node: waves_all[node] for node in nodes}, caps=caps, per_fin=per_fin,
-                bias=bias, response=response, nodes=nodes, ring_ports=ring_ports)
+                bias=bias, response=response, nodes=nodes, ring_ports=ring_ports,
+                selected=selected)
 
 
-def ring_terms(ring, gate, halve_kicks=False, keep_phases=None):
-    """White and flicker levels of the free ring from the chosen kicks and noise phases."""
+def ring_terms(ring, gate, halve_kicks=False, keep_phases=None, replace=None,
+               path_scale=PATH_SCALE):
+    """White and flicker levels of the free ring from the chosen kicks and noise phases, in
+    all and by node."""
     found = sensitivities(ring["kicked"], ring["waves"], ring["caps"], ring["period"],
-                          ring["supply"] / 2, halve_kicks)
+                          ring["supply"] / 2, halve_kicks, replace, path_scale)
     phases = (np.arange(NOISE_PHASES) + 0.5) / NOISE_PHASES
     white, flicker = gate["white"], gate["flicker"]
     if keep_phases is not None:
         phases, white, flicker = phases[keep_phases], white[keep_phases], flicker[keep_phases]
     levels = sensitivity.ring_fractional_noise(found["h"], phases, gate["devices"], white,
                                                flicker)
-    return dict(found, **levels)
+    by_node = sensitivity.ring_noise_by_node(found["h"], phases, gate["devices"], white,
+                                             flicker)
+    return dict(found, **levels, by_node=by_node)
 
 
 def jitter_figures(case, ring, terms, gate, loop, duty, flicker_scale=1.0):
@@ -825,6 +897,112 @@ def ring_parts(case, ring, result):
             for name, part in (("white", white), ("nmos flicker", nmos), ("pmos flicker", pmos))}
 
 
+# Kind of each loop node, in loop order from the start gate
+NODE_KINDS = (("start nand2f",   r"n0"),
+              ("element mid",    r"xd\d+\.mid"),
+              ("element output", r"e\d+"),
+              ("tap gate",       r"t\d+"),
+              ("group nand4",    r"or\d+"),
+              ("group nand2f",   r"ors\d+"),
+              ("sum nand4",      r"tap"))
+
+
+def node_kind(node):
+    for kind, pattern in NODE_KINDS:
+        if re.fullmatch(pattern, str(node)):
+            return kind
+    raise BenchError(f"{node!r} is not a loop node")
+
+
+def node_shares(terms, parts):
+    """Each loop node's part of the ring's white and flicker levels, and of its jitter.
+
+    parts holds the ring's jitter (s) from its white noise alone and from each kind's
+    flicker alone. Jitter power is linear in the levels and the flicker of both kinds has
+    one spectrum, so a node's power is its share of each level times that level's power.
+    The jitter is the root of that power, negative where the node's part is.
+    """
+    white_total = sum(terms["white"].values())
+    flicker_total = sum(terms["flicker"].values())
+    if not (math.isfinite(white_total) and math.isfinite(flicker_total)
+            and white_total > 0 and flicker_total > 0):
+        raise BenchError("the ring shows no white or no flicker noise")
+    if not terms["by_node"]:
+        raise BenchError("the ring's noise is split over no node")
+    power = {name: value ** 2 for name, value in parts.items()}
+    if "white" not in power or not any(name.endswith("flicker") for name in power):
+        raise BenchError("the ring's jitter is not split into white and flicker")
+    white_power = power["white"]
+    flicker_power = sum(value for name, value in power.items() if name.endswith("flicker"))
+    rows = []
+    for node, levels in terms["by_node"].items():
+        white = sum(levels["white"].values()) / white_total
+        flicker = sum(levels["flicker"].values()) / flicker_total
+        if not (math.isfinite(white) and math.isfinite(flicker)):
+            raise BenchError(f"{node}: its noise is not finite")
+        node_power = white * white_power + flicker * flicker_power
+        rows.append(dict(node=node, kind=node_kind(node), origin=terms["origin"][node],
+                         white=white, flicker=flicker,
+                         jitter=math.copysign(math.sqrt(abs(node_power)), node_power)))
+
+    # the parts must add up to the levels they split
+    for name in ("white", "flicker"):
+        total = sum(row[name] for row in rows)
+        if abs(total - 1) > 1e-6:
+            raise BenchError(f"the nodes' {name} parts add to {100 * total:.4f} % of the ring's")
+    return rows
+
+
+def kind_shares(rows):
+    """The node rows summed by node kind, in the order of NODE_KINDS."""
+    kinds = {}
+    for row in rows:
+        entry = kinds.setdefault(row["kind"], dict(kind=row["kind"], nodes=[], white=0.0,
+                                                   flicker=0.0, power=0.0))
+        entry["nodes"].append(row["node"])
+        entry["white"] += row["white"]
+        entry["flicker"] += row["flicker"]
+        entry["power"] += math.copysign(row["jitter"] ** 2, row["jitter"])
+    order = [kind for kind, _ in NODE_KINDS]
+    result = []
+    for entry in sorted(kinds.values(), key=lambda entry: order.index(entry["kind"])):
+        power = entry.pop("power")
+        result.append(dict(entry, jitter=math.copysign(math.sqrt(abs(power)), power)))
+    return result
+
+
+def node_figures(rows):
+    """Each node's share of the ring's white noise in %, as ring_white_xd1_mid_pct."""
+    figures = {}
+    for row in rows:
+        name = "ring_white_" + re.sub(r"\W", "_", row["node"]) + "_pct"
+        if name in figures:
+            raise BenchError(f"two loop nodes print as {name}")
+        figures[name] = 100 * row["white"]
+    return figures
+
+
+def print_nodes(rows, ring_seconds):
+    log = lambda text: print(f"  {text}", file=sys.stderr)
+    log("ring noise by node (h kicked, moved from the kicked node of its kind, or the "
+        "waveform model; jitter parts add in power)")
+    log(f"  {'node':10s} {'kind':15s} {'h':8s} {'white':>8s} {'flicker':>8s} {'ps rms':>8s}")
+    for row in rows:
+        log(f"  {row['node']:10s} {row['kind']:15s} {row['origin']:8s} "
+            f"{100 * row['white']:6.1f} % {100 * row['flicker']:6.1f} % "
+            f"{row['jitter'] * 1e12:8.3f}")
+    log("ring noise by node kind")
+    log(f"  {'kind':15s} {'nodes':>5s} {'white':>8s} {'flicker':>8s} {'ps rms':>8s}")
+    for entry in kind_shares(rows):
+        log(f"  {entry['kind']:15s} {len(entry['nodes']):5d} {100 * entry['white']:6.1f} % "
+            f"{100 * entry['flicker']:6.1f} % {entry['jitter'] * 1e12:8.3f}")
+    modelled = [row for row in rows if row["origin"] == "model"]
+    power = sum(math.copysign(row["jitter"] ** 2, row["jitter"]) for row in modelled)
+    log(f"select path on the waveform model: {100 * sum(row['white'] for row in modelled):.1f} % "
+        f"of the white, {100 * sum(row['flicker'] for row in modelled):.1f} % of the flicker, "
+        f"{math.sqrt(max(power, 0.0)) * 1e12:.3f} of {ring_seconds * 1e12:.3f} ps rms")
+
+
 def print_jitter(case, ring, result):
     log = lambda text: print(f"  {text}", file=sys.stderr)
     terms = result["terms"]
@@ -865,7 +1043,8 @@ def print_jitter(case, ring, result):
     for name, value in UNSIMULATED_PS.items():
         log(f"jitter {name:22s} {value:.3f} ps rms, the plan's allocation, not simulated")
     log("jitter reference clock        not included: an ideal source outside the IP")
-    for name, value in ring_parts(case, ring, result).items():
+    parts = ring_parts(case, ring, result)
+    for name, value in parts.items():
         log(f"jitter ring, {name:16s} {value * 1e12:.3f} ps rms")
     for name, value in result["shares"].items():
         log(f"ring share at {name:10s} {value * 1e12:.3f} ps rms")
@@ -873,6 +1052,9 @@ def print_jitter(case, ring, result):
         figures = result["figures"][scale]
         log(f"jitter total, flicker x{scale:<4g}  {figures['by_source']['total'] * 1e12:.3f} ps "
             f"rms ({figures['simulated'] * 1e12:.3f} ps simulated)")
+    rows = node_shares(terms, parts)
+    print_nodes(rows, result["figures"][1.0]["by_source"]["ring"])
+    return rows
 
 
 def plot_noise(path, frequency, sources, carrier):
@@ -896,6 +1078,124 @@ def plot_noise(path, frequency, sources, carrier):
 
 
 # ------------------------------------------------------------------------------------------
+# Select path kicked against its waveform model
+# ------------------------------------------------------------------------------------------
+
+def node_samples(run):
+    """Phases and sensitivities of a run's kicks by node, in phase order."""
+    samples = {}
+    for index, node in enumerate(run["assignment"]):
+        samples.setdefault(node, []).append((run["phase"][index], run["h"][index]))
+    result = {}
+    for node, values in samples.items():
+        values.sort()
+        result[node] = (np.array([phase for phase, _ in values]),
+                        np.array([h for _, h in values]))
+    return result
+
+
+def select_nodes(samples, model_h):
+    """Each kicked node's sensitivity against the model at the bench's scale, at the same
+    phases, with its own scale from all its kicks, from alternate halves of them, and the
+    curves that the kicks give."""
+    grid = (np.arange(WAVE_POINTS) + 0.5) / WAVE_POINTS
+    rows, curves, alternate, scaled = {}, {}, {}, {}
+    for node, (phase, h) in samples.items():
+        if len(h) < 8:
+            raise BenchError(f"{node}: {len(h)} kicks, too few to check the model")
+        modelled = np.interp(phase, grid, model_h[node], period=1)
+        scale = own_scale(h, modelled)
+        rms = lambda values: float(np.sqrt(np.mean(values ** 2)))
+        rows[node] = dict(count=len(h), kicked_rms=rms(h), model_rms=rms(modelled),
+                          scale=scale, scale_even=own_scale(h[::2], modelled[::2]),
+                          scale_odd=own_scale(h[1::2], modelled[1::2]),
+                          misfit=rms(h - modelled) / rms(h),
+                          misfit_scaled=rms(h - scale * modelled) / rms(h))
+        curves[node] = sensitivity.periodic_interp(phase, h, grid)
+        alternate[node] = sensitivity.periodic_interp(phase[::2], h[::2], grid)
+        scaled[node] = scale * model_h[node]
+    return rows, curves, alternate, scaled
+
+
+def select_check(case, ring, result):
+    """The select-path run's kicks against the waveform model, and the ring share and
+    rj_rms_ps with the model, with the kicks and with each node's own scale."""
+    gate, loop, duty = result["gate"], result["loop"], result["duty"]
+    model_terms = ring_terms(ring, gate, path_scale=False)
+    samples = node_samples(ring["selected"])
+    samples = {node: samples[node] for node in path_nodes(ring["band"].code) if node in samples}
+    rows, curves, alternate, scaled = select_nodes(samples, model_terms["h"])
+    bench_scaled = ring_terms(ring, gate, path_scale=True)
+    for node, row in rows.items():
+        row["bench_scale"] = bench_scaled["node_scales"].get(node)
+        row["bench_kicks"] = model_terms["checks"].get(node, {}).get("count", 0)
+
+    variants = [("waveform model at the bench's scale", model_terms)]
+    variants += [(f"{node} kicked", ring_terms(ring, gate, replace={node: curve}, path_scale=False))
+                 for node, curve in curves.items()]
+    bench_curves = {node: bench_scaled["h"][node] for node in rows
+                    if node in bench_scaled["node_scales"]}
+    variants += [("all three kicked", ring_terms(ring, gate, replace=curves, path_scale=False)),
+                 ("all three kicked, alternate kicks",
+                  ring_terms(ring, gate, replace=alternate, path_scale=False)),
+                 ("model at each node's own scale from these kicks",
+                  ring_terms(ring, gate, replace=scaled, path_scale=False)),
+                 ("model at each node's own scale from the bench's kicks",
+                  ring_terms(ring, gate, replace=bench_curves, path_scale=False)),
+                 ("the same with n0 and tap at their own scale too", bench_scaled)]
+    shares = []
+    for name, terms in variants:
+        figures = jitter_figures(case, ring, terms, gate, loop, duty)["by_source"]
+        white = sum(terms["white"].values())
+        white_share = {node: sum(terms["by_node"][node]["white"].values()) / white
+                       for node in rows}
+        shares.append(dict(name=name, ring=figures["ring"], total=figures["total"],
+                           white=white_share))
+    return rows, shares
+
+
+def select_lines(rows, shares, limits):
+    """The record of the select-path check."""
+    lines = ["  sensitivity at the kicks' phases (model at the bench's scale; own scale is the "
+             "least-squares scale of the model onto a node's kicks)",
+             f"    {'node':6s} {'kicks':>5s} {'kicked':>9s} {'model':>9s} {'model/kicked':>12s} "
+             f"{'own scale':>9s} {'even':>6s} {'odd':>6s} {'bench':>6s} {'misfit':>7s} "
+             f"{'scaled':>7s}",
+             f"    {'':6s} {'':5s} {'s/C rms':>9s} {'s/C rms':>9s} {'':12s} {'':9s} {'':6s} "
+             f"{'':6s} {'5 kicks':>6s} {'':7s} {'misfit':>7s}"]
+    for node, row in rows.items():
+        bench = f"{row['bench_scale']:6.3f}" if row["bench_scale"] is not None else f"{'none':>6s}"
+        lines.append(f"    {node:6s} {row['count']:5d} {row['kicked_rms']:9.1f} "
+                     f"{row['model_rms']:9.1f} {row['model_rms'] / row['kicked_rms']:12.3f} "
+                     f"{row['scale']:9.3f} {row['scale_even']:6.3f} {row['scale_odd']:6.3f} "
+                     f"{bench} {100 * row['misfit']:6.1f}% {100 * row['misfit_scaled']:6.1f}%")
+    nodes = list(rows)
+    lines += ["  ring share and rj_rms_ps by the sensitivity of the three nodes, with each node's "
+              "part of the ring's white noise",
+              f"    {'sensitivity':60s} {'ring ps':>8s} {'rj ps':>7s} "
+              + " ".join(f"{node:>6s}" for node in nodes)]
+    for share in shares:
+        lines.append(f"    {share['name']:60s} {share['ring'] * 1e12:8.3f} "
+                     f"{share['total'] * 1e12:7.3f} "
+                     + " ".join(f"{100 * share['white'][node]:5.1f}%" for node in nodes))
+    by_name = {share["name"]: share for share in shares}
+    kicked = by_name["all three kicked"]
+    margin = margin_to(limits["rj_rms_ps"], kicked["total"] * 1e12)
+    lines += ["  rj_rms_ps against the three nodes kicked, each move as a share of a tenth of "
+              f"the margin ({margin:.4f} ps at the kicked figure)",
+              f"    {'sensitivity':60s} {'rj ps':>7s} {'move ps':>8s} {'of tenth':>8s} "
+              f"{'ring move':>9s}"]
+    for share in shares:
+        if share is kicked:
+            continue
+        move = (share["total"] - kicked["total"]) * 1e12
+        lines.append(f"    {share['name']:60s} {share['total'] * 1e12:7.3f} {move:+8.4f} "
+                     f"{abs(move) / (STUDY_SHARE * margin):8.2f} "
+                     f"{100 * (share['ring'] / kicked['ring'] - 1):+8.1f}%")
+    return lines
+
+
+# ------------------------------------------------------------------------------------------
 # The jitter bench's figures, and their halving study
 # ------------------------------------------------------------------------------------------
 
@@ -907,10 +1207,10 @@ def bench_jitter(ctx, case, bands, cost, plot=None):
     duty = reset_width(ctx) * FREF
     cost.charge("reset width")
     result = estimate(ctx, case, ring, duty, cost)
-    print_jitter(case, ring, result)
+    rows = print_jitter(case, ring, result)
     if plot:
         plot_noise(plot, NOISE_FREQUENCIES, result["figures"][1.0]["sources"], NOISE_RATIO * FREF)
-    return bench_figures(result["figures"])
+    return dict(bench_figures(result["figures"]), **node_figures(rows))
 
 
 def figure_name(source):

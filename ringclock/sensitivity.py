@@ -189,18 +189,8 @@ def calibrate(measured, modelled):
 # Noise of the free ring
 # ------------------------------------------------------------------------------------------
 
-def ring_fractional_noise(sensitivity, noise_phases, devices, white, flicker):
-    """One-sided fractional frequency noise of the free ring from each device.
-
-    sensitivity maps each loop node to h (s/C) on a uniform grid over the cycle. devices is a
-    list of (node, device, sign, kind): the node that the device's current reaches, a name
-    shared by every entry of one physical device, +1 where its current charges the node and
-    -1 where it discharges it, and its kind (nmos or pmos). white and flicker hold each
-    device's current noise (A^2/Hz, flicker at its reference frequency) at noise_phases,
-    one column a device. A device's entries add coherently, different devices in power, and
-    flicker is averaged over the cycle before it is squared because it is slow.
-    Returns the white level and, by kind, the flicker level at the reference frequency.
-    """
+def _device_amplitudes(sensitivity, noise_phases, devices, white, flicker):
+    """White and flicker amplitude of every entry, h times the device's noise, on the grid."""
     white = np.asarray(white, dtype=float)
     flicker = np.asarray(flicker, dtype=float)
     shape = (len(noise_phases), len(devices))
@@ -217,26 +207,64 @@ def ring_fractional_noise(sensitivity, noise_phases, devices, white, flicker):
     white_amplitude = periodic_interp(noise_phases, np.sqrt(white), grid)
     flicker_amplitude = periodic_interp(noise_phases, np.sqrt(flicker), grid)
 
-    coherent_white, coherent_flicker, kind_of = {}, {}, {}
+    entries, kind_of = [], {}
     for column, (node, device, sign, kind) in enumerate(devices):
         if node not in sensitivity:
             raise SensitivityError(f"no sensitivity for node {node}")
         if sign not in (-1, 1):
             raise SensitivityError(f"sign of {device} must be +1 or -1")
-        h = sign * sensitivity[node]
-        coherent_white[device] = coherent_white.get(device, 0) + h * white_amplitude[:, column]
-        coherent_flicker[device] = (coherent_flicker.get(device, 0)
-                                    + h * flicker_amplitude[:, column])
         if kind_of.setdefault(device, kind) != kind:
             raise SensitivityError(f"device {device} is given two kinds")
-    white_level = {}
-    flicker_level = {}
-    for device, amplitude in coherent_white.items():
-        kind = kind_of[device]
-        white_level[kind] = white_level.get(kind, 0.0) + float(np.mean(amplitude ** 2))
-        flicker_level[kind] = (flicker_level.get(kind, 0.0)
-                               + float(np.mean(coherent_flicker[device])) ** 2)
+        h = sign * sensitivity[node]
+        entries.append((node, device, kind, h * white_amplitude[:, column],
+                        h * flicker_amplitude[:, column]))
+    return entries
+
+
+def ring_fractional_noise(sensitivity, noise_phases, devices, white, flicker):
+    """One-sided fractional frequency noise of the free ring from each device.
+
+    sensitivity maps each loop node to h (s/C) on a uniform grid over the cycle. devices is a
+    list of (node, device, sign, kind): the node that the device's current reaches, a name
+    shared by every entry of one physical device, +1 where its current charges the node and
+    -1 where it discharges it, and its kind (nmos or pmos). white and flicker hold each
+    device's current noise (A^2/Hz, flicker at its reference frequency) at noise_phases,
+    one column a device. A device's entries add coherently, different devices in power, and
+    flicker is averaged over the cycle before it is squared because it is slow.
+    Returns the white level and, by kind, the flicker level at the reference frequency.
+    """
+    by_node = ring_noise_by_node(sensitivity, noise_phases, devices, white, flicker)
+    white_level, flicker_level = {}, {}
+    for parts in by_node.values():
+        for kind, value in parts["white"].items():
+            white_level[kind] = white_level.get(kind, 0.0) + value
+        for kind, value in parts["flicker"].items():
+            flicker_level[kind] = flicker_level.get(kind, 0.0) + value
     return dict(white=white_level, flicker=flicker_level)
+
+
+def ring_noise_by_node(sensitivity, noise_phases, devices, white, flicker):
+    """The ring's white and flicker levels split over the nodes that the devices reach.
+
+    A device that reaches two nodes adds coherently over them, so each node takes the part
+    of that device's power in step with its own entry: the mean of its entry times the
+    device's sum. The parts add exactly to ring_fractional_noise's levels, and a node whose
+    entry works against its device's other entry can take a negative part.
+    Returns, for each node, its white and flicker levels by kind.
+    """
+    entries = _device_amplitudes(sensitivity, noise_phases, devices, white, flicker)
+    white_sum, flicker_sum = {}, {}
+    for _, device, _, white_part, flicker_part in entries:
+        white_sum[device] = white_sum.get(device, 0) + white_part
+        flicker_sum[device] = flicker_sum.get(device, 0) + flicker_part
+    result = {}
+    for node, device, kind, white_part, flicker_part in entries:
+        parts = result.setdefault(node, dict(white={}, flicker={}))
+        parts["white"][kind] = (parts["white"].get(kind, 0.0)
+                                + float(np.mean(white_part * white_sum[device])))
+        parts["flicker"][kind] = (parts["flicker"].get(kind, 0.0)
+                                  + float(np.mean(flicker_part) * np.mean(flicker_sum[device])))
+    return result
 
 
 def ring_ssb(frequency_hz, carrier_hz, white, flicker, reference_hz, exponent,

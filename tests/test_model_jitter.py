@@ -405,3 +405,159 @@ def test_figure_names_refuse_a_source_without_words():
     assert jitter.figure_name("Pump and bias") == "rj_pump_and_bias_ps"
     with pytest.raises(decks.BenchError):
         jitter.figure_name(" - ")
+
+
+# ------------------------------------------------------------------------------------------
+# Ring share by node
+# ------------------------------------------------------------------------------------------
+
+def levels(white, flicker, origin):
+    by_node = {node: {"white": {"nmos": value}, "flicker": {"pmos": flicker[node]}}
+               for node, value in white.items()}
+    return {"white": {"nmos": sum(white.values())}, "flicker": {"pmos": sum(flicker.values())},
+            "by_node": by_node, "origin": origin}
+
+
+def test_node_shares_split_each_level_and_its_power():
+    terms = levels({"e1": 3e-16, "t1": 1e-16}, {"e1": 1e-17, "t1": 3e-17},
+                   {"e1": "kicked", "t1": "model"})
+    parts = {"white": 1.0e-12, "nmos flicker": 0.0, "pmos flicker": 0.5e-12}
+    rows = {row["node"]: row for row in jitter.node_shares(terms, parts)}
+    assert rows["e1"]["white"] == pytest.approx(0.75) and rows["t1"]["flicker"] == pytest.approx(0.75)
+    assert rows["e1"]["jitter"] == pytest.approx(np.sqrt(0.75 * 1e-24 + 0.25 * 0.25e-24))
+    assert rows["t1"]["jitter"] == pytest.approx(np.sqrt(0.25 * 1e-24 + 0.75 * 0.25e-24))
+    assert rows["t1"]["origin"] == "model"
+    power = sum(row["jitter"] ** 2 for row in rows.values())
+    assert power == pytest.approx(1.25e-24)
+
+
+def test_node_shares_keep_a_negative_part_negative():
+    terms = levels({"e1": 5e-16, "xd1.mid": -1e-16}, {"e1": 1e-17, "xd1.mid": 0.0},
+                   {"e1": "kicked", "xd1.mid": "kicked"})
+    rows = {row["node"]: row for row in jitter.node_shares(
+        terms, {"white": 1e-12, "nmos flicker": 0.1e-12, "pmos flicker": 0.1e-12})}
+    assert rows["xd1.mid"]["jitter"] == pytest.approx(-np.sqrt(0.25e-24))
+
+
+def test_node_shares_without_flicker_fail():
+    terms = levels({"e1": 1e-16}, {"e1": 0.0}, {"e1": "kicked"})
+    with pytest.raises(decks.BenchError):
+        jitter.node_shares(terms, {"white": 1e-12, "pmos flicker": 0.0})
+
+
+BAND_ONE = {"n0": 0.6, "xd1.mid": 0.3, "e1": 1.1, "xd2.mid": -0.2, "e2": 0.9, "xd3.mid": 0.4,
+            "e3": 0.8, "t1": 2.8, "or0": 1.3, "ors0": 1.5, "tap": 0.5}
+PARTS = {"white": 1.0e-12, "nmos flicker": 0.1e-12, "pmos flicker": 0.1e-12}
+
+
+def band_one(white):
+    flicker = {node: 1e-18 for node in white}
+    return levels({node: value * 1e-16 for node, value in white.items()}, flicker,
+                  {node: "kicked" for node in white})
+
+
+def test_white_shares_by_node_and_kind_add_to_the_ring():
+    rows = jitter.node_shares(band_one(BAND_ONE), PARTS)
+    figures = jitter.node_figures(rows)
+    assert figures["ring_white_t1_pct"] == pytest.approx(28.0)
+    assert figures["ring_white_xd2_mid_pct"] == pytest.approx(-2.0)
+    assert figures["ring_white_n0_pct"] == pytest.approx(6.0)
+    assert len(figures) == 11 and sum(figures.values()) == pytest.approx(100.0)
+    kinds = {entry["kind"]: entry for entry in jitter.kind_shares(rows)}
+    assert kinds["element output"]["white"] == pytest.approx(0.28)
+    assert kinds["element mid"]["white"] == pytest.approx(0.05)
+    assert kinds["element output"]["nodes"] == ["e1", "e2", "e3"]
+    assert kinds["group nand2f"]["white"] == pytest.approx(0.15)
+    assert [entry["kind"] for entry in jitter.kind_shares(rows)][0] == "start nand2f"
+    power = sum(np.copysign(entry["jitter"] ** 2, entry["jitter"]) for entry in kinds.values())
+    assert power == pytest.approx(PARTS["white"] ** 2 + 2 * PARTS["pmos flicker"] ** 2)
+
+
+def test_white_shares_follow_their_nodes_in_either_order():
+    forward = jitter.node_figures(jitter.node_shares(band_one(BAND_ONE), PARTS))
+    swapped = dict(BAND_ONE, t1=BAND_ONE["or0"], or0=BAND_ONE["t1"])
+    backward = jitter.node_figures(jitter.node_shares(band_one(swapped), PARTS))
+    assert forward["ring_white_t1_pct"] > forward["ring_white_or0_pct"]
+    assert backward["ring_white_or0_pct"] == pytest.approx(forward["ring_white_t1_pct"])
+    assert backward["ring_white_t1_pct"] == pytest.approx(forward["ring_white_or0_pct"])
+
+
+def test_garbled_node_noise_fails():
+    garbled = band_one(BAND_ONE)
+    garbled["by_node"]["t1"]["white"]["nmos"] = float("nan")
+    with pytest.raises(decks.BenchError):
+        jitter.node_shares(garbled, PARTS)
+    short = band_one(BAND_ONE)
+    del short["by_node"]["ors0"]
+    with pytest.raises(decks.BenchError):
+        jitter.node_shares(short, PARTS)
+    stranger = band_one(dict(BAND_ONE, x9=0.0))
+    with pytest.raises(decks.BenchError):
+        jitter.node_shares(stranger, PARTS)
+    with pytest.raises(decks.BenchError):
+        jitter.node_shares(band_one(BAND_ONE), {"white": 1e-12})
+    with pytest.raises(decks.BenchError):
+        jitter.node_shares(dict(band_one(BAND_ONE), by_node={}), PARTS)
+
+
+# ------------------------------------------------------------------------------------------
+# Select path against its waveform model
+# ------------------------------------------------------------------------------------------
+
+def test_select_assignment_kicks_each_node_at_its_own_edges():
+    edges = {"t1": (0.10, 0.60), "or0": (0.12, 0.62), "ors0": (0.15, 0.65)}
+    plan = jitter.select_assignment(edges, list(edges))
+    phases = np.array([phase for _, phase in plan])
+    assert len(plan) == 3 * jitter.SELECT_KICKS and np.all(np.diff(phases) > 0)
+    for node, node_edges in edges.items():
+        mine = [phase for name, phase in plan if name == node]
+        assert len(mine) == jitter.SELECT_KICKS
+        # a kick moved on by one grid point can cross into a window
+        assert 18 <= sum(in_window(phase, node_edges) for phase in mine) <= 19
+
+
+def test_select_assignment_that_overflows_the_cycle_fails():
+    edges = {node: (0.9, 0.95) for node in ("t1", "or0")}
+    with pytest.raises(decks.BenchError):
+        jitter.select_assignment(edges, list(edges), count=3000)
+
+
+def test_own_scale_finds_the_scale_in_either_direction():
+    modelled = np.array([100.0, -40.0, 300.0, 0.0, 20.0])
+    assert jitter.own_scale(0.7 * modelled, modelled) == pytest.approx(0.7)
+    assert jitter.own_scale(modelled, 0.7 * modelled) == pytest.approx(1 / 0.7)
+    with pytest.raises(decks.BenchError):
+        jitter.own_scale([1.0], [2.0])
+    with pytest.raises(decks.BenchError):
+        jitter.own_scale([1.0, 2.0], [0.0, 0.0])
+
+
+def test_select_nodes_read_the_model_high_against_its_kicks():
+    grid = (np.arange(jitter.WAVE_POINTS) + 0.5) / jitter.WAVE_POINTS
+    model_h = {"t1": 1000 * np.exp(-((grid - 0.3) / 0.02) ** 2),
+               "or0": -500 * np.exp(-((grid - 0.35) / 0.02) ** 2)}
+    phase = np.linspace(0.25, 0.40, 25)
+    samples = {"t1": (phase, 0.7 * np.interp(phase, grid, model_h["t1"])),
+               "or0": (phase, 1.4 * np.interp(phase, grid, model_h["or0"]))}
+    rows, curves, alternate, scaled = jitter.select_nodes(samples, model_h)
+    assert rows["t1"]["scale"] == pytest.approx(0.7) and rows["or0"]["scale"] == pytest.approx(1.4)
+    assert rows["t1"]["model_rms"] / rows["t1"]["kicked_rms"] == pytest.approx(1 / 0.7)
+    assert rows["t1"]["scale_even"] == pytest.approx(0.7) and rows["t1"]["misfit_scaled"] < 1e-9
+    assert rows["or0"]["misfit"] == pytest.approx(abs(1 - 1 / 1.4))
+    assert scaled["t1"] == pytest.approx(0.7 * model_h["t1"])
+    assert curves["t1"].shape == alternate["t1"].shape == grid.shape
+
+
+def test_select_nodes_with_few_kicks_fail():
+    grid = (np.arange(jitter.WAVE_POINTS) + 0.5) / jitter.WAVE_POINTS
+    with pytest.raises(decks.BenchError):
+        jitter.select_nodes({"t1": (np.array([0.1, 0.2, 0.3]), np.ones(3))},
+                            {"t1": np.ones(len(grid))})
+
+
+def test_node_samples_sort_each_node_by_phase():
+    run = {"assignment": ["t1", "or0", "t1"], "phase": np.array([0.6, 0.2, 0.1]),
+           "h": np.array([1.0, 2.0, 3.0])}
+    samples = jitter.node_samples(run)
+    assert list(samples["t1"][0]) == [0.1, 0.6] and list(samples["t1"][1]) == [3.0, 1.0]
+    assert list(samples["or0"][1]) == [2.0]

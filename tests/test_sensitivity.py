@@ -219,6 +219,48 @@ def test_bad_noise_input_fails():
                                           np.zeros((4, 1)), np.zeros((4, 1)))
 
 
+def test_node_parts_of_a_shared_device_follow_their_own_entries():
+    phases = (np.arange(8) + 0.5) / 8
+    h = {"a": flat(100.0), "b": flat(300.0)}
+    devices = [("a", "x.N5", -1, "nmos"), ("b", "x.N5", -1, "nmos")]
+    density = np.full((8, 2), 1e-24)
+    parts = sensitivity.ring_noise_by_node(h, phases, devices, density, 4 * density)
+    assert parts["a"]["white"]["nmos"] == pytest.approx(100 * 400 * 1e-24, rel=1e-9)
+    assert parts["b"]["white"]["nmos"] == pytest.approx(300 * 400 * 1e-24, rel=1e-9)
+    assert parts["b"]["flicker"]["nmos"] == pytest.approx(300 * 400 * 4e-24, rel=1e-9)
+    swapped = sensitivity.ring_noise_by_node({"a": h["b"], "b": h["a"]}, phases, devices,
+                                             density, 4 * density)
+    assert swapped["a"]["white"]["nmos"] == pytest.approx(3 * swapped["b"]["white"]["nmos"])
+
+
+def test_node_parts_add_to_the_ring_levels_and_can_be_negative():
+    phases = (np.arange(8) + 0.5) / 8
+    grid = (np.arange(GRID) + 0.5) / GRID
+    h = {"a": 200 * np.sin(2 * np.pi * grid), "b": -50 * np.sin(2 * np.pi * grid),
+         "c": flat(30.0)}
+    devices = [("a", "x.N1", -1, "nmos"), ("b", "x.N1", -1, "nmos"), ("c", "x.N2", 1, "pmos")]
+    white = np.full((8, 3), 1e-24)
+    flicker = np.full((8, 3), 2e-24)
+    parts = sensitivity.ring_noise_by_node(h, phases, devices, white, flicker)
+    levels = sensitivity.ring_fractional_noise(h, phases, devices, white, flicker)
+    for kind in ("nmos", "pmos"):
+        for level in ("white", "flicker"):
+            total = sum(part[level].get(kind, 0.0) for part in parts.values())
+            assert total == pytest.approx(levels[level][kind], rel=1e-9)
+    assert parts["b"]["white"]["nmos"] < 0 < parts["a"]["white"]["nmos"]
+
+
+def test_node_parts_of_garbled_noise_fail():
+    phases = (np.arange(4) + 0.5) / 4
+    devices = [("a", "x.N1", 1, "pmos")]
+    with pytest.raises(sensitivity.SensitivityError):
+        sensitivity.ring_noise_by_node({"a": flat(1.0)}, phases, devices,
+                                       np.full((4, 1), np.nan), np.zeros((4, 1)))
+    with pytest.raises(sensitivity.SensitivityError):
+        sensitivity.ring_noise_by_node({"b": flat(1.0)}, phases, devices,
+                                       np.zeros((4, 1)), np.zeros((4, 1)))
+
+
 def test_flicker_scale_moves_only_the_flicker():
     frequency = np.array([1e4, 1e6, 1e8])
     base = sensitivity.ring_ssb(frequency, 3e9, 1e-20, 1e-18, 1e6, 1.0)
