@@ -82,6 +82,10 @@ log ends with the CPU of every simulator child as "child cpu time".
    * - rj_ring_ps, rj_pump_and_bias_ps, rj_filter_ps, rj_regulator_ps
      - each simulated source alone, in the closed loop
      - none
+   * - ring_white_NODE_pct (ring_white_t1_pct, ring_white_xd1_mid_pct)
+     - each loop node's share of the ring's white fractional frequency noise in %, one line
+       a node of the kept band's loop, adding up to 100 (section 5)
+     - none
 
 `python3 benches/jitter.py --corner CORNER --step-study` (make step-jitter) runs the band
 search and the lock point at 2 and 1 ps, the kick decks at 1.25 and 0.625 ps, and the
@@ -289,9 +293,10 @@ rms, from the jitter bench's run of section 8.
      - 1076
      - 35 %
 
-The model places the select path's sensitivity within about 1.4 times of the kicks but
-misses the element nodes' shapes, which is why those nodes use their kicked kind. Its
-scale a was 0.771 at tt.
+The model places the select path's sensitivity within about 1.4 times of these five kicks
+but misses the element nodes' shapes, which is why those nodes use their kicked kind. Its
+scale a was 0.771 at tt. Section 9 checks the three heaviest select-path nodes against 25
+kicks each.
 
 5. Device noise over the cycle
 ==============================
@@ -311,6 +316,16 @@ devices add in power. Flicker is slow, so each device's flicker amplitude is wei
 and averaged over the cycle before it is squared, NMOS and PMOS apart. The noise densities
 are interpolated linearly between phases onto the 600-point grid of the sensitivity. The
 halving check repeats the estimate on the alternate 24 phases.
+
+The ring's white and flicker levels are split over the loop nodes. A node takes the part of
+each device's power that its own entry carries, the cycle mean of its h-weighted noise times
+the device's sum over its nodes, so the parts add up to the ring's levels exactly. A node
+whose entry works against the device's other entry (mid against the output of an element)
+can take a small negative part. A node's part of the ring's jitter is its share of the white
+level times the white jitter power plus its share of the flicker level times the flicker
+jitter power, and these parts add in power. The log prints a table by node and one by node
+kind, and the bench fails when the parts do not add up to the levels or a level is not
+finite.
 
 6. Flicker
 ==========
@@ -332,12 +347,13 @@ that current, conductance and capacitance.
 8. Figures at tt
 ================
 
-The table gives the figures of one run of the jitter bench, `signoff sim
-signoff/ringclock.toml jitter --corner tt` on the tree of commit e115ab1 with the bench
-split from the model bench, model on schematic netlists. The search kept band 1 at N = 12,
-with its lock point at 0.2503 V, Kvco/f 1.356 per volt, Icp 248.7 uA and the filter at
-680 ohm, 166 pF and 2.5 pF. rj_rms_ps reads 1.85001 ps, as the model bench did at tt in
-the CI record of 74e4597, and the two flicker totals round to its 1.84 and 1.99 ps.
+The table gives the figures of one run of the jitter bench, `python3 benches/jitter.py
+--corner tt` on commit bc1e59b, model on schematic netlists. The search kept band 1 at
+N = 12, with its lock point at 0.2503 V, Kvco/f 1.356 per volt, Icp 248.7 uA and the filter
+at 680 ohm, 166 pF and 2.5 pF. rj_rms_ps reads 1.8505 ps. The run on the tree of commit
+e115ab1 read 1.85001 ps, and the whole move is the pump-and-bias term (0.350 ps there), as
+the detector's reset pulse now holds both pump legs on for 1.08 % of a cycle against 1.06 %.
+The detector has gained its wide flag in between.
 
 .. list-table::
    :header-rows: 1
@@ -353,7 +369,7 @@ the CI record of 74e4597, and the two flicker totals round to its 1.84 and 1.99 
    * - ring white, NMOS flicker, PMOS flicker
      - 1.006, 0.098, 0.109 ps
    * - pump and bias (rj_pump_and_bias_ps)
-     - 0.350 ps
+     - 0.353 ps
    * - filter (rj_filter_ps)
      - 0.319 ps
    * - regulator (rj_regulator_ps)
@@ -361,7 +377,7 @@ the CI record of 74e4597, and the two flicker totals round to its 1.84 and 1.99 
    * - simulated total
      - 1.756 ps
    * - total with the carried terms (rj_rms_ps)
-     - 1.850 ps
+     - 1.851 ps
    * - flicker x0.1 (rj_flicker_low_ps)
      - 1.836 ps
    * - flicker x10 (rj_flicker_high_ps)
@@ -369,10 +385,74 @@ the CI record of 74e4597, and the two flicker totals round to its 1.84 and 1.99 
    * - supply gain, ring load on vreg
      - 8.887 GHz/V, 1.344 mA, 7.007 mS, 1.100 pF
    * - pump on, share of a cycle
-     - 1.06 %
+     - 1.08 %
 
-The CPU of each part of that run follows, on a machine shared with other runs. The plan
-allows the jitter bench 26 CPU minutes over the three CI corners, 520 s a corner.
+The ring's noise by node kind in the same run follows. The ps column is each kind's part of
+the ring's 1.016 ps, and the parts add in power. The nodes other than e1 and mid of the
+first element take their sensitivity as section 4 describes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node kind
+     - nodes
+     - sensitivity
+     - white
+     - flicker
+     - ps rms
+   * - start nand2f
+     - n0
+     - waveform model
+     - 6.0 %
+     - 6.0 %
+     - 0.248
+   * - element mid
+     - xd1.mid, xd2.mid, xd3.mid
+     - kicked, moved
+     - 14.7 %
+     - 4.7 %
+     - 0.387
+   * - element output
+     - e1, e2, e3
+     - kicked, moved
+     - 10.4 %
+     - 3.7 %
+     - 0.325
+   * - tap gate
+     - t1
+     - waveform model
+     - 36.5 %
+     - 60.9 %
+     - 0.618
+   * - group nand4
+     - or0
+     - waveform model
+     - 13.1 %
+     - 16.0 %
+     - 0.368
+   * - group nand2f
+     - ors0
+     - waveform model
+     - 14.5 %
+     - 5.3 %
+     - 0.384
+   * - sum nand4
+     - tap
+     - waveform model
+     - 4.9 %
+     - 3.4 %
+     - 0.224
+
+The five select-path nodes carry 74.9 % of the ring's white noise and 91.6 % of its
+flicker, 0.882 ps of the ring's 1.016 ps. The light tap gate t1 alone carries 36.5 % of
+the white noise and 60.9 % of the flicker, so the ring's share rests mostly on the
+waveform model's sensitivity. Section 9 checks that model against 25 kicks a node. Within
+the elements the three mids carry 4.7 to 5.0 % each and the three outputs 3.2 to 3.8 %.
+
+The CPU of each part of that run follows. The machine was shared with about twenty other
+simulator runs (load average 21 on eight cores), so these figures read high. The run on
+the tree of commit e115ab1 took 503.2 s, 364.2 s of it in the kick decks. The plan allows
+the jitter bench 26 CPU minutes over the three CI corners, 520 s a corner.
 
 .. list-table::
    :header-rows: 1
@@ -380,19 +460,19 @@ allows the jitter bench 26 CPU minutes over the three CI corners, 520 s a corner
    * - part
      - CPU
    * - band search, four ring decks at 2 ps (bands 8, 4, 2 and 1)
-     - 82.4 s
+     - 93.4 s
    * - lock point, two decks at 2 ps
-     - 32.8 s
+     - 30.1 s
    * - pump sweep
-     - 2.9 s
+     - 2.3 s
    * - kick decks (period run, two kick runs, regulator operating point, fin capacitance)
-     - 364.2 s
+     - 492.3 s
    * - detector reset width
-     - 4.4 s
+     - 11.3 s
    * - .noise (48 phases of the loop gates, pump, filter, regulator)
-     - 16.4 s
+     - 24.2 s
    * - jitter bench in all
-     - 503.2 s
+     - 653.7 s
 
 `make jitter` at tt also writes the phase noise by source at the output to
 doc/phase_noise.png. The plot there now was made by make model-sweep on the tree of commit
@@ -402,12 +482,150 @@ The first figures of the estimate, from runs before R1 was re-centred to 680 ohm
 band 1 at 0.25 V, Icp 249.1 uA), gave 1.699 ps for rj_rms_ps with the kick decks at 276 to
 315 s of CPU.
 
-9. Limits
-=========
+9. Select path against 25 kicks a node
+======================================
+
+`make jitter-select` runs benches/jitter_select.py at tt, ss_hot and ff_cold side by side,
+each with one ngspice run at a time, and writes each log to
+doc/results/jitter-select-CORNER.txt. A run repeats the jitter bench at its corner and adds
+a third kick run at the same lock point, with 25 kicks into each of the tap gate, the group
+nand4 and the group nand2f of the kept band (t1, or0 and ors0 at tt, t0 at ss_hot and t3 at
+ff_cold, where the search keeps bands 0 and 3). A node's kicks are stratified as in section
+3.2, 18 in its own windows and 7 over the rest of the cycle. The three nodes' kicks share
+one phase order, and a kick that lands on a phase already taken is moved on by 1/4000 of a
+cycle. The figures below come from the runs on commit bc1e59b, model on schematic
+netlists. Each run took 809 to 823 s of CPU on a machine shared with other simulator runs,
+of which the third kick run took about 200 to 235 s by its share of the kick decks' wall
+time.
+
+The first table compares the waveform model at the bench's scale with the kicks at the
+kicks' own phases. A node's own scale is the least-squares scale of its model onto its 25
+kicks, given also for the even and odd kicks alone, and the misfit is the rms difference
+at that scale as a share of the kicks' rms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - node
+     - kicked rms (s/C)
+     - model over kicked
+     - own scale (even, odd)
+     - misfit at own scale
+   * - tt
+     - t1
+     - 4177
+     - 0.784
+     - 1.169 (1.184, 1.154)
+     - 40.0 %
+   * - tt
+     - or0
+     - 504
+     - 1.488
+     - 0.592 (0.577, 0.608)
+     - 47.2 %
+   * - tt
+     - ors0
+     - 864
+     - 1.100
+     - 0.741 (0.729, 0.750)
+     - 57.9 %
+   * - ss_hot
+     - t0
+     - 5539
+     - 0.759
+     - 1.206 (1.196, 1.214)
+     - 40.2 %
+   * - ss_hot
+     - or0
+     - 660
+     - 1.361
+     - 0.681 (0.695, 0.667)
+     - 37.5 %
+   * - ss_hot
+     - ors0
+     - 1008
+     - 0.923
+     - 0.907 (0.901, 0.912)
+     - 54.6 %
+   * - ff_cold
+     - t3
+     - 2838
+     - 0.805
+     - 1.056 (1.090, 1.025)
+     - 52.7 %
+   * - ff_cold
+     - or0
+     - 356
+     - 1.650
+     - 0.457 (0.466, 0.448)
+     - 65.7 %
+   * - ff_cold
+     - ors0
+     - 681
+     - 1.163
+     - 0.708 (0.672, 0.734)
+     - 56.7 %
+
+The model reads the tap gate at 0.76 to 0.81 of its kicks and the group nand4 at 1.36 to
+1.65 times them. The even and odd kicks agree on each own scale within 0.07, so the scales
+are measured, but even at its own scale the model misses a node's kicks by 38 to 66 % rms.
+Its shape is wrong, not only its size. The bench's five kicks a node had put the tap gate's
+own scale at 1.04 to 1.09.
+
+The second table repeats the estimate with the three nodes' kicked curves in place of the
+model, and with the alternate 12 or 13 kicks of each node. The last column is the move of
+rj_rms_ps from the kicked curves to the bench's model, against a tenth of the margin to the
+4 ps limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ring, model
+     - ring, kicked
+     - ring, alternate kicks
+     - rj_rms_ps, model
+     - rj_rms_ps, kicked
+     - move (tenth of margin)
+   * - tt
+     - 1.016 ps
+     - 1.123 ps
+     - 1.143 ps
+     - 1.851 ps
+     - 1.911 ps
+     - -0.061 ps (0.209 ps)
+   * - ss_hot
+     - 1.258 ps
+     - 1.550 ps
+     - 1.573 ps
+     - 2.119 ps
+     - 2.304 ps
+     - -0.185 ps (0.170 ps)
+   * - ff_cold
+     - 0.805 ps
+     - 0.876 ps
+     - 0.902 ps
+     - 1.587 ps
+     - 1.624 ps
+     - -0.037 ps (0.238 ps)
+
+With the three nodes kicked the ring's share rises by 8.8 to 23.2 %, and the tap gate
+carries 51 to 64 % of the ring's white noise against 33 to 38 % on the model. The bench's
+rj_rms_ps therefore reads low, and at ss_hot by more than a tenth of its margin. The kicked
+figure stays 1.70 ps inside the limit. The alternate kicks move the ring's share by 1.5 to
+3.0 %, so 25 kicks a node hold it to a few percent. One scale a node does not close the gap,
+because the shape is off: the model at each node's own scale from these kicks gives a ring
+share 10 to 16 % below the kicked one. The bench still takes the select path from the
+model, and the gap is listed in signoff/pending.
+
+10. Limits
+==========
 
 The estimate holds each gate at one point of its cycle for .noise, so its inner nodes take
 their DC values rather than their transient ones. The select path's sensitivity is a
-calibrated model checked at five kicks a node. The detector, divider and output path are
-carried at their allocations, not simulated. The kicks run on an ideal supply at the
-regulator's operating point, and the regulator's noise reaches the ring through the supply
-gain alone.
+calibrated model checked at five kicks a node, and against 25 kicks a node at the tap gate
+and the group gates it reads rj_rms_ps 0.04 to 0.19 ps low (section 9). The detector,
+divider and output path are carried at their allocations, not simulated. The kicks run on an
+ideal supply at the regulator's operating point, and the regulator's noise reaches the ring
+through the supply gain alone.
