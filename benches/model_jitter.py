@@ -47,7 +47,6 @@ STEP_SETTLE     = 0.3e-9
 NOISE_PHASES    = 48
 WAVE_POINTS     = 600
 SELECT_KICKS    = 25
-PATH_SCALE      = False
 
 NOISE_FREQUENCIES = np.logspace(3, 9.5, 66)
 # one point a decade
@@ -816,7 +815,7 @@ def measure_ring(ctx, case, bands, step=KICK_STEP, tag="", select=False):
 
 
 def ring_terms(ring, gate, halve_kicks=False, keep_phases=None, replace=None,
-               path_scale=PATH_SCALE):
+               path_scale=False):
     """White and flicker levels of the free ring from the chosen kicks and noise phases, in
     all and by node."""
     found = sensitivities(ring["kicked"], ring["waves"], ring["caps"], ring["period"],
@@ -1121,27 +1120,29 @@ def select_check(case, ring, result):
     """The select-path run's kicks against the waveform model, and the ring share and
     rj_rms_ps with the model, with the kicks and with each node's own scale."""
     gate, loop, duty = result["gate"], result["loop"], result["duty"]
-    model_terms = ring_terms(ring, gate, path_scale=False)
     samples = node_samples(ring["selected"])
-    samples = {node: samples[node] for node in path_nodes(ring["band"].code) if node in samples}
+    nodes = path_nodes(ring["band"].code)
+    if any(node not in samples for node in nodes):
+        raise BenchError(f"the select-path run kicks {sorted(samples)}, not each of {nodes}")
+    samples = {node: samples[node] for node in nodes}
+    model_terms = ring_terms(ring, gate)
     rows, curves, alternate, scaled = select_nodes(samples, model_terms["h"])
     bench_scaled = ring_terms(ring, gate, path_scale=True)
     for node, row in rows.items():
         row["bench_scale"] = bench_scaled["node_scales"].get(node)
-        row["bench_kicks"] = model_terms["checks"].get(node, {}).get("count", 0)
 
     variants = [("waveform model at the bench's scale", model_terms)]
-    variants += [(f"{node} kicked", ring_terms(ring, gate, replace={node: curve}, path_scale=False))
+    variants += [(f"{node} kicked", ring_terms(ring, gate, replace={node: curve}))
                  for node, curve in curves.items()]
     bench_curves = {node: bench_scaled["h"][node] for node in rows
                     if node in bench_scaled["node_scales"]}
-    variants += [("all three kicked", ring_terms(ring, gate, replace=curves, path_scale=False)),
+    variants += [("all three kicked", ring_terms(ring, gate, replace=curves)),
                  ("all three kicked, alternate kicks",
-                  ring_terms(ring, gate, replace=alternate, path_scale=False)),
+                  ring_terms(ring, gate, replace=alternate)),
                  ("model at each node's own scale from these kicks",
-                  ring_terms(ring, gate, replace=scaled, path_scale=False)),
+                  ring_terms(ring, gate, replace=scaled)),
                  ("model at each node's own scale from the bench's kicks",
-                  ring_terms(ring, gate, replace=bench_curves, path_scale=False)),
+                  ring_terms(ring, gate, replace=bench_curves)),
                  ("the same with n0 and tap at their own scale too", bench_scaled)]
     shares = []
     for name, terms in variants:

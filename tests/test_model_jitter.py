@@ -423,7 +423,8 @@ def test_node_shares_split_each_level_and_its_power():
                    {"e1": "kicked", "t1": "model"})
     parts = {"white": 1.0e-12, "nmos flicker": 0.0, "pmos flicker": 0.5e-12}
     rows = {row["node"]: row for row in jitter.node_shares(terms, parts)}
-    assert rows["e1"]["white"] == pytest.approx(0.75) and rows["t1"]["flicker"] == pytest.approx(0.75)
+    assert rows["e1"]["white"] == pytest.approx(0.75)
+    assert rows["t1"]["flicker"] == pytest.approx(0.75)
     assert rows["e1"]["jitter"] == pytest.approx(np.sqrt(0.75 * 1e-24 + 0.25 * 0.25e-24))
     assert rows["t1"]["jitter"] == pytest.approx(np.sqrt(0.25 * 1e-24 + 0.75 * 0.25e-24))
     assert rows["t1"]["origin"] == "model"
@@ -553,6 +554,15 @@ def test_select_nodes_with_few_kicks_fail():
     with pytest.raises(decks.BenchError):
         jitter.select_nodes({"t1": (np.array([0.1, 0.2, 0.3]), np.ones(3))},
                             {"t1": np.ones(len(grid))})
+
+
+def test_select_check_without_kicks_on_a_path_node_fails():
+    band = type("Band", (), {"code": 1})()
+    run = {"assignment": ["t1", "or0"] * 10, "phase": np.linspace(0.01, 0.99, 20),
+           "h": np.ones(20)}
+    result = {"gate": None, "loop": None, "duty": 0.01}
+    with pytest.raises(decks.BenchError, match="ors0"):
+        jitter.select_check({}, {"selected": run, "band": band}, result)
 
 
 def test_node_samples_sort_each_node_by_phase():
