@@ -185,21 +185,31 @@ def bench_figures(text, where):
     return figures
 
 
-def printed_figures(folder):
-    """{(bench, name): {corner: value}} and the corners, from the spec run's bench logs."""
-    spec = pathlib.Path(folder) / "spec"
+def figure_table(logs):
+    """{(bench, name): {corner: value}} and the corners met, from (bench, corner, text)."""
     table, corners = {}, []
+    for bench, corner, text in logs:
+        if corner not in corners:
+            corners.append(corner)
+        for name, value in bench_figures(text, f"{bench} {corner}").items():
+            seen = table.setdefault((bench, name), {})
+            if corner in seen:
+                raise RecordError(f"{bench} {corner} is given twice")
+            seen[corner] = value
+    return table, corners
+
+
+def printed_figures(folder):
+    """The figure table of the spec run's bench logs, refused when a run has no log."""
+    spec = pathlib.Path(folder) / "spec"
+    logs = []
     for bench in sorted(path for path in spec.glob("*") if path.is_dir()):
         for corner in sorted(path for path in bench.glob("*") if path.is_dir()):
             log = corner / "command.log"
             if not log.is_file():
-                continue
-            if corner.name not in corners:
-                corners.append(corner.name)
-            found = bench_figures(log.read_text(errors="replace"), f"{bench.name} {corner.name}")
-            for name, value in found.items():
-                table.setdefault((bench.name, name), {})[corner.name] = value
-    return table, corners
+                raise RecordError(f"{bench.name} at {corner.name} left no command.log")
+            logs.append((bench.name, corner.name, log.read_text(errors="replace")))
+    return figure_table(logs)
 
 
 def load_timing(path, report_path):

@@ -245,3 +245,31 @@ def test_garbled_printed_figure_fails(tmp_path, line):
     log = folder / "spec" / "startup" / "ss_hot" / "command.log"
     log.write_text(log.read_text() + line + "\n")
     assert run_main(folder, tmp_path)[0] == 1
+
+
+def test_missing_bench_log_fails(tmp_path, capsys):
+    folder = copy_case(tmp_path)
+    (folder / "spec" / "startup" / "ss_hot" / "command.log").unlink()
+    code, output = run_main(folder, tmp_path)
+    assert code == 1 and not output.exists()
+    assert "startup at ss_hot left no command.log" in capsys.readouterr().err
+
+
+TT_LOG     = "model bench at tt\nlock_time_us = 1.456\npm_min_deg = 66.6\n"
+SS_HOT_LOG = "model bench at ss_hot\nlock_time_us = 1.452\npm_min_deg = 68.6\n"
+
+
+@pytest.mark.parametrize("logs", [
+    [("model", "tt", TT_LOG), ("model", "ss_hot", SS_HOT_LOG)],
+    [("model", "ss_hot", SS_HOT_LOG), ("model", "tt", TT_LOG)],
+])
+def test_two_corners_in_either_order(logs):
+    table, corners = cirecord.figure_table(logs)
+    assert sorted(corners) == ["ss_hot", "tt"]
+    assert table == {("model", "lock_time_us"): {"tt": "1.456", "ss_hot": "1.452"},
+                     ("model", "pm_min_deg"): {"tt": "66.6", "ss_hot": "68.6"}}
+
+
+def test_one_bench_and_corner_given_twice_fails():
+    with pytest.raises(cirecord.RecordError):
+        cirecord.figure_table([("model", "tt", TT_LOG), ("model", "tt", TT_LOG)])
