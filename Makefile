@@ -27,10 +27,10 @@ netlist:
 model: netlist
 	$(PYTHON) benches/model.py --corner $(CORNER)
 
-# Band search, lock point, kicks and noise at N = 12; the phase-noise plot comes from tt
+# Band search, lock point, kicks and noise at N = 12. The plot stays in the run folder, so
+# that a first run leaves the committed doc/phase_noise.png as it is.
 jitter: netlist
-	$(PYTHON) benches/jitter.py --corner $(CORNER) \
-	  $(if $(filter tt,$(CORNER)),--plot doc/phase_noise.png)
+	$(PYTHON) benches/jitter.py --corner $(CORNER) --plot runs/jitter/$(CORNER)/phase_noise.png
 
 # The log and the plot of the settling run go to runs/loop/$(CORNER)
 lock: netlist

@@ -23,7 +23,7 @@ from model_decks import (  # noqa: E402
     frequency_move, header_params, lock_points, loop_case, model_limits, probe_ring,
     pump_sweep, run_band, study_lines, study_rows)
 import model_jitter  # noqa: E402
-from ringclock import measure, model, sim  # noqa: E402
+from ringclock import measure, model, progress, sim  # noqa: E402
 
 # ------------------------------------------------------------------------------------------
 # Band search of the RTL
@@ -221,6 +221,7 @@ def main(argv=None):
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    progress.show("jitter", figures)
     print("\n".join(cost.lines()), file=sys.stderr)
     print(f"child cpu time {cost.now():.1f} s", file=sys.stderr)
     return 0

@@ -21,7 +21,7 @@ from model_decks import (  # noqa: E402,F401
     WINDOW, WORKERS, BenchError, Cost, filter_values, first_guesses, frequency_move,
     header_params, lock_points, loop_case, margin_to, model_limits, probe_ring, pump_current,
     pump_sweep, run_band, study_lines, study_rows)
-from ringclock import measure, model, plant, sim  # noqa: E402
+from ringclock import measure, model, plant, progress, sim  # noqa: E402
 
 # ------------------------------------------------------------------------------------------
 # Loop and test conditions
@@ -412,6 +412,7 @@ def main(argv=None):
         print(f"model bench failed: {text}", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    progress.show("model", figures)
     print("\n".join(cost.lines()), file=sys.stderr)
     print(f"child cpu time {cost.now():.1f} s", file=sys.stderr)
     return 1 if failed else 0

@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import pump  # noqa: E402
 import ring  # noqa: E402
-from ringclock import measure, model, sim, tuning  # noqa: E402
+from ringclock import measure, model, progress, sim, tuning  # noqa: E402
 
 # ------------------------------------------------------------------------------------------
 # Loop and test conditions
@@ -590,6 +590,7 @@ class Cost:
         now = self.now()
         self.parts[part] = self.parts.get(part, 0.0) + now - self.mark
         self.mark = now
+        progress.stage(part)
 
     def lines(self):
         return [f"  cpu {part:28s} {seconds:7.1f} s" for part, seconds in self.parts.items()]

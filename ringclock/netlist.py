@@ -9,6 +9,8 @@ import subprocess
 import sys
 import tempfile
 
+from ringclock import progress
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SYMBOL_DIR = ROOT / "xschem"
 CELL_DIR = ROOT / "xschem" / "cells"
@@ -135,6 +137,7 @@ def main(argv=None):
         (out / "blocks" / block.name).write_text(add_wire_load(block.read_text()))
 
     print(f"netlists: {len(cells)} cells, {len(blocks)} blocks in {out}")
+    progress.stage("netlists")
     return 0
 
 
