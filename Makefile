@@ -86,8 +86,10 @@ STEP_BENCHES         = model jitter duty startup
 $(addprefix step-,$(STEP_BENCHES)): step-%: netlist
 	mkdir -p $(RESULTS)
 	for corner in $(STEP_CORNERS_$*); do \
+	  echo "commit $$(git rev-parse HEAD)$$(git diff --quiet HEAD -- . ':!$(RESULTS)' || echo ' with local changes')" \
+	    > $(RESULTS)/step-$*-$$corner.txt; \
 	  /usr/bin/time -f "cpu %U s, wall %e s" $(PYTHON) benches/$*.py --corner $$corner --step-study \
-	    > $(RESULTS)/step-$*-$$corner.txt 2>&1; \
+	    >> $(RESULTS)/step-$*-$$corner.txt 2>&1; \
 	  echo "exit $$?" >> $(RESULTS)/step-$*-$$corner.txt; \
 	done
 
