@@ -53,7 +53,7 @@ taken into the plan, and what covers it now.
      - The whole-transistor loop at N = 12 would take 20 to 80 minutes a corner.
      - blocks reference_spur and power as planned
      - two runs at every corner, a settling run with a behavioural ring and dividers and
-       ten reference cycles on transistors started in lock.
+       ten reference cycles on transistors started in lock (RO3).
      - loop bench, with the CPU time of 20 ns of the whole deck in its log. The spur
        measurement is tested on a clock with a known -40 dBc sideband.
    * - DR5
@@ -140,7 +140,7 @@ severity, the fix, and what covers it now.
      - the reach budget includes half a band step, the count error and the drift at fixed
        L (see R5 and R6).
      - ring bench prints each band's reach. The model case that moves temperature at fixed
-       L (make model-band-drift) holds in all 28 cases. The budget itself is short (pending
+       L (make model-band-drift) holds in all 39 moves. The budget itself is short (pending
        band-reach-budget).
    * - R3
      - No bench starts the bias and regulator from off, so a slow or failed start passes
@@ -255,27 +255,28 @@ does the rest of RV10 after its replica loop. They stand in signoff/pending unti
      - blocks random_jitter
      - The ring is sized from the jitter budget: 19 elements of 96 p and 144 n lvt fins
        over a two-gate starved foot, 1.40 mA at 3 GHz at tt.
-     - ring bench (1.393 mA at 3 GHz, tt). The model bench gives 1.30 to 1.92 ps rms over
-       the five corners (CI run, estimate from device noise).
+     - ring bench, which prints the ring current at 3 GHz at every corner (figures from the
+       final CI record). The jitter is 1.59 to 2.12 ps rms at the three CI corners (CI
+       record), an estimate from device noise.
    * - RV2
      - Kvco/f at the lock points spanned 0.58 to 2.0 per volt, and the closed-loop
        bandwidth reached 36.5 MHz.
      - blocks bandwidth_high
      - Band plan first, then Iu·R scaled once (R = 900 ohm, C1 = 166 pF) to centre the
        window. The pump stays plain.
-     - model bench, second release's last CI run at five corners: 4.60 to 14.09 MHz and 63.9
-       deg or more.
-       The sweep at tt with Kvco ±20 % and crossed passives gives 4.27 to 17.3 MHz with
-       60.1 deg or more (doc/results/model-sweep-tt.txt). Kvco/f over the whole control
-       range is still 0.61 to 1.13 per volt over the five corners (pending ring-kvco).
+     - model bench at the three CI corners: 4.65 to 14.31 MHz and 62.6 deg or more (CI
+       record). The sweep at tt with Kvco ±20 % and crossed passives gives 4.80 to 16.91 MHz
+       with 56.3 deg or more (make model-sweep on 74e4597, doc/results/model-sweep-tt.txt).
+       The local Kvco/f is not yet held within 1.5:1 over each band's lock points (pending
+       ring-kvco).
    * - RV3
      - The regulator relied on an ideal 12 nF output capacitor, about 1.2 mm².
      - unbuildable
      - 300 pF in the regulator (40 pF on vreg, 260 pF behind 5 ohm), a single-gate
        amplifier on a 120 µA tail and a 2000-fin pass device. An own row holds all
        capacitance at 500 pF.
-     - capacitance bench, 496.5 pF. Regulator bench with the ring as the load at the five
-       corners: 34.8 dB at 50 MHz and 91.6 deg at ss_hot, 41.4 dB and 62.9 deg at ss_cold,
+     - capacitance bench, 497 pF (CI record). Regulator bench with the ring as the load at
+       the five corners: 34.8 dB at 50 MHz and 91.6 deg at ss_hot, 41.4 dB and 62.9 deg at ss_cold,
        42.1 dB at tt, 44.1 dB at ff_cold, 39.4 dB and 86.1 deg at ff_hot, with 105 mV of
        headroom or more (doc/results/regulator-CORNER.txt).
    * - RV4
@@ -291,8 +292,8 @@ does the rest of RV10 after its replica loop. They stand in signoff/pending unti
    * - RV5
      - Spur and power were read over cycles that carried the forced steps.
      - wrong figure
-     - Spur and power are read over reference cycles 1 to 9 of the ten-cycle run, which
-       hold no forced step, and the log names the window.
+     - Spur and power are read over the first four reference cycles of the transistor run,
+       before its phase step at edge 5 (RO3), and the log names the window.
      - loop bench log; a measurement test in which a step inside the window moves the spur
        from -50.0 to -43.8 dBc.
    * - RV6
@@ -305,26 +306,26 @@ does the rest of RV10 after its replica loop. They stand in signoff/pending unti
        operating point, let vreg settle 5 ns, and time each point over one whole divider
        cycle (doc/failures/loop-regulator-creep.rst).
      - loop bench (fit_residual_mhz, gap_ppm); an ngspice test of the behavioural ring and
-       dividers alone. The clean-clone CI run gives -510 ppm at ss_hot and +34 ppm at ff_hot
-       (were -2444 and -719 ppm in the CI run before), and -288 to 924 ppm over the five
-       corners.
+       dividers alone. The loop bench prints gap_ppm at every CI corner (figures from the
+       final CI record).
    * - RV7
      - Reach above the preset was 8.4 to 10.2 % against about 12 %, and the bands spanned
        40 to 48 % more range than the corners need.
      - blocks lock_every_corner
      - The 16 codes tap one chain of 19 elements and span 3.76 to 1.14 GHz at the preset at
        tt.
-     - ring bench, CI run: least reach 11.8 % at tt and 9.6 % at ff_hot, overlap 9.1 % or
-       more at every corner. The short-end steps (17.0,
-       13.3 and 11.0 %) and code 0 at ss_cold (3.127 against 3.1875 GHz) are open (pending
-       ring-reach).
+     - ring bench: the overlap is 8.87 % or more at the three CI corners (CI record). The
+       least reach, 11.82 % at tt and 9.58 % at ff_hot in the five-corner CI run of 29ac9d5,
+       the short-end steps (17.0, 13.3 and 11.0 %) and code 0 at ss_cold (3.128 against
+       3.1875 GHz) are open (pending ring-reach).
    * - RV8
      - One-fin cross-coupled pull-ups in the output shifter, and no mismatch netlists.
      - blocks duty
      - The duty bench runs the flattened output divider over 30 seeds at every corner, with
        an offset on every device instance. The pull-ups are not yet sized for matching.
-     - duty bench: 49.00 % (ss_hot) to 50.56 % (ss_cold) over 30 seeds and five corners,
-       CI run (Duty bench, section 2); pending rv8-duty-path.
+     - duty bench: 49.01 to 50.49 % at the three CI corners (CI record). make corners on
+       1cabd8e gives 49.25 to 50.61 % at ss_cold (doc/results/corner-duty-ss_cold.txt), and
+       the pull-ups stay open (pending rv8-duty-path).
    * - RV9
      - The regulator bleeds 0.5 mA and the output path runs on raw vdd.
      - costs power and supply_jitter
@@ -345,17 +346,18 @@ does the rest of RV10 after its replica loop. They stand in signoff/pending unti
      - CI's CPU time did not fit 120 minutes on a two-core machine.
      - CI may not land
      - The whole .ci/run is measured with /usr/bin/time in one clean-clone run and recorded
-       against the 200 CPU-minute budget.
-     - doc/cpu_time.rst: 316 CPU minutes in the last clean-clone run, 575 before the cuts of
-       the second attempt. The budget is exceeded at the convergent step (pending
-       ci-cpu-budget).
+       against the plan's CPU budget.
+     - The clean-clone run of 74e4597 took 225.1 CPU minutes (CI record). The budget is
+       exceeded at the convergent step (pending ci-cpu-budget).
    * - RV12
      - The ring's frequency and gain followed the simulator's time step.
      - wrong gains
-     - trap with a 1 ps maximum step in every deck that measures a ring frequency or is
-       compared with one, from a convergence run.
-     - make ring-step: 2 to 1 ps moves f by 0.20 % and 1 to 0.5 ps by 0.053 % at tt and
-       ff_cold (doc/results/ring-step-CORNER.txt).
+     - trap, with the maximum step of every deck that measures a ring frequency or is
+       compared with one taken from a halving record.
+     - make ring-step (doc/results/step-ring-CORNER.txt): from the ring bench's 4 ps to
+       2 ps the largest band frequency moves 0.749 % at tt, 0.729 % at ss_hot and 0.954 %
+       at ff_cold, and every row by less than a tenth of its margin. The records of the
+       other decks are listed in CPU time of the benches, section 2.
    * - WP1
      - The ring grown for jitter on a regulator that was then replaced.
      - designs the ring twice
@@ -372,9 +374,9 @@ does the rest of RV10 after its replica loop. They stand in signoff/pending unti
      - The CPU budget did not hold with the second release's benches.
      - CI may not land
      - An allowance for every bench and fault.
-     - doc/cpu_time.rst. At the 1 ps step the ring, loop and model benches take 755, 2178
-       and 810 s at tt in the last clean-clone run, against 240, 600 and 300 s, so the budget
-       is not met (pending ci-cpu-budget).
+     - In the clean-clone run of 74e4597 the ring, loop and model benches took 271.0,
+       2702.0 and 802.1 s at tt (CI record). The allowances are in CPU time of the benches,
+       section 1, and the budget is not met (pending ci-cpu-budget).
    * - WP4
      - The supply figure could be scaled by the wrong transfer.
      - blocks supply_jitter
@@ -423,23 +425,25 @@ simulation. The table gives each fault shown and what answers it.
      - medium, band reach
      - Budget the reach of codes 0 to 2 at 12 to 14 % and the least Kvco/f at 0.85 per
        volt.
-     - ring bench: least reach 11.8 % at tt, short-end steps 17.0, 13.3 and 11.0 %. The
+     - ring bench: least reach 11.82 % at tt in the CI run of 29ac9d5, short-end steps 17.0,
+       13.3 and 11.0 %. The
        model's check holds 1 of 35 cases, and a fine bit of L was tried and not carried
        into the design (pending ring-reach, band-reach-budget).
    * - CR3
      - At 0.8 mA the ring's thermal floor alone gives 1.35 ps rms against its 1.2 ps share.
      - medium, 2 ps target
      - The ring was resized to 1.40 mA at 3 GHz at tt (1.28 mA at ss_hot).
-     - ring bench; model bench gives the ring's share as 0.82 ps at tt (estimate from
-       device noise).
+     - ring bench; the jitter bench prints the ring's share at every CI corner, an estimate
+       from device noise (figures from the final CI record).
    * - CR4
      - Scaling Iu·R by R alone moves the filter zero and costs phase margin at N = 6 with
        -20 % passives.
      - high, phase_margin and bandwidth
      - R was scaled by 0.9 with C1 raised to keep the zero at 1.07 MHz, within the
        capacitance row.
-     - model bench: 64.0 to 69.9 deg over the five corners (CI run), and 60.1 deg or more
-       in the sweep with crossed passives at tt.
+     - model bench: 62.6 to 68.6 deg at the three CI corners (CI record). The sweep with
+       crossed passives at tt gives 56.3 deg or more (make model-sweep on 74e4597,
+       doc/results/model-sweep-tt.txt).
    * - CR5
      - The dividers on vreg were left out of the regulator's load.
      - medium, headroom
@@ -500,7 +504,7 @@ the third release's duty and supply work. Each of those stands in signoff/pendin
      - The pass device cannot shut off, so a 0.5 mA bleed absorbs its leak.
      - costs power and start-up
      - A pass device that shuts off and a driver that pulls its gate to vdd.
-     - open, with the regulator's rebuild (pending rv9-bleed-output-path).
+     - open, with the regulator's rebuild (pending rv16-pass-device).
    * - RV17
      - Duty 3σ is 0.4 % inside the floor at ss_hot, and the vdd output chain adds about
        2.6 ps pp under ripple.
@@ -615,9 +619,10 @@ the third release's duty and supply work. Each of those stands in signoff/pendin
        record, with a short reset deck. The figures of the model stay in one bench, because
        the locked rows name them as the model bench's, so the split into a loop-dynamics
        bench and a jitter bench waits for a change of the locked limits.
-     - doc/cpu_time.rst from the clean-clone run of d4f5e56: 419 to 469 s a corner for the
-       bench, 367 (ss_hot) to 404 s (tt) for
-       its fault.
+     - The model bench took 719.7 to 802.1 s a corner and its fault 577.3 to 635.0 s in the
+       clean-clone run of 74e4597, with the jitter's decks still inside (CI record). The
+       jitter bench has run apart since, and the fault reruns the model bench alone (CPU
+       time of the benches, section 1).
    * - RV30
      - Clean-clone runs took 316 to 414 CPU minutes at five corners.
      - CI may not land
@@ -625,9 +630,8 @@ the third release's duty and supply work. Each of those stands in signoff/pendin
        each deck's step from a halving record (make steps, make loop-step): ring bands at
        4 ps, the model's ring table at 2 ps and kicks at 1.25 ps, duty at 4 ps, startup at
        20 ns. The loop bench's decks fail their halving check above 1 ps and 2.5 ps.
-     - doc/cpu_time.rst from the clean-clone run of d4f5e56: 178.6 CPU minutes against 145,
-       not met
-       (pending ci-cpu-budget, loop-bench-time), after three recorded attempts. make corners
+     - The clean-clone run of 74e4597 took 225.1 CPU minutes (CI record). That is above the
+       budget (pending ci-cpu-budget, loop-bench-time) after three recorded attempts. make corners
        ran on commit 1cabd8e (doc/results/corner-BENCH-CORNER.txt): every figure holds its
        row except the loop bench at ff_cold_rc_high, whose settling deck finds no operating
        point (pending crossings).
@@ -675,7 +679,8 @@ each changed the plan before work began.
      - unchecked cases
      - The linearity window covers drifted lock points, and make model-band-drift gives
        bandwidth and phase margin there.
-     - with the model's repair (pending rv22-band-cases).
+     - make model-band-drift on 74e4597 gives bandwidth and phase margin at every drifted
+       lock point (doc/results/model-band-drift.txt).
 
 8. Review of the repairs of the second release
 ==============================================
@@ -683,9 +688,10 @@ each changed the plan before work began.
 The repairs of the second release were reviewed on the commit that carried them, with the
 model checked against a fine band sweep held out from it, the logic run against cases of the
 reviewers' own in Icarus and in OpenSTA, the CI's cost taken from its logs, and the documents
-read against the record. A second review of the repair order followed. The table gives the
-findings that this release answers. RV33 to RV39 and RO3 and RO4 belong to the loop bench's
-and the records' repair that follows, and stand in signoff/pending until then.
+read against the record. A second review of the repair order followed. The table gives each
+finding and the run or test that covers it. Cells marked "figures from the final CI record"
+name figures that the benches print and that the record of the last clean-clone run of this
+repair will carry.
 
 .. list-table::
    :header-rows: 1
@@ -717,6 +723,75 @@ and the records' repair that follows, and stand in signoff/pending until then.
      - logic bench cases vreg_ok_single_pulse, brown_out_1us, brown_out_100us and
        regulator_never_ready; the startup bench prints the comparator's thresholds and delay
        at each CI corner
+   * - RV33
+     - The transistor run's agreement spans four cycles against an R·C1 of 113 ns, so a model
+       with C1/3 or a 1 ns pump delay passes it, and no transistor run backs phase_margin.
+     - untested, model_agreement
+     - model_agreement is the worse of two figures. The transistor run's corrections test the
+       ring's gain, and the settling run's 40 cycles after its step test the filter's
+       integral path. Each fails gain ×1.5 and ×0.7, C2 ×3, C1 ×3 and ×1/3 and a 1 ns pump
+       delay.
+     - tests/test_loop_agreement.py, on synthetic responses at each CI corner; the loop bench
+       prints top_step_error_pct, settle_step_error_pct and each wrong model's figure
+       (top_wrong_NAME_pct, settle_wrong_NAME_pct) at every CI corner (figures from the
+       final CI record)
+   * - RV34
+     - The loop bench locked on the band nearest 3.0 GHz, band 2 at tt and band 1 at ss_hot,
+       where the RTL's search picks band 1 and band 0.
+     - wrong case, lock_every_corner and model_agreement
+     - The loop bench runs the RTL's search (ringclock/bandsearch.py, shared with the jitter
+       bench) on its own ring probes at vpre and locks on the band it keeps at N = 12.
+     - tests/test_bandsearch.py and tests/test_loop_band.py, with the tie and the nearer
+       count in either order; the loop log prints the band at every CI corner (figures
+       from the final CI record)
+   * - RV35
+     - The loop bench took 7494 s over three corners, and cuts worth about 34 CPU minutes
+       were not taken.
+     - CI may not land
+     - Band-choice probes at 2 ps, one coarse plateau on the lock side with windows of one
+       whole divider cycle, a transistor run of ten cycles with the step at edge 5, the
+       first settling check at 200 ns, the ring bench's bands at their end points with the
+       curves in make ring-bands, and the jitter bench apart, each with its halving record.
+       The settling run stays whole, and a step that follows the detector's events was
+       tried once.
+     - make loop-step, make ring-step and make step-jitter (doc/results/step-BENCH-CORNER.txt);
+       make settle-events (doc/results/settle-events-CORNER.txt); the bench CPU of the CI
+       record against CPU time of the benches, section 1 (figures from the final CI record)
+   * - RV36
+     - Three quarters of the ring's white noise sits on select-path nodes whose sensitivity
+       is a waveform model 25 to 41 % above its own kicks.
+     - fragile, random_jitter
+     - The jitter bench prints the ring's white noise by node, and make jitter-select kicks
+       t1, or0 and ors0 25 times each against the waveform model.
+     - tests/test_model_jitter.py and tests/test_sensitivity.py; the jitter log's table by
+       node (ring_white_NODE_pct) at every CI corner (figures from the final CI record); make
+       jitter-select at tt, ss_hot and ff_cold (doc/results/jitter-select-CORNER.txt)
+   * - RV37
+     - About fifteen README figures marked as the CI record were only in bench logs, and
+       the documents quoted older runs, a missing step file and a missing pending row.
+     - wrong record
+     - make ci-record also writes every "name = value" line that each bench prints, by bench
+       and corner. The documents quote that record or a named make-target record, and name
+       the decks that have no halving record.
+     - tests/test_cirecord.py on a known small log, with two corners in either order and a
+       missing log failing; tests/test_readme_record.py checks every figure marked as the CI
+       record in the README and in this review
+   * - RV38
+     - signoff/pending had no row for the pass device that cannot shut off, and its
+       reset-pulse row quoted tt alone. The restart hazard was checked only on the 17-element
+       ring.
+     - missing rows
+     - Rows rv16-pass-device and pfd-reset-width with the slow corner, and make ring-restart
+       on the 19-element ring. The power-good comparator is built (RV32).
+     - signoff/pending; make ring-restart (doc/results/ring-restart-tt.txt)
+   * - RV39
+     - The set-up named two commands, listed three and installed nothing that make needs,
+       and the first run printed nothing for minutes and gave figures without limits.
+     - costs a new user
+     - The first command installs numpy, scipy and matplotlib with the pip line of CI. Every
+       stage of make prints the CPU and wall time so far, and the model and jitter benches
+       print each figure beside its limit.
+     - tests/test_progress.py; make in a fresh clone with an empty HOME
    * - RV40
      - A 1.8 ns source latency on fb left the worst crossing at +900.6 ps, since the
        asynchronous bound ignores latency.
@@ -741,6 +816,21 @@ and the records' repair that follows, and stand in signoff/pending until then.
      - tests/test_sdc.py, negative slack at 1.8 ns on the slow cells; the logic bench prints
        the path's slack at the divider bench's latency (in_lock_slack_ps,
        in_lock_slack_ss_ps)
+   * - RO3
+     - The step at edge 5 with four cycles after it stopped the transistor run at edge 9,
+       against the specification's ten cycles.
+     - misses the specification's check
+     - Ten reference cycles, spur and power over the first four, the step at edge 5 and the
+       corrections over edges 6 to 10.
+     - tests/test_loop_step.py; the loop log names both windows at every CI corner (figures
+       from the final CI record)
+   * - RO4
+     - The order put the ring's rebuild after the fourth release, while two ring rows had
+       no recorded attempt.
+     - breaks the release rule
+     - The rebuild comes before the rest of the third release, and one attempt at the
+       event-following settling step is recorded in this repair.
+     - make settle-events (doc/results/settle-events-CORNER.txt)
    * - RO5
      - A brown-out longer than the 10,000-cycle start timeout ended in FAIL, which only a
        register write leaves.

@@ -28,7 +28,9 @@ half the count, printed with flicker at 0.1 and 10 times the model's default.
 
 CI holds three corners: tt, ss_hot (0.665 V, 105 °C) and ff_cold (0.735 V, -40 °C).
 ss_cold and ff_hot run every CI bench outside CI with the crossings (`make corners`). Each
-deck's step comes from a halving record (`make steps`, `make loop-step`). A power-good
+deck's step comes from a halving record (`make steps`, `make loop-step`), except two decks of
+the loop bench that have none yet: the lock-point plateaus that give the local gain, and the
+transistor run with its phase step (pending loop-bench-time). A power-good
 comparator on vreg drives the logic's vreg_ok, which must hold for 16 reference cycles before
 the search and is watched from then on, so a brown-out drops lock and out_en and the
 sequence restarts once vreg_ok holds again. Lock needs four windows of exact counts in which
@@ -72,32 +74,50 @@ bench's two runs and its figures in `doc/loop_bench.rst`. The duty bench is desc
 ## 2. Results
 
 The figures below come from ngspice simulations of the schematic (pre-layout) or from the
-phase-domain model, as each row says. None comes from an extracted layout. "CI record" is the
-clean-clone run of `signoff run` at the three CI corners whose figures `make ci-record` wrote
-into doc/results/ci-run.txt. The column "ss_cold and ff_hot" gives the worse of those two
-corners, with the corner named, from one run of `make corners` on commit 1cabd8e (every CI
-bench at ss_cold, ff_hot and the three crossings, doc/results/corner-BENCH-CORNER.txt). The
-decks' steps come from their halving records (doc/cpu_time.rst, section 2).
+phase-domain model, as each row says. None comes from an extracted layout. A row whose run
+begins with "CI record" quotes `doc/results/ci-run.txt`, which `make ci-record` wrote from the
+clean-clone run of `signoff run` on 74e4597 at the three CI corners. Every figure in the tt,
+ss_hot and ff_cold cells of such a row is in that record at that corner, and a sentence
+marked (CI record) quotes only figures that the record holds. The column "ss_cold and ff_hot"
+gives the worse of those two corners, with the corner named, from one run of `make corners`
+on commit 1cabd8e (every CI bench at ss_cold, ff_hot and the three crossings,
+doc/results/corner-BENCH-CORNER.txt).
+
+The table gives every row that the record holds.
 
 | row or figure | limit | tt | ss_hot | ff_cold | ss_cold and ff_hot | run |
 |---|---|---|---|---|---|---|
 | ring_fmin, slowest band at vctrl 0.15 V | at most 1.5 GHz | 0.971 GHz | 0.841 GHz | 1.110 GHz | 1.162 GHz (ff_hot) | CI record and make corners, ring bench (schematic) |
 | ring_fmax, fastest band at vctrl 0.45 V | at least 3.0 GHz | 4.240 GHz | 3.614 GHz | 4.956 GHz | 3.619 GHz (ss_cold) | CI record and make corners, ring bench (schematic) |
 | band_overlap | at least 5 % | 11.03 % | 8.87 % | 13.36 % | 10.21 % (ff_hot) | CI record and make corners, ring bench (schematic) |
-| ring current at 3 GHz | about 0.5 to 1 mA (plan) | 1.40 mA, 0.78 mW | 1.30 mA | 1.51 mA | 1.74 mA (ff_hot); 1.17 mA at ss_cold | CI record and make corners, ring bench (schematic) |
 | lock_time, worst ratio, from regulator ready | at most 3.0 µs | 1.456 µs | 1.452 µs | 1.452 µs | 1.460 µs (ss_cold, on 1cabd8e, before the model's repair) | CI record, model bench: the RTL in Icarus around the model |
 | bandwidth_low, bandwidth_high, over the RTL's band choices at local gains | 3 to 20 MHz | 6.20 to 13.22 MHz | 4.65 to 11.52 MHz | 8.21 to 14.31 MHz | not rerun since the model's repair | CI record, model bench (model on gains measured within 20 mV of each lock point, `doc/model_bench.rst`) |
 | phase_margin | at least 50° | 66.6° | 68.6° | 62.6° | not rerun since the model's repair | CI record, model bench (model) |
-| random_jitter, 10 kHz to 125 MHz at 1.5 GHz | at most 4 ps rms | 1.85 ps (1.84 and 1.99 ps with flicker ×0.1 and ×10) | 2.12 ps (2.10 and 2.33 ps) | 1.59 ps (1.58 and 1.66 ps) | not rerun since the model's repair | CI record, model bench (model, estimate from device noise; flicker from the BSIM-CMG defaults NOIA, NOIB, NOIC, since the kit's cards hold no noise parameters; the detector, divider and output path carried at the plan's 0.5 and 0.3 ps, `doc/jitter.rst`) |
-| lock_typical, lock_every_corner | locked | locked: settled to 6.46 ps, 428 ns after the first reference edge; transistor run within 2.68 ps before its step, 98 ppm | locked: 7.44 ps, 628 ns; 4.27 ps, -121 ppm | locked: 2.00 ps, 208 ns; 2.32 ps, 127 ppm | not rerun since the loop's repair | CI record, loop bench (settling run with a behavioural ring and dividers, then thirteen cycles of the whole transistor top with a 100 ps reference step after the eighth, `doc/loop_bench.rst`) |
-| model_agreement, transistor run | at most 20 % | 3.29 % (settling run 2.97 %) | 6.28 % (2.18 %) | 0.99 % (1.43 %) | not rerun since the loop's repair | CI record, loop bench: the model's correction of the 100 ps step over four cycles against the transistor run's, with the run's Icp and local Kvco; the settling run's figure is settle_step_error_pct |
-| power, ring at 3.0 GHz, output 1.5 GHz | at most 20 mW at tt | 1.85 mW | 1.62 mW | 2.21 mW | 2.45 mW (ff_hot, on 1cabd8e) | CI record, loop bench, reference cycles 1 to 8 of the transistor run, before its step |
-| reference spur, N = 12 | at most -35 dBc at ss_hot | -79.2 dBc | -81.4 dBc | -77.2 dBc | -72.5 dBc (ss_cold, on 1cabd8e) | CI record, loop bench, reference cycles 1 to 8 of the transistor run, before its step |
-| capacitance, every capacitor at its nominal value | at most 500 pF (own row) | 497.0 pF, about 0.050 mm² at 10 fF/µm² | | | | CI record, capacitance bench |
-| vreg settling from power-up, passives +20 % | at most 20 µs (own row) | 17.81 µs | 17.63 µs | 17.83 µs | 17.87 µs (ss_cold) | CI record and make corners, startup bench |
-| C1 preset to 1 % of vpre, passives +20 % | at most 0.25 µs (own row) | 0.108 µs | 0.191 µs | 0.066 µs | 0.136 µs (ss_cold) | CI record and make corners, startup bench |
+| random_jitter, 10 kHz to 125 MHz at 1.5 GHz | at most 4 ps rms | 1.85 ps | 2.12 ps | 1.59 ps | not rerun since the model's repair | CI record, model bench (model, estimate from device noise; flicker from the BSIM-CMG defaults NOIA, NOIB, NOIC, since the kit's cards hold no noise parameters; the detector, divider and output path carried at the plan's allocations, `doc/jitter.rst`) |
+| lock_typical, lock_every_corner | locked (1) | 1 | 1 | 1 | not rerun since the loop's repair | CI record, loop bench (settling run with a behavioural ring and dividers, then in that run thirteen cycles of the whole transistor top with a 100 ps reference step after the eighth, `doc/loop_bench.rst`) |
+| model_agreement | at most 20 % | 3.29 % | 6.28 % | 0.99 % | not rerun since the loop's repair | CI record, loop bench: the model's correction of the 100 ps step over four cycles against the transistor run's, with the run's Icp and local Kvco |
+| power, ring at 3.0 GHz, output 1.5 GHz | at most 20 mW at tt | 1.85 mW | | | 2.45 mW (ff_hot, on 1cabd8e) | CI record, loop bench, reference cycles 1 to 8 of the transistor run, before its step |
+| reference_spur, N = 12 | at most -35 dBc at ss_hot | | -81.4 dBc | | -72.5 dBc (ss_cold, on 1cabd8e) | CI record, loop bench, reference cycles 1 to 8 of the transistor run, before its step |
+| capacitance, every capacitor at its nominal value | at most 500 pF (own row) | 497 pF | 497 pF | 497 pF | | CI record, capacitance bench |
+| regulator_settle, vreg from power-up, passives +20 % | at most 20 µs (own row) | 17.81 µs | 17.63 µs | 17.83 µs | 17.87 µs (ss_cold) | CI record and make corners, startup bench |
+| preset_charge, C1 preset to 1 % of vpre, passives +20 % | at most 0.25 µs (own row) | 0.1086 µs | 0.1906 µs | 0.0643 µs | 0.136 µs (ss_cold) | CI record and make corners, startup bench |
 | duty_low, duty_high, 1.5 GHz into 20 fF, 30 seeds | 48.5 to 51.5 % | 49.49 to 50.47 % | 49.01 to 50.29 % | 49.71 to 50.49 % | 49.25 to 50.61 % (ss_cold) | CI record and make corners, duty bench (schematic, flattened output divider with an offset on every device, `doc/duty_bench.rst`) |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 10 cases, 0 unknown bits | 0 failures in 29 cases, 0 unknown bits | | | | CI record, logic bench (cocotb and Icarus around the plant, model) |
+
+The benches of the same CI run also print the figures below. The record of 74e4597 does not
+hold them, because `make ci-record` began to carry printed figures after that run, so they
+are quoted from its bench logs and are not marked as the CI record. The next record carries
+every printed figure in its section 6.
+
+| figure | tt | ss_hot | ff_cold | ss_cold and ff_hot | run |
+|---|---|---|---|---|---|
+| ring current at 3 GHz (the plan asks about 0.5 to 1 mA) | 1.40 mA, 0.78 mW | 1.30 mA | 1.51 mA | 1.74 mA (ff_hot), 1.17 mA (ss_cold) | bench log of 74e4597 and make corners, ring bench (schematic) |
+| random_jitter with flicker ×0.1 and ×10 | 1.84 and 1.99 ps | 2.10 and 2.33 ps | 1.58 and 1.66 ps | | bench log of 74e4597, model bench (model) |
+| settling run, settled error and lock time after the first reference edge | 6.46 ps, 428 ns | 7.44 ps, 628 ns | 2.00 ps, 208 ns | | bench log of 74e4597, loop bench |
+| transistor run, largest error before its step and gap to the settled lock point | 2.68 ps, 98 ppm | 4.27 ps, -121 ppm | 2.32 ps, 127 ppm | | bench log of 74e4597, loop bench |
+| settle_step_error_pct, the settling run against the model | 2.97 % | 2.18 % | 1.43 % | | bench log of 74e4597, loop bench |
+| power, ring at 3.0 GHz, output 1.5 GHz | | 1.62 mW | 2.21 mW | | bench log of 74e4597, loop bench |
+| reference spur, N = 12 | -79.2 dBc | | -77.2 dBc | | bench log of 74e4597, loop bench |
 
 The block and model cases below run outside CI as make targets, and their figures come from
 the second release's ring, regulator and pump, which this release does not change.
@@ -126,14 +146,12 @@ current span and the pump bench's operating point miss at one crossing each, as
 `doc/crossings.rst` and `signoff/pending` list.
 
 The rows still open, and the parts of the specification not built yet, stand in
-`signoff/pending` with their reasons. The ring and duty benches hold their CPU allowances at
-their own steps. The loop bench's decks fail their halving check above 1 ps for the ring and
-2.5 ps for the settling run, and its transistor run now carries a phase step after its eight
-clean cycles, so it takes 2632 to 2817 s a corner against 1200 s. The model bench (720 to
-802 s a corner) and its planted fault (577 to 635 s) both run the jitter's kick and .noise
-decks. The whole CI run took 225.1 CPU minutes and 49.9 minutes of wall time in the
-clean-clone run of 74e4597, against 145 for these benches and 180 in all
-(`doc/cpu_time.rst`).
+`signoff/pending` with their reasons. In the clean-clone run of 74e4597 the loop bench took
+2632.0 to 2817.0 s of CPU a corner, the model bench 719.7 to 802.1 s and its planted fault
+577.3 to 635.0 s (CI record). The whole run took 225.1 CPU minutes and 2996 s of wall time
+(CI record). That is above the allowances and the budget in `doc/cpu_time.rst`, and in that
+run the model bench and its fault still carried the jitter's kick and .noise decks. The ring
+and duty benches hold their CPU allowances at their own steps.
 
 The tuning curves of the sixteen bands at tt are plotted in `doc/ring_tuning.png` (ring
 bench, schematic, with the bias and regulator in transistors), and the phase noise by source
