@@ -32,6 +32,11 @@ model: netlist
 jitter: netlist
 	$(PYTHON) benches/jitter.py --corner $(CORNER) --plot runs/jitter/$(CORNER)/phase_noise.png
 
+# The committed phase-noise plot, from the jitter bench at tt
+.PHONY: phase-noise
+phase-noise: netlist
+	$(PYTHON) benches/jitter.py --corner tt --plot doc/phase_noise.png
+
 # The log and the plot of the settling run go to runs/loop/$(CORNER)
 lock: netlist
 	$(PYTHON) benches/loop.py --corner $(CORNER) --plot --summary

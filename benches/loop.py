@@ -26,7 +26,7 @@ from behavioural import RingFit, ring_and_dividers  # noqa: E402
 from capacitance import CapacitanceError, spice_value  # noqa: E402
 from pump import junctions, overlap  # noqa: E402
 from ring import BAND_ELEMENTS  # noqa: E402
-from ringclock import loopmeasure, measure, netlist, sim, tuning  # noqa: E402
+from ringclock import loopmeasure, measure, netlist, progress, sim, tuning  # noqa: E402
 
 # ------------------------------------------------------------------------------------------
 # Operating point
@@ -1925,6 +1925,8 @@ def main(argv=None):
     if args.summary:
         print(summary(ctx, spent) if spent else "\n".join(
             f"{name} = {value}" for name, value in FIGURES.items()))
+        progress.show("loop", {name: value for name, value in FIGURES.items()
+                               if isinstance(value, (int, float))})
     return 0
 
 

@@ -177,11 +177,15 @@ flow's ASAP7 platform from `$FLOW_HOME`. The last line that `signoff run`
 prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands in `signoff/pending`.
 
-Two commands do all the set-up on a fresh machine.
+The commands below are run in this order on a fresh machine. The first installs the Python
+packages with the same line as CI, and `make` then gives a first result at tt. Every stage of
+`make` prints a line with the CPU and wall time spent so far, and the model and jitter
+benches end with a table of each figure beside its row's limit.
 
 | command | what it does |
 |---|---|
-| `make` | builds the netlists and runs the model bench at tt (ring table, lock-point plateaus, the RTL's lock-time run, kick and .noise decks), printing its log and figures as it goes and writing its decks to `runs/model/tt`; about 13 CPU minutes (802 s at tt in the CI record) and 7 minutes of wall time on two or more cores |
+| `python3 -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest cocotb` | installs numpy, scipy and matplotlib, which `make` uses, and pytest and cocotb for `make test` |
+| `make` | builds the netlists, then runs the model bench at tt (ring table, lock-point plateaus, the RTL's lock-time run) and the jitter bench at tt (the RTL's band at N = 12, lock point, kick and .noise decks), writing their decks to `runs/model/tt` and `runs/jitter/tt` and the phase-noise plot to `runs/jitter/tt/phase_noise.png` |
 | `make lock` | the closed-loop bench at tt (band choice, fit, settling run and transistor run), printing one progress line at each stage and every 20 ns of simulated time with the CPU spent so far, then a short summary; its lock plot and log go to `runs/loop/tt`; about 45 CPU minutes and 35 minutes of wall time |
 | `make test` | builds the netlists, runs the pytest tests, runs `signoff run signoff/ringclock.toml` and prints `signoff/pending` (this is what CI runs) |
 
@@ -192,7 +196,7 @@ Longer runs are make targets whose results are recorded under `doc/results`.
 | `make lock-full` | the whole-transistor settling run at tt, hours of CPU; the recorded run belongs to the first release's ring |
 | `make ring-restart` | the ring restart run with and without a ring_en pulse |
 | `make blocks CORNER=c` | the block benches (ring, startup, regulator, pump, dividers) at one corner |
-| `make steps` | the halving record of the ring, model, duty and startup decks at their corners (`make ring-step`, `make step-model`, `make step-duty`, `make step-startup` one at a time) |
+| `make steps` | the halving record of the ring, model, jitter, duty and startup decks at their corners (`make ring-step`, `make step-model`, `make step-jitter`, `make step-duty`, `make step-startup` one at a time) |
 | `make loop-step` | the halving record of the loop bench's decks at the three CI corners, about 1.5 hours of wall time a corner |
 | `make corners` | every CI bench at ss_cold, ff_hot and the crossings, one run folder a bench and corner, printouts in `doc/results/corner-BENCH-CORNER.txt` |
 | `make ci-record` | the record of the last `signoff run` (figures, verdict, CPU, the whole run's time where `.ci/run` measured it) in `doc/results/ci-run.txt` |
@@ -200,7 +204,8 @@ Longer runs are make targets whose results are recorded under `doc/results`.
 | `make regulator-corners` | the regulator bench with the ring as its load at every corner |
 | `make pump-corners` | the detector, pump and filter bench at every corner |
 | `make crossings` | each block's shortest bench at the crossing corners of `ringclock/crossings.toml` |
-| `make model-sweep CORNER=c` | the model bench with Kvco at ±20 % and the passives crossed, and the phase-noise plot from tt |
+| `make model-sweep CORNER=c` | the model bench with Kvco at ±20 % and the passives crossed |
+| `make phase-noise` | the jitter bench at tt, and its phase-noise plot by source in `doc/phase_noise.png` |
 | `make model-band-drift` | the model case that locks at one temperature extreme and moves to the other at fixed L |
 | `make model-band-reach` | the band-reach budget check |
 | `make logic` | the logic bench (cocotb and Icarus around the plant) and the reset test |
