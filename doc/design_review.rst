@@ -751,10 +751,10 @@ repair will carry.
      - Band-choice probes at 2 ps, one coarse plateau on the lock side with windows of one
        whole divider cycle, a transistor run of ten cycles with the step at edge 5, the
        first settling check at 200 ns, the ring bench's bands at their end points with the
-       curves in make ring-bands, and the jitter bench apart, each with its halving record.
-       The settling run stays whole, and a step that follows the detector's events was
-       tried once.
-     - make loop-step, make ring-step and make step-jitter (doc/results/step-BENCH-CORNER.txt);
+       curves in make ring-bands, and the jitter bench apart. The settling run stays whole,
+       and a step that follows the detector's events was tried once.
+     - the halving records of make loop-step, make ring-step and make step-jitter
+       (doc/results/step-BENCH-CORNER.txt);
        make settle-events (doc/results/settle-events-CORNER.txt); the bench CPU of the CI
        record against CPU time of the benches, section 1 (figures from the final CI record)
    * - RV36

@@ -136,7 +136,9 @@ def main(argv=None):
     for block in blocks:
         (out / "blocks" / block.name).write_text(add_wire_load(block.read_text()))
 
-    print(f"netlists: {len(cells)} cells, {len(blocks)} blocks in {out}")
+    shown = out.resolve()
+    shown = shown.relative_to(ROOT) if shown.is_relative_to(ROOT) else shown
+    print(f"netlists: {len(cells)} cells, {len(blocks)} blocks in {shown}")
     progress.stage("netlists")
     return 0
 
