@@ -118,18 +118,21 @@ kind of deck and the record that chose it.
        by less than a tenth of its margin, and the band choice does not change
    * - jitter bench, kick decks
      - 1.25 ps, 267 steps a cycle at 3 GHz
-     - the same record; at 200 steps a cycle random_jitter moved 0.241 ps against 0.209 ps
-       allowed (doc/results/step-model-tt-kick200.txt); make step-jitter at tt
-       (doc/results/step-jitter-tt.txt) moved it by 0.0012 ps at 0.625 ps, against 0.215 ps
+     - make step-jitter at tt (doc/results/step-jitter-tt.txt) moved random_jitter by
+       0.0012 ps at 0.625 ps, against 0.215 ps allowed. At 200 steps a cycle it moved
+       0.241 ps against 0.209 ps (doc/results/step-model-tt-kick200.txt, made when the model
+       bench carried the kicks).
    * - model and jitter benches, lock-point decks
      - 2 ps
-     - make step-model at tt on the tree of commit 74e4597 before R1 was re-centred
-       (doc/results/step-model-tt.txt): bw_max_mhz moved 0.03 MHz against 0.09 allowed; the
-       ff_cold record predates the lock-point decks
+     - make step-model at tt on 2d9904b (doc/results/step-model-tt.txt): from 2 to 1 ps
+       pm_min_deg moved 0.15 deg against 1.66 allowed, bw_min_mhz 0.09 MHz against 0.32 and
+       bw_max_mhz 0.02 MHz against 0.68, and the RTL's bands did not change. The run took
+       1361 s of CPU. The ff_cold record predates the lock-point decks.
    * - jitter bench, kicks and .noise
      - 50 kicks into e1 and 25 into xd1.mid, 48 phases
-     - every run prints the ring's share at half the kicks and half the phases; in the record
-       above they move random_jitter by 0.006 and 0.005 ps against 0.23 ps allowed
+     - every run prints the ring's share at half the kicks and half the phases; in the
+       jitter bench's record at tt they move random_jitter by 0.0064 and 0.0056 ps against
+       0.215 ps allowed
    * - duty bench
      - 4 ps
      - make step-duty (doc/results/step-duty-CORNER.txt at tt and ss_hot): 0.013 points against
