@@ -52,7 +52,8 @@ lock-full: netlist
 
 # A new user's first run: a clone of HEAD with an empty HOME runs CI's pip line and make.
 # Python writes unbuffered, as it would to a terminal, so that each line is stamped with the
-# second at which it was printed.
+# second at which it was printed, and the inner make is started as from a shell, so that it
+# does not print its directory.
 FIRST_RUN = build/first-run
 
 .PHONY: first-run
@@ -68,7 +69,8 @@ first-run:
 	  echo "$$ python3 -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest cocotb" && \
 	  python3 -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest cocotb && \
 	  echo "$$ make" && \
-	  /usr/bin/time -f "make: cpu %U s user, %S s system, wall %e s" make; } 2>&1 | \
+	  /usr/bin/time -f "make: cpu %U s user, %S s system, wall %e s" \
+	    env -u MAKELEVEL -u MAKEFLAGS -u MFLAGS make; } 2>&1 | \
 	while IFS= read -r line; do printf '%5d s  %s\n' $$SECONDS "$$line"; done \
 	  >> $(RESULTS)/first-run-tt.txt; \
 	echo "exit $$?" >> $(RESULTS)/first-run-tt.txt
