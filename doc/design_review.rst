@@ -791,7 +791,8 @@ repair will carry.
      - The first command installs numpy, scipy and matplotlib with the pip line of CI. Every
        stage of make prints the CPU and wall time so far, and the model and jitter benches
        print each figure beside its limit.
-     - tests/test_progress.py; make in a fresh clone with an empty HOME
+     - tests/test_progress.py; make first-run, CI's pip line and make in a clone with an
+       empty HOME (doc/results/first-run-tt.txt)
    * - RV40
      - A 1.8 ns source latency on fb left the worst crossing at +900.6 ps, since the
        asynchronous bound ignores latency.

@@ -13,6 +13,7 @@ REVIEW  = ROOT / "doc" / "design_review.rst"
 RECORD  = ROOT / "doc" / "results" / "ci-run.txt"
 CORNERS = ("tt", "ss_hot", "ff_cold")
 MARK    = "CI record"
+OUTSIDE = "ss_cold and ff_hot"
 
 # A number standing alone, so that hashes such as 8f985d5 and names such as ss_hot hold none
 NUMBER = re.compile(r"(?<![\w.])-?\d+(?:\.\d+)?(?![\w.])")
@@ -175,6 +176,30 @@ def test_every_sentence_marked_as_the_ci_record_quotes_it(record, document):
     assert marked_sentences(text), f"no sentence of {document.name} is marked ({MARK})"
     missing = sentence_misses(text, anywhere)
     assert not missing, "not in the CI record: " + "; ".join(missing)
+
+
+def test_every_outside_corner_figure_is_in_its_make_corners_record():
+    """The column of ss_cold and ff_hot quotes make corners, one printout a bench and corner."""
+    results = ROOT / "doc" / "results"
+    missing, checked = [], 0
+    for header, row in markdown_tables(README.read_text()):
+        if OUTSIDE not in header:
+            continue
+        bench = re.search(r"\b(\w+) bench\b", row[-1])
+        for part in re.split(r"[;,]\s*(?=-?\d)", row[header.index(OUTSIDE)]):
+            corner = re.search(r"\b(ss_cold|ff_hot)\b", part)
+            shown = NUMBER.findall(part)
+            if not shown:
+                continue
+            assert corner and bench, f"{row[0]}: '{part}' names no corner or bench"
+            path = results / f"corner-{bench.group(1)}-{corner.group(1)}.txt"
+            assert path.is_file(), f"{row[0]}: no make corners record {path.name}"
+            values = {float(value) for value in NUMBER.findall(path.read_text())}
+            checked += len(shown)
+            missing += [f"{row[0]} at {corner.group(1)}: {value}" for value in shown
+                        if not held(value, values)]
+    assert checked, "no README figure quotes make corners"
+    assert not missing, "not in the make corners record: " + "; ".join(missing)
 
 
 def test_the_record_is_of_a_clean_tree():

@@ -199,6 +199,7 @@ Longer runs are make targets whose results are recorded under `doc/results`.
 | `make steps` | the halving record of the ring, model, jitter, duty and startup decks at their corners (`make ring-step`, `make step-model`, `make step-jitter`, `make step-duty`, `make step-startup` one at a time) |
 | `make loop-step` | the halving record of the loop bench's decks at the three CI corners, about 1.5 hours of wall time a corner |
 | `make corners` | every CI bench at ss_cold, ff_hot and the crossings, one run folder a bench and corner, printouts in `doc/results/corner-BENCH-CORNER.txt` |
+| `make first-run` | CI's pip line and `make` in a clone of HEAD with an empty HOME, each printed line stamped with its second, in `doc/results/first-run-tt.txt` |
 | `make ci-record` | the record of the last `signoff run` (figures, verdict, CPU, the whole run's time where `.ci/run` measured it) in `doc/results/ci-run.txt` |
 | `make ring-bands CORNER=c` | the ring bench at one corner, and the tuning plot from tt |
 | `make regulator-corners` | the regulator bench with the ring as its load at every corner |
