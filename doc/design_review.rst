@@ -73,8 +73,9 @@ taken into the plan, and what covers it now.
        Lengthening from 8 to 15 and from 12 to 15 elements at eight phases gave 4 or 5 rising
        edges in 4 ns against 4.2 for one edge, with and without the pulse. No multi-edge
        mode appeared in this ring, so the run can't show the pulse clearing one, and a mode
-       that dies within the first 1 ns is not counted. The logic's assertion comes in the
-       second release.
+       that dies within the first 1 ns is not counted. That run was made on the first
+       release's 17-element ring, and RV38 repeats it on the 19-element ring. The logic's
+       assertion comes in the second release.
    * - DR7
      - At ss_cold with N = 12 the shortest ring at the preset gives 2.79 GHz, so no band
        brackets 3.0 GHz.
