@@ -502,7 +502,8 @@ def lock_points(ctx, bands, pairs, step=LOCK_STEP, tag=""):
             for found in pool.map(lambda code: run_lock_deck(
                     ctx, bands[code], wanted[code], step, f"lock{code}{tag}"), wanted):
                 settle(found, 1)
-            progress.stage("lock points of band " + " and ".join(map(str, wanted)))
+            progress.stage(("lock points of bands " if len(wanted) > 1 else "lock points of band ")
+                           + " and ".join(map(str, wanted)))
         again = sorted(set(table) - locks.keys())
         codes = sorted({code for _, code in again})
         for found in pool.map(lambda code: run_lock_deck(
