@@ -183,9 +183,12 @@ These run as make targets, and their printouts are kept in doc/results.
    * - loop step record, 1 and 2.5 ps against 0.5 and 1.25 ps
      - 2256 to 3017 s and 4375 to 5771 s a corner
      - make loop-step (doc/results/step-loop-CORNER.txt)
+   * - model step record, ring table and lock points at 2 and 1 ps
+     - 1361 s at tt on 2d9904b, on a machine shared with other runs
+     - make step-model (doc/results/step-model-tt.txt)
    * - model step record, with the jitter decks that the model bench then ran
-     - 1167 s at tt, 1197 s at ff_cold
-     - make step-model
+     - 1197 s at ff_cold
+     - make step-model (doc/results/step-model-ff_cold.txt)
    * - jitter step record, band search and lock point at 2 and 1 ps, kicks at 1.25 and
        0.625 ps
      - 1413 s at tt
@@ -196,6 +199,11 @@ These run as make targets, and their printouts are kept in doc/results.
    * - startup step record, 40 to 2.5 ns
      - 19 s at tt, 16 s at ss_hot
      - make step-startup
+   * - first run, make in a clone with an empty HOME (netlists, model and jitter benches
+       at tt)
+     - 850 s (661 s of wall time) on 714224d; the longest stretches without a printed line
+       are the jitter bench's kick decks (220 s) and band choice (75 s)
+     - make first-run (doc/results/first-run-tt.txt)
    * - ring bench at tt (five vctrl points a band, 1 ps)
      - 1761 s
      - make ring-bands CORNER=tt
