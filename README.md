@@ -185,7 +185,7 @@ benches end with a table of each figure beside its row's limit.
 | command | what it does |
 |---|---|
 | `python3 -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest cocotb` | installs numpy, scipy and matplotlib, which `make` uses, and pytest and cocotb for `make test` |
-| `make` | builds the netlists, then runs the model bench at tt (ring table, lock-point plateaus, the RTL's lock-time run) and the jitter bench at tt (the RTL's band at N = 12, lock point, kick and .noise decks), writing their decks to `runs/model/tt` and `runs/jitter/tt` and the phase-noise plot to `runs/jitter/tt/phase_noise.png`; about 16 CPU minutes (423 s for the model bench and 503 s for the jitter bench in one run each at tt on e115ab1, `doc/cpu_time.rst`, section 1) |
+| `make` | builds the netlists, then runs the model bench at tt (ring table, lock-point plateaus, the RTL's lock-time run) and the jitter bench at tt (the RTL's band at N = 12, lock point, kick and .noise decks), writing their decks to `runs/model/tt` and `runs/jitter/tt` and the phase-noise plot to `runs/jitter/tt/phase_noise.png`; about 14 CPU minutes and 11 minutes of wall time (850 s and 661 s in `make first-run` on 714224d, doc/results/first-run-tt.txt) |
 | `make lock` | the closed-loop bench at tt (band choice, fit, settling run and transistor run), printing one progress line at each stage and every 20 ns of simulated time with the CPU spent so far, then a short summary; its lock plot and log go to `runs/loop/tt`; about 45 CPU minutes and 35 minutes of wall time |
 | `make test` | builds the netlists, runs the pytest tests, runs `signoff run signoff/ringclock.toml` and prints `signoff/pending` (this is what CI runs) |
 
