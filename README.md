@@ -26,18 +26,17 @@ own band at N = 12 with the RTL's search, measures the lock point, the local gai
 pump current there, and takes the jitter from 50 kicks and 48 noise phases, each checked at
 half the count, printed with flicker at 0.1 and 10 times the model's default.
 
-CI holds three corners: tt, ss_hot (0.665 V, 105 °C) and ff_cold (0.735 V, -40 °C).
-ss_cold and ff_hot run every CI bench outside CI with the crossings (`make corners`). Each
-deck's step comes from a halving record (`make steps`, `make loop-step`), except two decks of
-the loop bench that have none yet: the lock-point plateaus that give the local gain, and the
-transistor run with its phase step (pending loop-bench-time). A power-good
-comparator on vreg drives the logic's vreg_ok, which must hold for 16 reference cycles before
-the search and is watched from then on, so a brown-out drops lock and out_en and the
-sequence restarts once vreg_ok holds again. Lock needs four windows of exact counts in which
-the detector's wide flag (an up or dn pulse longer than about 0.2 ns) never rose, so a ring
-running free near N·fref can't pass. The logic limits its acquisition to the 3 µs lock
-budget and flags a late lock, and drops lock and out_en through a watchdog on fb when the
-reference stops.
+CI holds three corners: tt, ss_hot (0.665 V, 105 °C) and ff_cold (0.735 V, -40 °C). ss_cold
+and ff_hot run every CI bench outside CI with the crossings (`make corners`). Each deck's
+step comes from a halving record (`make steps`, `make loop-step`), except two decks of the
+loop bench that have none yet: the lock-point plateaus that give the local gain, and the
+transistor run with its phase step (pending loop-bench-time). A power-good comparator on
+vreg drives the logic's vreg_ok, which must hold for 16 reference cycles before the search
+and is watched from then on, so a brown-out drops lock and out_en and the sequence restarts
+once vreg_ok holds again. Lock needs four windows of exact counts in which the detector's
+wide flag (an up or dn pulse longer than about 0.2 ns) never rose, so a ring running free
+near N·fref can't pass. The logic limits its acquisition to the 3 µs lock budget and flags a
+late lock, and drops lock and out_en through a watchdog on fb when the reference stops.
 
 ## 1. Block diagram
 
