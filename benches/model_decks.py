@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import pump  # noqa: E402
 import ring  # noqa: E402
-from ringclock import measure, model, sim, tuning  # noqa: E402
+from ringclock import measure, model, progress, sim, tuning  # noqa: E402
 
 # ------------------------------------------------------------------------------------------
 # Loop and test conditions
@@ -502,6 +502,8 @@ def lock_points(ctx, bands, pairs, step=LOCK_STEP, tag=""):
             for found in pool.map(lambda code: run_lock_deck(
                     ctx, bands[code], wanted[code], step, f"lock{code}{tag}"), wanted):
                 settle(found, 1)
+            progress.stage(("lock points of bands " if len(wanted) > 1 else "lock points of band ")
+                           + " and ".join(map(str, wanted)))
         again = sorted(set(table) - locks.keys())
         codes = sorted({code for _, code in again})
         for found in pool.map(lambda code: run_lock_deck(
@@ -590,6 +592,7 @@ class Cost:
         now = self.now()
         self.parts[part] = self.parts.get(part, 0.0) + now - self.mark
         self.mark = now
+        progress.stage(part)
 
     def lines(self):
         return [f"  cpu {part:28s} {seconds:7.1f} s" for part, seconds in self.parts.items()]
