@@ -505,7 +505,7 @@ the third release's duty and supply work. Each of those stands in signoff/pendin
      - The pass device cannot shut off, so a 0.5 mA bleed absorbs its leak.
      - costs power and start-up
      - A pass device that shuts off and a driver that pulls its gate to vdd.
-     - open, with the regulator's rebuild (pending rv16-pass-device).
+     - open, with the regulator's rebuild (pending rv9-bleed-output-path).
    * - RV17
      - Duty 3σ is 0.4 % inside the floor at ss_hot, and the vdd output chain adds about
        2.6 ps pp under ripple.
@@ -782,7 +782,7 @@ repair will carry.
        reset-pulse row quoted tt alone. The restart hazard was checked only on the 17-element
        ring.
      - missing rows
-     - Rows rv16-pass-device and pfd-reset-width with the slow corner, and make ring-restart
+     - RV16 in the row rv9-bleed-output-path, pfd-reset-width with the slow corner, with the slow corner, and make ring-restart
        on the 19-element ring. The power-good comparator is built (RV32).
      - signoff/pending; make ring-restart (doc/results/ring-restart-tt.txt)
    * - RV39
