@@ -782,7 +782,7 @@ repair will carry.
        reset-pulse row quoted tt alone. The restart hazard was checked only on the 17-element
        ring.
      - missing rows
-     - RV16 in the row rv9-bleed-output-path, pfd-reset-width with the slow corner, with the slow corner, and make ring-restart
+     - RV16 in the row rv9-bleed-output-path, pfd-reset-width at every CI corner, and make ring-restart
        on the 19-element ring. The power-good comparator is built (RV32).
      - signoff/pending; make ring-restart (doc/results/ring-restart-tt.txt)
    * - RV39
