@@ -8,6 +8,13 @@ WIRES  ?= 1
 
 RESULTS = doc/results
 
+# ngspice decks that one ring or restart bench runs at once
+RING_JOBS ?= 2
+
+# first line of a ring printout: the commit it ran on, and whether the tree differed from it
+COMMIT_LINE = echo "commit $$(git rev-parse HEAD)$$(git diff --quiet HEAD -- . ':(exclude)doc' \
+  || echo ', with uncommitted changes')"
+
 .PHONY: all netlist model jitter lock lock-full ring-restart ring-step loop-step steps ring-bands regulator-corners pump-corners crossings corners blocks test pytest signoff ci-record clean
 
 all: netlist model jitter
@@ -53,15 +60,18 @@ BLOCK_BENCHES = ring startup regulator pump dividers
 
 ring-restart: netlist
 	mkdir -p $(RESULTS)
-	$(PYTHON) benches/ring_restart.py --corner tt 2>&1 | tee $(RESULTS)/ring-restart-tt.txt
+	{ $(COMMIT_LINE); $(PYTHON) benches/ring_restart.py --corner tt --jobs $(RING_JOBS); } \
+	  > $(RESULTS)/ring-restart-tt.txt 2>&1; \
+	  echo "exit $$?" >> $(RESULTS)/ring-restart-tt.txt
 
 # Every band at the ring bench's step and at half of it, kept whether it passes or not
-RING_STEP_CORNERS = tt ff_cold ss_hot
+RING_STEP_CORNERS ?= tt ff_cold ss_hot
 
 ring-step: netlist
 	mkdir -p $(RESULTS)
 	for corner in $(RING_STEP_CORNERS); do \
-	  $(PYTHON) benches/ring.py --corner $$corner --step-study > $(RESULTS)/step-ring-$$corner.txt 2>&1; \
+	  { $(COMMIT_LINE); $(PYTHON) benches/ring.py --corner $$corner --step-study --jobs $(RING_JOBS); } \
+	    > $(RESULTS)/step-ring-$$corner.txt 2>&1; \
 	  echo "exit $$?" >> $(RESULTS)/step-ring-$$corner.txt; \
 	done
 
@@ -93,10 +103,11 @@ $(addprefix step-,$(STEP_BENCHES)): step-%: netlist
 
 steps: ring-step $(addprefix step-,$(STEP_BENCHES))
 
-# Band table at one corner, and the tuning plot from tt
+# Seven-point band curves at one corner, and the tuning plot from tt
 ring-bands: netlist
 	mkdir -p $(RESULTS)
-	$(PYTHON) benches/ring.py --corner $(CORNER) > $(RESULTS)/ring-bands-$(CORNER).txt 2>&1; \
+	{ $(COMMIT_LINE); $(PYTHON) benches/ring.py --corner $(CORNER) --curves --jobs $(RING_JOBS); } \
+	  > $(RESULTS)/ring-bands-$(CORNER).txt 2>&1; \
 	  echo "exit $$?" >> $(RESULTS)/ring-bands-$(CORNER).txt
 	if [ "$(CORNER)" = tt ]; then cp runs/ring/tt/ring_tuning.png doc/ring_tuning.png; fi
 

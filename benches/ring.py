@@ -36,7 +36,6 @@ GUESS_GHZ     = (3.22, 2.76, 2.44, 2.19, 2.05, 1.86, 1.71, 1.60,
 # Test conditions
 # ------------------------------------------------------------------------------------------
 
-VCTRL_POINTS   = (0.15, 0.30, 0.45)
 PRESET         = 0.30
 STOP_VCTRL     = 0.45
 STOP_SECONDS   = 0.6e-9
@@ -50,18 +49,28 @@ BAND_TMAX      = 4e-12
 GROUPS         = 3
 TARGET_HZ      = 3.0e9
 
+# Control points of the sign-off run and of the curves. A band starts at the stop's 0.45 V
+# and steps down, so vctrl does not move before its first plateau.
+END_POINTS     = (0.45, 0.15)
+PRESET_POINTS  = (0.45, 0.30, 0.15)
+CURVE_POINTS   = (0.45, 0.40, 0.35, 0.30, 0.25, 0.20, 0.15)
+
 # Ring-rate decks of other benches cap their step at TMAX. The band decks run at BAND_TMAX,
 # the largest step at which halving moves none of this bench's rows by a tenth of its margin.
+# Halving 4 ps still moves single plateau frequencies by up to 1 %, so the step study
+# prints the move of every frequency figure beside the rows.
 
 # Plateaus are timed from the tt guess, stretched by the process and a margin. A period
 # between two like edges of n0 depends only on delays after the first, so one period is
 # timed from the first edge of either sense once vctrl has settled. A plateau holds that
 # edge and the period after it, with n0 high or low for at most 0.6 of a period. Every
 # band runs at least 14 % and 26 % faster at 0.30 and 0.45 V than at 0.15 V, so those
-# plateaus are shortened by less.
+# plateaus are shortened by less, and the points between them by no more than the point
+# below them.
 PACE           = {"ss": 1.35, "tt": 1.0, "ff": 0.85}
 SLOW_MARGIN    = 1.2
-SPEED_UP       = {0.15: 1.0, 0.30: 1.1, 0.45: 1.2}
+SPEED_UP       = {0.15: 1.0, 0.20: 1.0, 0.25: 1.0, 0.30: 1.1,
+                  0.35: 1.1, 0.40: 1.1, 0.45: 1.2}
 
 # a share of periods this large on whole steps means the ring has locked to the step
 GRID_TOLERANCE = 0.02
@@ -79,6 +88,15 @@ def code_levels(code):
     if not 0 <= code < len(BAND_TAPS):
         raise ValueError(f"code {code} is outside 0..{len(BAND_TAPS) - 1}")
     return tuple((code >> bit) & 1 for bit in range(4))
+
+
+def signoff_points(code):
+    """Control points of a band in the sign-off run."""
+    return PRESET_POINTS if code in (0, len(BAND_TAPS) - 1) else END_POINTS
+
+
+def curve_points(code):
+    return CURVE_POINTS
 
 
 def junctions(fins):
@@ -105,10 +123,11 @@ class Schedule:
     During each stop vctrl sits at its top, so the longest chain settles before the restart.
     """
 
-    def __init__(self, codes, pace=1.0):
+    def __init__(self, codes, pace=1.0, points=signoff_points):
         self.codes = tuple(codes)
         self.plateaus = []
         self.enable = []
+        self.ends = []
         self.levels = []
         self.vctrl = []
         now = START_SECONDS
@@ -118,11 +137,12 @@ class Schedule:
             period = pace * SLOW_MARGIN / (GUESS_GHZ[code] * 1e9)
             # the first periods after a restart run on chain nodes that are still settling
             now += EDGE_SECONDS + WARM_PERIODS * period
-            for vctrl in VCTRL_POINTS:
+            for vctrl in points(code):
                 length = SETTLE_SECONDS + PLATEAU * period / SPEED_UP[vctrl]
                 self.vctrl.append((now, vctrl))
                 self.plateaus.append(Plateau(code, vctrl, now + EDGE_SECONDS, now + length))
                 now += length
+            self.ends.append(now)
             self.vctrl.append((now, STOP_VCTRL))
             now += STOP_SECONDS
         self.stop = now - STOP_SECONDS + EDGE_SECONDS
@@ -131,8 +151,8 @@ class Schedule:
         points = ["0 0"]
         for rise, high in self.enable:
             points.append(f"{rise:.9g} 0 {high:.9g} {{vdd}}")
-        for plateau in self.plateaus[len(VCTRL_POINTS) - 1:-1:len(VCTRL_POINTS)]:
-            points.append(f"{plateau.stop:.9g} {{vdd}} {plateau.stop + EDGE_SECONDS:.9g} 0")
+        for end in self.ends[:-1]:
+            points.append(f"{end:.9g} {{vdd}} {end + EDGE_SECONDS:.9g} 0")
         return " ".join(sorted(points, key=lambda text: float(text.split()[0])))
 
     def vctrl_pwl(self):
@@ -211,16 +231,26 @@ wrdata {name}.txt v(xring.n0) v(ck) v(vreg) v(vref) i(vring)
 class Band:
     def __init__(self, code):
         self.code = code
+        self.volts = []
         self.frequencies = []
         self.currents = []
         self.vregs = []
         self.vrefs = []
 
     def at(self, vctrl):
-        index = int(np.argmin(np.abs(np.asarray(VCTRL_POINTS) - vctrl)))
-        if abs(VCTRL_POINTS[index] - vctrl) > 1e-6:
-            raise measure.MeasurementError(f"no plateau at {vctrl} V")
-        return float(self.frequencies[index])
+        for index, volt in enumerate(self.volts):
+            if abs(volt - vctrl) < 1e-6:
+                return float(self.frequencies[index])
+        raise measure.MeasurementError(f"band {self.code} has no plateau at {vctrl} V")
+
+    def sort(self):
+        """Order every list by rising vctrl."""
+        order = np.argsort(self.volts)
+        self.volts = [float(self.volts[index]) for index in order]
+        self.frequencies = np.asarray(self.frequencies, dtype=float)[order]
+        self.currents = [self.currents[index] for index in order]
+        self.vregs = [self.vregs[index] for index in order]
+        self.vrefs = [self.vrefs[index] for index in order]
 
 
 def window_mean(time, value, start, stop):
@@ -238,8 +268,8 @@ def pace(corner):
     return PACE[process]
 
 
-def run_group(ctx, codes, tmax, label=""):
-    schedule = Schedule(codes, pace(ctx.corner))
+def run_group(ctx, codes, tmax, label="", points=signoff_points):
+    schedule = Schedule(codes, pace(ctx.corner), points)
     name = "bands" + "_".join(str(code) for code in codes) + label
     sim.run_deck(ctx.directory, name, deck(ctx, schedule, name, tmax))
     time, values = sim.read_wrdata(ctx.directory / f"{name}.txt", 5)
@@ -269,12 +299,13 @@ def run_group(ctx, codes, tmax, label=""):
                 f"{1 / check:.4g} Hz, n0 at {frequency:.4g} Hz")
         measured = (first, first + period)
         band = bands[plateau.code]
+        band.volts.append(plateau.vctrl)
         band.frequencies.append(frequency)
         band.currents.append(window_mean(time, current, measured[0], measured[-1]))
         band.vregs.append(window_mean(time, vreg, measured[0], measured[-1]))
         band.vrefs.append(window_mean(time, vref, measured[0], measured[-1]))
     for band in bands.values():
-        band.frequencies = np.asarray(band.frequencies)
+        band.sort()
     return [bands[code] for code in codes]
 
 
@@ -282,9 +313,10 @@ def groups(codes, count):
     return [codes[index::count] for index in range(count) if codes[index::count]]
 
 
-def run_all(ctx, codes, tmax, label="", jobs=GROUPS):
+def run_all(ctx, codes, tmax, label="", jobs=GROUPS, points=signoff_points):
     with ThreadPoolExecutor(jobs) as pool:
-        found = pool.map(lambda group: run_group(ctx, group, tmax, label), groups(codes, GROUPS))
+        found = pool.map(lambda group: run_group(ctx, group, tmax, label, points),
+                         groups(codes, GROUPS))
         bands = [band for result in found for band in result]
     return sorted(bands, key=lambda band: band.code)
 
@@ -299,13 +331,17 @@ def cpu_seconds():
 # ------------------------------------------------------------------------------------------
 
 def secant_gains(band):
-    return measure.secant_gains(VCTRL_POINTS, band.frequencies)
+    return measure.secant_gains(band.volts, band.frequencies)
 
 
 def preset_gain(band):
-    """Kvco/f at the preset, the slope there of the parabola through the three points."""
-    low, high = band.at(VCTRL_POINTS[0]), band.at(VCTRL_POINTS[-1])
-    return (high - low) / (VCTRL_POINTS[-1] - VCTRL_POINTS[0]) / band.at(PRESET)
+    """Kvco/f at the preset, from the plateaus on either side of it."""
+    index = next((index for index, volt in enumerate(band.volts) if abs(volt - PRESET) < 1e-6),
+                 None)
+    if index is None or index == 0 or index == len(band.volts) - 1:
+        raise measure.MeasurementError(f"band {band.code} has no plateaus around the preset")
+    low, high = band.volts[index - 1], band.volts[index + 1]
+    return (band.at(high) - band.at(low)) / (high - low) / band.at(PRESET)
 
 
 def current_at(bands, target):
@@ -315,20 +351,24 @@ def current_at(bands, target):
     if not covering:
         raise measure.MeasurementError(f"no band reaches {target / 1e9:.3g} GHz")
     band = min(covering, key=lambda band: abs(np.log(band.at(PRESET) / target)))
-    current = float(np.interp(target, band.frequencies, band.currents))
-    vreg = float(np.interp(target, band.frequencies, band.vregs))
+    order = np.argsort(band.frequencies)
+    frequencies = np.asarray(band.frequencies)[order]
+    current = float(np.interp(target, frequencies, np.asarray(band.currents)[order]))
+    vreg = float(np.interp(target, frequencies, np.asarray(band.vregs)[order]))
     return band.code, current, vreg
 
 
-def figures(bands, vdd):
+def figures(bands, vdd, curves=False):
+    """Figures of the sign-off run, and with curves those of every band's seven points."""
     if [band.code for band in bands] != list(range(len(BAND_TAPS))):
         raise measure.MeasurementError("the bench needs every code of L")
-    presets = [band.at(PRESET) for band in bands]
-    for code in range(1, len(bands)):
-        if presets[code] >= presets[code - 1]:
-            raise measure.MeasurementError(
-                f"band {code} runs at {presets[code] / 1e9:.4g} GHz at the preset, not below "
-                f"band {code - 1} ({presets[code - 1] / 1e9:.4g} GHz)")
+    for vctrl in END_POINTS:
+        ends = [band.at(vctrl) for band in bands]
+        for code in range(1, len(bands)):
+            if ends[code] >= ends[code - 1]:
+                raise measure.MeasurementError(
+                    f"band {code} runs at {ends[code] / 1e9:.4g} GHz at {vctrl} V, not below "
+                    f"band {code - 1} ({ends[code - 1] / 1e9:.4g} GHz)")
 
     result = {}
     fast, slow = bands[0], bands[-1]
@@ -340,10 +380,27 @@ def figures(bands, vdd):
     result["vreg_v"] = float(np.mean([np.mean(band.vregs) for band in bands]))
     result["headroom_mv"] = 1e3 * (vdd - float(min(min(band.vregs) for band in bands)))
 
+    result["f_preset_fast_ghz"] = fast.at(PRESET) / 1e9
+    result["f_preset_slow_ghz"] = slow.at(PRESET) / 1e9
+    margin_fast, margin_slow = measure.end_band_margins(fast.at(PRESET), slow.at(PRESET))
+    result["preset_margin_fast_pct"] = margin_fast
+    result["preset_margin_slow_pct"] = margin_slow
+    if curves:
+        result.update(curve_figures(bands))
+    return result
+
+
+def curve_figures(bands):
+    """Reach, gain, band step and ring current, which need every band's curve."""
+    for band in bands:
+        for vctrl in CURVE_POINTS:
+            band.at(vctrl)
+
+    result = {}
     lows, highs, gains, presets_gain = [], [], [], []
     for band in bands:
-        low, high = measure.reach_pct(band.at(VCTRL_POINTS[0]), band.at(PRESET),
-                                      band.at(VCTRL_POINTS[-1]))
+        low, high = measure.reach_pct(band.at(CURVE_POINTS[-1]), band.at(PRESET),
+                                      band.at(CURVE_POINTS[0]))
         gain = secant_gains(band)
         result[f"reach_low_pct_b{band.code}"] = low
         result[f"reach_high_pct_b{band.code}"] = high
@@ -358,14 +415,9 @@ def figures(bands, vdd):
     result["kvco_norm_max"] = float(max(gains))
     result["kvco_preset_min"] = float(min(presets_gain))
     result["kvco_preset_max"] = float(max(presets_gain))
+    presets = [band.at(PRESET) for band in bands]
     steps = [100 * (presets[code - 1] / presets[code] - 1) for code in range(1, len(bands))]
     result["step_max_pct"] = float(max(steps))
-
-    result["f_preset_fast_ghz"] = fast.at(PRESET) / 1e9
-    result["f_preset_slow_ghz"] = slow.at(PRESET) / 1e9
-    margin_fast, margin_slow = measure.end_band_margins(fast.at(PRESET), slow.at(PRESET))
-    result["preset_margin_fast_pct"] = margin_fast
-    result["preset_margin_slow_pct"] = margin_slow
 
     code, current, vreg = current_at(bands, TARGET_HZ)
     result["current_3ghz_ma"] = current * 1e3
@@ -375,13 +427,20 @@ def figures(bands, vdd):
 
 
 def write_table(bands, path):
+    volts = sorted({volt for band in bands for volt in band.volts})
     with open(path, "w") as handle:
-        handle.write("code elements " + " ".join(f"f@{v:.3f}V" for v in VCTRL_POINTS)
-                     + "  I@0.30V_mA\n")
+        handle.write("code elements " + " ".join(f"f@{v:.3f}V" for v in volts)
+                     + f"  I@{STOP_VCTRL:.2f}V_mA\n")
         for band in bands:
-            handle.write(f"{band.code:4d} {BAND_ELEMENTS[band.code]:8d} "
-                         + " ".join(f"{f / 1e9:8.4f}" for f in band.frequencies)
-                         + f"  {band.currents[VCTRL_POINTS.index(PRESET)] * 1e3:8.3f}\n")
+            cells = []
+            for volt in volts:
+                try:
+                    cells.append(f"{band.at(volt) / 1e9:8.4f}")
+                except measure.MeasurementError:
+                    cells.append(f"{'-':>8}")
+            current = band.currents[band.volts.index(STOP_VCTRL)]
+            handle.write(f"{band.code:4d} {BAND_ELEMENTS[band.code]:8d} " + " ".join(cells)
+                         + f"  {current * 1e3:8.3f}\n")
 
 
 def plot(bands, path, corner):
@@ -391,7 +450,7 @@ def plot(bands, path, corner):
 
     figure, axes = plt.subplots(figsize=(5.0, 3.6), dpi=100)
     for band in bands:
-        axes.plot(VCTRL_POINTS, band.frequencies / 1e9, marker=".", linewidth=0.8)
+        axes.plot(band.volts, band.frequencies / 1e9, marker=".", linewidth=0.8)
     axes.axhline(3.0, color="grey", linestyle="--", linewidth=0.6)
     axes.axhline(1.5, color="grey", linestyle="--", linewidth=0.6)
     axes.set_xlabel("vctrl (V)")
@@ -434,27 +493,46 @@ def least_overlap(bands):
 
 def frequency_move(coarse, fine):
     """Largest move of any plateau's frequency in percent, with its code and vctrl."""
+    if len(coarse) != len(fine):
+        raise measure.MeasurementError("the two runs do not hold the same bands")
     worst = (0.0, None, None)
     for first, second in zip(coarse, fine):
-        if first.code != second.code or len(first.frequencies) != len(second.frequencies):
+        if first.code != second.code or list(first.volts) != list(second.volts):
             raise measure.MeasurementError("the two runs do not hold the same plateaus")
-        moves = 100 * np.abs(first.frequencies / second.frequencies - 1)
+        moves = 100 * np.abs(np.asarray(first.frequencies) / np.asarray(second.frequencies) - 1)
         index = int(np.argmax(moves))
         if moves[index] > worst[0] or worst[1] is None:
-            worst = (float(moves[index]), first.code, VCTRL_POINTS[index])
+            worst = (float(moves[index]), first.code, first.volts[index])
     return worst
 
 
-def step_study(ctx, step, limits, jobs=GROUPS):
+def frequency_figure_moves(coarse, fine):
+    """Move of each frequency figure (GHz) in percent of its value at the finer step."""
+    moves = {}
+    for name in coarse:
+        if not name.endswith("_ghz"):
+            continue
+        if name not in fine:
+            raise measure.MeasurementError(f"no figure {name} at the finer step")
+        first, second = measure._positive(coarse[name], fine[name])
+        moves[name] = float(100 * abs(first / second - 1))
+    if not moves:
+        raise measure.MeasurementError("no frequency figures to compare")
+    return moves
+
+
+def step_study(ctx, step, limits, jobs=GROUPS, points=signoff_points):
     """The bench's own figures at the step and at half of it, and whether the step converged."""
     codes = list(range(len(BAND_TAPS)))
+    curves = points is curve_points
     runs = []
     for cap in (step, step / 2):
         before = cpu_seconds()
-        bands = run_all(ctx, codes, cap, f"_cap{cap * 1e15:.0f}fs", jobs)
-        runs.append((cap, bands, figures(bands, ctx.vdd), cpu_seconds() - before))
+        bands = run_all(ctx, codes, cap, f"_cap{cap * 1e15:.0f}fs", jobs, points)
+        runs.append((cap, bands, figures(bands, ctx.vdd, curves), cpu_seconds() - before))
     (_, coarse, coarse_figures, _), (_, fine, fine_figures, _) = runs
     moves = measure.step_moves(coarse_figures, fine_figures, limits)
+    frequency_moves = frequency_figure_moves(coarse_figures, fine_figures)
 
     role = "the bench's step" if abs(step / BAND_TMAX - 1) < 1e-9 else "a trial step"
     print(f"ring step study at {ctx.corner}: every code of L at {step * 1e12:g} ps ({role}) "
@@ -463,11 +541,13 @@ def step_study(ctx, step, limits, jobs=GROUPS):
         print(f"ngspice cpu at {cap * 1e12:g} ps: {cpu:.0f} s")
 
     print()
-    print(f"{'cap_ps':>7} {'code':>4} " + " ".join(f"{v:>9.3f}V" for v in VCTRL_POINTS))
+    volts = sorted({volt for band in coarse for volt in band.volts})
+    print(f"{'cap_ps':>7} {'code':>4} " + " ".join(f"{v:>9.3f}V" for v in volts))
     for cap, bands, _, _ in runs:
         for band in bands:
-            print(f"{cap * 1e12:7.3f} {band.code:4d} "
-                  + " ".join(f"{f / 1e9:10.5f}" for f in band.frequencies))
+            cells = [f"{band.at(volt) / 1e9:10.5f}" if volt in band.volts else f"{'-':>10}"
+                     for volt in volts]
+            print(f"{cap * 1e12:7.3f} {band.code:4d} " + " ".join(cells))
 
     print()
     coarse_label, fine_label = f"{step * 1e12:g} ps", f"{step * 0.5e12:g} ps"
@@ -477,6 +557,11 @@ def step_study(ctx, step, limits, jobs=GROUPS):
         verdict = {None: "no limit", True: "converged", False: "not converged"}[row.converged]
         print(f"{row.name:<24} {row.coarse:12.6g} {row.fine:12.6g} {row.move:11.3e} "
               f"{margin:>11}  {verdict}")
+
+    print()
+    print(f"{'frequency figure':<24} {'move_pct':>9}")
+    for name, move in frequency_moves.items():
+        print(f"{name:<24} {move:9.3f}")
 
     print()
     for cap, bands, _, _ in runs:
@@ -507,6 +592,8 @@ def step_study(ctx, step, limits, jobs=GROUPS):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="ring oscillator bands")
     parser.add_argument("--corner", default=None)
+    parser.add_argument("--curves", action="store_true",
+                        help="every band at seven vctrl points, with reach, gain and the plot")
     parser.add_argument("--plot", default=None, help="write the tuning curves to this PNG")
     parser.add_argument("--step", type=float, default=BAND_TMAX * 1e12,
                         help="maximum time step of the band decks in ps")
@@ -519,12 +606,15 @@ def main(argv=None):
     step = args.step * 1e-12
     if not 1 <= args.jobs <= GROUPS:
         parser.error(f"--jobs must lie between 1 and {GROUPS}")
+    if args.plot and not args.curves:
+        parser.error("--plot needs --curves")
     jobs = args.jobs
+    points = curve_points if args.curves else signoff_points
 
     started = clock.time()
     if args.step_study:
         try:
-            converged = step_study(ctx, step, ring_limits(), jobs)
+            converged = step_study(ctx, step, ring_limits(), jobs, points)
         except (sim.SimulationError, measure.MeasurementError, OSError) as error:
             print(f"ring: {error}", file=sys.stderr)
             return 1
@@ -532,8 +622,8 @@ def main(argv=None):
         return 0 if converged else 1
 
     try:
-        bands = run_all(ctx, list(range(len(BAND_TAPS))), step, jobs=jobs)
-        result = figures(bands, ctx.vdd)
+        bands = run_all(ctx, list(range(len(BAND_TAPS))), step, jobs=jobs, points=points)
+        result = figures(bands, ctx.vdd, args.curves)
     except (sim.SimulationError, measure.MeasurementError) as error:
         print(f"ring: {error}", file=sys.stderr)
         return 1
@@ -541,7 +631,8 @@ def main(argv=None):
           f"wall {clock.time() - started:.0f} s", file=sys.stderr)
 
     write_table(bands, ctx.directory / "ring_bands.txt")
-    plot(bands, ctx.directory / "ring_tuning.png", ctx.corner)
+    if args.curves:
+        plot(bands, ctx.directory / "ring_tuning.png", ctx.corner)
     if args.plot:
         shutil.copyfile(ctx.directory / "ring_tuning.png", args.plot)
     for name, value in result.items():

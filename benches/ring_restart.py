@@ -22,7 +22,9 @@ import ring  # noqa: E402
 # Cases
 # ------------------------------------------------------------------------------------------
 
-# code 8 -> 15 goes from 9 to 21 elements, code 12 -> 15 from 14 to 21
+# Each step lengthens a running ring. Code 8 -> 15 (10 to 19 elements) switches on
+# elements that a gated element had held static, and 12 -> 15 (14 to 19) takes in
+# elements that ran on past the old tap.
 STEPS          = ((8, 15), (12, 15))
 PHASES         = 8
 VCTRL          = 0.30
@@ -130,11 +132,15 @@ def case(ctx, old, new, phase, pulse, period, edge):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="ring restart after a band switch")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--jobs", type=int, default=WORKERS,
+                        help=f"decks run at once, at most {WORKERS}")
     args = parser.parse_args(argv)
+    if not 1 <= args.jobs <= WORKERS:
+        parser.error(f"--jobs must lie between 1 and {WORKERS}")
     ctx = sim.Context.from_environment("ring_restart", args.corner)
 
     try:
-        with ThreadPoolExecutor(WORKERS) as pool:
+        with ThreadPoolExecutor(args.jobs) as pool:
             codes = sorted({code for step in STEPS for code in step})
             found = dict(zip(codes, pool.map(lambda code: reference(ctx, code), codes)))
             jobs = [(old, new, phase, pulse) for old, new in STEPS for pulse in (False, True)
@@ -147,6 +153,8 @@ def main(argv=None):
 
     print(f"ring_restart: rising edges of ck in {COUNT_SECONDS * 1e9:g} ns, counted "
           f"{COUNT_DELAY * 1e9:g} ns after the ring runs again", file=sys.stderr)
+    print("elements: " + ", ".join(
+        f"code {code} {ring.BAND_ELEMENTS[code]}" for code in sorted(found)), file=sys.stderr)
     print(f"{'step':>8} {'stop':>6} " + " ".join(f"{phase:>4}" for phase in range(PHASES))
           + "   single  multi", file=sys.stderr)
     worst = {}

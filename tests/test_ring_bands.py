@@ -172,69 +172,128 @@ def test_code_changes_only_while_the_ring_is_stopped():
         assert level_at(enable, plateau.start) == 1.0
         assert level_at(enable, plateau.stop - 1e-12) == 1.0
     codes = [plateau.code for plateau in schedule.plateaus]
-    points = len(bench.VCTRL_POINTS)
-    assert codes == [0] * points + [5] * points + [15] * points
+    assert codes == [0] * 3 + [5] * 2 + [15] * 3
     assert schedule.stop >= schedule.plateaus[-1].stop
 
 
-def test_vctrl_holds_each_point_over_its_plateau():
-    schedule = bench.Schedule((3, 9))
-    vctrl = pwl_points(schedule.vctrl_pwl())
+def test_signoff_run_takes_the_ends_and_the_end_bands_at_the_preset():
+    schedule = bench.Schedule(range(16))
+    for code in range(16):
+        volts = [plateau.vctrl for plateau in schedule.plateaus if plateau.code == code]
+        if code in (0, 15):
+            assert volts == [0.45, 0.30, 0.15]
+        else:
+            assert volts == [0.45, 0.15]
+
+
+def test_curves_take_seven_points_from_the_top():
+    schedule = bench.Schedule((2, 11), points=bench.curve_points)
+    volts = [plateau.vctrl for plateau in schedule.plateaus]
+    assert volts == [0.45, 0.40, 0.35, 0.30, 0.25, 0.20, 0.15] * 2
+    enable = pwl_points(schedule.enable_pwl())
     for plateau in schedule.plateaus:
-        assert level_at(vctrl, plateau.start) == pytest.approx(plateau.vctrl)
-        assert level_at(vctrl, plateau.stop - 1e-12) == pytest.approx(plateau.vctrl)
-    points = len(bench.VCTRL_POINTS)
-    assert [plateau.vctrl for plateau in schedule.plateaus[:points]] == list(bench.VCTRL_POINTS)
+        assert level_at(enable, plateau.stop - 1e-12) == 1.0
+
+
+def test_vctrl_holds_each_point_over_its_plateau():
+    for points in (bench.signoff_points, bench.curve_points):
+        schedule = bench.Schedule((0, 3, 9), points=points)
+        vctrl = pwl_points(schedule.vctrl_pwl())
+        for plateau in schedule.plateaus:
+            assert level_at(vctrl, plateau.start) == pytest.approx(plateau.vctrl)
+            assert level_at(vctrl, plateau.stop - 1e-12) == pytest.approx(plateau.vctrl)
+        # the first point is held from the stop, so it starts with no step
+        first = schedule.plateaus[0]
+        assert level_at(vctrl, first.start - bench.EDGE_SECONDS - 1e-12) == first.vctrl
 
 
 # ------------------------------------------------------------------------------------------
 # Figures on known bands
 # ------------------------------------------------------------------------------------------
 
-def known_bands(gain=1.0, ratio=1.08, top=4.0e9):
+def known_bands(gain=1.0, ratio=1.08, top=4.0e9, points=bench.curve_points):
     bands = []
-    volts = np.asarray(bench.VCTRL_POINTS)
     for code in range(16):
         band = bench.Band(code)
+        volts = np.asarray(points(code))
+        band.volts = list(volts)
         band.frequencies = top / ratio ** code * np.exp(gain * (volts - 0.30))
         band.currents = list(band.frequencies * 0.3e-12)
         band.vregs = [0.55] * len(volts)
         band.vrefs = [0.55] * len(volts)
+        band.sort()
         bands.append(band)
     return bands
 
 
 def test_figures_of_known_bands():
-    result = bench.figures(known_bands(), 0.70)
+    result = bench.figures(known_bands(), 0.70, curves=True)
     assert result["fmax_ghz"] == pytest.approx(4.0 * np.exp(0.15))
     assert result["fmin_ghz"] == pytest.approx(4.0 / 1.08 ** 15 * np.exp(-0.15))
+    assert result["overlap_min_pct"] == pytest.approx(100 * (1 - 1.08 * np.exp(-0.30)))
     assert result["reach_high_pct_b7"] == pytest.approx(100 * (np.exp(0.15) - 1))
     assert result["reach_low_pct_b7"] == pytest.approx(100 * (1 - np.exp(-0.15)))
     assert result["step_max_pct"] == pytest.approx(8.0)
     # the secant of an exponential over the mean frequency reads a little below its exponent
-    assert 0.99 < result["kvco_norm_min"] <= result["kvco_norm_max"] < 1.0
-    # the slope at the preset of a parabola through exp(v - 0.30) is sinh(0.15) / 0.15
-    assert result["kvco_preset_min"] == pytest.approx(np.sinh(0.15) / 0.15)
+    assert 0.999 < result["kvco_norm_min"] <= result["kvco_norm_max"] < 1.0
+    # the slope at the preset between 0.25 and 0.35 V of exp(v - 0.30) is sinh(0.05) / 0.05
+    assert result["kvco_preset_min"] == pytest.approx(np.sinh(0.05) / 0.05)
     # 0.3 mA per GHz, read at 3 GHz
     assert result["current_3ghz_ma"] == pytest.approx(0.9)
     assert result["headroom_mv"] == pytest.approx(150.0)
+    assert result["f_preset_fast_ghz"] == pytest.approx(4.0)
+    assert result["f_preset_slow_ghz"] == pytest.approx(4.0 / 1.08 ** 15)
+
+
+def test_signoff_figures_come_from_the_ends_alone():
+    curves = bench.figures(known_bands(), 0.70, curves=True)
+    ends = bench.figures(known_bands(points=bench.signoff_points), 0.70)
+    assert set(ends) == {"fmin_ghz", "fmax_ghz", "overlap_min_pct", "vref_v", "vreg_v",
+                         "headroom_mv", "f_preset_fast_ghz", "f_preset_slow_ghz",
+                         "preset_margin_fast_pct", "preset_margin_slow_pct"}
+    for name, value in ends.items():
+        assert value == pytest.approx(curves[name])
+
+
+def test_gain_of_a_steeper_band_reads_higher():
+    bands = known_bands()
+    volts = np.asarray(bands[4].volts)
+    bands[4].frequencies = bands[4].frequencies * np.exp(0.3 * (volts - 0.30))
+    result = bench.figures(bands, 0.70, curves=True)
+    assert result["kvco_min_b4"] == pytest.approx(1.3, rel=2e-3)
+    assert result["kvco_norm_max"] == pytest.approx(result["kvco_max_b4"])
+    assert result["kvco_max_b3"] < 1.0
+
+
+def test_signoff_figures_refuse_a_band_without_its_ends():
+    bands = known_bands(points=bench.signoff_points)
+    del bands[6].volts[0]
+    bands[6].frequencies = bands[6].frequencies[1:]
+    with pytest.raises(bench.measure.MeasurementError):
+        bench.figures(bands, 0.70)
+
+
+def test_curve_figures_refuse_a_signoff_run():
+    with pytest.raises(bench.measure.MeasurementError):
+        bench.figures(known_bands(points=bench.signoff_points), 0.70, curves=True)
 
 
 def test_current_is_read_from_the_band_nearest_its_preset():
     bands = known_bands()
     for band in bands:
-        band.currents = [band.code * 1e-3] * len(bench.VCTRL_POINTS)
+        band.currents = [band.code * 1e-3] * len(band.volts)
     code, current, _ = bench.current_at(bands, 3.0e9)
     assert abs(np.log(bands[code].at(0.30) / 3.0e9)) <= np.log(1.08) / 2 + 1e-9
     assert current == pytest.approx(code * 1e-3)
 
 
 def test_figures_refuse_a_band_faster_than_the_one_before():
-    bands = known_bands()
     # a restart that left three edges in the ring runs at three times its frequency
-    bands[9].frequencies = 3 * bands[9].frequencies
-    with pytest.raises(bench.measure.MeasurementError):
-        bench.figures(bands, 0.70)
+    for points in (bench.signoff_points, bench.curve_points):
+        bands = known_bands(points=points)
+        bands[9].frequencies = 3 * bands[9].frequencies
+        with pytest.raises(bench.measure.MeasurementError):
+            bench.figures(bands, 0.70)
 
 
 def test_figures_need_every_code():
@@ -313,9 +372,10 @@ def test_least_overlap_names_its_pair():
 
 
 def test_frequency_move_takes_the_largest_either_way():
-    coarse, fine = known_bands(), known_bands()
-    coarse[3].frequencies = coarse[3].frequencies * np.array([1.0, 0.995, 1.0])
-    coarse[9].frequencies = coarse[9].frequencies * np.array([1.0, 1.0, 1.008])
+    coarse = known_bands(points=bench.signoff_points)
+    fine = known_bands(points=bench.signoff_points)
+    coarse[3].frequencies = coarse[3].frequencies * np.array([0.995, 1.0])
+    coarse[9].frequencies = coarse[9].frequencies * np.array([1.0, 1.008])
     move, code, vctrl = bench.frequency_move(coarse, fine)
     assert (code, vctrl) == (9, 0.45)
     assert move == pytest.approx(0.8)
@@ -328,3 +388,27 @@ def test_frequency_move_needs_the_same_plateaus():
     coarse, fine = known_bands(), known_bands()
     with pytest.raises(bench.measure.MeasurementError):
         bench.frequency_move(coarse, fine[::-1])
+    with pytest.raises(bench.measure.MeasurementError):
+        bench.frequency_move(coarse, known_bands(points=bench.signoff_points))
+    with pytest.raises(bench.measure.MeasurementError):
+        bench.frequency_move(coarse, fine[:15])
+
+
+def test_frequency_figures_move_in_percent_of_the_finer_step():
+    coarse = {"fmin_ghz": 0.99, "fmax_ghz": 4.0, "overlap_min_pct": 11.0}
+    fine = {"fmin_ghz": 1.0, "fmax_ghz": 3.99, "overlap_min_pct": 12.0}
+    moves = bench.frequency_figure_moves(coarse, fine)
+    assert set(moves) == {"fmin_ghz", "fmax_ghz"}
+    assert moves["fmin_ghz"] == pytest.approx(1.0)
+    assert moves["fmax_ghz"] == pytest.approx(100 * (4.0 / 3.99 - 1))
+    assert bench.frequency_figure_moves(fine, coarse)["fmin_ghz"] == pytest.approx(
+        100 * (1 / 0.99 - 1))
+
+
+def test_frequency_figures_refuse_a_missing_or_garbled_figure():
+    with pytest.raises(bench.measure.MeasurementError):
+        bench.frequency_figure_moves({"fmin_ghz": 1.0}, {})
+    with pytest.raises(bench.measure.MeasurementError):
+        bench.frequency_figure_moves({"fmin_ghz": 1.0}, {"fmin_ghz": float("nan")})
+    with pytest.raises(bench.measure.MeasurementError):
+        bench.frequency_figure_moves({"overlap_min_pct": 1.0}, {"overlap_min_pct": 1.0})
