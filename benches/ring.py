@@ -491,6 +491,11 @@ def least_overlap(bands):
     return bands[index].code, bands[index + 1].code, float(overlaps[index])
 
 
+def band_periods(bands):
+    """Period of every plateau, since the end bands hold more plateaus than the rest."""
+    return np.concatenate([1 / np.asarray(band.frequencies, dtype=float) for band in bands])
+
+
 def frequency_move(coarse, fine):
     """Largest move of any plateau's frequency in percent, with its code and vctrl."""
     if len(coarse) != len(fine):
@@ -569,8 +574,7 @@ def step_study(ctx, step, limits, jobs=GROUPS, points=signoff_points):
         print(f"least overlap at {cap * 1e12:g} ps: codes {low} and {high}, {overlap:.4f} %")
     move, code, vctrl = frequency_move(coarse, fine)
     print(f"largest frequency move: {move:.3f} %, code {code} at {vctrl:.2f} V")
-    periods = [1 / band.frequencies for band in coarse]
-    share = measure.grid_share(periods, step, GRID_TOLERANCE)
+    share = measure.grid_share(band_periods(coarse), step, GRID_TOLERANCE)
     print(f"periods at {coarse_label} within {GRID_TOLERANCE:g} of a whole number of steps: "
           f"{100 * share:.1f} % (about {200 * GRID_TOLERANCE:g} % when not locked to the step)")
 

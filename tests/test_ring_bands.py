@@ -371,6 +371,19 @@ def test_least_overlap_names_its_pair():
     assert bench.least_overlap(bands)[:2] == (11, 12)
 
 
+def test_periods_of_a_signoff_run_cover_every_plateau():
+    bands = known_bands(points=bench.signoff_points)
+    periods = bench.band_periods(bands)
+    assert len(periods) == 14 * 2 + 2 * 3
+    assert periods[0] == pytest.approx(1 / bands[0].frequencies[0])
+    assert periods[-1] == pytest.approx(1 / bands[15].frequencies[-1])
+    # every period a whole number of 4 ps steps reads as locked to the step
+    for band in bands:
+        band.frequencies = 1 / (4e-12 * np.round(1 / band.frequencies / 4e-12))
+    assert bench.measure.grid_share(bench.band_periods(bands), 4e-12) == 1.0
+    assert bench.measure.grid_share(bench.band_periods(bands), 3.3e-12) < 0.5
+
+
 def test_frequency_move_takes_the_largest_either_way():
     coarse = known_bands(points=bench.signoff_points)
     fine = known_bands(points=bench.signoff_points)
