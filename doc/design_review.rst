@@ -69,12 +69,13 @@ taken into the plan, and what covers it now.
        band's frequency.
      - blocks lock_time
      - ring_en is held low for one reference cycle at every change of L.
-     - ring restart run (make ring-restart, doc/results/ring-restart-tt.txt, schematic, tt).
-       Lengthening from 8 to 15 and from 12 to 15 elements at eight phases gave 4 or 5 rising
-       edges in 4 ns against 4.2 for one edge, with and without the pulse. No multi-edge
-       mode appeared in this ring, so the run can't show the pulse clearing one, and a mode
-       that dies within the first 1 ns is not counted. The logic's assertion comes in the
-       second release.
+     - ring restart run on the 19-element ring (make ring-restart, schematic, tt,
+       doc/results/ring-restart-tt.txt). Switched directly from code 12 to 15 at one of eight
+       phases, the ring ran with three edges (14 rising edges in 4 ns against 4.6 for one
+       edge). Inside a 4 ns stop every switch from code 8 or 12 ran with one edge (design
+       failure "Lengthening a running ring left three edges in it"). A mode that dies within
+       the first 1 ns is not counted. The first release's 17-element ring showed no multi-edge mode. The logic
+       bench's case ring_enable_pulses checks the pulse.
    * - DR7
      - At ss_cold with N = 12 the shortest ring at the preset gives 2.79 GHz, so no band
        brackets 3.0 GHz.
@@ -156,8 +157,8 @@ severity, the fix, and what covers it now.
      - blocks lock_time
      - ring_en stays low until the regulator is ready and L and preset are set, and is
        pulsed low before every trial.
-     - the ring restart run found no multi-edge mode after a change of L at tt (see DR6).
-       A start on a rising vreg is not simulated. The logic bench's case
+     - the ring restart run shows the stop clearing a three-edge mode after a change of L
+       at tt (see DR6). A start on a rising vreg is not simulated. The logic bench's case
        ring_enable_pulses checks the pulse before every trial.
 
 3. Review of the changed plan
