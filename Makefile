@@ -103,10 +103,15 @@ $(addprefix step-,$(STEP_BENCHES)): step-%: netlist
 
 steps: ring-step $(addprefix step-,$(STEP_BENCHES))
 
-# Seven-point band curves at one corner, and the tuning plot from tt
+# Seven-point band curves at one corner, and the tuning plot from tt. The curves run at 2 ps
+# because a secant over 50 mV magnifies a plateau's frequency error, and halving the bench's
+# 4 ps still moves single frequencies by up to 1 %.
+RING_BANDS_STEP ?= 2
+
 ring-bands: netlist
 	mkdir -p $(RESULTS)
-	{ $(COMMIT_LINE); $(PYTHON) benches/ring.py --corner $(CORNER) --curves --jobs $(RING_JOBS); } \
+	{ $(COMMIT_LINE); $(PYTHON) benches/ring.py --corner $(CORNER) --curves --step $(RING_BANDS_STEP) \
+	  --jobs $(RING_JOBS); } \
 	  > $(RESULTS)/ring-bands-$(CORNER).txt 2>&1; \
 	  echo "exit $$?" >> $(RESULTS)/ring-bands-$(CORNER).txt
 	if [ "$(CORNER)" = tt ]; then cp runs/ring/tt/ring_tuning.png doc/ring_tuning.png; fi
