@@ -24,8 +24,8 @@ allowance from the plan, which is given over the three corners.
      - CPU a corner in the clean-clone run of 74e4597
      - allowance, three corners
    * - ring
-     - 259 (ff_cold) to 325 s (ss_hot); 271 s at tt
-     - 18 min (360 s a corner)
+     - 259 (ff_cold) to 325 s (ss_hot); 271 s at tt, every band at three vctrl points
+     - 10 min (200 s a corner)
    * - loop
      - 2632 (ff_cold) to 2817 s (ss_hot); 2702 s at tt. Band choice 107 to 171 s, fit with
        the lock-point plateaus 597 to 693 s, settling run 630 to 967 s, transistor run with
@@ -65,6 +65,16 @@ come to about 13 minutes and leave the run above 180, so none was taken. A lock 
 loop-dynamics rows come from a bench of their own would let the planted fault on the filter
 rerun only that part (about 400 s a corner), as section 5 of the plan intends.
 
+The ring bench now measures every band at 0.45 and 0.15 V and the end bands at the preset as
+well, and the seven-point curves run in ``make ring-bands``. Its three decks together
+simulate 69.1 ns at tt against 85.9 ns, with 29 % less plateau time. Standalone at tt on
+commit ba3e9cc (``python3 benches/ring.py --corner tt``) it took 157 and 195 s of ngspice
+CPU in two runs, and the three-point bench of 8f985d5 took 242 s between them. The machine's
+load average was 10 to 12 on eight cores, and the same decks cost up to 25 % more from one
+run to the next. Scaled to the 855 s of the clean-clone run, the bench should take 9.3 to
+11.5 CPU minutes over three corners against its allowance of 10. It has not been timed in a
+clean-clone run.
+
 The jitter bench now runs apart from the model bench, and the filter fault reruns the model
 bench alone. One `signoff sim` run of each at tt, on the tree of commit e115ab1 with that
 split, took 423.4 s for the model bench (ring table 203.7 s, lock points 215.1 s, pump
@@ -99,10 +109,18 @@ kind of deck and the record that chose it.
    * - deck
      - step
      - record
-   * - ring bench, every band at three vctrl points
+   * - ring bench, every band at 0.45 and 0.15 V, the end bands at 0.30 V as well
      - 4 ps
-     - make ring-step (doc/results/step-ring-CORNER.txt at tt, ss_hot and ff_cold): halving
-       moves band_overlap by 0.39 points against a margin of 6.0 at tt, and 8 ps fails there
+     - make ring-step on commits 9f7bd17 (tt) and a915d42 (ss_hot),
+       doc/results/step-ring-CORNER.txt: halving moves band_overlap by 0.29 points against a
+       margin of 6.24 at tt and by 0.28 against 4.33 at ss_hot. The ff_cold record and the
+       8 ps trial, which fails at tt, are from the three-point schedule
+   * - ring curves, every band at seven vctrl points (make ring-bands)
+     - 2 ps
+     - no record of its own. From 4 to 2 ps single frequencies move by up to 0.77 % at tt
+       (the ring bench's record above), and from 2 to 1 ps earlier rings moved by 0.20 to
+       0.26 % (design review RV12, design failure "Ring frequencies followed the maximum
+       time step")
    * - loop bench, band-choice probes, band fit and transistor run
      - 1 ps
      - make loop-step on the trial steps (doc/results/step-loop-CORNER-2ps.txt): from 2 ps, Kvco at the lock point
@@ -172,7 +190,8 @@ These run as make targets, and their printouts are kept in doc/results.
      - CPU
      - where
    * - ring step record, every band at 4 and 2 ps
-     - 523 s at tt (ngspice), about 600 to 640 s at ss_hot and ff_cold
+     - 441 s at tt and 512 s at ss_hot (ngspice) on the end-point schedule, 471 s at
+       ff_cold on the three-point schedule
      - make ring-step
    * - loop step record, 2 and 5 ps against 1 and 2.5 ps
      - 1150 to 1513 s and 2205 to 2829 s a corner
@@ -193,8 +212,8 @@ These run as make targets, and their printouts are kept in doc/results.
    * - startup step record, 40 to 2.5 ns
      - 19 s at tt, 16 s at ss_hot
      - make step-startup
-   * - ring bench at tt (five vctrl points a band, 1 ps)
-     - 1761 s
+   * - ring curves at tt, seven vctrl points a band at 2 ps
+     - 767 s (ngspice) on commit bece8d1
      - make ring-bands CORNER=tt
    * - make corners on commit 1cabd8e, every CI bench at ss_cold, ff_hot and the three
        crossings
@@ -230,6 +249,7 @@ These run as make targets, and their printouts are kept in doc/results.
    * - dividers
      - 337 to 341 s
      - doc/results/dividers-CORNER.txt
-   * - ring restart (first release's ring)
-     - 562 s
-     - doc/results/ring-restart-tt.txt
+   * - ring restart, 19-element ring at tt
+     - 3099 s (ngspice) on 8f985d5, at a load average of about 24 on eight cores; 562 s on
+       the first release's 17-element ring
+     - make ring-restart (doc/results/ring-restart-tt.txt)

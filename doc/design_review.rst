@@ -88,7 +88,7 @@ taken into the plan, and what covers it now.
        range.
      - blocks lock_every_corner
      - after bisection the neighbouring band is counted and the nearer count kept.
-     - ring bench prints each band's reach. The logic cases come in the second release.
+     - make ring-bands prints each band's reach. The logic cases come in the second release.
    * - DR9
      - fb-clocked flops see no edge during reset and start unknown.
      - blocks logic_reset
@@ -140,7 +140,7 @@ severity, the fix, and what covers it now.
      - blocks holding lock
      - the reach budget includes half a band step, the count error and the drift at fixed
        L (see R5 and R6).
-     - ring bench prints each band's reach. The model case that moves temperature at fixed
+     - make ring-bands prints each band's reach. The model case that moves temperature at fixed
        L (make model-band-drift) holds in all 28 cases. The budget itself is short (pending
        band-reach-budget).
    * - R3
@@ -184,7 +184,7 @@ or the reason for none, and what covers it.
      - blocks lock_time
      - the reach budget is written in vctrl volts with 1/W, and the band step must fall
        until the budget closes (finer steps or a higher Kvco with Iu cut in proportion).
-     - open. The ring bench prints each band's reach and the band steps at every corner.
+     - open. make ring-bands prints each band's reach and the band steps at any corner.
        The model's check (make model-band-reach) holds 1 of 35 cases (pending
        band-reach-budget).
    * - R6
@@ -192,8 +192,7 @@ or the reason for none, and what covers it.
        the 10.1 % the search needs with no drift.
      - blocks lock_time
      - reach gets its own lower bound on Kvco.
-     - open. The ring bench prints kvco_norm_min at every corner (pending band-reach-
-       budget).
+     - open. make ring-bands prints kvco_norm_min at any corner (pending band-reach-budget).
    * - R7
      - vpre follows vref across its 0.505 to 0.595 V window and carries the buffer's offset,
        so the preset can sit 0.325 V plus 32 mV high, and the short side of the reach falls
@@ -367,8 +366,8 @@ does the rest of RV10 after its replica loop. They stand in signoff/pending unti
      - blocks reach and bandwidth
      - No trim. The gain is held between the reach's floor and the bandwidth's cap, and
        Iu·R is scaled once.
-     - model bench's bandwidth and phase-margin rows; ring bench prints each band's least
-       and greatest Kvco/f.
+     - model bench's bandwidth and phase-margin rows; make ring-bands prints each band's
+       least and greatest Kvco/f.
    * - WP3
      - The CPU budget did not hold with the second release's benches.
      - CI may not land

@@ -62,8 +62,7 @@ the three decks run at once and leaves the decks unchanged.
 ---------
 
 Standalone runs of the bench (``python3 benches/ring.py --corner C --jobs 2``) gave the
-following CPU and rows. No cut from the plan's list was needed, so every band keeps its
-three control points and ``make ring-bands`` is unchanged.
+following CPU and rows with every band at three control points.
 
 =======  ================  ========  ========  ===============
 corner   ngspice CPU (s)   fmin_ghz  fmax_ghz  overlap_min_pct
@@ -77,3 +76,33 @@ The same decks cost 5 to 10 % more CPU from one run to the next on this machine,
 study's own run at 4 ps took 186 s at tt, 235 s at ss_hot and 190 s at ff_cold. The bench has
 not yet been timed in a clean-clone CI run at this step, and it has not been run at 4 ps at
 ss_cold, ff_hot or the crossings.
+
+4. End points
+-------------
+
+The clean-clone run of 74e4597 took 855 s over the three corners against a new allowance of
+600 s, so the bench now takes the cut of the plan. Every band is measured at 0.45 and
+0.15 V, which give the range and the overlap, and the end bands at 0.30 V as well for the
+end-band rule. Each band steps down from the 0.45 V of the stop. Reach, Kvco/f, the band
+steps and the ring current need the whole curve and run in ``make ring-bands``, which takes
+seven points a band at 2 ps. The step study at tt and ss_hot holds 4 ps on this schedule
+(CPU time of the benches, section 2).
+
+The rows at tt moved as follows against the CI record of 74e4597 (standalone run at tt on
+commit ba3e9cc, schematic).
+
+===============  =========  ==========  =======  =================
+figure           CI record  end points  move     a tenth of margin
+===============  =========  ==========  =======  =================
+fmin_ghz         0.9708     0.9726      0.0019   0.053
+fmax_ghz         4.2401     4.2340      -0.0061  0.124
+overlap_min_pct  11.029     11.245      0.216    0.603
+===============  =========  ==========  =======  =================
+
+Leaving out points moves every later plateau in time, and at 4 ps a plateau's frequency
+depends on where the step grid falls, so single frequencies moved by up to 0.59 % against
+the three-point schedule at tt. At 2 ps they moved by 0.08 % or less except in code 0
+(-0.13 % at 0.45 V, +0.20 % at 0.30 V). Code 0 at 0.45 V is now the first plateau of its
+deck, 0.9 ns after the operating point, while vreg still recovers from the ring's start and
+reads about 1.4 mV below the later plateaus at 0.45 V. That lowers fmax slightly, so it
+does not flatter the row.

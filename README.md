@@ -84,7 +84,7 @@ decks' steps come from their halving records (doc/cpu_time.rst, section 2).
 | ring_fmin, slowest band at vctrl 0.15 V | at most 1.5 GHz | 0.971 GHz | 0.841 GHz | 1.110 GHz | 1.162 GHz (ff_hot) | CI record and make corners, ring bench (schematic) |
 | ring_fmax, fastest band at vctrl 0.45 V | at least 3.0 GHz | 4.240 GHz | 3.614 GHz | 4.956 GHz | 3.619 GHz (ss_cold) | CI record and make corners, ring bench (schematic) |
 | band_overlap | at least 5 % | 11.03 % | 8.87 % | 13.36 % | 10.21 % (ff_hot) | CI record and make corners, ring bench (schematic) |
-| ring current at 3 GHz | about 0.5 to 1 mA (plan) | 1.40 mA, 0.78 mW | 1.30 mA | 1.51 mA | 1.74 mA (ff_hot); 1.17 mA at ss_cold | CI record and make corners, ring bench (schematic) |
+| ring current at 3 GHz | about 0.5 to 1 mA (plan) | 1.40 mA, 0.78 mW | 1.30 mA | 1.51 mA | 1.74 mA (ff_hot); 1.17 mA at ss_cold | bench logs of the CI run and of make corners, ring bench with three points a band (schematic); the ring bench no longer prints it, and make ring-bands on bece8d1 gives 1.39 mA, 0.77 mW at tt |
 | lock_time, worst ratio, from regulator ready | at most 3.0 µs | 1.456 µs | 1.452 µs | 1.452 µs | 1.460 µs (ss_cold, on 1cabd8e, before the model's repair) | CI record, model bench: the RTL in Icarus around the model |
 | bandwidth_low, bandwidth_high, over the RTL's band choices at local gains | 3 to 20 MHz | 6.20 to 13.22 MHz | 4.65 to 11.52 MHz | 8.21 to 14.31 MHz | not rerun since the model's repair | CI record, model bench (model on gains measured within 20 mV of each lock point, `doc/model_bench.rst`) |
 | phase_margin | at least 50° | 66.6° | 68.6° | 62.6° | not rerun since the model's repair | CI record, model bench (model) |
@@ -126,17 +126,21 @@ current span and the pump bench's operating point miss at one crossing each, as
 `doc/crossings.rst` and `signoff/pending` list.
 
 The rows still open, and the parts of the specification not built yet, stand in
-`signoff/pending` with their reasons. The ring and duty benches hold their CPU allowances at
-their own steps. The loop bench's decks fail their halving check above 1 ps for the ring and
-2.5 ps for the settling run, and its transistor run now carries a phase step after its eight
-clean cycles, so it takes 2632 to 2817 s a corner against 1200 s. The model bench (720 to
-802 s a corner) and its planted fault (577 to 635 s) both run the jitter's kick and .noise
-decks. The whole CI run took 225.1 CPU minutes and 49.9 minutes of wall time in the
-clean-clone run of 74e4597, against 145 for these benches and 180 in all
-(`doc/cpu_time.rst`).
+`signoff/pending` with their reasons. The duty bench holds its CPU allowance at its own
+step. The ring bench took 855 s over the three corners in the clean-clone run of 74e4597,
+against an allowance of 600 s, and now measures every band at 0.45 and 0.15 V and the end
+bands at the preset as well. Standalone at tt it took 157 and 195 s in two runs against 242
+s for the three-point bench on the same machine, and it has not been timed in a clean-clone
+run. The loop bench's decks fail their halving check above 1 ps for the ring and 2.5 ps for
+the settling run, and its transistor run now carries a phase step after its eight clean
+cycles, so it takes 2632 to 2817 s a corner against 1200 s. The model bench (720 to 802 s a
+corner) and its planted fault (577 to 635 s) both run the jitter's kick and .noise decks.
+The whole CI run took 225.1 CPU minutes and 49.9 minutes of wall time in the clean-clone run
+of 74e4597, against 145 for these benches and 180 in all (`doc/cpu_time.rst`).
 
-The tuning curves of the sixteen bands at tt are plotted in `doc/ring_tuning.png` (ring
-bench, schematic, with the bias and regulator in transistors), and the phase noise by source
+The tuning curves of the sixteen bands at tt, seven points a band at 2 ps, are plotted in
+`doc/ring_tuning.png` (`make ring-bands CORNER=tt` on bece8d1, doc/results/ring-bands-tt.txt;
+schematic, with the bias and regulator in transistors), and the phase noise by source
 at tt in `doc/phase_noise.png`, from the run of `make model-sweep CORNER=tt` on 74e4597
 (doc/results/model-sweep-tt.txt; model, from the .noise and impulse-sensitivity runs of the
 schematic, flicker from the BSIM-CMG defaults NOIA, NOIB and NOIC). That run gives the same
@@ -172,13 +176,13 @@ Longer runs are make targets whose results are recorded under `doc/results`.
 | target | what it runs |
 |---|---|
 | `make lock-full` | the whole-transistor settling run at tt, hours of CPU; the recorded run belongs to the first release's ring |
-| `make ring-restart` | the ring restart run with and without a ring_en pulse |
+| `make ring-restart` | the ring restart run at tt with and without a ring_en stop, on the shipped 19-element ring |
 | `make blocks CORNER=c` | the block benches (ring, startup, regulator, pump, dividers) at one corner |
 | `make steps` | the halving record of the ring, model, duty and startup decks at their corners (`make ring-step`, `make step-model`, `make step-duty`, `make step-startup` one at a time) |
 | `make loop-step` | the halving record of the loop bench's decks at the three CI corners, about 1.5 hours of wall time a corner |
 | `make corners` | every CI bench at ss_cold, ff_hot and the crossings, one run folder a bench and corner, printouts in `doc/results/corner-BENCH-CORNER.txt` |
 | `make ci-record` | the record of the last `signoff run` (figures, verdict, CPU, the whole run's time where `.ci/run` measured it) in `doc/results/ci-run.txt` |
-| `make ring-bands CORNER=c` | the ring bench at one corner, and the tuning plot from tt |
+| `make ring-bands CORNER=c` | every band at seven vctrl points and 2 ps at one corner, with each band's reach, Kvco/f, the band steps and the ring current at 3 GHz, and the tuning plot from tt |
 | `make regulator-corners` | the regulator bench with the ring as its load at every corner |
 | `make pump-corners` | the detector, pump and filter bench at every corner |
 | `make crossings` | each block's shortest bench at the crossing corners of `ringclock/crossings.toml` |
