@@ -65,8 +65,8 @@ CURVE_POINTS   = (0.45, 0.40, 0.35, 0.30, 0.25, 0.20, 0.15)
 # timed from the first edge of either sense once vctrl has settled. A plateau holds that
 # edge and the period after it, with n0 high or low for at most 0.6 of a period. Every
 # band runs at least 14 % and 26 % faster at 0.30 and 0.45 V than at 0.15 V, so those
-# plateaus are shortened by less, and the points between them by no more than the point
-# below them.
+# plateaus are shortened by less, and a point between them by no more than the nearest
+# point below it.
 PACE           = {"ss": 1.35, "tt": 1.0, "ff": 0.85}
 SLOW_MARGIN    = 1.2
 SPEED_UP       = {0.15: 1.0, 0.20: 1.0, 0.25: 1.0, 0.30: 1.1,
