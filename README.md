@@ -149,11 +149,15 @@ The rows still open, and the parts of the specification not built yet, stand in
 2632.0 to 2817.0 s of CPU a corner, the model bench 719.7 to 802.1 s and its planted fault
 577.3 to 635.0 s (CI record). The whole run took 225.1 CPU minutes and 2996 s of wall time
 (CI record). That is above the allowances and the budget in `doc/cpu_time.rst`, and in that
-run the model bench and its fault still carried the jitter's kick and .noise decks. The ring
-and duty benches hold their CPU allowances at their own steps.
+run the model bench and its fault still carried the jitter's kick and .noise decks. The duty
+bench holds its CPU allowance at its own step. The ring bench took 855 s over the three
+corners in that run against 600 s, and now measures every band at 0.45 and 0.15 V and the
+end bands at the preset, which took 157 and 195 s standalone at tt against 242 s for the
+three-point bench on the same machine.
 
-The tuning curves of the sixteen bands at tt are plotted in `doc/ring_tuning.png` (ring
-bench, schematic, with the bias and regulator in transistors), and the phase noise by source
+The tuning curves of the sixteen bands at tt, seven points a band at 2 ps, are plotted in
+`doc/ring_tuning.png` (`make ring-bands CORNER=tt` on bece8d1, doc/results/ring-bands-tt.txt;
+schematic, with the bias and regulator in transistors), and the phase noise by source
 at tt in `doc/phase_noise.png`, from the run of `make model-sweep CORNER=tt` on 74e4597
 (doc/results/model-sweep-tt.txt; model, from the .noise and impulse-sensitivity runs of the
 schematic, flicker from the BSIM-CMG defaults NOIA, NOIB and NOIC). That run gives the same
@@ -193,14 +197,14 @@ Longer runs are make targets whose results are recorded under `doc/results`.
 | target | what it runs |
 |---|---|
 | `make lock-full` | the whole-transistor settling run at tt, hours of CPU; the recorded run belongs to the first release's ring |
-| `make ring-restart` | the ring restart run with and without a ring_en pulse |
+| `make ring-restart` | the ring restart run at tt with and without a ring_en stop, on the shipped 19-element ring |
 | `make blocks CORNER=c` | the block benches (ring, startup, regulator, pump, dividers) at one corner |
 | `make steps` | the halving record of the ring, model, jitter, duty and startup decks at their corners (`make ring-step`, `make step-model`, `make step-jitter`, `make step-duty`, `make step-startup` one at a time) |
 | `make loop-step` | the halving record of the loop bench's decks at the three CI corners, about 1.5 hours of wall time a corner |
 | `make corners` | every CI bench at ss_cold, ff_hot and the crossings, one run folder a bench and corner, printouts in `doc/results/corner-BENCH-CORNER.txt` |
 | `make first-run` | CI's pip line and `make` in a clone of HEAD with an empty HOME, each printed line stamped with its second, in `doc/results/first-run-tt.txt` |
 | `make ci-record` | the record of the last `signoff run` (figures, verdict, CPU, the whole run's time where `.ci/run` measured it) in `doc/results/ci-run.txt` |
-| `make ring-bands CORNER=c` | the ring bench at one corner, and the tuning plot from tt |
+| `make ring-bands CORNER=c` | every band at seven vctrl points and 2 ps at one corner, with each band's reach, Kvco/f, the band steps and the ring current at 3 GHz, and the tuning plot from tt |
 | `make regulator-corners` | the regulator bench with the ring as its load at every corner |
 | `make pump-corners` | the detector, pump and filter bench at every corner |
 | `make crossings` | each block's shortest bench at the crossing corners of `ringclock/crossings.toml` |
