@@ -65,13 +65,15 @@ ring-step: netlist
 	  echo "exit $$?" >> $(RESULTS)/step-ring-$$corner.txt; \
 	done
 
-# Loop bench at its steps and at half of them, about 1.5 h of wall time a corner
+# Band choice, fit and transistor run of the loop bench at their steps and at half of them,
+# two ngspice processes side by side, about 40 minutes of wall time a corner
 LOOP_STEP_CORNERS ?= tt ss_hot ff_cold
 
 loop-step: netlist
 	mkdir -p $(RESULTS)
 	for corner in $(LOOP_STEP_CORNERS); do \
-	  $(PYTHON) benches/loop.py --corner $$corner --step-study > $(RESULTS)/step-loop-$$corner.txt 2>&1; \
+	  /usr/bin/time -f "cpu %U s, wall %e s" $(PYTHON) benches/loop.py --corner $$corner --step-study \
+	    > $(RESULTS)/step-loop-$$corner.txt 2>&1; \
 	  echo "exit $$?" >> $(RESULTS)/step-loop-$$corner.txt; \
 	done
 

@@ -4,11 +4,8 @@
 # ==========================================================================================
 
 import argparse
-import math
-import numbers
 import pathlib
 import sys
-from collections.abc import Mapping
 
 import numpy as np
 
@@ -16,7 +13,6 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import ring  # noqa: E402
 from model_decks import (  # noqa: E402
     FREF, JITTER_FIGURES, KICK_INPUT, KICK_NODE, LOCK_STEP, NOISE_RATIO, STUDY_SHARE,
     TABLE_STEP, VCTRL_POINTS, WINDOW, BenchError, Cost, filter_values, first_guesses,
@@ -24,67 +20,11 @@ from model_decks import (  # noqa: E402
     pump_sweep, run_band, study_lines, study_rows)
 import model_jitter  # noqa: E402
 from ringclock import measure, model, sim  # noqa: E402
+from ringclock.bandsearch import rtl_search, window_count  # noqa: E402
 
 # ------------------------------------------------------------------------------------------
 # Band search of the RTL
 # ------------------------------------------------------------------------------------------
-
-BANDS = len(ring.BAND_ELEMENTS)
-
-
-def window_count(frequency, ratio, window=WINDOW):
-    """Whole feedback cycles in one window of a ring at frequency: the floor of the count.
-
-    A window reads the floor or one more, by the phase at which it opens. The bench takes
-    the floor reading at every band, so a fixed rule picks the band.
-    """
-    if (isinstance(frequency, bool) or not isinstance(frequency, numbers.Real)
-            or not math.isfinite(frequency) or frequency <= 0):
-        raise BenchError(f"no window count for a ring frequency of {frequency!r}")
-    return math.floor(window * frequency / (ratio * FREF))
-
-
-def rtl_search(counts, window=WINDOW):
-    """The band that the RTL's search keeps, and each (band, count) in the order counted.
-
-    counts maps a band, or is called with it, to one window's count at the preset. The
-    search bisects on L from band 8, a count of at least W marking a band as fast, then
-    counts the neighbour on the far side of the last trial. The pair must bracket W within
-    one count, and the band nearer W is kept, the faster one on a tie.
-    """
-    lookup = counts.get if isinstance(counts, Mapping) else counts
-    trials = []
-
-    def count(band):
-        value = lookup(band)
-        if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < 0:
-            raise BenchError(f"band {band}: {value!r} is not a window count")
-        trials.append((band, int(value)))
-        return int(value)
-
-    # bisection, most significant bit first
-    trial, bit = BANDS // 2, BANDS.bit_length() - 2
-    while bit > 0:
-        fast = count(trial) >= window
-        trial = (trial & ~(1 << bit)) | (int(fast) << bit) | (1 << (bit - 1))
-        bit -= 1
-    last = count(trial)
-    fast = last >= window
-    if fast and trial == BANDS - 1:
-        if last <= window + 1:
-            return trial, trials
-        raise BenchError(f"the slowest band counts {last}, above W + 1: the RTL fails")
-
-    # the neighbour, and the band nearer W
-    neighbour = trial + 1 if fast else trial - 1
-    (quick, quick_count), (slow, slow_count) = sorted([(trial, last),
-                                                       (neighbour, count(neighbour))])
-    if not (quick_count >= window - 1 and slow_count <= window + 1):
-        raise BenchError(f"bands {quick} and {slow} count {quick_count} and {slow_count}, "
-                         f"which do not bracket {window}: the RTL fails")
-    keep = quick if abs(quick_count - window) <= abs(slow_count - window) else slow
-    return keep, trials
-
 
 def preset_frequency(band):
     """The band's frequency at its own vpre, straight between the table's plateaus."""
@@ -99,9 +39,9 @@ def choose_band(ctx, ratio=NOISE_RATIO, step=TABLE_STEP, tag=""):
     def count(code):
         if code not in bands:
             bands[code] = run_band(ctx, code, guesses[code], step, tag)
-        return window_count(preset_frequency(bands[code]), ratio)
+        return window_count(preset_frequency(bands[code]), ratio, WINDOW, FREF)
 
-    code, trials = rtl_search(count)
+    code, trials = rtl_search(count, WINDOW)
     for band, reading in trials:
         frequency = preset_frequency(bands[band])
         print(f"  search N {ratio}: band {band:2d} {frequency / 1e9:.4f} GHz at "

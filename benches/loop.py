@@ -26,7 +26,9 @@ from behavioural import RingFit, ring_and_dividers  # noqa: E402
 from capacitance import CapacitanceError, spice_value  # noqa: E402
 from pump import junctions, overlap  # noqa: E402
 from ring import BAND_ELEMENTS  # noqa: E402
-from ringclock import loopmeasure, measure, netlist, sim, tuning  # noqa: E402
+from ringclock import (bandsearch, cirecord, loopmeasure, measure, netlist, sim,  # noqa: E402
+                       tuning)
+from ringclock.bandsearch import rtl_search, window_count  # noqa: E402
 
 # ------------------------------------------------------------------------------------------
 # Operating point
@@ -41,12 +43,7 @@ PRESET_VCTRL   = 0.30
 FIT_SPAN       = 0.06
 VCTRL_MIN      = 0.15
 VCTRL_MAX      = 0.45
-BANDS          = range(len(BAND_ELEMENTS))
-
-# de and fs of f = 1/(2(L·de + fs)) at 0.30 V and tt, from the ring bench's end bands (3.762
-# and 1.138 GHz at 2 and 19 elements), which place the first probe of the band choice
-ELEMENT_DELAY  = 18.02e-12
-FIXED_DELAY    = 96.86e-12
+WINDOW         = bandsearch.WINDOW
 
 # ------------------------------------------------------------------------------------------
 # Sources and loads
@@ -65,10 +62,11 @@ CONTROL_EDGE   = 20e-12
 
 # The band fit and the whole top share one step, because gap_ppm compares the two and the
 # ring's frequency follows the step. A trial at 2 ps and 5 ps failed its halving check at
-# ss_hot and ff_cold (doc/results/step-loop-CORNER-2ps.txt), so every deck runs at half of it.
+# ss_hot and ff_cold (doc/results/step-loop-CORNER-2ps.txt), so those decks run at half of it.
+# The probes feed only the window counts, which hold at 2 ps (doc/results/step-loop-tt.txt).
 # The settling run stalls on the detector's resets above 5 ps, and at ss_hot 2.5 ps moves
 # its settled error by 0.03 ps from 1.25 ps (doc/failures/loop-settle-step.rst).
-PROBE_TMAX      = 1e-12
+PROBE_TMAX      = 2e-12
 RING_TMAX       = 1e-12
 SETTLE_TMAX     = 2.5e-12
 FULL_SEGMENT_PS = 50_000
@@ -87,15 +85,15 @@ PROBE_SETTLE   = 0.3e-9
 PROBE_WINDOW   = 2.5e-9
 FIT_SETTLE     = 5e-9
 FIT_STEP       = 0.2e-9
-# Plateau windows hold RATIO periods and CYCLE_MARGIN more at a frequency estimate, which is
-# kept low so that each window holds a whole divider cycle. The estimate is lowered by
-# ESTIMATE_SLOPE per volt from the preset, or by that slope over one FIT_SPAN from the first
-# deck's straight line. The ring bench gives Kvco/f of 0.61 to 1.13 per volt over the corners
-# (secants over 0.15 V), and the value leaves a margin above that. Too low an estimate only
-# lengthens a plateau.
-CYCLE_MARGIN   = 1.5
-ESTIMATE_SLOPE = 2.5
-LOCAL_MARGIN   = 0.05
+# Each plateau runs until its window holds one whole divider cycle of ck, RATIO periods from
+# the first rising edge after the plateau has settled. The deck pauses CYCLE_MARGIN periods
+# past that cycle at a frequency estimate, and runs on by the periods still missing when the
+# estimate was high. The coarse plateau's estimate takes GAIN_GUESS per volt from the
+# preset, the lower end of the ring bench's Kvco/f of 0.61 to 1.13 per volt (secants over
+# 0.15 V), so that its first pause tends to come early rather than late.
+CYCLE_MARGIN   = 0.5
+GAIN_GUESS     = 0.6
+PLATEAU_TRIES  = 4
 FIT_CAP        = 120e-9
 PAUSE_GAP      = 10e-12
 
@@ -131,10 +129,10 @@ COMPARE_CYCLES = 40
 # Transistor run
 # ------------------------------------------------------------------------------------------
 
-MEASURED       = 8
+MEASURED       = 4
 FIRST_MEASURED = 1
 STEP_EDGE      = FIRST_MEASURED + MEASURED
-AFTER_STEP     = 4
+AFTER_STEP     = 5
 LAST_EDGE      = STEP_EDGE + AFTER_STEP
 TREND_CYCLES   = 4
 # The reference steps later, so that the moved edge and its pump pulse fall after the
@@ -670,17 +668,21 @@ def fb_rise_time(time, fb, vdd):
 
 
 def cycle_window(frequency):
-    """Window that holds one whole divider cycle, and a margin, at a frequency estimate."""
-    return (RATIO + CYCLE_MARGIN) / frequency
+    """Span from a plateau's start that holds one whole divider cycle at a frequency estimate.
+
+    The first rising edge comes up to one period after the start, and the cycle then takes
+    RATIO periods.
+    """
+    return (RATIO + 1 + CYCLE_MARGIN) / frequency
 
 
 class PlateauDeck:
-    """One ring deck that holds vctrl at each point in turn, paused after each set of points.
+    """One ring deck that holds vctrl at each point in turn, paused at the end of each plateau.
 
-    Each plateau lasts one whole divider cycle at a low estimate of its frequency, because the
-    divider loads the ring differently in each of its RATIO states and only whole cycles leave
-    that pattern out. Later sets are added to the control source while the run is paused, so
-    vreg settles under the ring's load once.
+    Each plateau's window is one whole divider cycle of ck, because the divider loads the ring
+    differently in each of its RATIO states and only whole cycles leave that pattern out. The
+    control source gains each step while the run is paused, so vreg settles under the ring's
+    load once.
     """
 
     def __init__(self, ctx, run, band, preload, first):
@@ -691,21 +693,28 @@ class PlateauDeck:
         self.held = first
         self.preload = preload
         self.session = None
+        self.pauses = 0
 
     def measure(self, vctrls, estimates):
         """Plateaus at vctrls, in this order; returns a RingPoint a vctrl."""
-        windows = [cycle_window(estimate) for estimate in estimates]
-        starts = []
+        points = {}
+        for vctrl, estimate in zip(vctrls, estimates):
+            points[vctrl] = self.plateau(vctrl, estimate)
+            point = points[vctrl]
+            log(self.run, f"band {self.band} vctrl {vctrl:.4f} V: ck {point.frequency / 1e9:.4f} "
+                          f"GHz, vreg {point.vreg:.4f} V, vreg load {point.load * 1e3:.3f} mA, "
+                          f"in one deck started under {self.preload * 1e3:.3f} mA")
+        return points
+
+    def plateau(self, vctrl, estimate):
+        """One plateau, run on until its window holds a whole divider cycle."""
         moment = self.free
-        for vctrl, window in zip(vctrls, windows):
-            if vctrl != self.held:
-                self.corners += [(moment, self.held), (moment + CONTROL_EDGE, vctrl)]
-                moment += FIT_STEP
-                self.held = vctrl
-            starts.append(moment)
-            moment += window
-        if moment > FIT_CAP:
-            raise BenchError(f"the fit deck would run past {FIT_CAP * 1e9:.0f} ns")
+        if vctrl != self.held:
+            self.corners += [(moment, self.held), (moment + CONTROL_EDGE, vctrl)]
+            moment += FIT_STEP
+            self.held = vctrl
+        begin = moment
+        end = begin + cycle_window(estimate)
         if self.session is None:
             first = self.corners[0][1]
             start = operating_point(self.ctx, self.band, first, self.name, preload=self.preload)
@@ -714,14 +723,26 @@ class PlateauDeck:
             self.session = Session(self.ctx, self.run, self.name, text, RING_SAVES)
         else:
             self.session.alter("vctrl", self.corners)
-        time, values = self.session.advance(moment, progress=PROGRESS_STEP)
+        for _ in range(PLATEAU_TRIES):
+            if end > FIT_CAP:
+                raise BenchError(f"the fit deck would run past {FIT_CAP * 1e9:.0f} ns")
+            time, values = self.session.advance(end)
+            self.pauses += 1
+            ck = values[:, 0]
+            vreg = values[:, 3]
+            level = float(np.mean(vreg[time >= begin])) / 2
+            edges = measure.crossings(time, ck, level, "rise")
+            edges = edges[edges >= begin]
+            missing = RATIO + 1 - len(edges)
+            if missing <= 0:
+                break
+            period = (float(np.mean(np.diff(edges))) if len(edges) >= 2 else 1 / estimate)
+            end = time[-1] + (missing + CYCLE_MARGIN) * period
+        else:
+            raise BenchError(f"{self.name} at {vctrl:.4f} V: no whole divider cycle after "
+                             f"{PLATEAU_TRIES} pauses")
         self.free = time[-1] + PAUSE_GAP
-        points = plateau_points(self.ctx, self.name, time, values, vctrls, starts, windows)
-        for vctrl, point in points.items():
-            log(self.run, f"band {self.band} vctrl {vctrl:.4f} V: ck {point.frequency / 1e9:.4f} "
-                          f"GHz, vreg {point.vreg:.4f} V, vreg load {point.load * 1e3:.3f} mA, "
-                          f"in one deck started under {self.preload * 1e3:.3f} mA")
-        return points
+        return plateau_point(self.ctx, self.name, time, values, begin, edges[:RATIO + 1])
 
     def close(self):
         if self.session is None:
@@ -730,23 +751,19 @@ class PlateauDeck:
         return self.session.spent
 
 
-def plateau_points(ctx, name, time, values, vctrls, starts, windows):
-    ck, fb, _, vreg, sense, vpre = values.T
-    rise = fb_rise_time(time, fb, ctx.vdd)
-    fb_edges = measure.crossings(time, fb, ctx.vdd / 2)
-    points = {}
-    for vctrl, begin, window in zip(vctrls, starts, windows):
-        inside = (time >= begin) & (time <= begin + window)
-        vreg_mean = float(np.mean(vreg[inside]))
-        edges = measure.crossings(time, ck, vreg_mean / 2, "rise")
-        edges = edges[(edges >= begin) & (edges <= begin + window)]
-        try:
-            frequency = loopmeasure.divider_cycle_frequency(edges, RATIO)
-        except loopmeasure.MeasurementError as error:
-            raise BenchError(f"{name} at {vctrl:.4f} V: {error}") from None
-        points[vctrl] = RingPoint(frequency, vreg_mean, float(np.mean(sense[inside])),
-                                  float(np.mean(vpre[inside])), rise, fb_edges)
-    return points
+def plateau_point(ctx, name, time, values, begin, edges):
+    """The ring over one plateau from begin to its last rising ck edge, its frequency from the
+    whole divider cycles that the edges span."""
+    _, fb, _, vreg, sense, vpre = values.T
+    try:
+        frequency = loopmeasure.divider_cycle_frequency(edges, RATIO)
+    except loopmeasure.MeasurementError as error:
+        raise BenchError(f"{name} from {begin * 1e9:.3f} ns: {error}") from None
+    inside = (time >= begin) & (time <= edges[-1])
+    vreg_mean = float(np.mean(vreg[inside]))
+    return RingPoint(frequency, vreg_mean, float(np.mean(sense[inside])),
+                     float(np.mean(vpre[inside])), fb_rise_time(time, fb, ctx.vdd),
+                     measure.crossings(time, fb, ctx.vdd / 2))
 
 
 def ring_points(ctx, run, band, preloads, jobs, **timing):
@@ -763,44 +780,41 @@ def ring_points(ctx, run, band, preloads, jobs, **timing):
 
 
 def choose_band(ctx):
-    """Probe the band that the ring's equation puts nearest the target, then its neighbours.
+    """The band that the RTL's search keeps at RATIO, on this bench's own ring probes.
 
-    The equation's delays are scaled by the first probe to the corner, and probing goes on
-    until two neighbouring bands straddle the target. The probes are short, because the fit
-    runs its points again with the band's own load.
+    Each band that the search counts is probed once with vctrl held at the bias's vpre, as
+    the preset switch holds it while the RTL counts. Its window count is the floor of W
+    reference cycles of feedback at the probe's frequency. The probes are short, because the
+    fit runs its points again with the band's own load.
     """
     run = "band choice"
+    if len(BAND_ELEMENTS) != bandsearch.BANDS:
+        raise BenchError(f"the ring has {len(BAND_ELEMENTS)} bands and the RTL searches "
+                         f"{bandsearch.BANDS}")
+    preload = PRELOAD_PER_HZ * TARGET
+    vpre = operating_point(ctx, bandsearch.BANDS // 2, PRESET_VCTRL, "preset",
+                           preload=preload).get("vpre")
+    if vpre is None or not VCTRL_MIN < vpre < VCTRL_MAX:
+        raise BenchError(f"vpre of the bias is {vpre}, outside the control range")
+    vpre = round(vpre, 4)
     seen = {}
 
-    def probe(band):
+    def count(band):
         if band not in seen:
-            seen[band] = ring_points(ctx, run, band, {PRESET_VCTRL: PRELOAD_PER_HZ * TARGET}, 1,
-                                     settle=PROBE_SETTLE, window=PROBE_WINDOW,
-                                     tmax=PROBE_TMAX)[PRESET_VCTRL]
+            seen[band] = ring_points(ctx, run, band, {vpre: preload}, 1, settle=PROBE_SETTLE,
+                                     window=PROBE_WINDOW, tmax=PROBE_TMAX)[vpre]
             log.progress(run, f"band {band} probed: {seen[band].frequency / 1e9:.4f} GHz at "
-                              f"{PRESET_VCTRL:.2f} V")
-        return seen[band].frequency
+                              f"vpre {vpre:.4f} V")
+        return window_count(seen[band].frequency, RATIO, WINDOW, FREF)
 
-    first = loopmeasure.equation_band(BAND_ELEMENTS, ELEMENT_DELAY, FIXED_DELAY, TARGET)
-    predicted = 1 / (2 * (BAND_ELEMENTS[first] * ELEMENT_DELAY + FIXED_DELAY))
-    scale = predicted / probe(first)
-    band = loopmeasure.equation_band(BAND_ELEMENTS, scale * ELEMENT_DELAY, scale * FIXED_DELAY,
-                                     TARGET)
-    while band is not None:
-        probe(band)
-        band = loopmeasure.next_band({key: point.frequency for key, point in seen.items()},
-                                     TARGET, len(BANDS))
-    ordered = sorted(seen)
-    frequencies = [seen[band].frequency for band in ordered]
-    if len(ordered) < 2 or np.any(np.diff(frequencies) >= 0):
-        raise BenchError("preset frequency does not fall with the band: "
-                         + ", ".join(f"{band}: {value / 1e9:.4f} GHz"
-                                     for band, value in zip(ordered, frequencies)))
-    band = min(seen, key=lambda key: abs(seen[key].frequency - TARGET))
-    log.progress(run, f"band {band} chosen: {seen[band].frequency / 1e9:.4f} GHz at "
-                      f"{PRESET_VCTRL:.2f} V, {len(seen)} bands run from band {first} of the "
-                      f"ring's equation, delays scaled by {scale:.3f}")
-    return band, seen[band]
+    band, trials = rtl_search(count, WINDOW)
+    for trial, reading in trials:
+        frequency = seen[trial].frequency
+        log(run, f"search N {RATIO}: band {trial:2d} {frequency / 1e9:.4f} GHz, count "
+                 f"{WINDOW * frequency / (RATIO * FREF):6.2f}, reads {reading}")
+    log.progress(run, f"band {band} kept by the RTL's search: {seen[band].frequency / 1e9:.4f} "
+                      f"GHz at vpre {vpre:.4f} V, {len(trials)} counts on {len(seen)} bands")
+    return band, seen[band], vpre, {trial: seen[trial] for trial, _ in trials}, trials
 
 
 class LocalCurve(RingFit):
@@ -810,6 +824,7 @@ class LocalCurve(RingFit):
         every = {**others, **local}
         volts = sorted(every)
         super().__init__(volts, [every[volt] for volt in volts], degree=degree)
+        self.degree = degree
         try:
             self.coefficients = loopmeasure.pinned_polynomial(others, local, degree)
         except loopmeasure.MeasurementError as error:
@@ -832,6 +847,11 @@ class BandFit:
         self.lock = lock
         self.kvco = kvco
 
+    @property
+    def curve_lock(self):
+        """Control voltage at which the curve meets the target."""
+        return self.curve.vctrl_for(TARGET, guess=self.lock)
+
     def top_gain(self, vctrl, offset):
         """Lock point and local gain of a top that runs offset off the target at vctrl.
 
@@ -850,83 +870,87 @@ def local_plateaus(centre):
     return tuning.span_points(centre)
 
 
-def fit_band(ctx, band, preset_point):
+def far_plateau(side, guess):
+    """The plateau that bounds the settling run's travel on the lock side.
+
+    It lies FIT_SPAN past the lock estimate and at least twice FIT_SPAN from the preset,
+    within the control range.
+    """
+    reach = max(2 * FIT_SPAN, side * (guess - PRESET_VCTRL) + FIT_SPAN)
+    return round(float(np.clip(PRESET_VCTRL + side * reach, VCTRL_MIN, VCTRL_MAX)), 4)
+
+
+def fit_band(ctx, band, preset_point, probe_vctrl):
     """Lock point and local gain of the chosen band, and a curve over the loop's travel.
 
-    Three plateaus span the preset, and the lock point that they predict gets three plateaus
-    of its own, 20 mV apart, whose parabola gives the lock point and the slope there. One more
-    plateau beyond the preset on the lock point's side widens the curve that the settling
-    run's ring follows. The ring's current follows its frequency, so the deck starts under the
-    probe's current scaled by 1 per volt to its first point.
+    The preset's plateau and one coarse plateau FIT_SPAN from it on the side of the lock
+    point, which the probe shows, predict the lock point. It then gets three plateaus of its
+    own, 20 mV apart, whose parabola gives the lock point and the slope there. One more
+    plateau past the lock point widens the curve that the settling run's ring follows, since
+    that run overshoots the lock point on its way in. The ring's current follows its
+    frequency, so the deck starts under the probe's current scaled by 1 per volt to the
+    preset.
     """
     run = "band fit"
-    first = (PRESET_VCTRL - FIT_SPAN, PRESET_VCTRL, PRESET_VCTRL + FIT_SPAN)
-    estimates = [preset_point.frequency * (1 - ESTIMATE_SLOPE * abs(vctrl - PRESET_VCTRL))
+    side = -1.0 if preset_point.frequency > TARGET else 1.0
+    first = (PRESET_VCTRL, round(PRESET_VCTRL + side * FIT_SPAN, 4))
+    estimates = [preset_point.frequency * (1 + GAIN_GUESS * (vctrl - probe_vctrl))
                  for vctrl in first]
-    deck = PlateauDeck(ctx, run, band, preset_point.load * (1 + (first[0] - PRESET_VCTRL)),
-                       first[0])
+    deck = PlateauDeck(ctx, run, band, preset_point.load * (1 + PRESET_VCTRL - probe_vctrl),
+                       PRESET_VCTRL)
     try:
-        coarse = deck.measure(first, estimates)
-        frequencies = {vctrl: point.frequency for vctrl, point in coarse.items()}
+        measured = deck.measure(first, estimates)
+        coarse = {vctrl: point.frequency for vctrl, point in measured.items()}
         try:
-            guess = tuning.estimate(frequencies, TARGET)
+            guess = tuning.recentre(coarse, TARGET)
         except tuning.TuningError as error:
             raise BenchError(f"band {band}: {error}") from None
-        if guess is None:
-            volts = sorted(frequencies)
-            guess = RingFit(volts, [frequencies[volt] for volt in volts]).vctrl_for(TARGET)
-        line = RingFit(sorted(frequencies), [frequencies[v] for v in sorted(frequencies)],
-                       degree=1)
+        line = RingFit(sorted(coarse), [coarse[vctrl] for vctrl in sorted(coarse)], degree=1)
 
         # local plateaus first, the far point last, each walked from the preset's side
         local = local_plateaus(guess)
-        far = PRESET_VCTRL + np.copysign(2 * FIT_SPAN, guess - PRESET_VCTRL)
-        second = sorted(local, reverse=guess < PRESET_VCTRL)
+        far = far_plateau(side, guess)
+        second = sorted(local, reverse=side < 0)
         if min(abs(far - vctrl) for vctrl in local) > FIT_SPAN / 3:
-            second.append(round(far, 4))
-        estimates = [line.frequency(vctrl) * (1 - (LOCAL_MARGIN if vctrl in local
-                                                    else ESTIMATE_SLOPE * FIT_SPAN))
-                     for vctrl in second]
-        points = deck.measure(second, estimates)
+            second.append(far)
+        second = [vctrl for vctrl in second if vctrl not in measured]
+        measured.update(deck.measure(second, [line.frequency(vctrl) for vctrl in second]))
         try:
-            lock, kvco = tuning.local_gain({v: points[v].frequency for v in local}, TARGET)
+            lock, kvco = tuning.local_gain({v: measured[v].frequency for v in local}, TARGET)
         except tuning.TuningError as error:
             # one more set of three around the better estimate that every point gives
-            every = {**frequencies, **{v: p.frequency for v, p in points.items()}}
-            better = tuning.estimate(every, TARGET)
+            better = tuning.estimate({v: p.frequency for v, p in measured.items()}, TARGET)
             log(run, f"local gain not read ({error}); three more plateaus around "
                      f"{better if better is None else round(better, 4)} V")
             if better is None:
                 raise BenchError(f"band {band} does not reach the target") from None
             local = local_plateaus(better)
-            retry = [vctrl for vctrl in local if vctrl not in points]
-            points.update(deck.measure(retry, [line.frequency(v) * (1 - LOCAL_MARGIN)
-                                               for v in retry]))
+            retry = [vctrl for vctrl in local if vctrl not in measured]
+            measured.update(deck.measure(retry, [line.frequency(v) for v in retry]))
             try:
-                lock, kvco = tuning.local_gain({v: points[v].frequency for v in local},
+                lock, kvco = tuning.local_gain({v: measured[v].frequency for v in local},
                                                TARGET)
             except tuning.TuningError as again:
                 raise BenchError(f"band {band}: {again}") from None
     finally:
         spent = deck.close()
-    log.progress(run, f"band {band}: plateaus at {len(coarse) + len(points)} points, "
-                      f"{spent:.0f} s CPU in the fit deck")
+    log.progress(run, f"band {band}: plateaus at {len(measured)} points in {deck.pauses} "
+                      f"pauses, {spent:.0f} s CPU in the fit deck")
     if not VCTRL_MIN <= lock <= VCTRL_MAX:
         raise BenchError(f"band {band} reaches the target only at {lock:.3f} V")
 
-    every = {**coarse, **points}
-    local_frequencies = {vctrl: every[vctrl].frequency for vctrl in local}
-    others = {vctrl: point.frequency for vctrl, point in every.items() if vctrl not in local}
-    curve = LocalCurve(others, local_frequencies)
-    curve_lock = curve.vctrl_for(TARGET, guess=lock)
+    local_frequencies = {vctrl: measured[vctrl].frequency for vctrl in local}
+    others = {vctrl: point.frequency for vctrl, point in measured.items() if vctrl not in local}
+    fit = BandFit(LocalCurve(others, local_frequencies, min(CURVE_DEGREE, len(measured) - 1)),
+                  coarse, local_frequencies, lock, kvco)
+    curve, curve_lock = fit.curve, fit.curve_lock
     log(run, f"local gain from the plateaus at {', '.join(f'{v:.4f}' for v in local)} V: lock "
              f"point {lock:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V ({kvco / TARGET:.3f} f per volt)")
-    log(run, f"degree-{CURVE_DEGREE} curve through those three and fitted to the other "
+    log(run, f"degree-{curve.degree} curve through those three and fitted to the other "
              f"{len(others)} points, largest residual {curve.residual / 1e6:.2f} MHz; it meets "
              f"the target at {curve_lock:.4f} V with a slope of "
              f"{curve.gain(curve_lock) / 1e9:.3f} GHz/V")
-    return BandFit(curve, {v: p.frequency for v, p in coarse.items()}, local_frequencies,
-                   lock, kvco), every
+    return fit, measured
 
 
 def load_at(points, vctrl):
@@ -1300,7 +1324,8 @@ def warm_top(ctx, run, band, vlock, preload):
             if end > CYCLES_CAP / 2:
                 raise BenchError(f"fewer than two fb edges in {end * 1e9:.0f} ns of the "
                                  "whole top")
-            end += PERIOD / 4
+            following = edges[0] + (RATIO + CYCLE_MARGIN) / TARGET if len(edges) else 0.0
+            end = following if following > end else end + PERIOD / 4
         period = float(edges[1] - edges[0])
         # The filter starts at vlock, but the operating point and the idle pump move it by a
         # fraction of a millivolt before the timed cycle, so the period is paired with the
@@ -1323,8 +1348,9 @@ def transistor_run(ctx, band, vlock, gain_sign, preload):
                  f"reference")
 
         # Reference edge 0 lands on the fb edge after the first one. The source starts each
-        # edge half its rise early, so that ref crosses vdd/2 on time. Edges 1 to 9 are left
-        # alone for the spur and power window, and every edge from 9 on comes TOP_STEP late.
+        # edge half its rise early, so that ref crosses vdd/2 on time. The edges before
+        # STEP_EDGE are left alone for the spur and power window, and every edge from
+        # STEP_EDGE on comes TOP_STEP late.
         nominal = first_fb + period + PERIOD * np.arange(LAST_EDGE + 1)
         edges = nominal - REF_EDGE / 2
         edges[STEP_EDGE:] += TOP_STEP
@@ -1497,7 +1523,7 @@ def sim_pipe(directory, commands, name):
 def full_run(ctx, stop, plot):
     run = "whole-transistor settling run"
     before = cpu_seconds()
-    band, preset_point = choose_band(ctx)
+    band, preset_point, _, _, _ = choose_band(ctx)
     band_cpu = cpu_seconds() - before
 
     # first fb edge of the ring alone, held at the preset
@@ -1588,20 +1614,23 @@ def loop_bench(ctx, args):
     spent = {}
 
     start = cpu_seconds()
-    flag = wide_threshold(ctx)
-    report_wide(flag)
-    spent["wide flag"] = flag["cpu"]
+    if not args.no_settling:
+        flag = wide_threshold(ctx)
+        report_wide(flag)
+        spent["wide flag"] = flag["cpu"]
     before = cpu_seconds()
-    band, preset_point = choose_band(ctx)
+    band, preset_point, vpre, probes, trials = choose_band(ctx)
     spent["band choice"] = cpu_seconds() - before
-    before = cpu_seconds()
-    fit, points = fit_band(ctx, band, preset_point)
-    spent["band fit"] = cpu_seconds() - before
     report("band", band)
+    before = cpu_seconds()
+    fit, points = fit_band(ctx, band, preset_point, vpre)
+    spent["band fit"] = cpu_seconds() - before
     report("preset_ghz", round(fit.coarse[PRESET_VCTRL] / 1e9, 4))
     report("fit_residual_mhz", round(fit.curve.residual / 1e6, 3))
     report("kvco_ghz_per_v", round(fit.kvco / 1e9, 3))
-    RECORD["probe_ghz"] = preset_point.frequency / 1e9
+    RECORD["vpre_v"] = vpre
+    RECORD["probe_ghz"] = {str(key): point.frequency / 1e9 for key, point in probes.items()}
+    RECORD["counts"] = {str(key): reading for key, reading in trials}
     RECORD["fit_ghz"] = {f"{vctrl:.4f}": point.frequency / 1e9 for vctrl, point in points.items()}
     RECORD["fit_lock_v"] = fit.lock
     RECORD["fit_kvco_ghz_per_v"] = fit.kvco / 1e9
@@ -1610,34 +1639,47 @@ def loop_bench(ctx, args):
     # millivolt of the local lock point, so the transistor run starts there at the same time
     # as the settling run. The gap below checks that point.
     with concurrent.futures.ThreadPoolExecutor(max_workers=min(args.jobs, 2)) as pool:
-        settling = pool.submit(settling_run, ctx, band, fit.curve, points, args.settle_ns * 1e-9)
-        if not args.settle_only:
-            transistor = pool.submit(transistor_run, ctx, band, fit.lock, np.sign(fit.kvco),
-                                     load_at(points, fit.lock))
-        settle = settling.result()
-        cycles = None if args.settle_only else transistor.result()
-    spent["settling run"] = settle["cpu"]
+        settling = (None if args.no_settling else
+                    pool.submit(settling_run, ctx, band, fit.curve, points, args.settle_ns * 1e-9))
+        transistor = (None if args.settle_only else
+                      pool.submit(transistor_run, ctx, band, fit.lock, np.sign(fit.kvco),
+                                  load_at(points, fit.lock)))
+        settle = settling.result() if settling else None
+        cycles = transistor.result() if transistor else None
 
-    run = "settling run"
-    vlock = settle["vctrl"]
-    report("settle_locked", int(settle["locked"]))
-    report("settle_error_ps", round(settle["settled_error"] * 1e12, 2))
-    report("settle_error_pp_ps", round(settle["error_pp"] * 1e12, 2))
-    if settle["settle_time"] is not None:
-        report("settle_lock_ns", round(settle["settle_time"] * 1e9, 1))
-    report("settle_vctrl_v", round(vlock, 4))
-    report("settle_drift_mv", round(settle["vctrl_drift"] * 1e3, 3))
-    if settle["wide_cycles"] is not None:
-        report("settle_wide_cycles", settle["wide_cycles"])
-    if settle["step"] is not None:
-        report("settle_step_error_pct", round(settle_agreement(ctx, run, fit, settle), 2))
+    if settle is None:
+        vlock = fit.curve_lock
+        log("settling run", f"not run; the gap is taken at {vlock:.5f} V, where the curve "
+                            "meets the target")
     else:
-        log(run, "no lock, so no phase step and no settle_step_error_pct")
-    if args.plot:
-        path = ctx.directory / "lock.png"
-        plot_settling(settle, path, f"settling run at {ctx.corner}, band {band}, N = {RATIO}, "
-                                    "behavioural ring and dividers")
-        log("bench", f"plot {shown(path)}")
+        spent["settling run"] = settle["cpu"]
+        run = "settling run"
+        vlock = settle["vctrl"]
+        report("settle_locked", int(settle["locked"]))
+        report("settle_error_ps", round(settle["settled_error"] * 1e12, 2))
+        report("settle_error_pp_ps", round(settle["error_pp"] * 1e12, 2))
+        if settle["settle_time"] is not None:
+            report("settle_lock_ns", round(settle["settle_time"] * 1e9, 1))
+        report("settle_vctrl_v", round(vlock, 4))
+        report("settle_drift_mv", round(settle["vctrl_drift"] * 1e3, 3))
+        # the preset holds vctrl at vpre, a fraction of a millivolt off the preset's plateau
+        low, high = float(np.min(settle["vctrl_wave"])), float(np.max(settle["vctrl_wave"]))
+        bottom, top = min(min(points), vpre), max(max(points), vpre)
+        beyond = max(0.0, bottom - low, high - top)
+        log(run, f"vctrl ran from {low:.4f} to {high:.4f} V before the step, and the fit's "
+                 f"plateaus span {min(points):.4f} to {max(points):.4f} V")
+        report("settle_beyond_fit_mv", round(beyond * 1e3, 1))
+        if settle["wide_cycles"] is not None:
+            report("settle_wide_cycles", settle["wide_cycles"])
+        if settle["step"] is not None:
+            report("settle_step_error_pct", round(settle_agreement(ctx, run, fit, settle), 2))
+        else:
+            log(run, "no lock, so no phase step and no settle_step_error_pct")
+        if args.plot:
+            path = ctx.directory / "lock.png"
+            plot_settling(settle, path, f"settling run at {ctx.corner}, band {band}, N = "
+                                        f"{RATIO}, behavioural ring and dividers")
+            log("bench", f"plot {shown(path)}")
 
     if cycles is None:
         spent["total"] = cpu_seconds() - start
@@ -1668,7 +1710,8 @@ def loop_bench(ctx, args):
     report("transistor_error_max_ps", round(cycles["error_max"] * 1e12, 2))
     report("power_mw", round(cycles["power"] * 1e3, 4))
     report("spur_dbc", round(cycles["spur"], 2))
-    report("locked", int(settle["locked"] and holds))
+    if settle is not None:
+        report("locked", int(settle["locked"] and holds))
     spent["total"] = cpu_seconds() - start
     log.progress("bench", "CPU: " + ", ".join(f"{part} {value:.0f} s"
                                               for part, value in spent.items())
@@ -1696,43 +1739,49 @@ def figure_margins(figures):
 
     A band frequency is given a margin of 2.5 % of itself, so that it may move by 0.25 %.
     Kvco enters both agreement figures, the transistor run's at a gain of about one, so its
-    relative move is held to the smaller of their margins.
+    relative move is held to the smaller of their margins. The settling run is in the study
+    only when the record holds its figures.
     """
     def value(name):
         if name not in figures:
             raise BenchError(f"figure {name} missing from a study run")
         return float(figures[name])
 
+    probes = {f"f of band {band} at vpre (GHz)": FREQUENCY_MARGIN * float(ghz)
+              for band, ghz in sorted(figures.get("probe_ghz", {}).items(),
+                                      key=lambda item: int(item[0]))}
+    if not probes:
+        raise BenchError("figure probe_ghz missing from a study run")
     fit = {f"f at {vctrl} V (GHz)": FREQUENCY_MARGIN * float(ghz)
            for vctrl, ghz in sorted(figures["fit_ghz"].items())}
     lock_v = value("fit_lock_v")
     fit["fitted lock point (V)"] = min(lock_v - VCTRL_MIN, VCTRL_MAX - lock_v)
-    worst = max(value("step_error_pct"), value("settle_step_error_pct"))
+    settling = "settle_vctrl_v" in figures
+    worst = max([value("step_error_pct")] + ([value("settle_step_error_pct")] if settling
+                                             else []))
     fit["Kvco at it (GHz/V)"] = value("fit_kvco_ghz_per_v") * (20 - worst) / 100
-    vctrl = value("settle_vctrl_v")
-    return {
-        "band choice": {"preset f of the probe (GHz)": FREQUENCY_MARGIN * value("probe_ghz")},
-        "band fit": fit,
-        "settling run": {
+    margins = {"band choice": probes, "band fit": fit}
+    if settling:
+        vctrl = value("settle_vctrl_v")
+        margins["settling run"] = {
             "settled error (ps)": LOCK_TOLERANCE * 1e12 - abs(value("settle_error_ps")),
             "error pp (ps)": 2 * LOCK_TOLERANCE * 1e12 - value("settle_error_pp_ps"),
             "lock time (ns)": SETTLE_CAP * 1e9 - value("settle_lock_ns"),
             "vctrl (V)": min(vctrl - VCTRL_MIN, VCTRL_MAX - vctrl),
             "vctrl drift (mV)": DRIFT_LIMIT * 1e3 - value("settle_drift_mv"),
             "settle_step_error_pct": 20 - value("settle_step_error_pct"),
-        },
-        "transistor run": {
-            "largest phase error (ps)": ERROR_LIMIT * 1e12 - value("transistor_error_max_ps"),
-            "step_error_pct": 20 - value("step_error_pct"),
-            "gap_ppm": GAP_LIMIT * 1e6 - abs(value("gap_ppm")),
-            "power_mw": 20 - value("power_mw"),
-            "spur_dbc": -35 - value("spur_dbc"),
-        },
+        }
+    margins["transistor run"] = {
+        "largest phase error (ps)": ERROR_LIMIT * 1e12 - value("transistor_error_max_ps"),
+        "step_error_pct": 20 - value("step_error_pct"),
+        "gap_ppm": GAP_LIMIT * 1e6 - abs(value("gap_ppm")),
+        "power_mw": 20 - value("power_mw"),
+        "spur_dbc": -35 - value("spur_dbc"),
     }
+    return margins
 
 
 STUDY_NAMES = {
-    "preset f of the probe (GHz)": "probe_ghz",
     "fitted lock point (V)": "fit_lock_v",
     "Kvco at it (GHz/V)": "fit_kvco_ghz_per_v",
     "settled error (ps)": "settle_error_ps",
@@ -1752,11 +1801,20 @@ STUDY_NAMES = {
 def study_value(figures, label):
     if label.startswith("f at "):
         table, name = figures.get("fit_ghz", {}), label.split()[2]
+    elif label.startswith("f of band "):
+        table, name = figures.get("probe_ghz", {}), label.split()[3]
     else:
         table, name = figures, STUDY_NAMES[label]
     if name not in table:
         raise BenchError(f"figure {label} missing from a study run")
     return float(table[name])
+
+
+def shared_points(chosen, half, key):
+    """Both records cut to the points of key that each of them holds."""
+    shared = set(chosen[key]) & set(half[key])
+    return (dict(chosen, **{key: {point: chosen[key][point] for point in shared}}),
+            dict(half, **{key: {point: half[key][point] for point in shared}}))
 
 
 def compare_steps(chosen, half):
@@ -1772,14 +1830,22 @@ def compare_steps(chosen, half):
         if chosen.get(key) != half.get(key):
             raise BenchError(f"{label} differs between the steps: {chosen.get(key)} against "
                              f"{half.get(key)}, so the figures do not compare")
+    counts = {label: record.get("counts") for label, record in (("chosen", chosen),
+                                                                  ("half", half))}
+    if not counts["chosen"] or not counts["half"]:
+        raise BenchError("the window counts of the band choice are missing from a study run")
+    same_counts = counts["chosen"] == counts["half"]
+    lines.append("window counts, band: reading, chosen step " + ", ".join(
+        f"{band}: {reading}" for band, reading in counts["chosen"].items()) + "; half step "
+        + ", ".join(f"{band}: {reading}" for band, reading in counts["half"].items()))
+    if set(chosen["probe_ghz"]) != set(half["probe_ghz"]):
+        chosen, half = shared_points(chosen, half, "probe_ghz")
     if set(chosen["fit_ghz"]) != set(half["fit_ghz"]):
-        lines.append("the second fit deck's points differ between the steps; they are "
-                     "compared through the fitted lock point and Kvco")
-        shared = set(chosen["fit_ghz"]) & set(half["fit_ghz"])
-        chosen = dict(chosen, fit_ghz={key: chosen["fit_ghz"][key] for key in shared})
-        half = dict(half, fit_ghz={key: half["fit_ghz"][key] for key in shared})
+        lines.append("the fit deck's points differ between the steps; they are compared "
+                     "through the fitted lock point and Kvco")
+        chosen, half = shared_points(chosen, half, "fit_ghz")
     for deck, margins in figure_margins(chosen).items():
-        holds[deck] = True
+        holds[deck] = same_counts if deck == "band choice" else True
         for label, margin in margins.items():
             first, second = study_value(chosen, label), study_value(half, label)
             move, kept = loopmeasure.step_move(first, second, margin)
@@ -1790,24 +1856,29 @@ def compare_steps(chosen, half):
     for deck, kept in holds.items():
         step = deck_steps[deck]
         verdict = ("every figure moves by less than a tenth of its margin, so the step holds"
-                   if kept else "a figure moves by a tenth of its margin or more, so the step "
-                   "must be halved")
+                   if kept else "a figure moves by a tenth of its margin or more, or a count "
+                   "changes, so the step must be halved")
         lines.append(f"{deck}: {step:g} ps against {step / 2:g} ps, {verdict}")
     return lines, all(holds.values())
 
 
-def step_study(corner, jobs):
-    """The bench at the chosen steps and at half of them, side by side."""
+def step_study(corner):
+    """Band choice, fit and transistor run at the chosen steps and at half of them, side by
+    side, each run one ngspice process at a time."""
     directory = ROOT / "runs" / "loop" / corner
     directory.mkdir(parents=True, exist_ok=True)
-    # The half-step run has the longer transistor run, so it takes the second process.
-    runs = {"chosen": (1.0, max(1, jobs - 2)), "half": (0.5, min(2, jobs - 1))}
+    commit, changed = cirecord.git_state(f"doc/results/step-loop-{corner}.txt")
+    origin = (f"generated by make loop-step (benches/loop.py --corner {corner} --step-study) "
+              f"on commit {commit}"
+              + (f", with changes to {', '.join(changed)}" if changed else ""))
+    print(origin, flush=True)
     processes = {}
-    for label, (scale, share) in runs.items():
+    for label, scale in (("chosen", 1.0), ("half", 0.5)):
         record = directory / f"step-{label}.json"
         record.unlink(missing_ok=True)
         command = [sys.executable, str(pathlib.Path(__file__).resolve()), "--corner", corner,
-                   "--jobs", str(share), "--step-scale", str(scale), "--record", str(record)]
+                   "--jobs", "1", "--no-settling", "--step-scale", str(scale), "--record",
+                   str(record)]
         output = open(directory / f"step-{label}.out", "w")
         processes[label] = (subprocess.Popen(command, stdout=output, stderr=subprocess.STDOUT),
                             record, output)
@@ -1817,7 +1888,7 @@ def step_study(corner, jobs):
         output.close()
         if process.returncode != 0 or not record.exists():
             raise BenchError(f"the {label} run failed (exit {process.returncode}), see "
-                             f"{output.name}")
+                             f"{shown(output.name)}")
         records[label] = json.loads(record.read_text())
     text, holds = study_text(corner, records)
     print(text)
@@ -1827,12 +1898,18 @@ def step_study(corner, jobs):
 def study_text(corner, records):
     """The printout of a step study from the records of its two runs."""
     lines, holds = compare_steps(records["chosen"], records["half"])
-    header = [f"loop step study at {corner}: trap, every deck at its chosen maximum step and "
+    steps = dict(records["chosen"]["steps_ps"])
+    if "settle_vctrl_v" not in records["chosen"]:
+        steps.pop("settle", None)
+    header = [f"loop step study at {corner}: trap, each deck at its chosen maximum step and "
               "at half of it",
               "a step holds when every figure of its deck moves by less than a tenth of its "
               "margin; band frequencies", "have a margin of 2.5 % of themselves and Kvco that "
               "of step_error_pct in percent", "steps: " + ", ".join(
-                  f"{deck} {value:g} ps" for deck, value in records["chosen"]["steps_ps"].items())]
+                  f"{deck} {value:g} ps" for deck, value in steps.items())]
+    if "settle_vctrl_v" not in records["chosen"]:
+        header.append("the settling run and the wide-flag deck are not in this study; gap_ppm "
+                      "is taken at the curve's lock point")
     for label, record in records.items():
         header.append(f"{label} run CPU: " + ", ".join(
             f"{part} {value:.0f} s" for part, value in record["cpu_s"].items()))
@@ -1868,6 +1945,9 @@ def main(argv=None):
                         help="only the deck of the detector's wide flag")
     parser.add_argument("--settle-only", action="store_true",
                         help="band choice, fit and settling run, without the transistor run")
+    parser.add_argument("--no-settling", action="store_true",
+                        help="band choice, fit and transistor run, without the wide-flag deck "
+                             "and the settling run")
     parser.add_argument("--plot", action="store_true", help="plot the settling run")
     parser.add_argument("--summary", action="store_true",
                         help="print a short summary instead of the figures and the log")
@@ -1879,10 +1959,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if not 1 <= args.jobs <= 3:
         parser.error("--jobs must be 1 to 3")
+    if args.settle_only and args.no_settling:
+        parser.error("--settle-only and --no-settling leave nothing to run")
     if args.step_study:
-        if not args.corner or args.jobs != 3:
-            parser.error("--step-study needs --corner and three jobs")
-        return step_study(args.corner, args.jobs)
+        if not args.corner:
+            parser.error("--step-study needs --corner")
+        return step_study(args.corner)
     scale_steps(args.step_scale)
     if args.step_scale == 1:
         ctx = sim.Context.from_environment("loop", args.corner)

@@ -437,46 +437,6 @@ def pinned_polynomial(points, pinned, degree):
 
 
 # ------------------------------------------------------------------------------------------
-# Band search from the ring's equation
-# ------------------------------------------------------------------------------------------
-
-def equation_band(elements, element_delay, fixed_delay, target):
-    """Code whose f = 1/(2(L·de + fs)) lies nearest the target."""
-    elements = np.asarray(elements, dtype=float)
-    if elements.ndim != 1 or len(elements) == 0 or np.any(np.diff(elements) <= 0):
-        raise MeasurementError("element counts must rise strictly with the code")
-    if not (element_delay > 0 and fixed_delay >= 0 and target > 0):
-        raise MeasurementError("delays and target must be positive")
-    frequencies = 1 / (2 * (elements * element_delay + fixed_delay))
-    return int(np.argmin(np.abs(frequencies - target)))
-
-
-def next_band(frequencies, target, count):
-    """The next code to probe until two neighbouring codes straddle the target, or None.
-
-    frequencies maps each code probed so far to its frequency. A larger code is a longer,
-    slower ring. None is also returned when the target lies beyond an end band.
-    """
-    if not frequencies:
-        raise MeasurementError("no band probed yet")
-    for code, value in frequencies.items():
-        if not 0 <= code < count or not np.isfinite(value) or value <= 0:
-            raise MeasurementError(f"band {code} has no valid frequency")
-    faster = [code for code, value in frequencies.items() if value >= target]
-    slower = [code for code, value in frequencies.items() if value < target]
-    if faster and slower:
-        edge = max(faster)
-        if min(slower) > edge + 1:
-            return edge + 1
-        return None
-    if faster:
-        following = max(faster) + 1
-        return following if following < count else None
-    previous = min(slower) - 1
-    return previous if previous >= 0 else None
-
-
-# ------------------------------------------------------------------------------------------
 # Step convergence
 # ------------------------------------------------------------------------------------------
 

@@ -62,6 +62,36 @@ def test_band_frequency_may_move_by_a_quarter_percent():
     assert verdicts(lines)["band choice"] is True
 
 
+def test_probe_frequency_may_move_by_a_quarter_percent():
+    moved = dict(CHOSEN["probe_ghz"], **{"1": 3.1905 * 1.0024})
+    assert loop.compare_steps(CHOSEN, halved(probe_ghz=moved))[1]
+    moved = dict(CHOSEN["probe_ghz"], **{"1": 3.1905 * 0.9974})
+    lines, holds = loop.compare_steps(CHOSEN, halved(probe_ghz=moved))
+    assert not holds
+    assert verdicts(lines)["band choice"] is False
+    assert verdicts(lines)["band fit"] is True
+
+
+def test_a_changed_count_fails_the_band_choice_alone():
+    counts = dict(CHOSEN["counts"], **{"1": 33})
+    lines, holds = loop.compare_steps(CHOSEN, halved(counts=counts))
+    assert not holds
+    assert verdicts(lines) == {"band choice": False, "band fit": True, "settling run": True,
+                               "transistor run": True}
+    assert not loop.compare_steps(halved(counts=counts), CHOSEN)[1]
+
+
+def test_a_study_without_the_settling_run_judges_the_other_decks():
+    settling = [key for key in CHOSEN if key.startswith("settle_")] + ["locked"]
+    chosen = {key: value for key, value in CHOSEN.items() if key not in settling}
+    half = {key: value for key, value in halved(gap_ppm=556.0).items() if key not in settling}
+    lines, holds = loop.compare_steps(chosen, half)
+    assert holds
+    assert set(verdicts(lines)) == {"band choice", "band fit", "transistor run"}
+    half["gap_ppm"] = 557.0
+    assert not loop.compare_steps(chosen, half)[1]
+
+
 def test_settled_error_of_either_sign_uses_its_distance_to_the_tolerance():
     # -7.47 ps leaves 2.53 ps as does +7.47 ps, so 0.26 ps is too much
     negative = dict(CHOSEN, settle_error_ps=-7.47)
@@ -81,5 +111,11 @@ def test_a_missing_or_garbled_figure_fails():
     del broken["gap_ppm"]
     with pytest.raises(loop.BenchError):
         loop.compare_steps(CHOSEN, broken)
+    broken = halved()
+    del broken["counts"]
+    with pytest.raises(loop.BenchError):
+        loop.compare_steps(CHOSEN, broken)
+    with pytest.raises(loop.BenchError):
+        loop.compare_steps(CHOSEN, halved(probe_ghz={}))
     with pytest.raises(loop.loopmeasure.MeasurementError):
         loop.compare_steps(CHOSEN, halved(spur_dbc=float("nan")))

@@ -559,63 +559,6 @@ def test_divider_cycle_frequency_needs_a_whole_cycle():
 
 
 # ------------------------------------------------------------------------------------------
-# Band search from the ring's equation
-# ------------------------------------------------------------------------------------------
-
-ELEMENTS = (2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 17, 19)
-
-
-def ring_equation(de=18e-12, fs=92e-12):
-    return {code: 1 / (2 * (length * de + fs)) for code, length in enumerate(ELEMENTS)}
-
-
-def test_equation_band_is_nearest_the_target():
-    # 3.0 GHz needs 166.7 ps a half period, 3.9 elements at 18 ps and 97 ps
-    assert loopmeasure.equation_band(ELEMENTS, 18e-12, 97e-12, 3e9) == 2
-    # twice the delay halves every frequency, so 1.5 GHz lands on the same band
-    assert loopmeasure.equation_band(ELEMENTS, 36e-12, 194e-12, 1.5e9) == 2
-    assert loopmeasure.equation_band(ELEMENTS, 18e-12, 97e-12, 1.0e9) == 15
-    assert loopmeasure.equation_band(ELEMENTS, 18e-12, 97e-12, 9e9) == 0
-
-
-def test_equation_band_refuses_bad_input():
-    with pytest.raises(MeasurementError):
-        loopmeasure.equation_band(ELEMENTS[::-1], 18e-12, 97e-12, 3e9)
-    with pytest.raises(MeasurementError):
-        loopmeasure.equation_band(ELEMENTS, -18e-12, 97e-12, 3e9)
-    with pytest.raises(MeasurementError):
-        loopmeasure.equation_band([], 18e-12, 97e-12, 3e9)
-
-
-def test_next_band_walks_towards_the_target_until_straddled():
-    table = ring_equation()
-    # band 2 is 3.05 GHz, band 3 is 2.75 GHz
-    assert loopmeasure.next_band({2: table[2]}, 3e9, 16) == 3
-    assert loopmeasure.next_band({3: table[3]}, 3e9, 16) == 2
-    assert loopmeasure.next_band({5: table[5]}, 3e9, 16) == 4
-    assert loopmeasure.next_band({2: table[2], 3: table[3]}, 3e9, 16) is None
-    assert loopmeasure.next_band({3: table[3], 2: table[2]}, 3e9, 16) is None
-    # a gap between the straddling bands is filled from the fast side
-    assert loopmeasure.next_band({1: table[1], 4: table[4]}, 3e9, 16) == 2
-
-
-def test_next_band_stops_at_the_ends():
-    table = ring_equation()
-    assert loopmeasure.next_band({0: table[0]}, 5e9, 16) is None
-    assert loopmeasure.next_band({15: table[15]}, 0.5e9, 16) is None
-    assert loopmeasure.next_band({14: table[14]}, 0.5e9, 16) == 15
-
-
-def test_next_band_refuses_a_missing_or_garbled_frequency():
-    with pytest.raises(MeasurementError):
-        loopmeasure.next_band({}, 3e9, 16)
-    with pytest.raises(MeasurementError):
-        loopmeasure.next_band({2: float("nan")}, 3e9, 16)
-    with pytest.raises(MeasurementError):
-        loopmeasure.next_band({16: 3e9}, 3e9, 16)
-
-
-# ------------------------------------------------------------------------------------------
 # Step convergence
 # ------------------------------------------------------------------------------------------
 
