@@ -818,13 +818,19 @@ def choose_band(ctx):
 
 
 class LocalCurve(RingFit):
-    """f(vctrl) through the local plateaus exactly, fitted to every other point."""
+    """f(vctrl) through the local plateaus exactly, fitted to every other point.
+
+    Past its outer plateaus the curve goes on as a straight line at the slope of the end,
+    because the quartic turns over soon after the last point. At tt it fell at 10 GHz/V at
+    0.438 V, where the first pump pulse of the settling run takes vctrl.
+    """
 
     def __init__(self, others, local, degree=CURVE_DEGREE):
         every = {**others, **local}
         volts = sorted(every)
         super().__init__(volts, [every[volt] for volt in volts], degree=degree)
         self.degree = degree
+        self.span = (float(volts[0]), float(volts[-1]))
         try:
             self.coefficients = loopmeasure.pinned_polynomial(others, local, degree)
         except loopmeasure.MeasurementError as error:
@@ -835,6 +841,27 @@ class LocalCurve(RingFit):
         if np.any(self.gain(travel) <= 0):
             raise BenchError(f"the curve through the plateaus falls between {volts[0]:.3f} and "
                              f"{volts[-1]:.3f} V")
+
+    def frequency(self, vctrl):
+        low, high = self.span
+        vctrl = np.asarray(vctrl, dtype=float)
+        inside = np.polyval(self.coefficients, np.clip(vctrl, low, high))
+        slope = np.polyder(self.coefficients)
+        return (inside + np.polyval(slope, high) * np.maximum(vctrl - high, 0)
+                + np.polyval(slope, low) * np.minimum(vctrl - low, 0))
+
+    def gain(self, vctrl):
+        low, high = self.span
+        return np.polyval(np.polyder(self.coefficients), np.clip(vctrl, low, high))
+
+    def expression(self, node):
+        """The curve as a B-source expression, straight past the outer plateaus."""
+        low, high = self.span
+        held = f"min(max(v({node}), {low:.6f}), {high:.6f})"
+        inside = super().expression(node).replace(f"v({node})", held)
+        slope = np.polyder(self.coefficients)
+        return (f"{inside} + ({np.polyval(slope, high):.9e})*max(v({node}) - {high:.6f}, 0)"
+                f" + ({np.polyval(slope, low):.9e})*min(v({node}) - {low:.6f}, 0)")
 
 
 class BandFit:

@@ -211,3 +211,29 @@ def test_no_bracket_or_no_vpre_stops_the_band_choice(probes, monkeypatch):
     monkeypatch.setattr(loop, "operating_point", lambda *args, **options: {})
     with pytest.raises(loop.BenchError):
         loop.choose_band(CTX)
+
+
+# ------------------------------------------------------------------------------------------
+# Curve past the outer plateaus
+# ------------------------------------------------------------------------------------------
+
+def spice_value(expression, vctrl):
+    text = expression.replace("v(vctrl)", repr(vctrl))
+    return eval(text, {"min": min, "max": max})
+
+
+def test_the_curve_goes_on_straight_past_its_outer_plateaus():
+    points = {vctrl: float(s_curve(vctrl, 0.25)) for vctrl in (0.18, 0.24, 0.30)}
+    local = {vctrl: float(s_curve(vctrl, 0.25)) for vctrl in (0.23, 0.25, 0.27)}
+    curve = loop.LocalCurve(points, local, 4)
+    assert curve.span == (0.18, 0.30)
+    top, bottom = float(curve.gain(0.30)), float(curve.gain(0.18))
+    assert top > 0 and bottom > 0
+    assert float(curve.frequency(0.44)) == pytest.approx(float(curve.frequency(0.30))
+                                                         + 0.14 * top, rel=1e-12)
+    assert float(curve.frequency(0.10)) == pytest.approx(float(curve.frequency(0.18))
+                                                         - 0.08 * bottom, rel=1e-12)
+    assert float(curve.gain(0.44)) == pytest.approx(top)
+    for vctrl in (0.10, 0.20, 0.25, 0.30, 0.44):
+        assert spice_value(curve.expression("vctrl"), vctrl) == pytest.approx(
+            float(curve.frequency(vctrl)), rel=1e-8)
