@@ -66,7 +66,7 @@ ring-step: netlist
 	done
 
 # Band choice, fit and transistor run of the loop bench at their steps and at half of them,
-# two ngspice processes side by side, about 40 minutes of wall time a corner
+# two ngspice processes side by side, about an hour of wall time a corner
 LOOP_STEP_CORNERS ?= tt ss_hot ff_cold
 
 loop-step: netlist

@@ -86,6 +86,18 @@ leaving the regulator out of the settling deck saved nothing (55.3 s of CPU for 
 2.5 ps either way; doc/failures/loop-settle-step.rst). The loop bench therefore keeps its
 steps, and the budget stays pending with the figure of this run.
 
+Four of the cuts that the plan lists are taken in the loop bench from commit be70a92: the
+band-choice probes at 2 ps, one coarse plateau on the lock side, plateau windows of one
+whole divider cycle, and a transistor run of ten reference cycles with its step at edge 5.
+Each deck has its halving record at tt (section 2). The bench now also runs the RTL's
+search, which counts four bands at tt. One run at tt on that commit took 3271 s of CPU: the
+wide flag 26 s, the band choice 104 s, the fit 516 s, the settling run 1410 s and the
+transistor run 1211 s, against 2702 s at tt in the CI record (Loop bench, section 8). The
+machine was shared during that run, and the same fit deck cost 732 s in the study that ran
+beside other simulations, so these figures cannot show savings of a few hundred seconds.
+The settling run locks later on band 1 than on band 2 and took most of the increase. The
+loop bench stays above its allowance of 1200 s a corner.
+
 2. Steps from the halving record
 ================================
 
@@ -103,10 +115,20 @@ kind of deck and the record that chose it.
      - 4 ps
      - make ring-step (doc/results/step-ring-CORNER.txt at tt, ss_hot and ff_cold): halving
        moves band_overlap by 0.39 points against a margin of 6.0 at tt, and 8 ps fails there
-   * - loop bench, band-choice probes, band fit and transistor run
+   * - loop bench, band-choice probes
+     - 2 ps
+     - make loop-step at tt on commit be70a92 (doc/results/step-loop-tt.txt): every count of
+       the RTL's search stays the same at 1 ps, and the probes move by 0.12 % or less
+   * - loop bench, band fit and transistor run
      - 1 ps
-     - make loop-step on the trial steps (doc/results/step-loop-CORNER-2ps.txt): from 2 ps, Kvco at the lock point
-       moved 1.85 % against 1.79 % allowed at ss_hot, and gap_ppm 526 to 905 ppm at ff_cold
+     - the same record: the local Kvco moves by 0.01 % and step_error_pct by 0.03 against
+       1.49 allowed. The trial of 2 ps failed (doc/results/step-loop-CORNER-2ps.txt): Kvco at
+       the lock point moved 1.85 % against 1.79 % allowed at ss_hot, and gap_ppm 526 to
+       905 ppm at ff_cold
+   * - loop bench, wide-flag deck
+     - 2 ps
+     - no record file; at tt 1 ps left the thresholds where they were and moved the reset
+       pulse by 0.2 ps (Loop bench, section 1)
    * - loop bench, settling run
      - 2.5 ps
      - from 5 ps the settled error moved 0.81 ps against 0.21 ps allowed at ss_hot, and 2.5 ps
@@ -142,9 +164,22 @@ kind of deck and the record that chose it.
 The loop bench's first record was made at 2 and 5 ps against their halves
 (doc/results/step-loop-CORNER-2ps.txt). make loop-step then compared the chosen 1 and 2.5 ps
 with 0.5 and 1.25 ps in the whole bench at tt, ss_hot and ff_cold, and every deck holds
-(doc/results/step-loop-CORNER.txt; doc/loop_bench.rst, section 6). At ff_cold it held only
+(doc/results/step-loop-CORNER.txt; Loop bench, section 7). At ff_cold it held only
 once gap_ppm was taken at the control voltage that the whole top held: at the fitted point it
 moved 20 ppm against 9.5 (doc/results/step-loop-ff_cold-fitted-gap.txt).
+
+The loop bench's decks changed after that study: the band is now the RTL's choice, the fit
+has one coarse plateau on the lock side, and the transistor run has ten cycles with its step
+at edge 5. make loop-step ran them at tt on commit be70a92, with the probes at 2 ps, and
+every deck holds (doc/results/step-loop-tt.txt). That study leaves out the settling run and
+the wide-flag deck. These decks of the loop bench have no halving record on a commit:
+
+- the settling run, whose record at ss_hot was made on an earlier fit and band and is kept
+  in doc/failures/loop-settle-step.rst;
+- the wide-flag deck, whose check at 1 and 4 ps at tt is given in Loop bench, section 1;
+- at ss_hot and ff_cold, the band fit with its local-gain plateaus and the ten-cycle
+  transistor run with its phase step, whose records there (doc/results/step-loop-CORNER.txt)
+  belong to the earlier decks.
 
 3. Earlier runs
 ===============
@@ -179,7 +214,12 @@ These run as make targets, and their printouts are kept in doc/results.
      - the first make loop-step (doc/results/step-loop-CORNER-2ps.txt)
    * - loop step record, 1 and 2.5 ps against 0.5 and 1.25 ps
      - 2256 to 3017 s and 4375 to 5771 s a corner
-     - make loop-step (doc/results/step-loop-CORNER.txt)
+     - make loop-step (doc/results/step-loop-CORNER.txt at ss_hot and ff_cold)
+   * - loop step record of the band choice, fit and transistor run, 2, 1 and 1 ps against
+       1, 0.5 and 0.5 ps
+     - 2043 s and 3586 s at tt, 5618 s with the study's own work, 75 minutes of wall time
+       on a shared machine
+     - make loop-step LOOP_STEP_CORNERS=tt on commit be70a92 (doc/results/step-loop-tt.txt)
    * - model step record, with the jitter decks that the model bench then ran
      - 1167 s at tt, 1197 s at ff_cold
      - make step-model

@@ -6,9 +6,9 @@ The loop bench closes ringclock at N = 12 and M = 2 at one corner and shows that
 The whole loop in transistors would take hours of CPU a corner, so two runs stand in for
 it. The settling run keeps every block in transistors except the ring and the dividers,
 which are a behavioural model fitted to the transistor ring at the same corner. The
-transistor run is the whole top in transistors for thirteen reference cycles, started at
-the lock point, with a known step of the reference after its first nine. Both runs start
-from the same band choice and fit. A command bench reads the capacitance of the built
+transistor run is the whole top in transistors for ten reference cycles, started at the
+lock point, with a known step of the reference at edge 5. Both runs lock on the band that
+the RTL's search keeps at N = 12, and start from the same fit. A command bench reads the capacitance of the built
 netlists for the capacitance row.
 
 1. Runs
@@ -29,15 +29,16 @@ transistor run start together once the fit is known.
      - the least phase offset that sets wide with fb late and with fb early, and the reset
        pulse at zero offset
    * - band choice
-     - bias, ldo, ring, fbdiv, outdiv and pump in transistors, vctrl held at 0.30 V by a
-       source; each probe settles 0.3 ns and is timed over 2.5 ns
-     - the band whose preset frequency lies nearest 3.0 GHz, and its load on vreg
+     - bias, ldo, ring, fbdiv, outdiv and pump in transistors, vctrl held at the bias's vpre
+       by a source; each probe settles 0.3 ns and is timed over 2.5 ns
+     - the band that the RTL's search keeps at N = 12, from the window count of every band
+       that it tries, and that band's load on vreg
    * - band fit
-     - the same circuit in one deck of six or seven vctrl plateaus, which pauses after
-       the first three (0.24, 0.30 and 0.36 V) and then holds three plateaus 20 mV apart
-       around the lock point that those three predict, and a point 0.12 V beyond the preset
-       on the lock point's side; vreg settles 5 ns under the ring's load before the first
-       plateau, and each plateau lasts one whole divider cycle
+     - the same circuit in one deck of five or six vctrl plateaus: the preset (0.30 V) and
+       one coarse plateau 60 mV from it on the lock side, then three plateaus 20 mV apart
+       around the lock point that those two predict, and a far plateau on the lock side;
+       vreg settles 5 ns under the ring's load before the first plateau, and each plateau's
+       window is one whole divider cycle
      - the lock point and Kvco from the three local plateaus, and the curve of the settling
        run's ring
    * - settling run
@@ -61,26 +62,84 @@ every read and places the next fb edge from the answer. It costs about 48 s of C
 at a 2 ps step. At 1 ps the thresholds at tt did not move and the reset pulse moved by
 0.2 ps, and at 4 ps the threshold with fb late moved by one 5 ps step.
 
-The band choice starts from the band that the ring's equation f = 1/(2(L·de + fs)) puts
-nearest 3.0 GHz, with de = 18.02 ps and fs = 96.86 ps taken from the end bands of the ring
-bench at tt and 0.30 V. The first probe scales both delays to the corner, and the band they
-then give is probed next. Probing then steps towards 3.0 GHz until two neighbouring bands
-lie on either side of it, and the nearer of the two is chosen. Two or three probes are
-usual. The preset frequency must fall with the band over every band probed, or the bench
-stops.
+The band choice runs the RTL's own search on the bench's ring probes, so that both runs
+lock on the band that the logic keeps. Each band that the search tries is probed once with
+vctrl at vpre, which the preset switch holds while the logic counts. Its window count is the
+floor of the fb cycles that one window of W = 32 reference cycles holds at the probe's
+frequency. The search bisects on L from band 8, a count of W or more marking a band as
+fast, and then counts the neighbour on the far side of the last trial. Of that pair it
+keeps the band whose count is nearer W, and the faster band on a tie. The pair must bracket
+W within one count, or the bench stops where the logic would set cal_fail. A window of the
+logic reads the floor or one more, by the phase at which it opens, and the bench takes the
+floor at every band so that one fixed rule picks the band. The jitter bench runs the same
+code (ringclock/bandsearch.py). The log lists every trial with its frequency, its exact
+count and the count read, and names the band kept.
 
-Wherever the bench uses Kvco it is the local slope at the lock point. The straight lines
-between the first three plateaus give the first estimate of the lock point, or the parabola
-through them when the target lies beyond them, and the three local plateaus are placed at it
-and 20 mV either side. The point beyond the preset is left out when it lies within 20 mV of
-a local plateau. The parabola through them gives the
-lock point and its slope (ringclock/tuning.py). When the lock point lies more than 10 mV
-from the middle plateau, three more plateaus are run around the estimate of every point so
-far, and a second miss stops the bench. The settling run's ring still needs a curve over its
-whole travel. It is a quartic that passes exactly through the three local plateaus and fits
-the other three or four points by least squares, and it must rise over the span of the
-points, or the bench stops. Its slope where it meets the target is printed beside the local
-gain.
+Note that the band nearest 3.0 GHz in frequency is not always the band that the search
+keeps. The table gives the trials of the search at tt in the run of ``make loop-step`` on
+commit be70a92 (schematic, probes at 2 ps, doc/results/step-loop-tt.txt). Band 2 lies
+nearer the target in frequency, but its count of 30 and band 1's 34 are each two from W,
+and the tie goes to the faster band 1. The model bench's search keeps the same band there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - trial
+     - band
+     - frequency at vpre (0.3000 V)
+     - W·f/(N·fref)
+     - count read
+   * - 1
+     - 8
+     - 1.7382 GHz
+     - 18.54
+     - 18
+   * - 2
+     - 4
+     - 2.3850 GHz
+     - 25.44
+     - 25
+   * - 3
+     - 2
+     - 2.8410 GHz
+     - 30.30
+     - 30
+   * - 4
+     - 1
+     - 3.2184 GHz
+     - 34.33
+     - 34
+   * - neighbour
+     - 2
+     - 2.8410 GHz
+     - 30.30
+     - 30
+
+Wherever the bench uses Kvco it is the local slope at the lock point. The preset's plateau
+tells on which side of 0.30 V the band meets 3.0 GHz, and the one coarse plateau is placed
+60 mV away on that side. The straight line through the two gives the first estimate of the
+lock point, extended past them when the target lies beyond, and the three local plateaus are
+placed at it and 20 mV either side. The parabola through them gives the lock point and its
+slope (ringclock/tuning.py). When the lock point lies more than 10 mV from the middle
+plateau, three more plateaus are run around the estimate of every point so far, and a
+second miss stops the bench.
+
+The settling run's ring needs a curve over its whole travel, and the settling run
+overshoots the lock point on its way in from the preset. The far plateau therefore lies
+60 mV past the first estimate of the lock point, and at least 0.12 V from the preset, within
+0.15 to 0.45 V. It is left out when it lies within 20 mV of a local plateau. The curve is a
+quartic that passes exactly through the three local plateaus and fits the other points by
+least squares, and it must rise over the span of the points, or the bench stops. Past its
+outer plateaus it goes on as a straight line at the slope of its end, because the quartic
+turns over soon after the last point (section 8). Its slope where it meets the target is
+printed beside the local gain. The bench prints how far vctrl
+ran past the plateaus in the settling run before its step (settle_beyond_fit_mv).
+
+Each plateau runs until its window holds one whole divider cycle of ck, twelve periods from
+the first rising edge after the control step. The deck pauses half a period past that cycle
+at an estimate of the frequency, and when the estimate was high it runs on by the periods
+still missing, up to four pauses a plateau. A whole cycle leaves out the pattern that the
+divider's twelve states put on the ring's period (section 6).
 
 2. Lock verdict
 ===============
@@ -103,17 +162,17 @@ on its own phase error at each reference edge (fb minus ref).
    * - wide read high, 2.2 ns after each of those reference edges
      - settling
      - never
-   * - wide read high, 2.2 ns after reference edges 1 to 12
+   * - wide read high, 2.2 ns after reference edges 1 to 9
      - transistor
      - never
    * - ck cycles per fb period, every cycle
      - transistor
      - exactly 12
    * - kick of vctrl at the step edge against the edge before, and the correction after
-       each of the four cycles that follow the step
+       each of the five cycles that follow the step
      - transistor
      - right sign, the kick 0.2 mV or more
-   * - largest phase error at reference edges 0 to 8, before the step
+   * - largest phase error at reference edges 0 to 4, before the step
      - transistor
      - 30 ps
    * - frequency of the whole top at the settled lock point, against the reference
@@ -134,20 +193,21 @@ reference period T is 4 ns.
      - fb period timed between the first two fb edges, one whole divider cycle
    * - edge 0
      - one timed fb period after the second of those edges; the pump is enabled 0.5 ns later
-   * - edges 1 to 9
+   * - edges 1 to 5
      - one reference period apart; power, spur and the pump's unit current are taken over
-       cycles 1 to 8, from edge 1 to the unmoved time of edge 9
-   * - edges 9 to 13
+       cycles 1 to 4, from edge 1 to the unmoved time of edge 5
+   * - edges 5 to 10
      - each 100 ps later than the reference period gives, so the loop sees a phase step
-       of -100 ps at edge 9 and corrects it over the next four cycles
-   * - edge 13 + 0.5 ns
-     - end of the run, about 66 ns
+       of -100 ps at edge 5 and corrects it over edges 6 to 10
+   * - edge 10 + 0.5 ns
+     - end of the run, about 54 ns
 
 The step is the settling run's 100 ps, which is large against the few picoseconds that the
 errors drift before it and small enough to stay in the linear range of the detector and
-the pump. It moves the reference later rather than earlier, so that the moved edge 9 and
-its pump pulse fall after the window of power and spur, which ends on the unmoved edge 9,
-and no fourteenth cycle is needed.
+the pump. It moves the reference later rather than earlier, so that the moved edge 5 and
+its pump pulse fall after the window of power and spur, which ends on the unmoved edge 5.
+Ten cycles in all are the check's own count for the transistor run, with four before the
+step, because the spur and power window must hold no forced step, and five after it.
 
 The gap of the last row is the top's offset over its timed fb period plus the curve's change
 of frequency between the control voltage that the top held over that period and the settled
@@ -180,7 +240,7 @@ a schematic simulation in ngspice.
      - 1 when wide reads high in each of the three cycles with fb stopped
    * - band, preset_ghz
      - band choice, band fit
-     - chosen band and its ring frequency at 0.30 V in the fit deck
+     - band that the RTL's search keeps, and its ring frequency at 0.30 V in the fit deck
    * - fit_residual_mhz
      - band fit
      - largest distance of the fit's points from the settling run's curve
@@ -191,6 +251,10 @@ a schematic simulation in ngspice.
      - settling
      - lock, lock time from the first reference edge, mean error and vctrl over the last
        20 cycles
+   * - settle_beyond_fit_mv
+     - settling
+     - how far vctrl ran outside the fit's plateaus (and vpre) before the step, 0 when it
+       stayed within them
    * - settle_wide_cycles
      - settling
      - cycles of the last 20 in which wide reads high, printed once the phase error and
@@ -211,7 +275,7 @@ a schematic simulation in ngspice.
    * - power_mw, spur_dbc
      - transistor
      - supply power and the worse sideband at 1.5 GHz ± 250 MHz of ck_out, over reference
-       cycles 1 to 8, which hold no forced step
+       cycles 1 to 4, which hold no forced step
    * - locked
      - both
      - 1 when every condition of section 2 holds
@@ -231,7 +295,7 @@ their sources.
      - settling run (settle_step_error_pct)
    * - icp_a
      - 12 times the unit current from the bias to the pump, read in the run over cycles 1
-       to 8
+       to 4
      - 12 times the same current, read in the settling run over its last 20 cycles
    * - kvco_hz_per_v
      - local slope of the three local plateaus at the top's own lock point, where the curve
@@ -257,15 +321,15 @@ and read 14 to 23 % against the 20 % of the model_agreement row
 
 The whole top starts a few hundred ppm off the reference, so its errors drift by a few
 picoseconds over the cycles before the step while the pump pulls it in. The least-squares
-line L(k) through the errors e(k) at edges 5 to 8 stands for the path that the loop would
-have taken without the step, and is taken off every error from edge 9 on. The error at edge
-9 must then read the placed -100 ps within 10 ps, or the bench stops. The run's correction
+line L(k) through the errors e(k) at edges 1 to 4 stands for the path that the loop would
+have taken without the step, and is taken off every error from edge 5 on. The error at edge
+5 must then read the placed -100 ps within 10 ps, or the bench stops. The run's correction
 after k cycles is::
 
-   c(k) = (e(9) − L(9)) − (e(9 + k) − L(9 + k)),   k = 1 to 4
+   c(k) = (e(5) − L(5)) − (e(5 + k) − L(5 + k)),   k = 1 to 5
 
 The model's correction m(k) is the same difference of its own response to a step of
--100 ps. step_error_pct is the largest over the four cycles of::
+-100 ps. step_error_pct is the largest over the five cycles of::
 
    100 · abs(m(k) − c(k)) / abs(c(k))
 
@@ -299,11 +363,13 @@ hold them.
 
 In the model, a top that starts 300 or 1000 ppm off the reference moves the figure by 0.4 or
 1.3 % with the line taken off. The line also takes off a steady drift of any size, such as a
-static error that is still building up, which a constant from edge 8 alone would leave in
+static error that is still building up, which a constant from edge 4 alone would leave in
 every correction (2 ps a cycle would move the first correction at ss_cold by 8 %).
 
 The bench was run at tt and ss_hot on the tree after commit b0b8331 (``python3
-benches/loop.py --corner CORNER``, schematic). At tt it read step_error_pct 4.76 % and
+benches/loop.py --corner CORNER``, schematic), with the earlier transistor run of thirteen
+cycles, whose step came at edge 9 after a line through edges 5 to 8, and with the earlier
+band choice (band 2 at tt, band 1 at ss_hot). At tt it read step_error_pct 4.76 % and
 settle_step_error_pct 3.35 %. Its transistor run held Icp at 244.1 µA, and its local Kvco
 at the top's lock point (0.3463 V) was 2.918 GHz/V, with R 900 Ω, C1 166 pF and C2 2.5 pF. These runs were made before R1 was re-centred to
 680 Ω (doc/model_bench.rst, section 4); the CI record holds the figures on 680 Ω.
@@ -407,9 +473,12 @@ keeps the error and the bench exits non-zero.
    * - deck
      - method
      - maximum step
+   * - wide flag
+     - trap
+     - 2 ps
    * - band choice
      - trap
-     - 1 ps
+     - 2 ps, since the probes feed only the window counts
    * - band fit, transistor run
      - trap
      - 1 ps, the same in both because gap_ppm compares them
@@ -419,11 +488,15 @@ keeps the error and the bench exits non-zero.
        (doc/failures/loop-settle-step.rst)
 
 Each step is the largest at which halving it moves every figure that the deck feeds by
-less than a tenth of that figure's margin to its limit. ``python3 benches/loop.py --corner
-CORNER --step-study`` runs the whole bench at these steps and at half of them, one run
-beside the other, and prints every figure with its move and margin. It exits non-zero when
-a deck does not hold. The margins are taken from the run at the chosen steps, as the table
-gives them.
+less than a tenth of that figure's margin to its limit. ``make loop-step`` (``python3
+benches/loop.py --corner CORNER --step-study``) runs the band choice, the fit and the
+transistor run at these steps and at half of them, one run beside the other, and prints
+every figure with its move and margin. The printout names the commit that it ran on. It
+exits non-zero when a deck does not hold. The settling run and the wide-flag deck are left
+out, because each has its own record (doc/failures/loop-settle-step.rst, and section 1 for
+the wide flag), so gap_ppm is taken at the control voltage where the curve meets the target
+in both runs of the study. The margins are taken from the run at the chosen steps, as the
+table gives them.
 
 .. list-table::
    :header-rows: 1
@@ -431,8 +504,12 @@ gives them.
    * - deck
      - figure
      - margin
+   * - band choice
+     - the count read at every band that the search tries
+     - none: every count must be the same in both runs
    * - band choice, band fit
-     - probe frequency, fit frequencies at the points that both runs share
+     - probe frequency of every band tried, fit frequencies at the points that both runs
+       share
      - 2.5 % of the frequency, so that a move below 0.25 % holds
    * - band fit
      - fitted lock point
@@ -504,7 +581,8 @@ step_error_pct 2.12, 2.56 and 2.55 %. The settling run at 2.5 ps therefore holds
 
 ``make loop-step`` then ran the steps of the table against half of them (0.5 ps for the ring
 decks, 1.25 ps for the settling run) at tt and ss_hot on commit 1cabd8e, and at ff_cold on
-commit 7a0fd25 (doc/results/step-loop-CORNER.txt). Every deck holds at every corner. The first
+commit 7a0fd25 (doc/results/step-loop-CORNER.txt at ss_hot and ff_cold, and at tt in the
+version of that file before commit 82a622b). Every deck holds at every corner. The first
 run at ff_cold, with the gap taken at the fitted point, failed for the transistor run alone:
 gap_ppm read 905 and 885 ppm, a move of 20 ppm against the 9.5 ppm that its margin then
 allowed (doc/results/step-loop-ff_cold-fitted-gap.txt). With the gap taken at the control
@@ -548,8 +626,63 @@ with the new gap.
 Every record above was made with the earlier fit, a cubic through five points whose slope
 gave Kvco, and with the earlier ten-cycle transistor run, whose reference moved 10 ps late at
 edge 9 and 10 ps early at edge 10. Its step_error_pct is the settling run's figure, now
-settle_step_error_pct. The local plateaus, the curve through them and the transistor run's
-100 ps step have not been through the study yet. Their decks keep the steps of the table.
+settle_step_error_pct.
+
+``make loop-step`` at tt on commit be70a92 ran the decks of this document, with the band
+of the RTL's search, the coarse plateau on the lock side and the ten-cycle transistor run
+with its step at edge 5, at the steps of the table against half of them
+(doc/results/step-loop-tt.txt). Every deck holds, and every count of the search is the
+same at both steps. The table gives the largest moves against a tenth of each margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - chosen step
+     - half step
+     - move
+     - a tenth of the margin
+   * - f of band 1 at vpre (probe)
+     - 3.2184 GHz
+     - 3.2211 GHz
+     - 0.0027 GHz (0.085 %)
+     - 0.0081 GHz
+   * - fitted lock point
+     - 0.24876 V
+     - 0.24863 V
+     - 0.13 mV
+     - 9.9 mV
+   * - Kvco at it
+     - 4.0643 GHz/V
+     - 4.0646 GHz/V
+     - 0.0004 GHz/V
+     - 0.061 GHz/V
+   * - transistor_error_max_ps
+     - 2.72 ps
+     - 2.84 ps
+     - 0.12 ps
+     - 2.73 ps
+   * - step_error_pct
+     - 5.08 %
+     - 5.11 %
+     - 0.03
+     - 1.49
+   * - gap_ppm
+     - 23 ppm
+     - 16 ppm
+     - 7 ppm
+     - 98 ppm
+   * - spur_dbc
+     - -79.25 dBc
+     - -80.01 dBc
+     - 0.76 dB
+     - 4.42 dB
+
+The probes, whose step went from 1 to 2 ps, move by 0.08 to 0.12 % and leave every count
+where it was. The study took 5618 s of CPU and 75 minutes of wall time on a shared
+machine. At ss_hot and ff_cold the decks of this commit have not been through the study,
+and the records of those corners (doc/results/step-loop-CORNER.txt) belong to the earlier
+band choice, fit and transistor run.
 
 8. CPU time
 ===========
@@ -618,6 +751,80 @@ in the same way. The table gives its CPU from the bench's own cost line.
 Against the earlier table, the fit deck's plateaus cost 52 s more at tt and 39 s more at
 ss_hot than the earlier five in two decks, because vreg now settles once. The transistor
 run's three added cycles cost 241 s at tt and 220 s at ss_hot.
+
+The bench of this document, with the RTL's band, the coarse plateau on the lock side and
+the ten-cycle transistor run, was run once at tt on commit be70a92 (``python3
+benches/loop.py --corner tt``, schematic). The machine was shared with other simulations
+at a load of 10 to 27 on its eight cores, and that load alone moves the CPU of a deck by a
+large fraction: the same fit deck took 732 s in the study of section 7 and 516 s in this
+run. The table gives the CPU of each part in seconds against the clean-clone CI run of
+74e4597, whose parts are given over its three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - tt, commit be70a92
+     - CI run of 74e4597, three corners
+   * - wide flag
+     - 26
+     - not split out
+   * - band choice
+     - 104
+     - 107 to 171
+   * - band fit
+     - 516
+     - 597 to 693
+   * - settling run
+     - 1410
+     - 630 to 967
+   * - transistor run
+     - 1211
+     - 1080 to 1193
+   * - total
+     - 3271 (2241 s of wall time)
+     - 2632 to 2817
+
+The band choice now counts four bands where the earlier choice probed two or three, and
+the step of 2 ps pays for the added probes. The fit saves one plateau and the margin of its
+windows. The transistor run holds three cycles fewer, but in this run and in the study it
+cost as much as the thirteen-cycle run of the CI record, so its saving is not shown on this
+machine's load. The settling run is longer than before because it locks 496 ns after the
+first reference edge on band 1, against 428 ns on band 2 in the CI record. The table gives
+the figures of the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, commit be70a92
+   * - band, chosen by the RTL's search (34 against 30, a tie)
+     - 1
+   * - kvco_ghz_per_v, at the lock point 0.2488 V
+     - 4.064
+   * - locked, settle_lock_ns, settle_error_ps
+     - 1, 496.0, -4.95
+   * - settle_step_error_pct, step_error_pct
+     - 5.8, 5.08
+   * - gap_ppm, transistor_error_max_ps, count_ok, correction_ok
+     - -45, 2.72, 1, 1
+   * - power_mw, spur_dbc, over reference cycles 1 to 4
+     - 1.8412, -79.25
+   * - icp_ua, pfd_reset_ps, wide_threshold_ps
+     - 244.12, 44.7, 165.0
+   * - settle_beyond_fit_mv
+     - 137.9
+
+The transistor run corrected the 100 ps step by 19.61, 38.52, 53.89, 66.34 and 76.37 ps
+after one to five cycles, and the model by 20.61, 39.57, 55.04, 67.44 and 77.32 ps, 5.1 %
+more in the first cycle and 1.2 % more in the fifth.
+
+In that run the first pump pulse after the preset's release took vctrl from 0.30 V up to
+0.438 V at 14.8 ns, on the far side of the preset from the lock point and 138 mV above the
+highest plateau. The quartic through the plateaus turns over at about 0.365 V and falls at
+10 GHz/V at 0.438 V, so the behavioural ring ran on a slope of the wrong sign for a few
+nanoseconds before it came back and locked. From commit 8eb97bc the curve goes on past its
+outer plateaus as a straight line at the slope of the end (4.25 GHz/V above 0.30 V at tt).
 
 9. Capacitance bench
 ====================
