@@ -236,7 +236,7 @@ These run as make targets, and their printouts are kept in doc/results.
      - the first make loop-step (doc/results/step-loop-CORNER-2ps.txt)
    * - loop step record, 1 and 2.5 ps against 0.5 and 1.25 ps
      - 2256 to 3017 s and 4375 to 5771 s a corner
-     - make loop-step (doc/results/step-loop-CORNER.txt)
+     - make loop-step (doc/results/step-loop-CORNER.txt at ss_hot and ff_cold)
    * - model step record, ring table and lock points at 2 and 1 ps
      - 1361 s at tt on 2d9904b, on a machine shared with other runs
      - make step-model (doc/results/step-model-tt.txt)
