@@ -26,7 +26,7 @@ from behavioural import RingFit, ring_and_dividers  # noqa: E402
 from capacitance import CapacitanceError, spice_value  # noqa: E402
 from pump import junctions, overlap  # noqa: E402
 from ring import BAND_ELEMENTS  # noqa: E402
-from ringclock import loopmeasure, measure, netlist, sim, tuning  # noqa: E402
+from ringclock import agreement, loopmeasure, measure, netlist, sim, tuning  # noqa: E402
 
 # ------------------------------------------------------------------------------------------
 # Operating point
@@ -118,7 +118,7 @@ PRELOAD_PER_HZ = 0.45e-12
 
 PHASE_START    = 200e-12
 FB_RISE_MIN    = 15e-12
-SETTLE_FIRST   = 400e-9
+SETTLE_FIRST   = 200e-9
 SETTLE_SEGMENT = 40e-9
 SETTLE_CAP     = 1600e-9
 LOCK_CYCLES    = 20
@@ -126,6 +126,9 @@ LOCK_TOLERANCE = 10e-12
 DRIFT_LIMIT    = 1e-3
 PHASE_STEP     = 100e-12
 COMPARE_CYCLES = 40
+FIRST_SAMPLES  = 16
+TAIL_FROM      = 20
+PHASE_CHECK    = 1e-12
 
 # ------------------------------------------------------------------------------------------
 # Transistor run
@@ -1054,7 +1057,7 @@ def wide_threshold(ctx):
 # Settling run on the behavioural ring and dividers
 # ------------------------------------------------------------------------------------------
 
-def settling_run(ctx, band, fit, points, cap):
+def settling_run(ctx, band, fit, points, cap, first_check=SETTLE_FIRST):
     run = "settling run"
 
     # One reference edge before the ring starts clears the detector, which can hold dn at
@@ -1077,7 +1080,7 @@ def settling_run(ctx, band, fit, points, cap):
     model = ring_and_dividers(fit, RATIO, phase_start, ring_start, rise, float(np.mean(loads)))
     timed = {"preset": step_points(ctx.vdd, falls=[release], start_high=True),
              "cp_en": step_points(ctx.vdd, rises=[release])}
-    saves = ["v(ref)", "v(fb)", "v(vctrl)", "i(viunit)", "v(wide)"]
+    saves = ["v(ref)", "v(fb)", "v(vctrl)", "i(viunit)", "v(wide)", "v(xmodel.phase)"]
     name = "settle"
     text = "\n".join([
         f"* ringclock loop bench: settling run, band {band}, behavioural ring and dividers",
@@ -1104,7 +1107,7 @@ def settling_run(ctx, band, fit, points, cap):
 
     session = Session(ctx, run, name, text, saves)
     try:
-        time, values = settle_until_locked(ctx, run, session, cap, first_fb)
+        time, values = settle_until_locked(ctx, run, session, cap, first_fb, first_check)
         lock = judge_settling(ctx, run, time, values, first_fb - PERIOD / 2)
         tail = time >= lock["ref_edges"][-LOCK_CYCLES - 1]
         lock["unit_current"] = float(np.mean(values[tail, 3]))
@@ -1119,9 +1122,9 @@ def settling_run(ctx, band, fit, points, cap):
     return lock
 
 
-def settle_until_locked(ctx, run, session, cap, first_fb):
+def settle_until_locked(ctx, run, session, cap, first_fb, first_check):
     """Pause every few cycles once the loop could have settled, and stop when it has locked."""
-    end = min(SETTLE_FIRST, cap)
+    end = min(first_check, cap)
     while True:
         time, values = session.advance(end, progress=PROGRESS_STEP)
         verdict = judge_settling(ctx, run, time, values, first_fb - PERIOD / 2, quiet=True)
@@ -1204,13 +1207,36 @@ def phase_step(ctx, run, session, first_ref, now, first_fb):
     if abs(moved - (PERIOD - PHASE_STEP)) > 1e-12:
         raise BenchError(f"the reference step did not take effect: {moved * 1e12:.1f} ps "
                          f"between the edges around it")
-    static = float(np.mean(errors[before][-LOCK_CYCLES:]))
-    log(run, f"reference {PHASE_STEP * 1e12:.0f} ps earlier from {step_time * 1e9:.2f} ns, "
-             f"static error {static * 1e12:.2f} ps taken off the response")
+    earlier = errors[before][-LOCK_CYCLES:]
+    baseline = agreement.step_baseline(earlier, COMPARE_CYCLES)
+    static = float(baseline[0])
+    log(run, f"reference {PHASE_STEP * 1e12:.0f} ps earlier from {step_time * 1e9:.2f} ns; "
+             f"the line through the last {LOCK_CYCLES} errors before it, {static * 1e12:.2f} ps "
+             f"at the step and {(baseline[1] - baseline[0]) * 1e12:+.3f} ps a cycle, is taken "
+             "off the response")
+    log(run, "errors before the step, ps: " + " ".join(f"{value * 1e12:.2f}"
+                                                        for value in earlier))
+    response = errors[after][:COMPARE_CYCLES] - baseline
+
+    # first cycle from the phase node, against the same node one cycle earlier
+    origin = ref_edges[after][0]
+    first_times = PERIOD * np.arange(1, FIRST_SAMPLES + 1) / FIRST_SAMPLES
+    phase = values[:, 5]
+    gained = (np.interp(origin + first_times, time, phase)
+              - np.interp(origin + first_times - PERIOD, time, phase) - 1)
+    first_errors = PHASE_STEP - PERIOD * gained
+    mismatch = first_errors[-1] - response[1]
+    log(run, "first cycle from the ring model's phase node, ps: " + " ".join(
+        f"{value * 1e12:.2f}" for value in first_errors)
+        + f"; at edge 1 it reads {mismatch * 1e12:+.3f} ps from the detector's error")
+    if not abs(mismatch) <= PHASE_CHECK:
+        raise BenchError(f"the phase node and the detector disagree by {mismatch * 1e12:.2f} ps "
+                         "at the first edge after the step")
+
     # The model is sampled on the reference's own grid, because a crossing read a fraction
     # of a picosecond early would fall before the step, where the model returns zero.
-    return {"times": PERIOD * np.arange(COMPARE_CYCLES),
-            "errors": errors[after][:COMPARE_CYCLES] - static,
+    return {"times": PERIOD * np.arange(COMPARE_CYCLES), "errors": response,
+            "first_times": first_times, "first_errors": first_errors,
             "step_time": step_time, "static": static}
 
 
@@ -1221,35 +1247,49 @@ def loop_params(ctx, icp, kvco):
 
 
 def settle_agreement(ctx, run, fit, settle):
-    """settle_step_error_pct: the largest gap between the run's and the model's step response."""
-    from ringclock import model
-
+    """settle_step_error_pct, and each wrong model's figure on the same response."""
     step = settle["step"]
     if not settle["unit_current"] > 0:
         raise BenchError("the pump's unit current was not read or flows the wrong way")
     params = loop_params(ctx, RATIO * settle["unit_current"], fit.kvco)
-    predicted = model.phase_step_error(params, step["times"], PHASE_STEP)
-    result = loopmeasure.step_error_pct(step["errors"], predicted, PHASE_STEP)
+    tail_times = step["times"][TAIL_FROM:]
+    tail = step["errors"][TAIL_FROM:]
+
+    def score(loop, delay):
+        first = agreement.step_response(loop, step["first_times"], PHASE_STEP, delay)
+        later = agreement.step_response(loop, tail_times, PHASE_STEP, delay)
+        return agreement.settle_agreement_pct((step["first_errors"], first), (tail, later),
+                                              PHASE_STEP)
+
+    result, parts = score(params, 0.0)
+    predicted = agreement.step_response(params, step["times"], PHASE_STEP)
     log(run, "model parameters: " + ", ".join(f"{key} {value:.4g}"
                                                 for key, value in params.items()))
-    log(run, "step response (settling run / model), ps: " + " ".join(
+    log(run, "step response at the edges (settling run / model), ps: " + " ".join(
         f"{a * 1e12:.1f}/{b * 1e12:.1f}" for a, b in zip(step["errors"], predicted)))
-    log(run, f"settle_step_error_pct: largest difference of the two responses over "
-             f"{len(predicted)} reference cycles after the step, in % of the "
-             f"{PHASE_STEP * 1e12:.0f} ps step: {result:.2f}")
+    first_model = agreement.step_response(params, step["first_times"], PHASE_STEP)
+    log(run, "first cycle from the step (settling run / model), ps: " + " ".join(
+        f"{a * 1e12:.2f}/{b * 1e12:.2f}" for a, b in zip(step["first_errors"], first_model)))
+    log(run, f"settle_step_error_pct {result:.2f}: first cycle {parts['first_cycle']:.2f} "
+             f"(largest gap over {FIRST_SAMPLES} points in % of the run's correction at edge "
+             f"1), tail {parts['tail']:.2f} (largest gap about its mean over edges {TAIL_FROM} "
+             f"to {COMPARE_CYCLES - 1} in % of the model's deepest point)")
+    for name, (loop, delay) in agreement.wrong_models(params).items():
+        figure, parts = score(loop, delay)
+        report(f"settle_wrong_{name}_pct", round(figure, 2))
+        log(run, f"model {name}: {figure:.2f} (first cycle {parts['first_cycle']:.2f}, tail "
+                 f"{parts['tail']:.2f})")
     return result
 
 
 def top_agreement(ctx, run, fit, cycles):
-    """step_error_pct: the model's correction of the top's phase step against the run's."""
-    from ringclock import model
-
+    """top_step_error_pct: the model's correction of the top's phase step against the run's."""
     if not cycles["icp"] > 0:
         raise BenchError("the whole top's pump current was not read or flows the wrong way")
     lock, kvco = fit.top_gain(cycles["vctrl"], cycles["offset"])
     params = loop_params(ctx, cycles["icp"], kvco)
-    predicted = model.phase_step_corrections(params, AFTER_STEP, -TOP_STEP)
     measured = cycles["corrections"]
+    predicted = agreement.model_corrections(params, len(measured), -TOP_STEP)
     result = loopmeasure.correction_error_pct(measured, predicted)
     log(run, f"model parameters: Icp of the run, Kvco local at the top's lock point "
              f"{lock:.4f} V: " + ", ".join(f"{key} {value:.4g}" for key, value in params.items()))
@@ -1263,9 +1303,15 @@ def top_agreement(ctx, run, fit, cycles):
     log(run, "correction after k cycles (run / model, difference in % of the run's), ps: "
              + " ".join(f"k={k + 1} {a * 1e12:.2f}/{b * 1e12:.2f} {100 * (b - a) / a:+.1f}%"
                         for k, (a, b) in enumerate(zip(measured, predicted))))
-    log(run, f"step_error_pct: largest difference of the model's correction from the run's "
-             f"over the {AFTER_STEP} cycles after the {TOP_STEP * 1e12:.0f} ps step, in % of "
-             f"the run's: {result:.2f}")
+    log(run, f"top_step_error_pct: largest difference of the model's correction from the "
+             f"run's over the {len(measured)} cycles after the {TOP_STEP * 1e12:.0f} ps step, "
+             f"in % of the run's: {result:.2f}")
+    for name, (loop, delay) in agreement.wrong_models(params).items():
+        wrong = agreement.model_corrections(loop, len(measured), -TOP_STEP, delay)
+        figure = loopmeasure.correction_error_pct(measured, wrong)
+        report(f"top_wrong_{name}_pct", round(figure, 2))
+        log(run, f"model {name}: {figure:.2f}, corrections, ps: "
+                 + " ".join(f"{value * 1e12:.2f}" for value in wrong))
     return result, params
 
 
@@ -1610,7 +1656,8 @@ def loop_bench(ctx, args):
     # millivolt of the local lock point, so the transistor run starts there at the same time
     # as the settling run. The gap below checks that point.
     with concurrent.futures.ThreadPoolExecutor(max_workers=min(args.jobs, 2)) as pool:
-        settling = pool.submit(settling_run, ctx, band, fit.curve, points, args.settle_ns * 1e-9)
+        settling = pool.submit(settling_run, ctx, band, fit.curve, points, args.settle_ns * 1e-9,
+                               args.first_check_ns * 1e-9)
         if not args.settle_only:
             transistor = pool.submit(transistor_run, ctx, band, fit.lock, np.sign(fit.kvco),
                                      load_at(points, fit.lock))
@@ -1629,8 +1676,10 @@ def loop_bench(ctx, args):
     report("settle_drift_mv", round(settle["vctrl_drift"] * 1e3, 3))
     if settle["wide_cycles"] is not None:
         report("settle_wide_cycles", settle["wide_cycles"])
+    settle_figure = None
     if settle["step"] is not None:
-        report("settle_step_error_pct", round(settle_agreement(ctx, run, fit, settle), 2))
+        settle_figure = settle_agreement(ctx, run, fit, settle)
+        report("settle_step_error_pct", round(settle_figure, 2))
     else:
         log(run, "no lock, so no phase step and no settle_step_error_pct")
     if args.plot:
@@ -1658,7 +1707,9 @@ def loop_bench(ctx, args):
     agreement, params = top_agreement(ctx, run, fit, cycles)
     holds = (cycles["count_ok"] and cycles["correction_ok"] and cycles["wide_cycles"] == 0
              and cycles["error_max"] <= ERROR_LIMIT and abs(gap) <= GAP_LIMIT)
-    report("step_error_pct", round(agreement, 2))
+    report("top_step_error_pct", round(agreement, 2))
+    if settle_figure is not None:
+        report("step_error_pct", round(max(agreement, settle_figure), 2))
     report("icp_ua", round(params["icp_a"] * 1e6, 2))
     report("top_kvco_ghz_per_v", round(params["kvco_hz_per_v"] / 1e9, 3))
     report("gap_ppm", round(gap * 1e6, 0))
@@ -1707,7 +1758,7 @@ def figure_margins(figures):
            for vctrl, ghz in sorted(figures["fit_ghz"].items())}
     lock_v = value("fit_lock_v")
     fit["fitted lock point (V)"] = min(lock_v - VCTRL_MIN, VCTRL_MAX - lock_v)
-    worst = max(value("step_error_pct"), value("settle_step_error_pct"))
+    worst = value("step_error_pct")
     fit["Kvco at it (GHz/V)"] = value("fit_kvco_ghz_per_v") * (20 - worst) / 100
     vctrl = value("settle_vctrl_v")
     return {
@@ -1723,7 +1774,7 @@ def figure_margins(figures):
         },
         "transistor run": {
             "largest phase error (ps)": ERROR_LIMIT * 1e12 - value("transistor_error_max_ps"),
-            "step_error_pct": 20 - value("step_error_pct"),
+            "top_step_error_pct": 20 - value("top_step_error_pct"),
             "gap_ppm": GAP_LIMIT * 1e6 - abs(value("gap_ppm")),
             "power_mw": 20 - value("power_mw"),
             "spur_dbc": -35 - value("spur_dbc"),
@@ -1741,7 +1792,7 @@ STUDY_NAMES = {
     "vctrl (V)": "settle_vctrl_v",
     "vctrl drift (mV)": "settle_drift_mv",
     "settle_step_error_pct": "settle_step_error_pct",
-    "step_error_pct": "step_error_pct",
+    "top_step_error_pct": "top_step_error_pct",
     "largest phase error (ps)": "transistor_error_max_ps",
     "gap_ppm": "gap_ppm",
     "power_mw": "power_mw",
@@ -1851,7 +1902,7 @@ def summary(ctx, spent):
         lines.append(f"  transistor run: power {figures['power_mw']} mW, spur "
                      f"{figures['spur_dbc']} dBc, largest phase error before the step "
                      f"{figures['transistor_error_max_ps']} ps, gap {figures['gap_ppm']} ppm, "
-                     f"step error {figures['step_error_pct']} %")
+                     f"step error {figures['top_step_error_pct']} %")
     lines.append(f"  {spent['total']:.0f} s CPU, log and plot in {shown(ctx.directory)}")
     return "\n".join(lines)
 
@@ -1863,6 +1914,8 @@ def main(argv=None):
                         help="whole-transistor settling run instead of the two short runs")
     parser.add_argument("--settle-ns", type=float, default=SETTLE_CAP * 1e9,
                         help="longest settling run, or the length of the whole-transistor one")
+    parser.add_argument("--first-check-ns", type=float, default=SETTLE_FIRST * 1e9,
+                        help="time of the settling run's first lock check")
     parser.add_argument("--jobs", type=int, default=3, help="ring points run side by side")
     parser.add_argument("--wide-only", action="store_true",
                         help="only the deck of the detector's wide flag")
