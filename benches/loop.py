@@ -1210,10 +1210,10 @@ def phase_step(ctx, run, session, first_ref, now, first_fb):
     earlier = errors[before][-LOCK_CYCLES:]
     baseline = agreement.step_baseline(earlier, COMPARE_CYCLES)
     static = float(baseline[0])
-    log(run, f"reference {PHASE_STEP * 1e12:.0f} ps earlier from {step_time * 1e9:.2f} ns; "
-             f"the line through the last {LOCK_CYCLES} errors before it, {static * 1e12:.2f} ps "
-             f"at the step and {(baseline[1] - baseline[0]) * 1e12:+.3f} ps a cycle, is taken "
-             "off the response")
+    log(run, f"reference {PHASE_STEP * 1e12:.0f} ps earlier from {step_time * 1e9:.2f} ns; the "
+             f"last {LOCK_CYCLES} errors before it, carried on as a constant and one decaying "
+             f"exponential, are taken off the response: {static * 1e12:.2f} ps at the step, "
+             f"{baseline[-1] * 1e12:.2f} ps at edge {COMPARE_CYCLES - 1}")
     log(run, "errors before the step, ps: " + " ".join(f"{value * 1e12:.2f}"
                                                         for value in earlier))
     response = errors[after][:COMPARE_CYCLES] - baseline

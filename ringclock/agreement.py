@@ -89,20 +89,32 @@ def model_corrections(params, cycles, step, pump_delay=0.0):
 # Measured response
 # ------------------------------------------------------------------------------------------
 
-def step_baseline(before, count):
-    """Line through the errors before a step, carried over the count edges from the step on.
+SLOW_RATES = np.linspace(0.5, 0.995, 991)
 
-    The loop can still be settling when the step is placed, so the path it would have
-    taken without the step is taken off the response, not only the mean error.
+
+def step_baseline(before, count):
+    """The errors before a step carried over the count edges from the step on.
+
+    The loop is still settling on its slowest mode when lock is declared, so the errors
+    before the step are fitted as a constant plus one decaying exponential, whose rate a
+    cycle is searched between 0.5 and 0.995. A straight line carried over 40 cycles put the
+    error 10 ps too high at the last edge at tt.
     """
     before = np.asarray(before, dtype=float)
-    if before.ndim != 1 or len(before) < 2 or not np.all(np.isfinite(before)):
-        raise MeasurementError("at least two finite errors before the step are needed")
+    if before.ndim != 1 or len(before) < 4 or not np.all(np.isfinite(before)):
+        raise MeasurementError("at least four finite errors before the step are needed")
     if int(count) != count or count < 1:
         raise MeasurementError("at least one edge after the step is needed")
-    edges = np.arange(-len(before), 0)
-    line = np.polyfit(edges, before, 1)
-    return np.polyval(line, np.arange(int(count)))
+    edges = np.arange(len(before))
+    best = None
+    for rate in SLOW_RATES:
+        design = np.column_stack((np.ones(len(before)), rate ** edges))
+        solution = np.linalg.lstsq(design, before, rcond=None)[0]
+        residual = float(np.sum((design @ solution - before) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, rate, solution)
+    _, rate, (level, slow) = best
+    return level + slow * rate ** (len(before) + np.arange(int(count)))
 
 
 # ------------------------------------------------------------------------------------------

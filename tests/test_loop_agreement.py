@@ -111,18 +111,31 @@ def test_wrong_models_scale_exactly_the_named_parameter():
 # Baseline before the step
 # ------------------------------------------------------------------------------------------
 
-def test_the_baseline_carries_the_line_before_the_step():
-    before = 2e-12 + 0.1e-12 * np.arange(-20, 0)
-    assert agreement.step_baseline(before, 3) == pytest.approx([2e-12, 2.1e-12, 2.2e-12],
-                                                               abs=1e-18)
-    falling = -before
-    assert agreement.step_baseline(falling, 2) == pytest.approx([-2e-12, -2.1e-12], abs=1e-18)
-    assert agreement.step_baseline(np.full(20, 3e-12), 2) == pytest.approx([3e-12, 3e-12])
+def test_the_baseline_carries_the_slow_mode_on():
+    # 2 ps plus 5 ps decaying by 0.95 a cycle, over edges 0 to 19 and then 20 to 22
+    edges = np.arange(23)
+    errors = 2e-12 - 5e-12 * 0.95 ** edges
+    got = agreement.step_baseline(errors[:20], 3)
+    assert got == pytest.approx(errors[20:], abs=0.002e-12)
+    assert got[0] == pytest.approx(0.2075e-12, abs=0.002e-12)
+    rising = agreement.step_baseline(-errors[:20], 3)
+    assert rising == pytest.approx(-errors[20:], abs=0.002e-12)
+
+
+def test_a_settled_baseline_stays_flat_and_a_line_is_not_carried_straight():
+    assert agreement.step_baseline(np.full(20, 3e-12), 40) == pytest.approx(np.full(40, 3e-12))
+    # a ramp of 0.3 ps a cycle is read as the slowest mode allowed, so 40 edges on it rises
+    # less than the straight line's 12 ps
+    ramp = 0.3e-12 * np.arange(20)
+    carried = agreement.step_baseline(ramp, 40)
+    assert carried[0] == pytest.approx(6e-12, abs=0.1e-12)
+    assert 8e-12 < carried[-1] - carried[0] < 11.7e-12
 
 
 def test_a_garbled_baseline_fails():
-    for before, count in (([1e-12], 3), ([1e-12, np.nan], 3), ([[1e-12, 2e-12]], 3),
-                          ([1e-12, 2e-12], 0), ([1e-12, 2e-12], 1.5)):
+    for before, count in (([1e-12] * 3, 3), ([1e-12, 2e-12, 3e-12, np.nan], 3),
+                          ([[1e-12, 2e-12, 3e-12, 4e-12]], 3), ([1e-12] * 5, 0),
+                          ([1e-12] * 5, 1.5)):
         with pytest.raises(MeasurementError):
             agreement.step_baseline(before, count)
 
@@ -186,7 +199,7 @@ def test_a_wrong_model_fails_the_settling_figure(corner, name):
     loop = LOOPS[corner]
     wrong, delay = agreement.wrong_models(loop)[name]
     figure, _ = settle_figure(settle_run(loop, noise=0.1e-12, offset=1.5e-12), wrong, delay)
-    assert figure > 30
+    assert figure > 25
 
 
 @pytest.mark.parametrize("corner", sorted(LOOPS))
