@@ -7,6 +7,9 @@ import numpy as np
 # tanh(x) spans 20 % to 80 % of its swing over x = -0.693 to +0.693
 SPAN_20_80 = 2 * np.arctanh(0.6)
 
+# phase node hold to its start value
+HOLD_OHMS  = 1e9
+
 
 class RingFit:
     """Frequency of one band against vctrl, as a polynomial from measured points."""
@@ -66,7 +69,7 @@ def ring_and_dividers(fit, ratio, phase_start, start, fb_rise, vreg_load,
         f"* u(time - {start:.6e})",
         f"Vstart start vss {phase_start:.9f}",
         "* A larger hold resistor leaves the operating point nearly singular.",
-        "Rhold phase start 1e9",
+        f"Rhold phase start {HOLD_OHMS:g}",
         "",
         "* Feedback output",
         f"Bfb fb_drive vss V = v(vdd, vss) * 0.5 "

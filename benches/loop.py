@@ -22,7 +22,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from behavioural import RingFit, ring_and_dividers  # noqa: E402
+from behavioural import HOLD_OHMS, RingFit, ring_and_dividers  # noqa: E402
 from capacitance import CapacitanceError, spice_value  # noqa: E402
 from pump import junctions, overlap  # noqa: E402
 from ring import BAND_ELEMENTS  # noqa: E402
@@ -1077,7 +1077,11 @@ def settling_run(ctx, band, fit, points, cap, first_check=SETTLE_FIRST):
     # so the model's edge is held at the detector-loaded figure or slower.
     loads = [point.load for point in points.values()]
     rise = max(float(np.median([point.fb_rise for point in points.values()])), FB_RISE_MIN)
-    model = ring_and_dividers(fit, RATIO, phase_start, ring_start, rise, float(np.mean(loads)))
+    # The shunt on every node and the phase node's hold form a divider, so the hold's source
+    # is raised to leave the phase at phase_start. At half of it the first fb rise came 0.75 ns
+    # before the second reference edge.
+    held = phase_start * (1 + HOLD_OHMS / SETTLE_RSHUNT)
+    model = ring_and_dividers(fit, RATIO, held, ring_start, rise, float(np.mean(loads)))
     timed = {"preset": step_points(ctx.vdd, falls=[release], start_high=True),
              "cp_en": step_points(ctx.vdd, rises=[release])}
     saves = ["v(ref)", "v(fb)", "v(vctrl)", "i(viunit)", "v(wide)", "v(xmodel.phase)"]
