@@ -8,7 +8,7 @@ WIRES  ?= 1
 
 RESULTS = doc/results
 
-.PHONY: all netlist model jitter lock lock-full ring-restart ring-step loop-step steps ring-bands regulator-corners pump-corners crossings corners blocks test pytest signoff ci-record clean
+.PHONY: all netlist model jitter lock lock-full settle-events ring-restart ring-step loop-step steps ring-bands regulator-corners pump-corners crossings corners blocks test pytest signoff ci-record clean
 
 all: netlist model jitter
 
@@ -44,6 +44,13 @@ lock-full: netlist
 	$(PYTHON) benches/loop.py --corner tt --full --settle-ns 700 --plot 2>&1 \
 	  | tee $(RESULTS)/lock-full-tt.txt
 	cp runs/loop/tt/lock_full.png doc/lock_transient.png
+
+# Event-following step on the settling deck that make lock leaves in runs/loop/$(CORNER)
+settle-events: netlist
+	mkdir -p $(RESULTS)
+	$(PYTHON) benches/settle_events.py --corner $(CORNER) --fixed \
+	  > $(RESULTS)/settle-events-$(CORNER).txt 2>&1; \
+	  echo "exit $$?" >> $(RESULTS)/settle-events-$(CORNER).txt
 
 # ------------------------------------------------------------------------------------------
 # Block benches outside CI, results recorded whether they pass or fail
