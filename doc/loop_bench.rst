@@ -86,7 +86,8 @@ gain.
 ===============
 
 The figure locked is 1 only when every condition below holds. The settling run is judged
-on its own phase error at each reference edge (fb minus ref).
+on its own phase error at each reference edge (fb minus ref), first at 200 ns and then
+every 40 ns until it locks or reaches 1600 ns.
 
 .. list-table::
    :header-rows: 1
@@ -198,13 +199,21 @@ a schematic simulation in ngspice.
    * - settle_step_error_pct
      - settling
      - agreement of the settling run with the phase-domain model (section 4.2)
-   * - step_error_pct
+   * - top_step_error_pct
      - transistor
      - agreement of the transistor run with the phase-domain model (section 4.1)
+   * - step_error_pct
+     - both
+     - the worse of settle_step_error_pct and top_step_error_pct, the figure of the
+       model_agreement row
+   * - settle_wrong_NAME_pct, top_wrong_NAME_pct
+     - settling, transistor
+     - the same two figures for each wrong model of section 4.3, scored against the run's
+       own response
    * - icp_ua, top_kvco_ghz_per_v
      - transistor
      - the pump current of the run and the local Kvco at the top's lock point, which the
-       model takes for step_error_pct
+       model takes for top_step_error_pct
    * - gap_ppm, count_ok, correction_ok, transistor_error_max_ps, transistor_wide_cycles
      - transistor
      - the conditions of section 2
@@ -227,7 +236,7 @@ their sources.
    :header-rows: 1
 
    * - parameter
-     - transistor run (step_error_pct)
+     - transistor run (top_step_error_pct)
      - settling run (settle_step_error_pct)
    * - icp_a
      - 12 times the unit current from the bias to the pump, read in the run over cycles 1
@@ -265,7 +274,7 @@ after k cycles is::
    c(k) = (e(9) − L(9)) − (e(9 + k) − L(9 + k)),   k = 1 to 4
 
 The model's correction m(k) is the same difference of its own response to a step of
--100 ps. step_error_pct is the largest over the four cycles of::
+-100 ps. top_step_error_pct is the largest over the cycles after the step of::
 
    100 · abs(m(k) − c(k)) / abs(c(k))
 
@@ -359,12 +368,106 @@ that has not been checked.
 4.2 Settling run
 ----------------
 
-Once the settling run has locked, every later reference edge moves 100 ps earlier. The
-run's error at the 40 reference edges from the step on, less the mean error of the 20
-cycles before it, is compared with the model's response to the same step.
-settle_step_error_pct is the largest difference of the two over those 40 cycles, in percent
-of the 100 ps step. The behavioural ring follows the curve through the local plateaus, so
-this figure tests the detector, the pump and the filter, and the ring only through the fit.
+Once the settling run has locked, every later reference edge moves 100 ps earlier. When lock
+is declared the loop is still settling on its slowest mode, by a few tenths of a picosecond
+a cycle at tt. The errors of the 20 cycles before the step are therefore fitted as a
+constant plus one exponential, whose rate a cycle is searched from 0.5 to 0.995, and that
+curve, carried over the 40 edges after the step, is taken off the run's errors there. A
+straight line carried as far put the error 10 ps too high at the last edge at tt.
+settle_step_error_pct is the worse of two parts, the first cycle and the slow tail, each
+comparing the run with the model's response to the same step.
+
+The first cycle is read from the behavioural ring's phase node at 16 points, from T/16 to T
+after the step. At each point the phase gained over the preceding reference period, less
+one fb cycle, gives the correction so far, and the last point must agree with the
+detector's error at edge 1 within 1 ps, or the bench stops. This part is the largest gap
+between run and model over the 16 points, in percent of the run's correction at edge 1. It
+carries the loop gain, C2 and any delay of the pump.
+
+The slow tail is edges 20 to 39, where the proportional path has died away and the error is
+the integral path's undershoot, whose depth and decay follow C1. The gap between run and
+model over those edges is taken about its own mean, so that an offset of a picosecond or
+two in the static error is left out, and its largest value is given in percent of the
+model's deepest point over the same edges.
+
+The behavioural ring follows the curve through the local plateaus, so this figure tests the
+detector, the pump and the filter, and the ring only through the fit.
+
+4.3 Wrong models
+----------------
+
+step_error_pct, the figure of the model_agreement row, is the worse of top_step_error_pct
+and settle_step_error_pct. The bench also scores six wrong models against the same two
+runs and prints each as top_wrong_NAME_pct and settle_wrong_NAME_pct. Every wrong model
+must read above the row's 20 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - NAME
+     - change to the model
+   * - gain_high
+     - Icp × 1.5
+   * - gain_low
+     - Icp × 0.7
+   * - c2_triple
+     - C2 × 3
+   * - c1_triple
+     - C1 × 3
+   * - c1_third
+     - C1 / 3
+   * - pump_delay
+     - the charge of each edge reaches the filter 1 ns late
+
+The table gives the figures of each wrong model when the right model's response stands for
+the run, at the ss_cold, tt and ff_hot loops of tests/test_loop_agreement.py (model only).
+The transistor column is top_step_error_pct over five corrections, and the settling columns
+give the first cycle, the tail and settle_step_error_pct.
+
+.. list-table::
+   :header-rows: 1
+
+   * - NAME
+     - transistor, %
+     - first cycle, %
+     - tail, %
+     - settling, %
+   * - gain_high
+     - 50.0, 50.0, 50.0
+     - 50.0, 50.0, 50.0
+     - 10.0, 15.5, 14.6
+     - 50.0, 50.0, 50.0
+   * - gain_low
+     - 30.0, 30.0, 30.0
+     - 30.0, 30.0, 30.0
+     - 4.6, 16.0, 25.2
+     - 30.0, 30.0, 30.0
+   * - c2_triple
+     - 52.5, 40.4, 36.3
+     - 52.5, 42.5, 40.8
+     - 32.0, 8.1, 6.8
+     - 52.5, 42.5, 40.8
+   * - c1_triple
+     - 2.0, 4.4, 5.4
+     - 0.2, 0.8, 1.1
+     - 36.7, 59.7, 63.8
+     - 36.7, 59.7, 63.8
+   * - c1_third
+     - 5.8, 12.5, 15.2
+     - 0.7, 2.5, 3.3
+     - 34.6, 54.5, 61.6
+     - 34.6, 54.5, 61.6
+   * - pump_delay
+     - 15.0, 8.9, 7.3
+     - 37.3, 48.6, 52.5
+     - 0.0, 1.1, 1.0
+     - 37.3, 48.6, 52.5
+
+The transistor run's five corrections span 20 ns against an R·C1 of 96 to 215 ns, so they
+cannot tell C1 from three times or a third of it, and a 1 ns delay moves them by only 7 to
+15 %. Those three wrong models are caught by the settling run alone. A model 5 % off in Kvco,
+20 % off in C2 or with the pump 100 ps late, with 0.1 ps of noise on the run, reads at most
+11.1 % on the settling run, and every wrong model still reads 23 % or more against it.
 
 5. Terminal lines
 =================
