@@ -99,3 +99,53 @@ a time step, and the regulator stays in the deck as the plan names it.
 With this third attempt the loop bench stays above its allowance, and the settling run at
 2.5 ps; the CPU stays listed as pending (ci-cpu-budget, loop-bench-time) with its best figure
 from the CI record.
+
+Fourth attempt: a step that follows the detector's events
+---------------------------------------------------------
+
+The remaining lever of the design review (RV35) is a step that is fine only where the
+detector acts. ``make settle-events`` (benches/settle_events.py) takes the settling deck
+that the loop bench leaves in its run folder, opens its maximum step to 20 ps and adds a
+PWL source on a node of its own, loaded by 1 kOhm, whose corners fall every 3 ps from 20 ps
+before to 220 ps after each reference edge and each fb rise. Every corner is a breakpoint.
+The run pauses every 1 ns, predicts the fb rises of the next 1.3 ns from the slope of the
+ring model's phase node, and sets the windows again. The same script then runs the bench's
+own deck at 2.5 ps over the same span. In the design review, windows of 3 ps and 20 ps ran
+at 0.51 s of CPU a ns against 0.99 s, and every variant stalled between 2.1 and 17 ns.
+
+The table gives both runs of the script at tt, band 2. The first took the deck of commit
+1b3e935, whose start phase the node shunt had halved (doc/failures/settle-start-phase.rst),
+and the second the deck of commit 965cdea. Both CPU figures include an operating point of
+about 6 s, which is most of the cost over a few nanoseconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - stopped at
+     - last pause
+     - median step in the windows, outside them
+     - CPU, events
+     - CPU, bench's deck over the same span
+   * - 1b3e935, half the start phase
+     - 3.730 ns on node vdd, the first fb rise, which fell before the window set for it
+     - 3.0 ns
+     - 0.48 ps, 20 ps
+     - 8.0 s (2.65 s a ns)
+     - 8.3 s (2.78 s a ns)
+   * - 965cdea
+     - 4.684 ns on node vdd, the first fb edge, inside the window from 4.490 to 4.913 ns
+     - 4.0 ns
+     - 0.48 ps, 20 ps
+     - 8.2 s (2.04 s a ns)
+     - 9.7 s (2.43 s a ns)
+
+The second run stalled at the same time as the first 20 ps try in the first table, although
+every step around the edge was below 3 ps. The stall therefore does not come from a large
+step across the edge alone, and the steps before it matter as well. ngspice also cuts the
+step after each breakpoint to a fraction of the distance to the next one, so breakpoints
+3 ps apart gave steps near 0.5 ps, six times finer than the window asked for. No run got
+past the first fb edge, so there is no halving record, and the event-following step is not
+used in the bench. The printouts are kept in doc/results/settle-events-tt.txt and
+doc/results/settle-events-tt-halfphase.txt. The settling run stays at 2.5 ps, and the CPU
+stays listed as pending (ci-cpu-budget, loop-bench-time).
