@@ -86,6 +86,16 @@ leaving the regulator out of the settling deck saved nothing (55.3 s of CPU for 
 2.5 ps either way; doc/failures/loop-settle-step.rst). The loop bench therefore keeps its
 steps, and the budget stays pending with the figure of this run.
 
+The settling run's first lock check now comes at 200 ns in place of 400 ns, one of the cuts
+that the design review chose (RV35). The run still pauses every 40 ns from there, so a run
+that locks at 400 ns or later places its step exactly when it did before, and the cut saves
+time only where the loop locks earlier (ff_cold locked 208 ns after the first reference
+edge in the clean-clone run). The length record at tt is given in section 2. The loop bench
+at tt on commit 965cdea took 3465 s of CPU (wide flag 26 s, band choice 104 s, fit 721 s,
+settling run 1235 s, transistor run 1376 s) while other runs shared the machine. A fourth
+attempt at the settling step, breakpoints every 3 ps around the reference and fb edges at a
+20 ps step, stalled at the first fb edge (doc/failures/loop-settle-step.rst).
+
 2. Steps from the halving record
 ================================
 
@@ -230,6 +240,9 @@ These run as make targets, and their printouts are kept in doc/results.
    * - dividers
      - 337 to 341 s
      - doc/results/dividers-CORNER.txt
+   * - event-following settling step, 4 ns of the settling deck at tt
+     - 8.2 s, and 9.7 s for the bench's deck over the same span
+     - make settle-events (doc/results/settle-events-tt.txt)
    * - ring restart (first release's ring)
      - 562 s
      - doc/results/ring-restart-tt.txt

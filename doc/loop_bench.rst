@@ -469,6 +469,65 @@ cannot tell C1 from three times or a third of it, and a 1 ns delay moves them by
 20 % off in C2 or with the pump 100 ps late, with 0.1 ps of noise on the run, reads at most
 11.1 % on the settling run, and every wrong model still reads 23 % or more against it.
 
+4.4 Figures at tt
+-----------------
+
+The bench was run once at tt on commit 965cdea (``python benches/loop.py --corner tt
+--plot``, schematic, 3465 s of CPU), with the transistor run's step still at edge 9 and
+four corrections after it. step_error_pct read 5.43 %, set by the settling run's first
+cycle, and top_step_error_pct read 3.33 %. The table gives the figures of the right model
+and of each wrong model against the same two runs. The settling columns give the first
+cycle, the tail and settle_step_error_pct.
+
+.. list-table::
+   :header-rows: 1
+
+   * - model
+     - transistor, %
+     - first cycle, %
+     - tail, %
+     - settling, %
+   * - right
+     - 3.33
+     - 5.43
+     - 0.73
+     - 5.43
+   * - gain_high
+     - 54.99
+     - 55.20
+     - 18.54
+     - 55.20
+   * - gain_low
+     - 27.67
+     - 27.57
+     - 36.64
+     - 36.64
+   * - c2_triple
+     - 38.43
+     - 40.10
+     - 6.84
+     - 40.10
+   * - c1_triple
+     - 2.83
+     - 5.43
+     - 54.22
+     - 54.22
+   * - c1_third
+     - 11.74
+     - 6.00
+     - 55.87
+     - 55.87
+   * - pump_delay
+     - 5.86
+     - 45.21
+     - 1.24
+     - 45.21
+
+The settling run's errors after the step lay within 1.6 ps of the model's at every edge
+once the slow mode was taken off. On commit 1b3e935, with a straight line in its place and
+the start phase halved (doc/failures/settle-start-phase.rst), the same comparison read
+18.92 %, with c1_triple at 10.61 %. ss_hot and ff_cold were not run with this definition.
+
 5. Terminal lines
 =================
 

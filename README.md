@@ -90,7 +90,7 @@ decks' steps come from their halving records (doc/cpu_time.rst, section 2).
 | phase_margin | at least 50° | 66.6° | 68.6° | 62.6° | not rerun since the model's repair | CI record, model bench (model) |
 | random_jitter, 10 kHz to 125 MHz at 1.5 GHz | at most 4 ps rms | 1.85 ps (1.84 and 1.99 ps with flicker ×0.1 and ×10) | 2.12 ps (2.10 and 2.33 ps) | 1.59 ps (1.58 and 1.66 ps) | not rerun since the model's repair | CI record, model bench (model, estimate from device noise; flicker from the BSIM-CMG defaults NOIA, NOIB, NOIC, since the kit's cards hold no noise parameters; the detector, divider and output path carried at the plan's 0.5 and 0.3 ps, `doc/jitter.rst`) |
 | lock_typical, lock_every_corner | locked | locked: settled to 6.46 ps, 428 ns after the first reference edge; transistor run within 2.68 ps before its step, 98 ppm | locked: 7.44 ps, 628 ns; 4.27 ps, -121 ppm | locked: 2.00 ps, 208 ns; 2.32 ps, 127 ppm | not rerun since the loop's repair | CI record, loop bench (settling run with a behavioural ring and dividers, then thirteen cycles of the whole transistor top with a 100 ps reference step after the eighth, `doc/loop_bench.rst`) |
-| model_agreement, transistor run | at most 20 % | 3.29 % (settling run 2.97 %) | 6.28 % (2.18 %) | 0.99 % (1.43 %) | not rerun since the loop's repair | CI record, loop bench: the model's correction of the 100 ps step over four cycles against the transistor run's, with the run's Icp and local Kvco; the settling run's figure is settle_step_error_pct |
+| model_agreement | at most 20 % | 3.29 % (settling run 2.97 %) | 6.28 % (2.18 %) | 0.99 % (1.43 %) | not rerun since the loop's repair | CI record, loop bench: the transistor run's corrections of its 100 ps step against the model's. step_error_pct is now the worse of that and the settling run's first cycle and slow tail, and reads 5.43 % at tt on commit 965cdea, where every wrong model of `doc/loop_bench.rst` (section 4.3) reads 36.6 % or more on the settling run; not yet in the CI record |
 | power, ring at 3.0 GHz, output 1.5 GHz | at most 20 mW at tt | 1.85 mW | 1.62 mW | 2.21 mW | 2.45 mW (ff_hot, on 1cabd8e) | CI record, loop bench, reference cycles 1 to 8 of the transistor run, before its step |
 | reference spur, N = 12 | at most -35 dBc at ss_hot | -79.2 dBc | -81.4 dBc | -77.2 dBc | -72.5 dBc (ss_cold, on 1cabd8e) | CI record, loop bench, reference cycles 1 to 8 of the transistor run, before its step |
 | capacitance, every capacitor at its nominal value | at most 500 pF (own row) | 497.0 pF, about 0.050 mm² at 10 fF/µm² | | | | CI record, capacitance bench |
