@@ -717,6 +717,18 @@ and the records' repair that follows, and stand in signoff/pending until then.
      - logic bench cases vreg_ok_single_pulse, brown_out_1us, brown_out_100us and
        regulator_never_ready; the startup bench prints the comparator's thresholds and delay
        at each CI corner
+   * - RV33
+     - A model with C1/3, whose phase margin falls to 46.8°, read 8 to 17 % against the
+       transistor run's four corrections, and the settling run's 40 cycles in % of the step
+       passed gain ×1.5, ×0.7 and C1/3.
+     - untested
+     - step_error_pct is the worse of the transistor run's corrections and the settling
+       run's first cycle (from the ring model's phase node, in % of the run's first
+       correction) and slow tail (edges 20 to 39 about their mean, in % of the model's
+       deepest point), after the loop's slow mode before the step is taken off.
+     - tests/test_loop_agreement.py, the right model and each wrong model against synthetic
+       runs at three corners' loops; the loop bench prints each wrong model's figure on both
+       runs, 36.6 % or more on the settling run at tt on commit 965cdea
    * - RV40
      - A 1.8 ns source latency on fb left the worst crossing at +900.6 ps, since the
        asynchronous bound ignores latency.
