@@ -291,7 +291,7 @@ hold them.
 
    * - model
      - m(k)/c(k) − 1, k = 1 to 4
-     - step_error_pct
+     - top_step_error_pct
      - largest difference of the errors, % of the step
    * - loop gain × 1.5
      - +50, +41, +31, +22 %
@@ -601,8 +601,8 @@ gives them.
      - distance to 0.15 V or 0.45 V
    * - band fit
      - Kvco at the fitted lock point
-     - the smaller margin of step_error_pct and settle_step_error_pct, as a fraction of
-       Kvco, because the transistor run's first correction moves about as Kvco does
+     - the margin of step_error_pct, the worse of the two runs' figures, as a fraction of
+       Kvco, because the first correction moves about as Kvco does
    * - settling run
      - settle_error_ps, settle_error_pp_ps
      - 10 ps less the magnitude of the error, 20 ps less the peak to peak
@@ -613,7 +613,7 @@ gives them.
      - settle_step_error_pct
      - 20 % less the figure
    * - transistor run
-     - transistor_error_max_ps, gap_ppm, step_error_pct
+     - transistor_error_max_ps, gap_ppm, top_step_error_pct
      - 30 ps less the error, 1000 ppm less the magnitude of the gap, 20 % less the figure
    * - transistor run
      - power_mw, spur_dbc
