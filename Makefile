@@ -15,7 +15,7 @@ RING_JOBS ?= 2
 COMMIT_LINE = echo "commit $$(git rev-parse HEAD)$$(git diff --quiet HEAD -- . ':(exclude)doc' \
   || echo ', with uncommitted changes')"
 
-.PHONY: all netlist model jitter jitter-select lock lock-full ring-restart ring-step loop-step steps ring-bands regulator-corners pump-corners crossings corners blocks test pytest signoff ci-record clean
+.PHONY: all netlist model jitter jitter-select lock lock-full settle-events ring-restart ring-step loop-step steps ring-bands regulator-corners pump-corners crossings corners blocks test pytest signoff ci-record clean
 
 all: netlist model jitter
 
@@ -93,6 +93,12 @@ first-run:
 	while IFS= read -r line; do printf '%5d s  %s\n' $$SECONDS "$$line"; done \
 	  >> $(RESULTS)/first-run-tt.txt; \
 	echo "exit $$?" >> $(RESULTS)/first-run-tt.txt
+# Event-following step on the settling deck that make lock leaves in runs/loop/$(CORNER)
+settle-events: netlist
+	mkdir -p $(RESULTS)
+	$(PYTHON) benches/settle_events.py --corner $(CORNER) --fixed \
+	  > $(RESULTS)/settle-events-$(CORNER).txt 2>&1; \
+	  echo "exit $$?" >> $(RESULTS)/settle-events-$(CORNER).txt
 
 # ------------------------------------------------------------------------------------------
 # Block benches outside CI, results recorded whether they pass or fail

@@ -22,12 +22,12 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from behavioural import RingFit, ring_and_dividers  # noqa: E402
+from behavioural import HOLD_OHMS, RingFit, ring_and_dividers  # noqa: E402
 from capacitance import CapacitanceError, spice_value  # noqa: E402
 from pump import junctions, overlap  # noqa: E402
 from ring import BAND_ELEMENTS  # noqa: E402
-from ringclock import (bandsearch, cirecord, loopmeasure, measure, netlist, progress, sim,  # noqa: E402
-                       tuning)
+from ringclock import (agreement, bandsearch, cirecord, loopmeasure, measure, netlist,  # noqa: E402
+                       progress, sim, tuning)
 from ringclock.bandsearch import rtl_search, window_count  # noqa: E402
 
 # ------------------------------------------------------------------------------------------
@@ -116,7 +116,7 @@ PRELOAD_PER_HZ = 0.45e-12
 
 PHASE_START    = 200e-12
 FB_RISE_MIN    = 15e-12
-SETTLE_FIRST   = 400e-9
+SETTLE_FIRST   = 200e-9
 SETTLE_SEGMENT = 40e-9
 SETTLE_CAP     = 1600e-9
 LOCK_CYCLES    = 20
@@ -124,6 +124,9 @@ LOCK_TOLERANCE = 10e-12
 DRIFT_LIMIT    = 1e-3
 PHASE_STEP     = 100e-12
 COMPARE_CYCLES = 40
+FIRST_SAMPLES  = 16
+TAIL_FROM      = 20
+PHASE_CHECK    = 1e-12
 
 # ------------------------------------------------------------------------------------------
 # Transistor run
@@ -1105,7 +1108,7 @@ def wide_threshold(ctx):
 # Settling run on the behavioural ring and dividers
 # ------------------------------------------------------------------------------------------
 
-def settling_run(ctx, band, fit, points, cap):
+def settling_run(ctx, band, fit, points, cap, first_check=SETTLE_FIRST):
     run = "settling run"
 
     # One reference edge before the ring starts clears the detector, which can hold dn at
@@ -1125,10 +1128,14 @@ def settling_run(ctx, band, fit, points, cap):
     # so the model's edge is held at the detector-loaded figure or slower.
     loads = [point.load for point in points.values()]
     rise = max(float(np.median([point.fb_rise for point in points.values()])), FB_RISE_MIN)
-    model = ring_and_dividers(fit, RATIO, phase_start, ring_start, rise, float(np.mean(loads)))
+    # The shunt on every node and the phase node's hold form a divider, so the hold's source
+    # is raised to leave the phase at phase_start. At half of it the first fb rise came 0.75 ns
+    # before the second reference edge.
+    held = phase_start * (1 + HOLD_OHMS / SETTLE_RSHUNT)
+    model = ring_and_dividers(fit, RATIO, held, ring_start, rise, float(np.mean(loads)))
     timed = {"preset": step_points(ctx.vdd, falls=[release], start_high=True),
              "cp_en": step_points(ctx.vdd, rises=[release])}
-    saves = ["v(ref)", "v(fb)", "v(vctrl)", "i(viunit)", "v(wide)"]
+    saves = ["v(ref)", "v(fb)", "v(vctrl)", "i(viunit)", "v(wide)", "v(xmodel.phase)"]
     name = "settle"
     text = "\n".join([
         f"* ringclock loop bench: settling run, band {band}, behavioural ring and dividers",
@@ -1155,7 +1162,7 @@ def settling_run(ctx, band, fit, points, cap):
 
     session = Session(ctx, run, name, text, saves)
     try:
-        time, values = settle_until_locked(ctx, run, session, cap, first_fb)
+        time, values = settle_until_locked(ctx, run, session, cap, first_fb, first_check)
         lock = judge_settling(ctx, run, time, values, first_fb - PERIOD / 2)
         tail = time >= lock["ref_edges"][-LOCK_CYCLES - 1]
         lock["unit_current"] = float(np.mean(values[tail, 3]))
@@ -1170,9 +1177,9 @@ def settling_run(ctx, band, fit, points, cap):
     return lock
 
 
-def settle_until_locked(ctx, run, session, cap, first_fb):
+def settle_until_locked(ctx, run, session, cap, first_fb, first_check):
     """Pause every few cycles once the loop could have settled, and stop when it has locked."""
-    end = min(SETTLE_FIRST, cap)
+    end = min(first_check, cap)
     while True:
         time, values = session.advance(end, progress=PROGRESS_STEP)
         verdict = judge_settling(ctx, run, time, values, first_fb - PERIOD / 2, quiet=True)
@@ -1255,13 +1262,36 @@ def phase_step(ctx, run, session, first_ref, now, first_fb):
     if abs(moved - (PERIOD - PHASE_STEP)) > 1e-12:
         raise BenchError(f"the reference step did not take effect: {moved * 1e12:.1f} ps "
                          f"between the edges around it")
-    static = float(np.mean(errors[before][-LOCK_CYCLES:]))
-    log(run, f"reference {PHASE_STEP * 1e12:.0f} ps earlier from {step_time * 1e9:.2f} ns, "
-             f"static error {static * 1e12:.2f} ps taken off the response")
+    earlier = errors[before][-LOCK_CYCLES:]
+    baseline = agreement.step_baseline(earlier, COMPARE_CYCLES)
+    static = float(baseline[0])
+    log(run, f"reference {PHASE_STEP * 1e12:.0f} ps earlier from {step_time * 1e9:.2f} ns; the "
+             f"last {LOCK_CYCLES} errors before it, carried on as a constant and one decaying "
+             f"exponential, are taken off the response: {static * 1e12:.2f} ps at the step, "
+             f"{baseline[-1] * 1e12:.2f} ps at edge {COMPARE_CYCLES - 1}")
+    log(run, "errors before the step, ps: " + " ".join(f"{value * 1e12:.2f}"
+                                                        for value in earlier))
+    response = errors[after][:COMPARE_CYCLES] - baseline
+
+    # first cycle from the phase node, against the same node one cycle earlier
+    origin = ref_edges[after][0]
+    first_times = PERIOD * np.arange(1, FIRST_SAMPLES + 1) / FIRST_SAMPLES
+    phase = values[:, 5]
+    gained = (np.interp(origin + first_times, time, phase)
+              - np.interp(origin + first_times - PERIOD, time, phase) - 1)
+    first_errors = PHASE_STEP - PERIOD * gained
+    mismatch = first_errors[-1] - response[1]
+    log(run, "first cycle from the ring model's phase node, ps: " + " ".join(
+        f"{value * 1e12:.2f}" for value in first_errors)
+        + f"; at edge 1 it reads {mismatch * 1e12:+.3f} ps from the detector's error")
+    if not abs(mismatch) <= PHASE_CHECK:
+        raise BenchError(f"the phase node and the detector disagree by {mismatch * 1e12:.2f} ps "
+                         "at the first edge after the step")
+
     # The model is sampled on the reference's own grid, because a crossing read a fraction
     # of a picosecond early would fall before the step, where the model returns zero.
-    return {"times": PERIOD * np.arange(COMPARE_CYCLES),
-            "errors": errors[after][:COMPARE_CYCLES] - static,
+    return {"times": PERIOD * np.arange(COMPARE_CYCLES), "errors": response,
+            "first_times": first_times, "first_errors": first_errors,
             "step_time": step_time, "static": static}
 
 
@@ -1272,35 +1302,49 @@ def loop_params(ctx, icp, kvco):
 
 
 def settle_agreement(ctx, run, fit, settle):
-    """settle_step_error_pct: the largest gap between the run's and the model's step response."""
-    from ringclock import model
-
+    """settle_step_error_pct, and each wrong model's figure on the same response."""
     step = settle["step"]
     if not settle["unit_current"] > 0:
         raise BenchError("the pump's unit current was not read or flows the wrong way")
     params = loop_params(ctx, RATIO * settle["unit_current"], fit.kvco)
-    predicted = model.phase_step_error(params, step["times"], PHASE_STEP)
-    result = loopmeasure.step_error_pct(step["errors"], predicted, PHASE_STEP)
+    tail_times = step["times"][TAIL_FROM:]
+    tail = step["errors"][TAIL_FROM:]
+
+    def score(loop, delay):
+        first = agreement.step_response(loop, step["first_times"], PHASE_STEP, delay)
+        later = agreement.step_response(loop, tail_times, PHASE_STEP, delay)
+        return agreement.settle_agreement_pct((step["first_errors"], first), (tail, later),
+                                              PHASE_STEP)
+
+    result, parts = score(params, 0.0)
+    predicted = agreement.step_response(params, step["times"], PHASE_STEP)
     log(run, "model parameters: " + ", ".join(f"{key} {value:.4g}"
                                                 for key, value in params.items()))
-    log(run, "step response (settling run / model), ps: " + " ".join(
+    log(run, "step response at the edges (settling run / model), ps: " + " ".join(
         f"{a * 1e12:.1f}/{b * 1e12:.1f}" for a, b in zip(step["errors"], predicted)))
-    log(run, f"settle_step_error_pct: largest difference of the two responses over "
-             f"{len(predicted)} reference cycles after the step, in % of the "
-             f"{PHASE_STEP * 1e12:.0f} ps step: {result:.2f}")
+    first_model = agreement.step_response(params, step["first_times"], PHASE_STEP)
+    log(run, "first cycle from the step (settling run / model), ps: " + " ".join(
+        f"{a * 1e12:.2f}/{b * 1e12:.2f}" for a, b in zip(step["first_errors"], first_model)))
+    log(run, f"settle_step_error_pct {result:.2f}: first cycle {parts['first_cycle']:.2f} "
+             f"(largest gap over {FIRST_SAMPLES} points in % of the run's correction at edge "
+             f"1), tail {parts['tail']:.2f} (largest gap about its mean over edges {TAIL_FROM} "
+             f"to {COMPARE_CYCLES - 1} in % of the model's deepest point)")
+    for name, (loop, delay) in agreement.wrong_models(params).items():
+        figure, parts = score(loop, delay)
+        report(f"settle_wrong_{name}_pct", round(figure, 2))
+        log(run, f"model {name}: {figure:.2f} (first cycle {parts['first_cycle']:.2f}, tail "
+                 f"{parts['tail']:.2f})")
     return result
 
 
 def top_agreement(ctx, run, fit, cycles):
-    """step_error_pct: the model's correction of the top's phase step against the run's."""
-    from ringclock import model
-
+    """top_step_error_pct: the model's correction of the top's phase step against the run's."""
     if not cycles["icp"] > 0:
         raise BenchError("the whole top's pump current was not read or flows the wrong way")
     lock, kvco = fit.top_gain(cycles["vctrl"], cycles["offset"])
     params = loop_params(ctx, cycles["icp"], kvco)
-    predicted = model.phase_step_corrections(params, AFTER_STEP, -TOP_STEP)
     measured = cycles["corrections"]
+    predicted = agreement.model_corrections(params, len(measured), -TOP_STEP)
     result = loopmeasure.correction_error_pct(measured, predicted)
     log(run, f"model parameters: Icp of the run, Kvco local at the top's lock point "
              f"{lock:.4f} V: " + ", ".join(f"{key} {value:.4g}" for key, value in params.items()))
@@ -1314,9 +1358,15 @@ def top_agreement(ctx, run, fit, cycles):
     log(run, "correction after k cycles (run / model, difference in % of the run's), ps: "
              + " ".join(f"k={k + 1} {a * 1e12:.2f}/{b * 1e12:.2f} {100 * (b - a) / a:+.1f}%"
                         for k, (a, b) in enumerate(zip(measured, predicted))))
-    log(run, f"step_error_pct: largest difference of the model's correction from the run's "
-             f"over the {AFTER_STEP} cycles after the {TOP_STEP * 1e12:.0f} ps step, in % of "
-             f"the run's: {result:.2f}")
+    log(run, f"top_step_error_pct: largest difference of the model's correction from the "
+             f"run's over the {len(measured)} cycles after the {TOP_STEP * 1e12:.0f} ps step, "
+             f"in % of the run's: {result:.2f}")
+    for name, (loop, delay) in agreement.wrong_models(params).items():
+        wrong = agreement.model_corrections(loop, len(measured), -TOP_STEP, delay)
+        figure = loopmeasure.correction_error_pct(measured, wrong)
+        report(f"top_wrong_{name}_pct", round(figure, 2))
+        log(run, f"model {name}: {figure:.2f}, corrections, ps: "
+                 + " ".join(f"{value * 1e12:.2f}" for value in wrong))
     return result, params
 
 
@@ -1667,13 +1717,15 @@ def loop_bench(ctx, args):
     # as the settling run. The gap below checks that point.
     with concurrent.futures.ThreadPoolExecutor(max_workers=min(args.jobs, 2)) as pool:
         settling = (None if args.no_settling else
-                    pool.submit(settling_run, ctx, band, fit.curve, points, args.settle_ns * 1e-9))
+                    pool.submit(settling_run, ctx, band, fit.curve, points, args.settle_ns * 1e-9,
+                                args.first_check_ns * 1e-9))
         transistor = (None if args.settle_only else
                       pool.submit(transistor_run, ctx, band, fit.lock, np.sign(fit.kvco),
                                   load_at(points, fit.lock)))
         settle = settling.result() if settling else None
         cycles = transistor.result() if transistor else None
 
+    settle_figure = None
     if settle is None:
         vlock = fit.curve_lock
         log("settling run", f"not run; the gap is taken at {vlock:.5f} V, where the curve "
@@ -1699,7 +1751,8 @@ def loop_bench(ctx, args):
         if settle["wide_cycles"] is not None:
             report("settle_wide_cycles", settle["wide_cycles"])
         if settle["step"] is not None:
-            report("settle_step_error_pct", round(settle_agreement(ctx, run, fit, settle), 2))
+            settle_figure = settle_agreement(ctx, run, fit, settle)
+            report("settle_step_error_pct", round(settle_figure, 2))
         else:
             log(run, "no lock, so no phase step and no settle_step_error_pct")
         if args.plot:
@@ -1724,10 +1777,12 @@ def loop_bench(ctx, args):
     log(run, f"settled lock point {vlock:.5f} V, local {fit.lock:.5f} V, whole top timed at "
              f"{cycles['vctrl']:.5f} V; the whole top runs {gap * 1e6:+.0f} ppm off the "
              f"reference at the settled point, against {GAP_LIMIT * 1e6:.0f} ppm allowed")
-    agreement, params = top_agreement(ctx, run, fit, cycles)
+    top_figure, params = top_agreement(ctx, run, fit, cycles)
     holds = (cycles["count_ok"] and cycles["correction_ok"] and cycles["wide_cycles"] == 0
              and cycles["error_max"] <= ERROR_LIMIT and abs(gap) <= GAP_LIMIT)
-    report("step_error_pct", round(agreement, 2))
+    report("top_step_error_pct", round(top_figure, 2))
+    if settle_figure is not None:
+        report("step_error_pct", round(max(top_figure, settle_figure), 2))
     report("icp_ua", round(params["icp_a"] * 1e6, 2))
     report("top_kvco_ghz_per_v", round(params["kvco_hz_per_v"] / 1e9, 3))
     report("gap_ppm", round(gap * 1e6, 0))
@@ -1784,8 +1839,8 @@ def figure_margins(figures):
     lock_v = value("fit_lock_v")
     fit["fitted lock point (V)"] = min(lock_v - VCTRL_MIN, VCTRL_MAX - lock_v)
     settling = "settle_vctrl_v" in figures
-    worst = max([value("step_error_pct")] + ([value("settle_step_error_pct")] if settling
-                                             else []))
+    worst = max([value("top_step_error_pct")] + ([value("settle_step_error_pct")] if settling
+                                                 else []))
     fit["Kvco at it (GHz/V)"] = value("fit_kvco_ghz_per_v") * (20 - worst) / 100
     margins = {"band choice": probes, "band fit": fit}
     if settling:
@@ -1800,7 +1855,7 @@ def figure_margins(figures):
         }
     margins["transistor run"] = {
         "largest phase error (ps)": ERROR_LIMIT * 1e12 - value("transistor_error_max_ps"),
-        "step_error_pct": 20 - value("step_error_pct"),
+        "top_step_error_pct": 20 - value("top_step_error_pct"),
         "gap_ppm": GAP_LIMIT * 1e6 - abs(value("gap_ppm")),
         "power_mw": 20 - value("power_mw"),
         "spur_dbc": -35 - value("spur_dbc"),
@@ -1817,7 +1872,7 @@ STUDY_NAMES = {
     "vctrl (V)": "settle_vctrl_v",
     "vctrl drift (mV)": "settle_drift_mv",
     "settle_step_error_pct": "settle_step_error_pct",
-    "step_error_pct": "step_error_pct",
+    "top_step_error_pct": "top_step_error_pct",
     "largest phase error (ps)": "transistor_error_max_ps",
     "gap_ppm": "gap_ppm",
     "power_mw": "power_mw",
@@ -1955,7 +2010,7 @@ def summary(ctx, spent):
         lines.append(f"  transistor run: power {figures['power_mw']} mW, spur "
                      f"{figures['spur_dbc']} dBc, largest phase error before the step "
                      f"{figures['transistor_error_max_ps']} ps, gap {figures['gap_ppm']} ppm, "
-                     f"step error {figures['step_error_pct']} %")
+                     f"step error {figures['top_step_error_pct']} %")
     lines.append(f"  {spent['total']:.0f} s CPU, log and plot in {shown(ctx.directory)}")
     return "\n".join(lines)
 
@@ -1967,6 +2022,8 @@ def main(argv=None):
                         help="whole-transistor settling run instead of the two short runs")
     parser.add_argument("--settle-ns", type=float, default=SETTLE_CAP * 1e9,
                         help="longest settling run, or the length of the whole-transistor one")
+    parser.add_argument("--first-check-ns", type=float, default=SETTLE_FIRST * 1e9,
+                        help="time of the settling run's first lock check")
     parser.add_argument("--jobs", type=int, default=3, help="ring points run side by side")
     parser.add_argument("--wide-only", action="store_true",
                         help="only the deck of the detector's wide flag")

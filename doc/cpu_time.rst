@@ -108,6 +108,16 @@ beside other simulations, so these figures cannot show savings of a few hundred 
 The settling run locks later on band 1 than on band 2 and took most of the increase. The
 loop bench stays above its allowance of 1200 s a corner.
 
+The settling run's first lock check now comes at 200 ns in place of 400 ns, one of the cuts
+that the design review chose (RV35). The run still pauses every 40 ns from there, so a run
+that locks at 400 ns or later places its step exactly when it did before, and the cut saves
+time only where the loop locks earlier (ff_cold locked 208 ns after the first reference
+edge in the clean-clone run). The length record at tt is given in section 2. On commit 965cdea, before the band and plateau
+cuts, the loop bench at tt took 3465 s of CPU (wide flag 26 s, band choice 104 s, fit 721 s,
+settling run 1235 s, transistor run 1376 s) while other runs shared the machine. A fourth
+attempt at the settling step, breakpoints every 3 ps around the reference and fb edges at a
+20 ps step, stalled at the first fb edge (doc/failures/loop-settle-step.rst).
+
 2. Steps from the halving record
 ================================
 
@@ -304,3 +314,6 @@ These run as make targets, and their printouts are kept in doc/results.
      - 3099 s (ngspice) on 8f985d5, at a load average of about 24 on eight cores; 562 s on
        the first release's 17-element ring
      - make ring-restart (doc/results/ring-restart-tt.txt)
+   * - event-following settling step, 4 ns of the settling deck at tt
+     - 8.2 s, and 9.7 s for the bench's deck over the same span
+     - make settle-events (doc/results/settle-events-tt.txt)

@@ -724,17 +724,17 @@ repair will carry.
        regulator_never_ready; the startup bench prints the comparator's thresholds and delay
        at each CI corner
    * - RV33
-     - The transistor run's agreement spans four cycles against an R·C1 of 113 ns, so a model
-       with C1/3 or a 1 ns pump delay passes it, and no transistor run backs phase_margin.
-     - untested, model_agreement
-     - model_agreement is the worse of two figures. The transistor run's corrections test the
-       ring's gain, and the settling run's 40 cycles after its step test the filter's
-       integral path. Each fails gain ×1.5 and ×0.7, C2 ×3, C1 ×3 and ×1/3 and a 1 ns pump
-       delay.
-     - tests/test_loop_agreement.py, on synthetic responses at each CI corner; the loop bench
-       prints top_step_error_pct, settle_step_error_pct and each wrong model's figure
-       (top_wrong_NAME_pct, settle_wrong_NAME_pct) at every CI corner (figures from the
-       final CI record)
+     - A model with C1/3, whose phase margin falls to 46.8°, read 8 to 17 % against the
+       transistor run's four corrections, and the settling run's 40 cycles in % of the step
+       passed gain ×1.5, ×0.7 and C1/3.
+     - untested
+     - step_error_pct is the worse of the transistor run's corrections and the settling
+       run's first cycle (from the ring model's phase node, in % of the run's first
+       correction) and slow tail (edges 20 to 39 about their mean, in % of the model's
+       deepest point), after the loop's slow mode before the step is taken off.
+     - tests/test_loop_agreement.py, the right model and each wrong model against synthetic
+       runs at three corners' loops; the loop bench prints each wrong model's figure on both
+       runs, 36.6 % or more on the settling run at tt on commit 965cdea
    * - RV34
      - The loop bench locked on the band nearest 3.0 GHz, band 2 at tt and band 1 at ss_hot,
        where the RTL's search picks band 1 and band 0.
