@@ -90,7 +90,8 @@ The settling run's first lock check now comes at 200 ns in place of 400 ns, one 
 that the design review chose (RV35). The run still pauses every 40 ns from there, so a run
 that locks at 400 ns or later places its step exactly when it did before, and the cut saves
 time only where the loop locks earlier (ff_cold locked 208 ns after the first reference
-edge in the clean-clone run). The length record at tt is given in section 2. The loop bench
+edge in the clean-clone run). The length record at tt is given in section 2. At tt itself it
+adds five pauses and saves nothing, because the run locks at the check at 520 ns. The loop bench
 at tt on commit 965cdea took 3465 s of CPU (wide flag 26 s, band choice 104 s, fit 721 s,
 settling run 1235 s, transistor run 1376 s) while other runs shared the machine. A fourth
 attempt at the settling step, breakpoints every 3 ps around the reference and fb edges at a
@@ -122,6 +123,13 @@ kind of deck and the record that chose it.
      - from 5 ps the settled error moved 0.81 ps against 0.21 ps allowed at ss_hot, and 2.5 ps
        against 1.25 ps moved it by 0.03 ps (doc/failures/loop-settle-step.rst). Steps above
        5 ps stop with "Timestep too small".
+   * - loop bench, settling run's first lock check
+     - 200 ns
+     - at tt on commit 965cdea, the log of the whole bench with the first check at 200 ns
+       (doc/results/loop-tt-agreement.txt) and of ``--settle-only --first-check-ns 400``
+       (doc/results/loop-tt-first-check-400.txt) agree in every settling line from 400 ns
+       on and in every settle_ figure. ss_hot and ff_cold, where the loop can lock before
+       400 ns, were not run.
    * - model bench, ring table, and the jitter bench's band search
      - 2 ps
      - make step-model (doc/results/step-model-CORNER.txt at tt and ff_cold): every row moves

@@ -473,8 +473,8 @@ cannot tell C1 from three times or a third of it, and a 1 ns delay moves them by
 -----------------
 
 The bench was run once at tt on commit 965cdea (``python benches/loop.py --corner tt
---plot``, schematic, 3465 s of CPU), with the transistor run's step still at edge 9 and
-four corrections after it. step_error_pct read 5.43 %, set by the settling run's first
+--plot``, schematic, 3465 s of CPU, doc/results/loop-tt-agreement.txt), with the
+transistor run's step still at edge 9 and four corrections after it. step_error_pct read 5.43 %, set by the settling run's first
 cycle, and top_step_error_pct read 3.33 %. The table gives the figures of the right model
 and of each wrong model against the same two runs. The settling columns give the first
 cycle, the tail and settle_step_error_pct.
