@@ -140,7 +140,7 @@ about 6 s, which is most of the cost over a few nanoseconds.
      - 8.2 s (2.04 s a ns)
      - 9.7 s (2.43 s a ns)
 
-The second run stalled at the same time as the first 20 ps try in the first table, although
+The second run stalled where the 20 ps tries with the phase held stalled in the first table, although
 every step around the edge was below 3 ps. The stall therefore does not come from a large
 step across the edge alone, and the steps before it matter as well. ngspice also cuts the
 step after each breakpoint to a fraction of the distance to the next one, so breakpoints
