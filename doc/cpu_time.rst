@@ -95,8 +95,9 @@ wide flag 26 s, the band choice 104 s, the fit 516 s, the settling run 1410 s an
 transistor run 1211 s, against 2702 s at tt in the CI record (Loop bench, section 8). The
 machine was shared during that run, and the same fit deck cost 732 s in the study that ran
 beside other simulations, so these figures cannot show savings of a few hundred seconds.
-The settling run locks later on band 1 than on band 2 and took most of the increase. The
-loop bench stays above its allowance of 1200 s a corner.
+The settling run locks later on band 1 than on band 2 and took most of the increase. A run
+of the band choice, fit and settling run at tt on commit 8eb97bc, on a quieter machine, took
+117, 505 and 1234 s. The loop bench stays above its allowance of 1200 s a corner.
 
 2. Steps from the halving record
 ================================

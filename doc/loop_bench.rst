@@ -825,6 +825,14 @@ highest plateau. The quartic through the plateaus turns over at about 0.365 V an
 10 GHz/V at 0.438 V, so the behavioural ring ran on a slope of the wrong sign for a few
 nanoseconds before it came back and locked. From commit 8eb97bc the curve goes on past its
 outer plateaus as a straight line at the slope of the end (4.25 GHz/V above 0.30 V at tt).
+The band choice, fit and settling run were run again at tt on that commit (``python3
+benches/loop.py --corner tt --settle-only``, 1883 s of CPU on a quieter machine: wide flag
+27 s, band choice 117 s, fit 505 s, settling run 1234 s). vctrl rose to 0.432 V after the
+release (settle_beyond_fit_mv 132.4), and the run locked 484 ns after the first reference
+edge to -4.14 ps (4.64 ps peak to peak) at 0.2487 V, with settle_step_error_pct 5.14. The
+transistor run does not use the curve past its plateaus and was not run again. The
+excursion itself comes from the first pump pulse after the release, which no plateau on the
+lock side can cover, and it has not been looked into further.
 
 9. Capacitance bench
 ====================
