@@ -115,6 +115,12 @@ and the tie goes to the faster band 1. The model bench's search keeps the same b
      - 30.30
      - 30
 
+The band choice alone was also run at ss_hot on commit 8eb97bc (the bench's band choice
+called from a short script that is not kept, 153 s of CPU, probes at 2 ps), without a step
+record at that corner. With vpre at 0.2997 V the search read 15, 21, 26 and 29 at bands 8, 4, 2 and 1 (2.7678 GHz), and
+34 at band 0 (3.2402 GHz). Band 1 lies nearer 3.0 GHz in frequency, but band 0's count is
+nearer W, so the search keeps band 0.
+
 Wherever the bench uses Kvco it is the local slope at the lock point. The preset's plateau
 tells on which side of 0.30 V the band meets 3.0 GHz, and the one coarse plateau is placed
 60 mV away on that side. The straight line through the two gives the first estimate of the
