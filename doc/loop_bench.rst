@@ -115,6 +115,12 @@ and the tie goes to the faster band 1. The model bench's search keeps the same b
      - 30.30
      - 30
 
+The band choice alone was also run at ss_hot on commit 8eb97bc (the bench's band choice
+called from a short script that is not kept, 153 s of CPU, probes at 2 ps), without a step
+record at that corner. With vpre at 0.2997 V the search read 15, 21, 26 and 29 at bands 8, 4, 2 and 1 (2.7678 GHz), and
+34 at band 0 (3.2402 GHz). Band 1 lies nearer 3.0 GHz in frequency, but band 0's count is
+nearer W, so the search keeps band 0.
+
 Wherever the bench uses Kvco it is the local slope at the lock point. The preset's plateau
 tells on which side of 0.30 V the band meets 3.0 GHz, and the one coarse plateau is placed
 60 mV away on that side. The straight line through the two gives the first estimate of the
@@ -987,6 +993,14 @@ highest plateau. The quartic through the plateaus turns over at about 0.365 V an
 10 GHz/V at 0.438 V, so the behavioural ring ran on a slope of the wrong sign for a few
 nanoseconds before it came back and locked. From commit 8eb97bc the curve goes on past its
 outer plateaus as a straight line at the slope of the end (4.25 GHz/V above 0.30 V at tt).
+The band choice, fit and settling run were run again at tt on that commit (``python3
+benches/loop.py --corner tt --settle-only``, 1883 s of CPU on a quieter machine: wide flag
+27 s, band choice 117 s, fit 505 s, settling run 1234 s). vctrl rose to 0.432 V after the
+release (settle_beyond_fit_mv 132.4), and the run locked 484 ns after the first reference
+edge to -4.14 ps (4.64 ps peak to peak) at 0.2487 V, with settle_step_error_pct 5.14. The
+transistor run does not use the curve past its plateaus and was not run again. The
+excursion itself comes from the first pump pulse after the release, which no plateau on the
+lock side can cover, and it has not been looked into further.
 
 9. Capacitance bench
 ====================
