@@ -12,58 +12,63 @@ before the supply, pfdcp and flow benches 145 of them.
 1. Clean-clone CI run
 =====================
 
-The whole .ci/run was timed with /usr/bin/time in a fresh clone of 74e4597 with an empty
-HOME, and make ci-record wrote its figures into doc/results/ci-run.txt. Nothing else ran on
-the machine during it. The table gives each bench's CPU a corner from that record against its
-allowance from the plan, which is given over the three corners.
+The whole .ci/run was timed with /usr/bin/time in a fresh clone of 6216d9a with an empty
+HOME, and make ci-record wrote its figures into doc/results/ci-run.txt. For its first ten
+minutes a standalone loop bench at tt, and for about 15 minutes a run of make first-run
+(model and jitter benches at tt), shared the machine. The table gives each bench's CPU a
+corner from that record against its allowance from the plan (section 5), which is given
+over the three corners.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
-     - CPU a corner in the clean-clone run of 74e4597
+     - CPU a corner in the clean-clone run of 6216d9a
      - allowance, three corners
-   * - ring
-     - 259 (ff_cold) to 325 s (ss_hot); 271 s at tt, every band at three vctrl points
+   * - ring, every band at 0.45 and 0.15 V
+     - 300 (ff_cold) to 392 s (ss_hot); 314 s at tt
      - 10 min (200 s a corner)
    * - loop
-     - 2632 (ff_cold) to 2817 s (ss_hot); 2702 s at tt. Band choice 107 to 171 s, fit with
-       the lock-point plateaus 597 to 693 s, settling run 630 to 967 s, transistor run with
-       its phase step 1080 to 1193 s
-     - 60 min (1200 s a corner)
+     - 3211 (ff_cold) to 4032 s (ss_hot); 3576 s at tt. Wide flag 39 to 49 s, band choice
+       164 to 231 s, fit 714 to 803 s, settling run 943 to 1806 s, ten-cycle transistor run
+       1224 to 1256 s
+     - 95 min (1900 s a corner)
    * - model
-     - 720 (ss_hot) to 802 s (tt): loop dynamics 356 to 435 s (table 203 to 213 s, lock
-       points 148 to 224 s), kick decks 315 to 345 s, .noise at 48 phases 10 to 27 s
-     - 37 min with the fault below (490 s a corner for each run)
+     - 543 (ff_cold) to 651 s (tt): ring table 317 to 338 s, lock points 218 to 320 s
+     - 18 min (360 s a corner)
+   * - jitter
+     - 695 (ff_cold) to 741 s (tt): band choice 132 to 207 s, kick decks 462 to 513 s
+     - 26 min (520 s a corner)
    * - circuit fault on the filter (the model bench on a patched copy)
-     - 577 (ff_cold) to 635 s (tt)
-     - 12 min, traded with the model bench's 37
+     - 294 (ff_cold) to 351 s (tt)
+     - 18 min
    * - duty
-     - 89 (ff_cold) to 100 s (tt) of ngspice
-     - 7 min
+     - 124 (ff_cold) to 134 s (tt) of ngspice
+     - 5 min
    * - startup and its fault
      - about 2 s a corner
      - 2 min
    * - logic and its fault
-     - 26.6 s and 13.0 s, run once each
-     - 3 min
+     - 61.0 s and 26.9 s, run once each
+     - 2 min
    * - build, pytest and capacitance
      - about 1 minute
      - 3 min
 
-The whole run took 225.1 CPU minutes (13428 s user, 76 s system) and 49.9 minutes of wall
-time on eight cores. Neither the 145 CPU minutes of the benches that exist now nor the 180 of
-the whole plan is met (pending ci-cpu-budget). Against the clean run of d4f5e56 (section 3)
-the loop bench grew by 80 to 570 s a corner, mostly the transistor run's phase step and the
-four cycles after it, and the model bench and its fault by 300 and 210 s a corner, the
-lock-point plateaus and the 50 kicks into e1 with 25 into xd1.mid. The cuts that the plan
-lists were weighed in its order. The ring bench at two end points would save about a third
-of 855 s, and halving the .noise phases about 10 s a corner. Leaving the settling run's
-agreement figure to a make target would save its last 40 reference cycles, about 160 s a
-corner, but the loop bench prints that figure beside the transistor run's. Together they
-come to about 13 minutes and leave the run above 180, so none was taken. A lock in which the
-loop-dynamics rows come from a bench of their own would let the planted fault on the filter
-rerun only that part (about 400 s a corner), as section 5 of the plan intends.
+The whole run took 291.0 CPU minutes (17385 s user, 77 s system) and 61.8 minutes of wall
+time on eight cores, against 180 (pending ci-cpu-budget). The loop bench took 180 CPU
+minutes over the three corners against 95 (pending loop-bench-time). The same decks cost
+more in CI than alone: the model bench's ring table took 317 to 338 s a corner here and
+204 s at tt in a standalone run on e115ab1, because signoff runs every bench and corner at once. The
+ring bench's end points, the jitter bench apart and the ten-cycle transistor run are taken,
+and the first settling check at 200 ns saves nothing where the loop locks after 400 ns (tt
+and ss_hot). The settling run on the RTL's band locks later than on the band that the bench
+took before (708 ns at ss_hot against 628 ns), and its share grew most. The clean-clone run
+of 74e4597 took 225.1 CPU minutes and 49.9 minutes of wall time, with the loop bench at 2632
+to 2817 s a corner and the model bench, the jitter's decks still inside it, at 720 to 802 s.
+The failed clean-clone run of 8f985d5, on a machine loaded by other simulations, took
+14614 s of CPU before its jitter bench was stopped by the bench time-out
+(doc/failures/ci-jitter-minutes.rst).
 
 The ring bench now measures every band at 0.45 and 0.15 V and the end bands at the preset as
 well, and the seven-point curves run in ``make ring-bands``. Its three decks together

@@ -255,8 +255,8 @@ does the rest of RV10 after its replica loop. They stand in signoff/pending unti
      - blocks random_jitter
      - The ring is sized from the jitter budget: 19 elements of 96 p and 144 n lvt fins
        over a two-gate starved foot, 1.40 mA at 3 GHz at tt.
-     - ring bench, which prints the ring current at 3 GHz at every corner (figures from the
-       final CI record). The jitter is 1.59 to 2.12 ps rms at the three CI corners (CI
+     - make ring-bands, which prints the ring current at 3 GHz (1.39 mA at tt on bece8d1,
+       doc/results/ring-bands-tt.txt). The jitter is 1.59 to 2.12 ps rms at the three CI corners (CI
        record), an estimate from device noise.
    * - RV2
      - Kvco/f at the lock points spanned 0.58 to 2.0 per volt, and the closed-loop
@@ -306,15 +306,15 @@ does the rest of RV10 after its replica loop. They stand in signoff/pending unti
        operating point, let vreg settle 5 ns, and time each point over one whole divider
        cycle (doc/failures/loop-regulator-creep.rst).
      - loop bench (fit_residual_mhz, gap_ppm); an ngspice test of the behavioural ring and
-       dividers alone. The loop bench prints gap_ppm at every CI corner (figures from the
-       final CI record).
+       dividers alone. The loop bench gives gap_ppm of -41, -177 and 157 ppm at tt, ss_hot and
+       ff_cold (CI record).
    * - RV7
      - Reach above the preset was 8.4 to 10.2 % against about 12 %, and the bands spanned
        40 to 48 % more range than the corners need.
      - blocks lock_every_corner
      - The 16 codes tap one chain of 19 elements and span 3.76 to 1.14 GHz at the preset at
        tt.
-     - ring bench: the overlap is 8.87 % or more at the three CI corners (CI record). The
+     - ring bench: the overlap is 9.33 % or more at the three CI corners (CI record). The
        least reach, 11.82 % at tt and 9.58 % at ff_hot in the five-corner CI run of 29ac9d5,
        the short-end steps (17.0, 13.3 and 11.0 %) and code 0 at ss_cold (3.128 against
        3.1875 GHz) are open (pending ring-reach).
@@ -347,7 +347,7 @@ does the rest of RV10 after its replica loop. They stand in signoff/pending unti
      - CI may not land
      - The whole .ci/run is measured with /usr/bin/time in one clean-clone run and recorded
        against the plan's CPU budget.
-     - The clean-clone run of 74e4597 took 225.1 CPU minutes (CI record). The budget is
+     - The clean-clone run of 6216d9a took 291.0 CPU minutes (CI record). The budget is
        exceeded at the convergent step (pending ci-cpu-budget).
    * - RV12
      - The ring's frequency and gain followed the simulator's time step.
@@ -374,8 +374,8 @@ does the rest of RV10 after its replica loop. They stand in signoff/pending unti
      - The CPU budget did not hold with the second release's benches.
      - CI may not land
      - An allowance for every bench and fault.
-     - In the clean-clone run of 74e4597 the ring, loop and model benches took 271.0,
-       2702.0 and 802.1 s at tt (CI record). The allowances are in CPU time of the benches,
+     - In the clean-clone run of 6216d9a the ring, loop, model and jitter benches took
+       314.0, 3576.0, 650.8 and 741.1 s at tt (CI record). The allowances are in CPU time of the benches,
        section 1, and the budget is not met (pending ci-cpu-budget).
    * - WP4
      - The supply figure could be scaled by the wrong transfer.
@@ -434,7 +434,7 @@ simulation. The table gives each fault shown and what answers it.
      - medium, 2 ps target
      - The ring was resized to 1.40 mA at 3 GHz at tt (1.28 mA at ss_hot).
      - ring bench; the jitter bench prints the ring's share at every CI corner, an estimate
-       from device noise (figures from the final CI record).
+       from device noise: 1.016, 1.258 and 0.805 ps at tt, ss_hot and ff_cold (CI record).
    * - CR4
      - Scaling Iu·R by R alone moves the filter zero and costs phase margin at N = 6 with
        -20 % passives.
@@ -619,10 +619,9 @@ the third release's duty and supply work. Each of those stands in signoff/pendin
        record, with a short reset deck. The figures of the model stay in one bench, because
        the locked rows name them as the model bench's, so the split into a loop-dynamics
        bench and a jitter bench waits for a change of the locked limits.
-     - The model bench took 719.7 to 802.1 s a corner and its fault 577.3 to 635.0 s in the
-       clean-clone run of 74e4597, with the jitter's decks still inside (CI record). The
-       jitter bench has run apart since, and the fault reruns the model bench alone (CPU
-       time of the benches, section 1).
+     - With the jitter bench apart, the model bench took 543.1 to 650.8 s a corner, its
+       fault 294.4 to 350.8 s and the jitter bench 695.1 to 741.1 s in the clean-clone run
+       of 6216d9a (CI record).
    * - RV30
      - Clean-clone runs took 316 to 414 CPU minutes at five corners.
      - CI may not land
@@ -630,7 +629,7 @@ the third release's duty and supply work. Each of those stands in signoff/pendin
        each deck's step from a halving record (make steps, make loop-step): ring bands at
        4 ps, the model's ring table at 2 ps and kicks at 1.25 ps, duty at 4 ps, startup at
        20 ns. The loop bench's decks fail their halving check above 1 ps and 2.5 ps.
-     - The clean-clone run of 74e4597 took 225.1 CPU minutes (CI record). That is above the
+     - The clean-clone run of 6216d9a took 291.0 CPU minutes (CI record). That is above the
        budget (pending ci-cpu-budget, loop-bench-time) after three recorded attempts. make corners
        ran on commit 1cabd8e (doc/results/corner-BENCH-CORNER.txt): every figure holds its
        row except the loop bench at ff_cold_rc_high, whose settling deck finds no operating
@@ -689,9 +688,8 @@ The repairs of the second release were reviewed on the commit that carried them,
 model checked against a fine band sweep held out from it, the logic run against cases of the
 reviewers' own in Icarus and in OpenSTA, the CI's cost taken from its logs, and the documents
 read against the record. A second review of the repair order followed. The table gives each
-finding and the run or test that covers it. Cells marked "figures from the final CI record"
-name figures that the benches print and that the record of the last clean-clone run of this
-repair will carry.
+finding and the run or test that covers it, with figures from the clean-clone run of 6216d9a
+(doc/results/ci-run.txt) where a cell says so.
 
 .. list-table::
    :header-rows: 1
@@ -742,8 +740,8 @@ repair will carry.
      - The loop bench runs the RTL's search (ringclock/bandsearch.py, shared with the jitter
        bench) on its own ring probes at vpre and locks on the band it keeps at N = 12.
      - tests/test_bandsearch.py and tests/test_loop_band.py, with the tie and the nearer
-       count in either order; the loop log prints the band at every CI corner (figures
-       from the final CI record)
+       count in either order; the loop log names band 1 at tt, 0 at ss_hot and 3 at
+       ff_cold (CI record)
    * - RV35
      - The loop bench took 7494 s over three corners, and cuts worth about 34 CPU minutes
        were not taken.
@@ -756,7 +754,8 @@ repair will carry.
      - the halving records of make loop-step, make ring-step and make step-jitter
        (doc/results/step-BENCH-CORNER.txt);
        make settle-events (doc/results/settle-events-CORNER.txt); the bench CPU of the CI
-       record against CPU time of the benches, section 1 (figures from the final CI record)
+       record against CPU time of the benches, section 1: the loop bench took 3211.0 to
+       4032.0 s a corner (CI record)
    * - RV36
      - Three quarters of the ring's white noise sits on select-path nodes whose sensitivity
        is a waveform model 25 to 41 % above its own kicks.
@@ -764,7 +763,8 @@ repair will carry.
      - The jitter bench prints the ring's white noise by node, and make jitter-select kicks
        t1, or0 and ors0 25 times each against the waveform model.
      - tests/test_model_jitter.py and tests/test_sensitivity.py; the jitter log's table by
-       node (ring_white_NODE_pct) at every CI corner (figures from the final CI record); make
+       node (ring_white_NODE_pct) at every CI corner, the select path's four nodes 68.9 %
+       at tt; make
        jitter-select at tt, ss_hot and ff_cold (doc/results/jitter-select-CORNER.txt)
    * - RV37
      - About fifteen README figures marked as the CI record were only in bench logs, and
@@ -823,8 +823,8 @@ repair will carry.
      - misses the specification's check
      - Ten reference cycles, spur and power over the first four, the step at edge 5 and the
        corrections over edges 6 to 10.
-     - tests/test_loop_step.py; the loop log names both windows at every CI corner (figures
-       from the final CI record)
+     - tests/test_loop_step.py; the loop log names both windows at every CI corner, and
+       top_step_error_pct reads 5.08, 5.28 and 0.98 % at tt, ss_hot and ff_cold (CI record)
    * - RO4
      - The order put the ring's rebuild after the fourth release, while two ring rows had
        no recorded attempt.

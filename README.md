@@ -20,17 +20,21 @@ OpenROAD flow and the datasheet follow in the third and fourth releases.
 The model takes its loop gains where the loop locks: every band that the RTL's search picks
 on the corner's table, or that search may keep, is run at its lock point and 20 mV either
 side, and the loop filter's resistor is centred on those gains. The loop bench's transistor
-run takes a 100 ps reference step after eight clean cycles, and the model predicts its
-correction cycle by cycle. The jitter bench stands apart from the model bench: it picks its
+runs ten reference cycles on the band that the RTL's search keeps, takes a 100 ps reference
+step at edge 5, and the model predicts its corrections cycle by cycle. model_agreement is the
+worse of that figure and the settling run's, whose first cycle and slow tail test the filter's
+integral path, so a loop gain ×1.5 or ×0.7, C2 ×3, C1 ×3 or ×1/3, or a 1 ns pump delay fails
+it. The jitter bench stands apart from the model bench: it picks its
 own band at N = 12 with the RTL's search, measures the lock point, the local gain and the
 pump current there, and takes the jitter from 50 kicks and 48 noise phases, each checked at
 half the count, printed with flicker at 0.1 and 10 times the model's default.
 
 CI holds three corners: tt, ss_hot (0.665 V, 105 °C) and ff_cold (0.735 V, -40 °C). ss_cold
 and ff_hot run every CI bench outside CI with the crossings (`make corners`). Each deck's
-step comes from a halving record (`make steps`, `make loop-step`), except two decks of the
-loop bench that have none yet: the lock-point plateaus that give the local gain, and the
-transistor run with its phase step (pending loop-bench-time). A power-good comparator on
+step comes from a halving record (`make steps`, `make loop-step`), except the decks that
+`doc/cpu_time.rst` (section 2) names: the settling run and the wide-flag deck, and at ss_hot
+and ff_cold the band fit and the ten-cycle transistor run, whose records there belong to the
+earlier decks (pending loop-bench-time). A power-good comparator on
 vreg drives the logic's vreg_ok, which must hold for 16 reference cycles before the search
 and is watched from then on, so a brown-out drops lock and out_en and the sequence restarts
 once vreg_ok holds again. Lock needs four windows of exact counts in which the detector's
@@ -75,48 +79,50 @@ bench's two runs and its figures in `doc/loop_bench.rst`. The duty bench is desc
 The figures below come from ngspice simulations of the schematic (pre-layout) or from the
 phase-domain model, as each row says. None comes from an extracted layout. A row whose run
 begins with "CI record" quotes `doc/results/ci-run.txt`, which `make ci-record` wrote from the
-clean-clone run of `signoff run` on 74e4597 at the three CI corners. Every figure in the tt,
-ss_hot and ff_cold cells of such a row is in that record at that corner, and a sentence
-marked (CI record) quotes only figures that the record holds. The column "ss_cold and ff_hot"
-gives the worse of those two corners, with the corner named, from one run of `make corners`
-on commit 1cabd8e (every CI bench at ss_cold, ff_hot and the three crossings,
-doc/results/corner-BENCH-CORNER.txt).
+clean-clone run of `signoff run` on 6216d9a at the three CI corners (SIGNOFF OPEN, 21 of 26
+items, 3 of 3 planted faults caught). Every figure in the tt, ss_hot and ff_cold cells of
+such a row is in that record at that corner, and a sentence marked (CI record) quotes only
+figures that the record holds. The column "ss_cold and ff_hot" gives the worse of those two
+corners, with the corner named, from one run of `make corners` on commit 1cabd8e (every CI
+bench at ss_cold, ff_hot and the three crossings, doc/results/corner-BENCH-CORNER.txt), made
+on the earlier loop and model benches.
 
 The table gives every row that the record holds.
 
 | row or figure | limit | tt | ss_hot | ff_cold | ss_cold and ff_hot | run |
 |---|---|---|---|---|---|---|
-| ring_fmin, slowest band at vctrl 0.15 V | at most 1.5 GHz | 0.971 GHz | 0.841 GHz | 1.110 GHz | 1.162 GHz (ff_hot) | CI record and make corners, ring bench (schematic) |
-| ring_fmax, fastest band at vctrl 0.45 V | at least 3.0 GHz | 4.240 GHz | 3.614 GHz | 4.956 GHz | 3.619 GHz (ss_cold) | CI record and make corners, ring bench (schematic) |
-| band_overlap | at least 5 % | 11.03 % | 8.87 % | 13.36 % | 10.21 % (ff_hot) | CI record and make corners, ring bench (schematic) |
-| lock_time, worst ratio, from regulator ready | at most 3.0 µs | 1.456 µs | 1.452 µs | 1.452 µs | 1.460 µs (ss_cold, on 1cabd8e, before the model's repair) | CI record, model bench: the RTL in Icarus around the model |
+| ring_fmin, slowest band at vctrl 0.15 V | at most 1.5 GHz | 0.973 GHz | 0.841 GHz | 1.108 GHz | 1.162 GHz (ff_hot) | CI record and make corners, ring bench (schematic, band ends) |
+| ring_fmax, fastest band at vctrl 0.45 V | at least 3.0 GHz | 4.234 GHz | 3.624 GHz | 4.939 GHz | 3.619 GHz (ss_cold) | CI record and make corners, ring bench (schematic, band ends) |
+| band_overlap | at least 5 % | 11.24 % | 9.33 % | 13.77 % | 10.21 % (ff_hot) | CI record and make corners, ring bench (schematic, band ends) |
+| lock_time, worst ratio, from regulator ready | at most 3.0 µs | 1.708 µs | 1.828 µs | 1.576 µs | 1.460 µs (ss_cold, on 1cabd8e, before the wide flag) | CI record, model bench: the RTL in Icarus around the model |
 | bandwidth_low, bandwidth_high, over the RTL's band choices at local gains | 3 to 20 MHz | 6.20 to 13.22 MHz | 4.65 to 11.52 MHz | 8.21 to 14.31 MHz | not rerun since the model's repair | CI record, model bench (model on gains measured within 20 mV of each lock point, `doc/model_bench.rst`) |
 | phase_margin | at least 50° | 66.6° | 68.6° | 62.6° | not rerun since the model's repair | CI record, model bench (model) |
-| random_jitter, 10 kHz to 125 MHz at 1.5 GHz | at most 4 ps rms | 1.85 ps | 2.12 ps | 1.59 ps | not rerun since the model's repair | CI record, model bench (model, estimate from device noise; flicker from the BSIM-CMG defaults NOIA, NOIB, NOIC, since the kit's cards hold no noise parameters; the detector, divider and output path carried at the plan's allocations, `doc/jitter.rst`) |
-| lock_typical, lock_every_corner | locked (1) | 1 | 1 | 1 | not rerun since the loop's repair | CI record, loop bench (settling run with a behavioural ring and dividers, then in that run thirteen cycles of the whole transistor top with a 100 ps reference step after the eighth, `doc/loop_bench.rst`) |
-| model_agreement | at most 20 % | 3.29 % | 6.28 % | 0.99 % | not rerun since the loop's repair | CI record, loop bench: the model's correction of the 100 ps step over four cycles against the transistor run's, with the run's Icp and local Kvco |
-| power, ring at 3.0 GHz, output 1.5 GHz | at most 20 mW at tt | 1.85 mW | | | 2.45 mW (ff_hot, on 1cabd8e) | CI record, loop bench, reference cycles 1 to 8 of the transistor run, before its step |
-| reference_spur, N = 12 | at most -35 dBc at ss_hot | | -81.4 dBc | | -72.5 dBc (ss_cold, on 1cabd8e) | CI record, loop bench, reference cycles 1 to 8 of the transistor run, before its step |
+| random_jitter, 10 kHz to 125 MHz at 1.5 GHz | at most 4 ps rms | 1.85 ps | 2.12 ps | 1.59 ps | not rerun since the model's repair | CI record, jitter bench (model, estimate from device noise; flicker from the BSIM-CMG defaults NOIA, NOIB, NOIC, since the kit's cards hold no noise parameters; the detector, divider and output path carried at the plan's allocations, `doc/jitter.rst`) |
+| random_jitter with flicker ×0.1 and ×10 | 4 ps rms | 1.84 and 1.99 ps | 2.10 and 2.33 ps | 1.58 and 1.66 ps | | CI record, jitter bench (model) |
+| lock_typical, lock_every_corner | locked (1) | 1 | 1 | 1 | not rerun since the loop's repair | CI record, loop bench on the band of the RTL's search (settling run with a behavioural ring and dividers, then ten cycles of the whole transistor top with a 100 ps reference step at edge 5, `doc/loop_bench.rst`) |
+| band of the RTL's search at N = 12, both runs | | 1 | 0 | 3 | | CI record, loop bench |
+| settling run, settled error and lock time after the first reference edge | 10 ps (bench) | -4.63 ps, 452 ns | -6.79 ps, 708 ns | 4.0 ps, 208 ns | | CI record, loop bench |
+| transistor run, largest error before its step and gap to the settled lock point | | 2.72 ps, -41 ppm | 3.21 ps, -177 ppm | 2.26 ps, 157 ppm | | CI record, loop bench |
+| model_agreement, the worse of the two runs | at most 20 % | 5.98 % | 6.05 % | 7.09 % | not rerun since the loop's repair | CI record, loop bench: step_error_pct, the worse of top_step_error_pct and settle_step_error_pct |
+| top_step_error_pct, the transistor run's five corrections after its step | 20 % | 5.08 % | 5.28 % | 0.98 % | | CI record, loop bench |
+| settle_step_error_pct, the settling run's first cycle and slow tail | 20 % | 5.98 % | 6.05 % | 7.09 % | | CI record, loop bench |
+| the worst wrong model on the settling run (gain ×0.7) | above 20 % | 30.28 % | 32.74 % | 27.85 % | | CI record, loop bench, settle_wrong_gain_low_pct; every wrong model's figure is in the record |
+| power, ring at 3.0 GHz, output 1.5 GHz | at most 20 mW at tt | 1.84 mW | 1.62 mW | 2.24 mW | 2.45 mW (ff_hot, on 1cabd8e) | CI record, loop bench, reference cycles 1 to 4 of the transistor run, before its step |
+| reference_spur, N = 12 | at most -35 dBc at ss_hot | -79.25 dBc | -83.78 dBc | -76.66 dBc | -72.5 dBc (ss_cold, on 1cabd8e) | CI record, loop bench, reference cycles 1 to 4 of the transistor run, before its step |
+| detector reset pulse and wide-flag threshold | about 30 ps (plan) | 44.7 ps, 165 ps | 59.3 ps, 205 ps | 34.6 ps, 140 ps | | CI record, loop bench, wide-flag deck |
 | capacitance, every capacitor at its nominal value | at most 500 pF (own row) | 497 pF | 497 pF | 497 pF | | CI record, capacitance bench |
 | regulator_settle, vreg from power-up, passives +20 % | at most 20 µs (own row) | 17.81 µs | 17.63 µs | 17.83 µs | 17.87 µs (ss_cold) | CI record and make corners, startup bench |
 | preset_charge, C1 preset to 1 % of vpre, passives +20 % | at most 0.25 µs (own row) | 0.1086 µs | 0.1906 µs | 0.0643 µs | 0.136 µs (ss_cold) | CI record and make corners, startup bench |
+| power-good falling threshold in % of vpre, and its delay | | 91.57 %, 2.02 ns | 90.10 %, 2.17 ns | 91.96 %, 1.68 ns | | CI record, startup bench (DC sweeps and a short deck) |
 | duty_low, duty_high, 1.5 GHz into 20 fF, 30 seeds | 48.5 to 51.5 % | 49.49 to 50.47 % | 49.01 to 50.29 % | 49.71 to 50.49 % | 49.25 to 50.61 % (ss_cold) | CI record and make corners, duty bench (schematic, flattened output divider with an offset on every device, `doc/duty_bench.rst`) |
-| logic_bench, logic_cases, logic_reset | 0 failures, at least 10 cases, 0 unknown bits | 0 failures in 29 cases, 0 unknown bits | | | | CI record, logic bench (cocotb and Icarus around the plant, model) |
+| logic_bench, logic_cases, logic_reset | 0 failures, at least 10 cases, 0 unknown bits | 0 failures in 46 cases, 0 unknown bits | | | | CI record, logic bench (cocotb and Icarus around the plant, model) |
+| in-lock half-cycle path, slack on TT and SS cells | positive | 1840.0 and 1786.0 ps | | | | CI record, logic bench (OpenSTA on the synthesised netlist) |
 
-The benches of the same CI run also print the figures below. The record of 74e4597 does not
-hold them, because `make ci-record` began to carry printed figures after that run, so they
-are quoted from its bench logs and are not marked as the CI record. The next record carries
-every printed figure in its section 6.
-
-| figure | tt | ss_hot | ff_cold | ss_cold and ff_hot | run |
-|---|---|---|---|---|---|
-| ring current at 3 GHz (the plan asks about 0.5 to 1 mA) | 1.40 mA, 0.78 mW | 1.30 mA | 1.51 mA | 1.74 mA (ff_hot), 1.17 mA (ss_cold) | bench log of 74e4597 and make corners, ring bench (schematic) |
-| random_jitter with flicker ×0.1 and ×10 | 1.84 and 1.99 ps | 2.10 and 2.33 ps | 1.58 and 1.66 ps | | bench log of 74e4597, model bench (model) |
-| settling run, settled error and lock time after the first reference edge | 6.46 ps, 428 ns | 7.44 ps, 628 ns | 2.00 ps, 208 ns | | bench log of 74e4597, loop bench |
-| transistor run, largest error before its step and gap to the settled lock point | 2.68 ps, 98 ppm | 4.27 ps, -121 ppm | 2.32 ps, 127 ppm | | bench log of 74e4597, loop bench |
-| settle_step_error_pct, the settling run against the model | 2.97 % | 2.18 % | 1.43 % | | bench log of 74e4597, loop bench |
-| power, ring at 3.0 GHz, output 1.5 GHz | | 1.62 mW | 2.21 mW | | bench log of 74e4597, loop bench |
-| reference spur, N = 12 | -79.2 dBc | | -77.2 dBc | | bench log of 74e4597, loop bench |
+The ring's share of the white noise is printed by node (ring_white_NODE_pct). The select
+path's tap gate, group NAND4, group NAND2 and sum NAND4 carry 36.5, 13.1, 14.5 and 4.9 % at tt
+(CI record). Their sensitivity comes from a waveform model that `make jitter-select`
+checks against 25 kicks a node (pending rv21-select-path-sensitivity). The ring current at
+3 GHz is printed by `make ring-bands`: 1.39 mA at tt on bece8d1 (doc/results/ring-bands-tt.txt).
 
 The block and model cases below run outside CI as make targets, and their figures come from
 the second release's ring, regulator and pump, which this release does not change.
@@ -145,15 +151,13 @@ current span and the pump bench's operating point miss at one crossing each, as
 `doc/crossings.rst` and `signoff/pending` list.
 
 The rows still open, and the parts of the specification not built yet, stand in
-`signoff/pending` with their reasons. In the clean-clone run of 74e4597 the loop bench took
-2632.0 to 2817.0 s of CPU a corner, the model bench 719.7 to 802.1 s and its planted fault
-577.3 to 635.0 s (CI record). The whole run took 225.1 CPU minutes and 2996 s of wall time
-(CI record). That is above the allowances and the budget in `doc/cpu_time.rst`, and in that
-run the model bench and its fault still carried the jitter's kick and .noise decks. The duty
-bench holds its CPU allowance at its own step. The ring bench took 855 s over the three
-corners in that run against 600 s, and now measures every band at 0.45 and 0.15 V and the
-end bands at the preset, which took 157 and 195 s standalone at tt against 242 s for the
-three-point bench on the same machine.
+`signoff/pending` with their reasons. In the clean-clone run of 6216d9a the loop bench took
+3211.0 to 4032.0 s of CPU a corner, the jitter bench 695.1 to 741.1 s, the model bench 543.1
+to 650.8 s and its planted fault 294.4 to 350.8 s (CI record). The whole run took 291.0 CPU
+minutes and 3709 s of wall time (CI record). Another run of the model and jitter benches
+shared the machine for about 15 minutes of it. That is above the budget of 180 CPU minutes,
+and the loop bench alone took about 180 over the three corners against its allowance of 95
+(`doc/cpu_time.rst`, pending ci-cpu-budget and loop-bench-time).
 
 The tuning curves of the sixteen bands at tt, seven points a band at 2 ps, are plotted in
 `doc/ring_tuning.png` (`make ring-bands CORNER=tt` on bece8d1, doc/results/ring-bands-tt.txt;
@@ -188,8 +192,8 @@ benches end with a table of each figure beside its row's limit.
 | command | what it does |
 |---|---|
 | `python3 -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest cocotb` | installs numpy, scipy and matplotlib, which `make` uses, and pytest and cocotb for `make test` |
-| `make` | builds the netlists, then runs the model bench at tt (ring table, lock-point plateaus, the RTL's lock-time run) and the jitter bench at tt (the RTL's band at N = 12, lock point, kick and .noise decks), writing their decks to `runs/model/tt` and `runs/jitter/tt` and the phase-noise plot to `runs/jitter/tt/phase_noise.png`; about 14 CPU minutes and 11 minutes of wall time (850 s and 661 s in `make first-run` on 714224d, doc/results/first-run-tt.txt) |
-| `make lock` | the closed-loop bench at tt (band choice, fit, settling run and transistor run), printing one progress line at each stage and every 20 ns of simulated time with the CPU spent so far, then a short summary; its lock plot and log go to `runs/loop/tt`; about 45 CPU minutes and 35 minutes of wall time |
+| `make` | builds the netlists, then runs the model bench at tt (ring table, lock-point plateaus, the RTL's lock-time run) and the jitter bench at tt (the RTL's band at N = 12, lock point, kick and .noise decks), writing their decks to `runs/model/tt` and `runs/jitter/tt` and the phase-noise plot to `runs/jitter/tt/phase_noise.png`; about 20 CPU minutes and 14 minutes of wall time (1221 s of CPU and 847 s of wall time in `make first-run` on 6216d9a, doc/results/first-run-tt.txt, while a CI run shared the machine); the jitter bench's kick decks print nothing for about 4 minutes |
+| `make lock` | the closed-loop bench at tt (band choice, fit, settling run and transistor run), printing one progress line at each stage and every 20 ns of simulated time with the CPU spent so far, then a short summary; its lock plot and log go to `runs/loop/tt`; about 60 CPU minutes (3576.0 s at tt in the CI record) and 40 minutes of wall time |
 | `make test` | builds the netlists, runs the pytest tests, runs `signoff run signoff/ringclock.toml` and prints `signoff/pending` (this is what CI runs) |
 
 Longer runs are make targets whose results are recorded under `doc/results`.
@@ -201,6 +205,8 @@ Longer runs are make targets whose results are recorded under `doc/results`.
 | `make blocks CORNER=c` | the block benches (ring, startup, regulator, pump, dividers) at one corner |
 | `make steps` | the halving record of the ring, model, jitter, duty and startup decks at their corners (`make ring-step`, `make step-model`, `make step-jitter`, `make step-duty`, `make step-startup` one at a time) |
 | `make loop-step` | the halving record of the loop bench's decks at the three CI corners, about 1.5 hours of wall time a corner |
+| `make settle-events CORNER=c` | one try of a settling step that follows the reference and fb edges against the bench's own settling deck, in `doc/results/settle-events-CORNER.txt` |
+| `make jitter-select` | 25 kicks each into the tap gate, group NAND4 and group NAND2 at tt, ss_hot and ff_cold against the jitter bench's waveform model, in `doc/results/jitter-select-CORNER.txt` |
 | `make corners` | every CI bench at ss_cold, ff_hot and the crossings, one run folder a bench and corner, printouts in `doc/results/corner-BENCH-CORNER.txt` |
 | `make first-run` | CI's pip line and `make` in a clone of HEAD with an empty HOME, each printed line stamped with its second, in `doc/results/first-run-tt.txt` |
 | `make ci-record` | the record of the last `signoff run` (figures, verdict, CPU, the whole run's time where `.ci/run` measured it) in `doc/results/ci-run.txt` |
