@@ -526,9 +526,9 @@ the third release's duty and supply work. Each of those stands in signoff/pendin
        wrong.
      - untested, model_agreement
      - Compare the model with the transistor ring after a known phase step.
-     - step_error_pct from the transistor run's 100 ps step over four cycles, scored on the
-       corrections; tests/test_loopmeasure.py fails gain ×1.5 and ×0.7 and C2 ×3; the
-       settling run's figure stays as settle_step_error_pct; CI record.
+     - step_error_pct, the worse of the transistor run's five corrections after its 100 ps
+       step and the settling run's first cycle and slow tail (RV33); tests/test_loop_agreement.py
+       fails every wrong model, and the loop bench prints each wrong model's figure.
    * - RV20
      - 77 % of the jitter is regulator flicker from the default noise parameters.
      - fragile, random_jitter

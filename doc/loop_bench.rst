@@ -956,9 +956,9 @@ run. The table gives the CPU of each part in seconds against the clean-clone CI 
 The band choice now counts four bands where the earlier choice probed two or three, and
 the step of 2 ps pays for the added probes. The fit saves one plateau and the margin of its
 windows. The transistor run holds three cycles fewer, but in this run and in the study it
-cost as much as the thirteen-cycle run of the CI record, so its saving is not shown on this
+cost as much as the thirteen-cycle run of the CI record of 74e4597, so its saving is not shown on this
 machine's load. The settling run is longer than before because it locks 496 ns after the
-first reference edge on band 1, against 428 ns on band 2 in the CI record. The table gives
+first reference edge on band 1, against 428 ns on band 2 in the CI record of 74e4597. The table gives
 the figures of the run.
 
 .. list-table::
