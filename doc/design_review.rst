@@ -839,3 +839,100 @@ finding and the run or test that covers it, with figures from the clean-clone ru
      - The timeout applies at power-up only. After a loss the sequence waits for vreg_ok and
        restarts when it holds.
      - logic bench case brown_out_100us, which outlasts the power-up timeout and relocks
+
+9. Review of the rebuilt ring, reference and regulator
+======================================================
+
+The changed plan of the ring, reference and regulator (changes to the plan, sections 7.1 to
+7.5) was reviewed before design work by one reviewer who read only the specification, the
+plan and that section. The reviewer worked the cases by hand on device figures from small
+decks of the kit's cards (NMOS and PMOS current over VGS and VDS at the five corners, pass
+device leakage, rejection of the pass device alone with the output capacitors). No ring,
+reference or regulator was built for the review, so every ring, jitter and regulator figure
+below is a hand estimate. The fixes are in section 7.6 of the changes to the plan. The table
+gives each finding and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 26 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - RC1
+     - A loop holds k chain inverters, the tap driver and the NAND, always an odd count, so
+       two neighbouring lengths give the same count and the fast end steps from 13 to 15
+       delays, 15.4 %. The reach need at code 0 is then 14.1 % against 12 %.
+     - blocks band_overlap, reach rule
+     - Interpolated codes: two tap drivers of the same polarity on the return node, a
+       grain of about one inverter delay, the stage list fixed after the ring bench.
+     - open, with the ring's rebuild (pending ring-reach, band-reach-budget).
+   * - RC2
+     - If = (vreg - VGS)/Rf rises 1.9 times as fast as vreg in relative terms, so the supply
+       gain is +0.41 to +0.50 %/% before output conductance, not -0.25, and about 0.6 to
+       0.8 %/% with it.
+     - blocks the supply-gain row (RV13)
+     - If forced from a fixed fraction of vreg by an amplifier; heads and feet as two-gate
+       stacks; both step signs measured at three corners before the band plan.
+     - open, with the ring's rebuild (pending ring-supply-gain).
+   * - RC3
+     - The diode's VGS falls 20 to 45 mV from -40 to 105 C, so If rises 8 to 15 % and a
+       weak-inversion It 47 to 50 %: the ring drifts 18 to 23 % at fixed L, against a reach
+       of 12 %.
+     - blocks the reach rule
+     - Both shares forced across ideal resistors, so they follow no VGS; drift recorded by
+       make model-band-drift.
+     - open, with the ring's rebuild (pending band-reach-budget).
+   * - RC4
+     - A degenerated NMOS on vctrl is in weak inversion at 0.20 V (gm·Rt 0.41 lvt, 1.23
+       slvt at tt). The best single-device design gives Kvco/f of 0.96 to 1.45 per volt over
+       corners, outside 0.8 per volt within 20 %.
+     - blocks the bandwidth rows (RV14)
+     - An amplifier on vdd holds a level-shifted vctrl across Rt, the shift cancelled by a
+       matched replica.
+     - open, with the ring's rebuild (pending ring-kvco).
+   * - RC5
+     - Bias lines common to every stage carry the control path's noise into the ring's
+       frequency: about 4.9 ps rms at 75 uA a line (hand estimate), against the ring's
+       1.2 ps.
+     - blocks random_jitter
+     - Control path budgeted by .noise before sizing, 0.6 ps at most; a low-pass on If's
+       input.
+     - open, with the ring's rebuild.
+   * - RC6
+     - The pass device alone at ss_hot (gds 4.8 mS at 1.2 mA, 115 mV across it) gives
+       12.1 dB at 50 MHz with the planned split of 40 and 260 pF, and a one-stage amplifier
+       of gain 10 only 19 to 28 dB at ss_hot (hand estimate).
+     - blocks the regulator's 32 dB and costs supply_jitter
+     - Pass device chosen for 32 dB at ss_hot on a deck with the real amplifier; the pass
+       gate follows vdd; loop gain at 50 MHz; discharge switch for the leakage.
+     - open, with the regulator's rebuild (pending rv9-bleed-output-path).
+   * - RC7
+     - With a 300 Ohm zero resistor the heavy load (ff_cold, 2.5 mA) leaves 23 to 40 degrees
+       of phase margin; with 30 Ohm, 45 to 57 degrees (hand loop model).
+     - costs the regulator's stability
+     - Zero resistor 30 Ohm or less, amplifier current stated, margin shown at ff_cold with
+       2.5 mA, at ss_hot and at the lightest load.
+     - open, with the regulator's rebuild.
+   * - RC8
+     - vref's 1.5 mV becomes 2.06 mV on vreg at k = 1.375, and a one-stage amplifier of gain
+       10 to 20 leaves 2 to 4 mV more at 0.665 V: 4 to 6 mV against 3 mV.
+     - blocks the vreg-over-supply row (RV15)
+     - DC loop gain shown on a deck; vref's noise times k counted in the jitter split.
+     - open, with the reference's and regulator's rebuild (pending rv15-reference-supply).
+   * - RC9
+     - The return node carries sixteen drivers of five devices in series each, and 1 pF on
+       a 75 uA bias line puts its pole near 143 MHz, below the planned 300 MHz.
+     - costs band steps and the loop's phase margin
+     - Return node and bias-line poles sized by current on the ring bench.
+     - open, with the ring's rebuild.
+
+The reviewer also found these sound: the end-band arithmetic (3.1875 and 1.406 GHz); an lvt
+pass device of about 574 fins carries 2.5 mA with 60 mV across it at ss_hot (4.36 uA a fin);
+its leakage with the gate at vdd at ff_hot is 3.37 nA a fin, so a discharge switch below
+10 kOhm holds vreg under 20 mV; the capacitance of the plan is about 457 pF; the ring's power
+at 1.0 to 1.4 mA stays within its 1.5 mW target. The regulator's phase margin with its real
+amplifier, the vreg window of 0.505 to 0.595 V over process and passive spread, and the
+flicker terms were not worked in the review.
