@@ -17,7 +17,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ringclock import measure, sim  # noqa: E402
+from ringclock import bandsearch, measure, sim, tuning  # noqa: E402
 
 # ------------------------------------------------------------------------------------------
 # Bands
@@ -178,50 +178,51 @@ class Schedule:
 # Deck
 # ------------------------------------------------------------------------------------------
 
+BANDS_DECK = ROOT / "benches" / "ring_bands.sp"
+BLOCKS     = ("bias", "ldo", "ring")
+
+
+def fill_deck(template, includes, lines, output):
+    """A deck from its template: the .include block, whole lines by their first word, and
+    the file that wrdata writes.
+
+    Every named line must appear exactly once, so that a renamed source in the template
+    fails here rather than leaving the template's own schedule in the run.
+    """
+    wanted = {key.lower(): line for key, line in lines.items()}
+    found = dict.fromkeys(wanted, 0)
+    out, included, written = [], False, 0
+    for line in template.splitlines():
+        words = line.split()
+        key = words[0].lower() if words else ""
+        if key == ".include":
+            if not included:
+                out.append(includes)
+                included = True
+            continue
+        if key in wanted:
+            found[key] += 1
+            out.append(wanted[key])
+            continue
+        if key == "wrdata" and len(words) > 2:
+            written += 1
+            out.append(" ".join(["wrdata", output] + words[2:]))
+            continue
+        out.append(line)
+    missing = [key for key, count in found.items() if count != 1]
+    if not included or written != 1 or missing:
+        raise sim.SimulationError(
+            f"deck template: {', '.join(missing) or 'no .include or wrdata line'} "
+            "not found exactly once")
+    return "\n".join(out) + "\n"
+
+
 def deck(ctx, schedule, name, tmax):
-    controls = []
-    for bit in range(4):
-        controls.append(f"Vl{bit} ls{bit} 0 pwl({schedule.level_pwl(bit)})")
-        controls.append(f"Rl{bit} ls{bit} l{bit} {CONTROL_OHM}")
-    loads = "\n".join(
-        f"Nlp{index} y{index} ck vreg vreg pmos_lvt l=20n nfin=2 {junctions(2)}\n"
-        f"Nln{index} y{index} ck 0 0 nmos_lvt l=20n nfin=2 {junctions(2)}"
-        for index in (1, 2))
-    return f"""* ring bands {' '.join(str(code) for code in schedule.codes)}
-{ctx.includes("bias", "ldo", "ring")}
-
-* supply and references
-Vsup  vdd 0 {{vdd}}
-Xbias vdd 0 vdd iu ibias vref vpre bias
-Xldo  vdd 0 vdd vref ibias vreg ldo
-Npd   iu iu vdd vdd pmos_lvt l=20n nfin={DIODE_FINS} {junctions(DIODE_FINS)}
-
-* control voltage on the filter's shunt capacitor
-Vctl  vcs 0 pwl({schedule.vctrl_pwl()})
-Rctl  vcs vctrl {VCTRL_OHM}
-Cctl  vctrl 0 {{{VCTRL_FARAD:g}*c_scale}}
-
-* band code and enable
-{chr(10).join(controls)}
-Ven   ens 0 pwl({schedule.enable_pwl()})
-Ren   ens ring_en {CONTROL_OHM}
-
-* ring and the divider inputs it drives
-Vring vreg vring 0
-Xring vring 0 vctrl ring_en l0 l1 l2 l3 ck ring
-Cck   ck 0 {{{CK_LOAD_FARAD:g}*c_scale}}
-{loads}
-
-* A 10 GOhm shunt on every node keeps the operating point out of NaN at ss_cold, where
-* some stack nodes are held by junction leakage alone.
-.options method=trap rshunt=1e10
-.tran {tmax:.4g} {sim.tran_stop(schedule.stop):.12g} 0 {tmax:.4g}
-.control
-run
-wrdata {name}.txt v(xring.n0) v(ck) v(vreg) v(vref) i(vring)
-.endc
-.end
-"""
+    lines = {f"Vl{bit}": f"Vl{bit}   ls{bit} 0 pwl({schedule.level_pwl(bit)})" for bit in range(4)}
+    lines["Vctl"] = f"Vctl  vcs 0 pwl({schedule.vctrl_pwl()})"
+    lines["Ven"] = f"Ven   ens 0 pwl({schedule.enable_pwl()})"
+    lines[".tran"] = f".tran {tmax:.4g} {sim.tran_stop(schedule.stop):.12g} 0 {tmax:.4g}"
+    return fill_deck(BANDS_DECK.read_text(), ctx.includes(*BLOCKS), lines, f"{name}.txt")
 
 
 # ------------------------------------------------------------------------------------------
@@ -463,6 +464,180 @@ def plot(bands, path, corner):
 
 
 # ------------------------------------------------------------------------------------------
+# Supply gain
+# ------------------------------------------------------------------------------------------
+
+SUPPLY_DECK    = ROOT / "benches" / "ring_supply.sp"
+SEARCH_RATIO   = 12
+SUPPLY_SHARE   = 0.01
+SUPPLY_TMAX    = 2e-12
+SUPPLY_START   = 50e-12
+PERIOD_MARGIN  = 1.1
+
+# periods dropped and periods measured on each plateau, by deck
+SUPPLY_PERIODS = (0.5, 2)
+PROBE_PERIODS  = (0.0, 1)
+
+# plateaus of the lock deck around the first estimate, so that one deck holds three within
+# 20 mV of the lock point even when the estimate is 40 mV off
+LOCK_OFFSETS   = (-0.04, -0.02, 0.0, 0.02, 0.04)
+
+
+class SupplyPlateau:
+    def __init__(self, vctrl, step, start, stop, measured):
+        self.vctrl = vctrl
+        self.step = step
+        self.start = start
+        self.stop = stop
+        self.measured = measured
+        self.frequency = None
+        self.supply = None
+        self.control = None
+
+
+def supply_plateaus(settings, period, periods=SUPPLY_PERIODS):
+    """Timed plateaus of (vctrl, supply step) pairs for a ring of at most the given period.
+
+    Each plateau drops the edge, the settling time and the given share of periods, then
+    holds one more period than it measures, so its window always holds enough edges.
+    """
+    drop, count = periods
+    if not settings or not period > 0 or count < 1 or drop < 0:
+        raise measure.MeasurementError("a supply deck needs plateaus, a positive period and "
+                                       "a period to measure")
+    now = SUPPLY_START + EDGE_SECONDS + WARM_PERIODS * period
+    skip = EDGE_SECONDS + SETTLE_SECONDS + drop * period
+    length = skip + (count + 1) * period
+    plateaus = []
+    for vctrl, step in settings:
+        plateaus.append(SupplyPlateau(vctrl, step, now, now + length, count))
+        now += length
+    return plateaus
+
+
+def stepped_pwl(plateaus, value):
+    """PWL text that holds value(plateau) from each plateau's start, moving over one edge."""
+    level = value(plateaus[0])
+    points = [f"0 {level:.6g}"]
+    for plateau in plateaus[1:]:
+        points.append(f"{plateau.start:.9g} {level:.6g} "
+                      f"{plateau.start + EDGE_SECONDS:.9g} {value(plateau):.6g}")
+        level = value(plateau)
+    return " ".join(points)
+
+
+def supply_deck(ctx, code, plateaus, follow, tmax, name):
+    levels = code_levels(code)
+    lines = {".param": " ".join([".param"] + [f"l{bit}={levels[bit]}" for bit in range(4)]
+                                + [f"follow={int(follow)}"]),
+             "Vctl": f"Vctl  vcs vfollow pwl({stepped_pwl(plateaus, lambda p: p.vctrl)})",
+             "Vstep": f"Vstep vring vreg pwl({stepped_pwl(plateaus, lambda p: p.step)})",
+             "Ven": f"Ven   ens 0 pwl(0 0 {SUPPLY_START:.9g} 0 "
+                    f"{SUPPLY_START + EDGE_SECONDS:.9g} {{vdd}})",
+             ".tran": f".tran {tmax:.4g} {sim.tran_stop(plateaus[-1].stop):.12g} 0 {tmax:.4g}"}
+    return fill_deck(SUPPLY_DECK.read_text(), ctx.includes(*BLOCKS), lines, f"{name}.txt")
+
+
+def run_supply(ctx, code, settings, period, periods, follow=False, tmax=SUPPLY_TMAX,
+               name="supply"):
+    """Frequency, ring supply and vctrl on each plateau of one band."""
+    plateaus = supply_plateaus(settings, period, periods)
+    sim.run_deck(ctx.directory, name, supply_deck(ctx, code, plateaus, follow, tmax, name))
+    time, values = sim.read_wrdata(ctx.directory / f"{name}.txt", 3)
+    sim.require_end(time, plateaus[-1].stop, name)
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    time, values = time[keep], values[keep]
+    ring_node, supply, control = values.T
+    for plateau in plateaus:
+        start = plateau.start + EDGE_SECONDS + SETTLE_SECONDS + periods[0] * period
+        plateau.supply = window_mean(time, supply, start, plateau.stop)
+        plateau.control = window_mean(time, control, start, plateau.stop)
+        try:
+            plateau.frequency = measure.window_frequency(
+                time, ring_node, 0.5 * plateau.supply, start, plateau.stop, plateau.measured)
+        except measure.MeasurementError as error:
+            raise measure.MeasurementError(f"{name}: band {code}: {error}") from error
+    return plateaus
+
+
+def search_band(ctx, bands, tmax=SUPPLY_TMAX):
+    """The RTL's band for N = 12, each counted band probed with vctrl held at vpre.
+
+    A band whose ends at 0.15 and 0.45 V both count on one side of W takes the same branch
+    of the bisection at vpre, so it is counted at its nearer end instead of being probed.
+    The pair that the search compares last is always probed, and the search repeated when
+    it was not.
+    """
+    probes, bounds, forced = {}, {}, set()
+
+    def count(code):
+        band = bands[code]
+        top = bandsearch.window_count(float(np.max(band.frequencies)), SEARCH_RATIO)
+        bottom = bandsearch.window_count(float(np.min(band.frequencies)), SEARCH_RATIO)
+        if code not in forced and (top < bandsearch.WINDOW or bottom >= bandsearch.WINDOW):
+            bounds[code] = top if top < bandsearch.WINDOW else bottom
+            return bounds[code]
+        if code not in probes:
+            period = PERIOD_MARGIN / float(np.min(band.frequencies))
+            probes[code] = run_supply(ctx, code, [(0.0, 0.0)], period, PROBE_PERIODS, True,
+                                      tmax, f"search_b{code}")[0]
+        return bandsearch.window_count(probes[code].frequency, SEARCH_RATIO)
+
+    while True:
+        bounds.clear()
+        code, trials = bandsearch.rtl_search(count)
+        compared = {band for band, _ in trials[-2:]}
+        if not compared & bounds.keys():
+            break
+        forced |= compared
+    for band, reading in trials:
+        if band in bounds:
+            print(f"  search N {SEARCH_RATIO}: band {band:2d} reads {reading} at its end "
+                  f"({bands[band].frequencies[0] / 1e9:.4f} to "
+                  f"{bands[band].frequencies[-1] / 1e9:.4f} GHz)", file=sys.stderr)
+            continue
+        probe = probes[band]
+        print(f"  search N {SEARCH_RATIO}: band {band:2d} {probe.frequency / 1e9:.4f} GHz at "
+              f"vpre {probe.control:.4f} V, reads {reading}", file=sys.stderr)
+    return code, probes[code]
+
+
+def lock_point(ctx, band, probe, tmax=SUPPLY_TMAX):
+    """Lock point and local slope of a band at the target, from plateaus within 20 mV."""
+    target = SEARCH_RATIO * bandsearch.FREF
+    known = {volt: float(freq) for volt, freq in zip(band.volts, band.frequencies)}
+    known[round(probe.control, 4)] = probe.frequency
+    centre = round(tuning.recentre(known, target), 4)
+    plateaus = run_supply(ctx, band.code, [(centre + offset, 0.0) for offset in LOCK_OFFSETS],
+                          PERIOD_MARGIN / target, PROBE_PERIODS, False, tmax,
+                          f"lock_b{band.code}")
+    points = {round(plateau.vctrl, 4): plateau.frequency for plateau in plateaus}
+    return tuning.local_gain(points, target)
+
+
+def supply_figures(ctx, bands, tmax=SUPPLY_TMAX):
+    """ring_supply_gain at the RTL's band for N = 12, at its lock point."""
+    code, probe = search_band(ctx, {band.code: band for band in bands}, tmax)
+    band = bands[code]
+    vctrl, slope = lock_point(ctx, band, probe, tmax)
+    step = SUPPLY_SHARE * float(np.mean(band.vregs))
+    period = PERIOD_MARGIN / (SEARCH_RATIO * bandsearch.FREF)
+    nominal, up, down = run_supply(ctx, code, [(vctrl, 0.0), (vctrl, step), (vctrl, -step)],
+                                   period, SUPPLY_PERIODS, False, tmax, f"supply_b{code}")
+    gain_up, gain_down, gain = measure.supply_gain(
+        nominal.frequency, up.frequency, down.frequency,
+        nominal.supply, up.supply, down.supply)
+    print(f"  supply step at band {code}, lock point {vctrl:.4f} V "
+          f"(Kvco/f {slope / nominal.frequency:.3f}/V): {nominal.frequency / 1e9:.4f} GHz at "
+          f"{nominal.supply:.4f} V; up {100 * (up.supply / nominal.supply - 1):+.3f} % moves "
+          f"{100 * (up.frequency / nominal.frequency - 1):+.3f} % ({gain_up:.3f}); down "
+          f"{100 * (down.supply / nominal.supply - 1):+.3f} % moves "
+          f"{100 * (down.frequency / nominal.frequency - 1):+.3f} % ({gain_down:.3f})",
+          file=sys.stderr)
+    return {"ring_supply_gain": gain}
+
+
+# ------------------------------------------------------------------------------------------
 # Step study
 # ------------------------------------------------------------------------------------------
 
@@ -601,6 +776,8 @@ def main(argv=None):
     parser.add_argument("--plot", default=None, help="write the tuning curves to this PNG")
     parser.add_argument("--step", type=float, default=BAND_TMAX * 1e12,
                         help="maximum time step of the band decks in ps")
+    parser.add_argument("--supply-step", type=float, default=SUPPLY_TMAX * 1e12,
+                        help="maximum time step of the search, lock and supply decks in ps")
     parser.add_argument("--step-study", action="store_true",
                         help="every band at the step and at half of it, with each figure's move")
     parser.add_argument("--jobs", type=int, default=GROUPS,
@@ -628,10 +805,13 @@ def main(argv=None):
     try:
         bands = run_all(ctx, list(range(len(BAND_TAPS))), step, jobs=jobs, points=points)
         result = figures(bands, ctx.vdd, args.curves)
-    except (sim.SimulationError, measure.MeasurementError) as error:
+        band_cpu = cpu_seconds()
+        result.update(supply_figures(ctx, bands, args.supply_step * 1e-12))
+    except (sim.SimulationError, measure.MeasurementError, tuning.TuningError) as error:
         print(f"ring: {error}", file=sys.stderr)
         return 1
-    print(f"ring: ngspice cpu {cpu_seconds():.0f} s (user and system), "
+    print(f"ring: ngspice cpu {cpu_seconds():.0f} s (user and system), of which the band "
+          f"decks {band_cpu:.0f} s and the supply gain {cpu_seconds() - band_cpu:.0f} s; "
           f"wall {clock.time() - started:.0f} s", file=sys.stderr)
 
     write_table(bands, ctx.directory / "ring_bands.txt")

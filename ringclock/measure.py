@@ -177,6 +177,22 @@ def secant_gains(volts, frequencies):
     return np.diff(frequencies) / np.diff(volts) / (0.5 * (frequencies[1:] + frequencies[:-1]))
 
 
+def supply_gain(f_nominal, f_up, f_down, v_nominal, v_up, v_down):
+    """Frequency move in percent per percent of supply, up and down, and the worse of the two.
+
+    Each move is taken against the nominal plateau and divided by the supply's own measured
+    move, so a step that lands off 1 % still reads per percent.
+    """
+    f_nominal, f_up, f_down = _positive(f_nominal, f_up, f_down)
+    v_nominal, v_up, v_down = _positive(v_nominal, v_up, v_down)
+    if not v_down < v_nominal < v_up:
+        raise MeasurementError(f"supply plateaus {v_down:.5g}, {v_nominal:.5g} and {v_up:.5g} V "
+                               "do not step down and up from the nominal one")
+    up = (f_up / f_nominal - 1) / (v_up / v_nominal - 1)
+    down = (f_down / f_nominal - 1) / (v_down / v_nominal - 1)
+    return float(up), float(down), float(max(abs(up), abs(down)))
+
+
 # ------------------------------------------------------------------------------------------
 # Step convergence
 # ------------------------------------------------------------------------------------------

@@ -258,3 +258,45 @@ def test_grid_share_refuses_garbled_input():
         measure.grid_share([200e-12], 0.0)
     with pytest.raises(measure.MeasurementError):
         measure.grid_share([200e-12], 4e-12, 0.5)
+
+
+# ------------------------------------------------------------------------------------------
+# Supply gain
+# ------------------------------------------------------------------------------------------
+
+def test_supply_gain_of_known_moves():
+    up, down, worst = measure.supply_gain(3.0e9, 3.048e9, 2.961e9, 0.55, 0.5555, 0.5445)
+    assert up == pytest.approx(1.6, rel=1e-9)
+    assert down == pytest.approx(1.3, rel=1e-9)
+    assert worst == pytest.approx(1.6, rel=1e-9)
+
+
+def test_supply_gain_takes_the_worse_step_either_way():
+    _, _, worst = measure.supply_gain(3.0e9, 3.039e9, 2.952e9, 0.55, 0.5555, 0.5445)
+    assert worst == pytest.approx(1.6, rel=1e-9)
+    _, _, worst = measure.supply_gain(3.0e9, 3.048e9, 2.961e9, 0.55, 0.5555, 0.5445)
+    assert worst == pytest.approx(1.6, rel=1e-9)
+
+
+def test_supply_gain_keeps_the_sign_of_a_falling_ring():
+    up, down, worst = measure.supply_gain(3.0e9, 2.97e9, 3.03e9, 0.55, 0.5555, 0.5445)
+    assert up == pytest.approx(-1.0, rel=1e-9)
+    assert down == pytest.approx(-1.0, rel=1e-9)
+    assert worst == pytest.approx(1.0, rel=1e-9)
+
+
+def test_supply_gain_reads_per_percent_of_the_measured_step():
+    _, _, worst = measure.supply_gain(3.0e9, 3.096e9, 2.904e9, 0.55, 0.561, 0.539)
+    assert worst == pytest.approx(1.6, rel=1e-9)
+
+
+@pytest.mark.parametrize("values", [
+    (3.0e9, 3.05e9, 2.95e9, 0.55, 0.5445, 0.5555),
+    (3.0e9, 3.05e9, 2.95e9, 0.55, 0.55, 0.5445),
+    (0.0, 3.05e9, 2.95e9, 0.55, 0.5555, 0.5445),
+    (3.0e9, float("nan"), 2.95e9, 0.55, 0.5555, 0.5445),
+    (3.0e9, 3.05e9, 2.95e9, -0.55, 0.5555, 0.5445),
+])
+def test_supply_gain_refuses_garbled_plateaus(values):
+    with pytest.raises(measure.MeasurementError):
+        measure.supply_gain(*values)
