@@ -622,8 +622,13 @@ def supply_figures(ctx, bands, tmax=SUPPLY_TMAX):
     vctrl, slope = lock_point(ctx, band, probe, tmax)
     step = SUPPLY_SHARE * float(np.mean(band.vregs))
     period = PERIOD_MARGIN / (SEARCH_RATIO * bandsearch.FREF)
-    nominal, up, down = run_supply(ctx, code, [(vctrl, 0.0), (vctrl, step), (vctrl, -step)],
-                                   period, SUPPLY_PERIODS, False, tmax, f"supply_b{code}")
+    # Each supply level is its own deck that starts from its own operating point, so that a
+    # slow node of the control path (a low-pass on the ring's supply) is settled from the
+    # start and the gain is the static one.
+    nominal, up, down = (
+        run_supply(ctx, code, [(vctrl, offset)], period, SUPPLY_PERIODS, False, tmax,
+                   f"supply_b{code}_{label}")[0]
+        for label, offset in (("nominal", 0.0), ("up", step), ("down", -step)))
     gain_up, gain_down, gain = measure.supply_gain(
         nominal.frequency, up.frequency, down.frequency,
         nominal.supply, up.supply, down.supply)

@@ -2,10 +2,10 @@
 * ring_supply.sp : one ring band on a stepped supply
 * ==========================================================================================
 
-* Runs band 2 at 0.30 V on its own supply, then 1 % above and 1 % below it, from
-* runs/ring/tt after one tt run of the ring bench. The bench fills in its own header, cells,
-* band code, follow, control and supply schedules and step. With follow=1 vctrl is held at
-* the bias's vpre plus the control schedule, as the preset holds it during the band search.
+* Runs band 2 at 0.30 V with its supply 1 % above vreg, from runs/ring/tt after one tt run
+* of the ring bench. The bench fills in its own header, cells, band code, follow, control
+* and supply schedules and step. With follow=1 vctrl is held at the bias's vpre plus the
+* control schedule, as the preset holds it during the band search.
 .include "../runs/ring/tt/header.spice"
 .include "../runs/ring/tt/cells.spice"
 .include "../build/blocks/bias.sp"
@@ -51,9 +51,8 @@ Ren   ens ring_en 100
 * Ring on a stepped supply, and the divider inputs it drives
 * ------------------------------------------------------------------------------------------
 
-* The step sits between the regulator and the ring alone, so the divider loads stay on
-* vreg and the regulator's own loop never sees the step.
-Vstep vring vreg pwl(0 0 1.5e-09 0 1.52e-09 0.00558 2.7e-09 0.00558 2.72e-09 -0.00558)
+* The step sits between the regulator and the ring alone, so the divider loads stay on vreg.
+Vstep vring vreg pwl(0 0.00558)
 Xring vring 0 vctrl ring_en l0 l1 l2 l3 ck ring
 Cck   ck 0 {2e-15*c_scale}
 Nlp1  y1 ck vreg vreg pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07
@@ -68,7 +67,7 @@ Nln2  y2 ck 0 0 nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-0
 * A 10 GOhm shunt on every node keeps the operating point out of NaN at ss_cold, where
 * some stack nodes are held by junction leakage alone.
 .options method=trap rshunt=1e10
-.tran 1e-12 3.9e-09 0 1e-12
+.tran 2e-12 1.6e-09 0 2e-12
 .control
 run
 wrdata ring_supply.txt v(xring.n0) v(vring) v(vctrl)
