@@ -80,6 +80,12 @@ run to the next. Scaled to the 855 s of the clean-clone run, the bench should ta
 11.5 CPU minutes over three corners against its allowance of 10. It has not been timed in a
 clean-clone run.
 
+The ring's supply gain at the RTL's band for N = 12 (Ring bench, section 3) adds two search
+probes, a five-plateau lock deck and three supply decks to the bench, 12.8 ns at a 2 ps step.
+Standalone at tt on commit 78c344f it took 81 s of ngspice CPU beside 205 s for the band
+decks, which read 213 s on cdd6af0 before the decks moved into files. The supply gain has
+not been timed in a clean-clone run.
+
 The jitter bench now runs apart from the model bench, and the filter fault reruns the model
 bench alone. One `signoff sim` run of each at tt, on the tree of commit e115ab1 with that
 split, took 423.4 s for the model bench (ring table 203.7 s, lock points 215.1 s, pump
@@ -289,7 +295,8 @@ These run as make targets, and their printouts are kept in doc/results.
        are the jitter bench's kick decks (220 s) and band choice (75 s)
      - make first-run (doc/results/first-run-tt.txt)
    * - ring curves at tt, seven vctrl points a band at 2 ps
-     - 767 s (ngspice) on commit bece8d1
+     - 1052 s (ngspice) on commit 78c344f, of which 950 s the band decks and 103 s the
+       supply gain, on a shared machine (767 s on bece8d1, before the supply gain)
      - make ring-bands CORNER=tt
    * - make corners on commit 1cabd8e, every CI bench at ss_cold, ff_hot and the three
        crossings

@@ -255,7 +255,7 @@ does the rest of RV10 after its replica loop. They stand in signoff/pending unti
      - blocks random_jitter
      - The ring is sized from the jitter budget: 19 elements of 96 p and 144 n lvt fins
        over a two-gate starved foot, 1.40 mA at 3 GHz at tt.
-     - make ring-bands, which prints the ring current at 3 GHz (1.39 mA at tt on bece8d1,
+     - make ring-bands, which prints the ring current at 3 GHz (1.39 mA at tt on 78c344f,
        doc/results/ring-bands-tt.txt). The jitter is 1.59 to 2.12 ps rms at the three CI corners (CI
        record), an estimate from device noise.
    * - RV2

@@ -122,7 +122,7 @@ The ring's share of the white noise is printed by node (ring_white_NODE_pct). Th
 path's tap gate, group NAND4, group NAND2 and sum NAND4 carry 36.5, 13.1, 14.5 and 4.9 % at tt
 (CI record). Their sensitivity comes from a waveform model that `make jitter-select`
 checks against 25 kicks a node (pending rv21-select-path-sensitivity). The ring current at
-3 GHz is printed by `make ring-bands`: 1.39 mA at tt on bece8d1 (doc/results/ring-bands-tt.txt).
+3 GHz is printed by `make ring-bands`: 1.39 mA at tt on 78c344f (doc/results/ring-bands-tt.txt).
 
 The block and model cases below run outside CI as make targets, and their figures come from
 the second release's ring, regulator and pump, which this release does not change.
@@ -160,7 +160,7 @@ and the loop bench alone took about 180 over the three corners against its allow
 (`doc/cpu_time.rst`, pending ci-cpu-budget and loop-bench-time).
 
 The tuning curves of the sixteen bands at tt, seven points a band at 2 ps, are plotted in
-`doc/ring_tuning.png` (`make ring-bands CORNER=tt` on bece8d1, doc/results/ring-bands-tt.txt;
+`doc/ring_tuning.png` (`make ring-bands CORNER=tt` on 78c344f, doc/results/ring-bands-tt.txt;
 schematic, with the bias and regulator in transistors), and the phase noise by source
 at tt in `doc/phase_noise.png`, from the run of `make model-sweep CORNER=tt` on 74e4597
 (doc/results/model-sweep-tt.txt; model, from the .noise and impulse-sensitivity runs of the
@@ -210,7 +210,7 @@ Longer runs are make targets whose results are recorded under `doc/results`.
 | `make corners` | every CI bench at ss_cold, ff_hot and the crossings, one run folder a bench and corner, printouts in `doc/results/corner-BENCH-CORNER.txt` |
 | `make first-run` | CI's pip line and `make` in a clone of HEAD with an empty HOME, each printed line stamped with its second, in `doc/results/first-run-tt.txt` |
 | `make ci-record` | the record of the last `signoff run` (figures, verdict, CPU, the whole run's time where `.ci/run` measured it) in `doc/results/ci-run.txt` |
-| `make ring-bands CORNER=c` | every band at seven vctrl points and 2 ps at one corner, with each band's reach, Kvco/f, the band steps and the ring current at 3 GHz, and the tuning plot from tt |
+| `make ring-bands CORNER=c` | every band at seven vctrl points and 2 ps at one corner, with each band's reach, least and greatest Kvco/f between neighbouring points, the band steps, the ring current at 3 GHz and the ring's supply gain at the RTL's band for N = 12, and the tuning plot from tt (`doc/ring_bench.rst`) |
 | `make regulator-corners` | the regulator bench with the ring as its load at every corner |
 | `make pump-corners` | the detector, pump and filter bench at every corner |
 | `make crossings` | each block's shortest bench at the crossing corners of `ringclock/crossings.toml` |
