@@ -81,7 +81,7 @@ run to the next. Scaled to the 855 s of the clean-clone run, the bench should ta
 clean-clone run.
 
 The ring's supply gain at the RTL's band for N = 12 (Ring bench, section 3) adds two search
-probes, a five-plateau lock deck and three supply decks to the bench, 12.8 ns at a 2 ps step.
+probes, a five-plateau lock deck and three supply decks to the bench, 13.9 ns at a 2 ps step.
 Standalone at tt on commit 78c344f it took 81 s of ngspice CPU beside 205 s for the band
 decks, which read 213 s on cdd6af0 before the decks moved into files. The supply gain has
 not been timed in a clean-clone run.
