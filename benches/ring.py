@@ -479,7 +479,8 @@ SUPPLY_PERIODS = (0.5, 2)
 PROBE_PERIODS  = (0.0, 1)
 
 # plateaus of the lock deck around the first estimate, so that one deck holds three within
-# 20 mV of the lock point even when the estimate is 40 mV off
+# 20 mV of the lock point, and the lock within 10 mV of their middle, when the estimate is
+# up to 30 mV off
 LOCK_OFFSETS   = (-0.04, -0.02, 0.0, 0.02, 0.04)
 
 
@@ -612,7 +613,12 @@ def lock_point(ctx, band, probe, tmax=SUPPLY_TMAX):
                           PERIOD_MARGIN / target, PROBE_PERIODS, False, tmax,
                           f"lock_b{band.code}")
     points = {round(plateau.vctrl, 4): plateau.frequency for plateau in plateaus}
-    return tuning.local_gain(points, target)
+    vctrl, slope = tuning.local_gain(points, target)
+    low, high = min(END_POINTS), max(END_POINTS)
+    if not low <= vctrl <= high:
+        raise measure.MeasurementError(f"band {band.code} locks at {vctrl:.4f} V, outside "
+                                       f"{low} to {high} V")
+    return vctrl, slope
 
 
 def supply_figures(ctx, bands, tmax=SUPPLY_TMAX):

@@ -6,6 +6,8 @@ import importlib.util
 import pathlib
 import re
 
+import numpy as np
+
 import pytest
 
 from ringclock import sim
@@ -202,3 +204,53 @@ def test_search_keeps_the_band_of_the_full_search(monkeypatch, shift):
     at_vpre = [frequency * shift for frequency in TT_BANDS]
     code, _, _ = search(monkeypatch, at_vpre, 0.13)
     assert code == full_search(at_vpre)
+
+
+# ------------------------------------------------------------------------------------------
+# Lock point
+# ------------------------------------------------------------------------------------------
+
+def lock_of(monkeypatch, curve, band_volts=(0.15, 0.45), vpre=0.30):
+    def run_supply(ctx, code, settings, period, periods, follow, tmax, name):
+        assert not follow and len(settings) == len(bench.LOCK_OFFSETS)
+        plateaus = []
+        for vctrl, step in settings:
+            plateau = bench.SupplyPlateau(vctrl, step, 0.0, 1.0, 1)
+            plateau.frequency = curve(vctrl)
+            plateaus.append(plateau)
+        return plateaus
+
+    monkeypatch.setattr(bench, "run_supply", run_supply)
+    band = bench.Band(1)
+    band.volts = list(band_volts)
+    band.frequencies = [curve(volt) for volt in band_volts]
+    probe = bench.SupplyPlateau(0.0, 0.0, 0.0, 1.0, 1)
+    probe.frequency, probe.control = curve(vpre), vpre
+    return bench.lock_point(context(), band, probe)
+
+
+def test_lock_point_of_a_straight_band(monkeypatch):
+    vctrl, slope = lock_of(monkeypatch, lambda v: 3.0e9 * (1 + 1.3 * (v - 0.25)))
+    assert vctrl == pytest.approx(0.25, abs=1e-6)
+    assert slope == pytest.approx(3.9e9, rel=1e-6)
+
+
+def test_lock_point_of_a_band_bent_off_its_estimate(monkeypatch):
+    # steep near 0.25 V and flat at the ends, so the straight lines miss by about 20 mV
+    curve = lambda v: 3.0e9 * (1 + 0.12 * np.tanh((v - 0.25) / 0.06))
+    vctrl, slope = lock_of(monkeypatch, curve)
+    assert vctrl == pytest.approx(0.25, abs=1e-3)
+    assert slope == pytest.approx(6.0e9, rel=0.05)
+
+
+def test_lock_point_refuses_a_band_that_misses_the_target(monkeypatch):
+    with pytest.raises(bench.measure.MeasurementError):
+        lock_of(monkeypatch, lambda v: 2.0e9 * (1 + 1.3 * (v - 0.25)))
+
+
+def test_lock_point_refuses_an_estimate_too_far_off(monkeypatch):
+    # nearly flat up to 0.40 V and steep above it, so the straight line from vpre misses
+    # the lock at 0.42 V by 52 mV
+    curve = lambda v: 3.0e9 * (0.9 + 0.2 * (v - 0.3) if v < 0.4 else 0.92 + 4 * (v - 0.4))
+    with pytest.raises(bench.tuning.TuningError):
+        lock_of(monkeypatch, curve)
