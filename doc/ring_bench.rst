@@ -158,5 +158,11 @@ periods after a whole period read 1.660 at 2 ps. The jitter bench's 10 mV step o
 (commit bc1e59b, Random jitter estimate, section 8) gives 8.887 GHz/V, which is 1.65 %/% at
 3.0 GHz and 0.557 V.
 
+The supply decks of commit cd3d444 stepped the supply within one deck, after a nominal
+plateau that followed the warm-up. There the up and down steps read 1.632 and 1.709 at 2 ps
+(1.628 and 1.714 at 1 ps), and 1.648 and 1.645 with three periods after a whole one, so the
+nominal plateau was still settling. A deck for each level shares its history with the
+others, and its two steps agree within 1 %.
+
 Only tt was run. The supply gain has not been run at ss_hot or ff_cold, and the step study
 (`make ring-step`) was not run again, since the band decks did not change.
