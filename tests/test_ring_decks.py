@@ -254,3 +254,11 @@ def test_lock_point_refuses_an_estimate_too_far_off(monkeypatch):
     curve = lambda v: 3.0e9 * (0.9 + 0.2 * (v - 0.3) if v < 0.4 else 0.92 + 4 * (v - 0.4))
     with pytest.raises(bench.tuning.TuningError):
         lock_of(monkeypatch, curve)
+
+
+def test_lock_point_of_an_end_band_with_a_plateau_beside_vpre(monkeypatch):
+    # an end band's own 0.30 V plateau reads 0.3 % slow against the probe at 0.2997 V
+    curve = lambda v: 3.0e9 * (1 + 1.3 * (v - 0.25))
+    slow = lambda v: curve(v) * (0.997 if abs(v - 0.30) < 1e-9 else 1.0)
+    vctrl, _ = lock_of(monkeypatch, slow, band_volts=(0.15, 0.30, 0.45), vpre=0.2997)
+    assert vctrl == pytest.approx(0.25, abs=1e-6)
