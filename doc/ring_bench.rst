@@ -164,5 +164,47 @@ plateau that followed the warm-up. There the up and down steps read 1.632 and 1.
 nominal plateau was still settling. A deck for each level shares its history with the
 others, and its two steps agree within 1 %.
 
-Only tt was run. The supply gain has not been run at ss_hot or ff_cold, and the step study
-(`make ring-step`) was not run again, since the band decks did not change.
+5. Supply gain at the CI corners
+================================
+
+The table gives the supply gain of `python3 benches/ring.py --corner CORNER` at the three CI
+corners, schematic. tt is the run of section 4. ff_cold ran on commit 78c344f, and ss_hot on
+commit ce7d257, after the first run there stopped on its end band
+(doc/failures/ring-supply-end-band.rst). The change of ce7d257 touches end bands alone, so the
+ff_cold run stands. The band figures of every run read as the CI record gives them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - band kept, counts at vpre
+     - lock point, Kvco/f
+     - up step, gain
+     - down step, gain
+     - ring_supply_gain
+     - CPU, band decks and supply gain
+   * - tt
+     - 1 (34 against 30 on band 2)
+     - 0.2504 V, 1.359 per volt
+     - +0.988 %, 1.651
+     - -0.987 %, 1.665
+     - 1.665
+     - 205 s and 81 s
+   * - ss_hot
+     - 0 (34 against 29 on band 1)
+     - 0.2333 V, 1.121 per volt
+     - +0.972 %, 1.430
+     - -0.971 %, 1.439
+     - 1.439
+     - 304 s and 106 s
+   * - ff_cold
+     - 3 (31 against 34 on band 2)
+     - 0.3130 V, 1.377 per volt
+     - +0.992 %, 1.614
+     - -0.990 %, 1.729
+     - 1.729
+     - 267 s and 132 s
+
+The ff_cold steps differ by 7 %, against 1 % at the other corners, and that has not been
+looked into. The step study of the band decks (`make ring-step`) was not run again, since
+those decks did not change, and no run went through signoff itself.
