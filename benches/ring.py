@@ -482,7 +482,7 @@ PROBE_PERIODS  = (0.0, 1)
 # 20 mV of the lock point, and the lock within 10 mV of their middle, when the estimate is
 # up to 30 mV off
 LOCK_OFFSETS   = (-0.04, -0.02, 0.0, 0.02, 0.04)
-PROBE_NEIGHBOUR = 0.01
+NEAR_PROBE     = 0.01
 
 
 class SupplyPlateau:
@@ -610,7 +610,7 @@ def lock_point(ctx, band, probe, tmax=SUPPLY_TMAX):
     # The end bands hold a plateau at 0.30 V as well, a fraction of a millivolt from vpre and
     # at the coarser step, so a band plateau that near the probe gives way to it.
     known = {volt: float(freq) for volt, freq in zip(band.volts, band.frequencies)
-             if abs(volt - probe.control) > PROBE_NEIGHBOUR}
+             if abs(volt - probe.control) > NEAR_PROBE}
     known[round(probe.control, 4)] = probe.frequency
     centre = round(tuning.recentre(known, target), 4)
     plateaus = run_supply(ctx, band.code, [(centre + offset, 0.0) for offset in LOCK_OFFSETS],
