@@ -176,6 +176,18 @@ The delay is at vctrl = 0.30 V.
      - 0.652 to 0.874
      - 1.34
      - +0.25 / +0.27
+   * - 8
+     - fixed and tuned stacks in parallel, 8 and 4 fins, on their own lines (section 4)
+     - 20.14
+     - 0.590 to 1.156
+     - 1.96
+     - +0.13 / +0.16
+   * - 8a
+     - as attempt 8, tuned diode of 1 fin instead of 3
+     - 16.33
+     - 0.255 to 1.595
+     - 6.26
+     - +0.53 / +0.56
 
 Attempts 1 and 2 fail on both rows, because If rises faster than vreg (attempt 1 had its
 starving devices next to the output, where their drains load it). The degenerated NMOS is in
@@ -227,7 +239,51 @@ the lines are common to every stage, the noise does not average over the stages,
 needs the fixed share's noise filtered far below the loop bandwidth, which a single line for
 both shares cannot do, because It's line must keep its pole above 300 MHz. A fixed share on
 its own heavily filtered gate line (a second foot per inverter), with the tuned share kept
-small on a wide line, is the next attempt.
+small on a wide line, was tried as attempt 8.
+
+In attempt 8 every inverter holds a fixed head and foot stack of 8 fins and a tuned stack of
+4 fins in parallel. The fixed share feeds a 6-fin diode stack, and its two lines reach the
+stacks through 10 MOhm and 2 pF each (8 kHz), 4 pF in all. The tuned share feeds its own
+3-fin diode stack, whose lines carry 0.3 pF each. A .noise run of the tuned line alone (If
+removed, 11.9 uA in its diode) at tt gives S_I / I^2 of 5.7e-15 per Hz at 1 MHz, 4.8e-15 at
+10 MHz and 1.9e-15 at 100 MHz, taken over the whole 38.2 uA, and 2.1 ps rms by the same
+integral. The fixed line's residue above its 8 kHz pole was not simulated. The figures of
+attempt 8 at the three corners are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f at 0.30 V (GHz)
+     - Delay an inverter (ps)
+     - Kvco/f at 0.15 / 0.30 / 0.45 V (per volt)
+     - Greatest to least Kvco/f
+     - Supply gain up / down (%/%)
+   * - tt
+     - 3.547
+     - 20.14
+     - 1.156 / 0.852 / 0.590
+     - 1.96
+     - +0.13 / +0.16
+   * - ss_hot
+     - 2.948
+     - 24.23
+     - 1.150 / 0.823 / 0.606
+     - 1.90
+     - +0.13 / +0.15
+   * - ff_cold
+     - 4.170
+     - 17.13
+     - 1.141 / 0.893 / 0.616
+     - 1.85
+     - +0.17 / +0.21
+
+The tuned line spreads Kvco/f to nearly 2:1, because its copy from vdd feeds a diode whose
+voltage rises with It, so the copy loses Vds as vctrl rises. A denser diode (attempt 8a)
+makes this far worse. The copy needs a cascode, or its Vds matched to its reference's, before
+the tuned line can be kept. Even then the tuned line alone stays near 2 ps at this current,
+and about 1 ps at the 1/8 share by scaling, so its diode and copies need source degeneration
+as well, which the headroom of vreg and vdd limits.
 
 5. Consequences for the band plan
 ---------------------------------
