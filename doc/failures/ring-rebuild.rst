@@ -278,12 +278,15 @@ attempt 8 at the three corners are given in the table below.
      - 1.85
      - +0.17 / +0.21
 
-The tuned line spreads Kvco/f to nearly 2:1, because its copy from vdd feeds a diode whose
-voltage rises with It, so the copy loses Vds as vctrl rises. A denser diode (attempt 8a)
-makes this far worse. The copy needs a cascode, or its Vds matched to its reference's, before
-the tuned line can be kept. Even then the tuned line alone stays near 2 ps at this current,
-and about 1 ps at the 1/8 share by scaling, so its diode and copies need source degeneration
-as well, which the headroom of vreg and vdd limits.
+The tuned line spreads Kvco/f to nearly 2:1, against 1.34 for the kept element with the same
+shares, and the cause is not yet known. The tuned copy from vdd loses Vds as its diode's
+voltage rises with It, but making the reference and the copy two-gate stacks of 16 fins left
+the spread at 2.08 (tt, 20.13 ps, 0.543 to 1.126 per volt, +0.13/+0.16 %/%). The next
+suspect is the tuned feet's own Vds against their diode's, which matters most at 0.15 V,
+where the 3-fin diode runs at 1.5 uA a fin in weak inversion. A denser diode (attempt 8a)
+makes the spread far worse. Even with its shape mended, the tuned line alone stays near
+2 ps at this current and about 1 ps at the 1/8 share by scaling, so its diode and copies
+need source degeneration as well, which the headroom of vreg and vdd limits.
 
 5. Consequences for the band plan
 ---------------------------------
