@@ -281,10 +281,13 @@ attempt 8 at the three corners are given in the table below.
 The tuned line spreads Kvco/f to nearly 2:1, against 1.34 for the kept element with the same
 shares, and the cause is not yet known. The tuned copy from vdd loses Vds as its diode's
 voltage rises with It, but making the reference and the copy two-gate stacks of 16 fins left
-the spread at 2.08 (tt, 20.13 ps, 0.543 to 1.126 per volt, +0.13/+0.16 %/%). The next
-suspect is the tuned feet's own Vds against their diode's, which matters most at 0.15 V,
-where the 3-fin diode runs at 1.5 uA a fin in weak inversion. A denser diode (attempt 8a)
-makes the spread far worse. Even with its shape mended, the tuned line alone stays near
+the spread at 2.08 (tt, 20.13 ps, 0.543 to 1.126 per volt, +0.13/+0.16 %/%). Weak
+inversion in the 3-fin tuned diode (1.5 uA a fin at 0.15 V) is not the cause either,
+because tuned stacks and diodes of lvt left it at 2.15 (tt, 20.55 ps, 0.511 to 1.098 per
+volt, +0.17/+0.21 %/%), and a denser diode (attempt 8a) makes it far worse. Kvco/f falls
+faster at the top than the control current's own slope over its level does, so the frequency
+follows the tuned stacks' current less well as it grows, and the kept element's single foot
+avoids that. Even with its shape mended, the tuned line alone stays near
 2 ps at this current and about 1 ps at the 1/8 share by scaling, so its diode and copies
 need source degeneration as well, which the headroom of vreg and vdd limits.
 
