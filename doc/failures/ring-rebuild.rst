@@ -235,7 +235,8 @@ The ring's frequency follows the diode current as its 0.72th power at 0.30 V (Kv
 above a loop bandwidth of 10.9 MHz, taken as a sharp edge, this is 3.9 ps rms against the
 0.6 ps of section 7.6. The jitter at flicker times 0.1 and times 10 was not worked. Because
 the lines are common to every stage, the noise does not average over the stages, and at the
-1/8 share of the ring's current (about 150 uA) it falls, by scaling, only to about 2 ps. Meeting 0.6 ps
+1/8 share of the ring's current it falls only to 2.5 ps (the same .noise run with every
+control device four times wider and Rf and Rt a quarter, 155 uA in the diode). Meeting 0.6 ps
 needs the fixed share's noise filtered far below the loop bandwidth, which a single line for
 both shares cannot do, because It's line must keep its pole above 300 MHz. A fixed share on
 its own heavily filtered gate line (a second foot per inverter), with the tuned share kept
@@ -288,7 +289,7 @@ volt, +0.17/+0.21 %/%), and a denser diode (attempt 8a) makes it far worse. Kvco
 faster at the top than the control current's own slope over its level does, so the frequency
 follows the tuned stacks' current less well as it grows, and the kept element's single foot
 avoids that. Even with its shape mended, the tuned line alone stays near
-2 ps at this current and about 1 ps at the 1/8 share by scaling, so its diode and copies
+2 ps at this current and above 1 ps at the 1/8 share by scaling, so its diode and copies
 need source degeneration as well, which the headroom of vreg and vdd limits.
 
 5. Consequences for the band plan
