@@ -46,7 +46,7 @@ are listed in the table below.
    * - head
      - pmos_slvt, two-gate stack
      - 12 fins
-     - fastest size whose supply gain holds 0.3 %/% at every corner
+     - fastest size tried whose supply gain stays within 0.31 %/%
    * - foot
      - nmos_slvt, two-gate stack
      - 12 fins
@@ -191,19 +191,20 @@ The delay is at vctrl = 0.30 V.
 
 Attempts 1 and 2 fail on both rows, because If rises faster than vreg (attempt 1 had its
 starving devices next to the output, where their drains load it). The degenerated NMOS is in
-weak inversion below 0.25 V, so its slope between 0.15 and 0.20 V is 0.6 of its slope at
-the top. Attempt 3 shows that
-the frequency follows the stage current only as about its 0.7th power (the fixed part of the
-delay), so the zero-intercept It alone spreads Kvco/f by 2:1. The forced shares of attempts
-4 to 7 spread it less than the ideal ones of attempt 3 at equal Rt, most likely because the
-8-fin copy of It has a constant Vds while its reference's Vds falls as vctrl rises, so the copy grows
-faster than vctrl/Rt. That help rests on the PMOS's output conductance and must be checked
-at every corner once the copies are cascoded or matched. Attempt 6 at ss_hot reads 17.24 ps,
-0.572 to 0.748 per volt and +0.39/+0.41 %/%, too close to 0.5 %/% to keep.
+weak inversion below 0.25 V, so its slope between 0.15 and 0.20 V is 0.6 of its slope at the
+top. Attempt 3 shows that the frequency follows the stage current only as about its 0.7th
+power (the fixed part of the delay), so the zero-intercept It alone spreads Kvco/f by 2:1. The
+forced shares of attempts 4 to 7 spread it less than the ideal ones of attempt 3 at equal Rt.
+The 8-fin copy of It keeps a near-constant Vds while its reference's Vds falls as vctrl rises,
+so the copy may grow faster than vctrl/Rt, but stacked copies left the spread of attempt 8
+unchanged (section 4), so the reason is open and must be found before the shape is relied on
+at other corners or with cascoded copies.
+Attempt 6 at ss_hot reads 17.24 ps, 0.572 to 0.748 per volt and +0.39/+0.41 %/%, too close to
+0.5 %/% to keep.
 
 The trade is between speed and starving. Fitted to attempt 3, the delay holds a fixed part of
-about 8 ps that the current does not set, and the smaller the starving devices against the switches, the more the
-supply gain falls and Kvco/f follows the control current.
+about 8 ps that the current does not set, and the smaller the starving devices against the
+switches, the more the supply gain falls and Kvco/f follows the control current.
 
 4. Control-path noise
 ---------------------
