@@ -876,7 +876,9 @@ gives each finding and what covers it.
      - blocks the supply-gain row (RV13)
      - If forced from a fixed fraction of vreg by an amplifier; heads and feet as two-gate
        stacks; both step signs measured at three corners before the band plan.
-     - open, with the ring's rebuild (pending ring-supply-gain).
+     - open, with the ring's rebuild (pending ring-supply-gain). The first element with
+       forced shares reads +0.24 to +0.31 %/% for both step signs on a seven-inverter ring at
+       tt, ss_hot and ff_cold (scratch deck, schematic, doc/failures/ring-rebuild.rst).
    * - RC3
      - The diode's VGS falls 20 to 45 mV from -40 to 105 C, so If rises 8 to 15 % and a
        weak-inversion It 47 to 50 %: the ring drifts 18 to 23 % at fixed L, against a reach
@@ -892,7 +894,9 @@ gives each finding and what covers it.
      - blocks the bandwidth rows (RV14)
      - An amplifier on vdd holds a level-shifted vctrl across Rt, the shift cancelled by a
        matched replica.
-     - open, with the ring's rebuild (pending ring-kvco).
+     - open, with the ring's rebuild (pending ring-kvco). The first element's seven-point
+       Kvco/f spreads 1.28 to 1.34:1 at the three CI corners, 0.711 to 0.813 per volt at
+       0.30 V (doc/failures/ring-rebuild.rst).
    * - RC5
      - Bias lines common to every stage carry the control path's noise into the ring's
        frequency: about 4.9 ps rms at 75 uA a line (hand estimate), against the ring's
@@ -900,7 +904,8 @@ gives each finding and what covers it.
      - blocks random_jitter
      - Control path budgeted by .noise before sizing, 0.6 ps at most; a low-pass on If's
        input.
-     - open, with the ring's rebuild.
+     - open, with the ring's rebuild. .noise of the first control path gives about 3.9 ps
+       rms at tt, and 2.5 ps at four times its current (doc/failures/ring-rebuild.rst).
    * - RC6
      - The pass device alone at ss_hot (gds 4.8 mS at 1.2 mA, 115 mV across it) gives
        12.1 dB at 50 MHz with the planned split of 40 and 260 pF, and a one-stage amplifier
@@ -908,20 +913,26 @@ gives each finding and what covers it.
      - blocks the regulator's 32 dB and costs supply_jitter
      - Pass device chosen for 32 dB at ss_hot on a deck with the real amplifier; the pass
        gate follows vdd; loop gain at 50 MHz; discharge switch for the leakage.
-     - open, with the regulator's rebuild (pending rv9-bleed-output-path).
+     - open, with the regulator's rebuild (pending rv9-bleed-output-path). The first
+       attempt, on branch h22-reg (509cf9b, regulator bench, schematic), rejects 35.8 to
+       43.6 dB at the five corners and 26.95 dB at ss_hot_rc_low.
    * - RC7
      - With a 300 Ohm zero resistor the heavy load (ff_cold, 2.5 mA) leaves 23 to 40 degrees
        of phase margin; with 30 Ohm, 45 to 57 degrees (hand loop model).
      - costs the regulator's stability
      - Zero resistor 30 Ohm or less, amplifier current stated, margin shown at ff_cold with
        2.5 mA, at ss_hot and at the lightest load.
-     - open, with the regulator's rebuild.
+     - open, with the regulator's rebuild. The first attempt on branch h22-reg keeps 55 to
+       82 degrees at 2.5 mA and 94 to 98 degrees stopped at the five corners (regulator
+       bench, schematic).
    * - RC8
      - vref's 1.5 mV becomes 2.06 mV on vreg at k = 1.375, and a one-stage amplifier of gain
        10 to 20 leaves 2 to 4 mV more at 0.665 V: 4 to 6 mV against 3 mV.
      - blocks the vreg-over-supply row (RV15)
      - DC loop gain shown on a deck; vref's noise times k counted in the jitter split.
      - open, with the reference's and regulator's rebuild (pending rv15-reference-supply).
+       On branches h22-bias and h22-reg the startup bench reads vreg_supply_mv 0.63 to 1.74
+       at the five corners (schematic); they are not on main (loop bench trial, pending).
    * - RC9
      - The return node carries sixteen drivers of five devices in series each, and 1 pF on
        a 75 uA bias line puts its pole near 143 MHz, below the planned 300 MHz.
