@@ -12,6 +12,13 @@ before the supply, pfdcp and flow benches 145 of them.
 1. Clean-clone CI run
 =====================
 
+The latest clean-clone run, of e5bd25c with an empty HOME and no other simulation on the
+machine, took 334.7 CPU minutes (19989 s user, 93 s system) and 4423 s of wall time, make
+test exit 0 (doc/results/ci-run.txt). A corner took, from tt to the worst: loop 3558.0 to
+4557.0 s, jitter 733.3 to 851.4 s, model 586.4 to 711.2 s, its filter fault 447.1 to
+512.8 s, ring 474.0 to 552.0 s (its new supply-gain decks included) and duty 121.2 to
+134.1 s. The table below is from the run of 6216d9a, which the text after it describes.
+
 The whole .ci/run was timed with /usr/bin/time in a fresh clone of 6216d9a with an empty
 HOME, and make ci-record wrote its figures into doc/results/ci-run.txt. For its first ten
 minutes a standalone loop bench at tt, and for about 15 minutes a run of make first-run

@@ -347,7 +347,7 @@ does the rest of RV10 after its replica loop. They stand in signoff/pending unti
      - CI may not land
      - The whole .ci/run is measured with /usr/bin/time in one clean-clone run and recorded
        against the plan's CPU budget.
-     - The clean-clone run of 6216d9a took 291.0 CPU minutes (CI record). The budget is
+     - The clean-clone run of e5bd25c took 334.7 CPU minutes (CI record). The budget is
        exceeded at the convergent step (pending ci-cpu-budget).
    * - RV12
      - The ring's frequency and gain followed the simulator's time step.
@@ -374,8 +374,8 @@ does the rest of RV10 after its replica loop. They stand in signoff/pending unti
      - The CPU budget did not hold with the second release's benches.
      - CI may not land
      - An allowance for every bench and fault.
-     - In the clean-clone run of 6216d9a the ring, loop, model and jitter benches took
-       314.0, 3576.0, 650.8 and 741.1 s at tt (CI record). The allowances are in CPU time of the benches,
+     - In the clean-clone run of e5bd25c the ring, loop, model and jitter benches took
+       474.0, 3970.0, 711.2 and 824.0 s at tt (CI record). The allowances are in CPU time of the benches,
        section 1, and the budget is not met (pending ci-cpu-budget).
    * - WP4
      - The supply figure could be scaled by the wrong transfer.
@@ -619,9 +619,9 @@ the third release's duty and supply work. Each of those stands in signoff/pendin
        record, with a short reset deck. The figures of the model stay in one bench, because
        the locked rows name them as the model bench's, so the split into a loop-dynamics
        bench and a jitter bench waits for a change of the locked limits.
-     - With the jitter bench apart, the model bench took 543.1 to 650.8 s a corner, its
-       fault 294.4 to 350.8 s and the jitter bench 695.1 to 741.1 s in the clean-clone run
-       of 6216d9a (CI record).
+     - With the jitter bench apart, the model bench took 586.4 to 711.2 s a corner, its
+       fault 447.1 to 512.8 s and the jitter bench 733.3 to 851.4 s in the clean-clone run
+       of e5bd25c (CI record).
    * - RV30
      - Clean-clone runs took 316 to 414 CPU minutes at five corners.
      - CI may not land
@@ -629,7 +629,7 @@ the third release's duty and supply work. Each of those stands in signoff/pendin
        each deck's step from a halving record (make steps, make loop-step): ring bands at
        4 ps, the model's ring table at 2 ps and kicks at 1.25 ps, duty at 4 ps, startup at
        20 ns. The loop bench's decks fail their halving check above 1 ps and 2.5 ps.
-     - The clean-clone run of 6216d9a took 291.0 CPU minutes (CI record). That is above the
+     - The clean-clone run of e5bd25c took 334.7 CPU minutes (CI record). That is above the
        budget (pending ci-cpu-budget, loop-bench-time) after three recorded attempts. make corners
        ran on commit 1cabd8e (doc/results/corner-BENCH-CORNER.txt): every figure holds its
        row except the loop bench at ff_cold_rc_high, whose settling deck finds no operating
@@ -688,7 +688,7 @@ The repairs of the second release were reviewed on the commit that carried them,
 model checked against a fine band sweep held out from it, the logic run against cases of the
 reviewers' own in Icarus and in OpenSTA, the CI's cost taken from its logs, and the documents
 read against the record. A second review of the repair order followed. The table gives each
-finding and the run or test that covers it, with figures from the clean-clone run of 6216d9a
+finding and the run or test that covers it, with figures from the clean-clone run of e5bd25c
 (doc/results/ci-run.txt) where a cell says so.
 
 .. list-table::
@@ -754,8 +754,8 @@ finding and the run or test that covers it, with figures from the clean-clone ru
      - the halving records of make loop-step, make ring-step and make step-jitter
        (doc/results/step-BENCH-CORNER.txt);
        make settle-events (doc/results/settle-events-CORNER.txt); the bench CPU of the CI
-       record against CPU time of the benches, section 1: the loop bench took 3211.0 to
-       4032.0 s a corner (CI record)
+       record against CPU time of the benches, section 1: the loop bench took 3558.0 to
+       4557.0 s a corner (CI record)
    * - RV36
      - Three quarters of the ring's white noise sits on select-path nodes whose sensitivity
        is a waveform model 25 to 41 % above its own kicks.

@@ -79,7 +79,7 @@ bench's two runs and its figures in `doc/loop_bench.rst`. The duty bench is desc
 The figures below come from ngspice simulations of the schematic (pre-layout) or from the
 phase-domain model, as each row says. None comes from an extracted layout. A row whose run
 begins with "CI record" quotes `doc/results/ci-run.txt`, which `make ci-record` wrote from the
-clean-clone run of `signoff run` on 6216d9a at the three CI corners (SIGNOFF OPEN, 21 of 26
+clean-clone run of `signoff run` on e5bd25c at the three CI corners (SIGNOFF OPEN, 21 of 26
 items, 3 of 3 planted faults caught). Every figure in the tt, ss_hot and ff_cold cells of
 such a row is in that record at that corner, and a sentence marked (CI record) quotes only
 figures that the record holds. The column "ss_cold and ff_hot" gives the worse of those two
@@ -151,12 +151,11 @@ current span and the pump bench's operating point miss at one crossing each, as
 `doc/crossings.rst` and `signoff/pending` list.
 
 The rows still open, and the parts of the specification not built yet, stand in
-`signoff/pending` with their reasons. In the clean-clone run of 6216d9a the loop bench took
-3211.0 to 4032.0 s of CPU a corner, the jitter bench 695.1 to 741.1 s, the model bench 543.1
-to 650.8 s and its planted fault 294.4 to 350.8 s (CI record). The whole run took 291.0 CPU
-minutes and 3709 s of wall time (CI record). Another run of the model and jitter benches
-shared the machine for about 15 minutes of it. That is above the budget of 180 CPU minutes,
-and the loop bench alone took about 180 over the three corners against its allowance of 95
+`signoff/pending` with their reasons. In the clean-clone run of e5bd25c the loop bench took
+3558.0 to 4557.0 s of CPU a corner, the jitter bench 733.3 to 851.4 s, the model bench 586.4
+to 711.2 s and its planted fault 447.1 to 512.8 s (CI record). The whole run took 334.7 CPU
+minutes and 4423 s of wall time (CI record). No other simulation shared the machine during it. That is above the budget of 180 CPU minutes,
+and the loop bench alone took about 201 over the three corners against its allowance of 95
 (`doc/cpu_time.rst`, pending ci-cpu-budget and loop-bench-time).
 
 The tuning curves of the sixteen bands at tt, seven points a band at 2 ps, are plotted in
