@@ -33,9 +33,12 @@ VCTRL_LIMITS  = (0.05, 0.60)
 # first table guesses: the ring bench's tt frequencies at 0.15 V, and the rise to the preset
 PRESET_RISE     = 1.15
 
+# a fitted row may miss its band by this share, so a band this near a target is measured
+FIT_MARGIN      = 0.05
+
 
 # ------------------------------------------------------------------------------------------
-# Ring table: only the bands that search can choose
+# Ring table: every band in which the loop can lock
 # ------------------------------------------------------------------------------------------
 
 def ring_fit(bands, point):
@@ -76,8 +79,31 @@ def search_sets(params):
     return sets
 
 
-def ring_table(ctx, base, step=TABLE_STEP, tag=""):
-    """Bands measured until every band that search may keep at any ratio is measured."""
+def held_sets(rows, measured, margin=0.0):
+    """Every band whose span over the control range holds N fref, at each ratio.
+
+    The BAND override can hold any of these, and the loop then locks in it. A row that the
+    table only fitted is widened by margin, so that a band near the edge gets measured.
+    """
+    if len(rows) != len(ring.BAND_ELEMENTS):
+        raise BenchError(f"the table holds {len(rows)} rows, not {len(ring.BAND_ELEMENTS)}")
+    sets = {}
+    for ratio in RATIOS:
+        target = ratio * FREF
+        codes = []
+        for code, row in enumerate(rows):
+            if not all(np.isfinite(row)) or not all(np.diff(row) > 0):
+                raise BenchError(f"band {code}: the table's row does not rise with vctrl")
+            widen = 0.0 if code in measured else margin
+            if row[0] * (1 - widen) <= target <= row[-1] * (1 + widen):
+                codes.append(code)
+        sets[ratio] = codes
+    return sets
+
+
+def ring_table(ctx, base, step=TABLE_STEP, tag="", held=True):
+    """Bands measured until every band that search may keep at any ratio is measured, and
+    with held every band that the BAND override can hold in lock as well."""
     guesses = first_guesses(ctx.corner)
     preset = {code: PRESET_RISE * ring.SLOW_MARGIN / period for code, period in guesses.items()}
     wanted = {min(preset, key=lambda code: abs(preset[code] - ratio * FREF)) for ratio in (6, 12)}
@@ -99,6 +125,9 @@ def ring_table(ctx, base, step=TABLE_STEP, tag=""):
                 guesses[code] = 1 / row[0]
             sets = search_sets(plant_params(bands, rows, base))
             wanted = {code for _, allowed in sets.values() for code in allowed}
+            if held:
+                wanted |= {code for codes in held_sets(rows, bands, FIT_MARGIN).values()
+                           for code in codes}
     return bands, table_from_fit(list(bands.values()))
 
 
@@ -137,9 +166,24 @@ def band_cases(params, picks):
     return pairs, strays
 
 
-def loop_cases(locks, picks, vctrl, currents, passives):
-    return [loop_case(ratio, lock, vctrl, currents, passives, picks.get(ratio) == code)
-            for (ratio, code), lock in sorted(locks.items())]
+def held_cases(params):
+    """Every (ratio, code) that the BAND override can hold in lock, on the measured bands."""
+    measured = set(params["measured_codes"])
+    sets = held_sets(params["freq_hz"], measured)
+    return [(ratio, code) for ratio, codes in sets.items() for code in codes
+            if code in measured]
+
+
+def loop_cases(locks, picks, vctrl, currents, passives, searched=None):
+    """A loop case for every lock point, marked with what holds its band: the RTL's search
+    in the lock-time run, a search that may keep it, or only the BAND override."""
+    cases = []
+    for (ratio, code), lock in sorted(locks.items()):
+        case = loop_case(ratio, lock, vctrl, currents, passives, picks.get(ratio) == code)
+        case["held"] = ("RTL" if case["picked"] else
+                        "search" if searched is None or (ratio, code) in searched else "override")
+        cases.append(case)
+    return cases
 
 
 def worst(cases):
@@ -211,17 +255,17 @@ def loop_figures(cases):
 
 def case_text(case):
     return (f"N {case['ratio']:2d} band {case['code']:2d} at {case['vctrl']:.4f} V, "
-            f"Kvco/f {case['kvco_per_v']:.3f}/V")
+            f"Kvco/f {case['kvco_per_v']:.3f}/V, held by {case.get('held', 'search')}")
 
 
-CASE_HEADING = ("   N  band  band by   table     lock     Kvco/f     Icp    up-dn      bw        pm"
+CASE_HEADING = ("   N  band  held by   table     lock     Kvco/f     Icp    up-dn      bw        pm"
                 "    decks")
 
 
 def print_cases(cases, bands, rows, passives):
     print(CASE_HEADING, file=sys.stderr)
     for case in cases:
-        print(f"  {case['ratio']:2d} {case['code']:5d}  {'RTL    ' if case['picked'] else 'search '}"
+        print(f"  {case['ratio']:2d} {case['code']:5d}  {case['held']:8s} "
               f"{case['table']:7.4f} V {case['vctrl']:.4f} V {case['kvco_per_v']:6.3f}/V "
               f"{case['params']['icp_a'] * 1e6:6.1f} uA {case['mismatch_pct']:+5.1f} % "
               f"{case['bandwidth'] / 1e6:6.2f} MHz {case['margin']:5.1f} deg  {case['runs']}",
@@ -247,8 +291,8 @@ def print_sweep(cases):
 
 def case_record(case):
     """A case as plain numbers, for the run folder's cases.json."""
-    keep = ("ratio", "code", "vctrl", "table", "picked", "kvco_per_v", "mismatch_pct", "runs",
-            "bandwidth", "margin", "params")
+    keep = ("ratio", "code", "vctrl", "table", "picked", "held", "kvco_per_v", "mismatch_pct",
+            "runs", "bandwidth", "margin", "params")
     return {key: case[key] for key in keep}
 
 
@@ -256,34 +300,47 @@ def case_record(case):
 # Loop dynamics of one corner
 # ------------------------------------------------------------------------------------------
 
-def table_run(ctx, passives, cost, pump=None, step=TABLE_STEP, tag=""):
+def table_run(ctx, passives, cost, pump=None, step=TABLE_STEP, tag="", held=True):
     """Pump sweep, ring table and the RTL's lock on it, and the cases that follow.
 
     An RTL pick that search may not keep is listed under failures, and its case is kept.
+    Without held, the bands that only the BAND override can hold are neither measured nor
+    listed.
     """
     if pump is None:
         pump = pump_sweep(ctx)
         cost.charge("pump sweep")
     vctrl, currents = pump
     base = loop_base(vctrl, currents, passives)
-    bands, rows = ring_table(ctx, base, step, tag)
+    bands, rows = ring_table(ctx, base, step, tag, held)
     cost.charge(f"ring table at {step * 1e12:g} ps")
     params = plant_params(bands, rows, base)
     (ctx.directory / f"plant{tag}.json").write_text(json.dumps(params, indent=1))
     times, picks = lock_time(params, ctx.directory, f"logic{tag}")
     cost.charge("lock time")
     pairs, strays = band_cases(params, picks)
+    held = sorted(set(held_cases(params)) - set(pairs)) if held else []
     return dict(bands=bands, rows=rows, params=params, times=times, picks=picks, pairs=pairs,
-                failures=strays, vctrl=vctrl, currents=currents, passives=passives)
+                held=held, failures=strays, vctrl=vctrl, currents=currents, passives=passives)
+
+
+def judged_locks(ctx, run, step, tag):
+    """Lock points of every band that search or the override can hold. A band that only the
+    override holds and whose measured lock point falls outside the control range cannot
+    lock there, and is listed in run["outside"]."""
+    wanted = sorted(set(run["pairs"]) | set(run["held"]))
+    locks = lock_points(ctx, run["bands"], wanted, step, tag, optional=set(run["held"]))
+    run["outside"] = sorted(set(wanted) - locks.keys())
+    return locks
 
 
 def dynamics(ctx, passives, cost, step=LOCK_STEP, tag=""):
     """The table run, then the lock point and local gain of every case."""
     run = table_run(ctx, passives, cost)
-    run["locks"] = lock_points(ctx, run["bands"], run["pairs"], step, tag)
+    run["locks"] = judged_locks(ctx, run, step, tag)
     cost.charge(f"lock points at {step * 1e12:g} ps")
     run["cases"] = loop_cases(run["locks"], run["picks"], run["vctrl"], run["currents"],
-                              passives)
+                              passives, set(run["pairs"]))
     return run
 
 
@@ -315,10 +372,10 @@ def step_study(ctx, passives, cost):
     chosen = dynamics(ctx, passives, cost)
     halved_table = table_run(ctx, passives, cost, (chosen["vctrl"], chosen["currents"]),
                              TABLE_STEP / 2, "_half")
-    halved_locks = lock_points(ctx, chosen["bands"], chosen["pairs"], LOCK_STEP / 2, "_half")
+    halved_locks = judged_locks(ctx, dict(chosen), LOCK_STEP / 2, "_half")
     cost.charge(f"lock points at {LOCK_STEP * 0.5e12:g} ps")
     halved_cases = loop_cases(halved_locks, chosen["picks"], chosen["vctrl"], chosen["currents"],
-                              passives)
+                              passives, set(chosen["pairs"]))
     for title, cases in ((f"lock points at {LOCK_STEP * 1e12:g} ps", chosen["cases"]),
                          (f"lock points at {LOCK_STEP * 0.5e12:g} ps", halved_cases)):
         print(f"  {title}:", file=sys.stderr)
@@ -402,6 +459,10 @@ def main(argv=None):
             json.dumps([case_record(case) for case in cases], indent=1))
         figures.update(loop_figures(cases))
         print_cases(cases, run["bands"], run["rows"], passives)
+        for ratio, code in run["outside"]:
+            print(f"  N {ratio:2d} band {code:2d}: the override's lock point lies outside "
+                  f"{VCTRL_POINTS[0]} to {VCTRL_POINTS[-1]} V, so the band cannot lock there",
+                  file=sys.stderr)
         if args.sweep:
             print_sweep(cases)
         print(f"  cpu loop dynamics {dynamics_seconds(cost):.1f} s", file=sys.stderr)

@@ -58,7 +58,7 @@ class Corner:
         passives = bench.filter_values(ROOT / "build" / "blocks" / "lpf.sp",
                                        bench.header_params(self.ctx.header))
         print(f"corner {name}", file=sys.stderr)
-        self.run = bench.table_run(self.ctx, passives, cost)
+        self.run = bench.table_run(self.ctx, passives, cost, held=False)
         self.bands, self.rows = self.run["bands"], self.run["rows"]
         self.failures = [f"{name} {text}" for text in self.run["failures"]]
         self.failures += [f"{name} N {ratio}: no lock in the RTL run"

@@ -454,10 +454,14 @@ def outside_in(codes, first):
             for index in range(len(order))]
 
 
-def lock_points(ctx, bands, pairs, step=LOCK_STEP, tag=""):
+def lock_points(ctx, bands, pairs, step=LOCK_STEP, tag="", optional=()):
     """Lock point and local gain of every (ratio, code): plateaus around a first estimate,
     and once more around the straight-line estimate of those plateaus when the lock lands
-    more than half of SPAN from the middle one."""
+    more than half of SPAN from the middle one.
+
+    A pair in optional whose measured lock point falls outside VCTRL_POINTS is left out of
+    the result; any other pair there fails.
+    """
     table = {}
     for ratio, code in pairs:
         if code not in bands:
@@ -510,10 +514,14 @@ def lock_points(ctx, bands, pairs, step=LOCK_STEP, tag=""):
                 ctx, bands[code], {pair: centres[pair] for pair in again if pair[1] == code},
                 step, f"lock{code}{tag}_again"), codes):
             settle(found, 2)
-    for (ratio, code), lock in locks.items():
-        if not VCTRL_POINTS[0] <= lock.vctrl <= VCTRL_POINTS[-1]:
-            raise BenchError(f"N {ratio} band {code} locks at {lock.vctrl:.3f} V, outside "
-                             f"{VCTRL_POINTS[0]} to {VCTRL_POINTS[-1]} V")
+    for (ratio, code), lock in sorted(locks.items()):
+        if VCTRL_POINTS[0] <= lock.vctrl <= VCTRL_POINTS[-1]:
+            continue
+        if (ratio, code) in optional:
+            del locks[(ratio, code)]
+            continue
+        raise BenchError(f"N {ratio} band {code} locks at {lock.vctrl:.3f} V, outside "
+                         f"{VCTRL_POINTS[0]} to {VCTRL_POINTS[-1]} V")
     return locks
 
 

@@ -135,6 +135,107 @@ def test_band_cases_refuse_a_garbled_table():
         bench.band_cases(params, {8: 5})
 
 
+# ------------------------------------------------------------------------------------------
+# Bands that the BAND override can hold
+# ------------------------------------------------------------------------------------------
+
+def span_rows(spans):
+    """Sixteen rows whose 0.15 and 0.45 V ends are the given GHz spans."""
+    return [[low * 1e9, 0.5 * (low + high) * 1e9, high * 1e9] for low, high in spans]
+
+
+# N = 6 wants 1.5 GHz and N = 12 wants 3.0 GHz
+SPANS = [(3.10, 4.00), (2.90, 3.70), (2.60, 3.40), (2.30, 3.00), (2.05, 2.70), (1.85, 2.45),
+         (1.70, 2.20), (1.55, 2.05), (1.45, 1.90), (1.35, 1.78), (1.27, 1.66), (1.20, 1.56),
+         (1.14, 1.49), (1.08, 1.41), (1.00, 1.31), (0.93, 1.22)]
+
+
+def test_held_sets_take_every_band_whose_span_holds_the_target():
+    sets = bench.held_sets(span_rows(SPANS), set(range(16)))
+    assert sets[6] == [8, 9, 10, 11]
+    assert sets[12] == [1, 2, 3]
+    # a band whose span ends exactly on the target holds it
+    assert 3 in sets[12] and 12 not in sets[6]
+
+
+def test_held_sets_widen_only_fitted_rows():
+    rows = span_rows(SPANS)
+    measured = set(range(16)) - {12}
+    assert 12 not in bench.held_sets(rows, measured)[6]
+    assert 12 in bench.held_sets(rows, measured, 0.05)[6]
+    assert 0 not in bench.held_sets(rows, set(range(16)), 0.05)[12]
+
+
+def test_held_sets_refuse_a_garbled_table():
+    rows = span_rows(SPANS)
+    with pytest.raises(decks.BenchError):
+        bench.held_sets(rows[:15], set(range(15)))
+    rows[4] = [2.7e9, 2.4e9, 2.05e9]
+    with pytest.raises(decks.BenchError):
+        bench.held_sets(rows, set(range(16)))
+    rows[4] = [2.05e9, float("nan"), 2.7e9]
+    with pytest.raises(decks.BenchError):
+        bench.held_sets(rows, set(range(16)))
+
+
+def test_held_cases_keep_measured_bands_only():
+    params = dict(PLANT, freq_hz=span_rows(SPANS), measured_codes=[1, 2, 8, 9, 10])
+    pairs = bench.held_cases(params)
+    assert [code for ratio, code in pairs if ratio == 6] == [8, 9, 10]
+    assert [code for ratio, code in pairs if ratio == 12] == [1, 2]
+
+
+def test_ring_table_measures_every_band_that_can_lock(monkeypatch):
+    # the bands as true 1/(2 (L de + fs)) rows, so that fitting two of them predicts the rest
+    lengths = np.array(bench.ring.BAND_ELEMENTS)
+    de, fs = np.array([14.0, 11.9, 10.7]) * 1e-12, np.array([33.0, 28.0, 25.0]) * 1e-12
+    truth = 1 / (2 * (lengths[:, None] * de[None, :] + fs[None, :]))
+    measured = []
+
+    def run_band(ctx, code, guess, step, tag):
+        measured.append(code)
+        return decks.Band(code, truth[code], 0.30, 1e-3, 0.4e-9)
+
+    monkeypatch.setattr(bench, "run_band", run_band)
+    monkeypatch.setattr(bench, "WORKERS", 1)
+    ctx = type("Ctx", (), {"corner": "tt"})()
+    base = {key: PLANT[key] for key in ("fref_hz", "icp_unit_a", "r_ohm", "c1_f", "c2_f",
+                                        "vctrl_min_v", "vctrl_max_v")}
+    bands, rows = bench.ring_table(ctx, base)
+    held = bench.held_sets(truth, set(range(16)))
+    wanted = {code for codes in held.values() for code in codes}
+    assert wanted <= set(bands) and len(measured) == len(set(measured))
+    assert np.allclose(rows, truth, rtol=1e-9)
+
+    # without the override only the bands that search may keep are measured
+    measured.clear()
+    bands, _ = bench.ring_table(ctx, base, held=False)
+    searched = {code for _, allowed in bench.search_sets(bench.plant_params(
+        bands, truth.tolist(), base)).values() for code in allowed}
+    assert searched <= set(bands) and not wanted <= set(bands)
+
+
+class FixedLock:
+    def __init__(self, code, vctrl, slope, target):
+        self.code, self.vctrl, self.slope, self.target = code, vctrl, slope, target
+        self.table, self.runs = vctrl, 1
+
+
+def test_loop_cases_name_what_holds_each_band():
+    vctrl = np.array([0.15, 0.30, 0.45])
+    currents = {tag: np.full(3, 20e-6 * ratio) for tag, ratio in
+                (("u6", 6), ("d6", 6), ("u12", 12), ("d12", 12))}
+    passives = {"r_ohm": 680.0, "c1_f": 166e-12, "c2_f": 2.5e-12}
+    locks = {(6, 9): FixedLock(9, 0.25, 2.0e9, 1.5e9), (6, 10): FixedLock(10, 0.33, 1.4e9, 1.5e9),
+             (6, 11): FixedLock(11, 0.44, 0.6e9, 1.5e9)}
+    cases = bench.loop_cases(locks, {6: 9}, vctrl, currents, passives, {(6, 9), (6, 10)})
+    assert [case["held"] for case in cases] == ["RTL", "search", "override"]
+    # the override's flat top gives the lowest bandwidth and phase margin
+    named = bench.worst_cases(cases)
+    assert named["bandwidth low"]["code"] == 11 and named["phase margin"]["code"] == 11
+    assert named["bandwidth high"]["code"] == 9
+
+
 def test_lock_point_and_gain():
     band = decks.Band(3, [2.0e9, 2.5e9, 3.0e9], 0.3, 1e-3, 0.4e-9)
     assert band.lock_point(2.75e9) == pytest.approx(0.375, abs=1e-4)
@@ -373,6 +474,19 @@ def test_a_band_that_cannot_reach_its_target_fails(monkeypatch):
         decks.lock_points(DeckContext(), {4: coarse_band(4, s_curve)}, [(12, 4)])
     with pytest.raises(decks.BenchError):
         decks.lock_points(DeckContext(), {4: coarse_band(4, s_curve)}, [(12, 5)])
+
+
+def test_an_override_lock_outside_the_control_range_is_left_out(monkeypatch):
+    # a straight band that reaches 3.0 GHz at 0.448 V by its table but 0.458 V in its decks
+    table = lambda v: 2.0e9 + 1.0e9 * (np.asarray(v) - 0.15) / 0.298
+    truth = lambda v: 2.0e9 + 1.0e9 * (np.asarray(v) - 0.15) / 0.308
+    monkeypatch.setattr(decks, "run_ring", synthetic_ring(truth, []))
+    monkeypatch.setattr(decks, "FREF", 3.0e9 / 12)
+    band = coarse_band(3, table)
+    assert band.lock_point(3.0e9) is not None
+    assert decks.lock_points(DeckContext(), {3: band}, [(12, 3)], optional={(12, 3)}) == {}
+    with pytest.raises(decks.BenchError):
+        decks.lock_points(DeckContext(), {3: band}, [(12, 3)])
 
 
 def test_shape_offset_needs_two_spread_cases_and_fits_a_line():
