@@ -434,17 +434,27 @@ def run_lock_deck(ctx, band, centres, step=LOCK_STEP, name=None):
     return found
 
 
+# cases seen before the move is taken between neighbours instead of from one line
+SHAPE_POINTS    = 4
+
+
 def shape_offset(seen):
-    """Move from the table's lock point to the measured one, as a line in the table's point
-    fitted to the cases seen, or None before two cases spread over SPAN."""
+    """Move from the table's lock point to the measured one, or None before two cases spread
+    over SPAN. With fewer than SHAPE_POINTS cases it is a line in the table's point fitted to
+    them; from then on it runs straight between the cases seen, since the parabola's miss on
+    an S-shaped band rises and falls again over the control range."""
     if len(seen) < 2:
         return None
     table, measured = np.array(seen).T
     if np.ptp(table) < tuning.SPAN:
         return None
-    slope, intercept = np.polyfit(table, measured - table, 1)
-    return lambda point: float(np.clip(intercept + slope * point, -2 * tuning.SPAN,
-                                       2 * tuning.SPAN))
+    limit = 2 * tuning.SPAN
+    if len(seen) < SHAPE_POINTS:
+        slope, intercept = np.polyfit(table, measured - table, 1)
+        return lambda point: float(np.clip(intercept + slope * point, -limit, limit))
+    points, inverse = np.unique(table, return_inverse=True)
+    moves = np.bincount(inverse, measured - table) / np.bincount(inverse)
+    return lambda point: float(np.clip(np.interp(point, points, moves), -limit, limit))
 
 
 def outside_in(codes, first):

@@ -499,6 +499,21 @@ def test_shape_offset_needs_two_spread_cases_and_fits_a_line():
     assert offset(0.0) == pytest.approx(2 * decks.tuning.SPAN)
 
 
+def test_shape_offset_follows_the_cases_seen_between_them():
+    # the parabola's miss on an S-shaped band: high at the bottom, low near the top
+    seen = [(0.17, 0.206), (0.23, 0.257), (0.29, 0.293), (0.40, 0.377), (0.44, 0.435)]
+    offset = decks.shape_offset(seen)
+    assert offset(0.17) == pytest.approx(0.036)
+    assert offset(0.345) == pytest.approx(-0.010)
+    assert offset(0.44) == pytest.approx(-0.005)
+    # held beyond the cases seen, never more than twice the span, repeated points averaged
+    assert offset(0.10) == pytest.approx(0.036)
+    assert decks.shape_offset(seen + [(0.17, 0.266)])(0.17) == pytest.approx(2 * decks.tuning.SPAN)
+    assert decks.shape_offset(seen + [(0.29, 0.285)])(0.29) == pytest.approx(-0.001)
+    # the order of the cases does not matter
+    assert decks.shape_offset(seen[::-1])(0.345) == pytest.approx(-0.010)
+
+
 def test_bands_run_from_both_ends_inwards():
     first = {1: 0.25, 2: 0.35, 3: 0.28, 5: 0.33, 7: 0.24}
     assert decks.outside_in(first, first) == [7, 2, 1, 5, 3]
