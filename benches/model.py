@@ -253,6 +253,22 @@ def loop_figures(cases):
     return {"bw_min_mhz": low / 1e6, "bw_max_mhz": high / 1e6, "pm_min_deg": margin}
 
 
+WORST_NAMES = {"bandwidth low": "bw_min", "bandwidth high": "bw_max", "phase margin": "pm_min"}
+
+
+def case_figures(cases):
+    """The case behind each worst figure, and how many cases only the override holds."""
+    figures = {"cases": len(cases),
+               "override_cases": sum(case.get("held") == "override" for case in cases)}
+    for name, case in worst_cases(cases).items():
+        prefix = WORST_NAMES[name]
+        figures.update({f"{prefix}_ratio": case["ratio"], f"{prefix}_band": case["code"],
+                        f"{prefix}_vctrl_v": case["vctrl"],
+                        f"{prefix}_kvco_per_v": case["kvco_per_v"],
+                        f"{prefix}_override": int(case.get("held") == "override")})
+    return figures
+
+
 def case_text(case):
     return (f"N {case['ratio']:2d} band {case['code']:2d} at {case['vctrl']:.4f} V, "
             f"Kvco/f {case['kvco_per_v']:.3f}/V, held by {case.get('held', 'search')}")
@@ -458,6 +474,7 @@ def main(argv=None):
         (ctx.directory / "cases.json").write_text(
             json.dumps([case_record(case) for case in cases], indent=1))
         figures.update(loop_figures(cases))
+        figures.update(case_figures(cases))
         print_cases(cases, run["bands"], run["rows"], passives)
         for ratio, code in run["outside"]:
             print(f"  N {ratio:2d} band {code:2d}: the override's lock point lies outside "

@@ -947,3 +947,25 @@ its leakage with the gate at vdd at ff_hot is 3.37 nA a fin, so a discharge swit
 at 1.0 to 1.4 mA stays within its 1.5 mW target. The regulator's phase margin with its real
 amplifier, the vreg window of 0.505 to 0.595 V over process and passive spread, and the
 flicker terms were not worked in the review.
+
+10. Finding after the reviews
+=============================
+
+One further fault showed once the model bench judged every band that the BAND override can
+hold. The table gives it and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 26 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - LD1
+     - Override bands lock near 0.15 or 0.45 V at Kvco/f down to 0.29 per volt: 2.49 MHz
+       and 34.7° at ff_cold.
+     - blocks bandwidth_low, phase_margin
+     - The rebuilt ring, both edges starved from a linear control.
+     - open; model bench, pending.

@@ -39,24 +39,31 @@ the ring table must be complete before any lock point is measured.
        that band
      - lock point, local Kvco and ring supply current of every case (section 3)
 
-The table measures bands until every band that search may keep at any ratio (section 2)
-is measured. Its first two bands are the ones nearest 1.5 and 3.0 GHz at the preset by the
-ring bench's tt frequencies, slowed by the process.
+The table measures bands until every band in which the loop can lock at any ratio (section
+2) is measured. Its first two bands are the ones nearest 1.5 and 3.0 GHz at the preset by
+the ring bench's tt frequencies, slowed by the process.
 
 2. Band cases
 =============
 
-The loop is judged on every band that the RTL's own search can pick on the corner's table,
-at each N from 6 to 12. ringclock.plant.search_bands gives that set from the table at vpre.
-A window reads the floor of its count or one more, and a tie between neighbours goes to
-the faster band, so a neighbour of the nearest band is allowed when some pair of readings
-puts it ahead. The band that the RTL locked on in the lock-time run is added to the set.
-When it lies outside the set, the bench fails and names the ratio, and the case is still
-taken.
+The loop is judged on every band in which it can lock, at each N from 6 to 12. Two sets
+make up the cases, and the log marks each case with the one that holds its band.
 
-The earlier rule, the band whose count at 0.30 V lies nearest W, missed tt N = 9 band 5,
-ss_cold N = 7 and 9, ss_hot N = 12 band 1 and ff_hot N = 10 to 12 on the CI tables of the
-second release. Each of these is in the set above.
+* Search. The bands that the RTL's own search can pick on the corner's table.
+  ringclock.plant.search_bands gives that set from the table at vpre. A window reads the
+  floor of its count or one more, and a tie between neighbours goes to the faster band, so
+  a neighbour of the nearest band is allowed when some pair of readings puts it ahead. The
+  band that the RTL locked on in the lock-time run is added to the set. When it lies outside
+  the set, the bench fails and names the ratio, and the case is still taken.
+* Override. The BAND register can hold any band, and the sequencer then acquires on it with
+  no count, so every band whose measured span from 0.15 to 0.45 V holds N·fref is a case.
+  While the table is being built, a band that it has only fitted counts when it comes
+  within 5 % of a target, so that it gets measured.
+
+A band that only the override holds, and whose measured lock point falls outside 0.15 to
+0.45 V, cannot lock there. It is named in the log and not judged. Every other lock point
+outside that range stops the bench. The drift and reach targets of section 5 keep to the
+search's set.
 
 3. Lock point and local gain
 ============================
@@ -69,14 +76,15 @@ point lands more than 10 mV from the middle plateau, or outside the plateaus, th
 run once more around the straight-line estimate of its first plateaus, extended past the
 end pair when needed. A case that misses on that second deck stops the bench.
 
-The ring's curve is S-shaped today. The table's parabola then puts lock points in the
-steep part (below about 0.30 V) up to 22 mV low, and those above it up to 18 mV high. This
-error has the same sign and size on every band, so the bench runs the bands in waves of
-two, from both ends of the lock range inwards, and starts each later band from the table's
-estimate moved by the straight line that the cases already measured give. At tt this cut
-the second decks from five to two. The start decides which plateaus are run, so on the
-most curved bands it moves a local gain by up to about 3 % (section 5). Every case still
-meets the 10 mV rule.
+The ring's curve is S-shaped today. The table's parabola then puts lock points near the
+bottom of the range up to 36 mV low and those near 0.40 V up to 23 mV high, and this miss
+is nearly the same function of the table's lock point on every band. The bench therefore
+runs the bands in waves of two, from both ends of the lock range inwards, and starts each
+later band from the table's estimate moved by what the cases already measured give: a
+straight line through them while fewer than four are known, and from then on a line
+between the two measured cases on either side. The start decides which plateaus are run, so
+on the most curved bands it moves a local gain by up to about 3 % (section 5). Every case
+still meets the 10 mV rule.
 
 The lock-point deck has the timing below. Trial decks at tt with plateaus of 2.5 to 5 ns
 (bands 1 and 8, not kept) showed the ring within 0.03 % of its settled frequency from the
@@ -112,10 +120,9 @@ Each case takes Icp at its lock point from the pump sweep, blended linearly betw
 measured N = 6 and 12, and R1, C1 and C2 of the built filter at the corner's passive scale.
 The linear loop of ringclock.model, with half a reference period of sampling delay, gives
 its closed-loop -3 dB bandwidth and its phase margin. The bench prints every case (N, band,
-whether the RTL or only search picks it, the table's and the measured lock point, local
-Kvco/f, Icp, up-down mismatch, bandwidth, phase margin and the number of decks), and names
-the cases of the lowest and highest bandwidth and of the lowest phase margin with their
-band, N, lock point and local Kvco/f. The figures follow.
+what holds the band, the table's and the measured lock point, local Kvco/f, Icp, up-down
+mismatch, bandwidth, phase margin and the number of decks), and names the cases of the
+lowest and highest bandwidth and of the lowest phase margin. The figures follow.
 
 .. list-table::
    :header-rows: 1
@@ -128,58 +135,26 @@ band, N, lock point and local Kvco/f. The figures follow.
      - lowest phase margin over every case
    * - lock_time_us
      - slowest lock from regulator ready over N = 6 to 12 in the lock-time run
+   * - cases, override_cases
+     - cases judged, and those whose band only the override holds
+   * - bw_min_ratio, bw_min_band, bw_min_vctrl_v, bw_min_kvco_per_v, bw_min_override
+     - N, band, lock point and local Kvco/f of the lowest bandwidth's case, and 1 when only
+       the override holds its band; likewise bw_max_* and pm_min_*
 
 The option --sweep repeats every case with Kvco at 0.8 and 1.2 times its local value and
 R and C at ±20 %, crossed, with Icp following 1/R as Iu = vref/Ru does. Each case is written
 with its loop parameters to cases.json in the run folder.
 
-The runs of the table below were made with `python3 benches/model.py --corner CORNER
---sweep` on the schematic, one corner at a time, on a machine shared with other runs.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - cases
-     - bandwidth
-     - phase margin
-     - highest bandwidth case
-     - sweep bandwidth
-   * - tt
-     - 10
-     - 7.88 to 19.10 MHz
-     - 67.0°
-     - N = 12, band 1, 0.2503 V, 1.356 per volt
-     - 6.15 to 25.00 MHz, 61.6°
-   * - ss_hot
-     - 8
-     - 5.93 to 16.86 MHz
-     - 66.8°
-     - N = 12, band 0, 0.2356 V, 1.166 per volt
-     - 4.67 to 21.47 MHz, 59.9°
-   * - ff_cold
-     - 7
-     - 10.25 to 19.83 MHz
-     - 67.0°
-     - N = 12, band 3, 0.3114 V, 1.456 per volt
-     - 7.93 to 26.16 MHz, 60.6°
-
-The sweep's spread over the three CI corners is 4.67 to 26.16 MHz (5.6 to 1), and the
-plan's window of 4.1 to 14.0 MHz with ±20 % Kvco is 3.4 to 1 wide. One scale of Iu·R can
-therefore not put the sweep inside the window. Scaling Icp by 0.726 centres it
-geometrically, at 3.38 to 16.96 MHz and 56.1°. Without the Kvco and passive spread the
-cases span 5.93 to 19.83 MHz, and a scale of 0.736 puts them at 4.38 to 13.69 MHz with 66.3°,
-centred in the rows' 3 to 20 MHz. These scales come from the model alone (the cases.json
-files of the runs above), with every other parameter held.
-
-Iu·R was re-centred once on these local gains. R1 of the loop filter moved from 900 to
-680 Ω (a scale of 0.756), which leaves the pump and its bias alone and moves the filter's
-zero from 1.07 to 1.41 MHz. In the model the highest case at tt (N = 12, band 1) goes from
-19.12 MHz and 67.0° to 13.23 MHz and 69.2°, and the lowest case at ss_hot moves in
-proportion. The bench at ff_cold on the re-centred filter (`python3 benches/model.py
---corner ff_cold`, schematic, on the tree of commit 74e4597) gave 8.21 to 14.31 MHz and a
-least phase margin of 62.6° (N = 6, band 13), against 10.25 to 19.83 MHz and 67.0° before.
-The CI record (doc/results/ci-run.txt) holds the three CI corners on the re-centred filter.
+The filter's R1 of 680 Ω was set once, to centre the local gains of the bands that search
+keeps on the rows' window, and it leaves the pump and its bias alone. Those bands lock
+between about 0.21 and 0.40 V, near the peak of the ring's S-shaped curve, and hold both
+rows with room. The bands that only the override holds may lock near either end of the
+control range, where Kvco/f falls to about a quarter of its peak, and there the lowest
+bandwidth falls below 3 MHz at every CI corner and the phase margin below 50° at tt and
+ff_cold. No scale of Iu, R1, C1 and C2 holds both rows over so wide a spread of gain
+(doc/failures/loop-override-bands.rst), so both rows stand in signoff/pending until the
+ring's gain is flattened. The figures of each CI corner, with the case that sets each, are
+in the CI record (doc/results/ci-run.txt).
 
 5. Drift cases
 ==============
@@ -220,6 +195,10 @@ the largest move of a band frequency and whether every RTL pick and allowed set 
 same. The lock-point rows are bw_min_mhz, bw_max_mhz and pm_min_deg, with the largest move
 of a lock point and of a local Kvco/f. A figure converges when halving moves it by less
 than a tenth of its margin to its limit.
+
+The study was made on the bands that search keeps, before the bands that only the override
+holds were judged. With bandwidth_low and phase_margin missing in those bands, no halving
+can converge by this rule, and the study has not been repeated on them.
 
 The study at tt was made while this bench still ran the jitter decks, so its record also
 holds rj_rms_ps on the chosen and the halved lock points. The jitter bench now runs those
@@ -266,13 +245,35 @@ by 2.03 % (N = 12, band 2, 0.941 against 0.960 per volt).
 ======
 
 The loop dynamics part (pump sweep, table, lock-time run and lock points) is printed as
-"cpu loop dynamics" in the log. In the runs of section 4 it took 377 s at tt, 324 s at
-ss_hot and 299 s at ff_cold, of which the lock points took 180, 150 and 123 s. The table
-alone cost 141 to 191 s at tt over five runs, depending on the load that other runs put on
-the machine.
+"cpu loop dynamics" in the log. Judging the override's bands measures 11 to 15 bands
+instead of about nine and takes 17 to 29 cases instead of 7 to 10, so the bench costs about
+two and a half times its former CPU. The runs below were made on the schematic with the
+first start rule of section 3 (a straight line through the cases seen).
 
-Without the jitter decks, one run at tt (`signoff sim signoff/ringclock.toml model --corner
-tt`, schematic, on the tree of commit e115ab1 with the jitter bench apart) gave lock_time_us
-1.456, bw_min_mhz 6.203, bw_max_mhz 13.216 and pm_min_deg 66.579, as in the CI record at tt,
-over ten cases. It took 423.4 s of CPU: pump sweep 1.9 s, table 203.7 s, lock-time
-run 2.6 s and lock points 215.1 s.
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - bands, cases
+     - table (s)
+     - lock points (s)
+     - in all (s)
+   * - tt, `python3 benches/model.py --corner tt` on 10a0b21
+     - 14, 22
+     - 408.5
+     - 652.0
+     - 1069.4
+   * - ss_hot, the same on 10a0b21
+     - 11, 17
+     - 341.0
+     - 591.3
+     - 941.7
+   * - ff_cold, `signoff sim` on the bench of 10a0b21, with five ring decks of other work
+       sharing the machine
+     - 15, 29
+     - 799.2
+     - 1321.8
+     - 2133.4
+
+The bench's cost in CI is in the CI record, and its share of the CI budget in
+doc/cpu_time.rst.

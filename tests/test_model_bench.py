@@ -234,6 +234,12 @@ def test_loop_cases_name_what_holds_each_band():
     named = bench.worst_cases(cases)
     assert named["bandwidth low"]["code"] == 11 and named["phase margin"]["code"] == 11
     assert named["bandwidth high"]["code"] == 9
+    figures = bench.case_figures(cases)
+    assert figures["cases"] == 3 and figures["override_cases"] == 1
+    assert (figures["bw_min_band"], figures["bw_min_override"]) == (11, 1)
+    assert figures["pm_min_vctrl_v"] == pytest.approx(0.44)
+    assert (figures["bw_max_ratio"], figures["bw_max_band"], figures["bw_max_override"]) == (6, 9, 0)
+    assert figures["bw_max_kvco_per_v"] == pytest.approx(2.0e9 / 1.5e9)
 
 
 def test_lock_point_and_gain():

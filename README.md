@@ -18,8 +18,12 @@ every corner. The supply and static-phase-error benches, doubled wire loads, the
 OpenROAD flow and the datasheet follow in the third and fourth releases.
 
 The model takes its loop gains where the loop locks: every band that the RTL's search picks
-on the corner's table, or that search may keep, is run at its lock point and 20 mV either
-side, and the loop filter's resistor is centred on those gains. The loop bench's transistor
+on the corner's table, that search may keep, or that the BAND override can hold in lock is
+run at its lock point and 20 mV either side. The loop filter's resistor is centred on the
+gains of the search's bands. The override's bands may lock near either end of the control
+range, where the ring's S-shaped curve leaves a quarter of its peak gain, and there the
+bandwidth and phase-margin rows miss until the ring is rebuilt
+(`doc/failures/loop-override-bands.rst`). The loop bench's transistor
 runs ten reference cycles on the band that the RTL's search keeps, takes a 100 ps reference
 step at edge 5, and the model predicts its corrections cycle by cycle. model_agreement is the
 worse of that figure and the settling run's, whose first cycle and slow tail test the filter's
