@@ -5,6 +5,7 @@
 
 import argparse
 import json
+import os
 import pathlib
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -18,7 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import ring  # noqa: E402
 from model_decks import (  # noqa: E402,F401
     FREF, KICK_INPUT, KICK_NODE, LOCK_STEP, PRESET, STUDY_SHARE, TABLE_STEP, VCTRL_POINTS,
-    WINDOW, WORKERS, BenchError, Cost, filter_values, first_guesses, frequency_move,
+    WINDOW, BenchError, Cost, filter_values, first_guesses, frequency_move,
     header_params, lock_points, loop_case, margin_to, model_limits, probe_ring, pump_current,
     pump_sweep, run_band, study_lines, study_rows)
 from ringclock import measure, model, plant, progress, sim  # noqa: E402
@@ -35,6 +36,12 @@ PRESET_RISE     = 1.15
 
 # a fitted row may miss its band by this share, so a band this near a target is measured
 FIT_MARGIN      = 0.05
+
+# Ring decks at once, and the bench's CPU priority. CI runs every bench and corner together,
+# and the loop bench's settling run sets its wall time, so this bench takes the cores that
+# the others leave and then runs four decks at a time.
+MODEL_WORKERS   = 4
+NICENESS        = 19
 
 
 # ------------------------------------------------------------------------------------------
@@ -108,7 +115,7 @@ def ring_table(ctx, base, step=TABLE_STEP, tag="", held=True):
     preset = {code: PRESET_RISE * ring.SLOW_MARGIN / period for code, period in guesses.items()}
     wanted = {min(preset, key=lambda code: abs(preset[code] - ratio * FREF)) for ratio in (6, 12)}
     bands = {}
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(MODEL_WORKERS) as pool:
         while wanted - bands.keys():
             todo = sorted(wanted - bands.keys())
             for band in pool.map(lambda code: run_band(ctx, code, guesses[code], step, tag),
@@ -345,7 +352,8 @@ def judged_locks(ctx, run, step, tag):
     override holds and whose measured lock point falls outside the control range cannot
     lock there, and is listed in run["outside"]."""
     wanted = sorted(set(run["pairs"]) | set(run["held"]))
-    locks = lock_points(ctx, run["bands"], wanted, step, tag, optional=set(run["held"]))
+    locks = lock_points(ctx, run["bands"], wanted, step, tag, optional=set(run["held"]),
+                        workers=MODEL_WORKERS)
     run["outside"] = sorted(set(wanted) - locks.keys())
     return locks
 
@@ -438,6 +446,7 @@ def main(argv=None):
     parser.add_argument("--step-study", action="store_true",
                         help="halve each deck's step instead")
     args = parser.parse_args(argv)
+    os.nice(NICENESS)
     ctx = sim.Context.from_environment("model", args.corner)
     print(f"model bench at {ctx.corner}", file=sys.stderr)
     cost = Cost()

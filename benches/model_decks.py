@@ -464,7 +464,7 @@ def outside_in(codes, first):
             for index in range(len(order))]
 
 
-def lock_points(ctx, bands, pairs, step=LOCK_STEP, tag="", optional=()):
+def lock_points(ctx, bands, pairs, step=LOCK_STEP, tag="", optional=(), workers=WORKERS):
     """Lock point and local gain of every (ratio, code): plateaus around a first estimate,
     and once more around the straight-line estimate of those plateaus when the lock lands
     more than half of SPAN from the middle one.
@@ -505,12 +505,12 @@ def lock_points(ctx, bands, pairs, step=LOCK_STEP, tag="", optional=()):
     first = {code: min(point for (_, each), point in table.items() if each == code)
              for code in codes}
     order = outside_in(codes, first)
-    with ThreadPoolExecutor(WORKERS) as pool:
-        for wave in range(0, len(order), WORKERS):
+    with ThreadPoolExecutor(workers) as pool:
+        for wave in range(0, len(order), workers):
             offset = shape_offset(seen)
             wanted = {code: {pair: point + (offset(point) if offset else 0.0)
                              for pair, point in table.items() if pair[1] == code}
-                      for code in order[wave:wave + WORKERS]}
+                      for code in order[wave:wave + workers]}
             for code in wanted:
                 centres.update(wanted[code])
             for found in pool.map(lambda code: run_lock_deck(

@@ -197,7 +197,7 @@ def test_ring_table_measures_every_band_that_can_lock(monkeypatch):
         return decks.Band(code, truth[code], 0.30, 1e-3, 0.4e-9)
 
     monkeypatch.setattr(bench, "run_band", run_band)
-    monkeypatch.setattr(bench, "WORKERS", 1)
+    monkeypatch.setattr(bench, "MODEL_WORKERS", 1)
     ctx = type("Ctx", (), {"corner": "tt"})()
     base = {key: PLANT[key] for key in ("fref_hz", "icp_unit_a", "r_ohm", "c1_f", "c2_f",
                                         "vctrl_min_v", "vctrl_max_v")}
