@@ -12,15 +12,23 @@ before the supply, pfdcp and flow benches 145 of them.
 1. Clean-clone CI run
 =====================
 
-The latest clean-clone run, of e5bd25c with an empty HOME and no other simulation on the
-machine, took 334.7 CPU minutes (19989 s user, 93 s system) and 4423 s of wall time, make
-test exit 0 (doc/results/ci-run.txt). A corner took, from tt to the worst: loop 3558.0 to
-4557.0 s, jitter 733.3 to 851.4 s, model 586.4 to 711.2 s, its filter fault 447.1 to
-512.8 s, ring 474.0 to 552.0 s (its new supply-gain decks included) and duty 121.2 to
-134.1 s. The table below is from the run of 6216d9a, which the text after it describes.
+The latest clean-clone run, of 6f79bdf with an empty HOME and no other simulation on the
+machine, took 480.9 CPU minutes (28731 s user, 122 s system) and 5467 s of wall time, make
+test exit 0 (doc/results/ci-run.txt). A corner took, from the lightest to the worst: loop
+4495.0 to 5666.0 s, model 1104.5 to 1632.8 s, its filter fault 1068.4 to 1509.5 s, jitter
+1000.4 to 1028.1 s, ring 485.0 to 571.0 s and duty 162.5 to 164.7 s. The model bench now
+judges every band that the BAND override can hold, 17 to 29 cases a corner against 7 to 10
+before, and while it shares the machine every other bench's CPU grows: the loop bench took
+5029.0 s at tt against 3970.0 s in the run of e5bd25c (334.7 CPU minutes, 4423 s wall). It
+runs at the lowest CPU priority and four decks at a time, because the run of 983ea82, with
+it at normal priority and two decks at a time, drove the loop bench at ss_hot past its 90
+minutes (543.2 CPU minutes, 7988 s wall, doc/results/ci-run-983ea82-fail.txt and
+doc/failures/ci-loop-timeout-model-load.rst). In the run of 6f79bdf the spec check took
+4392 s and the faults 985 s of wall time, and the loop bench's time-out is 100 minutes. The
+table below is from the run of 6216d9a, which the text after it describes.
 
 The whole .ci/run was timed with /usr/bin/time in a fresh clone of 6216d9a with an empty
-HOME, and make ci-record wrote its figures into doc/results/ci-run.txt. For its first ten
+HOME, and make ci-record wrote its figures into doc/results/ci-run.txt, which later runs rewrote. For its first ten
 minutes a standalone loop bench at tt, and for about 15 minutes a run of make first-run
 (model and jitter benches at tt), shared the machine. The table gives each bench's CPU a
 corner from that record against its allowance from the plan (section 5), which is given

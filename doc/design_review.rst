@@ -264,8 +264,10 @@ does the rest of RV10 after its replica loop. They stand in signoff/pending unti
      - blocks bandwidth_high
      - Band plan first, then Iu·R scaled once (R = 900 ohm, C1 = 166 pF) to centre the
        window. The pump stays plain.
-     - model bench at the three CI corners: 4.65 to 14.31 MHz and 62.6 deg or more (CI
-       record). The sweep at tt with Kvco ±20 % and crossed passives gives 4.80 to 16.91 MHz
+     - model bench at the three CI corners, on the bands that search keeps: 4.64 MHz or
+       more and 62.7 deg or more (doc/failures/loop-override-bands.rst). Over every band in
+       which the loop can lock, 2.40 to 15.26 MHz and 34.69 deg or more (CI record), which
+       misses both rows (LD1). The sweep at tt with Kvco ±20 % and crossed passives gives 4.80 to 16.91 MHz
        with 56.3 deg or more (make model-sweep on 74e4597, doc/results/model-sweep-tt.txt).
        The local Kvco/f is not yet held within 1.5:1 over each band's lock points (pending
        ring-kvco).
@@ -347,7 +349,7 @@ does the rest of RV10 after its replica loop. They stand in signoff/pending unti
      - CI may not land
      - The whole .ci/run is measured with /usr/bin/time in one clean-clone run and recorded
        against the plan's CPU budget.
-     - The clean-clone run of e5bd25c took 334.7 CPU minutes (CI record). The budget is
+     - The clean-clone run of 6f79bdf took 480.9 CPU minutes (CI record). The budget is
        exceeded at the convergent step (pending ci-cpu-budget).
    * - RV12
      - The ring's frequency and gain followed the simulator's time step.
@@ -374,8 +376,8 @@ does the rest of RV10 after its replica loop. They stand in signoff/pending unti
      - The CPU budget did not hold with the second release's benches.
      - CI may not land
      - An allowance for every bench and fault.
-     - In the clean-clone run of e5bd25c the ring, loop, model and jitter benches took
-       474.0, 3970.0, 711.2 and 824.0 s at tt (CI record). The allowances are in CPU time of the benches,
+     - In the clean-clone run of 6f79bdf the ring, loop, model and jitter benches took
+       485.0, 5029.0, 1377.6 and 1000.4 s at tt (CI record). The allowances are in CPU time of the benches,
        section 1, and the budget is not met (pending ci-cpu-budget).
    * - WP4
      - The supply figure could be scaled by the wrong transfer.
@@ -441,7 +443,8 @@ simulation. The table gives each fault shown and what answers it.
      - high, phase_margin and bandwidth
      - R was scaled by 0.9 with C1 raised to keep the zero at 1.07 MHz, within the
        capacitance row.
-     - model bench: 62.6 to 68.6 deg at the three CI corners (CI record). The sweep with
+     - model bench: 34.69 to 57.49 deg at the three CI corners over every band in which the
+       loop can lock (CI record), below 50 deg in the override's bands (LD1). The sweep with
        crossed passives at tt gives 56.3 deg or more (make model-sweep on 74e4597,
        doc/results/model-sweep-tt.txt).
    * - CR5
@@ -619,9 +622,9 @@ the third release's duty and supply work. Each of those stands in signoff/pendin
        record, with a short reset deck. The figures of the model stay in one bench, because
        the locked rows name them as the model bench's, so the split into a loop-dynamics
        bench and a jitter bench waits for a change of the locked limits.
-     - With the jitter bench apart, the model bench took 586.4 to 711.2 s a corner, its
-       fault 447.1 to 512.8 s and the jitter bench 733.3 to 851.4 s in the clean-clone run
-       of e5bd25c (CI record).
+     - With the jitter bench apart, the model bench took 1104.5 to 1632.8 s a corner, its
+       fault 1068.4 to 1509.5 s and the jitter bench 1000.4 to 1028.1 s in the clean-clone
+       run of 6f79bdf (CI record).
    * - RV30
      - Clean-clone runs took 316 to 414 CPU minutes at five corners.
      - CI may not land
@@ -629,7 +632,7 @@ the third release's duty and supply work. Each of those stands in signoff/pendin
        each deck's step from a halving record (make steps, make loop-step): ring bands at
        4 ps, the model's ring table at 2 ps and kicks at 1.25 ps, duty at 4 ps, startup at
        20 ns. The loop bench's decks fail their halving check above 1 ps and 2.5 ps.
-     - The clean-clone run of e5bd25c took 334.7 CPU minutes (CI record). That is above the
+     - The clean-clone run of 6f79bdf took 480.9 CPU minutes (CI record). That is above the
        budget (pending ci-cpu-budget, loop-bench-time) after three recorded attempts. make corners
        ran on commit 1cabd8e (doc/results/corner-BENCH-CORNER.txt): every figure holds its
        row except the loop bench at ff_cold_rc_high, whose settling deck finds no operating
@@ -688,7 +691,7 @@ The repairs of the second release were reviewed on the commit that carried them,
 model checked against a fine band sweep held out from it, the logic run against cases of the
 reviewers' own in Icarus and in OpenSTA, the CI's cost taken from its logs, and the documents
 read against the record. A second review of the repair order followed. The table gives each
-finding and the run or test that covers it, with figures from the clean-clone run of e5bd25c
+finding and the run or test that covers it, with figures from the clean-clone run of 6f79bdf
 (doc/results/ci-run.txt) where a cell says so.
 
 .. list-table::
@@ -754,8 +757,8 @@ finding and the run or test that covers it, with figures from the clean-clone ru
      - the halving records of make loop-step, make ring-step and make step-jitter
        (doc/results/step-BENCH-CORNER.txt);
        make settle-events (doc/results/settle-events-CORNER.txt); the bench CPU of the CI
-       record against CPU time of the benches, section 1: the loop bench took 3558.0 to
-       4557.0 s a corner (CI record)
+       record against CPU time of the benches, section 1: the loop bench took 4495.0 to
+       5666.0 s a corner (CI record)
    * - RV36
      - Three quarters of the ring's white noise sits on select-path nodes whose sensitivity
        is a waveform model 25 to 41 % above its own kicks.

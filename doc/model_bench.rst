@@ -79,7 +79,7 @@ end pair when needed. A case that misses on that second deck stops the bench.
 The ring's curve is S-shaped today. The table's parabola then puts lock points near the
 bottom of the range up to 36 mV low and those near 0.40 V up to 23 mV high, and this miss
 is nearly the same function of the table's lock point on every band. The bench therefore
-runs the bands in waves of two, from both ends of the lock range inwards, and starts each
+runs the bands in waves of four, from both ends of the lock range inwards, and starts each
 later band from the table's estimate moved by what the cases already measured give: a
 straight line through them while fewer than four are known, and from then on a line
 between the two measured cases on either side. The start decides which plateaus are run, so
@@ -275,5 +275,7 @@ first start rule of section 3 (a straight line through the cases seen).
      - 1321.8
      - 2133.4
 
-The bench's cost in CI is in the CI record, and its share of the CI budget in
-doc/cpu_time.rst.
+The bench runs four ring decks at a time at the lowest CPU priority (nice 19). CI starts
+every bench and corner at once, and at normal priority this bench's decks crowded the loop
+bench past its time-out (doc/failures/ci-loop-timeout-model-load.rst). The bench's cost in
+CI is in the CI record, and its share of the CI budget in doc/cpu_time.rst.

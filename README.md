@@ -83,8 +83,9 @@ bench's two runs and its figures in `doc/loop_bench.rst`. The duty bench is desc
 The figures below come from ngspice simulations of the schematic (pre-layout) or from the
 phase-domain model, as each row says. None comes from an extracted layout. A row whose run
 begins with "CI record" quotes `doc/results/ci-run.txt`, which `make ci-record` wrote from the
-clean-clone run of `signoff run` on e5bd25c at the three CI corners (SIGNOFF OPEN, 21 of 26
-items, 3 of 3 planted faults caught). Every figure in the tt, ss_hot and ff_cold cells of
+clean-clone run of `signoff run` on 6f79bdf at the three CI corners (SIGNOFF OPEN, 19 of 26
+items, 2 of 3 planted faults caught; the filter fault has nothing to catch while
+phase_margin misses without it). Every figure in the tt, ss_hot and ff_cold cells of
 such a row is in that record at that corner, and a sentence marked (CI record) quotes only
 figures that the record holds. The column "ss_cold and ff_hot" gives the worse of those two
 corners, with the corner named, from one run of `make corners` on commit 1cabd8e (every CI
@@ -98,9 +99,9 @@ The table gives every row that the record holds.
 | ring_fmin, slowest band at vctrl 0.15 V | at most 1.5 GHz | 0.973 GHz | 0.841 GHz | 1.108 GHz | 1.162 GHz (ff_hot) | CI record and make corners, ring bench (schematic, band ends) |
 | ring_fmax, fastest band at vctrl 0.45 V | at least 3.0 GHz | 4.234 GHz | 3.624 GHz | 4.939 GHz | 3.619 GHz (ss_cold) | CI record and make corners, ring bench (schematic, band ends) |
 | band_overlap | at least 5 % | 11.24 % | 9.33 % | 13.77 % | 10.21 % (ff_hot) | CI record and make corners, ring bench (schematic, band ends) |
-| lock_time, worst ratio, from regulator ready | at most 3.0 µs | 1.708 µs | 1.828 µs | 1.576 µs | 1.460 µs (ss_cold, on 1cabd8e, before the wide flag) | CI record, model bench: the RTL in Icarus around the model |
-| bandwidth_low, bandwidth_high, over the RTL's band choices at local gains | 3 to 20 MHz | 6.20 to 13.22 MHz | 4.65 to 11.52 MHz | 8.21 to 14.31 MHz | not rerun since the model's repair | CI record, model bench (model on gains measured within 20 mV of each lock point, `doc/model_bench.rst`) |
-| phase_margin | at least 50° | 66.6° | 68.6° | 62.6° | not rerun since the model's repair | CI record, model bench (model) |
+| lock_time, worst ratio, from regulator ready | at most 3.0 µs | 1.700 µs | 1.828 µs | 1.576 µs | 1.460 µs (ss_cold, on 1cabd8e, before the wide flag) | CI record, model bench: the RTL in Icarus around the model |
+| bandwidth_low, bandwidth_high, over every band in which the loop can lock, the BAND override's included, at local gains | 3 to 20 MHz | 2.40 to 13.27 MHz, low in N = 6 band 8 at 0.161 V (override) | 2.44 to 11.54 MHz, low in N = 6 band 9 at 0.413 V (override) | 2.49 to 15.26 MHz, low in N = 6 band 10 at 0.166 V (override) | not rerun since the override's bands are judged | CI record, model bench (model on gains measured within 20 mV of each lock point, `doc/model_bench.rst`); bandwidth_low misses at every CI corner (pending) |
+| phase_margin | at least 50° | 46.8°, N = 6 band 8 (override) | 57.5°, N = 6 band 9 (override) | 34.7°, N = 6 band 10 (override) | not rerun since the override's bands are judged | CI record, model bench (model); misses at tt and ff_cold (pending) |
 | random_jitter, 10 kHz to 125 MHz at 1.5 GHz | at most 4 ps rms | 1.85 ps | 2.12 ps | 1.59 ps | not rerun since the model's repair | CI record, jitter bench (model, estimate from device noise; flicker from the BSIM-CMG defaults NOIA, NOIB, NOIC, since the kit's cards hold no noise parameters; the detector, divider and output path carried at the plan's allocations, `doc/jitter.rst`) |
 | random_jitter with flicker ×0.1 and ×10 | 4 ps rms | 1.84 and 1.99 ps | 2.10 and 2.33 ps | 1.58 and 1.66 ps | | CI record, jitter bench (model) |
 | lock_typical, lock_every_corner | locked (1) | 1 | 1 | 1 | not rerun since the loop's repair | CI record, loop bench on the band of the RTL's search (settling run with a behavioural ring and dividers, then ten cycles of the whole transistor top with a 100 ps reference step at edge 5, `doc/loop_bench.rst`) |
@@ -155,11 +156,12 @@ current span and the pump bench's operating point miss at one crossing each, as
 `doc/crossings.rst` and `signoff/pending` list.
 
 The rows still open, and the parts of the specification not built yet, stand in
-`signoff/pending` with their reasons. In the clean-clone run of e5bd25c the loop bench took
-3558.0 to 4557.0 s of CPU a corner, the jitter bench 733.3 to 851.4 s, the model bench 586.4
-to 711.2 s and its planted fault 447.1 to 512.8 s (CI record). The whole run took 334.7 CPU
-minutes and 4423 s of wall time (CI record). No other simulation shared the machine during it. That is above the budget of 180 CPU minutes,
-and the loop bench alone took about 201 over the three corners against its allowance of 95
+`signoff/pending` with their reasons. In the clean-clone run of 6f79bdf the loop bench took
+4495.0 to 5666.0 s of CPU a corner, the jitter bench 1000.4 to 1028.1 s, the model bench
+1104.5 to 1632.8 s and its planted fault 1068.4 to 1509.5 s (CI record). The whole run took
+480.9 CPU minutes and 5467 s of wall time (CI record). No other simulation shared the
+machine during it. That is above the budget of 180 CPU minutes, and the loop bench alone
+took about 253 over the three corners against its allowance of 95
 (`doc/cpu_time.rst`, pending ci-cpu-budget and loop-bench-time).
 
 The tuning curves of the sixteen bands at tt, seven points a band at 2 ps, are plotted in
@@ -195,7 +197,7 @@ benches end with a table of each figure beside its row's limit.
 | command | what it does |
 |---|---|
 | `python3 -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest cocotb` | installs numpy, scipy and matplotlib, which `make` uses, and pytest and cocotb for `make test` |
-| `make` | builds the netlists, then runs the model bench at tt (ring table, lock-point plateaus, the RTL's lock-time run) and the jitter bench at tt (the RTL's band at N = 12, lock point, kick and .noise decks), writing their decks to `runs/model/tt` and `runs/jitter/tt` and the phase-noise plot to `runs/jitter/tt/phase_noise.png`; about 20 CPU minutes and 14 minutes of wall time (1221 s of CPU and 847 s of wall time in `make first-run` on 6216d9a, doc/results/first-run-tt.txt, while a CI run shared the machine); the jitter bench's kick decks print nothing for about 4 minutes |
+| `make` | builds the netlists, then runs the model bench at tt (ring table, lock-point plateaus, the RTL's lock-time run) and the jitter bench at tt (the RTL's band at N = 12, lock point, kick and .noise decks), writing their decks to `runs/model/tt` and `runs/jitter/tt` and the phase-noise plot to `runs/jitter/tt/phase_noise.png`; about 20 CPU minutes and 14 minutes of wall time before the model bench judged the bands of the BAND override (1221 s of CPU and 847 s of wall time in `make first-run` on 6216d9a, doc/results/first-run-tt.txt, while a CI run shared the machine), and the model bench alone now takes about 1070 s of CPU at tt (`python3 benches/model.py --corner tt` on 10a0b21), at the lowest CPU priority; the jitter bench's kick decks print nothing for about 4 minutes |
 | `make lock` | the closed-loop bench at tt (band choice, fit, settling run and transistor run), printing one progress line at each stage and every 20 ns of simulated time with the CPU spent so far, then a short summary; its lock plot and log go to `runs/loop/tt`; about 60 CPU minutes (3576.0 s at tt in the CI record) and 40 minutes of wall time |
 | `make test` | builds the netlists, runs the pytest tests, runs `signoff run signoff/ringclock.toml` and prints `signoff/pending` (this is what CI runs) |
 
